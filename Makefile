@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------------------
+# Makefile  build, simulate and sign off imtick
+# ------------------------------------------------------------------------------
+CORNER ?= tt_1v20_27c
+IIN    ?= 250n
+PYTHON ?= python3
+export PDK ?= ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all sim trim trim-test test unit-test signoff core-layout ramp datasheet clean
+
+all: logic
+
+include mk/logic.mk
+
+# ------------------------------------------------------------ whole circuit
+sim: logic
+	$(PYTHON) scripts/sim.py --corner $(CORNER) --current $(IIN)
+
+trim: logic
+	$(PYTHON) scripts/sim.py --corner $(CORNER) --trim-only
+
+# ------------------------------------------------------------------- checks
+unit-test:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+signoff: logic
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: unit-test rtl-test signoff
+
+# ------------------------------------------------------------- not built yet
+core-layout ramp datasheet:
+	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build
+
+# trim procedure near both ends of its range
+trim-test: logic
+	$(PYTHON) scripts/trim_range.py

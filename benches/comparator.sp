@@ -1,0 +1,182 @@
+imtick comparator crossing-to-pulse delay, rearm and held-input follow
+* ------------------------------------------------------------------------------
+* comparator.sp  comparator and latch one-shot on the capacitor pair
+* ------------------------------------------------------------------------------
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include ../cells/imtick_comparator.spice
+.include ../cells/imtick_oneshot.spice
+.include ../cells/imtick_capacitors.spice
+.include ../cells/imtick_bias.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* ================================================================== one case
+* The control block below sets these for each case and reruns. C1 and C2
+* start from .ic and then float, as in the converter. Only the ramping
+* capacitor gets iref, so its slope follows the corner's capacitance.
+.param ramp1=0 held=0.2 start=0.14 dirold=0 dirnew=0 tlow=3u tarm=4u
+
+* supplies and bias
+vdda    vdda      0         {vdd}
+vcomp   vcomp     0         {vdd}
+ipin    pin       0         {iref}
+rpin    pin       0         1g
+xbias   pin vbp vcp vbn vcg vbw vdda 0 imtick_bias
+
+* bias wiring, as estimated for the top level
+cwvbp   vbp       0         15f
+cwvcp   vcp       0         15f
+cwvbn   vbn       0         12f
+cwvbw   vbw       0         12f
+
+* ramp current and the capacitor pair with its wiring
+iramp1  vdda      c1        {iref*ramp1}
+iramp2  vdda      c2        {iref*(1-ramp1)}
+xcap    c1 c2 0 imtick_capacitors
+cwire1  c1        0         25f
+cwire2  c2        0         25f
+.ic v(c1)={ramp1*start+(1-ramp1)*held} v(c2)={ramp1*held+(1-ramp1)*start}
+
+* DIR and EN from the logic through kit buffers on VDDA, 1 ns edges
+vdir    dir_drive 0         pwl(0 {dirold*vdd} 79.5n {dirold*vdd} 80.5n {dirnew*vdd})
+ven     en_drive  0         pwl(0 0 19.5n 0 20.5n {vdd} {tlow-0.5n} {vdd} {tlow+0.5n} 0
++                               {tarm-0.5n} 0 {tarm+0.5n} {vdd})
+xbdir   dir dir_drive vdda 0 sg13g2_buf_1
+xben    en  en_drive  vdda 0 sg13g2_buf_1
+
+* comparator, latch one-shot and the buffer into the logic
+xcomp   c2 c1 dir en out vbn vcomp 0 imtick_comparator
+cwout   out       0         3f
+xlatch  out pulse vbw vdda 0 imtick_oneshot
+cwpulse pulse     0         3f
+xload   pulse_b pulse vdda 0 sg13g2_buf_1
+
+* ================================================================== cases
+* Cases 1 to 6 are armed at 20 ns and ramp from 0 V to 0.01 V and 0.2 V,
+* and from 0.135 V to 0.395 V, C2 over C1 and then C1 over C2. Cases 7
+* and 8 trip the old way at once, drop EN in the pulse, swap DIR at 80 ns
+* and rearm at 200 ns, when the inputs are reversed by 83 mV and 22 mV at
+* the nominal ramp.
+.control
+compose ramp1s   values 0    0    0     1    1    1     1      0
+compose helds    values 0.01 0.2  0.395 0.01 0.2  0.395 0.0997 0.0387
+compose starts   values 0    0    0.135 0    0    0.135 0      0
+compose dirolds  values 0    0    0     1    1    1     0      1
+compose dirnews  values 0    0    0     1    1    1     1      0
+compose tlows    values 5u   5u   5u    5u   5u   5u    60n    60n
+compose tarms    values 6u   6u   6u    6u   6u   6u    200n   200n
+compose tstops   values 0.5u 3u   3.8u  0.5u 3u   3.8u  1.5u   0.7u
+let worst = -1
+let rearm_worst = -1
+let false_trips = 0
+let missing = 0
+let supply = 0
+let far_worst = 0
+let near_worst = 0
+let k = 0
+let value = 0
+let tstop = 0
+let tarm = 0
+let after = 0
+let half = 0
+repeat 8
+  let const.value = const.ramp1s[const.k]
+  alterparam ramp1 = $&const.value
+  let const.value = const.helds[const.k]
+  alterparam held = $&const.value
+  let const.value = const.starts[const.k]
+  alterparam start = $&const.value
+  let const.value = const.dirolds[const.k]
+  alterparam dirold = $&const.value
+  let const.value = const.dirnews[const.k]
+  alterparam dirnew = $&const.value
+  let const.value = const.tlows[const.k]
+  alterparam tlow = $&const.value
+  let const.tarm = const.tarms[const.k]
+  alterparam tarm = $&const.tarm
+  let const.tstop = const.tstops[const.k]
+  let const.after = 20n
+  if const.tarm < 1u
+    let const.after = const.tarm
+  end
+  reset
+  tran 0.5n $&const.tstop
+  let const.half = v(vdda)[0] / 2
+
+  * A failed meas leaves its vector unset, so each one starts from -1.
+  let cross = -1
+  let first = -1
+  let fire = -1
+  meas tran cross when v(c2)=v(c1) cross=1
+  meas tran first when v(pulse)=$&const.half rise=1 from=20n
+  meas tran fire when v(pulse)=$&const.half rise=1 from=$&const.after
+  if cross < 0 or first < 0 or fire < 0
+    let const.missing = const.missing + 1
+  end
+  let delay = fire - cross
+  let const.worst = max(const.worst, delay)
+
+  * a pulse before its crossing is a false trip
+  if delay < 0
+    let const.false_trips = const.false_trips + 1
+  end
+  if const.tarm < 1u
+    let const.rearm_worst = max(const.rearm_worst, delay)
+    * a rearm case that did not trip the old way tests nothing, and counts too
+    if first > const.tarm
+      let const.false_trips = const.false_trips + 1
+    end
+  else
+    let supply_case = 0
+    meas tran supply_case avg i(vcomp) from=0 to=$&first
+    let const.supply = max(const.supply, -supply_case)
+  end
+
+  * held-input follow, far from balance and over the last 60 mV
+  let far = 0
+  let near = 0
+  if const.starts[const.k] > 0 or const.helds[const.k] > 0.1
+    let held_node = v(c1)
+    let ramp_node = v(c2)
+    if const.ramp1s[const.k] > 0.5
+      let held_node = v(c2)
+      let ramp_node = v(c1)
+    end
+    let gap = ramp_node - held_node
+    let near_at = -1
+    meas tran near_at when gap=-0.06 cross=1
+    if near_at < 0
+      let const.missing = const.missing + 1
+    end
+    meas tran held_near find held_node at=$&near_at
+    meas tran held_cross find held_node at=$&cross
+    let far = (held_near - held_node[0]) / (held_near - 0.06 - ramp_node[0])
+    let near = (held_cross - held_near) / (held_cross - held_near + 0.06)
+    let const.far_worst = max(const.far_worst, abs(far))
+    let const.near_worst = max(const.near_worst, abs(near))
+  end
+  let case = const.k + 1
+  let delay_print = delay * 1e9
+  let far_print = far * 100
+  let near_print = near * 100
+  echo "case $&case: delay $&delay_print ns, held input follows $&far_print % far from balance, $&near_print % near"
+  let const.k = const.k + 1
+end
+setplot const
+
+* a missing measurement fails every figure
+if missing > 0
+  echo "$&missing measurements did not happen"
+  let worst = 1
+  let far_worst = 1
+end
+let delay_ns = worst * 1e9
+let rearm_delay_ns = rearm_worst * 1e9
+let supply_ua = supply * 1e6
+let follow_far_pct = far_worst * 100
+let follow_near_pct = near_worst * 100
+let follow_pct = max(follow_far_pct, follow_near_pct)
+print delay_ns rearm_delay_ns false_trips supply_ua follow_pct follow_far_pct follow_near_pct
+.endc
+.end

@@ -1,0 +1,324 @@
+imtick steering network on the capacitor pair
+* ------------------------------------------------------------------------------
+* steering.sp  current steering, IIN stability and injection
+* ------------------------------------------------------------------------------
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include sg13g2_stdcell.spice
+.include ../cells/imtick_bias.spice
+.include ../cells/imtick_reference.spice
+.include ../cells/imtick_steering.spice
+.include ../cells/imtick_capacitors.spice
+
+* ---------------------------------------------------------------------- sources
+.param iin=5e-7
+.param rdrn=10k
+.param d_gin1=0 d_gin2=1 d_ging=1 d_grf1=1 d_grf2=0 d_grfg=1 d_rst1=0 d_rst2=0
+
+vdda  vdda 0 {vdd}
+ipin  iref 0 {iref}
+rpin  iref 0 1g
+vhi   hi   0 {vdd}
+vlo   lo   0 0
+
+* trim code 16
+rtrim4 hi trim4 10k
+rtrim3 lo trim3 10k
+rtrim2 lo trim2 10k
+rtrim1 lo trim1 10k
+rtrim0 lo trim0 10k
+
+* photodiode
+iin   vdda iin {iin}
+cpd   iin  vdda 4p
+
+* drain sources for the sweeps, parked behind a huge resistance for the transients
+vdrn1 drn1 0 0.2
+vdrn2 drn2 0 0.2
+rdrn1 drn1 c1 {rdrn}
+rdrn2 drn2 c2 {rdrn}
+
+* ------------------------------------------------------------------- gate drive
+* DC values serve the sweeps and the PWL the transients
+vgin1 gin1_l 0 dc {d_gin1*vdd} pwl(0 {vdd} 1u {vdd} 1.001u 0 2.05u 0 2.051u {vdd})
+vgin2 gin2_l 0 dc {d_gin2*vdd} pwl(0 {vdd} 2.3u {vdd} 2.301u 0 2.6u 0 2.601u {vdd})
+vging ging_l 0 dc {d_ging*vdd} pwl(0 0 1u 0 1.001u {vdd} 2.05u {vdd} 2.051u 0 2.3u 0 2.301u {vdd} 2.6u {vdd} 2.601u 0)
+vgrf1 grf1_l 0 dc {d_grf1*vdd} pwl(0 {vdd} 3.3u {vdd} 3.301u 0 7.5u 0 7.501u {vdd})
+vgrf2 grf2_l 0 dc {d_grf2*vdd} pwl(0 {vdd} 7.5u {vdd} 7.501u 0 10u 0 10.001u {vdd})
+vgrfg grfg_l 0 dc {d_grfg*vdd} pwl(0 0 3.3u 0 3.301u {vdd} 10u {vdd} 10.001u 0)
+vrst1 rst1_l 0 dc {d_rst1*vdd} pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.8u 0 2.801u {vdd} 3u {vdd} 3.001u 0)
+vrst2 rst2_l 0 dc {d_rst2*vdd} pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.8u 0 2.801u {vdd} 3u {vdd} 3.001u 0)
+
+xbgin1 gin1 gin1_l vdda 0 sg13g2_buf_1
+xbgin2 gin2 gin2_l vdda 0 sg13g2_buf_1
+xbging ging ging_l vdda 0 sg13g2_buf_1
+xbgrf1 grf1 grf1_l vdda 0 sg13g2_buf_1
+xbgrf2 grf2 grf2_l vdda 0 sg13g2_buf_1
+xbgrfg grfg grfg_l vdda 0 sg13g2_buf_1
+xbrst1 rst1 rst1_l vdda 0 sg13g2_buf_1
+xbrst2 rst2 rst2_l vdda 0 sg13g2_buf_1
+
+* ---------------------------------------------------------------------- circuit
+xbias  iref vbp vcp vbn vcg vbw vdda 0 imtick_bias
+xref   vbp vcp trim4 trim3 trim2 trim1 trim0 irefo vdda 0 imtick_reference
+xsteer iin irefo c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg vdda 0 imtick_steering
+xcap   c1 c2 0 imtick_capacitors
+
+* --------------------------------------------------------------------- analyses
+.control
+set num_threads=1
+
+* operating point, Iin into C1 and Iref into C2
+op
+let iin_v = v(iin)
+let sin_v = v(xsteer.sin)
+let irefo_v = v(irefo)
+let vcg_v = v(vcg)
+let iin_margin_v = v(vdda) - v(iin)
+let cas_vsd_v = v(iin) - v(xsteer.sin)
+let sin_cap = @n.xsteer.xmin1.nsg13_lv_pmos[css]
+let sin_cap = sin_cap + @n.xsteer.xmin1.nsg13_lv_pmos[cjs]
+let sin_cap = sin_cap + @n.xsteer.xmin1.nsg13_lv_pmos[cgsol]
+let sin_cap = sin_cap + @n.xsteer.xmin2.nsg13_lv_pmos[css]
+let sin_cap = sin_cap + @n.xsteer.xmin2.nsg13_lv_pmos[cjs]
+let sin_cap = sin_cap + @n.xsteer.xmin2.nsg13_lv_pmos[cgsol]
+let sin_cap = sin_cap + @n.xsteer.xming.nsg13_lv_pmos[css]
+let sin_cap = sin_cap + @n.xsteer.xming.nsg13_lv_pmos[cjs]
+let sin_cap = sin_cap + @n.xsteer.xming.nsg13_lv_pmos[cgsol]
+let sin_cap = sin_cap + @n.xsteer.xmcas.nsg13_lv_pmos[cdd]
+let sin_cap = sin_cap + @n.xsteer.xmcas.nsg13_lv_pmos[cjd]
+let sin_cap = sin_cap + @n.xsteer.xmcas.nsg13_lv_pmos[cgdol]
+let sin_cap_ff = 1e15*sin_cap
+* 2.2 mV um is the kit threshold mismatch of one pMOS, here for a pair of 0.5u x 1u
+let sin_step_fc = 1e15*sin_cap*sqrt(2)*2.2e-3/sqrt(0.5)
+print iin_v sin_v irefo_v vcg_v iin_margin_v cas_vsd_v sin_cap_ff sin_step_fc
+
+* drain sweeps, index 10 is 0.1 V and index 40 is 0.4 V
+dc vdrn1 0 0.4 0.01
+let iin_c1_err_pct = 100*(i(vdrn1)[40]/i(vdrn1)[10] - 1)
+let iin_swing_uv = 1e6*abs(v(iin)[40] - v(iin)[0])
+let sin_move_mv = 1e3*abs(v(xsteer.sin)[40] - v(xsteer.sin)[0])
+let tmp = v(iin)[0]
+set iin_c1_zero = $&tmp
+print iin_c1_err_pct iin_swing_uv sin_move_mv
+dc vdrn2 0 0.4 0.01
+let iref_c2_err_pct = 100*(i(vdrn2)[40]/i(vdrn2)[10] - 1)
+let iref_c2_dev_pct = 100*vecmax(abs(i(vdrn2)/i(vdrn2)[10] - 1))
+let irefo_move_mv = 1e3*abs(v(irefo)[40] - v(irefo)[0])
+print iref_c2_err_pct iref_c2_dev_pct irefo_move_mv
+
+* the same with Iin into C2 and Iref into C1
+alterparam d_gin1=1
+alterparam d_gin2=0
+alterparam d_grf1=0
+alterparam d_grf2=1
+reset
+dc vdrn2 0 0.4 0.01
+let iin_c2_err_pct = 100*(i(vdrn2)[40]/i(vdrn2)[10] - 1)
+print iin_c2_err_pct
+dc vdrn1 0 0.4 0.01
+let iref_c1_err_pct = 100*(i(vdrn1)[40]/i(vdrn1)[10] - 1)
+let iref_c1_dev_pct = 100*vecmax(abs(i(vdrn1)/i(vdrn1)[10] - 1))
+print iref_c1_err_pct iref_c1_dev_pct
+
+
+* IIN with Iin in the VSS branch, against C1 at 0 V
+alterparam d_gin2=1
+alterparam d_ging=0
+reset
+op
+let iin_branch_uv = 1e6*abs(v(iin) - $iin_c1_zero)
+print iin_branch_uv
+
+* the same at 10 nA, and the swing
+alterparam iin=1e-8
+reset
+op
+let tmp = v(iin)
+set iin_g_10n = $&tmp
+alterparam d_gin2=0
+alterparam d_ging=1
+reset
+dc vdrn2 0 0.4 0.01
+let iin_swing_10n_uv = 1e6*abs(v(iin)[40] - v(iin)[0])
+let iin_branch_10n_uv = 1e6*abs(v(iin)[0] - $iin_g_10n)
+print iin_swing_10n_uv iin_branch_10n_uv
+
+* transient at 500 nA, the drain sources parked
+alterparam iin=5e-7
+alterparam rdrn=1e15
+reset
+tran 1n 12.6u 0 5n
+let half = v(vdda)[0]/2
+meas tran t_rst_off when v(rst1)=$&half fall=1
+meas tran t_gin1_on when v(gin1)=$&half fall=1
+meas tran t_gin1_off when v(gin1)=$&half rise=1
+meas tran t_gin2_on when v(gin2)=$&half fall=1
+meas tran t_gin2_off when v(gin2)=$&half rise=1
+meas tran t_grf1_on when v(grf1)=$&half fall=1
+meas tran t_grf1_off when v(grf1)=$&half rise=1
+meas tran t_grf2_on when v(grf2)=$&half fall=1
+meas tran t_grf2_off when v(grf2)=$&half rise=1
+
+* capacitors from the Iin ramps, ramp current at 0.275 V against 0.1 V
+meas tran t_c1a when v(c1)=0.05 rise=1
+meas tran t_c1b when v(c1)=0.15 rise=1
+meas tran t_c1c when v(c1)=0.25 rise=1
+meas tran t_c1d when v(c1)=0.3 rise=1
+let cap1 = 5e-7*(t_c1b - t_c1a)/0.1
+let iin_ramp_err_pct = 100*(0.05/(t_c1d - t_c1c)/(0.1/(t_c1b - t_c1a)) - 1)
+meas tran v_c2a find v(c2) at=2.4u
+meas tran v_c2b find v(c2) at=2.55u
+let cap2 = 5e-7*0.15e-6/(v_c2b - v_c2a)
+let c1_pf = 1e12*cap1
+let c2_pf = 1e12*cap2
+print c1_pf c2_pf iin_ramp_err_pct
+
+* Iref ramp on C1
+meas tran t_r1a when v(c1)=0.05 rise=2
+meas tran t_r1b when v(c1)=0.15 rise=2
+meas tran t_r1c when v(c1)=0.25 rise=2
+meas tran t_r1d when v(c1)=0.3 rise=2
+let iref_ramp_err_pct = 100*(0.05/(t_r1d - t_r1c)/(0.1/(t_r1b - t_r1a)) - 1)
+let iref_ramp_na = 1e9*cap1*0.1/(t_r1b - t_r1a)
+print iref_ramp_err_pct iref_ramp_na
+
+* injection, ramps extrapolated to the gate crossing VDDA/2
+let tq = t_rst_off - 20n
+meas tran v_q_rst1_off_a find v(c1) at=$&tq
+let tq = t_rst_off + 200n
+meas tran v_q_rst1_off_b find v(c1) at=$&tq
+let q_rst1_off_fc = 1e15*cap1*(v_q_rst1_off_b - v_q_rst1_off_a)
+let tq = t_rst_off - 20n
+meas tran v_q_rst2_off_a find v(c2) at=$&tq
+let tq = t_rst_off + 200n
+meas tran v_q_rst2_off_b find v(c2) at=$&tq
+let q_rst2_off_fc = 1e15*cap2*(v_q_rst2_off_b - v_q_rst2_off_a)
+let tq = t_gin1_on - 20n
+meas tran v_q_gin1_on_a find v(c1) at=$&tq
+let tq = t_gin1_on + 100n
+meas tran v_q_gin1_on_b find v(c1) at=$&tq
+let tq = t_gin1_on + 300n
+meas tran v_q_gin1_on_c find v(c1) at=$&tq
+let q_gin1_on_fc = 1e15*cap1*((v_q_gin1_on_b*300 - v_q_gin1_on_c*100)/200 - v_q_gin1_on_a)
+let tq = t_gin1_off - 300n
+meas tran v_q_gin1_off_a find v(c1) at=$&tq
+let tq = t_gin1_off - 100n
+meas tran v_q_gin1_off_b find v(c1) at=$&tq
+let tq = t_gin1_off + 100n
+meas tran v_q_gin1_off_c find v(c1) at=$&tq
+let q_gin1_off_fc = 1e15*cap1*(v_q_gin1_off_c - (v_q_gin1_off_b*300 - v_q_gin1_off_a*100)/200)
+let tq = t_gin2_on - 20n
+meas tran v_q_gin2_on_a find v(c2) at=$&tq
+let tq = t_gin2_on + 50n
+meas tran v_q_gin2_on_b find v(c2) at=$&tq
+let tq = t_gin2_on + 150n
+meas tran v_q_gin2_on_c find v(c2) at=$&tq
+let q_gin2_on_fc = 1e15*cap2*((v_q_gin2_on_b*150 - v_q_gin2_on_c*50)/100 - v_q_gin2_on_a)
+let tq = t_gin2_off - 150n
+meas tran v_q_gin2_off_a find v(c2) at=$&tq
+let tq = t_gin2_off - 50n
+meas tran v_q_gin2_off_b find v(c2) at=$&tq
+let tq = t_gin2_off + 100n
+meas tran v_q_gin2_off_c find v(c2) at=$&tq
+let q_gin2_off_fc = 1e15*cap2*(v_q_gin2_off_c - (v_q_gin2_off_b*150 - v_q_gin2_off_a*50)/100)
+let tq = t_grf1_on - 20n
+meas tran v_q_grf1_on_a find v(c1) at=$&tq
+let tq = t_grf1_on + 200n
+meas tran v_q_grf1_on_b find v(c1) at=$&tq
+let tq = t_grf1_on + 600n
+meas tran v_q_grf1_on_c find v(c1) at=$&tq
+let q_grf1_on_fc = 1e15*cap1*((v_q_grf1_on_b*600 - v_q_grf1_on_c*200)/400 - v_q_grf1_on_a)
+let tq = t_grf1_off - 600n
+meas tran v_q_grf1_off_a find v(c1) at=$&tq
+let tq = t_grf1_off - 200n
+meas tran v_q_grf1_off_b find v(c1) at=$&tq
+let tq = t_grf1_off + 100n
+meas tran v_q_grf1_off_c find v(c1) at=$&tq
+let q_grf1_off_fc = 1e15*cap1*(v_q_grf1_off_c - (v_q_grf1_off_b*600 - v_q_grf1_off_a*200)/400)
+let tq = t_grf2_on - 20n
+meas tran v_q_grf2_on_a find v(c2) at=$&tq
+let tq = t_grf2_on + 200n
+meas tran v_q_grf2_on_b find v(c2) at=$&tq
+let tq = t_grf2_on + 600n
+meas tran v_q_grf2_on_c find v(c2) at=$&tq
+let q_grf2_on_fc = 1e15*cap2*((v_q_grf2_on_b*600 - v_q_grf2_on_c*200)/400 - v_q_grf2_on_a)
+let tq = t_grf2_off - 600n
+meas tran v_q_grf2_off_a find v(c2) at=$&tq
+let tq = t_grf2_off - 200n
+meas tran v_q_grf2_off_b find v(c2) at=$&tq
+let tq = t_grf2_off + 100n
+meas tran v_q_grf2_off_c find v(c2) at=$&tq
+let q_grf2_off_fc = 1e15*cap2*(v_q_grf2_off_c - (v_q_grf2_off_b*600 - v_q_grf2_off_a*200)/400)
+print q_rst1_off_fc q_rst2_off_fc q_gin1_on_fc q_gin1_off_fc q_gin2_on_fc q_gin2_off_fc
+print q_grf1_on_fc q_grf1_off_fc q_grf2_on_fc q_grf2_off_fc
+
+* IIN at the SIN edges, peak within 200 ns and the value 200 ns later
+let iin_uv = 1e6*(v(iin) - v(iin)[0])
+let tq = t_gin1_on - 20n
+meas tran v_on_a find iin_uv at=$&tq
+let tq = t_gin1_on + 200n
+meas tran v_on_b find iin_uv at=$&tq
+let t1 = t_gin1_on
+let t2 = t_gin1_on + 200n
+meas tran v_on_max max iin_uv from=$&t1 to=$&t2
+meas tran v_on_min min iin_uv from=$&t1 to=$&t2
+let tq = t_gin1_off - 20n
+meas tran v_off_a find iin_uv at=$&tq
+let tq = t_gin1_off + 200n
+meas tran v_off_b find iin_uv at=$&tq
+let t1 = t_gin1_off
+let t2 = t_gin1_off + 200n
+meas tran v_off_max max iin_uv from=$&t1 to=$&t2
+meas tran v_off_min min iin_uv from=$&t1 to=$&t2
+let iin_on_peak_uv = max(v_on_max - v_on_a, v_on_a - v_on_min)
+let iin_on_uv = abs(v_on_b - v_on_a)
+let iin_off_peak_uv = max(v_off_max - v_off_a, v_off_a - v_off_min)
+let iin_off_uv = abs(v_off_b - v_off_a)
+print iin_on_peak_uv iin_on_uv iin_off_peak_uv iin_off_uv
+
+* leakage, C1 held for 5 us and C2 for 2.5 us
+meas tran v_leak1_a find v(c1) at=7.6u
+meas tran v_leak1_b find v(c1) at=12.6u
+meas tran v_leak2_a find v(c2) at=10.1u
+meas tran v_leak2_b find v(c2) at=12.6u
+let leak_c1_fc = 1e15*cap1*(v_leak1_b - v_leak1_a)
+let leak_c2_fc = 2e15*cap2*(v_leak2_b - v_leak2_a)
+let hold_c1_v = v_leak1_a
+let hold_c2_v = v_leak2_a
+print leak_c1_fc leak_c2_fc hold_c1_v hold_c2_v
+
+* SIN edges at 10 nA
+alterparam iin=1e-8
+reset
+tran 1n 2.3u 0 5n
+let half = v(vdda)[0]/2
+meas tran t_rst_off_10n when v(rst1)=$&half fall=1
+meas tran t_gin1_on_10n when v(gin1)=$&half fall=1
+meas tran t_gin1_off_10n when v(gin1)=$&half rise=1
+let iin_uv = 1e6*(v(iin) - v(iin)[0])
+let tq = t_gin1_on_10n - 20n
+meas tran v_on_10n_a find iin_uv at=$&tq
+let tq = t_gin1_on_10n + 200n
+meas tran v_on_10n_b find iin_uv at=$&tq
+let t1 = t_gin1_on_10n
+let t2 = t_gin1_on_10n + 200n
+meas tran v_on_10n_max max iin_uv from=$&t1 to=$&t2
+meas tran v_on_10n_min min iin_uv from=$&t1 to=$&t2
+let tq = t_gin1_off_10n - 20n
+meas tran v_off_10n_a find iin_uv at=$&tq
+let tq = t_gin1_off_10n + 200n
+meas tran v_off_10n_b find iin_uv at=$&tq
+let t1 = t_gin1_off_10n
+let t2 = t_gin1_off_10n + 200n
+meas tran v_off_10n_max max iin_uv from=$&t1 to=$&t2
+meas tran v_off_10n_min min iin_uv from=$&t1 to=$&t2
+let iin_on_peak_10n_uv = max(v_on_10n_max - v_on_10n_a, v_on_10n_a - v_on_10n_min)
+let iin_on_10n_uv = abs(v_on_10n_b - v_on_10n_a)
+let iin_off_peak_10n_uv = max(v_off_10n_max - v_off_10n_a, v_off_10n_a - v_off_10n_min)
+let iin_off_10n_uv = abs(v_off_10n_b - v_off_10n_a)
+print iin_on_peak_10n_uv iin_on_10n_uv iin_off_peak_10n_uv iin_off_10n_uv
+.endc
+
+.end

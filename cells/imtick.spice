@@ -1,0 +1,79 @@
+* ------------------------------------------------------------------------------
+* imtick.spice  top level of the converter
+* ------------------------------------------------------------------------------
+* The leaf blocks and the kit's cells are included by the deck, and so is the
+* model imtick_logic (d_cosim) that points at the compiled control logic.
+.subckt imtick VDDA VDDD VSS IIN IREF CLK RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID
+
+* ================================================================ analog core
+XBIAS  IREF VBP VCP VBN VCG VBW VDDA VSS imtick_bias
+XREF   VBP VCP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREFO VDDA VSS imtick_reference
+XSTEER IIN IREFO C1 C2 GIN1 GIN2 GING GRF1 GRF2 GRFG RST1 RST2 VCG VDDA VSS imtick_steering
+XCAP   C1 C2 VSS imtick_capacitors
+XCOMP  C2 C1 DIR EN COMPOUT VBN VDDA VSS imtick_comparator
+XLATCH COMPOUT EVENTPULSE VBW VDDA VSS imtick_oneshot
+XPED   FIRE PEDESTALPULSE VBW VDDA VSS imtick_oneshot
+
+* wire loads
+* Estimated from the floor plan: the capacitor nets run across the array to the
+* steering and the comparator; bias nets run to two or three blocks.
+CW_C1      C1            VSS 25f
+CW_C2      C2            VSS 25f
+CW_IREFO   IREFO         VSS 8f
+CW_VBP     VBP           VSS 15f
+CW_VCP     VCP           VSS 15f
+CW_VBN     VBN           VSS 12f
+CW_VBW     VBW           VSS 12f
+CW_VCG     VCG           VSS 8f
+CW_COMP    COMPOUT       VSS 3f
+CW_EVENT   EVENTPULSE    VSS 3f
+CW_PED     PEDESTALPULSE VSS 3f
+CW_IIN     IIN           VSS 10f
+
+* ================================================================ crossings
+* pins into the logic
+XBCLK   CLK_B   CLK           VDDD VSS sg13g2_buf_1
+XBRST   RST_B   RST_N         VDDD VSS sg13g2_buf_1
+XBEVENT EVENT_B EVENTPULSE    VDDD VSS sg13g2_buf_1
+XBPED   PED_B   PEDESTALPULSE VDDD VSS sg13g2_buf_1
+
+* logic to the analog gates, buffered on VDDA
+XBGIN1 GIN1 GIN1_L VDDA VSS sg13g2_buf_1
+XBGIN2 GIN2 GIN2_L VDDA VSS sg13g2_buf_1
+XBGING GING GING_L VDDA VSS sg13g2_buf_1
+XBGRF1 GRF1 GRF1_L VDDA VSS sg13g2_buf_1
+XBGRF2 GRF2 GRF2_L VDDA VSS sg13g2_buf_1
+XBGRFG GRFG GRFG_L VDDA VSS sg13g2_buf_1
+XBRST1 RST1 RST1_L VDDA VSS sg13g2_buf_1
+XBRST2 RST2 RST2_L VDDA VSS sg13g2_buf_1
+XBDIR  DIR  DIR_L  VDDA VSS sg13g2_buf_1
+XBEN   EN   EN_L   VDDA VSS sg13g2_buf_1
+XBFIRE FIRE FIRE_L VDDA VSS sg13g2_buf_1
+
+* gate wiring
+CW_GIN1 GIN1 VSS 3f
+CW_GIN2 GIN2 VSS 3f
+CW_GING GING VSS 3f
+CW_GRF1 GRF1 VSS 3f
+CW_GRF2 GRF2 VSS 3f
+CW_GRFG GRFG VSS 3f
+CW_RST1 RST1 VSS 3f
+CW_RST2 RST2 VSS 3f
+CW_DIR  DIR  VSS 3f
+CW_EN   EN   VSS 3f
+CW_FIRE FIRE VSS 3f
+
+* ================================================================ logic
+AIN [CLK_B RST_B EVENT_B PED_B] [clk_d rst_d event_d pedestal_d] imtick_into_logic
+ALOGIC [clk_d rst_d event_d pedestal_d]
++ [gin1_d gin2_d ging_d grf1_d grf2_d grfg_d rst1_d rst2_d dir_d en_d fire_d
++  dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d valid_d] imtick_logic
+AOUT [gin1_d gin2_d ging_d grf1_d grf2_d grfg_d rst1_d rst2_d dir_d en_d fire_d
++  dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d valid_d]
++ [GIN1_L GIN2_L GING_L GRF1_L GRF2_L GRFG_L RST1_L RST2_L DIR_L EN_L FIRE_L
++  DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID] imtick_out_of_logic
+.model imtick_into_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
+.model imtick_out_of_logic dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
++ input_load=1f t_rise=1n t_fall=1n
+.ends imtick

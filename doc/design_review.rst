@@ -1,0 +1,152 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  faults found in the plan, and their cover
+.. ----------------------------------------------------------------------------
+
+===========================
+imtick design review record
+===========================
+
+1. Scope
+========
+
+The plan of the converter was reviewed by hand calculation against the
+specification and its locked limits, with no simulation. Each finding below
+was worked through a concrete failing case, and the plan was fixed before the
+first circuit. The last column names the test or run that covers the fix, or
+says that it is pending and why.
+
+2. Findings
+===========
+
+The findings, their severity, the fix and their cover are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - Capacitor corners read backwards. The wcs capacitor (1.65 pF, 0.31 V
+       swing, 75.8 mV/us ramp) sits on ss_1v08_0c and the bcs one (1.35 pF,
+       0.395 V with overshoot, lowest steering VGS) on ff_1v32_70c.
+     - serious
+     - Headroom restated at both corners. Pedestal sized at 75.8 mV/us. The
+       comparator bench runs at each corner's own ramp up to 0.395 V.
+     - Steering bench (drain 0 to 0.40 V at every corner). Comparator bench at
+       0.395 V common mode at ff_1v32_70c.
+   * - 2
+     - Photodiode pin on the common source of the Iin pair. A 3.1 mV
+       threshold step at the SIN edge moves 4 pF by 3.1 mV (25 LSB).
+     - fatal for code_error_mismatch
+     - Common-gate pMOS cascode on VCG between IIN and the pair. IIN may move
+       at most 60 uV.
+     - Steering bench (IIN movement over the SIN edge and the C1 swing at
+       every corner). Accuracy at 125 nA in the mismatch run.
+   * - 3
+     - The error budget did not close at 480 nA (8.6 LSB), and shot noise was
+       missing.
+     - serious
+     - Budget per input at 10 nA and 480 nA. Noise is a separate estimate.
+     - Accuracy at 480 nA at both extreme corners. The per-share print of the
+       model is pending, because the model is not built yet.
+   * - 4
+     - The trim read full scale where the code clips, and fitted a straight
+       line to a 1/Iref curve.
+     - serious
+     - Codes at 400 nA at trim codes 8 and 24, 1/code interpolated, clamped
+       to 0..31 and flagged, chosen code and its neighbour converted.
+     - Trim bench. Trim test with the bench reference scaled by -8 % and +8 %.
+   * - 5
+     - One one-shot served the latch and the pedestal, so an SREF event 3 ns
+       before an edge retriggered it about 1 ns after its last pulse.
+     - serious
+     - A second one-shot of the same design, fired only by the logic, makes
+       both pedestals.
+     - RTL test with events 0, 2, 5, 10 and 20 ns before an edge in SREF and
+       X2(0). One-shot bench (width for triggers 0 to 50 ns after a pulse).
+   * - 6
+     - Nothing ended an over-range frame, and a stuck comparator hung it.
+     - serious
+     - SREF ends at its fifth counted edge (code 1023). A third edge in one VT
+       and X2 ends the conversion. Edge 36 forces EXIT.
+     - RTL test at 600 nA, 1 uA and 2 uA and with the comparator never firing
+       in each armed state. Latency bench at 600 nA.
+   * - 7
+     - DOUT and VALID came only at frame end, and VALID only on a changed code.
+     - serious
+     - DOUT is loaded and VALID is high for one cycle at the EXIT edge of
+       every frame. Latency is counted from the CLEAR edge to VALID.
+     - Latency bench. RTL test (one VALID per frame).
+   * - 8
+     - A direction swap at the preamp inputs lets the latch fire at once at
+       the start of X2, after the VT pulse left the preamp saturated.
+     - serious
+     - DIR swaps the preamp outputs into the latch, changes only while the
+       latch is held reset, and the latch is rearmed after the pulse.
+     - Comparator bench (rearm after reversed inputs of 83 mV and 22 mV).
+   * - 9
+     - The power deck with the logic on transistors and the analog ramps would
+       take about 40 minutes.
+     - serious
+     - The power bench adds VDDD of the logic alone on kit transistors, under
+       a fixed full-scale stimulus, to VDDA of the cosimulated converter.
+     - Power bench. CPU time of each bench recorded in the README.
+   * - 10
+     - The logic takes 1.6 to 2.0 uW, not 0.96 uW.
+     - minor
+     - Power table updated to 7.6 uW.
+     - Power bench.
+
+3. Second review
+================
+
+A second reading of the plan and the specification, with no simulation, gave
+three more cases. Each is listed in the following table with what the project
+did about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 11
+     - The trim removes the reference mirror's threshold-induced error at
+       27 C only. That error scales with gm/I, which falls by 10 to 12.5 %
+       from 27 C to 70 C, while the trim units keep their ratio. A 3 % mirror
+       error then moves the gain by about 0.3 %, some 3 LSB at 480 nA, which
+       the error budget's 0.8 LSB drift share does not hold.
+     - serious
+     - The budget needs a term for it, and the mirror chain a 3-sigma
+       threshold-induced error of about 0.5 % or less.
+     - Open. A reference run with mismatch at 0 C and 70 C after the 27 C
+       trim is not written yet; the case stands in signoff/pending.
+   * - 12
+     - A bench that trims at the corner's own supply hides the supply drift
+       of the reference, which a part trimmed at 1.2 V then shows.
+     - serious
+     - The convert, accuracy and latency benches, with each mismatch sample,
+       trim at 1.2 V and 27 C and then move both supply and temperature to
+       the corner with the trim code held.
+     - Convert, accuracy and latency benches (the production trim sets
+       1.2 V and 27 C before its runs).
+   * - 13
+     - The conversion_cycles row cannot exceed 36, because a forced exit
+       still ends with DOUT and VALID. An aborted conversion with a wrong
+       code therefore passes it, and the five accuracy inputs may never
+       reach the third counted edge.
+     - serious
+     - The latency bench runs inputs whose SREF event falls 10 ns after the
+       second and the third counted edge, found from a 250 nA probe run at
+       the corner, and 600 nA. Two project rows judge its codes: every
+       in-range code within 6 LSB of ideal, and 1023 at 600 nA.
+     - Latency bench, rows latency_code_error and overrange_code of the
+       project's configuration.

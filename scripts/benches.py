@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# benches.py  whole-converter benches run by sign-off
+# ------------------------------------------------------------------------------
+"""Command benches of the whole converter. Each one reads the corner from the
+environment that sign-off sets, simulates with batch ngspice runs, and prints its
+figures as 'name = number'."""
+
+import argparse
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import converter
+import spice_run
+import trim
+
+CONVERT_CURRENT = 250e-9
+ACCURACY_CURRENTS = (10e-9, 125e-9, 250e-9, 375e-9, 480e-9)
+FULL_SCALE_CHECK = 480e-9
+POWER_CURRENT = 500e-9
+PROBE_CURRENT = 250e-9
+OVER_RANGE_CURRENT = 600e-9
+LONGEST_EDGES = (2, 3)          # the counted edge that the SREF event follows
+LATE_EVENT = 10e-9              # how far past that edge the event falls
+LOGIC_WINDOW = 8e-6
+
+
+def environment():
+    try:
+        return (pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as missing:
+        raise SystemExit(f"benches.py runs under signoff, which sets {missing}")
+
+
+def report(**figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def trimmed(bench):
+    result = trim.production_trim(bench)
+    report(trim_code=result.code, trim_clamped=int(result.clamped), trim_estimate=result.estimate)
+    return result.code
+
+
+# ------------------------------------------------------------------ benches
+def convert(bench, vdd, temp):
+    code = trimmed(bench)
+    bench.conditions(vdd, temp)
+    done = bench.convert(CONVERT_CURRENT, code)
+    report(code=done.code, error_lsb=abs(done.error), signed_error_lsb=done.error, cycles=done.cycles)
+
+
+def accuracy(bench, vdd, temp):
+    code = trimmed(bench)
+    bench.conditions(vdd, temp)
+    done = [bench.convert(current, code) for current in ACCURACY_CURRENTS]
+    for one in done:
+        report(**{f"code_{round(one.current * 1e9)}n": one.code, f"error_{round(one.current * 1e9)}n_lsb": one.error})
+    error, _ = converter.worst([one.error for one in done])
+    report(code_error_lsb=abs(error), cycles_max=max(one.cycles for one in done))
+
+
+def latency(bench, vdd, temp):
+    """Cycles from the CLEAR edge to VALID for the inputs with the longest
+    sequences. An input whose SREF event falls just after a rising edge makes
+    TV(0) last nearly a cycle more, the longest sequence that an in-range input
+    can take; the 250 nA probe run measures where the event falls at this corner.
+    Each in-range code must also be right, since a forced exit still gives VALID
+    in time, and 600 nA must give the overflow code."""
+    code = trimmed(bench)
+    bench.conditions(vdd, temp)
+    probe = bench.convert(PROBE_CURRENT, code)
+    lag = sref_lag(bench, probe)
+    report(sref_lag_ns=lag * 1e9)
+    gain = probe.code / converter.ideal_code(PROBE_CURRENT)
+    done = [bench.convert(current, code) for current in longest_currents(lag, gain)]
+    over = bench.convert(OVER_RANGE_CURRENT, code)
+    for one in [*done, over]:
+        label = f"{one.current * 1e9:.4g}n".replace(".", "p")
+        report(**{f"cycles_{label}": one.cycles, f"code_{label}": one.code})
+    error, _ = converter.worst([one.error for one in done])
+    report(cycles_max=max(one.cycles for one in [probe, *done, over]), code_error_lsb=abs(error),
+           overrange_deficit=converter.FULL_CODE - over.code)
+
+
+def sref_lag(bench, probe):
+    """Time from the SREF edge to the first event, less the ramp time that the
+    code stands for: the pedestal, the comparator delay and the pulse width."""
+    time, event = bench.frame_vectors("xdut.event_b")
+    start = converter.CLEAR_EDGE + 2 * converter.PERIOD
+    falling = [moment for moment in converter.edges(time, event, bench.vdd / 2)[1] if moment > start]
+    if not falling:
+        raise spice_run.SimulationError("no comparator event after the SREF edge")
+    return falling[0] - start - converter.PERIOD * probe.code / 256
+
+
+def longest_currents(lag, gain, after=LATE_EVENT):
+    """Inputs whose SREF event falls `after` past the second and the third
+    counted edge, at the gain that the trimmed converter has."""
+    return [(edge + (after - lag) / converter.PERIOD) * converter.IREF / gain
+            for edge in LONGEST_EDGES]
+
+
+def full_scale(bench, vdd, temp):
+    bench.conditions(trim.TRIM_VDD, trim.TRIM_TEMP)
+    untrimmed = bench.convert(FULL_SCALE_CHECK, 16)
+    code = trimmed(bench)
+    done = bench.convert(FULL_SCALE_CHECK, code)
+    report(fs_code=done.code, fs_error_lsb=abs(done.error), fs_signed_error_lsb=done.error,
+           fs_untrimmed_lsb=untrimmed.error)
+
+
+def power(bench, vdd, temp):
+    bench.conditions(vdd, temp)
+    done = bench.convert(POWER_CURRENT, 16, whole_frame=True)
+    time, supply, event, pedestal = bench.frame_vectors("i(vdda)", "xdut.event_b", "xdut.ped_b")
+    start, stop = converter.CLEAR_EDGE, converter.CLEAR_EDGE + converter.FRAME_EDGES * converter.PERIOD
+    # the supply source's branch current is negative when it delivers power
+    analog = -converter.average(time, supply, start, stop) * vdd
+    stimulus = {"event": converter.edges(time, event, vdd / 2), "pedestal": converter.edges(time, pedestal, vdd / 2)}
+    logic = logic_power(bench, vdd, stimulus, start, start + LOGIC_WINDOW)
+    report(code=done.code, analog_uw=analog * 1e6, logic_uw=logic * 1e6, total_uw=(analog + logic) * 1e6,
+           logic_window_us=LOGIC_WINDOW * 1e6)
+
+
+def pulse_train(rising, falling, vdd, edge=0.2e-9):
+    """PWL points of a pulse train with the given edges, low at time zero."""
+    points = [(0.0, 0.0)]
+    for moment, level in sorted([(t, vdd) for t in rising] + [(t, 0.0) for t in falling]):
+        points += [(moment - edge / 2, vdd - level), (moment + edge / 2, level)]
+    return " ".join(f"{moment:.5e} {level:g}" for moment, level in points)
+
+
+def logic_power(bench, vdd, stimulus, start, stop):
+    """VDDD of the synthesised logic on kit transistors, replaying the EVENT and
+    PEDESTAL pulses of the full-scale frame. The 489 kit cells cost about 40 s of
+    CPU for each microsecond, so only the frame's first cycles are simulated:
+    CLEAR, SIN, SREF and the first iterations, whose clock load is that of every
+    later cycle."""
+    gates = converter.ROOT / "build/logic/imtick_control_gates.spice"
+    if not gates.is_file():
+        raise FileNotFoundError(f"{gates} is missing: run make logic-gates")
+    ports = gates.read_text().split(".subckt imtick_control ", 1)[1].split("\n", 1)[0].split()
+    outputs = [port for port in ports[:-2] if port not in ("CLK", "RST_N", "EVENT", "PEDESTAL")]
+    folder = bench.folder / "logic_power"
+    folder.mkdir(exist_ok=True)
+    (folder / "run.sp").write_text("\n".join([
+        "* imtick control logic on kit cells",
+        f".include {bench.header}",
+        f".include {bench.stdcells}",
+        f".include {gates}",
+        "* the trapezoidal rule at reltol 1e-3: gear stalled on the clock edges of",
+        "* the gates, and the converter's reltol would only slow this logic-only run",
+        ".option reltol=1e-3 method=trap",
+        f".param vdd={vdd}",
+        "VDDD vddd 0 {vdd}",
+        "VCLK clk_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)",
+        "RCLK clk_source CLK 1k",
+        "VRST rst_source 0 pwl(0 {vdd} 20n {vdd} 21n 0 0.2u 0 0.201u {vdd})",
+        "RRST rst_source RST_N 1k",
+        f"VEVENT EVENT 0 pwl({pulse_train(*stimulus['event'], vdd)})",
+        f"VPED PEDESTAL 0 pwl({pulse_train(*stimulus['pedestal'], vdd)})",
+        f"XLOGIC {' '.join(ports[:-2])} vddd 0 imtick_control",
+        *(f"C{port} {port} 0 3f" for port in outputs),
+        ".control",
+        f"tran 5n {stop} 0 100n",
+        "wrdata run.txt i(vddd)",
+        ".endc",
+        ".end", ""]))
+    vectors = spice_run.run(folder, "run.sp", "run.txt", ["time", "i(vddd)"], bench.log)
+    return -converter.average(vectors["time"], vectors["i(vddd)"], start, stop) * vdd
+
+
+BENCHES = {"convert": convert, "accuracy": accuracy, "latency": latency, "trim": full_scale, "power": power}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args()
+    folder, header, netlist, vdd, temp = environment()
+    with open(folder / "ngspice.log", "w") as log:
+        bench = converter.Converter(folder, header, netlist, log)
+        BENCHES[args.bench](bench, vdd, temp)
+        report(conversions=bench.runs, spice_retries=bench.retries)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,269 @@
+# ------------------------------------------------------------------------------
+# converter.py  whole-converter conversions on transistors
+# ------------------------------------------------------------------------------
+"""Conversions of the whole transistor-level converter, and the few measurements
+that are taken from their waveforms."""
+
+import dataclasses
+import math
+import os
+import pathlib
+import sys
+import tomllib
+
+import numpy
+
+import spice_run
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "imtick.limits.toml"
+CONFIGURATION = ROOT / "signoff" / "imtick.toml"
+LEAF_CELLS = ("imtick_steering", "imtick_capacitors", "imtick_comparator",
+              "imtick_oneshot", "imtick_bias", "imtick_reference")
+
+# ----------------------------------------------------------------- constants
+PERIOD = 1e-6
+CLEAR_EDGE = 0.5e-6            # first rising clock edge after reset, in frame.spice
+FRAME_EDGES = 37
+IREF = 125e-9
+BITS = 10
+FULL_CODE = 2 ** BITS - 1
+
+
+def ideal_code(current, reference=IREF):
+    """256 Iin / Iref: the code of a perfect converter, before quantisation."""
+    if not reference > 0:
+        raise ValueError(f"reference current {reference!r} must be positive")
+    return 256.0 * current / reference
+
+
+# ------------------------------------------------------------- measurements
+def crossing(time, signal, level, after=0.0):
+    """First time after `after` at which signal rises through level, interpolated.
+    None when it never does."""
+    time, signal = numpy.asarray(time, float), numpy.asarray(signal, float)
+    if time.shape != signal.shape or time.ndim != 1 or len(time) < 2:
+        raise ValueError("time and signal must be equal one-dimensional arrays of two or more points")
+    if not numpy.all(numpy.isfinite(signal)) or numpy.any(numpy.diff(time) < 0):
+        raise ValueError("signal has a non-finite value or time runs backwards")
+    above = signal >= level
+    for index in numpy.flatnonzero(~above[:-1] & above[1:]):
+        t0, t1, v0, v1 = time[index], time[index + 1], signal[index], signal[index + 1]
+        moment = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if moment > after:
+            return float(moment)
+    return None
+
+
+def read_code(time, valid, bits, supply):
+    """The code on DOUT (bits[0] = DOUT0) and the time of VALID's first rise.
+    Each bit is read half a nanosecond after VALID crosses half the supply."""
+    moment = crossing(time, valid, supply / 2)
+    if moment is None:
+        raise ValueError("VALID never rose")
+    if len(bits) != BITS:
+        raise ValueError(f"{len(bits)} DOUT bits given, {BITS} needed")
+    sample = min(moment + 0.5e-9, time[-1])
+    code = 0
+    for weight, bit in enumerate(bits):
+        level = float(numpy.interp(sample, time, bit))
+        if not math.isfinite(level) or supply * 0.2 < level < supply * 0.8:
+            raise ValueError(f"DOUT{weight} is at {level:.3g} V when VALID rises, neither low nor high")
+        code |= (level > supply / 2) << weight
+    return code, moment
+
+
+def cycles_to_valid(valid_time, clear_edge=CLEAR_EDGE, period=PERIOD):
+    """Clock cycles from the CLEAR edge until VALID is up, counting a started
+    cycle as whole. VALID rises on the falling edge after the EXIT edge."""
+    if valid_time is None or valid_time <= clear_edge:
+        raise ValueError("VALID must rise after the CLEAR edge")
+    return int(math.ceil((valid_time - clear_edge) / period - 1e-3))
+
+
+def edges(time, signal, level):
+    """(rising, falling) times at which signal crosses level, interpolated."""
+    time, signal = numpy.asarray(time, float), numpy.asarray(signal, float)
+    if time.shape != signal.shape or time.ndim != 1 or len(time) < 2 or not numpy.all(numpy.isfinite(signal)):
+        raise ValueError("time and signal must be equal finite one-dimensional arrays")
+    above = signal >= level
+    found = ([], [])
+    for index in numpy.flatnonzero(above[:-1] != above[1:]):
+        t0, t1, v0, v1 = time[index], time[index + 1], signal[index], signal[index + 1]
+        found[0 if above[index + 1] else 1].append(float(t0 + (level - v0) * (t1 - t0) / (v1 - v0)))
+    return found
+
+
+def average(time, signal, start, stop):
+    """Mean of signal from start to stop, by the trapezoid rule on its own time points."""
+    time, signal = numpy.asarray(time, float), numpy.asarray(signal, float)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise ValueError(f"the window {start:g} to {stop:g} s is not inside the run")
+    inside = (time > start) & (time < stop)
+    points = numpy.concatenate(([start], time[inside], [stop]))
+    values = numpy.interp(points, time, signal)
+    return float(numpy.sum((values[1:] + values[:-1]) * numpy.diff(points)) / 2 / (stop - start))
+
+
+def worst(values, key=abs):
+    """The value of greatest key, and its position; raises on an empty or non-finite list."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise ValueError("no finite values to choose from")
+    index = max(range(len(values)), key=lambda position: key(values[position]))
+    return values[index], index
+
+
+# ----------------------------------------------------------------- corners
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+
+
+def corners():
+    table = tomllib.loads(LIMITS.read_text())
+    return {entry["name"]: Corner(entry["name"], entry["process"], entry["vdd"], entry["temp"],
+                                  entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ"))
+            for entry in table["corner"]}
+
+
+def own_header(corner, seed=None):
+    """Model cards for a run outside sign-off, as sign-off loads them for a corner."""
+    folder = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+    end = "_mismatch" if seed else ""
+    sections = {"MOSlv": f"mos_{corner.process}{end}", "MOShv": f"mos_{corner.process}{end}",
+                "RES": f"res_{corner.res}{end}", "CAP": f"cap_{corner.cap}{end}", "HBT": f"hbt_{corner.hbt}{end}",
+                "DIO": f"dio_{corner.process if corner.process in ('ss', 'ff') else 'tt'}"}
+    lines = [f".lib {folder}/corner{name}.lib {section}" for name, section in sections.items()]
+    options = tomllib.loads(CONFIGURATION.read_text())["spice"]["options"]
+    lines += [f".option seed={seed or 1} {options}", f".temp {corner.temp}",
+              f".param vdd={corner.vdd}", f".param iref={IREF}"]
+    return "\n".join(lines) + "\n"
+
+
+# --------------------------------------------------------------- conversion
+@dataclasses.dataclass
+class Conversion:
+    current: float
+    trim: int
+    code: int
+    cycles: int
+    vdd: float
+    temp: float
+
+    @property
+    def error(self):
+        return self.code - ideal_code(self.current)
+
+
+class Converter:
+    """The whole converter on transistors. header and netlist are the files that
+    sign-off gives a command bench, or own_header() and the leaf cells.
+
+    Each conversion is a batch ngspice run of its own, because the cosimulated
+    logic keeps its own time across a reset and so cannot run a second transient
+    in one ngspice session. Every run reads the same deck and seed, so a mismatch
+    sample draws the same devices at every supply, temperature and trim code.
+    Runs at one supply and temperature must give the same bias point, and a run
+    that does not raises SimulationError."""
+
+    SAVED = ["valid", *(f"dout{weight}" for weight in range(BITS)), "i(vdda)", "xdut.event_b", "xdut.ped_b", "xdut.vbn"]
+    # Largest time step and integration method of each attempt, tried in turn.
+    # With reltol = 1e-5 (the [spice] options of the configuration) all eight
+    # conversions of a test set at tt_1v20_27c passed on the first attempt,
+    # where reltol = 1e-4 stalled in all eight with "Timestep too small" (see
+    # the failure note on the simulator stall). A stalled attempt is repeated
+    # with another largest step, which moves every time point.
+    ATTEMPTS = (("20n", "gear"), ("13n", "gear"), ("7n", "gear"))
+
+    def __init__(self, folder, header, netlist, log=None):
+        self.folder = pathlib.Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.library = ROOT / "build/logic/imtick_control_cosim.so"
+        if not self.library.is_file():
+            raise FileNotFoundError(f"{self.library} is missing: run make logic")
+        self.header, self.netlist = pathlib.Path(header), pathlib.Path(netlist)
+        self.stdcells = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+        self.log = log or sys.stdout
+        self.runs = 0
+        self.retries = 0
+        self.reference = 1.0
+        self.vdd = None
+        self.temp = None
+        self.vectors = {}
+        self.bias_points = {}
+
+    def conditions(self, vdd, temp):
+        self.vdd, self.temp = vdd, temp
+
+    def scale_reference(self, factor):
+        """Scales the bench reference drawn out of IREF, as a die with that mirror error."""
+        self.reference = factor
+
+    def deck(self, name, parameters, stop, step, method, whole_frame):
+        # The run stops once VALID is nearly high, when DOUT has settled with it,
+        # unless the whole frame is needed (the power bench).
+        halt = [] if whole_frame else [f"stop when v(valid) > {0.95 * self.vdd:.4g}"]
+        text = "\n".join([
+            f"* imtick whole converter, {name}",
+            f".include {self.header}",
+            f".option method={method}",
+            f".include {self.netlist}",
+            f".include {self.stdcells}",
+            f".include {ROOT}/cells/imtick.spice",
+            f".include {ROOT}/benches/frame.spice",
+            f".model imtick_logic d_cosim (simulation=\"{self.library}\" delay=1n)",
+            *(f".param {key}={value}" for key, value in parameters.items()),
+            ".control",
+            f"option temp={self.temp}",
+            *halt,
+            f"tran {step} {stop}",
+            "wrdata run.txt " + " ".join(self.SAVED),
+            ".endc",
+            ".end", ""])
+        folder = self.folder / name
+        folder.mkdir(exist_ok=True)
+        (folder / "run.sp").write_text(text)
+        return folder
+
+    def convert(self, current, trim, whole_frame=False):
+        if not 0 <= trim <= 31 or trim != int(trim):
+            raise ValueError(f"trim code {trim!r} is not an integer from 0 to 31")
+        if self.vdd is None:
+            raise RuntimeError("conditions() must come first")
+        self.runs += 1
+        name = f"run{self.runs:02d}_{current * 1e9:.4g}n_trim{int(trim)}_{self.vdd:g}v_{self.temp:g}c"
+        parameters = {"vdd": self.vdd, "iin": current, "trim": int(trim), "iref": IREF * self.reference}
+        for attempt, (step, method) in enumerate(self.ATTEMPTS):
+            folder = self.deck(f"{name}_try{attempt}", parameters, CLEAR_EDGE + (FRAME_EDGES + 0.1) * PERIOD,
+                               step, method, whole_frame)
+            try:
+                self.vectors = spice_run.run(folder, "run.sp", "run.txt", ["time", *self.SAVED], self.log)
+                break
+            except spice_run.SimulationError as error:
+                if "Timestep too small" not in str(error) or attempt == len(self.ATTEMPTS) - 1:
+                    raise
+                self.retries += 1
+        self.same_sample()
+        bits = [self.vectors[f"dout{weight}"] for weight in range(BITS)]
+        code, moment = read_code(self.vectors["time"], self.vectors["valid"], bits, self.vdd)
+        return Conversion(current, int(trim), code, cycles_to_valid(moment), self.vdd, self.temp)
+
+    def same_sample(self):
+        """VBN at time zero depends on neither the input nor the trim code, so it
+        repeats within 10 uV at one supply and temperature if the draw does, and a
+        new draw moves it by millivolts."""
+        point = float(self.vectors["xdut.vbn"][0])
+        first = self.bias_points.setdefault((self.vdd, self.temp), point)
+        if abs(point - first) > 10e-6:
+            raise spice_run.SimulationError(f"the bias point moved from {first} to {point} at one supply and "
+                                            "temperature, so the mismatch sample was not drawn again")
+
+    def frame_vectors(self, *names):
+        return [self.vectors[name] for name in ("time", *names)]

@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# sim.py  one trimmed conversion of the whole converter
+# ------------------------------------------------------------------------------
+"""make sim and make trim: the production trim at 27 C, then one conversion at
+the corner, on transistors."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import converter
+import trim
+
+SCALES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+HIGHEST_CURRENT = 2e-6
+
+
+def parse_current(text):
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([munp]?)A?\s*", text)
+    if not match:
+        raise ValueError(f"IIN={text!r} is not a current such as 250n or 2.5e-7")
+    value = float(match[1]) * SCALES[match[2]]
+    if not 0 <= value <= HIGHEST_CURRENT:
+        raise ValueError(f"IIN={text} is outside 0 to 2u (the input range is 0 to 500n)")
+    return value
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt_1v20_27c")
+    parser.add_argument("--current", default="250n")
+    parser.add_argument("--trim-only", action="store_true")
+    args = parser.parse_args()
+
+    known = converter.corners()
+    if args.corner not in known:
+        raise SystemExit(f"make sim: CORNER={args.corner} is not a corner; the corners are {', '.join(known)}")
+    try:
+        current = parse_current(args.current)
+    except ValueError as error:
+        raise SystemExit(f"make sim: {error}")
+    corner = known[args.corner]
+
+    folder = converter.ROOT / "build" / "sim" / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(converter.own_header(corner))
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f".include {converter.ROOT}/cells/{name}.spice\n" for name in converter.LEAF_CELLS))
+
+    with open(folder / "ngspice.log", "w") as log:
+        bench = converter.Converter(folder, header, netlist, log)
+        result = trim.production_trim(bench)
+        print(f"trim code = {result.code}" + " (clamped)" * result.clamped)
+        (converter.ROOT / "build" / "trim_code").write_text(f"{result.code}\n")
+        if args.trim_only:
+            return
+        bench.conditions(corner.vdd, corner.temp)
+        done = bench.convert(current, result.code)
+        print(f"code = {done.code}")
+        print(f"ideal = {converter.ideal_code(current):.2f}, error = {done.error:+.2f} LSB, "
+              f"cycles = {done.cycles}, {corner.name}, schematic")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,59 @@
+# ------------------------------------------------------------------------------
+# trim.py  production trim of the reference at 27 C
+# ------------------------------------------------------------------------------
+"""The production trim: the code at 400 nA at trim codes 8 and 24, 1/code
+interpolated to the trim code, clamped to 0..31, then the chosen code and its
+neighbour converted and the better kept."""
+
+import dataclasses
+import math
+
+from converter import ideal_code
+
+TRIM_CURRENT = 400e-9
+LOW, HIGH = 8, 24
+TRIM_VDD, TRIM_TEMP = 1.2, 27.0
+
+
+@dataclasses.dataclass
+class Trim:
+    code: int
+    clamped: bool
+    estimate: float
+    codes: dict
+
+
+def interpolate(low_code, high_code, target, low=LOW, high=HIGH):
+    """Trim code at which the output code reaches target. The output code goes as
+    1/Iref and Iref is linear in the trim code, so 1/code is linear in it."""
+    for value in (low_code, high_code, target):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"codes must be positive and finite, got {value!r}")
+    slope = (1 / high_code - 1 / low_code) / (high - low)
+    if slope == 0:
+        raise ValueError("the trim codes gave one output code, so the trim does not act")
+    return low + (1 / target - 1 / low_code) / slope
+
+
+def choose(estimate, lowest=0, highest=31):
+    """The nearest trim code and its neighbour on the other side of the estimate,
+    both within range, and whether the estimate had to be clamped."""
+    clamped = not lowest <= estimate <= highest
+    nearest = int(min(max(round(estimate), lowest), highest))
+    other = nearest + (1 if estimate > nearest else -1)
+    if not lowest <= other <= highest:
+        other = nearest - 1 if nearest == highest else nearest + 1
+    return nearest, other, clamped
+
+
+def production_trim(converter):
+    """Runs at 1.2 V and 27 C, and leaves the converter there."""
+    converter.conditions(TRIM_VDD, TRIM_TEMP)
+    target = ideal_code(TRIM_CURRENT)
+    codes = {trim: converter.convert(TRIM_CURRENT, trim).code for trim in (LOW, HIGH)}
+    estimate = interpolate(codes[LOW], codes[HIGH], target)
+    nearest, other, clamped = choose(estimate)
+    for trim in (nearest, other):
+        codes.setdefault(trim, converter.convert(TRIM_CURRENT, trim).code)
+    best = min((nearest, other), key=lambda trim: (abs(codes[trim] - target), trim != nearest))
+    return Trim(best, clamped, estimate, codes)

@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# trim_range.py  production trim with the bench reference off by 8 %
+# ------------------------------------------------------------------------------
+"""The production trim on transistors at tt_1v20_27c with the bench reference
+scaled by -8 % and +8 %, which puts the trim code near 31 and near 0. Each case
+runs in a process of its own. Sign-off runs it as the trim_range bench; it
+prints failures = N, the number of cases judged wrong."""
+
+import multiprocessing
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import converter
+import trim
+
+CASES = (0.92, 1.08)
+STEP_PCT = 100 / 180          # trim step of the reference, percent of Iref
+
+
+def case(factor):
+    corner = converter.corners()["tt_1v20_27c"]
+    base = pathlib.Path(os.environ.get("SIGNOFF_DIR", converter.ROOT / "build" / "trim_range"))
+    folder = base / f"reference_{factor:.2f}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(converter.own_header(corner))
+    (folder / "cells.spice").write_text("".join(f".include {converter.ROOT}/cells/{name}.spice\n" for name in converter.LEAF_CELLS))
+    with open(folder / "ngspice.log", "w") as log:
+        bench = converter.Converter(folder, folder / "header.spice", folder / "cells.spice", log)
+        bench.scale_reference(factor)
+        result = trim.production_trim(bench)
+    return factor, result
+
+
+def judge(factor, result):
+    """Misses of one case: the clamp flag must match the estimate, the code must be
+    the estimate's nearest or its neighbour, and an unclamped code must leave at most
+    half a step and one LSB at the trim current."""
+    misses = []
+    if result.clamped != (not 0 <= result.estimate <= 31):
+        misses.append(f"clamp flag {result.clamped} with estimate {result.estimate:.2f}")
+    nearest = min(max(round(result.estimate), 0), 31)
+    if abs(result.code - nearest) > 1:
+        misses.append(f"code {result.code} is not next to the estimate {result.estimate:.2f}")
+    target = converter.ideal_code(trim.TRIM_CURRENT)
+    error = result.codes[result.code] - target
+    if not result.clamped and abs(error) > target * STEP_PCT / 200 + 1:
+        misses.append(f"{error:+.1f} LSB left at 400 nA")
+    return misses
+
+
+def main():
+    with multiprocessing.Pool(len(CASES)) as pool:
+        outcomes = pool.map(case, CASES)
+    failures = 0
+    for factor, result in outcomes:
+        misses = judge(factor, result)
+        failures += bool(misses)
+        print(f"reference x {factor:.2f}: trim code {result.code}, estimate {result.estimate:.2f}, "
+              f"clamped {result.clamped}, codes {result.codes}; " + ("; ".join(misses) or "as expected"))
+    # The figure is judged by the trim_range row of the sign-off; a simulation
+    # that fails raises and ends the run with a non-zero exit.
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,269 @@
+# ------------------------------------------------------------------------------
+# test_measurements.py  known answers for the bench measurements
+# ------------------------------------------------------------------------------
+import math
+import pathlib
+import sys
+import unittest
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+
+import converter
+import sim
+import trim
+
+
+def waveforms(code, valid_at, supply=1.2, stop=40e-6, step=1e-9):
+    """VALID and DOUT as dac bridges would drive them: DOUT settles with VALID."""
+    time = numpy.arange(0.0, stop, step)
+    rise = numpy.clip((time - valid_at) / 0.2e-9, 0.0, 1.0)
+    valid = supply * rise
+    bits = [supply * rise * ((code >> weight) & 1) for weight in range(converter.BITS)]
+    return time, valid, bits
+
+
+class Crossing(unittest.TestCase):
+    def test_ramp(self):
+        time = numpy.linspace(0.0, 1.0, 11)
+        self.assertAlmostEqual(converter.crossing(time, time, 0.25), 0.25, places=12)
+        self.assertAlmostEqual(converter.crossing(time, 2 * time, 0.25), 0.125, places=12)
+
+    def test_falling_edge_is_not_a_rise(self):
+        time = numpy.linspace(0.0, 1.0, 11)
+        self.assertIsNone(converter.crossing(time, 1 - time, 0.5))
+
+    def test_after(self):
+        time = numpy.linspace(0.0, 4.0, 401)
+        square = (numpy.floor(time) % 2 == 1).astype(float)
+        self.assertAlmostEqual(converter.crossing(time, square, 0.5), 0.995, places=9)
+        self.assertAlmostEqual(converter.crossing(time, square, 0.5, after=1.5), 2.995, places=9)
+
+    def test_garbled(self):
+        with self.assertRaises(ValueError):
+            converter.crossing([0, 1, 2], [0, 1], 0.5)
+        with self.assertRaises(ValueError):
+            converter.crossing([0, 1, 2], [0, math.nan, 1], 0.5)
+        with self.assertRaises(ValueError):
+            converter.crossing([0, 2, 1], [0, 1, 2], 0.5)
+
+
+class Code(unittest.TestCase):
+    def test_known_code(self):
+        time, valid, bits = waveforms(0b1010011001, 23.503e-6)
+        code, moment = converter.read_code(time, valid, bits, 1.2)
+        self.assertEqual(code, 665)
+        # sampled each 1 ns, so the 0.2 ns edge is seen as a 1 ns ramp
+        self.assertAlmostEqual(moment, 23.5035e-6, delta=1e-12)
+
+    def test_bit_order(self):
+        time, valid, bits = waveforms(1, 10.5e-6)
+        self.assertEqual(converter.read_code(time, valid, bits, 1.2)[0], 1)
+        self.assertEqual(converter.read_code(time, valid, bits[::-1], 1.2)[0], 512)
+
+    def test_no_valid(self):
+        time, valid, bits = waveforms(5, 50e-6)
+        with self.assertRaises(ValueError):
+            converter.read_code(time, valid, bits, 1.2)
+
+    def test_bit_between_levels(self):
+        time, valid, bits = waveforms(5, 10.5e-6)
+        bits[3] = 0.5 * valid
+        with self.assertRaises(ValueError):
+            converter.read_code(time, valid, bits, 1.2)
+
+    def test_missing_bit(self):
+        time, valid, bits = waveforms(5, 10.5e-6)
+        with self.assertRaises(ValueError):
+            converter.read_code(time, valid, bits[:9], 1.2)
+
+    def test_cycles(self):
+        self.assertEqual(converter.cycles_to_valid(0.5e-6 + 23.5e-6 + 3e-9), 24)
+        self.assertEqual(converter.cycles_to_valid(0.5e-6 + 31.5e-6 + 40e-9), 32)
+        self.assertEqual(converter.cycles_to_valid(0.5e-6 + 2 * 31.5e-6 + 40e-9, period=2e-6), 32)
+        with self.assertRaises(ValueError):
+            converter.cycles_to_valid(0.4e-6)
+        with self.assertRaises(ValueError):
+            converter.cycles_to_valid(None)
+
+    def test_ideal(self):
+        self.assertAlmostEqual(converter.ideal_code(250e-9), 512.0)
+        self.assertAlmostEqual(converter.ideal_code(480e-9), 983.04)
+        with self.assertRaises(ValueError):
+            converter.ideal_code(250e-9, 0.0)
+
+
+class Edges(unittest.TestCase):
+    def test_square(self):
+        time = numpy.linspace(0.0, 4.0, 4001)
+        square = (numpy.floor(time) % 2 == 1).astype(float)
+        rising, falling = converter.edges(time, square, 0.5)
+        self.assertEqual(len(rising), 2)
+        self.assertEqual(len(falling), 2)
+        self.assertAlmostEqual(rising[0], 0.9995, places=9)
+        self.assertAlmostEqual(falling[0], 1.9995, places=9)
+        rising, falling = converter.edges(time, 1 - square, 0.5)
+        self.assertAlmostEqual(falling[0], 0.9995, places=9)
+
+    def test_average(self):
+        time = numpy.linspace(0.0, 2.0, 201)
+        self.assertAlmostEqual(converter.average(time, numpy.full_like(time, 3.0), 0.5, 1.5), 3.0)
+        self.assertAlmostEqual(converter.average(time, time, 0.0, 2.0), 1.0)
+        self.assertAlmostEqual(converter.average(time, 2 * time, 1.0, 2.0), 3.0)
+        with self.assertRaises(ValueError):
+            converter.average(time, time, 1.0, 3.0)
+        with self.assertRaises(ValueError):
+            converter.edges(time, time[:-1], 0.5)
+
+
+class Worst(unittest.TestCase):
+    def test_both_orders(self):
+        self.assertEqual(converter.worst([1.0, -3.0, 2.0]), (-3.0, 1))
+        self.assertEqual(converter.worst([2.0, 1.0, -3.0]), (-3.0, 2))
+        self.assertEqual(converter.worst([-3.0, 2.5]), (-3.0, 0))
+        self.assertEqual(converter.worst([2.5, -3.0]), (-3.0, 1))
+
+    def test_garbled(self):
+        with self.assertRaises(ValueError):
+            converter.worst([])
+        with self.assertRaises(ValueError):
+            converter.worst([1.0, math.nan])
+
+
+class Interpolation(unittest.TestCase):
+    @staticmethod
+    def code(trim_code, gain):
+        # the reference is linear in the trim code, 0.6 % a step, and the code goes as 1/Iref
+        return 819.2 * gain / (1 + 0.006 * (trim_code - 16))
+
+    def test_known_answer(self):
+        for gain, expected in ((1.0, 16.0), (1.03, 16 + 0.03 / 0.006), (0.97, 16 - 0.03 / 0.006)):
+            estimate = trim.interpolate(self.code(8, gain), self.code(24, gain), 819.2)
+            self.assertAlmostEqual(estimate, expected, places=9)
+
+    def test_swapped_codes_move_the_other_way(self):
+        estimate = trim.interpolate(self.code(24, 1.03), self.code(8, 1.03), 819.2)
+        self.assertAlmostEqual(estimate, 16 - 0.03 / 0.006, places=9)
+
+    def test_garbled(self):
+        with self.assertRaises(ValueError):
+            trim.interpolate(0, 800, 819.2)
+        with self.assertRaises(ValueError):
+            trim.interpolate(800, 800, 819.2)
+        with self.assertRaises(ValueError):
+            trim.interpolate(math.nan, 800, 819.2)
+
+    def test_choose(self):
+        self.assertEqual(trim.choose(12.3), (12, 13, False))
+        self.assertEqual(trim.choose(12.7), (13, 12, False))
+        self.assertEqual(trim.choose(-2.0), (0, 1, True))
+        self.assertEqual(trim.choose(33.0), (31, 30, True))
+        self.assertEqual(trim.choose(31.0), (31, 30, False))
+
+
+class FakeConverter:
+    """Codes of a converter whose gain is off by a known factor, with the trim acting
+    as 0.6 % a step on the reference."""
+
+    def __init__(self, gain):
+        self.gain = gain
+        self.asked = []
+
+    def conditions(self, vdd, temp):
+        self.state = (vdd, temp)
+
+    def convert(self, current, trim_code):
+        self.asked.append(trim_code)
+        code = round(converter.ideal_code(current) * self.gain / (1 + 0.006 * (trim_code - 16)))
+        return converter.Conversion(current, trim_code, min(code, 1023), 20, *self.state)
+
+
+class ProductionTrim(unittest.TestCase):
+    def test_known_gains(self):
+        for gain, expected in ((1.0, 16), (1.05, 24), (0.95, 8), (1.2, 31), (0.8, 0)):
+            fake = FakeConverter(gain)
+            result = trim.production_trim(fake)
+            self.assertLessEqual(abs(result.code - expected), 1, (gain, result))
+            self.assertEqual(fake.asked[:2], [8, 24])
+            self.assertEqual(result.clamped, gain in (1.2, 0.8))
+            self.assertEqual(fake.state, (1.2, 27.0))
+
+
+class CurrentArgument(unittest.TestCase):
+    def test_values(self):
+        self.assertAlmostEqual(sim.parse_current("250n"), 250e-9)
+        self.assertAlmostEqual(sim.parse_current("2.5e-7"), 250e-9)
+        self.assertAlmostEqual(sim.parse_current("0.6u"), 600e-9)
+
+    def test_wrong(self):
+        for text in ("abc", "-5n", "3u", "250x", ""):
+            with self.assertRaises(ValueError):
+                sim.parse_current(text)
+
+
+class FakeFrame:
+    """Event pulses of a frame: 20 ns wide, falling at the given times."""
+
+    def __init__(self, falls, vdd=1.2):
+        self.vdd = vdd
+        time = numpy.arange(0.0, 40e-6, 0.5e-9)
+        event = numpy.zeros_like(time)
+        for fall in falls:
+            event[(time > fall - 20e-9) & (time <= fall)] = vdd
+        self.vectors = {"time": time, "xdut.event_b": event}
+
+    def frame_vectors(self, *names):
+        return [self.vectors[name] for name in ("time", *names)]
+
+
+class LatencyInputs(unittest.TestCase):
+    def setUp(self):
+        import benches
+        self.benches = benches
+
+    def test_lag_known_answer(self):
+        # SREF starts at 2.5 us; code 512 stands for 2 us of ramp, so an event
+        # 2.2 us after the edge leaves a lag of 200 ns. An event before the SREF
+        # edge is not counted.
+        probe = converter.Conversion(250e-9, 16, 512, 25, 1.2, 27.0)
+        lag = self.benches.sref_lag(FakeFrame([1.6e-6, 4.7e-6, 6.0e-6]), probe)
+        self.assertAlmostEqual(lag, 200e-9, delta=1e-9)
+        lag = self.benches.sref_lag(FakeFrame([4.8e-6]), probe)
+        self.assertAlmostEqual(lag, 300e-9, delta=1e-9)
+
+    def test_no_event(self):
+        probe = converter.Conversion(250e-9, 16, 512, 25, 1.2, 27.0)
+        with self.assertRaises(Exception):
+            self.benches.sref_lag(FakeFrame([1.0e-6]), probe)
+
+    def test_currents_known_answer(self):
+        # with a 200 ns lag the event falls 10 ns after edge k at k - 0.19 of
+        # Iref; a gain of 2 halves the current, a longer lag lowers it
+        self.assertEqual(self.benches.LONGEST_EDGES, (2, 3))
+        low, high = self.benches.longest_currents(200e-9, 1.0)
+        self.assertAlmostEqual(low, 1.81 * 125e-9, delta=1e-12)
+        self.assertAlmostEqual(high, 2.81 * 125e-9, delta=1e-12)
+        self.assertAlmostEqual(self.benches.longest_currents(200e-9, 2.0)[1], 2.81 * 62.5e-9, delta=1e-12)
+        self.assertLess(self.benches.longest_currents(300e-9, 1.0)[1], high)
+
+
+if __name__ == "__main__":
+    unittest.main()
+
+
+class TrimRangeJudge(unittest.TestCase):
+    def setUp(self):
+        import trim_range
+        self.judge = trim_range.judge
+
+    def test_good_cases(self):
+        self.assertEqual(self.judge(1.08, trim.Trim(2, False, 1.6, {8: 780, 24: 850, 2: 820, 1: 825})), [])
+        self.assertEqual(self.judge(0.92, trim.Trim(31, True, 31.7, {8: 850, 24: 790, 31: 806, 30: 810})), [])
+
+    def test_misses(self):
+        self.assertEqual(len(self.judge(1.0, trim.Trim(2, True, 1.6, {2: 820}))), 1)
+        self.assertEqual(len(self.judge(1.0, trim.Trim(31, False, 33.0, {31: 819}))), 1)
+        self.assertEqual(len(self.judge(1.0, trim.Trim(5, False, 1.6, {5: 819}))), 1)
+        self.assertEqual(len(self.judge(1.0, trim.Trim(2, False, 1.6, {2: 825}))), 1)
+        self.assertEqual(len(self.judge(1.0, trim.Trim(2, False, 1.6, {2: 813}))), 1)
