@@ -288,6 +288,9 @@ let leak_c2_fc = 2e15*cap2*(v_leak2_b - v_leak2_a)
 let hold_c1_v = v_leak1_a
 let hold_c2_v = v_leak2_a
 print leak_c1_fc leak_c2_fc hold_c1_v hold_c2_v
+* the larger charge lost by either capacitor over its hold, for the row
+let leak_fc = max(abs(leak_c1_fc), abs(leak_c2_fc))
+print leak_fc
 
 * SIN edges at 10 nA
 alterparam iin=1e-8

@@ -9,6 +9,7 @@ figures as 'name = number'."""
 import argparse
 import os
 import pathlib
+import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -187,7 +188,8 @@ def main():
     with open(folder / "ngspice.log", "w") as log:
         bench = converter.Converter(folder, header, netlist, log)
         BENCHES[args.bench](bench, vdd, temp)
-        report(conversions=bench.runs, spice_retries=bench.retries)
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        report(conversions=bench.runs, spice_retries=bench.retries, cpu_s=used.ru_utime + used.ru_stime)
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ prints failures = N, the number of cases judged wrong."""
 
 import multiprocessing
 import os
+import resource
 import pathlib
 import sys
 
@@ -32,7 +33,8 @@ def case(factor):
         bench = converter.Converter(folder, folder / "header.spice", folder / "cells.spice", log)
         bench.scale_reference(factor)
         result = trim.production_trim(bench)
-    return factor, result
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return factor, result, used.ru_utime + used.ru_stime
 
 
 def judge(factor, result):
@@ -53,10 +55,11 @@ def judge(factor, result):
 
 
 def main():
-    with multiprocessing.Pool(len(CASES)) as pool:
+    # a fresh process for each case, so that each counts its own CPU time
+    with multiprocessing.Pool(len(CASES), maxtasksperchild=1) as pool:
         outcomes = pool.map(case, CASES)
     failures = 0
-    for factor, result in outcomes:
+    for factor, result, _ in outcomes:
         misses = judge(factor, result)
         failures += bool(misses)
         print(f"reference x {factor:.2f}: trim code {result.code}, estimate {result.estimate:.2f}, "
@@ -64,6 +67,7 @@ def main():
     # The figure is judged by the trim_range row of the sign-off; a simulation
     # that fails raises and ends the run with a non-zero exit.
     print(f"failures = {failures}")
+    print(f"cpu_s = {sum(cpu for _, _, cpu in outcomes):.6g}")
     return 0
 
 

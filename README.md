@@ -30,7 +30,34 @@ Every crossing between the logic and the analog blocks goes through a kit buffer
 
 The results are listed in the following table.
 
-RESULTS_TABLE
+Every figure below is on the schematic (the leaf blocks as hand-written SPICE, the logic cosimulated). The rows of the specification come from the working sign-off run of 2026-12-19 (`signoff run signoff/imtick.toml`, circuit and benches of commit 8426637), and the block rows from `signoff sim` runs of the reference, steering and one-shot benches at each corner on the same day. The worst value over the corners is given, with its corner.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| convert_typical: 250 nA after the 27 C trim | 6 LSB | 2 LSB (code 514) | tt_1v20_27c | met |
+| convert | 6 LSB | 3 LSB (code 515) | ss_1v08_0c | met |
+| code_error: 10, 125, 250, 375, 480 nA | 6 LSB | 3.04 LSB | ff_1v32_70c | met |
+| code_error_mismatch: 8 samples | 6 LSB | 4 LSB | tt_1v20_27c sample 5 | met |
+| conversion_cycles | 36 cycles | 28 cycles | ff_1v32_70c | tt and ff measured; the ss run timed out at 30 minutes |
+| latency_code_error (project row) | 6 LSB | 1.43 LSB | ff_1v32_70c | tt and ff measured; the ss run timed out |
+| overrange_code, 600 nA (project row) | 0 | 0 (code 1023) | tt, ff | tt and ff measured |
+| fs_error, 480 nA after the trim at 1.2 V, 27 C | 4 LSB | 2.04 LSB | ff process | met |
+| fs_error_untrimmed (reported) | none | -2.04 LSB | ff process | reported |
+| comp_delay | 60 ns | 51.96 ns | ss_1v08_0c | met on the schematic; the row asks for the extracted core, not drawn yet |
+| comp_noise | 100 uV rms | 95.86 uV rms | ff_1v32_70c | met |
+| power at 500 nA | 16 uW | 12.04 uW (analog 9.05, logic 3.00) | tt_1v20_27c | met |
+| power_stretch | 8 uW | 12.04 uW | tt_1v20_27c | missed (stretch) |
+| inl, dnl, model_agreement | 2, -0.5, 2 LSB | not measured | | the model is not built yet |
+| logic_bench, logic_reset, flow rows | | not measured | | not built yet |
+| iin_swing (project row) | 60 uV | 15.9 uV | ff_1v32_70c | met |
+| iin_branch_step (project row) | 60 uV | 0.42 uV | ss_1v08_0c | met |
+| sin_step_charge (project row) | 0.15 fC | 0.035 fC | ss_1v08_0c | met |
+| reset_leakage (project row) | 0.1 fC | 0.85 fC | ff_1v32_70c | missed; pending |
+| trim_step (project row) | 0.57 % | 0.556 % | ff_1v32_70c | met |
+| oneshot_width (project row) | 100 ns | 89.7 ns | ff_1v32_70c | met |
+| oneshot_held, oneshot_missing (project rows) | 1, 0 | 1, 0 | all | met |
+
+In that run the production trim chose code 16 at every corner, and 15 to 17 over the eight mismatch samples (estimates 15.48 to 17.86). The trim range of the reference is -8.89 % to +8.33 % of Iref (reference bench, all corners).
 
 ## 3. Use
 
@@ -58,4 +85,18 @@ CI (`.ci/run`) installs what it needs and runs `make test`. The sign-off configu
 
 The CPU time of each bench, on one thread, is listed in the following table.
 
-CPU_TABLE
+The figures are the time of the ngspice runs of the working sign-off run of 2026-12-19, eight runs at once on 8 cores, one thread each. They are taken from the start and end times of each run's files, which agree within 0.5 % with the CPU time that the trim and latency benches printed (cpu_s) in the same run. The block benches are timed from the `signoff sim` runs of the same day.
+
+| bench | runs | CPU for one corner or sample |
+|---|---|---|
+| convert | 5 conversions | 1100 to 1150 s |
+| accuracy | 9 conversions | 2060 to 2180 s (11 runs: 3 corners, 8 samples) |
+| latency | 8 conversions | 1650 s (tt, ff) |
+| trim | 6 conversions | 1320 to 1380 s |
+| power | 1 whole frame and 8 us of the logic on kit cells | 490 s |
+| comparator | deck | about 90 s |
+| comparator_noise | deck | about 2 s |
+| steering, reference, oneshot | decks | about 15 s, 4 s, 70 s |
+| trim_range | 2 processes of 4 conversions | not yet measured by sign-off |
+
+A conversion costs 200 to 240 s of CPU, against 40 s in the CPU budget of the architecture (section 4, Budgets), because reltol = 1e-5 is needed to get past the regenerative edges (see the failure note on the simulator stall). The whole sign-off takes about 10 hours of CPU, 85 minutes on 8 cores in that run, against the aim of 30 minutes; this stands in signoff/pending.
