@@ -85,7 +85,7 @@ CI (`.ci/run`) installs what it needs and runs `make test`. The sign-off configu
 
 The CPU time of each bench, on one thread, is listed in the following table.
 
-The figures are the time of the ngspice runs of the working sign-off run of 2026-12-19, eight runs at once on 8 cores, one thread each. They are taken from the start and end times of each run's files, which agree within 0.5 % with the CPU time that the trim and latency benches printed (cpu_s) in the same run. The block benches are timed from the `signoff sim` runs of the same day.
+The figures are the time of the ngspice runs of the working sign-off run of 2026-12-19, eight runs at once on 8 cores, one thread each. They are taken from the start and end times of each run's files, which agree within 0.5 % with the CPU time that the trim and latency benches printed (cpu_s) in the same run. The block benches are timed from the `signoff sim` runs of the same day, and the trim test from its own run.
 
 | bench | runs | CPU for one corner or sample |
 |---|---|---|
@@ -97,6 +97,6 @@ The figures are the time of the ngspice runs of the working sign-off run of 2026
 | comparator | deck | about 90 s |
 | comparator_noise | deck | about 2 s |
 | steering, reference, oneshot | decks | about 15 s, 4 s, 70 s |
-| trim_range | 2 processes of 4 conversions | not yet measured by sign-off |
+| trim_range | 2 processes of 4 conversions | 1930 s in all (`make trim-test`, 2026-12-19) |
 
 A conversion costs 200 to 240 s of CPU, against 40 s in the CPU budget of the architecture (section 4, Budgets), because reltol = 1e-5 is needed to get past the regenerative edges (see the failure note on the simulator stall). The whole sign-off takes about 10 hours of CPU, 85 minutes on 8 cores in that run, against the aim of 30 minutes; this stands in signoff/pending.
