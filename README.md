@@ -30,7 +30,7 @@ Every crossing between the logic and the analog blocks goes through a kit buffer
 
 The results are listed in the following table.
 
-Every figure below is on the schematic (the leaf blocks as hand-written SPICE, the logic cosimulated). The rows of the specification come from the working sign-off run of 2026-12-19 (`signoff run signoff/imtick.toml`, circuit and benches of commit 8426637), and the block rows from `signoff sim` runs of the reference, steering and one-shot benches at each corner on the same day. The worst value over the corners is given, with its corner.
+Every figure below is on the schematic (the leaf blocks as hand-written SPICE, the logic cosimulated). All come from the CI run of 2026-12-19 on a fresh clone of commit fdd8daf (`.ci/run`, whose `signoff run signoff/imtick.toml` ended SIGNOFF OPEN after 92 minutes), which gave the same figures as the working sign-off run of the same day. The worst value over the corners is given, with its corner.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -38,11 +38,12 @@ Every figure below is on the schematic (the leaf blocks as hand-written SPICE, t
 | convert | 6 LSB | 3 LSB (code 515) | ss_1v08_0c | met |
 | code_error: 10, 125, 250, 375, 480 nA | 6 LSB | 3.04 LSB | ff_1v32_70c | met |
 | code_error_mismatch: 8 samples | 6 LSB | 4 LSB | tt_1v20_27c sample 5 | met |
-| conversion_cycles | 36 cycles | 28 cycles | ff_1v32_70c | tt and ff measured; the ss run timed out at 30 minutes |
-| latency_code_error (project row) | 6 LSB | 1.43 LSB | ff_1v32_70c | tt and ff measured; the ss run timed out |
-| overrange_code, 600 nA (project row) | 0 | 0 (code 1023) | tt, ff | tt and ff measured |
+| conversion_cycles | 36 cycles | 28 cycles | ff_1v32_70c | met |
+| latency_code_error (project row) | 6 LSB | 1.67 LSB | ss_1v08_0c | met |
+| overrange_code, 600 nA (project row) | 0 | 0 (code 1023) | every corner | met |
 | fs_error, 480 nA after the trim at 1.2 V, 27 C | 4 LSB | 2.04 LSB | ff process | met |
 | fs_error_untrimmed (reported) | none | -2.04 LSB | ff process | reported |
+| trim_range: trim test at -8 % and +8 % (project row) | 0 failures | 0 | tt_1v20_27c | met |
 | comp_delay | 60 ns | 51.96 ns | ss_1v08_0c | met on the schematic; the row asks for the extracted core, not drawn yet |
 | comp_noise | 100 uV rms | 95.86 uV rms | ff_1v32_70c | met |
 | power at 500 nA | 16 uW | 12.04 uW (analog 9.05, logic 3.00) | tt_1v20_27c | met |
@@ -55,7 +56,7 @@ Every figure below is on the schematic (the leaf blocks as hand-written SPICE, t
 | reset_leakage (project row) | 0.1 fC | 0.85 fC | ff_1v32_70c | missed; pending |
 | trim_step (project row) | 0.57 % | 0.556 % | ff_1v32_70c | met |
 | oneshot_width (project row) | 100 ns | 89.7 ns | ff_1v32_70c | met |
-| oneshot_held, oneshot_missing (project rows) | 1, 0 | 1, 0 | all | met |
+| oneshot_held, oneshot_missing (project rows) | 1, 0 | 1, 0 | every corner | met |
 
 In that run the production trim chose code 16 at every corner, and 15 to 17 over the eight mismatch samples (estimates 15.48 to 17.86). The trim range of the reference is -8.89 % to +8.33 % of Iref (reference bench, all corners).
 
@@ -75,6 +76,8 @@ The commands are listed in the following table.
 | `make rtl-test` | the RTL test of the control logic in Icarus Verilog |
 | `make logic` | builds the cosimulation library and the gate netlist of the control logic |
 
+`make sim` runs five conversions (four for the trim, one at the corner), 21 minutes of CPU on one thread. At the defaults it printed trim code 16 and code 514 (+2.00 LSB, 26 cycles) on 2026-12-19 (schematic).
+
 `make core-layout`, `make ramp` and `make datasheet` are not built yet and say so.
 
 The corners are tt_1v20_27c, ss_1v08_0c and ff_1v32_70c. `make sim` stops with a message for any other corner, and for a current that is not a number from 0 to 2u.
@@ -83,20 +86,20 @@ The corners are tt_1v20_27c, ss_1v08_0c and ff_1v32_70c. `make sim` stops with a
 
 CI (`.ci/run`) installs what it needs and runs `make test`. The sign-off configuration is signoff/imtick.toml, which includes the locked limits. What is not met yet stands in signoff/pending with its reason and best figure.
 
-The CPU time of each bench, on one thread, is listed in the following table.
+Each conversion of the whole converter is a batch ngspice run of its own, because the cosimulated logic cannot run a second transient in one ngspice session. Every run of a bench reads the same header and seed, so a mismatch sample draws the same devices through the trim at 1.2 V and 27 C and the conversions at the corner, and the bench checks that the bias point repeats within 10 uV. The simulator runs at reltol = 1e-5: at 1e-4 and 1e-3 the whole-converter transient stalls with "Timestep too small" (failure note on the simulator stall).
 
-The figures are the time of the ngspice runs of the working sign-off run of 2026-12-19, eight runs at once on 8 cores, one thread each. They are taken from the start and end times of each run's files, which agree within 0.5 % with the CPU time that the trim and latency benches printed (cpu_s) in the same run. The block benches are timed from the `signoff sim` runs of the same day, and the trim test from its own run.
+The CPU time of each bench, on one thread, is listed in the table below. The command benches' figures are the CPU time that they printed (cpu_s) in the CI run of 2026-12-19 on commit fdd8daf, eight ngspice runs at once on 8 cores; the decks are timed from the start and end of their run files in the same run. The trim test also ran alone (`make trim-test`, 1930 s).
 
 | bench | runs | CPU for one corner or sample |
 |---|---|---|
-| convert | 5 conversions | 1100 to 1150 s |
-| accuracy | 9 conversions | 2060 to 2180 s (11 runs: 3 corners, 8 samples) |
-| latency | 8 conversions | 1650 s (tt, ff) |
-| trim | 6 conversions | 1320 to 1380 s |
-| power | 1 whole frame and 8 us of the logic on kit cells | 490 s |
-| comparator | deck | about 90 s |
+| convert | 5 conversions | 1270 to 1280 s |
+| accuracy | 9 conversions | 2000 to 2330 s (11 runs: 3 corners, 8 samples) |
+| latency | 8 conversions | 1600 to 1780 s |
+| trim | 6 conversions | 1330 to 1380 s |
+| trim_range | 2 processes of 4 conversions | 1830 s in all |
+| power | 1 whole frame and 8 us of the logic on kit cells | 560 s |
+| comparator | deck | about 80 s |
 | comparator_noise | deck | about 2 s |
-| steering, reference, oneshot | decks | about 15 s, 4 s, 70 s |
-| trim_range | 2 processes of 4 conversions | 1930 s in all (`make trim-test`, 2026-12-19) |
+| steering, reference, oneshot | decks | about 17 s, 4 s, 80 to 100 s |
 
-A conversion costs 200 to 240 s of CPU, against 40 s in the CPU budget of the architecture (section 4, Budgets), because reltol = 1e-5 is needed to get past the regenerative edges (see the failure note on the simulator stall). The whole sign-off takes about 10 hours of CPU, 85 minutes on 8 cores in that run, against the aim of 30 minutes; this stands in signoff/pending.
+A conversion costs 220 to 260 s of CPU, against 40 s in the CPU budget of the architecture (section 4, Budgets), because reltol = 1e-5 is needed to get past the regenerative edges (see the failure note on the simulator stall). The whole CI run took 92 minutes on 8 cores (667 minutes of CPU), against the aim of 30 minutes; this stands in signoff/pending.
