@@ -9,8 +9,8 @@ prints failures = N, the number of cases judged wrong."""
 
 import multiprocessing
 import os
-import resource
 import pathlib
+import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))

@@ -78,7 +78,9 @@ Fix
 The sign-off configuration sets reltol = 1e-5 with gear integration. The
 tighter tolerance makes the step control shorten the step before each
 regenerative edge instead of across it. A conversion costs about 180 to
-200 s of CPU in the test set above (schematic, cosimulation at tt_1v20_27c), and 220 to 260 s in the sign-off benches of the CI run of 2026-12-19, where every conversion passed on its first attempt.
+200 s of CPU in the test set above (schematic, cosimulation at
+tt_1v20_27c), and 220 to 260 s in the sign-off benches of the CI run of
+2026-12-19, where every conversion passed on its first attempt.
 A stalled conversion is repeated with a largest step of 13 ns and then 7 ns,
 and the benches print how many repeats they needed.
 
