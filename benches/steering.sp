@@ -292,6 +292,13 @@ print leak_c1_fc leak_c2_fc hold_c1_v hold_c2_v
 let leak_fc = max(abs(leak_c1_fc), abs(leak_c2_fc))
 print leak_fc
 
+* C2 just after its reset, near 0 V, over 1.1 us, the longest such hold (Y in TV)
+meas tran v_leak0_a find v(c2) at=3.1u
+meas tran v_leak0_b find v(c2) at=4.2u
+let leak_zero_fc = 1e15*cap2*(v_leak0_b - v_leak0_a)
+let hold_zero_v = v_leak0_a
+print leak_zero_fc hold_zero_v
+
 * SIN edges at 10 nA
 alterparam iin=1e-8
 reset

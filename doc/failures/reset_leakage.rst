@@ -34,8 +34,43 @@ ff_1v32_70c, steering bench).
    * - three in series, same on-resistance
      - 138 pA
 
-Status
-------
-Open. Both capacitors leak alike, so a comparison of C2 with C1 sees only their
-difference. The accuracy bench at ff_1v32_70c shows what remains. A negative
-off-drive would need a level the kit buffers do not give.
+Fix
+---
+Each reset is now a stack of two nMOS whose middle node is lifted to VDDA by a
+weak pMOS while the reset is off. The device on the capacitor then sees a
+negative VGS at every held level above about 0.15 V. The upper device is
+0.3 um / 0.13 um and the lower one 1 um / 0.13 um, which keeps the discharge
+time of the single 0.15 um reset (0.15 mV left of 0.4 V after 60 ns at
+ss_1v08_0c, against 0.10 mV, in a scratch run of the two alone). The lift is
+0.15 um / 2 um, so the little it conducts while RST falls through the overlap
+of the two thresholds stays small.
+
+The steering bench (schematic, 2026-12-19) gives the following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - lost over the 5 us hold at 0.39 V (row)
+     - gained over 1.1 us near 0 V
+     - charge at reset release
+   * - tt_1v20_27c
+     - 0.0018 fC
+     - 0.0066 fC
+     - -0.59 fC
+   * - ss_1v08_0c
+     - 0.0003 fC
+     - 0.0001 fC
+     - -0.42 fC
+   * - ff_1v32_70c
+     - 0.018 fC (0.85 fC before)
+     - 0.34 fC (near zero before)
+     - -0.72 fC (-0.18 fC before)
+
+The price is the second column. Near 0 V the middle node at VDDA drives the
+upper device's drain, so a capacitor just released from reset gains charge,
+about 300 pA at ff_1v32_70c. The longest such hold is Y during TV, at most
+about 1.1 us, while X passes through the same levels at the start of its
+ramp. The release charge is the same on both capacitors at every reset, so
+only its mismatch reaches the code. The accuracy bench at ff_1v32_70c judges
+what remains of both.
