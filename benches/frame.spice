@@ -14,9 +14,9 @@ RDDD  vddd_source vddd 1
 IPD   vdda iin {iin}
 CPD   iin vdda 4p
 
-* bench reference, drawn out of IREF
+* bench reference drawn out of IREF, a cascoded sink of 10 Gohm
 IREF  iref 0 {iref}
-RREF  iref 0 1g
+RREF  iref 0 10g
 
 * clock and reset through 1 kohm, 1 ns edges; the CLEAR edge is at 0.5 us
 * The reset pin starts high and falls at 20 ns, because the logic's

@@ -19,9 +19,12 @@ vdda   vdda  0  {vdd}
 vbias  vddb  0  {vdd}
 
 * reference pin
+* The bench reference is a cascoded sink of 10 Gohm. The pin sits one VSG
+* below VDDA, so the source's resistance turns a supply step into a current
+* step (0.1 % of Iref for 0.12 V at 1 Gohm).
 vpin   iref  pin  0
 ipin   pin   0  {iref}
-rpin   pin   0  1g
+rpin   pin   0  10g
 
 * trim pins
 vtrim4 trim4x 0 {t4*vdd}
@@ -148,6 +151,34 @@ let drift_70c_pct = 100*($ihot/$i27 - 1)
 let drift_trim_pct = 100*($i16/$itrim - 1)
 print iref0_na iref16_na iref31_na step_pct range_low_pct range_high_pct
 print drift_0c_pct drift_70c_pct drift_trim_pct
+
+* drift from the trim point to each end of supply and temperature, code 16
+let tmp = v(iref)
+set pin_trim_v = $&tmp
+foreach supply 1.08 1.32
+  alterparam vdd=$supply
+  reset
+  foreach degrees 0 70
+    set temp = $degrees
+    op
+    let tmp = i(vdrain)
+    set i_{$supply}_{$degrees} = $&tmp
+  end
+end
+let tmp = v(iref)
+set pin_high_v = $&tmp
+let pin_move_mv = 1e3*($pin_high_v - $pin_trim_v)
+let ends = vector(4)
+let ends[0] = $i_1.08_0
+let ends[1] = $i_1.08_70
+let ends[2] = $i_1.32_0
+let ends[3] = $i_1.32_70
+let drift_pct = 100*vecmax(abs(ends/$itrim - 1))
+let drift_low_cold_pct = 100*(ends[0]/$itrim - 1)
+let drift_low_hot_pct = 100*(ends[1]/$itrim - 1)
+let drift_high_cold_pct = 100*(ends[2]/$itrim - 1)
+let drift_high_hot_pct = 100*(ends[3]/$itrim - 1)
+print drift_pct drift_low_cold_pct drift_low_hot_pct drift_high_cold_pct drift_high_hot_pct pin_move_mv
 echo "vbp_v = $vbp_v"
 echo "vcp_v = $vcp_v"
 echo "vbn_v = $vbn_v"

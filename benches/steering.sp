@@ -18,7 +18,7 @@ imtick steering network on the capacitor pair
 
 vdda  vdda 0 {vdd}
 ipin  iref 0 {iref}
-rpin  iref 0 1g
+rpin  iref 0 10g
 vhi   hi   0 {vdd}
 vlo   lo   0 0
 

@@ -4,9 +4,11 @@
 .subckt imtick_bias IREF VBP VCP VBN VCG VBW VDDA VSS
 
 * -------------------------------------------------------------------- pin diode
-* one finger is 0.15u x 20u at 0.69 nA, 180 fingers carry the pin current
-XMPIN  XPIN VBP VDDA VDDA sg13_lv_pmos w=27u   l=20u ng=180 as=5.175p ad=5.13p  ps=96.3u pd=95.4u
-XMCPIN IREF VCP XPIN VDDA sg13_lv_pmos w=27u   l=10u ng=180 as=5.175p ad=5.13p  ps=96.3u pd=95.4u
+* one finger is 0.15u x 40u at 0.69 nA, 180 fingers carry the pin current.
+* The 40u length halves the mirror chain's threshold-induced error, whose
+* change with gm/I from the 27 C trim point is the drift of the trimmed gain.
+XMPIN  XPIN VBP VDDA VDDA sg13_lv_pmos w=27u   l=40u ng=180 as=5.175p ad=5.13p  ps=96.3u pd=95.4u
+XMCPIN IREF VCP XPIN VDDA sg13_lv_pmos w=27u   l=20u ng=180 as=5.175p ad=5.13p  ps=96.3u pd=95.4u
 * IREF and VBP are one net. The silicide link only joins the two port names,
 * and it must stay a few ohms because the pin node closes the diode loop.
 XRLINK IREF VBP VSS rsil w=2u l=0.5u
@@ -24,15 +26,15 @@ XMNCPD NCP3 VBN VSS  VSS  sg13_lv_nmos w=1u    l=2u  ng=1   as=0.34p  ad=0.34p  
 * 40 fingers (28 nA) into four stacked 1u x 2u devices, whose gate voltage
 * is that of one 1u x 2u device at 125 nA. The branch is left without a
 * cascode so that it conducts even while VCP is still at VDDA.
-XMPBN  VBN  VBP VDDA VDDA sg13_lv_pmos w=6u    l=20u ng=40  as=1.185p ad=1.14p  ps=22.1u pd=21.2u
+XMPBN  VBN  VBP VDDA VDDA sg13_lv_pmos w=6u    l=40u ng=40  as=1.185p ad=1.14p  ps=22.1u pd=21.2u
 XMNBNA VBN  VBN NBN1 VSS  sg13_lv_nmos w=1u    l=2u  ng=1   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XMNBNB NBN1 VBN NBN2 VSS  sg13_lv_nmos w=1u    l=2u  ng=1   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XMNBNC NBN2 VBN NBN3 VSS  sg13_lv_nmos w=1u    l=2u  ng=1   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XMNBND NBN3 VBN VSS  VSS  sg13_lv_nmos w=1u    l=2u  ng=1   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------- one-shot bias
-XMPBW  XBW  VBP VDDA VDDA sg13_lv_pmos w=6u    l=20u ng=40  as=1.185p ad=1.14p  ps=22.1u pd=21.2u
-XMCBW  VBW  VCP XBW  VDDA sg13_lv_pmos w=6u    l=10u ng=40  as=1.185p ad=1.14p  ps=22.1u pd=21.2u
+XMPBW  XBW  VBP VDDA VDDA sg13_lv_pmos w=6u    l=40u ng=40  as=1.185p ad=1.14p  ps=22.1u pd=21.2u
+XMCBW  VBW  VCP XBW  VDDA sg13_lv_pmos w=6u    l=20u ng=40  as=1.185p ad=1.14p  ps=22.1u pd=21.2u
 XMNBWA VBW  VBW NBW1 VSS  sg13_lv_nmos w=1u    l=2u  ng=1   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XMNBWB NBW1 VBW NBW2 VSS  sg13_lv_nmos w=1u    l=2u  ng=1   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 XMNBWC NBW2 VBW NBW3 VSS  sg13_lv_nmos w=1u    l=2u  ng=1   as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
