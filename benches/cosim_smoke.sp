@@ -88,5 +88,6 @@ cval  valid 0 3f
 .meas tran valid_rise    when v(valid)={vdd/2} rise=1
 .meas tran valid_fall    when v(valid)={vdd/2} fall=1
 .meas tran code find par('(512*v(dout9)+256*v(dout8)+128*v(dout7)+64*v(dout6)+32*v(dout5)+16*v(dout4)+8*v(dout3)+4*v(dout2)+2*v(dout1)+v(dout0))/vdd') when v(valid)={vdd/2} fall=1
+.meas tran code_wrong param='abs(code-512) > 0.5 ? 1 : 0'
 
 .end
