@@ -64,6 +64,12 @@ def via(cell, bottom, top, x, y, columns=1, rows=1):
                        vt1_columns=1, vt1_rows=1), x, y)
 
 
+def patch(cell, name, x, y):
+    """A square that meets the minimum area of a via stack's lone pad."""
+    half = 0.16 if name == "Metal1" else 0.2
+    box(cell, name, x - half, y - half, x + half, y + half)
+
+
 def strip(cell, x, y1, y2, width=0.16):
     box(cell, "Metal1", x - width / 2, y1, x + width / 2, y2)
 
@@ -138,6 +144,190 @@ def capacitor_array():
     return cell
 
 
+# ================================================================== transistors
+def mos(kind, w, l, ng=1):
+    """A MOS PCell and where its source, drain and gate are, relative to its origin."""
+    master = device(kind, w=w, l=l, ng=ng)
+    poly = master.dbbox_per_layer(layer("GatPoly"))
+    activ = master.dbbox_per_layer(layer("Activ"))
+    strips = sorted({round(shape.dbbox().center().x, 3) for shape in master.each_shape(layer("Metal1"))})
+    return {"cell": master, "left": strips[0], "right": strips[-1], "gate": round(poly.center().x, 3),
+            "length": float(l.rstrip("u")), "bottom": activ.bottom, "top": activ.top, "end": activ.right}
+
+
+def gate_contact(cell, part, x, y, above=True, reach=0.25):
+    """Poly pad and contact just off the channel end, with a neck down to the gate."""
+    gx = x + part["gate"]
+    edge = y + (part["top"] if above else part["bottom"])
+    pad = edge + reach if above else edge - reach
+    half = part["length"] / 2
+    box(cell, "GatPoly", gx - half, edge, gx + half, pad)
+    via(cell, "GatPoly", "Metal1", gx, pad)
+    return gx, pad
+
+
+def ring(cell, kind, x1, y1, x2, y2, width):
+    """Tie ring of four strips that do not overlap, joined on Metal1."""
+    w = f"{width}u"
+    gap = 0.4
+    place(cell, device(kind, w=f"{x2 - x1:.3f}u", l=w), x1, y1)
+    place(cell, device(kind, w=f"{x2 - x1:.3f}u", l=w), x1, y2 - width)
+    side = f"{y2 - y1 - 2 * width - 2 * gap:.3f}u"
+    place(cell, device(kind, w=w, l=side), x1, y1 + width + gap)
+    place(cell, device(kind, w=w, l=side), x2 - width, y1 + width + gap)
+    inset = 0.1
+    for a, b, c, d in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+                       (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)):
+        box(cell, "Metal1", a + inset, b + inset, c - inset, d - inset)
+
+
+# ================================================================== steering
+PAIR = 3.5       # pitch of the steering branches
+FIRST = 5.0      # left edge of the first dummy
+TRUNK = {"C1": 26.5, "VSS": 27.5, "C2": 28.5}
+RIGHT = 29.5     # right edge of the steering block
+
+
+def steering_pairs(cell):
+    """Iin and Iref pairs, each three branches between two dummies, and the Iin cascode."""
+    iin = mos("pmos", "0.5u", "1u")
+    iref = mos("pmos", "0.15u", "2u")
+    cascode = mos("pmos", "8u", "2u", 8)
+    rows = {"iref": 26.0, "iin": 28.6, "cascode": 33.0}
+    band = {"C2": 26.85, "VSS": 27.45, "C1": 28.05}
+    iin_gates = {"GIN1": 30.0, "GIN2": 30.6, "GING": 31.2}
+    iref_gates = {"GRF1": 25.15, "GRF2": 24.55, "GRFG": 23.95}
+    sin, iin_rail, irefo = 31.8, 32.4, 23.35
+    drains = ["C1", "C2", "VSS"]
+
+    for part, y, gates, source, above in ((iin, rows["iin"], iin_gates, sin, True),
+                                          (iref, rows["iref"], iref_gates, irefo, False)):
+        for k in range(5):
+            x = FIRST + k * PAIR
+            place(cell, part["cell"], x, y)
+            gx, pad = gate_contact(cell, part, x, y, above)
+            sx, dx = x + part["left"], x + part["right"]
+            near, far = (y + part["bottom"], y + part["top"]) if above else (y + part["top"], y + part["bottom"])
+            if k in (0, 4):
+                # dummy: gate, source and drain on the ring
+                bar_end = 2.0 if k == 0 else 24.8
+                box(cell, "Metal1", bar_end, pad - 0.08, dx + 0.08 if k == 0 else sx - 0.08, pad + 0.08)
+                strip(cell, sx, near, pad)
+                strip(cell, dx, near, pad)
+                continue
+            name, gate_y = list(gates.items())[k - 1]
+            net = drains[k - 1]
+            strip(cell, gx, pad, gate_y)
+            via(cell, "Metal1", "Metal2", gx, gate_y)
+            rail(cell, "Metal2", 0, gx + 0.145, gate_y)
+            strip(cell, sx, near, source)
+            via(cell, "Metal1", "Metal2", sx, source)
+            strip(cell, dx, far, band[net])
+            via(cell, "Metal1", "Metal2", dx, band[net])
+
+    # cascode: sources on IIN, drains on SIN, gates joined on a poly bar
+    x, y = FIRST - 1.4, rows["cascode"]
+    place(cell, cascode["cell"], x, y)
+    strips = [x + cascode["left"] + 2.38 * j for j in range(9)]
+    for j, sx in enumerate(strips):
+        target = iin_rail if j % 2 == 0 else sin
+        strip(cell, sx, y + cascode["top"], target)
+        via(cell, "Metal1", "Metal2", sx, target)
+    bar = y + cascode["top"] + 0.39
+    box(cell, "GatPoly", x + 0.34, y + cascode["top"] + 0.18, x + cascode["end"] - 0.34, bar + 0.21)
+    for j in range(8):
+        via(cell, "GatPoly", "Metal1", x + 1.34 + 2.38 * j, bar)
+    box(cell, "Metal1", x + 1.21, bar - 0.08, x + 1.34 + 2.38 * 7 + 0.13, bar + 0.08)
+    via(cell, "Metal1", "Metal2", x + 1.34, bar)
+    rail(cell, "Metal2", 0, x + 1.34 + 0.145, bar)
+
+    rail(cell, "Metal2", strips[1] - 0.145, strips[7] + 0.145, sin)
+    rail(cell, "Metal2", 0, strips[8] + 0.145, iin_rail)
+    rail(cell, "Metal2", 0, FIRST + 3 * PAIR + iref["left"] + 0.145, irefo)
+    for k, (net, y) in enumerate(band.items()):
+        start = FIRST + (drains.index(net) + 1) * PAIR + iin["right"]
+        rail(cell, "Metal2", start - 0.145, TRUNK[net] + 0.145, y)
+        via(cell, "Metal2", "Metal3", TRUNK[net], y)
+
+    ports = {"IIN": iin_rail, "VCG": bar, "IREFO": irefo, **iin_gates, **iref_gates}
+    return ports
+
+
+def resets(cell):
+    """Stacked resets in the substrate, lifts in the well above them."""
+    upper = mos("nmos", "0.3u", "0.13u")
+    lower = mos("nmos", "1u", "0.13u")
+    lift = mos("pmos", "0.15u", "2u")
+    row, lift_row, mid_lift = 15.0, 22.2, 21.6
+    gates = {"RST1": 14.0, "RST2": 13.4}
+    drains = {"C1": 17.6, "C2": 17.0}
+    ring_top = 18.3
+    for (name, gate_y), (net, drain_y), x in zip(gates.items(), drains.items(), (5.0, 11.0)):
+        place(cell, upper["cell"], x, row)
+        place(cell, lower["cell"], x + 1.5, row)
+        taps = []
+        for part, left in ((upper, x), (lower, x + 1.5)):
+            gx, pad = gate_contact(cell, part, left, row, above=False, reach=0.35)
+            strip(cell, gx, gate_y, pad)
+            via(cell, "Metal1", "Metal2", gx, gate_y)
+            taps.append(gx)
+
+        # upper drain on the capacitor, lower source on the ring, middle node between them
+        strip(cell, x + upper["left"], row, drain_y)
+        via(cell, "Metal1", "Metal2", x + upper["left"], drain_y)
+        rail(cell, "Metal2", x + upper["left"] - 0.145, TRUNK[net] + 0.145, drain_y)
+        via(cell, "Metal2", "Metal3", TRUNK[net], drain_y)
+        strip(cell, x + 1.5 + lower["right"], row, ring_top + 0.25)
+        middle = (x + upper["right"] + x + 1.5 + lower["left"]) / 2
+        box(cell, "Metal1", x + upper["right"] - 0.08, row + 0.07, x + 1.5 + lower["left"] + 0.08, row + 0.23)
+        via(cell, "Metal1", "Metal3", middle, row + 0.15)
+        patch(cell, "Metal2", middle, row + 0.15)
+
+        # the lift sits over the middle node, its source on the well ring
+        lx = middle - lift["right"]
+        place(cell, lift["cell"], lx, lift_row)
+        strip(cell, lx + lift["left"], 20.5, lift_row + lift["top"])
+        strip(cell, middle, mid_lift - 0.145, lift_row + lift["top"])
+        via(cell, "Metal1", "Metal3", middle, mid_lift)
+        patch(cell, "Metal2", middle, mid_lift)
+        box(cell, "Metal3", middle - 0.15, row + 0.15, middle + 0.15, mid_lift)
+        gx, pad = gate_contact(cell, lift, lx, lift_row, above=True, reach=0.23)
+        via(cell, "Metal1", "Metal3", gx, pad)
+        patch(cell, "Metal1", gx, pad)
+        patch(cell, "Metal2", gx, pad)
+        box(cell, "Metal3", gx - 0.15, gate_y, gx + 0.15, pad)
+        via(cell, "Metal2", "Metal3", gx, gate_y)
+        rail(cell, "Metal2", 0, max(taps) + 0.145, gate_y)
+    return gates
+
+
+def ties(cell):
+    """Well ring on VDDA, substrate ring on VSS, and the VSS trunk down to it."""
+    ring(cell, "ntap1", 1.5, 20.0, 25.3, 36.1, 1.0)
+    box(cell, "NWell", 1.26, 19.76, 25.54, 36.34)
+    ring(cell, "ptap1", 1.5, 12.3, 25.3, 18.8, 0.5)
+    box(cell, "Metal1", 25.0, 12.4, TRUNK["VSS"] + 0.2, 12.7)
+    via(cell, "Metal1", "Metal3", TRUNK["VSS"], 12.55)
+    patch(cell, "Metal2", TRUNK["VSS"], 12.55)
+    box(cell, "Metal3", TRUNK["VSS"] - 0.15, 12.4, TRUNK["VSS"] + 0.15, 27.6)
+    box(cell, "Metal3", TRUNK["C1"] - 0.15, 11.0, TRUNK["C1"] + 0.15, 28.2)
+    box(cell, "Metal3", TRUNK["C2"] - 0.15, 16.85, TRUNK["C2"] + 0.15, 37.5)
+
+
+def steering_block():
+    cell = layout.create_cell("imtick_steering")
+    ports = steering_pairs(cell)
+    ports.update(resets(cell))
+    ties(cell)
+    for name, y in ports.items():
+        label(cell, "Metal2", name, 0.2, y)
+    label(cell, "Metal1", "VDDA", 2.0, 35.6)
+    label(cell, "Metal1", "VSS", 2.0, 12.55)
+    label(cell, "Metal3", "C1", TRUNK["C1"], 11.2)
+    label(cell, "Metal3", "C2", TRUNK["C2"], 37.3)
+    return cell
+
+
 # ================================================================== output
 def write(cell, path):
     options = pya.SaveLayoutOptions()
@@ -150,3 +340,5 @@ def write(cell, path):
 os.makedirs(OUT, exist_ok=True)
 capacitors = capacitor_array()
 write(capacitors, os.path.join(OUT, "imtick_capacitors.gds"))
+steering = steering_block()
+write(steering, os.path.join(OUT, "imtick_steering.gds"))
