@@ -93,9 +93,6 @@ def capacitor_array():
         for column in range(6):
             place(cell, unit, column * PITCH, row * PITCH)
 
-    # shared bottom plate, VSS
-    box(cell, "Metal5", -3.5, -3.5, 5 * PITCH + 19.25, 3 * PITCH + 19.25)
-
     # dummy top plates tied to the bottom plate outside the ring
     def tie(x, y):
         box(cell, "TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
@@ -117,26 +114,37 @@ def capacitor_array():
         """Centre of the wiring gap after column or row index."""
         return index * PITCH + PLATE[1] + (PITCH - PLATE[1] + PLATE[0]) / 2
 
+    routes = pya.Region()
+
+    def wire(x1, y1, x2, y2):
+        box(cell, "TopMetal1", x1, y1, x2, y2)
+        routes.insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
     half = 0.82
     # C2: the top middle pair joined, the bottom corners reached over the middle row gap
-    box(cell, "TopMetal1", 2 * PITCH + PLATE[1], 2 * PITCH + 4, 3 * PITCH + PLATE[0], 2 * PITCH + 8)
-    box(cell, "TopMetal1", gap(2) - half, 2 * PITCH + 4, gap(2) + half, TOP + REACH)
+    wire(2 * PITCH + PLATE[1], 2 * PITCH + 4, 3 * PITCH + PLATE[0], 2 * PITCH + 8)
+    wire(gap(2) - half, 2 * PITCH + 4, gap(2) + half, TOP + REACH)
     for near, far, direction in ((1, 2, 1), (4, 3, -1)):
         start = near * PITCH + middle + direction * 5
         end = far * PITCH + middle - direction * 5
-        box(cell, "TopMetal1", min(start, end) - half, gap(1) - half, max(start, end) + half, gap(1) + half)
-        box(cell, "TopMetal1", start - half, PITCH + PLATE[1] - 1, start + half, gap(1))
-        box(cell, "TopMetal1", end - half, gap(1), end + half, 2 * PITCH + PLATE[0] + 1)
+        wire(min(start, end) - half, gap(1) - half, max(start, end) + half, gap(1) + half)
+        wire(start - half, PITCH + PLATE[1] - 1, start + half, gap(1))
+        wire(end - half, gap(1), end + half, 2 * PITCH + PLATE[0] + 1)
 
     # C1: the bottom middle pair joined, the top corners reached around the outside
-    box(cell, "TopMetal1", 2 * PITCH + PLATE[1], PITCH + 7.75, 3 * PITCH + PLATE[0], PITCH + 11.75)
-    box(cell, "TopMetal1", gap(2) - half, -REACH, gap(2) + half, PITCH + 11.75)
+    wire(2 * PITCH + PLATE[1], PITCH + 7.75, 3 * PITCH + PLATE[0], PITCH + 11.75)
+    wire(gap(2) - half, -REACH, gap(2) + half, PITCH + 11.75)
     for column, side in ((1, 0), (4, 4)):
         y = 2 * PITCH + middle
         plate = column * PITCH + (PLATE[0] if side == 0 else PLATE[1])
-        box(cell, "TopMetal1", plate, y - half, gap(side), y + half)
-        box(cell, "TopMetal1", gap(side) - half, gap(0) - half, gap(side) + half, y + half)
-        box(cell, "TopMetal1", gap(side), gap(0) - half, gap(2), gap(0) + half)
+        wire(plate, y - half, gap(side), y + half)
+        wire(gap(side) - half, gap(0) - half, gap(side) + half, y + half)
+        wire(gap(side), gap(0) - half, gap(2), gap(0) + half)
+
+    # Shared bottom plate on VSS. It is cut away under the C1 and C2 wires,
+    # which would otherwise load each plate by tens of fF.
+    sheet = pya.Region(pya.Box(nm(-3.5), nm(-3.5), nm(5 * PITCH + 19.25), nm(TOP + 3.5)))
+    cell.shapes(layer("Metal5")).insert(sheet - routes.sized(nm(0.8)))
 
     label(cell, "TopMetal1", "C1", gap(2), -REACH + 0.5)
     label(cell, "TopMetal1", "C2", gap(2), TOP + REACH - 0.5)
