@@ -11,7 +11,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "Comment": (63, 0),
+    "TopMetal1": (126, 0), "Text": (63, 0),
 }
 LABEL_TYPE = 25
 
@@ -333,7 +333,79 @@ def steering_block():
     label(cell, "Metal1", "VSS", 2.0, 12.55)
     label(cell, "Metal3", "C1", TRUNK["C1"], 11.2)
     label(cell, "Metal3", "C2", TRUNK["C2"], 37.3)
-    return cell
+    return cell, ports
+
+
+# ================================================================== core
+ARRAY = (38.0, -14.0)                  # origin of the capacitor array in the core
+COMPARATOR = (163.0, 1.5, 203.0, 46.5)  # region kept for the comparator, about its first cut's size
+EDGE = 206.0                           # right edge of the core
+C1_BUS, C2_BUS = -20.18, 68.29         # centres of the TopMetal1 buses
+SUPPLY = {"VDDA": ("Metal3", -24.0), "VSS": ("Metal2", -26.0)}
+CONTROL = {"DIR": 14.0, "EN": 20.0, "OUT": 26.0, "VBN": 32.0}
+
+
+def bus(cell, x1, y1, x2, y2):
+    """TopMetal1 wire of minimum width between two points on one axis."""
+    half = 0.82
+    box(cell, "TopMetal1", min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def core_floorplan(steering, capacitors):
+    cell = layout.create_cell("imtick_core")
+    place(cell, steering, 0, 0)
+    place(cell, capacitors, *ARRAY)
+    exit_x = ARRAY[0] + 2 * PITCH + PLATE[1] + (PITCH - PLATE[1] + PLATE[0]) / 2
+    left, right, bottom, top = COMPARATOR[0], COMPARATOR[2], COMPARATOR[1], COMPARATOR[3]
+
+    # C1 along the bottom and C2 along the top, to the steering and to the comparator
+    bus(cell, TRUNK["C1"], C1_BUS, left + 2.0, C1_BUS)
+    bus(cell, TRUNK["C1"], C1_BUS, TRUNK["C1"], 11.3)
+    via(cell, "Metal3", "TopMetal1", TRUNK["C1"], 11.3, 2, 2)
+    bus(cell, left + 2.0, C1_BUS, left + 2.0, bottom - 0.82)
+    bus(cell, TRUNK["C2"], C2_BUS, left + 4.0, C2_BUS)
+    bus(cell, TRUNK["C2"], C2_BUS, TRUNK["C2"], 37.2)
+    via(cell, "Metal3", "TopMetal1", TRUNK["C2"], 37.2, 2, 2)
+    bus(cell, left + 4.0, C2_BUS, left + 4.0, top + 0.82)
+
+    # Supply rails under the bottom bus. VDDA comes down on Metal3 and VSS on
+    # Metal2, so each crosses the other's rail.
+    for name, (metal, y) in SUPPLY.items():
+        box(cell, metal, 0, y - 0.5, right - 10.0, y + 0.5)
+    vdda, vss = SUPPLY["VDDA"][1], SUPPLY["VSS"][1]
+    via(cell, "Metal1", "Metal3", 2.0, 20.5)
+    patch(cell, "Metal2", 2.0, 20.5)
+    box(cell, "Metal3", 1.85, vdda, 2.15, 20.5)
+    box(cell, "Metal3", TRUNK["VSS"] - 0.15, -22.0, TRUNK["VSS"] + 0.15, 12.4)
+    via(cell, "Metal2", "Metal3", TRUNK["VSS"], -22.0)
+    box(cell, "Metal2", TRUNK["VSS"] - 0.15, vss, TRUNK["VSS"] + 0.15, -22.0)
+    for x in (ARRAY[0] + 2.0, ARRAY[0] + 5 * PITCH + 13.0):
+        box(cell, "Metal2", x - 0.35, vss, x + 0.35, ARRAY[1] - 2.5)
+        via(cell, "Metal2", "Metal5", x, ARRAY[1] - 2.5, 2, 2)
+    for name, x in (("VSS", right - 18.0), ("VDDA", right - 12.0)):
+        metal, y = SUPPLY[name]
+        box(cell, metal, x - 0.5, y, x + 0.5, bottom)
+
+    # comparator controls from the core's right edge
+    for name, y in CONTROL.items():
+        rail(cell, "Metal2", right, EDGE, y)
+
+    # kept region, outlined on the text layer only
+    outline = pya.Region(pya.Box(nm(left), nm(bottom), nm(right), nm(top)))
+    cell.shapes(layer("Text")).insert(outline - outline.sized(-nm(0.5)))
+    cell.shapes(layer("Text")).insert(pya.Text("imtick_comparator", nm(left + 2.0), nm(top - 3.0)))
+    return cell, exit_x
+
+
+def core_labels(cell, steering_ports, exit_x):
+    for name, y in steering_ports.items():
+        label(cell, "Metal2", name, 0.2, y)
+    for name, (metal, y) in SUPPLY.items():
+        label(cell, metal, name, 0.2, y)
+    for name, y in CONTROL.items():
+        label(cell, "Metal2", name, EDGE - 0.2, y)
+    label(cell, "TopMetal1", "C1", exit_x, C1_BUS)
+    label(cell, "TopMetal1", "C2", exit_x, C2_BUS)
 
 
 # ================================================================== output
@@ -348,5 +420,8 @@ def write(cell, path):
 os.makedirs(OUT, exist_ok=True)
 capacitors = capacitor_array()
 write(capacitors, os.path.join(OUT, "imtick_capacitors.gds"))
-steering = steering_block()
+steering, ports = steering_block()
 write(steering, os.path.join(OUT, "imtick_steering.gds"))
+core, exit_x = core_floorplan(steering, capacitors)
+core_labels(core, ports, exit_x)
+write(core, os.path.join(OUT, "imtick_core.gds"))
