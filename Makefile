@@ -33,8 +33,24 @@ signoff: logic
 
 test: unit-test rtl-test signoff
 
+# --------------------------------------------------------------- drawn core
+KLAYOUT      ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_GDS      = build/layout/imtick_core.gds
+export KLAYOUT_PATH
+
+$(CORE_GDS): layout/imtick_core.py
+	$(KLAYOUT) -zz -r layout/imtick_core.py -rd out=build/layout
+
+# generated plan view, committed with its generator
+doc/imtick_core.png: $(CORE_GDS) layout/plot_core.py
+	$(KLAYOUT) -zz -r layout/plot_core.py -rd gds=$(CORE_GDS) -rd png=$@
+
+core-layout: $(CORE_GDS) doc/imtick_core.png
+	signoff run signoff/core.toml
+
 # ------------------------------------------------------------- not built yet
-core-layout ramp datasheet:
+ramp datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 1
 
