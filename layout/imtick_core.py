@@ -268,7 +268,7 @@ def resets(cell):
     lift = mos("pmos", "0.15u", "2u")
     row, lift_row, mid_lift = 15.0, 22.2, 21.6
     gates = {"RST1": 14.0, "RST2": 13.4}
-    drains = {"C1": 17.6, "C2": 17.0}
+    drains = {"C1": 17.6, "C2": 16.6}
     ring_top = 18.3
     for (name, gate_y), (net, drain_y), x in zip(gates.items(), drains.items(), (5.0, 11.0)):
         place(cell, upper["cell"], x, row)
@@ -319,7 +319,7 @@ def ties(cell):
     patch(cell, "Metal2", TRUNK["VSS"], 12.55)
     box(cell, "Metal3", TRUNK["VSS"] - 0.15, 12.4, TRUNK["VSS"] + 0.15, 27.6)
     box(cell, "Metal3", TRUNK["C1"] - 0.15, 11.0, TRUNK["C1"] + 0.15, 28.2)
-    box(cell, "Metal3", TRUNK["C2"] - 0.15, 16.85, TRUNK["C2"] + 0.15, 37.5)
+    box(cell, "Metal3", TRUNK["C2"] - 0.15, 16.45, TRUNK["C2"] + 0.15, 37.5)
 
 
 def steering_block():
