@@ -8,10 +8,9 @@ import pya
 OUT = globals().get("out", "build/layout")
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "Text": (63, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "NWell": (31, 0), "Metal1": (8, 0),
+    "Metal2": (10, 0), "Metal3": (30, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "Text": (63, 0),
 }
 LABEL_TYPE = 25
 
@@ -50,13 +49,8 @@ def device(name, **params):
     return variants[key]
 
 
-def place(cell, master, x, y, mirror=False):
-    cell.insert(pya.CellInstArray(master.cell_index(), pya.Trans(0, mirror, nm(x), nm(y))))
-
-
-def extent(master, name):
-    found = master.dbbox_per_layer(layer(name))
-    return found.left, found.bottom, found.right, found.top
+def place(cell, master, x, y):
+    cell.insert(pya.CellInstArray(master.cell_index(), pya.Trans(nm(x), nm(y))))
 
 
 def via(cell, bottom, top, x, y, columns=1, rows=1):
@@ -152,7 +146,7 @@ def capacitor_array():
     return cell
 
 
-# ================================================================== transistors
+# ================================================================== devices
 def mos(kind, w, l, ng=1):
     """A MOS PCell and where its source, drain and gate are, relative to its origin."""
     master = device(kind, w=w, l=l, ng=ng)
@@ -177,6 +171,8 @@ def gate_contact(cell, part, x, y, above=True, reach=0.25):
 def ring(cell, kind, x1, y1, x2, y2, width):
     """Tie ring of four strips that do not overlap, joined on Metal1."""
     w = f"{width}u"
+    # The corner gap keeps the ptap1 pSD far enough apart (pSD.b) and lets the
+    # ntap1 nBuLay merge.
     gap = 0.4
     place(cell, device(kind, w=f"{x2 - x1:.3f}u", l=w), x1, y1)
     place(cell, device(kind, w=f"{x2 - x1:.3f}u", l=w), x1, y2 - width)
@@ -190,10 +186,11 @@ def ring(cell, kind, x1, y1, x2, y2, width):
 
 
 # ================================================================== steering
+# Both pairs share one pitch, so the drains of one row pass between those of
+# the other on their way to the C1, VSS and C2 rails between the rows.
 PAIR = 3.5       # pitch of the steering branches
 FIRST = 5.0      # left edge of the first dummy
 TRUNK = {"C1": 26.5, "VSS": 27.5, "C2": 28.5}
-RIGHT = 29.5     # right edge of the steering block
 
 
 def steering_pairs(cell):
@@ -223,7 +220,7 @@ def steering_pairs(cell):
                 strip(cell, sx, near, pad)
                 strip(cell, dx, near, pad)
                 continue
-            name, gate_y = list(gates.items())[k - 1]
+            gate_y = list(gates.values())[k - 1]
             net = drains[k - 1]
             strip(cell, gx, pad, gate_y)
             via(cell, "Metal1", "Metal2", gx, gate_y)
@@ -233,7 +230,9 @@ def steering_pairs(cell):
             strip(cell, dx, far, band[net])
             via(cell, "Metal1", "Metal2", dx, band[net])
 
-    # cascode: sources on IIN, drains on SIN, gates joined on a poly bar
+    # Cascode with sources on IIN, drains on SIN and its gates on one poly bar.
+    # Its offset puts one drain exactly over an Iin source, since two vias that
+    # overlap in part make a cut of the wrong size (V1.a).
     x, y = FIRST - 1.4, rows["cascode"]
     place(cell, cascode["cell"], x, y)
     strips = [x + cascode["left"] + 2.38 * j for j in range(9)]
@@ -252,7 +251,7 @@ def steering_pairs(cell):
     rail(cell, "Metal2", strips[1] - 0.145, strips[7] + 0.145, sin)
     rail(cell, "Metal2", 0, strips[8] + 0.145, iin_rail)
     rail(cell, "Metal2", 0, FIRST + 3 * PAIR + iref["left"] + 0.145, irefo)
-    for k, (net, y) in enumerate(band.items()):
+    for net, y in band.items():
         start = FIRST + (drains.index(net) + 1) * PAIR + iin["right"]
         rail(cell, "Metal2", start - 0.145, TRUNK[net] + 0.145, y)
         via(cell, "Metal2", "Metal3", TRUNK[net], y)
@@ -270,10 +269,11 @@ def resets(cell):
     gates = {"RST1": 14.0, "RST2": 13.4}
     drains = {"C1": 17.6, "C2": 16.6}
     ring_top = 18.3
-    for (name, gate_y), (net, drain_y), x in zip(gates.items(), drains.items(), (5.0, 11.0)):
+    for gate_y, (net, drain_y), x in zip(gates.values(), drains.items(), (5.0, 11.0)):
         place(cell, upper["cell"], x, row)
         place(cell, lower["cell"], x + 1.5, row)
         taps = []
+        # gate contacts kept 0.35 um off the channel, clear of the drain strips (M1.b)
         for part, left in ((upper, x), (lower, x + 1.5)):
             gx, pad = gate_contact(cell, part, left, row, above=False, reach=0.35)
             strip(cell, gx, gate_y, pad)
@@ -311,6 +311,7 @@ def resets(cell):
 
 def ties(cell):
     """Well ring on VDDA, substrate ring on VSS, and the VSS trunk down to it."""
+    # ntap1 strips 1 um wide, so their nBuLay meets NBL.a
     ring(cell, "ntap1", 1.5, 20.0, 25.3, 36.1, 1.0)
     box(cell, "NWell", 1.26, 19.76, 25.54, 36.34)
     ring(cell, "ptap1", 1.5, 12.3, 25.3, 18.8, 0.5)
