@@ -10,7 +10,8 @@ OUT = globals().get("out", "build/layout")
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "NWell": (31, 0), "Metal1": (8, 0),
     "Metal2": (10, 0), "Metal3": (30, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "Text": (63, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
+    "TopMetal2": (134, 0), "Text": (63, 0),
 }
 LABEL_TYPE = 25
 
@@ -125,15 +126,40 @@ def capacitor_array():
         wire(start - half, PITCH + PLATE[1] - 1, start + half, gap(1))
         wire(end - half, gap(1), end + half, 2 * PITCH + PLATE[0] + 1)
 
-    # C1: the bottom middle pair joined, the top corners reached around the outside
+    # C1: the bottom middle pair joined, each top corner reached on TopMetal2
+    # down the column gap beside it, crossing over the C2 link
     wire(2 * PITCH + PLATE[1], PITCH + 7.75, 3 * PITCH + PLATE[0], PITCH + 11.75)
     wire(gap(2) - half, -REACH, gap(2) + half, PITCH + 11.75)
-    for column, side in ((1, 0), (4, 4)):
-        y = 2 * PITCH + middle
-        plate = column * PITCH + (PLATE[0] if side == 0 else PLATE[1])
-        wire(plate, y - half, gap(side), y + half)
-        wire(gap(side) - half, gap(0) - half, gap(side) + half, y + half)
-        wire(gap(side), gap(0) - half, gap(2), gap(0) + half)
+    centre = (5 * PITCH + 15.75) / 2
+    upper, lower = 2 * PITCH + 7.5, PITCH + 8.0
+    for mirror in (False, True):
+        def x(value):
+            return 2 * centre - value if mirror else value
+
+        column = gap(1)
+        box(cell, "TopMetal2", x(column - 1.0), lower - 1.0, x(column + 1.0), upper + 1.0)
+        box(cell, "TopMetal2", x(PITCH + 12.5), upper - 1.0, x(column), upper + 1.0)
+        box(cell, "TopMetal2", x(column), lower - 1.0, x(2 * PITCH + 3.6), lower + 1.0)
+        for spot, y in ((PITCH + 13.6, upper), (2 * PITCH + 2.6, lower)):
+            box(cell, "TopVia2", x(spot) - 0.45, y - 0.45, x(spot) + 0.45, y + 0.45)
+
+    # VSS shields in the free gaps between plates of C1 and C2, each tied down
+    # to the bottom plate, since the coupling between them makes a floating
+    # capacitor follow the ramping one
+    clear = half + 1.64
+    for mirror in (False, True):
+        def x(value):
+            return 2 * centre - value if mirror else value
+
+        pieces = [(gap(1), PITCH + PLATE[0], gap(1), gap(1) - clear - half),
+                  (gap(1), gap(1) + clear + half, gap(1), 2 * PITCH + PLATE[1]),
+                  (PITCH + PLATE[0], gap(1), PITCH + 12.055 - clear, gap(1))]
+        for x1, y1, x2, y2 in pieces:
+            box(cell, "TopMetal1", x(x1) - half, y1 - half, x(x2) + half, y2 + half)
+            tie(x(x1), y1)
+    row_shield = (2 * PITCH + 3.695 + clear + half, 2 * centre - (2 * PITCH + 3.695 + clear + half))
+    box(cell, "TopMetal1", row_shield[0] - half, gap(1) - half, row_shield[1] + half, gap(1) + half)
+    tie(centre, gap(1))
 
     # Shared bottom plate on VSS. It is cut away under the C1 and C2 wires,
     # which would otherwise load each plate by tens of fF.

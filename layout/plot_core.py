@@ -20,6 +20,7 @@ SHOWN = [
     ((67, 0), 0xc7c7c7, 0),    # Metal5, bottom plates
     ((36, 0), 0x7f7f7f, 0),    # MIM
     ((126, 0), 0xff7f0e, 0),   # TopMetal1, top plates and buses
+    ((134, 0), 0x17becf, 0),   # TopMetal2, C1 links
     ((63, 0), 0x000000, 1),    # comparator region
 ]
 
