@@ -143,9 +143,9 @@ def capacitor_array():
         for spot, y in ((PITCH + 13.6, upper), (2 * PITCH + 2.6, lower)):
             box(cell, "TopVia2", x(spot) - 0.45, y - 0.45, x(spot) + 0.45, y + 0.45)
 
-    # VSS shields in the free gaps between plates of C1 and C2, each tied down
-    # to the bottom plate, since the coupling between them makes a floating
-    # capacitor follow the ramping one
+    # VSS shields fill the free gaps between plates of C1 and C2, each tied to
+    # the bottom plate. Coupling between the two would make a floating
+    # capacitor follow the ramping one.
     clear = half + 1.64
     for mirror in (False, True):
         def x(value):
