@@ -155,7 +155,8 @@ def capacitor_array():
                   (gap(1), gap(1) + clear + half, gap(1), 2 * PITCH + PLATE[1]),
                   (PITCH + PLATE[0], gap(1), PITCH + 12.055 - clear, gap(1))]
         for x1, y1, x2, y2 in pieces:
-            box(cell, "TopMetal1", x(x1) - half, y1 - half, x(x2) + half, y2 + half)
+            left, right = sorted((x(x1), x(x2)))
+            box(cell, "TopMetal1", left - half, y1 - half, right + half, y2 + half)
             tie(x(x1), y1)
     row_shield = (2 * PITCH + 3.695 + clear + half, 2 * centre - (2 * PITCH + 3.695 + clear + half))
     box(cell, "TopMetal1", row_shield[0] - half, gap(1) - half, row_shield[1] + half, gap(1) + half)

@@ -49,21 +49,21 @@ shields tied to VSS. The extracted loads are given in the following table
      - 19.5 fF
      - 9.2 fF
    * - capacitor pair, C1 links on TopMetal2 and shields
-     - 30.4 fF
-     - 29.7 fF
+     - 30.5 fF
+     - 29.8 fF
      - 2.5 fF
    * - core without the comparator, buses to the steering included
-     - 55.1 fF
-     - 53.2 fF
+     - 56.0 fF
+     - 53.7 fF
      - 3.8 fF
 
 Status
 ------
-Open. The loads of C1 and C2 now agree within 2 fF. The remaining 3.8 fF
+Open. The loads of C1 and C2 now agree within 2.5 fF. The remaining 3.8 fF
 between them makes a floating capacitor follow the ramping one by about
 0.25 %, which adds to the follow through the comparator's input pair
 (design review entry 19). The steering bench on the extracted steering
-network and pair reads it as 0.80 fC gained by the held C1 (tt_1v20_27c),
+network and pair reads it as 0.79 fC gained by the held C1 (tt_1v20_27c),
 against the 0.1 fC of the reset leakage row. Shields beside the C2 links
 and a VSS rail between the C1 and C2 drains of each steering pair are the
 next steps.
