@@ -24,7 +24,7 @@ trim: logic
 unit-test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: logic
+signoff: logic $(CORE_GDS)
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
