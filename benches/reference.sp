@@ -7,8 +7,7 @@ imtick reference trim range and drift
 .lib cornerRES.lib res_typ
 .include ../cells/imtick_bias.spice
 .include ../cells/imtick_reference.spice
-.include ../cells/imtick_steering.spice
-.include ../cells/imtick_capacitors.spice
+.include ../cells/imtick_core.spice
 
 * --------------------------------------------------------------------- stimulus
 .param t4=1 t3=0 t2=0 t1=0 t0=0
@@ -59,8 +58,8 @@ rdrain drain c1   10k
 * ---------------------------------------------------------------------- circuit
 xbias  iref vbp vcp vbn vcg vbw vddb 0 imtick_bias
 xref   vbp vcp trim4 trim3 trim2 trim1 trim0 irefo vdda 0 imtick_reference
-xsteer iin irefo c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg vdda 0 imtick_steering
-xcap   c1 c2 0 imtick_capacitors
+xcore  iin irefo c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg lo lo out vbn vdda 0 imtick_core
+cout   out   0    3f
 
 * VBN and VBW against one 1u x 2u nMOS diode at the reference current
 idiode vdda  ndio {iref}

@@ -8,8 +8,7 @@ imtick steering network on the capacitor pair
 .include sg13g2_stdcell.spice
 .include ../cells/imtick_bias.spice
 .include ../cells/imtick_reference.spice
-.include ../cells/imtick_steering.spice
-.include ../cells/imtick_capacitors.spice
+.include ../cells/imtick_core.spice
 
 * ---------------------------------------------------------------------- sources
 .param iin=5e-7
@@ -62,8 +61,15 @@ xbrst2 rst2 rst2_l vdda 0 sg13g2_buf_1
 * ---------------------------------------------------------------------- circuit
 xbias  iref vbp vcp vbn vcg vbw vdda 0 imtick_bias
 xref   vbp vcp trim4 trim3 trim2 trim1 trim0 irefo vdda 0 imtick_reference
-xsteer iin irefo c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg vdda 0 imtick_steering
-xcap   c1 c2 0 imtick_capacitors
+xcore  iin irefo c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en out vbn vdda 0 imtick_core
+
+* comparator held off, as outside the armed states
+xbdir  dir lo vdda 0 sg13g2_buf_1
+xben   en  lo vdda 0 sg13g2_buf_1
+cout   out 0 3f
+
+* unit test current into the Iin steering source, zero outside the AC run
+isin   0 xcore.xsteer.sin dc 0 ac 1
 
 * --------------------------------------------------------------------- analyses
 .control
@@ -72,33 +78,26 @@ set num_threads=1
 * operating point, Iin into C1 and Iref into C2
 op
 let iin_v = v(iin)
-let sin_v = v(xsteer.sin)
+let sin_v = v(xcore.xsteer.sin)
 let irefo_v = v(irefo)
 let vcg_v = v(vcg)
 let iin_margin_v = v(vdda) - v(iin)
-let cas_vsd_v = v(iin) - v(xsteer.sin)
-let sin_cap = @n.xsteer.xmin1.nsg13_lv_pmos[css]
-let sin_cap = sin_cap + @n.xsteer.xmin1.nsg13_lv_pmos[cjs]
-let sin_cap = sin_cap + @n.xsteer.xmin1.nsg13_lv_pmos[cgsol]
-let sin_cap = sin_cap + @n.xsteer.xmin2.nsg13_lv_pmos[css]
-let sin_cap = sin_cap + @n.xsteer.xmin2.nsg13_lv_pmos[cjs]
-let sin_cap = sin_cap + @n.xsteer.xmin2.nsg13_lv_pmos[cgsol]
-let sin_cap = sin_cap + @n.xsteer.xming.nsg13_lv_pmos[css]
-let sin_cap = sin_cap + @n.xsteer.xming.nsg13_lv_pmos[cjs]
-let sin_cap = sin_cap + @n.xsteer.xming.nsg13_lv_pmos[cgsol]
-let sin_cap = sin_cap + @n.xsteer.xmcas.nsg13_lv_pmos[cdd]
-let sin_cap = sin_cap + @n.xsteer.xmcas.nsg13_lv_pmos[cjd]
-let sin_cap = sin_cap + @n.xsteer.xmcas.nsg13_lv_pmos[cgdol]
+let cas_vsd_v = v(iin) - v(xcore.xsteer.sin)
+print iin_v sin_v irefo_v vcg_v iin_margin_v cas_vsd_v
+
+* capacitance of the Iin steering source, from its admittance at 10 MHz
+ac lin 1 10meg 10meg
+let sin_cap = imag(1/v(xcore.xsteer.sin))/(2*pi*10e6)
 let sin_cap_ff = 1e15*sin_cap
 * 2.2 mV um is the kit threshold mismatch of one pMOS, here for a pair of 0.5u x 1u
 let sin_step_fc = 1e15*sin_cap*sqrt(2)*2.2e-3/sqrt(0.5)
-print iin_v sin_v irefo_v vcg_v iin_margin_v cas_vsd_v sin_cap_ff sin_step_fc
+print sin_cap_ff sin_step_fc
 
 * drain sweeps, index 10 is 0.1 V and index 40 is 0.4 V
 dc vdrn1 0 0.4 0.01
 let iin_c1_err_pct = 100*(i(vdrn1)[40]/i(vdrn1)[10] - 1)
 let iin_swing_uv = 1e6*abs(v(iin)[40] - v(iin)[0])
-let sin_move_mv = 1e3*abs(v(xsteer.sin)[40] - v(xsteer.sin)[0])
+let sin_move_mv = 1e3*abs(v(xcore.xsteer.sin)[40] - v(xcore.xsteer.sin)[0])
 let tmp = v(iin)[0]
 set iin_c1_zero = $&tmp
 print iin_c1_err_pct iin_swing_uv sin_move_mv
@@ -278,12 +277,13 @@ let iin_off_peak_uv = max(v_off_max - v_off_a, v_off_a - v_off_min)
 let iin_off_uv = abs(v_off_b - v_off_a)
 print iin_on_peak_uv iin_on_uv iin_off_peak_uv iin_off_uv
 
-* leakage, C1 held for 5 us and C2 for 2.5 us
-meas tran v_leak1_a find v(c1) at=7.6u
+* Leakage while both capacitors are held, so that their coupling plays no
+* part: 2.5 us at 0.39 V and 0.23 V, doubled to the longest hold of 5 us.
+meas tran v_leak1_a find v(c1) at=10.1u
 meas tran v_leak1_b find v(c1) at=12.6u
 meas tran v_leak2_a find v(c2) at=10.1u
 meas tran v_leak2_b find v(c2) at=12.6u
-let leak_c1_fc = 1e15*cap1*(v_leak1_b - v_leak1_a)
+let leak_c1_fc = 2e15*cap1*(v_leak1_b - v_leak1_a)
 let leak_c2_fc = 2e15*cap2*(v_leak2_b - v_leak2_a)
 let hold_c1_v = v_leak1_a
 let hold_c2_v = v_leak2_a
@@ -292,10 +292,11 @@ print leak_c1_fc leak_c2_fc hold_c1_v hold_c2_v
 let leak_fc = max(abs(leak_c1_fc), abs(leak_c2_fc))
 print leak_fc
 
-* C2 just after its reset, near 0 V, over 1.1 us, the longest such hold (Y in TV)
-meas tran v_leak0_a find v(c2) at=3.1u
-meas tran v_leak0_b find v(c2) at=4.2u
-let leak_zero_fc = 1e15*cap2*(v_leak0_b - v_leak0_a)
+* C2 just after its reset, near 0 V, before C1 ramps: 0.25 us scaled to
+* 1.1 us, the longest such hold (Y in TV)
+meas tran v_leak0_a find v(c2) at=3.05u
+meas tran v_leak0_b find v(c2) at=3.3u
+let leak_zero_fc = 4.4e15*cap2*(v_leak0_b - v_leak0_a)
 let hold_zero_v = v_leak0_a
 print leak_zero_fc hold_zero_v
 

@@ -9,9 +9,7 @@
 * ================================================================ analog core
 XBIAS  IREF VBP VCP VBN VCG VBW VDDA VSS imtick_bias
 XREF   VBP VCP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREFO VDDA VSS imtick_reference
-XSTEER IIN IREFO C1 C2 GIN1 GIN2 GING GRF1 GRF2 GRFG RST1 RST2 VCG VDDA VSS imtick_steering
-XCAP   C1 C2 VSS imtick_capacitors
-XCOMP  C2 C1 DIR EN COMPOUT VBN VDDA VSS imtick_comparator
+XCORE  IIN IREFO C1 C2 GIN1 GIN2 GING GRF1 GRF2 GRFG RST1 RST2 VCG DIR EN COMPOUT VBN VDDA VSS imtick_core
 XLATCH COMPOUT EVENTPULSE VBW VDDA VSS imtick_oneshot
 XPED   FIRE PEDESTALPULSE VBW VDDA VSS imtick_oneshot
 

@@ -18,8 +18,7 @@ import spice_run
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "imtick.limits.toml"
 CONFIGURATION = ROOT / "signoff" / "imtick.toml"
-LEAF_CELLS = ("imtick_steering", "imtick_capacitors", "imtick_comparator",
-              "imtick_oneshot", "imtick_bias", "imtick_reference")
+LEAF_CELLS = ("imtick_core", "imtick_oneshot", "imtick_bias", "imtick_reference")
 
 # ----------------------------------------------------------------- constants
 PERIOD = 1e-6
