@@ -79,6 +79,22 @@ UNIT = "15.75u"
 PLATE = (0.315, 15.435)
 TOP = 3 * PITCH + 15.75
 REACH = 7.0      # C1 and C2 leave the array this far below and above it
+CENTRE = ((5 * PITCH + 15.75) / 2, TOP / 2)
+LINK = 0.3       # width of the links under the bottom plates
+
+
+def gap(index):
+    """Centre of the wiring gap after column or row index."""
+    return index * PITCH + PLATE[1] + (PITCH - PLATE[1] + PLATE[0]) / 2
+
+
+def middle(index):
+    return index * PITCH + 7.875
+
+
+def turned(x, y):
+    """A point of C1's wiring moved to its place in C2's, half a turn about the centre."""
+    return 2 * CENTRE[0] - x, 2 * CENTRE[1] - y
 
 
 def capacitor_array():
@@ -93,79 +109,74 @@ def capacitor_array():
         box(cell, "TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
         box(cell, "TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
 
-    middle = 7.875
     for column in range(6):
         for row, outward in ((0, -1), (3, 1)):
-            x, edge = column * PITCH + middle, row * PITCH + (PLATE[0] if outward < 0 else PLATE[1])
+            x, edge = middle(column), row * PITCH + (PLATE[0] if outward < 0 else PLATE[1])
             box(cell, "TopMetal1", x - 0.82, edge, x + 0.82, edge + outward * 2.4)
             tie(x, edge + outward * 1.9)
     for row in (1, 2):
         for column, outward in ((0, -1), (5, 1)):
-            y, edge = row * PITCH + middle, column * PITCH + (PLATE[0] if outward < 0 else PLATE[1])
+            y, edge = middle(row), column * PITCH + (PLATE[0] if outward < 0 else PLATE[1])
             box(cell, "TopMetal1", edge, y - 0.82, edge + outward * 2.4, y + 0.82)
             tie(edge + outward * 1.9, y)
 
-    def gap(index):
-        """Centre of the wiring gap after column or row index."""
-        return index * PITCH + PLATE[1] + (PITCH - PLATE[1] + PLATE[0]) / 2
-
+    # Top plate pairs and exits. The Metal5 sheet is cut away under them,
+    # because it would otherwise load each plate by tens of fF.
     routes = pya.Region()
-
-    def wire(x1, y1, x2, y2):
-        box(cell, "TopMetal1", x1, y1, x2, y2)
-        routes.insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
-
     half = 0.82
-    # C2: the top middle pair joined, the bottom corners reached over the middle row gap
-    wire(2 * PITCH + PLATE[1], 2 * PITCH + 4, 3 * PITCH + PLATE[0], 2 * PITCH + 8)
-    wire(gap(2) - half, 2 * PITCH + 4, gap(2) + half, TOP + REACH)
-    for near, far, direction in ((1, 2, 1), (4, 3, -1)):
-        start = near * PITCH + middle + direction * 5
-        end = far * PITCH + middle - direction * 5
-        wire(min(start, end) - half, gap(1) - half, max(start, end) + half, gap(1) + half)
-        wire(start - half, PITCH + PLATE[1] - 1, start + half, gap(1))
-        wire(end - half, gap(1), end + half, 2 * PITCH + PLATE[0] + 1)
+    joint = PITCH + 9.75
+    for net, flip in (("C1", False), ("C2", True)):
+        def point(x, y):
+            return turned(x, y) if flip else (x, y)
 
-    # C1: the bottom middle pair joined, each top corner reached on TopMetal2
-    # down the column gap beside it, crossing over the C2 link
-    wire(2 * PITCH + PLATE[1], PITCH + 7.75, 3 * PITCH + PLATE[0], PITCH + 11.75)
-    wire(gap(2) - half, -REACH, gap(2) + half, PITCH + 11.75)
-    centre = (5 * PITCH + 15.75) / 2
-    upper, lower = 2 * PITCH + 7.5, PITCH + 8.0
-    for mirror in (False, True):
-        def x(value):
-            return 2 * centre - value if mirror else value
+        for corners in (((2 * PITCH + PLATE[1], joint - 2.0), (3 * PITCH + PLATE[0], joint + 2.0)),
+                        ((gap(2) - half, joint + 2.0), (gap(2) + half, -REACH))):
+            (x1, y1), (x2, y2) = (point(*corner) for corner in corners)
+            box(cell, "TopMetal1", x1, y1, x2, y2)
+            routes.insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
 
-        column = gap(1)
-        box(cell, "TopMetal2", x(column - 1.0), lower - 1.0, x(column + 1.0), upper + 1.0)
-        box(cell, "TopMetal2", x(PITCH + 12.5), upper - 1.0, x(column), upper + 1.0)
-        box(cell, "TopMetal2", x(column), lower - 1.0, x(2 * PITCH + 3.6), lower + 1.0)
-        for spot, y in ((PITCH + 13.6, upper), (2 * PITCH + 2.6, lower)):
-            box(cell, "TopVia2", x(spot) - 0.45, y - 0.45, x(spot) + 0.45, y + 0.45)
+    # Corner units are linked to their pair on Metal2 and Metal3 under the
+    # bottom plates, which shield them from the other capacitor. C2 is drawn
+    # as C1 turned half about the centre, so both carry the same wiring.
+    islands = pya.Region()
+    for flip in (False, True):
+        def point(x, y):
+            return turned(x, y) if flip else (x, y)
 
-    # VSS shields fill the free gaps between plates of C1 and C2, each tied to
-    # the bottom plate. Coupling between the two would make a floating
-    # capacitor follow the ramping one.
-    clear = half + 1.64
-    for mirror in (False, True):
-        def x(value):
-            return 2 * centre - value if mirror else value
+        def link(name, x1, y1, x2, y2):
+            (x1, y1), (x2, y2) = point(x1, y1), point(x2, y2)
+            w = LINK / 2
+            box(cell, name, min(x1, x2) - w, min(y1, y2) - w, max(x1, x2) + w, max(y1, y2) + w)
 
-        pieces = [(gap(1), PITCH + PLATE[0], gap(1), gap(1) - clear - half),
-                  (gap(1), gap(1) + clear + half, gap(1), 2 * PITCH + PLATE[1]),
-                  (PITCH + PLATE[0], gap(1), PITCH + 12.055 - clear, gap(1))]
-        for x1, y1, x2, y2 in pieces:
-            left, right = sorted((x(x1), x(x2)))
-            box(cell, "TopMetal1", left - half, y1 - half, right + half, y2 + half)
-            tie(x(x1), y1)
-    row_shield = (2 * PITCH + 3.695 + clear + half, 2 * centre - (2 * PITCH + 3.695 + clear + half))
-    box(cell, "TopMetal1", row_shield[0] - half, gap(1) - half, row_shield[1] + half, gap(1) + half)
-    tie(centre, gap(1))
+        def dive(bottom, x, y, tab):
+            x, y = point(x, y)
+            via(cell, bottom, "TopMetal1", x, y, 2, 2)
+            islands.insert(pya.Box(nm(x - 0.35), nm(y - 0.35), nm(x + 0.35), nm(y + 0.35)))
+            if tab:
+                (x1, y1), (x2, y2) = point(*tab[0]), point(*tab[1])
+                box(cell, "TopMetal1", x1, y1, x2, y2)
 
-    # Shared bottom plate on VSS. It is cut away under the C1 and C2 wires,
-    # which would otherwise load each plate by tens of fF.
+        left, right = (gap(0), middle(2)), (middle(4), gap(2))
+        link("Metal3", left[0], joint, right[0], joint)
+        dive("Metal3", CENTRE[0], joint, None)
+        for x, y in (left, right):
+            link("Metal2", x, joint, x, y)
+            via(cell, "Metal2", "Metal3", *point(x, joint))
+        dive("Metal2", *left, ((left[0] - half, left[1] - half), (PITCH + PLATE[0] + 0.5, left[1] + half)))
+        dive("Metal2", *right, ((right[0] - half, 2 * PITCH + PLATE[1] - 0.5), (right[0] + half, right[1] + half)))
+
+    # VSS shields fill every gap between plates of C1 and C2
+    for x in (gap(1), gap(3)):
+        box(cell, "TopMetal1", x - half, gap(0), x + half, gap(2))
+        tie(x, gap(0))
+        tie(x, gap(2))
+    box(cell, "TopMetal1", gap(0), CENTRE[1] - half, gap(4), CENTRE[1] + half)
+    for x in (gap(0) + half, CENTRE[0], gap(4) - half):
+        tie(x, CENTRE[1])
+
+    # shared bottom plate on VSS, opened round the islands of the links
     sheet = pya.Region(pya.Box(nm(-3.5), nm(-3.5), nm(5 * PITCH + 19.25), nm(TOP + 3.5)))
-    cell.shapes(layer("Metal5")).insert(sheet - routes.sized(nm(0.8)))
+    cell.shapes(layer("Metal5")).insert(sheet - routes.sized(nm(0.8)) - islands.sized(nm(0.3)))
 
     label(cell, "TopMetal1", "C1", gap(2), -REACH + 0.5)
     label(cell, "TopMetal1", "C2", gap(2), TOP + REACH - 0.5)
@@ -383,7 +394,7 @@ def core_floorplan(steering, capacitors):
     cell = layout.create_cell("imtick_core")
     place(cell, steering, 0, 0)
     place(cell, capacitors, *ARRAY)
-    exit_x = ARRAY[0] + 2 * PITCH + PLATE[1] + (PITCH - PLATE[1] + PLATE[0]) / 2
+    exit_x = ARRAY[0] + gap(2)
     left, right, bottom, top = COMPARATOR[0], COMPARATOR[2], COMPARATOR[1], COMPARATOR[3]
 
     # C1 along the bottom and C2 along the top, to the steering and to the comparator
