@@ -9,7 +9,7 @@ OUT = globals().get("out", "build/layout")
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "NWell": (31, 0), "Metal1": (8, 0),
-    "Metal2": (10, 0), "Metal3": (30, 0), "Metal5": (67, 0),
+    "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
     "TopMetal2": (134, 0), "Text": (63, 0),
 }
@@ -135,7 +135,7 @@ def capacitor_array():
             box(cell, "TopMetal1", x1, y1, x2, y2)
             routes.insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
 
-    # Corner units are linked to their pair on Metal2 and Metal3 under the
+    # Corner units are linked to their pair on Metal1 and Metal3 under the
     # bottom plates, which shield them from the other capacitor. C2 is drawn
     # as C1 turned half about the centre, so both carry the same wiring.
     islands = pya.Region()
@@ -160,10 +160,17 @@ def capacitor_array():
         link("Metal3", left[0], joint, right[0], joint)
         dive("Metal3", CENTRE[0], joint, None)
         for x, y in (left, right):
-            link("Metal2", x, joint, x, y)
-            via(cell, "Metal2", "Metal3", *point(x, joint))
-        dive("Metal2", *left, ((left[0] - half, left[1] - half), (PITCH + PLATE[0] + 0.5, left[1] + half)))
-        dive("Metal2", *right, ((right[0] - half, 2 * PITCH + PLATE[1] - 0.5), (right[0] + half, right[1] + half)))
+            link("Metal1", x, joint, x, y)
+            via(cell, "Metal1", "Metal3", *point(x, joint))
+            patch(cell, "Metal2", *point(x, joint))
+        dive("Metal1", *left, ((left[0] - half, left[1] - half), (PITCH + PLATE[0] + 0.5, left[1] + half)))
+        dive("Metal1", *right, ((right[0] - half, 2 * PITCH + PLATE[1] - 0.5), (right[0] + half, right[1] + half)))
+
+        # VSS plate on Metal2 where this link crosses the other capacitor's
+        x, y = 2 * CENTRE[0] - right[0], joint
+        (x1, y1), (x2, y2) = point(x - 0.6, y + 0.6), point(x + 1.4, y - 1.4)
+        box(cell, "Metal2", x1, y1, x2, y2)
+        via(cell, "Metal2", "Metal5", *point(x + 1.0, y - 1.0), 2, 2)
 
     # VSS shields fill every gap between plates of C1 and C2
     for x in (gap(1), gap(3)):
@@ -225,10 +232,11 @@ def ring(cell, kind, x1, y1, x2, y2, width):
 
 # ================================================================== steering
 # Both pairs share one pitch, so the drains of one row pass between those of
-# the other on their way to the C1, VSS and C2 rails between the rows.
+# the other on their way to the C2, VSS and C1 rails between the rows. The
+# dump branch sits between the C1 and C2 branches of each pair.
 PAIR = 3.5       # pitch of the steering branches
 FIRST = 5.0      # left edge of the first dummy
-TRUNK = {"C1": 26.5, "VSS": 27.5, "C2": 28.5}
+TRUNK = {"C2": 26.5, "VSS": 27.5, "C1": 28.5}
 
 
 def steering_pairs(cell):
@@ -237,11 +245,11 @@ def steering_pairs(cell):
     iref = mos("pmos", "0.15u", "2u")
     cascode = mos("pmos", "8u", "2u", 8)
     rows = {"iref": 26.0, "iin": 28.6, "cascode": 33.0}
-    band = {"C2": 26.85, "VSS": 27.45, "C1": 28.05}
-    iin_gates = {"GIN1": 30.0, "GIN2": 30.6, "GING": 31.2}
-    iref_gates = {"GRF1": 25.15, "GRF2": 24.55, "GRFG": 23.95}
+    band = {"C2": 28.05, "VSS": 27.45, "C1": 26.85}
+    iin_gates = {"GIN1": 30.0, "GING": 30.6, "GIN2": 31.2}
+    iref_gates = {"GRF1": 25.15, "GRFG": 24.55, "GRF2": 23.95}
     sin, iin_rail, irefo = 31.8, 32.4, 23.35
-    drains = ["C1", "C2", "VSS"]
+    drains = ["C1", "VSS", "C2"]
 
     for part, y, gates, source, above in ((iin, rows["iin"], iin_gates, sin, True),
                                           (iref, rows["iref"], iref_gates, irefo, False)):
@@ -304,8 +312,8 @@ def resets(cell):
     lower = mos("nmos", "1u", "0.13u")
     lift = mos("pmos", "0.15u", "2u")
     row, lift_row, mid_lift = 15.0, 22.2, 21.6
-    gates = {"RST1": 14.0, "RST2": 13.4}
-    drains = {"C1": 17.6, "C2": 16.6}
+    gates = {"RST2": 14.0, "RST1": 13.4}
+    drains = {"C2": 17.7, "C1": 16.5}
     ring_top = 18.3
     for gate_y, (net, drain_y), x in zip(gates.values(), drains.items(), (5.0, 11.0)):
         place(cell, upper["cell"], x, row)
@@ -344,6 +352,11 @@ def resets(cell):
         box(cell, "Metal3", gx - 0.15, gate_y, gx + 0.15, pad)
         via(cell, "Metal2", "Metal3", gx, gate_y)
         rail(cell, "Metal2", 0, max(taps) + 0.145, gate_y)
+
+    # VSS rail between the two drain rails
+    shield = (drains["C1"] + drains["C2"]) / 2
+    rail(cell, "Metal2", 11.0 + upper["left"] - 0.6, TRUNK["VSS"] + 0.145, shield)
+    via(cell, "Metal2", "Metal3", TRUNK["VSS"], shield)
     return gates
 
 
@@ -357,8 +370,17 @@ def ties(cell):
     via(cell, "Metal1", "Metal3", TRUNK["VSS"], 12.55)
     patch(cell, "Metal2", TRUNK["VSS"], 12.55)
     box(cell, "Metal3", TRUNK["VSS"] - 0.15, 12.4, TRUNK["VSS"] + 0.15, 27.6)
-    box(cell, "Metal3", TRUNK["C1"] - 0.15, 11.0, TRUNK["C1"] + 0.15, 28.2)
-    box(cell, "Metal3", TRUNK["C2"] - 0.15, 16.45, TRUNK["C2"] + 0.15, 37.5)
+    box(cell, "Metal3", TRUNK["C1"] - 0.15, 11.0, TRUNK["C1"] + 0.15, 27.0)
+
+    # C2 passes over the C1 rail on Metal4, with a VSS plate between them
+    bridge = (26.1, 27.6)
+    x = TRUNK["C2"]
+    box(cell, "Metal3", x - 0.15, 17.55, x + 0.15, bridge[0] + 0.15)
+    box(cell, "Metal3", x - 0.15, bridge[1] - 0.15, x + 0.15, 37.5)
+    box(cell, "Metal4", x - 0.15, bridge[0] - 0.1, x + 0.15, bridge[1] + 0.1)
+    for y in bridge:
+        via(cell, "Metal3", "Metal4", x, y)
+    box(cell, "Metal3", x - 0.35, 26.5, TRUNK["VSS"] + 0.15, 27.2)
 
 
 def steering_block():
@@ -380,7 +402,8 @@ ARRAY = (38.0, -14.0)                  # origin of the capacitor array in the co
 COMPARATOR = (163.0, 1.5, 203.0, 46.5)  # region kept for the comparator, about its first cut's size
 EDGE = 206.0                           # right edge of the core
 C1_BUS, C2_BUS = -20.18, 68.29         # centres of the TopMetal1 buses
-SUPPLY = {"VDDA": ("Metal3", -24.0), "VSS": ("Metal2", -26.0)}
+SUPPLY = {"VDDA": ("Metal3", -30.0), "VSS": ("Metal2", -32.0)}
+ENTRY = {"C1": COMPARATOR[0] + 4.0, "C2": COMPARATOR[0] + 9.3}   # where the buses enter the region
 CONTROL = {"DIR": 14.0, "EN": 20.0, "OUT": 26.0, "VBN": 32.0}
 
 
@@ -397,27 +420,33 @@ def core_floorplan(steering, capacitors):
     exit_x = ARRAY[0] + gap(2)
     left, right, bottom, top = COMPARATOR[0], COMPARATOR[2], COMPARATOR[1], COMPARATOR[3]
 
-    # C1 along the bottom and C2 along the top, to the steering and to the comparator
-    bus(cell, TRUNK["C1"], C1_BUS, left + 2.0, C1_BUS)
+    # C1 along the bottom and C2 along the top, to the steering and to the
+    # comparator. C2 enters the region 5.3 um further on, which makes up the
+    # 0.5 fF that the steering's wiring adds to C1 over C2.
+    bus(cell, TRUNK["C1"], C1_BUS, ENTRY["C1"], C1_BUS)
     bus(cell, TRUNK["C1"], C1_BUS, TRUNK["C1"], 11.3)
     via(cell, "Metal3", "TopMetal1", TRUNK["C1"], 11.3, 2, 2)
-    bus(cell, left + 2.0, C1_BUS, left + 2.0, bottom - 0.82)
-    bus(cell, TRUNK["C2"], C2_BUS, left + 4.0, C2_BUS)
+    bus(cell, ENTRY["C1"], C1_BUS, ENTRY["C1"], bottom - 0.82)
+    bus(cell, TRUNK["C2"], C2_BUS, ENTRY["C2"], C2_BUS)
     bus(cell, TRUNK["C2"], C2_BUS, TRUNK["C2"], 37.2)
     via(cell, "Metal3", "TopMetal1", TRUNK["C2"], 37.2, 2, 2)
-    bus(cell, left + 4.0, C2_BUS, left + 4.0, top + 0.82)
+    bus(cell, ENTRY["C2"], C2_BUS, ENTRY["C2"], top + 0.82)
 
-    # Supply rails under the bottom bus. VDDA comes down on Metal3 and VSS on
-    # Metal2, so each crosses the other's rail.
+    # Supply rails more than 8 um below the C1 bus, out of the reach of the
+    # extraction's fringe, so they load C1 no more than C2. VDDA comes down
+    # on Metal3 and VSS on Metal2, so each crosses the other's rail.
     for name, (metal, y) in SUPPLY.items():
         box(cell, metal, 0, y - 0.5, right - 10.0, y + 0.5)
     vdda, vss = SUPPLY["VDDA"][1], SUPPLY["VSS"][1]
     via(cell, "Metal1", "Metal3", 2.0, 20.5)
     patch(cell, "Metal2", 2.0, 20.5)
     box(cell, "Metal3", 1.85, vdda, 2.15, 20.5)
-    box(cell, "Metal3", TRUNK["VSS"] - 0.15, -22.0, TRUNK["VSS"] + 0.15, 12.4)
-    via(cell, "Metal2", "Metal3", TRUNK["VSS"], -22.0)
-    box(cell, "Metal2", TRUNK["VSS"] - 0.15, vss, TRUNK["VSS"] + 0.15, -22.0)
+    riser = 16.0
+    via(cell, "Metal1", "Metal3", riser, 12.55)
+    patch(cell, "Metal2", riser, 12.55)
+    box(cell, "Metal3", riser - 0.15, vdda + 2.0, riser + 0.15, 12.55)
+    via(cell, "Metal2", "Metal3", riser, vdda + 2.0)
+    box(cell, "Metal2", riser - 0.15, vss, riser + 0.15, vdda + 2.0)
     for x in (ARRAY[0] + 2.0, ARRAY[0] + 5 * PITCH + 13.0):
         box(cell, "Metal2", x - 0.35, vss, x + 0.35, ARRAY[1] - 2.5)
         via(cell, "Metal2", "Metal5", x, ARRAY[1] - 2.5, 2, 2)
