@@ -297,9 +297,19 @@ def steering_pairs(cell):
     rail(cell, "Metal2", strips[1] - 0.145, strips[7] + 0.145, sin)
     rail(cell, "Metal2", 0, strips[8] + 0.145, iin_rail)
     rail(cell, "Metal2", 0, FIRST + 3 * PAIR + iref["left"] + 0.145, irefo)
+    # C1 passes over the Iref drain of C2 on Metal3, with a VSS plate between them
+    crossing = FIRST + (drains.index("C2") + 1) * PAIR + iref["right"]
     for net, y in band.items():
         start = FIRST + (drains.index(net) + 1) * PAIR + iin["right"]
-        rail(cell, "Metal2", start - 0.145, TRUNK[net] + 0.145, y)
+        if net == "C1":
+            rail(cell, "Metal2", start - 0.145, crossing - 0.555, y)
+            rail(cell, "Metal2", crossing + 0.555, TRUNK[net] + 0.145, y)
+            box(cell, "Metal3", crossing - 0.845, y - 0.15, crossing + 0.845, y + 0.15)
+            for x in (crossing - 0.7, crossing + 0.7):
+                via(cell, "Metal2", "Metal3", x, y)
+            box(cell, "Metal2", crossing - 0.3, y - 0.3, crossing + 0.3, band["VSS"])
+        else:
+            rail(cell, "Metal2", start - 0.145, TRUNK[net] + 0.145, y)
         via(cell, "Metal2", "Metal3", TRUNK[net], y)
 
     ports = {"IIN": iin_rail, "VCG": bar, "IREFO": irefo, **iin_gates, **iref_gates}
