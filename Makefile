@@ -7,7 +7,7 @@ PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all sim trim trim-test test unit-test signoff core-layout ramp datasheet clean
+.PHONY: all sim trim trim-test test unit-test signoff core-gds core-layout ramp datasheet clean
 
 all: logic
 
@@ -39,14 +39,19 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_GDS      = build/layout/imtick_core.gds
 export KLAYOUT_PATH
 
-$(CORE_GDS): layout/imtick_core.py
+# Drawn afresh on every call, with the old GDS removed first, so that a
+# layout script that fails leaves no stale layout for the checks.
+core-gds:
+	rm -f build/layout/imtick_*.gds
 	$(KLAYOUT) -zz -r layout/imtick_core.py -rd out=build/layout
+
+$(CORE_GDS): core-gds ;
 
 # generated plan view, committed with its generator
 doc/imtick_core.png: $(CORE_GDS) layout/plot_core.py
 	$(KLAYOUT) -zz -r layout/plot_core.py -rd gds=$(CORE_GDS) -rd png=$@
 
-core-layout: $(CORE_GDS) doc/imtick_core.png
+core-layout: core-gds doc/imtick_core.png
 	signoff run signoff/core.toml
 
 # ------------------------------------------------------------- not built yet
