@@ -408,12 +408,12 @@ def steering_block():
 
 
 # ================================================================== core
-ARRAY = (38.0, -14.0)                  # origin of the capacitor array in the core
+ARRAY = (38.0, -14.055)                 # origin of the capacitor array, centred on the region
 COMPARATOR = (163.0, 1.5, 203.0, 46.5)  # region kept for the comparator, about its first cut's size
-EDGE = 206.0                           # right edge of the core
-C1_BUS, C2_BUS = -20.18, 68.29         # centres of the TopMetal1 buses
+EDGE = 206.0                            # right edge of the core
+C1_BUS, C2_BUS = -20.235, 68.235        # centres of the TopMetal1 buses
 SUPPLY = {"VDDA": ("Metal3", -30.0), "VSS": ("Metal2", -32.0)}
-ENTRY = {"C1": COMPARATOR[0] + 4.0, "C2": COMPARATOR[0] + 9.3}   # where the buses enter the region
+ENTRY = {"C1": COMPARATOR[0] + 4.0, "C2": COMPARATOR[0] + 9.3}
 CONTROL = {"DIR": 14.0, "EN": 20.0, "OUT": 26.0, "VBN": 32.0}
 
 
