@@ -120,51 +120,44 @@ def capacitor_array():
             box(cell, "TopMetal1", edge, y - 0.82, edge + outward * 2.4, y + 0.82)
             tie(edge + outward * 1.9, y)
 
-    # Top plate pairs and exits. The Metal5 sheet is cut away under them,
-    # because it would otherwise load each plate by tens of fF.
-    routes = pya.Region()
+    # C2 is drawn as C1 turned half about the centre, so both carry the same wiring
+    routes, islands = pya.Region(), pya.Region()
     half = 0.82
     joint = PITCH + 9.75
-    for net, flip in (("C1", False), ("C2", True)):
-        def point(x, y):
-            return turned(x, y) if flip else (x, y)
-
-        for corners in (((2 * PITCH + PLATE[1], joint - 2.0), (3 * PITCH + PLATE[0], joint + 2.0)),
-                        ((gap(2) - half, joint + 2.0), (gap(2) + half, -REACH))):
-            (x1, y1), (x2, y2) = (point(*corner) for corner in corners)
-            box(cell, "TopMetal1", x1, y1, x2, y2)
-            routes.insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
-
-    # Corner units are linked to their pair on Metal1 and Metal3 under the
-    # bottom plates, which shield them from the other capacitor. C2 is drawn
-    # as C1 turned half about the centre, so both carry the same wiring.
-    islands = pya.Region()
     for flip in (False, True):
         def point(x, y):
             return turned(x, y) if flip else (x, y)
 
-        def link(name, x1, y1, x2, y2):
+        def wire(name, x1, y1, x2, y2, width=LINK):
             (x1, y1), (x2, y2) = point(x1, y1), point(x2, y2)
-            w = LINK / 2
-            box(cell, name, min(x1, x2) - w, min(y1, y2) - w, max(x1, x2) + w, max(y1, y2) + w)
+            w = width / 2
+            shape = pya.Box(nm(min(x1, x2) - w), nm(min(y1, y2) - w), nm(max(x1, x2) + w), nm(max(y1, y2) + w))
+            cell.shapes(layer(name)).insert(shape)
+            return shape
 
-        def dive(bottom, x, y, tab):
+        def dive(bottom, x, y):
             x, y = point(x, y)
             via(cell, bottom, "TopMetal1", x, y, 2, 2)
             islands.insert(pya.Box(nm(x - 0.35), nm(y - 0.35), nm(x + 0.35), nm(y + 0.35)))
-            if tab:
-                (x1, y1), (x2, y2) = point(*tab[0]), point(*tab[1])
-                box(cell, "TopMetal1", x1, y1, x2, y2)
 
+        # Pair joined across the middle gap, and its exit. The Metal5 sheet is
+        # cut away under both, because it would otherwise load each plate by
+        # tens of fF.
+        routes.insert(wire("TopMetal1", 2 * PITCH + PLATE[1] + 2.0, joint, 3 * PITCH + PLATE[0] - 2.0, joint, 4.0))
+        routes.insert(wire("TopMetal1", gap(2), joint + 2.0 - half, gap(2), -REACH + half, 2 * half))
+
+        # Corner units linked to the pair on Metal1 and Metal3 under the bottom
+        # plates, which shield the links from the other capacitor
         left, right = (gap(0), middle(2)), (middle(4), gap(2))
-        link("Metal3", left[0], joint, right[0], joint)
-        dive("Metal3", CENTRE[0], joint, None)
+        wire("Metal3", left[0], joint, right[0], joint)
+        dive("Metal3", CENTRE[0], joint)
         for x, y in (left, right):
-            link("Metal1", x, joint, x, y)
+            wire("Metal1", x, joint, x, y)
             via(cell, "Metal1", "Metal3", *point(x, joint))
             patch(cell, "Metal2", *point(x, joint))
-        dive("Metal1", *left, ((left[0] - half, left[1] - half), (PITCH + PLATE[0] + 0.5, left[1] + half)))
-        dive("Metal1", *right, ((right[0] - half, 2 * PITCH + PLATE[1] - 0.5), (right[0] + half, right[1] + half)))
+            dive("Metal1", x, y)
+        wire("TopMetal1", left[0], left[1], PITCH + PLATE[0] + 0.5 - half, left[1], 2 * half)
+        wire("TopMetal1", right[0], 2 * PITCH + PLATE[1] - 0.5 + half, right[0], right[1], 2 * half)
 
         # VSS plate on Metal2 where this link crosses the other capacitor's
         x, y = 2 * CENTRE[0] - right[0], joint
