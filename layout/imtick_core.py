@@ -435,9 +435,9 @@ def core_floorplan(steering, capacitors):
     via(cell, "Metal3", "TopMetal1", TRUNK["C2"], 37.2, 2, 2)
     bus(cell, ENTRY["C2"], C2_BUS, ENTRY["C2"], top + 0.82)
 
-    # Supply rails more than 8 um below the C1 bus, out of the reach of the
-    # extraction's fringe, so they load C1 no more than C2. VDDA comes down
-    # on Metal3 and VSS on Metal2, so each crosses the other's rail.
+    # The supply rails lie more than 8 um below the C1 bus, beyond the side
+    # halo of the extraction, so they give C1 no load that C2 lacks. VDDA comes
+    # down on Metal3 and VSS on Metal2, so each crosses the other's rail.
     for name, (metal, y) in SUPPLY.items():
         box(cell, metal, 0, y - 0.5, right - 10.0, y + 0.5)
     vdda, vss = SUPPLY["VDDA"][1], SUPPLY["VSS"][1]
