@@ -23,22 +23,41 @@ units, with three to four times the wire length of C2 and past two units of
 C2. Those TopMetal1 wires ran over the Metal5 sheet that joins the bottom
 plates to VSS, and the top plates of C1 and C2 faced each other across bare
 5 um gaps. A floating capacitor then follows the ramping one through the
-coupling.
+coupling. In the steering network the reset drains of C1 and C2 ran side by
+side on Metal2, 0.7 um apart over 15 um, and two rails of C2 crossed under
+the C1 trunk.
 
 Fix
 ---
-The Metal5 sheet is cut away 0.8 um beyond every C1 and C2 wire, each corner
-unit of C1 is linked to its diagonal neighbour on TopMetal2 down the column
-gap beside it, and the free gaps between plates of C1 and C2 hold TopMetal1
-shields tied to VSS. The extracted loads are given in the following table
-(Magic, capacitance only, 2026-12-19).
+Every link between units of one capacitor runs under the Metal5 sheet, which
+shields it from the top plates above. A corner unit drops through a via stack
+in a gap that faces only dummies, runs on Metal1 and Metal3, and comes up
+through a via stack under the TopMetal1 joint of its pair. C2 is wired as C1
+turned half a turn about the centre of the array, so both carry the same
+wiring, and where a link of one capacitor crosses a link of the other a VSS
+plate on Metal2 lies between them. Every gap between a plate of C1 and a
+plate of C2 holds an unbroken TopMetal1 shield tied to VSS. The sheet is cut
+away only under the pair joints and the two exits.
+
+In the steering network the dump branch sits between the C1 and C2 branches
+of each pair, and a VSS rail lies between the two reset drains. The floorplan
+forces one crossing between C1 and C2 at the pairs and one at the trunks, and
+each has a VSS plate between the two wires. The core's supply rails lie more
+than 8 um below the C1 bus, beyond the side halo of the extraction. C2 enters
+the comparator region 5.3 um further along than C1, which makes up the
+0.5 fF that the steering wiring adds to C1. Both buses end at the edge of the
+region in stubs of the same length (21.7 um), with no other wire within 8 um.
+
+The extracted wiring capacitances are given in the following table (Magic,
+capacitance only, signoff extract of 2026-12-19 on the blocks and on the core
+without the comparator). A load counts every net except the other capacitor.
 
 .. list-table::
    :header-rows: 1
 
    * - layout
-     - C1 to the supplies
-     - C2 to the supplies
+     - C1 load
+     - C2 load
      - C1 to C2
    * - capacitor pair, full Metal5 sheet
      - 52.5 fF
@@ -52,18 +71,42 @@ shields tied to VSS. The extracted loads are given in the following table
      - 30.5 fF
      - 29.8 fF
      - 2.5 fF
-   * - core without the comparator, buses to the steering included
+   * - steering network, first cut
+     - 6.2 fF
+     - 5.8 fF
+     - 1.3 fF
+   * - core, first cut
      - 56.0 fF
      - 53.7 fF
      - 3.8 fF
+   * - capacitor pair, links under the sheet
+     - 44.3 fF
+     - 44.3 fF
+     - 0.039 fF
+   * - steering network, shielded
+     - 8.9 fF
+     - 8.4 fF
+     - 0.042 fF
+   * - core, links under the sheet and shielded steering
+     - 71.4 fF
+     - 71.3 fF
+     - 0.081 fF
 
 Status
 ------
-Open. The loads of C1 and C2 now agree within 2.5 fF. The remaining 3.8 fF
-between them makes a floating capacitor follow the ramping one by about
-0.25 %, which adds to the follow through the comparator's input pair
-(design review entry 19). The steering bench on the extracted steering
-network and pair reads it as 0.79 fC gained by the held C1 (tt_1v20_27c),
-against the 0.1 fC of the reset leakage row. Shields beside the C2 links
-and a VSS rail between the C1 and C2 drains of each steering pair are the
-next steps.
+Fixed in the drawn part. The 0.081 fF left between C1 and C2 makes a
+floating capacitor follow the ramping one by about 0.005 %, against 0.25 %
+before, and the loads of C1 and C2 agree within 0.05 fF (0.07 %). The links
+under the sheet add about 14 fF to each capacitor, 1 % of its 1.5 pF. Both
+capacitors carry it, so the ratio of C1 to C2 holds and the trim takes up
+the gain.
+
+The steering bench on the extracted steering network and pair (no mismatch,
+with the bench's device probes left out) gives the held C1 a gain of
+0.0068 fC at tt_1v20_27c, 0.0053 fC at ss_1v08_0c and 0.018 fC at
+ff_1v32_70c, against 0.79 fC with the first cut and 0.0018 fC on the
+schematic (tt_1v20_27c). The reset leakage row allows 0.1 fC.
+
+The core without the comparator covers 20920 um2 (19696 um2 before), because
+the supply rails moved 6 um down. The comparator's own input wiring must keep
+INP (C2) and INM (C1) equal in load and apart in the same way.
