@@ -10,8 +10,7 @@ OUT = globals().get("out", "build/layout")
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "NWell": (31, 0), "Metal1": (8, 0),
     "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
-    "TopMetal2": (134, 0), "Text": (63, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "Text": (63, 0),
 }
 LABEL_TYPE = 25
 
