@@ -9,9 +9,8 @@ OUT = globals().get("out", "build/layout")
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "NWell": (31, 0), "Metal1": (8, 0),
-    "Metal2": (10, 0), "Metal3": (30, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
-    "TopMetal2": (134, 0), "Text": (63, 0),
+    "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "Text": (63, 0),
 }
 LABEL_TYPE = 25
 
@@ -79,6 +78,22 @@ UNIT = "15.75u"
 PLATE = (0.315, 15.435)
 TOP = 3 * PITCH + 15.75
 REACH = 7.0      # C1 and C2 leave the array this far below and above it
+CENTRE = ((5 * PITCH + 15.75) / 2, TOP / 2)
+LINK = 0.3       # width of the links under the bottom plates
+
+
+def gap(index):
+    """Centre of the wiring gap after column or row index."""
+    return index * PITCH + PLATE[1] + (PITCH - PLATE[1] + PLATE[0]) / 2
+
+
+def middle(index):
+    return index * PITCH + 7.875
+
+
+def turned(x, y):
+    """A point of C1's wiring moved to its place in C2's, half a turn about the centre."""
+    return 2 * CENTRE[0] - x, 2 * CENTRE[1] - y
 
 
 def capacitor_array():
@@ -93,79 +108,74 @@ def capacitor_array():
         box(cell, "TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
         box(cell, "TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
 
-    middle = 7.875
     for column in range(6):
         for row, outward in ((0, -1), (3, 1)):
-            x, edge = column * PITCH + middle, row * PITCH + (PLATE[0] if outward < 0 else PLATE[1])
+            x, edge = middle(column), row * PITCH + (PLATE[0] if outward < 0 else PLATE[1])
             box(cell, "TopMetal1", x - 0.82, edge, x + 0.82, edge + outward * 2.4)
             tie(x, edge + outward * 1.9)
     for row in (1, 2):
         for column, outward in ((0, -1), (5, 1)):
-            y, edge = row * PITCH + middle, column * PITCH + (PLATE[0] if outward < 0 else PLATE[1])
+            y, edge = middle(row), column * PITCH + (PLATE[0] if outward < 0 else PLATE[1])
             box(cell, "TopMetal1", edge, y - 0.82, edge + outward * 2.4, y + 0.82)
             tie(edge + outward * 1.9, y)
 
-    def gap(index):
-        """Centre of the wiring gap after column or row index."""
-        return index * PITCH + PLATE[1] + (PITCH - PLATE[1] + PLATE[0]) / 2
-
-    routes = pya.Region()
-
-    def wire(x1, y1, x2, y2):
-        box(cell, "TopMetal1", x1, y1, x2, y2)
-        routes.insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
-
+    # C2 is drawn as C1 turned half about the centre, so both carry the same wiring
+    routes, islands = pya.Region(), pya.Region()
     half = 0.82
-    # C2: the top middle pair joined, the bottom corners reached over the middle row gap
-    wire(2 * PITCH + PLATE[1], 2 * PITCH + 4, 3 * PITCH + PLATE[0], 2 * PITCH + 8)
-    wire(gap(2) - half, 2 * PITCH + 4, gap(2) + half, TOP + REACH)
-    for near, far, direction in ((1, 2, 1), (4, 3, -1)):
-        start = near * PITCH + middle + direction * 5
-        end = far * PITCH + middle - direction * 5
-        wire(min(start, end) - half, gap(1) - half, max(start, end) + half, gap(1) + half)
-        wire(start - half, PITCH + PLATE[1] - 1, start + half, gap(1))
-        wire(end - half, gap(1), end + half, 2 * PITCH + PLATE[0] + 1)
+    joint = PITCH + 9.75
+    for flip in (False, True):
+        def point(x, y):
+            return turned(x, y) if flip else (x, y)
 
-    # C1: the bottom middle pair joined, each top corner reached on TopMetal2
-    # down the column gap beside it, crossing over the C2 link
-    wire(2 * PITCH + PLATE[1], PITCH + 7.75, 3 * PITCH + PLATE[0], PITCH + 11.75)
-    wire(gap(2) - half, -REACH, gap(2) + half, PITCH + 11.75)
-    centre = (5 * PITCH + 15.75) / 2
-    upper, lower = 2 * PITCH + 7.5, PITCH + 8.0
-    for mirror in (False, True):
-        def x(value):
-            return 2 * centre - value if mirror else value
+        def wire(name, x1, y1, x2, y2, width=LINK):
+            (x1, y1), (x2, y2) = point(x1, y1), point(x2, y2)
+            w = width / 2
+            shape = pya.Box(nm(min(x1, x2) - w), nm(min(y1, y2) - w), nm(max(x1, x2) + w), nm(max(y1, y2) + w))
+            cell.shapes(layer(name)).insert(shape)
+            return shape
 
-        column = gap(1)
-        box(cell, "TopMetal2", x(column - 1.0), lower - 1.0, x(column + 1.0), upper + 1.0)
-        box(cell, "TopMetal2", x(PITCH + 12.5), upper - 1.0, x(column), upper + 1.0)
-        box(cell, "TopMetal2", x(column), lower - 1.0, x(2 * PITCH + 3.6), lower + 1.0)
-        for spot, y in ((PITCH + 13.6, upper), (2 * PITCH + 2.6, lower)):
-            box(cell, "TopVia2", x(spot) - 0.45, y - 0.45, x(spot) + 0.45, y + 0.45)
+        def dive(bottom, x, y):
+            x, y = point(x, y)
+            via(cell, bottom, "TopMetal1", x, y, 2, 2)
+            islands.insert(pya.Box(nm(x - 0.35), nm(y - 0.35), nm(x + 0.35), nm(y + 0.35)))
 
-    # VSS shields fill the free gaps between plates of C1 and C2, each tied to
-    # the bottom plate. Coupling between the two would make a floating
-    # capacitor follow the ramping one.
-    clear = half + 1.64
-    for mirror in (False, True):
-        def x(value):
-            return 2 * centre - value if mirror else value
+        # Pair joined across the middle gap, and its exit. The Metal5 sheet is
+        # cut away under both, because it would otherwise load each plate by
+        # tens of fF.
+        routes.insert(wire("TopMetal1", 2 * PITCH + PLATE[1] + 2.0, joint, 3 * PITCH + PLATE[0] - 2.0, joint, 4.0))
+        routes.insert(wire("TopMetal1", gap(2), joint + 2.0 - half, gap(2), -REACH + half, 2 * half))
 
-        pieces = [(gap(1), PITCH + PLATE[0], gap(1), gap(1) - clear - half),
-                  (gap(1), gap(1) + clear + half, gap(1), 2 * PITCH + PLATE[1]),
-                  (PITCH + PLATE[0], gap(1), PITCH + 12.055 - clear, gap(1))]
-        for x1, y1, x2, y2 in pieces:
-            left, right = sorted((x(x1), x(x2)))
-            box(cell, "TopMetal1", left - half, y1 - half, right + half, y2 + half)
-            tie(x(x1), y1)
-    row_shield = (2 * PITCH + 3.695 + clear + half, 2 * centre - (2 * PITCH + 3.695 + clear + half))
-    box(cell, "TopMetal1", row_shield[0] - half, gap(1) - half, row_shield[1] + half, gap(1) + half)
-    tie(centre, gap(1))
+        # Corner units linked to the pair on Metal1 and Metal3 under the bottom
+        # plates, which shield the links from the other capacitor
+        left, right = (gap(0), middle(2)), (middle(4), gap(2))
+        wire("Metal3", left[0], joint, right[0], joint)
+        dive("Metal3", CENTRE[0], joint)
+        for x, y in (left, right):
+            wire("Metal1", x, joint, x, y)
+            via(cell, "Metal1", "Metal3", *point(x, joint))
+            patch(cell, "Metal2", *point(x, joint))
+            dive("Metal1", x, y)
+        wire("TopMetal1", left[0], left[1], PITCH + PLATE[0] + 0.5 - half, left[1], 2 * half)
+        wire("TopMetal1", right[0], 2 * PITCH + PLATE[1] - 0.5 + half, right[0], right[1], 2 * half)
 
-    # Shared bottom plate on VSS. It is cut away under the C1 and C2 wires,
-    # which would otherwise load each plate by tens of fF.
+        # VSS plate on Metal2 where this link crosses the other capacitor's
+        x, y = 2 * CENTRE[0] - right[0], joint
+        (x1, y1), (x2, y2) = point(x - 0.6, y + 0.6), point(x + 1.4, y - 1.4)
+        box(cell, "Metal2", x1, y1, x2, y2)
+        via(cell, "Metal2", "Metal5", *point(x + 1.0, y - 1.0), 2, 2)
+
+    # VSS shields fill every gap between plates of C1 and C2
+    for x in (gap(1), gap(3)):
+        box(cell, "TopMetal1", x - half, gap(0), x + half, gap(2))
+        tie(x, gap(0))
+        tie(x, gap(2))
+    box(cell, "TopMetal1", gap(0), CENTRE[1] - half, gap(4), CENTRE[1] + half)
+    for x in (gap(0) + half, CENTRE[0], gap(4) - half):
+        tie(x, CENTRE[1])
+
+    # shared bottom plate on VSS, opened round the islands of the links
     sheet = pya.Region(pya.Box(nm(-3.5), nm(-3.5), nm(5 * PITCH + 19.25), nm(TOP + 3.5)))
-    cell.shapes(layer("Metal5")).insert(sheet - routes.sized(nm(0.8)))
+    cell.shapes(layer("Metal5")).insert(sheet - routes.sized(nm(0.8)) - islands.sized(nm(0.3)))
 
     label(cell, "TopMetal1", "C1", gap(2), -REACH + 0.5)
     label(cell, "TopMetal1", "C2", gap(2), TOP + REACH - 0.5)
@@ -214,10 +224,11 @@ def ring(cell, kind, x1, y1, x2, y2, width):
 
 # ================================================================== steering
 # Both pairs share one pitch, so the drains of one row pass between those of
-# the other on their way to the C1, VSS and C2 rails between the rows.
+# the other on their way to the C2, VSS and C1 rails between the rows. The
+# dump branch sits between the C1 and C2 branches of each pair.
 PAIR = 3.5       # pitch of the steering branches
 FIRST = 5.0      # left edge of the first dummy
-TRUNK = {"C1": 26.5, "VSS": 27.5, "C2": 28.5}
+TRUNK = {"C2": 26.5, "VSS": 27.5, "C1": 28.5}
 
 
 def steering_pairs(cell):
@@ -226,11 +237,11 @@ def steering_pairs(cell):
     iref = mos("pmos", "0.15u", "2u")
     cascode = mos("pmos", "8u", "2u", 8)
     rows = {"iref": 26.0, "iin": 28.6, "cascode": 33.0}
-    band = {"C2": 26.85, "VSS": 27.45, "C1": 28.05}
-    iin_gates = {"GIN1": 30.0, "GIN2": 30.6, "GING": 31.2}
-    iref_gates = {"GRF1": 25.15, "GRF2": 24.55, "GRFG": 23.95}
+    band = {"C2": 28.05, "VSS": 27.45, "C1": 26.85}
+    iin_gates = {"GIN1": 30.0, "GING": 30.6, "GIN2": 31.2}
+    iref_gates = {"GRF1": 25.15, "GRFG": 24.55, "GRF2": 23.95}
     sin, iin_rail, irefo = 31.8, 32.4, 23.35
-    drains = ["C1", "C2", "VSS"]
+    drains = ["C1", "VSS", "C2"]
 
     for part, y, gates, source, above in ((iin, rows["iin"], iin_gates, sin, True),
                                           (iref, rows["iref"], iref_gates, irefo, False)):
@@ -278,9 +289,19 @@ def steering_pairs(cell):
     rail(cell, "Metal2", strips[1] - 0.145, strips[7] + 0.145, sin)
     rail(cell, "Metal2", 0, strips[8] + 0.145, iin_rail)
     rail(cell, "Metal2", 0, FIRST + 3 * PAIR + iref["left"] + 0.145, irefo)
+    # C1 passes over the Iref drain of C2 on Metal3, with a VSS plate between them
+    crossing = FIRST + (drains.index("C2") + 1) * PAIR + iref["right"]
     for net, y in band.items():
         start = FIRST + (drains.index(net) + 1) * PAIR + iin["right"]
-        rail(cell, "Metal2", start - 0.145, TRUNK[net] + 0.145, y)
+        if net == "C1":
+            rail(cell, "Metal2", start - 0.145, crossing - 0.555, y)
+            rail(cell, "Metal2", crossing + 0.555, TRUNK[net] + 0.145, y)
+            box(cell, "Metal3", crossing - 0.845, y - 0.15, crossing + 0.845, y + 0.15)
+            for x in (crossing - 0.7, crossing + 0.7):
+                via(cell, "Metal2", "Metal3", x, y)
+            box(cell, "Metal2", crossing - 0.3, y - 0.3, crossing + 0.3, band["VSS"])
+        else:
+            rail(cell, "Metal2", start - 0.145, TRUNK[net] + 0.145, y)
         via(cell, "Metal2", "Metal3", TRUNK[net], y)
 
     ports = {"IIN": iin_rail, "VCG": bar, "IREFO": irefo, **iin_gates, **iref_gates}
@@ -293,8 +314,8 @@ def resets(cell):
     lower = mos("nmos", "1u", "0.13u")
     lift = mos("pmos", "0.15u", "2u")
     row, lift_row, mid_lift = 15.0, 22.2, 21.6
-    gates = {"RST1": 14.0, "RST2": 13.4}
-    drains = {"C1": 17.6, "C2": 16.6}
+    gates = {"RST2": 14.0, "RST1": 13.4}
+    drains = {"C2": 17.7, "C1": 16.5}
     ring_top = 18.3
     for gate_y, (net, drain_y), x in zip(gates.values(), drains.items(), (5.0, 11.0)):
         place(cell, upper["cell"], x, row)
@@ -333,6 +354,11 @@ def resets(cell):
         box(cell, "Metal3", gx - 0.15, gate_y, gx + 0.15, pad)
         via(cell, "Metal2", "Metal3", gx, gate_y)
         rail(cell, "Metal2", 0, max(taps) + 0.145, gate_y)
+
+    # VSS rail between the two drain rails
+    shield = (drains["C1"] + drains["C2"]) / 2
+    rail(cell, "Metal2", 11.0 + upper["left"] - 0.6, TRUNK["VSS"] + 0.145, shield)
+    via(cell, "Metal2", "Metal3", TRUNK["VSS"], shield)
     return gates
 
 
@@ -346,8 +372,17 @@ def ties(cell):
     via(cell, "Metal1", "Metal3", TRUNK["VSS"], 12.55)
     patch(cell, "Metal2", TRUNK["VSS"], 12.55)
     box(cell, "Metal3", TRUNK["VSS"] - 0.15, 12.4, TRUNK["VSS"] + 0.15, 27.6)
-    box(cell, "Metal3", TRUNK["C1"] - 0.15, 11.0, TRUNK["C1"] + 0.15, 28.2)
-    box(cell, "Metal3", TRUNK["C2"] - 0.15, 16.45, TRUNK["C2"] + 0.15, 37.5)
+    box(cell, "Metal3", TRUNK["C1"] - 0.15, 11.0, TRUNK["C1"] + 0.15, 27.0)
+
+    # C2 passes over the C1 rail on Metal4, with a VSS plate between them
+    bridge = (26.1, 27.6)
+    x = TRUNK["C2"]
+    box(cell, "Metal3", x - 0.15, 17.55, x + 0.15, bridge[0] + 0.15)
+    box(cell, "Metal3", x - 0.15, bridge[1] - 0.15, x + 0.15, 37.5)
+    box(cell, "Metal4", x - 0.15, bridge[0] - 0.1, x + 0.15, bridge[1] + 0.1)
+    for y in bridge:
+        via(cell, "Metal3", "Metal4", x, y)
+    box(cell, "Metal3", x - 0.35, 26.5, TRUNK["VSS"] + 0.15, 27.2)
 
 
 def steering_block():
@@ -365,11 +400,12 @@ def steering_block():
 
 
 # ================================================================== core
-ARRAY = (38.0, -14.0)                  # origin of the capacitor array in the core
+ARRAY = (38.0, -14.055)                 # origin of the capacitor array, centred on the region
 COMPARATOR = (163.0, 1.5, 203.0, 46.5)  # region kept for the comparator, about its first cut's size
-EDGE = 206.0                           # right edge of the core
-C1_BUS, C2_BUS = -20.18, 68.29         # centres of the TopMetal1 buses
-SUPPLY = {"VDDA": ("Metal3", -24.0), "VSS": ("Metal2", -26.0)}
+EDGE = 206.0                            # right edge of the core
+C1_BUS, C2_BUS = -20.235, 68.235        # centres of the TopMetal1 buses
+SUPPLY = {"VDDA": ("Metal3", -30.0), "VSS": ("Metal2", -32.0)}
+ENTRY = {"C1": COMPARATOR[0] + 4.0, "C2": COMPARATOR[0] + 9.3}
 CONTROL = {"DIR": 14.0, "EN": 20.0, "OUT": 26.0, "VBN": 32.0}
 
 
@@ -383,30 +419,36 @@ def core_floorplan(steering, capacitors):
     cell = layout.create_cell("imtick_core")
     place(cell, steering, 0, 0)
     place(cell, capacitors, *ARRAY)
-    exit_x = ARRAY[0] + 2 * PITCH + PLATE[1] + (PITCH - PLATE[1] + PLATE[0]) / 2
+    exit_x = ARRAY[0] + gap(2)
     left, right, bottom, top = COMPARATOR[0], COMPARATOR[2], COMPARATOR[1], COMPARATOR[3]
 
-    # C1 along the bottom and C2 along the top, to the steering and to the comparator
-    bus(cell, TRUNK["C1"], C1_BUS, left + 2.0, C1_BUS)
+    # C1 along the bottom and C2 along the top, to the steering and to the
+    # comparator. C2 enters the region 5.3 um further on, which makes up the
+    # 0.5 fF that the steering's wiring adds to C1 over C2.
+    bus(cell, TRUNK["C1"], C1_BUS, ENTRY["C1"], C1_BUS)
     bus(cell, TRUNK["C1"], C1_BUS, TRUNK["C1"], 11.3)
     via(cell, "Metal3", "TopMetal1", TRUNK["C1"], 11.3, 2, 2)
-    bus(cell, left + 2.0, C1_BUS, left + 2.0, bottom - 0.82)
-    bus(cell, TRUNK["C2"], C2_BUS, left + 4.0, C2_BUS)
+    bus(cell, ENTRY["C1"], C1_BUS, ENTRY["C1"], bottom - 0.82)
+    bus(cell, TRUNK["C2"], C2_BUS, ENTRY["C2"], C2_BUS)
     bus(cell, TRUNK["C2"], C2_BUS, TRUNK["C2"], 37.2)
     via(cell, "Metal3", "TopMetal1", TRUNK["C2"], 37.2, 2, 2)
-    bus(cell, left + 4.0, C2_BUS, left + 4.0, top + 0.82)
+    bus(cell, ENTRY["C2"], C2_BUS, ENTRY["C2"], top + 0.82)
 
-    # Supply rails under the bottom bus. VDDA comes down on Metal3 and VSS on
-    # Metal2, so each crosses the other's rail.
+    # The supply rails lie more than 8 um below the C1 bus, beyond the side
+    # halo of the extraction, so they give C1 no load that C2 lacks. VDDA comes
+    # down on Metal3 and VSS on Metal2, so each crosses the other's rail.
     for name, (metal, y) in SUPPLY.items():
         box(cell, metal, 0, y - 0.5, right - 10.0, y + 0.5)
     vdda, vss = SUPPLY["VDDA"][1], SUPPLY["VSS"][1]
     via(cell, "Metal1", "Metal3", 2.0, 20.5)
     patch(cell, "Metal2", 2.0, 20.5)
     box(cell, "Metal3", 1.85, vdda, 2.15, 20.5)
-    box(cell, "Metal3", TRUNK["VSS"] - 0.15, -22.0, TRUNK["VSS"] + 0.15, 12.4)
-    via(cell, "Metal2", "Metal3", TRUNK["VSS"], -22.0)
-    box(cell, "Metal2", TRUNK["VSS"] - 0.15, vss, TRUNK["VSS"] + 0.15, -22.0)
+    riser = 16.0
+    via(cell, "Metal1", "Metal3", riser, 12.55)
+    patch(cell, "Metal2", riser, 12.55)
+    box(cell, "Metal3", riser - 0.15, vdda + 2.0, riser + 0.15, 12.55)
+    via(cell, "Metal2", "Metal3", riser, vdda + 2.0)
+    box(cell, "Metal2", riser - 0.15, vss, riser + 0.15, vdda + 2.0)
     for x in (ARRAY[0] + 2.0, ARRAY[0] + 5 * PITCH + 13.0):
         box(cell, "Metal2", x - 0.35, vss, x + 0.35, ARRAY[1] - 2.5)
         via(cell, "Metal2", "Metal5", x, ARRAY[1] - 2.5, 2, 2)
