@@ -152,3 +152,33 @@ did about it.
        in-range code within 6 LSB of ideal, and 1023 at 600 nA.
      - Latency bench, rows latency_code_error and overrange_code of the
        project's configuration.
+
+4. Review of the first circuit
+==============================
+
+The first circuit was reviewed by reading its netlists and benches, by block
+runs with mismatch at the corners, by whole conversions at inputs that its
+benches do not use, and by a study of the simulator stall. Each finding is
+listed in the following table with what the project did about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 17
+     - At the ss process, trim code 16 moved Iref by -0.110 % from 1.2 V and
+       27 C to 1.08 V and 0 C, over the 0.8 LSB drift share.
+     - eats a margin
+     - The mirror's drains matched within 1 uV at every supply, so the cause
+       was the bench reference's 1 Gohm against a pin that sits one VSG
+       below VDDA. The bench reference is now a 10 Gohm sink, and the mirror
+       chain is twice as long for its mismatch (failure note on the
+       reference drift).
+     - Project row reference_drift of the reference bench: the worst change
+       from 1.2 V and 27 C to either end of supply and temperature, eight
+       mismatch samples at each corner.
