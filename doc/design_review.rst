@@ -127,10 +127,10 @@ did about it.
      - serious
      - The budget needs a term for it, and the mirror chain a 3-sigma
        threshold-induced error of about 0.5 % or less.
-     - Open. In the eight mismatch samples of the 2026-12-19 sign-off run
-       (schematic) the trim estimate spans 15.48 to 17.86 codes, about 1.3 %
-       of Iref. A reference run with mismatch at 0 C and 70 C after the 27 C
-       trim is not written yet; the case stands in signoff/pending.
+     - Project row reference_drift of the reference bench, eight mismatch
+       samples at each corner, from 1.2 V and 27 C to either end of supply
+       and temperature. The mirror chain was made twice as long for it
+       (design review entry 17).
    * - 12
      - A bench that trims at the corner's own supply hides the supply drift
        of the reference, which a part trimmed at 1.2 V then shows.
