@@ -15,7 +15,7 @@ imtick comparator crossing-to-pulse delay, rearm and held-input follow
 * The control block below sets these for each case and reruns. C1 and C2
 * start from .ic and then float, as in the converter. Only the ramping
 * capacitor gets iref, so its slope follows the corner's capacitance.
-.param ramp1=0 held=0.2 start=0.14 dirold=0 dirnew=0 tlow=3u tarm=4u
+.param ramp1=0 held=0.2 start=0.14 dirold=0 dirnew=0 tlow=3u tdir=80n tarm=4u
 
 * supplies and bias
 vdda    vdda      0         {vdd}
@@ -39,7 +39,7 @@ cwire2  c2        0         25f
 .ic v(c1)={ramp1*start+(1-ramp1)*held} v(c2)={ramp1*held+(1-ramp1)*start}
 
 * DIR and EN from the logic through kit buffers on VDDA, 1 ns edges
-vdir    dir_drive 0         pwl(0 {dirold*vdd} 79.5n {dirold*vdd} 80.5n {dirnew*vdd})
+vdir    dir_drive 0         pwl(0 {dirold*vdd} {tdir-0.5n} {dirold*vdd} {tdir+0.5n} {dirnew*vdd})
 ven     en_drive  0         pwl(0 0 19.5n 0 20.5n {vdd} {tlow-0.5n} {vdd} {tlow+0.5n} 0
 +                               {tarm-0.5n} 0 {tarm+0.5n} {vdd})
 xbdir   dir dir_drive vdda 0 sg13g2_buf_1
@@ -51,27 +51,35 @@ cwout   out       0         3f
 xlatch  out pulse vbw vdda 0 imtick_oneshot
 cwpulse pulse     0         3f
 xload   pulse_b pulse vdda 0 sg13g2_buf_1
+* The one-shot's latch has no reset, and the operating point can leave it
+* half set, so that it fires on its own a few ns in. The initial condition
+* starts it idle.
+.ic v(xlatch.state)=0
 
 * ================================================================== cases
 * Cases 1 to 6 are armed at 20 ns and ramp from 0 V to 0.01 V and 0.2 V,
 * and from 0.135 V to 0.395 V, C2 over C1 and then C1 over C2. Cases 7
-* and 8 trip the old way at once, drop EN in the pulse, swap DIR at 80 ns
-* and rearm at 200 ns, when the inputs are reversed by 83 mV and 22 mV at
-* the nominal ramp.
+* and 8 trip the old way at once, drop EN at 120 ns, swap DIR at 140 ns and
+* rearm at 260 ns, when the inputs are reversed by 83 mV and 22 mV at the
+* nominal ramp. The old-way trip comes only once the latch has armed, about
+* 35 ns after EN at ss_1v08_0c, so EN stays high until 120 ns.
 .control
 compose ramp1s   values 0    0    0     1    1    1     1      0
-compose helds    values 0.01 0.2  0.395 0.01 0.2  0.395 0.0997 0.0387
+compose helds    values 0.01 0.2  0.395 0.01 0.2  0.395 0.1043 0.0433
 compose starts   values 0    0    0.135 0    0    0.135 0      0
 compose dirolds  values 0    0    0     1    1    1     0      1
 compose dirnews  values 0    0    0     1    1    1     1      0
-compose tlows    values 5u   5u   5u    5u   5u   5u    60n    60n
-compose tarms    values 6u   6u   6u    6u   6u   6u    200n   200n
-compose tstops   values 0.5u 3u   3.8u  0.5u 3u   3.8u  1.5u   0.7u
+compose tlows    values 5u   5u   5u    5u   5u   5u    120n   120n
+compose tdirs    values 80n  80n  80n   80n  80n  80n   140n   140n
+compose tarms    values 6u   6u   6u    6u   6u   6u    260n   260n
+compose tstops   values 0.5u 4u   5u    0.5u 4u   5u    2.5u   1u
 let worst = -1
 let rearm_worst = -1
 let false_trips = 0
 let missing = 0
 let supply = 0
+let asleep = 0
+let step_worst = 0
 let far_worst = 0
 let near_worst = 0
 let k = 0
@@ -93,6 +101,8 @@ repeat 8
   alterparam dirnew = $&const.value
   let const.value = const.tlows[const.k]
   alterparam tlow = $&const.value
+  let const.value = const.tdirs[const.k]
+  alterparam tdir = $&const.value
   let const.tarm = const.tarms[const.k]
   alterparam tarm = $&const.tarm
   let const.tstop = const.tstops[const.k]
@@ -128,14 +138,24 @@ repeat 8
       let const.false_trips = const.false_trips + 1
     end
   else
+    * Awake from 0.5 us to the pulse, in the long ramps, away from the
+    * wake; asleep before EN rises.
     let supply_case = 0
-    meas tran supply_case avg i(vcomp) from=0 to=$&first
-    let const.supply = max(const.supply, -supply_case)
+    let asleep_case = 0
+    meas tran asleep_case avg i(vcomp) from=5n to=19n
+    let const.asleep = max(const.asleep, -asleep_case)
+    if first > 1u
+      meas tran supply_case avg i(vcomp) from=0.5u to=$&first
+      let const.supply = max(const.supply, -supply_case)
+    end
   end
 
-  * held-input follow, far from balance and over the last 60 mV
+  * Held-input follow, far from balance and over the last 60 mV. Both are
+  * taken from 300 ns, after the step that the waking preamp puts on both
+  * capacitors, and the step is printed on its own.
   let far = 0
   let near = 0
+  let step = 0
   if const.starts[const.k] > 0 or const.helds[const.k] > 0.1
     let held_node = v(c1)
     let ramp_node = v(c2)
@@ -149,9 +169,15 @@ repeat 8
     if near_at < 0
       let const.missing = const.missing + 1
     end
+    let held_ref = -1
+    let ramp_ref = -1
+    meas tran held_ref find held_node at=300n
+    meas tran ramp_ref find ramp_node at=300n
     meas tran held_near find held_node at=$&near_at
     meas tran held_cross find held_node at=$&cross
-    let far = (held_near - held_node[0]) / (held_near - 0.06 - ramp_node[0])
+    let step = held_ref - held_node[0]
+    let const.step_worst = max(const.step_worst, abs(step))
+    let far = (held_near - held_ref) / (held_near - 0.06 - ramp_ref)
     let near = (held_cross - held_near) / (held_cross - held_near + 0.06)
     let const.far_worst = max(const.far_worst, abs(far))
     let const.near_worst = max(const.near_worst, abs(near))
@@ -160,7 +186,8 @@ repeat 8
   let delay_print = delay * 1e9
   let far_print = far * 100
   let near_print = near * 100
-  echo "case $&case: delay $&delay_print ns, held input follows $&far_print % far from balance, $&near_print % near"
+  let step_print = step * 1e3
+  echo "case $&case: delay $&delay_print ns, wake step $&step_print mV, held input follows $&far_print % far from balance, $&near_print % near"
   let const.k = const.k + 1
 end
 setplot const
@@ -174,9 +201,11 @@ end
 let delay_ns = worst * 1e9
 let rearm_delay_ns = rearm_worst * 1e9
 let supply_ua = supply * 1e6
+let asleep_ua = asleep * 1e6
+let held_step_mv = step_worst * 1e3
 let follow_far_pct = far_worst * 100
 let follow_near_pct = near_worst * 100
 let follow_pct = max(follow_far_pct, follow_near_pct)
-print delay_ns rearm_delay_ns false_trips supply_ua follow_pct follow_far_pct follow_near_pct
+print delay_ns rearm_delay_ns false_trips supply_ua asleep_ua held_step_mv follow_pct follow_far_pct follow_near_pct
 .endc
 .end

@@ -4,72 +4,150 @@
 .subckt imtick_comparator INP INM DIR EN OUT VBN VDDA VSS
 
 * ----------------------------------------------------------------------- bias
-* The VBN sinks run about 1.4 times the 125 nA definition at 27 C, because
-* their drains sit 0.5 to 1 V above that of the VBN diode. Every current
-* below scales with XN1.
-XN1   bias      VBN       VSS       VSS       sg13_lv_nmos w=1u     l=2u    ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
-XP1   bias      bias      VDDA      VDDA      sg13_lv_pmos w=2u     l=2u    ng=1  as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
-* cascode gate 0.2 V below the tail diode
-XN2   cascode   VBN       VSS       VSS       sg13_lv_nmos w=1u     l=8u    ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
-XP2   cascode   cascode   VDDA      VDDA      sg13_lv_pmos w=0.5u   l=8u    ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+* The VBN sink sets one unit, about 0.16 uA at 27 C. The pMOS mirrors below
+* are units of 0.5u x 0.5u at the density of the diode.
+XN1   bias       VBN        VSS        VSS        sg13_lv_nmos w=1u      l=2u     ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XP1   bias       bias       VDDA       VDDA       sg13_lv_pmos w=0.5u    l=0.5u   ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+* cascode gate 0.2 V below the bias diode
+XN2   cascode    VBN        VSS        VSS        sg13_lv_nmos w=1u      l=8u     ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XP2   cascode    cascode    VDDA       VDDA       sg13_lv_pmos w=0.5u    l=8u     ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+* The mirror outputs switch off while asleep, and each wake pulls charge from
+* the bias gates as they go from triode to saturation, which the gate
+* capacitors turn into a few millivolts that recover over microseconds. The
+* dummies, with source and drain on the wake line, take the opposite charge
+* with about a fifth of the switched gate area, because their overlap sees
+* the whole wake swing.
+XP3   VDDA       bias       VDDA       VDDA       sg13_lv_pmos w=20u     l=10u    ng=4  as=5.3p     ad=3.8p     ps=32.12u   pd=21.52u
+XP4   VDDA       cascode    VDDA       VDDA       sg13_lv_pmos w=8u      l=10u    ng=2  as=2.72p    ad=1.52p    ps=17.36u   pd=8.76u
+XP37  wake       bias       wake       VDDA       sg13_lv_pmos w=8u      l=0.5u   ng=2  as=2.72p    ad=1.52p    ps=17.36u   pd=8.76u
+XP38  wake       cascode    wake       VDDA       sg13_lv_pmos w=1u      l=0.13u  ng=2  as=0.34p    ad=0.19p    ps=3.36u    pd=1.76u
+
+* -------------------------------------------------------------- sleep and arm
+* The preamp sleeps while EN is low, with its tail and outputs on VSS, so
+* each input holds a charge set by its own voltage whenever a capacitor
+* leaves reset. The tail wakes a few nanoseconds after EN rises, once the
+* reset switches are open.
+XN3   en_n       EN         VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XP5   en_n       EN         VDDA       VDDA       sg13_lv_pmos w=0.6u    l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
+* slow inverters, wake delay
+XN4   wake       en_n       VSS        VSS        sg13_lv_nmos w=0.3u    l=1u     ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XP6   wake       en_n       VDDA       VDDA       sg13_lv_pmos w=0.3u    l=1u     ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XN5   sleep      wake       VSS        VSS        sg13_lv_nmos w=0.3u    l=1u     ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XP7   sleep      wake       VDDA       VDDA       sg13_lv_pmos w=0.3u    l=1u     ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+* The latch arms about 35 ns after EN at ss_1v08_0c, when the amplifiers have
+* settled from their wake; the earliest crossing comes a pedestal later.
+XP8   delay      EN         VDDA       VDDA       sg13_lv_pmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XN6   delay      EN         delay_sink VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XN7   delay_sink VBN        VSS        VSS        sg13_lv_nmos w=3u      l=2u     ng=1  as=1.02p    ad=1.02p    ps=6.68u    pd=6.68u
+XN8   VSS        delay      VSS        VSS        sg13_lv_nmos w=4u      l=1u     ng=1  as=1.36p    ad=1.36p    ps=8.68u    pd=8.68u
+* arm = EN and the delayed EN
+XN9   arm        en_n       VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XN10  arm        delay      VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XP9   arm        delay      arm_stack  VDDA       sg13_lv_pmos w=0.6u    l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
+XP10  arm_stack  en_n       VDDA       VDDA       sg13_lv_pmos w=0.6u    l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
+XN11  arm_n      arm        VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XP11  arm_n      arm        VDDA       VDDA       sg13_lv_pmos w=0.6u    l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
 
 * --------------------------------------------------------------------- preamp
-* 36 units of XP1, 5.6 uA at 27 C
-XP3   top       bias      VDDA      VDDA      sg13_lv_pmos w=72u    l=2u    ng=8  as=16.38p   ad=13.68p   ps=93.64u   pd=75.04u
-XP4   tail      cascode   top       VDDA      sg13_lv_pmos w=72u    l=0.5u  ng=8  as=16.38p   ad=13.68p   ps=93.64u   pd=75.04u
-* Input pair in weak inversion, wells on the tail. Each gate sees about
-* 75 fF to the tail, so a floating input follows 3.5% of a ramp on the other.
-XP5   outp      INP       tail      tail      sg13_lv_pmos w=40u    l=0.5u  ng=8  as=9.1p     ad=7.6p     ps=53.64u   pd=43.04u
-XP6   outm      INM       tail      tail      sg13_lv_pmos w=40u    l=0.5u  ng=8  as=9.1p     ad=7.6p     ps=53.64u   pd=43.04u
-* The cross-coupled loads are 0.95 of the diodes. The gain of 10 to 12 is
-* set by their output conductance, and the load area sets the 31 to 35 ns
-* pole that holds the input noise below 100 uV rms.
-XN3   outp      outp      VSS       VSS       sg13_lv_nmos w=17u    l=1.6u  ng=3  as=4.08p    ad=4.08p    ps=24.11u   pd=24.11u
-XN4   outm      outm      VSS       VSS       sg13_lv_nmos w=17u    l=1.6u  ng=3  as=4.08p    ad=4.08p    ps=24.11u   pd=24.11u
-XN5   outp      outm      VSS       VSS       sg13_lv_nmos w=16.15u l=1.6u  ng=3  as=3.876p   ad=3.876p   ps=22.97u   pd=22.97u
-XN6   outm      outp      VSS       VSS       sg13_lv_nmos w=16.15u l=1.6u  ng=3  as=3.876p   ad=3.876p   ps=22.97u   pd=22.97u
+* 64 units. The short cascode sets the current and leaves the mirror near
+* triode, so that the tail keeps 0.26 V below VDDA at 0.395 V common mode at
+* ss_1v08_0c.
+XP12  top        bias       VDDA       VDDA       sg13_lv_pmos w=32u     l=0.5u   ng=4  as=8.48p    ad=6.08p    ps=50.12u   pd=33.52u
+XP13  feed       cascode    top        VDDA       sg13_lv_pmos w=6u      l=0.13u  ng=2  as=2.04p    ad=1.14p    ps=13.36u   pd=6.76u
+* tail switch and clamp
+XP14  tail       sleep      feed       VDDA       sg13_lv_pmos w=4u      l=0.13u  ng=2  as=1.36p    ad=0.76p    ps=9.36u    pd=4.76u
+XN12  tail       sleep      VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+* Input pair in weak inversion with its wells on VDDA, so that the gate
+* charge far from balance follows the gate's own voltage and not the tail.
+XP15  outp       INP        tail       VDDA       sg13_lv_pmos w=96u     l=0.75u  ng=8  as=21.84p   ad=18.24p   ps=123.64u  pd=99.04u
+XP16  outm       INM        tail       VDDA       sg13_lv_pmos w=96u     l=0.75u  ng=8  as=21.84p   ad=18.24p   ps=123.64u  pd=99.04u
+* Poly loads match far better than nMOS loads. The 0.22 V across them leaves
+* the pair 0.18 V at 0.01 V common mode at ff_1v32_70c.
+XR1   outp      VSS       VSS       rppd w=0.5u l=130u
+XR2   outm      VSS       VSS       rppd w=0.5u l=130u
 
 * ------------------------------------------------------------- direction swap
 * The swap sits after the preamp, so a preamp left saturated by the last
 * event reads as not crossed once DIR has changed.
-XN7   gainp     dir_n     outm      VSS       sg13_lv_nmos w=0.5u   l=0.13u ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-XN8   gainm     dir_n     outp      VSS       sg13_lv_nmos w=0.5u   l=0.13u ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-XN9   gainp     DIR       outp      VSS       sg13_lv_nmos w=0.5u   l=0.13u ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-XN10  gainm     DIR       outm      VSS       sg13_lv_nmos w=0.5u   l=0.13u ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+XN13  gainp      dir_n      outm       VSS        sg13_lv_nmos w=0.5u    l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+XN14  gainm      dir_n      outp       VSS        sg13_lv_nmos w=0.5u    l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+XN15  gainp      DIR        outp       VSS        sg13_lv_nmos w=0.5u    l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+XN16  gainm      DIR        outm       VSS        sg13_lv_nmos w=0.5u    l=0.13u  ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+XN17  dir_n      DIR        VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XP17  dir_n      DIR        VDDA       VDDA       sg13_lv_pmos w=0.6u    l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
 
 * ----------------------------------------------------------------- gain stage
-* 4 units of XP1, 0.7 uA at 27 C
-XP7   gaintail  bias      VDDA      VDDA      sg13_lv_pmos w=8u     l=2u    ng=2  as=2.72p    ad=1.52p    ps=17.36u   pd=8.76u
-XP8   mirror    gainp     gaintail  gaintail  sg13_lv_pmos w=1u     l=0.3u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
-XP9   decide    gainm     gaintail  gaintail  sg13_lv_pmos w=1u     l=0.3u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
-XN11  mirror    mirror    VSS       VSS       sg13_lv_nmos w=1u     l=0.5u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
-XN12  decide    mirror    VSS       VSS       sg13_lv_nmos w=1u     l=0.5u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+* 12 units. Its diode loads in weak inversion set the pole that limits the
+* noise bandwidth. The pole moves out at low temperature, where the delay
+* binds, and in at 70 C, where the noise does.
+XP18  gain_top   bias       VDDA       VDDA       sg13_lv_pmos w=6u      l=0.5u   ng=2  as=2.04p    ad=1.14p    ps=13.36u   pd=6.76u
+XP19  gain_tail  sleep      gain_top   VDDA       sg13_lv_pmos w=1u      l=0.13u  ng=2  as=0.34p    ad=0.19p    ps=3.36u    pd=1.76u
+XP20  midm       gainp      gain_tail  gain_tail  sg13_lv_pmos w=12u     l=1u     ng=2  as=4.08p    ad=2.28p    ps=25.36u   pd=12.76u
+XP21  midp       gainm      gain_tail  gain_tail  sg13_lv_pmos w=12u     l=1u     ng=2  as=4.08p    ad=2.28p    ps=25.36u   pd=12.76u
+XN18  midm       midm       VSS        VSS        sg13_lv_nmos w=8u      l=2u     ng=2  as=2.72p    ad=1.52p    ps=17.36u   pd=8.76u
+XN19  midp       midp       VSS        VSS        sg13_lv_nmos w=8u      l=2u     ng=2  as=2.72p    ad=1.52p    ps=17.36u   pd=8.76u
+* cross-coupled at 0.6 of the diodes, for a gain of about 2
+XN20  midm       midp       VSS        VSS        sg13_lv_nmos w=4.8u    l=2u     ng=2  as=1.632p   ad=0.912p   ps=10.96u   pd=5.56u
+XN21  midp       midm       VSS        VSS        sg13_lv_nmos w=4.8u    l=2u     ng=2  as=1.632p   ad=0.912p   ps=10.96u   pd=5.56u
+
+* --------------------------------------------------------------- buffer stage
+* 10 units, fast, on high-resistance poly loads whose small area adds little
+* capacitance
+XP22  fast_top   bias       VDDA       VDDA       sg13_lv_pmos w=5u      l=0.5u   ng=2  as=1.7p     ad=0.95p    ps=11.36u   pd=5.76u
+XP23  fast_tail  sleep      fast_top   VDDA       sg13_lv_pmos w=1u      l=0.13u  ng=2  as=0.34p    ad=0.19p    ps=3.36u    pd=1.76u
+XP24  fastp      midm       fast_tail  fast_tail  sg13_lv_pmos w=8u      l=0.5u   ng=2  as=2.72p    ad=1.52p    ps=17.36u   pd=8.76u
+XP25  fastm      midp       fast_tail  fast_tail  sg13_lv_pmos w=8u      l=0.5u   ng=2  as=2.72p    ad=1.52p    ps=17.36u   pd=8.76u
+XR3   fastp     VSS       VSS       rhigh w=0.5u l=55u
+XR4   fastm     VSS       VSS       rhigh w=0.5u l=55u
 
 * ---------------------------------------------------------------------- latch
-XN13  decide    en_n      VSS       VSS       sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-* detector at a quarter of the mirror density, so it trips just below balance
-XN14  trip_n    decide    VSS       VSS       sg13_lv_nmos w=0.3u   l=0.5u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP10  trip_n    bias      VDDA      VDDA      sg13_lv_pmos w=0.5u   l=6u    ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-XP11  trip_n    EN        VDDA      VDDA      sg13_lv_pmos w=0.22u  l=0.13u ng=1  as=0.0748p  ad=0.0748p  ps=1.12u    pd=1.12u
-* set by trip_n, cleared while EN is low
-XN15  state     trip_n    stack1    VSS       sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XN16  stack1    state_n   VSS       VSS       sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP12  state     trip_n    VDDA      VDDA      sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP13  state     state_n   VDDA      VDDA      sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XN17  state_n   EN        stack2    VSS       sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XN18  stack2    state     VSS       VSS       sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP14  state_n   EN        VDDA      VDDA      sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP15  state_n   state     VDDA      VDDA      sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-* regenerative push on decide, held to one bias unit
-XP16  decide    state_n   feed      VDDA      sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP17  feed      bias      VDDA      VDDA      sg13_lv_pmos w=2u     l=2u    ng=1  as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+* 5 units. The cross-coupled loads at 1.33 of the diodes give the latch a
+* few millivolts of hysteresis, which the stages ahead divide by their gain.
+XP26  latch_top  bias       VDDA       VDDA       sg13_lv_pmos w=2.5u    l=0.5u   ng=2  as=0.85p    ad=0.475p   ps=6.36u    pd=3.26u
+XP27  latch_tail sleep      latch_top  VDDA       sg13_lv_pmos w=1u      l=0.13u  ng=2  as=0.34p    ad=0.19p    ps=3.36u    pd=1.76u
+XP28  latchm     fastp      latch_tail latch_tail sg13_lv_pmos w=1u      l=0.13u  ng=2  as=0.34p    ad=0.19p    ps=3.36u    pd=1.76u
+XP29  latchp     fastm      latch_tail latch_tail sg13_lv_pmos w=1u      l=0.13u  ng=2  as=0.34p    ad=0.19p    ps=3.36u    pd=1.76u
+XN22  latchm     latchm     VSS        VSS        sg13_lv_nmos w=0.3u    l=0.5u   ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XN23  latchp     latchp     VSS        VSS        sg13_lv_nmos w=0.3u    l=0.5u   ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XN24  latchm     latchp     VSS        VSS        sg13_lv_nmos w=0.4u    l=0.5u   ng=1  as=0.136p   ad=0.136p   ps=1.48u    pd=1.48u
+XN25  latchp     latchm     VSS        VSS        sg13_lv_nmos w=0.4u    l=0.5u   ng=1  as=0.136p   ad=0.136p   ps=1.48u    pd=1.48u
+* held not crossed until armed
+XN26  latchp     arm_n      VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+* detector at the diode density
+XN27  trip_n     latchp     VSS        VSS        sg13_lv_nmos w=0.3u    l=0.5u   ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XP30  trip_n     bias       trip_feed  VDDA       sg13_lv_pmos w=0.5u    l=0.5u   ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+XP31  trip_feed  sleep      VDDA       VDDA       sg13_lv_pmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 
-* --------------------------------------------------------- output and control
-XN19  OUT       state_n   VSS       VSS       sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP18  OUT       state_n   VDDA      VDDA      sg13_lv_pmos w=0.6u   l=0.13u ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
-XN20  en_n      EN        VSS       VSS       sg13_lv_nmos w=0.5u   l=0.13u ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-XP19  en_n      EN        VDDA      VDDA      sg13_lv_pmos w=0.8u   l=0.13u ng=1  as=0.272p   ad=0.272p   ps=2.28u    pd=2.28u
-XN21  dir_n     DIR       VSS       VSS       sg13_lv_nmos w=0.5u   l=0.13u ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-XP20  dir_n     DIR       VDDA      VDDA      sg13_lv_pmos w=0.8u   l=0.13u ng=1  as=0.272p   ad=0.272p   ps=2.28u    pd=2.28u
+* ---------------------------------------------------------------------- state
+* set by trip_n, cleared while the latch is not armed
+XN28  state      trip_n     stack1     VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XN29  stack1     state_n    VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XP32  state      trip_n     VDDA       VDDA       sg13_lv_pmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XP33  state      state_n    VDDA       VDDA       sg13_lv_pmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XN30  state_n    arm        stack2     VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XN31  stack2     state      VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XP34  state_n    arm        VDDA       VDDA       sg13_lv_pmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XP35  state_n    state      VDDA       VDDA       sg13_lv_pmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XN32  OUT        state_n    VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XP36  OUT        state_n    VDDA       VDDA       sg13_lv_pmos w=0.6u    l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
+
+* ----------------------------------------------------------------- wire loads
+* Estimated from the device sizes; they leave the cell when the core is drawn.
+* preamp outputs: 8-finger pair, 130 um resistor, two swap switches
+CW1   outp      VSS       15f
+CW2   outm      VSS       15f
+* tail: pair sources across 96 um of fingers, switch and clamp
+CW3   tail      VSS       10f
+* gain-stage inputs, swap switch to the pair
+CW4   gainp     VSS       3f
+CW5   gainm     VSS       3f
+* gain-stage outputs: loads, cross pair and the buffer gates
+CW6   midp      VSS       5f
+CW7   midm      VSS       5f
+* buffer outputs: short runs to the latch
+CW8   fastp     VSS       2f
+CW9   fastm     VSS       2f
+CW10  latchp    VSS       2f
+CW11  latchm    VSS       2f
 
 .ends imtick_comparator
