@@ -1,0 +1,71 @@
+.. ----------------------------------------------------------------------------
+.. comparator_delay_spread.rst  comparator delay spreads over 50 ns at 3 sigma
+.. ----------------------------------------------------------------------------
+
+Comparator delay over 50 ns at 3 sigma
+======================================
+
+Symptom
+-------
+Armed at the pedestal gap at ss_1v08_0c, the second-cut comparator gives a
+crossing-to-pulse delay of 50.7 ns mean and 67.5 ns at the mean plus 3 sigma,
+the later of the two directions in each sample, against 50 ns
+(comparator_mismatch bench, 16 samples, schematic, 2026-12-19). The nominal
+delay is 39.6 ns at the gap and 43.1 ns in the comparator bench. No sample
+tripped before its crossing.
+
+Cause
+-----
+The spread is the trip offset seen through the ramp. Near balance the ramp
+slows to about 55 mV/us, because the pair's drain overlap is multiplied by
+the preamp gain, so 1 mV of offset costs about 18 ns. The trip point spreads
+by 0.52 mV rms. Runs with mismatch on one group of devices at a time (8
+samples at 0 V and 0.2 V common mode, C2 over C1, at ss_1v08_0c, schematic)
+gave the following delay sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - delay sigma
+   * - input pair
+     - 7.2 ns
+   * - gain stage
+     - 5.0 ns
+   * - latch and detector
+     - 3.2 ns
+   * - everything else (bias, tails, swap, control)
+     - 2.4 ns
+   * - preamp loads
+     - 2.3 ns
+   * - buffer stage
+     - 2.1 ns
+
+Attempts
+--------
+Each attempt below was run with the pair-only or the full mismatch on the
+scratch decks of the comparator at ss_1v08_0c (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - result
+   * - Input pair of 128 um by 0.75 um and of 144 um by 1 um in place of
+       96 um by 0.75 um
+     - pair sigma 6.9 ns and 6.0 ns, nominal delay 1.5 ns and 3 ns longer,
+       so the pair alone still reaches about 56 ns at 3 sigma
+   * - 50 fF from each input to the opposite preamp output, which cancels
+       the drain overlap
+     - pair sigma 7.4 ns to 6.5 ns, nominal delay 2.4 ns longer, no gain
+   * - Gain-stage or latch devices at twice the area
+     - nominal delay 7 to 8 ns longer; the spread was not measured
+
+Status
+------
+Open. The trip point meets its own rows: 0.52 mV rms against 0.9 mV, within
+-1.0 mV and +2.1 mV at 3 sigma against the 2.7 mV half of the gap, and
++0.19 mV late at the nominal sample. The 72.45 ns pedestal therefore needs
+no extension: at 75.8 mV/us it is 5.5 mV, against 1.0 mV of early trip at 3
+sigma and the 35 ns (2.7 mV) that the latch takes to arm. Meeting 50 ns at
+3 sigma needs a trip sigma of about 0.3 mV with the same nominal delay.
