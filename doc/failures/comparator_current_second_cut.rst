@@ -7,7 +7,7 @@ Second-cut comparator over its current budget
 
 Symptom
 -------
-The second-cut comparator draws 12.2 uA while awake at tt_1v20_27c, 10.6 uA
+The second-cut comparator draws 11.5 uA while awake at tt_1v20_27c, 10.4 uA
 at ss_1v08_0c and 11.4 uA at ff_1v32_70c, and 0.25 uA asleep (comparator
 bench, schematic, 2026-12-19). The power budget of the architecture
 (section 4, Budgets) plans 3.5 uA for the preamp and latch.
@@ -33,8 +33,8 @@ The three attempts on the current are listed in the following table
    * - The comparator sleeps while EN is low (kept). The control logic's own
        testbench on ideal ramps has EN high for 0.29 to 0.54 of a frame from
        5 nA to 500 nA.
-     - 0.25 uA asleep, so about 6.6 uA averaged over a frame at 500 nA and
-       tt_1v20_27c, and 4.0 uA at 10 nA, against 6.6 uA at every input for
+     - 0.25 uA asleep, so about 6.3 uA averaged over a frame at 500 nA and
+       tt_1v20_27c, and 3.7 uA at 10 nA, against 6.6 uA at every input for
        the first cut
    * - Preamp, gain, buffer and latch stages at 52, 10, 8 and 4 units in
        place of 64, 12, 10 and 5
@@ -47,7 +47,7 @@ The three attempts on the current are listed in the following table
 
 Status
 ------
-Open. The frame average stays at about the first cut's 6.6 uA at full scale,
-so the power row keeps its margin, but the 3.5 uA of the budget needs a
+Open. The frame average stays a little below the first cut's 6.6 uA at full
+scale, so the power row keeps its margin, but the 3.5 uA of the budget needs a
 lower noise bandwidth, which the delay row does not allow, or a preamp that
 sleeps for part of each armed phase.
