@@ -63,9 +63,11 @@ xbias  iref vbp vcp vbn vcg vbw vdda 0 imtick_bias
 xref   vbp vcp trim4 trim3 trim2 trim1 trim0 irefo vdda 0 imtick_reference
 xcore  iin irefo c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en out vbn vdda 0 imtick_core
 
-* comparator held off, as outside the armed states
-xbdir  dir lo vdda 0 sg13g2_buf_1
-xben   en  lo vdda 0 sg13g2_buf_1
+* The comparator sleeps until 9.9 us and is then armed, as in SREF, VT and
+* X2, where a held capacitor sits above the ramping one.
+ven_l  en_l 0 dc 0 pwl(0 0 9.9u 0 9.901u {vdd})
+xbdir  dir lo   vdda 0 sg13g2_buf_1
+xben   en  en_l vdda 0 sg13g2_buf_1
 cout   out 0 3f
 
 * unit test current into the Iin steering source, zero outside the AC run
@@ -160,11 +162,11 @@ meas tran t_grf1_off when v(grf1)=$&half rise=1
 meas tran t_grf2_on when v(grf2)=$&half fall=1
 meas tran t_grf2_off when v(grf2)=$&half rise=1
 
-* capacitors from the Iin ramps, ramp current at 0.275 V against 0.1 V
+* capacitors from the Iin ramps, ramp current at 0.225 V against 0.1 V
 meas tran t_c1a when v(c1)=0.05 rise=1
 meas tran t_c1b when v(c1)=0.15 rise=1
-meas tran t_c1c when v(c1)=0.25 rise=1
-meas tran t_c1d when v(c1)=0.3 rise=1
+meas tran t_c1c when v(c1)=0.2 rise=1
+meas tran t_c1d when v(c1)=0.25 rise=1
 let cap1 = 5e-7*(t_c1b - t_c1a)/0.1
 let iin_ramp_err_pct = 100*(0.05/(t_c1d - t_c1c)/(0.1/(t_c1b - t_c1a)) - 1)
 meas tran v_c2a find v(c2) at=2.4u
@@ -177,8 +179,8 @@ print c1_pf c2_pf iin_ramp_err_pct
 * Iref ramp on C1
 meas tran t_r1a when v(c1)=0.05 rise=2
 meas tran t_r1b when v(c1)=0.15 rise=2
-meas tran t_r1c when v(c1)=0.25 rise=2
-meas tran t_r1d when v(c1)=0.3 rise=2
+meas tran t_r1c when v(c1)=0.2 rise=2
+meas tran t_r1d when v(c1)=0.25 rise=2
 let iref_ramp_err_pct = 100*(0.05/(t_r1d - t_r1c)/(0.1/(t_r1b - t_r1a)) - 1)
 let iref_ramp_na = 1e9*cap1*0.1/(t_r1b - t_r1a)
 print iref_ramp_err_pct iref_ramp_na
@@ -277,8 +279,11 @@ let iin_off_peak_uv = max(v_off_max - v_off_a, v_off_a - v_off_min)
 let iin_off_uv = abs(v_off_b - v_off_a)
 print iin_on_peak_uv iin_on_uv iin_off_peak_uv iin_off_uv
 
-* Leakage while both capacitors are held, so that their coupling plays no
-* part: 2.5 us at 0.39 V and 0.23 V, doubled to the longest hold of 5 us.
+* Leakage while both capacitors are held and the comparator is armed, so
+* that their coupling plays no part: 2.5 us at 0.39 V and 0.23 V, doubled to
+* the longest hold of 5 us. C1 stands for the held capacitor of the armed
+* states, and C2 below it draws the input current of the pair's conducting
+* side, which the accuracy bench sees as a gain error.
 meas tran v_leak1_a find v(c1) at=10.1u
 meas tran v_leak1_b find v(c1) at=12.6u
 meas tran v_leak2_a find v(c2) at=10.1u
@@ -288,8 +293,7 @@ let leak_c2_fc = 2e15*cap2*(v_leak2_b - v_leak2_a)
 let hold_c1_v = v_leak1_a
 let hold_c2_v = v_leak2_a
 print leak_c1_fc leak_c2_fc hold_c1_v hold_c2_v
-* the larger charge lost by either capacitor over its hold, for the row
-let leak_fc = max(abs(leak_c1_fc), abs(leak_c2_fc))
+let leak_fc = abs(leak_c1_fc)
 print leak_fc
 
 * C2 just after its reset, near 0 V, before C1 ramps: 0.25 us scaled to

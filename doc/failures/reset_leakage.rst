@@ -45,32 +45,42 @@ ss_1v08_0c, against 0.10 mV, in a scratch run of the two alone). The lift is
 0.15 um / 2 um, so the little it conducts while RST falls through the overlap
 of the two thresholds stays small.
 
-The steering bench (schematic, 2026-12-19) gives the following figures.
+The steering bench on imtick_core (schematic, second-cut comparator,
+2026-12-19) gives the following figures. The row's hold is taken with the
+comparator armed and C1 above C2, as a held capacitor sits in SREF, VT and
+X2.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - lost over the 5 us hold at 0.39 V (row)
-     - gained over 1.1 us near 0 V
+     - C1 over 5 us at 0.39 V (row)
+     - C2 near 0 V over 1.1 us
      - charge at reset release
    * - tt_1v20_27c
-     - 0.0018 fC
-     - 0.0066 fC
+     - +0.031 fC
+     - +0.0066 fC
      - -0.59 fC
    * - ss_1v08_0c
-     - 0.0003 fC
-     - 0.0001 fC
+     - +0.039 fC
+     - +0.0001 fC
      - -0.42 fC
    * - ff_1v32_70c
-     - 0.018 fC (0.85 fC before)
-     - 0.34 fC (near zero before)
+     - -0.020 fC (-0.85 fC before)
+     - +0.34 fC (near zero before)
      - -0.72 fC (-0.18 fC before)
 
-The price is the second column. Near 0 V the middle node at VDDA drives the
+The price is the middle column. Near 0 V the middle node at VDDA drives the
 upper device's drain, so a capacitor just released from reset gains charge,
 about 300 pA at ff_1v32_70c. The longest such hold is Y during TV, at most
 about 1.1 us, while X passes through the same levels at the start of its
 ramp. The release charge is the same on both capacitors at every reset, so
 only its mismatch reaches the code. The accuracy bench at ff_1v32_70c judges
-what remains of both.
+what remains.
+
+The comparator's input pair draws a gate current of its own. Armed, the
+conducting side (C2 at 0.23 V here) gains 0.39 fC over 5 us at ff_1v32_70c
+and 0.20 fC at tt_1v20_27c, which in SREF adds to the Iref ramp as a gain
+error. Asleep, the pair draws 110 pA from a capacitor at 0.39 V at
+ff_1v32_70c, which the release of every capacitor from reset while the
+comparator sleeps keeps to the TV phase.
