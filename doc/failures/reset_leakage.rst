@@ -82,5 +82,5 @@ The comparator's input pair draws a gate current of its own. Armed, the
 conducting side (C2 at 0.23 V here) gains 0.39 fC over 5 us at ff_1v32_70c
 and 0.20 fC at tt_1v20_27c, which in SREF adds to the Iref ramp as a gain
 error. Asleep, the pair draws 110 pA from a capacitor at 0.39 V at
-ff_1v32_70c, which the release of every capacitor from reset while the
-comparator sleeps keeps to the TV phase.
+ff_1v32_70c. The comparator sleeps only in CLEAR, SIN, TV, EXIT and IDLE,
+where a capacitor either ramps, sits near 0 V or is held in reset.
