@@ -170,6 +170,33 @@ listed in the following table with what the project did about it.
      - severity
      - fix
      - test or run
+   * - 14
+     - Armed at the real pedestal gap at ss_1v08_0c, the first comparator's
+       delay spread from -5.8 to 103.1 ns over 40 seeds, and its trip points
+       sat 2.1 mV before balance with 1.1 mV sigma, because its detector sat
+       at a quarter of the mirror density and its 0.95 cross-coupled loads
+       amplified load mismatch.
+     - serious
+     - Second-cut comparator: poly loads, a detector at the density of its
+       loads (no early trip), a gain and a buffer stage ahead of the latch,
+       and a latch that arms about 35 ns after EN. Trip sigma 0.52 mV, no
+       false trip in 16 samples. The delay at the mean plus 3 sigma is
+       67.5 ns against the 50 ns of the timing budget, with three attempts in
+       the failure note on the comparator delay spread.
+     - Comparator mismatch bench at ss_1v08_0c, 16 samples: rows
+       comp_delay_mismatch (pending), comp_false_trips, comp_trip_sigma,
+       comp_trip_point and comp_trip_late. Accuracy with mismatch samples at
+       the extreme corners (row code_error_corner_mismatch).
+   * - 15
+     - Over 30 seeds at ff_1v32_70c, 8 noise estimates of the first
+       comparator passed 100 uV rms, and the gain stage was not in the
+       estimate.
+     - serious
+     - The estimate is taken at the gain stage's output, and the gain at
+       0.01 V common mode rose from 7.1 to 8.3 to 13.1. Over 30 samples the
+       estimate spans 79.3 to 94.4 uV rms at ff_1v32_70c.
+     - Comparator noise deck, row comp_noise at every corner and
+       comp_noise_mismatch with 30 samples at ff_1v32_70c.
    * - 17
      - At the ss process, trim code 16 moved Iref by -0.110 % from 1.2 V and
        27 C to 1.08 V and 0 C, over the 0.8 LSB drift share.
@@ -182,3 +209,19 @@ listed in the following table with what the project did about it.
      - Project row reference_drift of the reference bench: the worst change
        from 1.2 V and 27 C to either end of supply and temperature, eight
        mismatch samples at each corner.
+   * - 19
+     - Inputs between the five of the accuracy bench bowed by 5 to 7 LSB,
+       because the first comparator's input pair took its gate charge from
+       whichever capacitor floated, by an amount that depended on how far
+       from balance each ramp started.
+     - serious
+     - The preamp sleeps while EN is low, with its wells on VDDA, and every
+       capacitor leaves reset while it sleeps, so each input holds a charge
+       set by its own voltage. The held-input bow fell from 3.3 to 4.2 LSB
+       to 0.59 to 0.81 LSB and the residue gain from about 2.018 to 1.998 to
+       2.002 (comparator bow bench, schematic), against the 0.5 LSB
+       comparator share, with the attempts in the failure note on the
+       comparator input charge.
+     - Comparator bow bench at every corner (row comp_bow, pending).
+       ``make sweep`` at each corner, recorded.
+
