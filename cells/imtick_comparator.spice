@@ -131,23 +131,4 @@ XP35  state_n    state      VDDA       VDDA       sg13_lv_pmos w=0.3u    l=0.13u
 XN32  OUT        state_n    VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 XP36  OUT        state_n    VDDA       VDDA       sg13_lv_pmos w=0.6u    l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
 
-* ----------------------------------------------------------------- wire loads
-* Estimated from the device sizes; they leave the cell when the core is drawn.
-* preamp outputs: 8-finger pair, 130 um resistor, two swap switches
-CW1   outp      VSS       15f
-CW2   outm      VSS       15f
-* tail: pair sources across 96 um of fingers, switch and clamp
-CW3   tail      VSS       10f
-* gain-stage inputs, swap switch to the pair
-CW4   gainp     VSS       3f
-CW5   gainm     VSS       3f
-* gain-stage outputs: loads, cross pair and the buffer gates
-CW6   midp      VSS       5f
-CW7   midm      VSS       5f
-* buffer outputs: short runs to the latch
-CW8   fastp     VSS       2f
-CW9   fastm     VSS       2f
-CW10  latchp    VSS       2f
-CW11  latchm    VSS       2f
-
 .ends imtick_comparator

@@ -399,14 +399,448 @@ def steering_block():
     return cell, ports
 
 
+# ================================================================== comparator
+# Every device is a PCell of its own. Each row has its gates joined below the
+# channels and its sources and drains taken up on Metal1 strips to Metal2
+# tracks in the channel above; Metal3 risers join a net's tracks in different
+# channels, and Metal4 columns carry the supplies.
+TRACK = 0.6      # pitch of the Metal2 tracks in a channel
+SPACE = 0.8      # between devices in a row
+GROUP = 3.0      # between wells of different nets in one row
+
+# name: kind, w, l, ng, drain, gate, source. XP3 is drawn in two halves
+# with a tie between them, for the latch-up rule.
+DEVICES = {
+    "XN1":  ("nmos", "1u", "2u", 1, "bias", "VBN", "VSS"),
+    "XP1":  ("pmos", "0.5u", "0.5u", 1, "bias", "bias", "VDDA"),
+    "XN2":  ("nmos", "1u", "8u", 1, "cascode", "VBN", "VSS"),
+    "XP2":  ("pmos", "0.5u", "8u", 1, "cascode", "cascode", "VDDA"),
+    "XP3.1": ("pmos", "10u", "10u", 2, "VDDA", "bias", "VDDA"),
+    "XP3.2": ("pmos", "10u", "10u", 2, "VDDA", "bias", "VDDA"),
+    "XP4":  ("pmos", "8u", "10u", 2, "VDDA", "cascode", "VDDA"),
+    "XP37": ("pmos", "8u", "0.5u", 2, "wake", "bias", "wake"),
+    "XP38": ("pmos", "1u", "0.13u", 2, "wake", "cascode", "wake"),
+    "XN3":  ("nmos", "0.3u", "0.13u", 1, "en_n", "EN", "VSS"),
+    "XP5":  ("pmos", "0.6u", "0.13u", 1, "en_n", "EN", "VDDA"),
+    "XN4":  ("nmos", "0.3u", "1u", 1, "wake", "en_n", "VSS"),
+    "XP6":  ("pmos", "0.3u", "1u", 1, "wake", "en_n", "VDDA"),
+    "XN5":  ("nmos", "0.3u", "1u", 1, "sleep", "wake", "VSS"),
+    "XP7":  ("pmos", "0.3u", "1u", 1, "sleep", "wake", "VDDA"),
+    "XP8":  ("pmos", "0.3u", "0.13u", 1, "delay", "EN", "VDDA"),
+    "XN6":  ("nmos", "0.3u", "0.13u", 1, "delay", "EN", "delay_sink"),
+    "XN7":  ("nmos", "3u", "2u", 1, "delay_sink", "VBN", "VSS"),
+    "XN8":  ("nmos", "4u", "1u", 1, "VSS", "delay", "VSS"),
+    "XN9":  ("nmos", "0.3u", "0.13u", 1, "arm", "en_n", "VSS"),
+    "XN10": ("nmos", "0.3u", "0.13u", 1, "arm", "delay", "VSS"),
+    "XP9":  ("pmos", "0.6u", "0.13u", 1, "arm", "delay", "arm_stack"),
+    "XP10": ("pmos", "0.6u", "0.13u", 1, "arm_stack", "en_n", "VDDA"),
+    "XN11": ("nmos", "0.3u", "0.13u", 1, "arm_n", "arm", "VSS"),
+    "XP11": ("pmos", "0.6u", "0.13u", 1, "arm_n", "arm", "VDDA"),
+    "XP12": ("pmos", "32u", "0.5u", 4, "top", "bias", "VDDA"),
+    "XP13": ("pmos", "6u", "0.13u", 2, "feed", "cascode", "top"),
+    "XP14": ("pmos", "4u", "0.13u", 2, "tail", "sleep", "feed"),
+    "XN12": ("nmos", "0.3u", "0.13u", 1, "tail", "sleep", "VSS"),
+    "XN13": ("nmos", "0.5u", "0.13u", 1, "gainp", "dir_n", "outm"),
+    "XN14": ("nmos", "0.5u", "0.13u", 1, "gainm", "dir_n", "outp"),
+    "XN15": ("nmos", "0.5u", "0.13u", 1, "gainp", "DIR", "outp"),
+    "XN16": ("nmos", "0.5u", "0.13u", 1, "gainm", "DIR", "outm"),
+    "XN17": ("nmos", "0.3u", "0.13u", 1, "dir_n", "DIR", "VSS"),
+    "XP17": ("pmos", "0.6u", "0.13u", 1, "dir_n", "DIR", "VDDA"),
+    "XP18": ("pmos", "6u", "0.5u", 2, "gain_top", "bias", "VDDA"),
+    "XP19": ("pmos", "1u", "0.13u", 2, "gain_tail", "sleep", "gain_top"),
+    "XP20": ("pmos", "12u", "1u", 2, "midm", "gainp", "gain_tail"),
+    "XP21": ("pmos", "12u", "1u", 2, "midp", "gainm", "gain_tail"),
+    "XN18": ("nmos", "8u", "2u", 2, "midm", "midm", "VSS"),
+    "XN19": ("nmos", "8u", "2u", 2, "midp", "midp", "VSS"),
+    "XN20": ("nmos", "4.8u", "2u", 2, "midm", "midp", "VSS"),
+    "XN21": ("nmos", "4.8u", "2u", 2, "midp", "midm", "VSS"),
+    "XP22": ("pmos", "5u", "0.5u", 2, "fast_top", "bias", "VDDA"),
+    "XP23": ("pmos", "1u", "0.13u", 2, "fast_tail", "sleep", "fast_top"),
+    "XP24": ("pmos", "8u", "0.5u", 2, "fastp", "midm", "fast_tail"),
+    "XP25": ("pmos", "8u", "0.5u", 2, "fastm", "midp", "fast_tail"),
+    "XP26": ("pmos", "2.5u", "0.5u", 2, "latch_top", "bias", "VDDA"),
+    "XP27": ("pmos", "1u", "0.13u", 2, "latch_tail", "sleep", "latch_top"),
+    "XP28": ("pmos", "1u", "0.13u", 2, "latchm", "fastp", "latch_tail"),
+    "XP29": ("pmos", "1u", "0.13u", 2, "latchp", "fastm", "latch_tail"),
+    "XN22": ("nmos", "0.3u", "0.5u", 1, "latchm", "latchm", "VSS"),
+    "XN23": ("nmos", "0.3u", "0.5u", 1, "latchp", "latchp", "VSS"),
+    "XN24": ("nmos", "0.4u", "0.5u", 1, "latchm", "latchp", "VSS"),
+    "XN25": ("nmos", "0.4u", "0.5u", 1, "latchp", "latchm", "VSS"),
+    "XN26": ("nmos", "0.3u", "0.13u", 1, "latchp", "arm_n", "VSS"),
+    "XN27": ("nmos", "0.3u", "0.5u", 1, "trip_n", "latchp", "VSS"),
+    "XP30": ("pmos", "0.5u", "0.5u", 1, "trip_n", "bias", "trip_feed"),
+    "XP31": ("pmos", "0.3u", "0.13u", 1, "trip_feed", "sleep", "VDDA"),
+    "XN28": ("nmos", "0.3u", "0.13u", 1, "state", "trip_n", "stack1"),
+    "XN29": ("nmos", "0.3u", "0.13u", 1, "stack1", "state_n", "VSS"),
+    "XP32": ("pmos", "0.3u", "0.13u", 1, "state", "trip_n", "VDDA"),
+    "XP33": ("pmos", "0.3u", "0.13u", 1, "state", "state_n", "VDDA"),
+    "XN30": ("nmos", "0.3u", "0.13u", 1, "state_n", "arm", "stack2"),
+    "XN31": ("nmos", "0.3u", "0.13u", 1, "stack2", "state", "VSS"),
+    "XP34": ("pmos", "0.3u", "0.13u", 1, "state_n", "arm", "VDDA"),
+    "XP35": ("pmos", "0.3u", "0.13u", 1, "state_n", "state", "VDDA"),
+    "XN32": ("nmos", "0.3u", "0.13u", 1, "OUT", "state_n", "VSS"),
+    "XP36": ("pmos", "0.6u", "0.13u", 1, "OUT", "state_n", "VDDA"),
+}
+
+# Rows from the bottom up. A well entry starts a well of its own on that net,
+# and a tap entry ties the well or the substrate to the net named.
+ROWS = [
+    ("bias_n", "nmos", [("tap", "VSS"), "XN1", "XN2", "XN7", "XN6", "XN8", "XN3", "XN4", "XN5",
+                        "XN9", "XN10", "XN11", "XN12", ("tap", "VSS")]),
+    ("latch_n", "nmos", [("tap", "VSS"), "XN22", "XN23", "XN24", "XN25", "XN26", "XN27", "XN28",
+                         "XN29", "XN30", "XN31", "XN32", ("tap", "VSS")]),
+    ("gain_n", "nmos", [("tap", "VSS"), "XN13", "XN15", "XN16", "XN14", "XN17", "XN18", "XN19",
+                        "XN20", "XN21", ("tap", "VSS")]),
+    ("pairs", "pmos", [("well", "gain_tail"), ("tap", "gain_tail"), "XP20", "XP21",
+                       ("well", "fast_tail"), ("tap", "fast_tail"), "XP24", "XP25",
+                       ("well", "latch_tail"), ("tap", "latch_tail"), "XP28", "XP29"]),
+    ("mirrors", "pmos", [("well", "VDDA"), ("tap", "VDDA"), "XP14", "XP13", "XP12", "XP18", "XP19",
+                         "XP22", "XP23", "XP26", "XP27", "XP30", "XP31", ("tap", "VDDA")]),
+    ("logic_p", "pmos", [("well", "VDDA"), ("tap", "VDDA"), "XP5", "XP6", "XP7", "XP8", "XP9",
+                         "XP10", "XP11", "XP17", "XP32", "XP33", "XP34", "XP35", "XP36", ("tap", "VDDA")]),
+    ("bias_p", "pmos", [("well", "VDDA"), ("tap", "VDDA"), "XP1", "XP2", "XP37", "XP38", "XP4",
+                        ("tap", "VDDA")]),
+    ("caps", "pmos", [("well", "VDDA"), ("tap", "VDDA"), "XP3.1", ("tap", "VDDA"), "XP3.2", ("tap", "VDDA")]),
+]
+
+# Tracks of each channel from the row outwards, each a list of nets that
+# share it end to end
+TRACKS = {
+    "pair": [['VDDA'], ['outp'], ['outm'], ['tail'], ['VSS']],
+    "fast": [['VSS'], ['fastp'], ['fastm']],
+    "bias_n.sd": [['tail'], ['VSS'], ['bias', 'wake'], ['cascode', 'delay_sink', 'arm'], ['arm_n'], ['delay', 'en_n', 'sleep']],
+    "bias_n.gate": [['VBN'], ['wake'], ['EN'], ['delay'], ['arm'], ['en_n'], ['sleep']],
+    "latch_n.sd": [['VSS'], ['latchm', 'trip_n', 'stack1', 'stack2', 'OUT'], ['latchp', 'state'], ['state_n']],
+    "latch_n.gate": [['latchm', 'trip_n', 'state_n'], ['latchp', 'arm'], ['arm_n', 'state']],
+    "gain_n.sd": [['outp', 'dir_n', 'midm'], ['outm', 'midp'], ['VSS'], ['gainp', 'gainm']],
+    "gain_n.gate": [['dir_n', 'midm'], ['DIR'], ['midp']],
+    "pairs.sd": [['fastp', 'latch_tail'], ['fastm'], ['gain_tail', 'latchp'], ['midm'], ['midp'], ['latchm'], ['fast_tail']],
+    "pairs.gate": [['fastp'], ['fastm'], ['gainp', 'gainm', 'midm', 'midp']],
+    "mirrors.sd": [['tail', 'top', 'trip_n'], ['VDDA'], ['feed', 'gain_top', 'fast_tail', 'latch_top', 'trip_feed'], ['gain_tail', 'fast_top', 'latch_tail']],
+    "mirrors.gate": [['sleep'], ['cascode'], ['bias']],
+    "logic_p.sd": [['VDDA'], ['en_n', 'OUT'], ['wake', 'state', 'state_n'], ['sleep'], ['dir_n'], ['delay'], ['arm_stack', 'arm_n'], ['arm']],
+    "logic_p.gate": [['EN'], ['en_n'], ['wake', 'state'], ['DIR', 'state_n'], ['delay'], ['trip_n'], ['arm']],
+    "bias_p.sd": [['VDDA'], ['bias'], ['cascode', 'wake']],
+    "bias_p.gate": [['bias'], ['cascode']],
+    "caps.sd": [['VDDA']],
+    "caps.gate": [['bias']],
+}
+
+# Metal3 riser of each net that lands in more than one channel; the supply
+# columns are on Metal4
+RISERS = {
+    "outp": (212.6, "Metal3"), "outm": (213.2, "Metal3"), "tail": (213.8, "Metal3"),
+    "fastp": (214.4, "Metal3"), "fastm": (215.0, "Metal3"),
+    "VSS": (216.3, "Metal4"), "VDDA": (217.7, "Metal4"),
+    "DIR": (227.145, "Metal3"),
+    "EN": (237.145, "Metal3"),
+    "OUT": (242.52, "Metal3"),
+    "arm": (239.045, "Metal3"),
+    "arm_n": (232.86, "Metal3"),
+    "bias": (232.09, "Metal3"),
+    "cascode": (231.41, "Metal3"),
+    "delay": (237.99, "Metal3"),
+    "dir_n": (226.435, "Metal3"),
+    "en_n": (240.29, "Metal3"),
+    "fast_tail": (235.03, "Metal3"),
+    "gain_tail": (224.31, "Metal3"),
+    "gainm": (225.59, "Metal3"),
+    "gainp": (222.33, "Metal3"),
+    "latch_tail": (243.29, "Metal3"),
+    "latchm": (228.03, "Metal3"),
+    "latchp": (228.88, "Metal3"),
+    "midm": (233.55, "Metal3"),
+    "midp": (236.44, "Metal3"),
+    "sleep": (244.04, "Metal3"),
+    "state": (235.78, "Metal3"),
+    "state_n": (241.065, "Metal3"),
+    "trip_n": (230.56, "Metal3"),
+    "wake": (234.37, "Metal3"),
+}
+
+CHANNELS = {}    # channel: first track, step outwards
+PINS = {}        # channel: net: landing points
+MISSING = []
+
+
+def channel_y(channel, net):
+    first, step = CHANNELS[channel]
+    for index, nets in enumerate(TRACKS.get(channel, [])):
+        if net in nets:
+            return first + step * index * TRACK
+    MISSING.append((channel, net))
+    return None
+
+
+def land(cell, channel, net, x, y):
+    """Metal1 strip from y to the net's track in the channel, and its via."""
+    PINS.setdefault(channel, {}).setdefault(net, []).append(x)
+    target = channel_y(channel, net)
+    if target is None:
+        return
+    strip(cell, x, y, target)
+    via(cell, "Metal1", "Metal2", x, target)
+
+
+def strip_nets(ng, drain, source):
+    return [source if index % 2 == 0 else drain for index in range(ng + 1)]
+
+
+def finger(entry):
+    kind, w, l, ng = entry[:4]
+    return float(w.rstrip("u")) / ng
+
+
+def device_row(cell, name, kind, items, x0, base):
+    """Places one row with its gates below and its strips above; returns the row's extent."""
+    devices = [DEVICES[item] for item in items if isinstance(item, str)]
+    height = max(max(finger(entry) for entry in devices), 1.0)
+    CHANNELS[name + ".sd"] = (base + height + 0.7, 1)
+    CHANNELS[name + ".gate"] = (base - 1.0, -1)
+    x, wells, well = x0, [], None
+    for item in items:
+        if isinstance(item, tuple) and item[0] == "well":
+            if well is not None:
+                wells.append((well[0], well[1], x - SPACE))
+                x += GROUP - SPACE
+            well = (item[1], x)
+            continue
+        if isinstance(item, tuple) and item[0] == "tap":
+            tap = "ntap1" if kind == "pmos" else "ptap1"
+            width = 1.0 if kind == "pmos" else 0.5
+            place(cell, device(tap, w=f"{width}u", l=f"{height}u"), x, base)
+            land(cell, name + ".sd", item[1], x + width / 2, base + height - 0.3)
+            x += width + SPACE
+            continue
+        kind_, w, l, ng, drain, gate, source = DEVICES[item]
+        part = mos(kind_, w, l, ng)
+        place(cell, part["cell"], x, base)
+        strips = sorted({round(shape.dbbox().center().x, 3) for shape in part["cell"].each_shape(layer("Metal1"))})
+        top = base + finger(DEVICES[item])
+        for sx, net in zip(strips, strip_nets(ng, drain, source)):
+            land(cell, name + ".sd", net, x + sx, top)
+
+        # gates joined by a poly bar under the row, one contact at the middle
+        poly = [shape.dbbox() for shape in part["cell"].each_shape(layer("GatPoly"))]
+        left, right = min(p.left for p in poly), max(p.right for p in poly)
+        box(cell, "GatPoly", x + left, base - 0.6, x + right, base - 0.18)
+        centre = x + round((strips[0] + strips[-1]) / 2, 3)
+        via(cell, "GatPoly", "Metal1", centre, base - 0.39)
+        land(cell, name + ".gate", gate, centre, base - 0.39)
+        x += part["end"] + SPACE
+    if well is not None:
+        wells.append((well[0], well[1], x - SPACE))
+    for net, x1, x2 in wells:
+        box(cell, "NWell", x1 - 0.5, base - 0.5, x2 + 0.5, base + height + 0.5)
+    return x - SPACE, base + height
+
+
+def tracks(cell):
+    """Metal2 tracks of every channel, each from its first to its last landing."""
+    for channel, nets in PINS.items():
+        for net in nets:
+            if net in RISERS:
+                nets[net].append(RISERS[net][0])
+        for index, shared in enumerate(TRACKS.get(channel, [])):
+            spans = sorted((min(nets[net]) - 0.15, max(max(nets[net]) + 0.15, min(nets[net]) + 0.45), net)
+                           for net in shared if net in nets)
+            for (_, end, first), (start, _, second) in zip(spans, spans[1:]):
+                assert start - end >= 0.5, f"{first} and {second} overlap in {channel}"
+            for x1, x2, net in spans:
+                y = channel_y(channel, net)
+                box(cell, "Metal2", x1, y - 0.15, x2, y + 0.15)
+
+
+def risers(cell):
+    """One riser for every net in several channels, with a via to each track."""
+    columns = []
+    for net in sorted({net for nets in PINS.values() for net in nets}):
+        channels = [channel for channel, nets in PINS.items() if net in nets]
+        if len(channels) < 2 and net not in RISERS:
+            continue
+        if net not in RISERS:
+            MISSING.append(("riser", net))
+            continue
+        x, metal = RISERS[net]
+        ys = [y for y in (channel_y(channel, net) for channel in channels) if y is not None]
+        if not ys:
+            continue
+        y1, y2 = min(ys), max(ys)
+        columns.append((x, y1, y2, net))
+        width = 0.3 if metal == "Metal3" else 1.0
+        box(cell, metal, x - width / 2, y1 - 0.15, x + width / 2, y2 + 0.15)
+        for y in ys:
+            via(cell, "Metal2", metal, x, y)
+            if metal == "Metal4":
+                patch(cell, "Metal3", x, y)
+    for index, (x, y1, y2, net) in enumerate(columns):
+        for other in columns[index + 1:]:
+            if abs(x - other[0]) < 0.599 and y1 < other[2] + 0.5 and other[1] < y2 + 0.5:
+                raise AssertionError(f"risers of {net} and {other[3]} collide")
+
+
+def input_pair(cell, cx, cy):
+    """XP15 and XP16 in two rows, A B B A over B A A B between dummies.
+
+    The upper row and its wiring are the lower row turned half about the
+    centre, with the two halves of the pair exchanged, so INP and INM carry
+    the same wiring."""
+    unit = mos("pmos", "24u", "0.75u", 2)
+    pitch = unit["end"] + SPACE
+    lefts = [(index - 3) * pitch + SPACE / 2 for index in range(6)]
+    order = ["dummy", "XP15", "XP16", "XP16", "XP15", "dummy"]
+    nets = {"XP15": ("outp", "INP"), "XP16": ("outm", "INM"), "dummy": ("VDDA", "VDDA")}
+    top, bottom = -2.4, -14.4
+    middle = {"VDDA": 0.0, "outm": -0.6, "outp": -1.2, "tail": -1.8}
+    gates = {"INP": -15.6, "VDDA": -16.2, "INM": -16.8}
+    riser = {"outp": lefts[5] + unit["end"] + 0.6, "INP": lefts[5] + unit["end"] + 1.2}
+    edge = riser["INP"] + 0.6
+
+    for turn in (False, True):
+        def point(x, y):
+            return (cx - x, cy - y) if turn else (cx + x, cy + y)
+
+        def shape(name, x1, y1, x2, y2):
+            (a, b), (c, d) = point(x1, y1), point(x2, y2)
+            box(cell, name, a, b, c, d)
+
+        def hole(bottom_layer, top_layer, x, y):
+            via(cell, bottom_layer, top_layer, *point(x, y))
+
+        for left, name in zip(lefts, order):
+            drain, gate = nets[name]
+            x, y = point(left, bottom)
+            rotation = 2 if turn else 0
+            cell.insert(pya.CellInstArray(unit["cell"].cell_index(), pya.Trans(rotation, False, nm(x), nm(y))))
+            for offset, net in zip((0.15, 1.28, 2.41), ("tail", drain, "tail")):
+                net = "VDDA" if name == "dummy" else net
+                shape("Metal1", left + offset - 0.08, top - 0.1, left + offset + 0.08, middle[net])
+                hole("Metal1", "Metal2", left + offset, middle[net])
+            shape("GatPoly", left + 0.34, bottom - 0.6, left + 2.22, bottom - 0.18)
+            hole("GatPoly", "Metal1", left + 1.28, bottom - 0.39)
+            shape("Metal1", left + 1.2, bottom - 0.39, left + 1.36, gates[gate])
+            hole("Metal1", "Metal2", left + 1.28, gates[gate])
+
+        # tracks, with the lower row's nets; the turn gives the upper row's
+        centres = {name: [left + 1.28 for left, item in zip(lefts, order) if item == name] for name in nets}
+        spans = {
+            (middle["tail"], "tail"): (lefts[1] + 0.15, lefts[4] + 2.41),
+            (middle["outp"], "outp"): (centres["XP15"][0], riser["outp"]),
+            (middle["outm"], "outm"): (-riser["outp"], centres["XP16"][-1]),
+            (middle["VDDA"], "VDDA"): (-edge - 0.5, edge + 0.5),
+            (gates["INP"], "INP"): (centres["XP15"][0], riser["INP"]),
+            (gates["INM"], "INM"): (-riser["INP"], centres["XP16"][-1]),
+            (gates["VDDA"], "VDDA"): (-edge - 0.5, edge + 0.5),
+        }
+        for (y, net), (x1, x2) in spans.items():
+            shape("Metal2", x1 - 0.15, y - 0.15, x2 + 0.15, y + 0.15)
+
+        # risers of the lower row's outp and INP to the upper row's
+        for net, low, high in (("outp", middle["outp"], -middle["outm"]), ("INP", gates["INP"], -gates["INM"]),
+                               ("tail", middle["tail"], -middle["tail"])):
+            x = 0.0 if net == "tail" else riser[net]
+            shape("Metal3", x - 0.15, low - 0.15, x + 0.15, high + 0.15)
+            hole("Metal2", "Metal3", x, low)
+            hole("Metal2", "Metal3", x, high)
+
+        # capacitor entry from its TopMetal1 stub
+        hole("Metal2", "TopMetal1", -ENTRY_OFFSET, gates["INM"])
+        for metal in ("Metal3", "Metal4"):
+            patch(cell, metal, *point(-ENTRY_OFFSET, gates["INM"]))
+
+    # well tie ring on VDDA, joined to the VDDA tracks at both sides
+    ring(cell, "ntap1", cx - edge - 1.0, cy - 18.4, cx + edge + 1.0, cy + 18.4, 1.0)
+    box(cell, "NWell", cx - edge - 1.3, cy - 18.7, cx + edge + 1.3, cy + 18.7)
+    for y in (middle["VDDA"], gates["VDDA"], -gates["VDDA"]):
+        for x in (cx - edge - 0.5, cx + edge + 0.5):
+            via(cell, "Metal1", "Metal2", x, cy + y)
+    return cx + edge + 1.3
+
+
+def reach(channel, net, x):
+    """A landing that some other wire makes, so the track only has to reach it."""
+    PINS.setdefault(channel, {}).setdefault(net, []).append(x)
+
+
+def load_pair(cell, kind, length, segments, x0, y0, channel, nets):
+    """Two resistors of series segments, A B B A ..., between dummies.
+
+    Each end of a resistor is its top head; segments next to each other are
+    joined on Metal1 and the others on Metal2 over the segments between."""
+    master = device(kind, w="0.5u", l=f"{length}u", b=0)
+    pitch = 1.6
+    order = ["dummy"] + ["A", "B", "B", "A"] * (segments // 2) + ["dummy"]
+    heads = {"T": y0 + length + 0.28, "B": y0 - 0.28}
+    for index, name in enumerate(order):
+        x = x0 + index * pitch
+        place(cell, master, x, y0)
+        if name == "dummy":
+            strip(cell, x + 0.25, heads["B"], heads["T"])
+            land(cell, channel, "VSS", x + 0.25, heads["T"])
+    for name, net in zip("AB", nets):
+        positions = [index for index, item in enumerate(order) if item == name]
+        land(cell, channel, net, x0 + positions[0] * pitch + 0.25, heads["T"])
+        side = "B"
+        for first, second in zip(positions, positions[1:]):
+            x1, x2 = x0 + first * pitch + 0.25, x0 + second * pitch + 0.25
+            if second - first == 1:
+                box(cell, "Metal1", x1, heads[side] - 0.15, x2, heads[side] + 0.15)
+            else:
+                for x in (x1, x2):
+                    via(cell, "Metal1", "Metal2", x, heads[side])
+                rail(cell, "Metal2", x1 - 0.145, x2 + 0.145, heads[side])
+            side = "T" if side == "B" else "B"
+        land(cell, channel, "VSS", x0 + positions[-1] * pitch + 0.25, heads["T"])
+    return x0 + (len(order) - 1) * pitch + 0.7
+
+
+PAIR_CENTRE = (181.0, 24.0)   # on the line midway between the C1 and C2 buses
+ENTRY_OFFSET = 2.65           # C1 enters this far left of the centre, C2 as far right
+LOADS = (196.0, -9.4)         # first dummy of XR1 and XR2
+FAST = (196.0, 27.5)          # first dummy of XR3 and XR4
+ROW_START = (219.0, -24.0)    # left edge and floor of the first row
+ROW_GAP = 1.2
+PORTS = {"VBN": "bias_n.gate", "EN": "bias_n.gate", "DIR": "gain_n.gate", "OUT": "latch_n.sd"}
+
+
+def channel_depth(channel):
+    return (max(len(TRACKS.get(channel, [])), 1) - 1) * TRACK + 0.15
+
+
+def comparator_block():
+    cell = layout.create_cell("imtick_comparator")
+    cx, cy = PAIR_CENTRE
+    ring_edge = input_pair(cell, cx, cy)
+    CHANNELS["pair"] = (cy, 1)
+    for net, x in (("VDDA", ring_edge - 0.8), ("outp", cx + 10.28), ("outm", cx + 5.04), ("tail", cx + 6.17)):
+        reach("pair", net, x)
+    load_pair(cell, "rppd", 32.5, 4, *LOADS, "pair", ("outp", "outm"))
+    CHANNELS["fast"] = (FAST[1] + 27.5 + 1.1, 1)
+    load_pair(cell, "rhigh", 27.5, 2, *FAST, "fast", ("fastp", "fastm"))
+
+    x0, floor = ROW_START
+    east = x0
+    for name, kind, items in ROWS:
+        base = floor + channel_depth(name + ".gate") + 1.0
+        right, top = device_row(cell, name, kind, items, x0, base)
+        east = max(east, right)
+        floor = CHANNELS[name + ".sd"][0] + channel_depth(name + ".sd") + ROW_GAP
+    east += 1.5
+    for net, channel in PORTS.items():
+        reach(channel, net, east)
+
+    tracks(cell)
+    risers(cell)
+    if MISSING:
+        raise AssertionError(f"not routed: {sorted(set(MISSING))}")
+    return cell, east
+
+
 # ================================================================== core
-ARRAY = (38.0, -14.055)                 # origin of the capacitor array, centred on the region
-COMPARATOR = (163.0, 1.5, 203.0, 46.5)  # region kept for the comparator, about its first cut's size
-EDGE = 206.0                            # right edge of the core
+ARRAY = (38.0, -14.055)                 # origin of the capacitor array
 C1_BUS, C2_BUS = -20.235, 68.235        # centres of the TopMetal1 buses
 SUPPLY = {"VDDA": ("Metal3", -30.0), "VSS": ("Metal2", -32.0)}
-ENTRY = {"C1": COMPARATOR[0] + 4.0, "C2": COMPARATOR[0] + 9.3}
-CONTROL = {"DIR": 14.0, "EN": 20.0, "OUT": 26.0, "VBN": 32.0}
+ENTRY = {"C1": PAIR_CENTRE[0] - ENTRY_OFFSET, "C2": PAIR_CENTRE[0] + ENTRY_OFFSET}
 
 
 def bus(cell, x1, y1, x2, y2):
@@ -415,30 +849,35 @@ def bus(cell, x1, y1, x2, y2):
     box(cell, "TopMetal1", min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
-def core_floorplan(steering, capacitors):
+def core_floorplan(steering, capacitors, comparator):
     cell = layout.create_cell("imtick_core")
     place(cell, steering, 0, 0)
     place(cell, capacitors, *ARRAY)
+    place(cell, comparator, 0, 0)
     exit_x = ARRAY[0] + gap(2)
-    left, right, bottom, top = COMPARATOR[0], COMPARATOR[2], COMPARATOR[1], COMPARATOR[3]
+    cy = PAIR_CENTRE[1]
 
     # C1 along the bottom and C2 along the top, to the steering and to the
-    # comparator. C2 enters the region 5.3 um further on, which makes up the
-    # 0.5 fF that the steering's wiring adds to C1 over C2.
+    # input pair. C2 enters 5.3 um further on, which makes up the 0.5 fF that
+    # the steering's wiring adds to C1 over C2.
     bus(cell, TRUNK["C1"], C1_BUS, ENTRY["C1"], C1_BUS)
     bus(cell, TRUNK["C1"], C1_BUS, TRUNK["C1"], 11.3)
     via(cell, "Metal3", "TopMetal1", TRUNK["C1"], 11.3, 2, 2)
-    bus(cell, ENTRY["C1"], C1_BUS, ENTRY["C1"], bottom - 0.82)
+    bus(cell, ENTRY["C1"], C1_BUS, ENTRY["C1"], cy - 16.8)
     bus(cell, TRUNK["C2"], C2_BUS, ENTRY["C2"], C2_BUS)
     bus(cell, TRUNK["C2"], C2_BUS, TRUNK["C2"], 37.2)
     via(cell, "Metal3", "TopMetal1", TRUNK["C2"], 37.2, 2, 2)
-    bus(cell, ENTRY["C2"], C2_BUS, ENTRY["C2"], top + 0.82)
+    bus(cell, ENTRY["C2"], C2_BUS, ENTRY["C2"], cy + 16.8)
 
     # The supply rails lie more than 8 um below the C1 bus, beyond the side
     # halo of the extraction, so they give C1 no load that C2 lacks. VDDA comes
     # down on Metal3 and VSS on Metal2, so each crosses the other's rail.
+    columns = {net: RISERS[net][0] for net in SUPPLY}
     for name, (metal, y) in SUPPLY.items():
-        box(cell, metal, 0, y - 0.5, right - 10.0, y + 0.5)
+        box(cell, metal, 0, y - 0.5, columns[name] + 0.5, y + 0.5)
+        lowest = min(channel_y(channel, name) for channel, nets in PINS.items() if name in nets)
+        box(cell, "Metal4", columns[name] - 0.5, y, columns[name] + 0.5, lowest)
+        via(cell, metal, "Metal4", columns[name], y, 2, 2)
     vdda, vss = SUPPLY["VDDA"][1], SUPPLY["VSS"][1]
     via(cell, "Metal1", "Metal3", 2.0, 20.5)
     patch(cell, "Metal2", 2.0, 20.5)
@@ -452,28 +891,16 @@ def core_floorplan(steering, capacitors):
     for x in (ARRAY[0] + 2.0, ARRAY[0] + 5 * PITCH + 13.0):
         box(cell, "Metal2", x - 0.35, vss, x + 0.35, ARRAY[1] - 2.5)
         via(cell, "Metal2", "Metal5", x, ARRAY[1] - 2.5, 2, 2)
-    for name, x in (("VSS", right - 18.0), ("VDDA", right - 12.0)):
-        metal, y = SUPPLY[name]
-        box(cell, metal, x - 0.5, y, x + 0.5, bottom)
-
-    # comparator controls from the core's right edge
-    for name, y in CONTROL.items():
-        rail(cell, "Metal2", right, EDGE, y)
-
-    # kept region, outlined on the text layer only
-    outline = pya.Region(pya.Box(nm(left), nm(bottom), nm(right), nm(top)))
-    cell.shapes(layer("Text")).insert(outline - outline.sized(-nm(0.5)))
-    cell.shapes(layer("Text")).insert(pya.Text("imtick_comparator", nm(left + 2.0), nm(top - 3.0)))
     return cell, exit_x
 
 
-def core_labels(cell, steering_ports, exit_x):
+def core_labels(cell, steering_ports, exit_x, east):
     for name, y in steering_ports.items():
         label(cell, "Metal2", name, 0.2, y)
     for name, (metal, y) in SUPPLY.items():
         label(cell, metal, name, 0.2, y)
-    for name, y in CONTROL.items():
-        label(cell, "Metal2", name, EDGE - 0.2, y)
+    for name, channel in PORTS.items():
+        label(cell, "Metal2", name, east, channel_y(channel, name))
     label(cell, "TopMetal1", "C1", exit_x, C1_BUS)
     label(cell, "TopMetal1", "C2", exit_x, C2_BUS)
 
@@ -492,6 +919,7 @@ capacitors = capacitor_array()
 write(capacitors, os.path.join(OUT, "imtick_capacitors.gds"))
 steering, ports = steering_block()
 write(steering, os.path.join(OUT, "imtick_steering.gds"))
-core, exit_x = core_floorplan(steering, capacitors)
-core_labels(core, ports, exit_x)
+comparator, east = comparator_block()
+core, exit_x = core_floorplan(steering, capacitors, comparator)
+core_labels(core, ports, exit_x, east)
 write(core, os.path.join(OUT, "imtick_core.gds"))
