@@ -531,7 +531,7 @@ TRACKS = {
 RISERS = {
     "outp": (212.6, "Metal3"), "outm": (213.2, "Metal3"), "tail": (213.8, "Metal3"),
     "fastp": (214.4, "Metal3"), "fastm": (215.0, "Metal3"),
-    "VSS": (216.3, "Metal4"), "VDDA": (217.7, "Metal4"),
+    "VSS": (215.6, "Metal4"), "VDDA": (216.8, "Metal4"),
     "DIR": (227.145, "Metal3"),
     "EN": (237.145, "Metal3"),
     "OUT": (242.52, "Metal3"),
@@ -667,7 +667,7 @@ def risers(cell):
             continue
         y1, y2 = min(ys), max(ys)
         columns.append((x, y1, y2, net))
-        width = 0.3 if metal == "Metal3" else 1.0
+        width = 0.3 if metal == "Metal3" else 0.8
         box(cell, metal, x - width / 2, y1 - 0.15, x + width / 2, y2 + 0.15)
         for y in ys:
             via(cell, "Metal2", metal, x, y)
@@ -825,7 +825,21 @@ def comparator_block():
         right, top = device_row(cell, name, kind, items, x0, base)
         east = max(east, right)
         floor = CHANNELS[name + ".sd"][0] + channel_depth(name + ".sd") + ROW_GAP
-    east += 1.5
+
+    # substrate rings on VSS round the rows and round both resistor pairs,
+    # tied where the VSS tracks cross them
+    rows_ring = (x0 - 1.3, ROW_START[1] - 1.2, east + 1.3, floor - ROW_GAP + 1.2)
+    loads_ring = (LOADS[0] - 1.4, LOADS[1] - 1.8, LOADS[0] + 16.1, CHANNELS["fast"][0] + channel_depth("fast") + 1.0)
+    for x1, y1, x2, y2 in (rows_ring, loads_ring):
+        ring(cell, "ptap1", x1, y1, x2, y2, 0.5)
+    for channel, nets in PINS.items():
+        if "VSS" not in nets:
+            continue
+        y = channel_y(channel, "VSS")
+        ring_x = rows_ring[0] + 0.25 if channel not in ("pair", "fast") else loads_ring[2] - 0.25
+        via(cell, "Metal1", "Metal2", ring_x, y)
+        reach(channel, "VSS", ring_x)
+    east += 2.5
     for net, channel in PORTS.items():
         reach(channel, net, east)
 
@@ -876,7 +890,7 @@ def core_floorplan(steering, capacitors, comparator):
     for name, (metal, y) in SUPPLY.items():
         box(cell, metal, 0, y - 0.5, columns[name] + 0.5, y + 0.5)
         lowest = min(channel_y(channel, name) for channel, nets in PINS.items() if name in nets)
-        box(cell, "Metal4", columns[name] - 0.5, y, columns[name] + 0.5, lowest)
+        box(cell, "Metal4", columns[name] - 0.4, y, columns[name] + 0.4, lowest)
         via(cell, metal, "Metal4", columns[name], y, 2, 2)
     vdda, vss = SUPPLY["VDDA"][1], SUPPLY["VSS"][1]
     via(cell, "Metal1", "Metal3", 2.0, 20.5)
