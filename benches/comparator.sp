@@ -1,13 +1,12 @@
 imtick comparator crossing-to-pulse delay, rearm and held-input follow
 * ------------------------------------------------------------------------------
-* comparator.sp  comparator and latch one-shot on the capacitor pair
+* comparator.sp  comparator and latch one-shot in the drawn core
 * ------------------------------------------------------------------------------
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.include ../cells/imtick_comparator.spice
+.include ../cells/imtick_core.spice
 .include ../cells/imtick_oneshot.spice
-.include ../cells/imtick_capacitors.spice
 .include ../cells/imtick_bias.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -30,13 +29,23 @@ cwvcp   vcp       0         15f
 cwvbn   vbn       0         12f
 cwvbw   vbw       0         12f
 
-* ramp current and the capacitor pair with its wiring
+* Ramp current into the core's capacitor ports, which carry the wiring of
+* the drawn pair. The steering stays off, its sources on VDDA.
 iramp1  vdda      c1        {iref*ramp1}
 iramp2  vdda      c2        {iref*(1-ramp1)}
-xcap    c1 c2 0 imtick_capacitors
-cwire1  c1        0         25f
-cwire2  c2        0         25f
 .ic v(c1)={ramp1*start+(1-ramp1)*held} v(c2)={ramp1*held+(1-ramp1)*start}
+
+* steering gates held off through kit buffers on VDDA
+voff    off_drive 0         {vdd}
+von     on_drive  0         0
+xbgin1  gin1 off_drive vdda 0 sg13g2_buf_1
+xbgin2  gin2 off_drive vdda 0 sg13g2_buf_1
+xbging  ging off_drive vdda 0 sg13g2_buf_1
+xbgrf1  grf1 off_drive vdda 0 sg13g2_buf_1
+xbgrf2  grf2 off_drive vdda 0 sg13g2_buf_1
+xbgrfg  grfg off_drive vdda 0 sg13g2_buf_1
+xbrst1  rst1 on_drive  vdda 0 sg13g2_buf_1
+xbrst2  rst2 on_drive  vdda 0 sg13g2_buf_1
 
 * DIR and EN from the logic through kit buffers on VDDA, 1 ns edges
 vdir    dir_drive 0         pwl(0 {dirold*vdd} {tdir-0.5n} {dirold*vdd} {tdir+0.5n} {dirnew*vdd})
@@ -45,8 +54,9 @@ ven     en_drive  0         pwl(0 0 19.5n 0 20.5n {vdd} {tlow-0.5n} {vdd} {tlow+
 xbdir   dir dir_drive vdda 0 sg13g2_buf_1
 xben    en  en_drive  vdda 0 sg13g2_buf_1
 
-* comparator, latch one-shot and the buffer into the logic
-xcomp   c2 c1 dir en out vbn vcomp 0 imtick_comparator
+* core with its own comparator supply, one-shot and the buffer into the logic
+xcore   vdda vdda c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en out vbn vcomp 0
++       imtick_core
 cwout   out       0         3f
 xlatch  out pulse vbw vdda 0 imtick_oneshot
 cwpulse pulse     0         3f

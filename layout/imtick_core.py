@@ -407,6 +407,7 @@ def steering_block():
 TRACK = 0.6      # pitch of the Metal2 tracks in a channel
 SPACE = 0.8      # between devices in a row
 GROUP = 3.0      # between wells of different nets in one row
+APART = 1.6      # between a well and devices in the substrate
 
 # name: kind, w, l, ng, drain, gate, source. XP3 is drawn in two halves
 # with a tie between them, for the latch-up rule.
@@ -482,83 +483,71 @@ DEVICES = {
     "XP36": ("pmos", "0.6u", "0.13u", 1, "OUT", "state_n", "VDDA"),
 }
 
-# Rows from the bottom up. A well entry starts a well of its own on that net,
-# and a tap entry ties the well or the substrate to the net named.
+# Rows from the top down. The analog rows face the channel that carries the
+# preamp outputs (gain_n.sd), the pMOS row from above with its strips turned
+# down, and the latch with its detector and state sits over them; the bias
+# and logic rows lie below. A well entry starts a well of its own on that
+# net, a tap ties the well or the substrate to the net named, and a space
+# leaves room for XR3 and XR4, which hang from the output channel.
+FAST_WIDTH = 16.2
 ROWS = [
-    ("bias_n", "nmos", [("tap", "VSS"), "XN1", "XN2", "XN7", "XN6", "XN8", "XN3", "XN4", "XN5",
-                        "XN9", "XN10", "XN11", "XN12", ("tap", "VSS")]),
-    ("latch_n", "nmos", [("tap", "VSS"), "XN22", "XN23", "XN24", "XN25", "XN26", "XN27", "XN28",
-                         "XN29", "XN30", "XN31", "XN32", ("tap", "VSS")]),
-    ("gain_n", "nmos", [("tap", "VSS"), "XN13", "XN15", "XN16", "XN14", "XN17", "XN18", "XN19",
-                        "XN20", "XN21", ("tap", "VSS")]),
-    ("pairs", "pmos", [("well", "gain_tail"), ("tap", "gain_tail"), "XP20", "XP21",
-                       ("well", "fast_tail"), ("tap", "fast_tail"), "XP24", "XP25",
-                       ("well", "latch_tail"), ("tap", "latch_tail"), "XP28", "XP29"]),
-    ("mirrors", "pmos", [("well", "VDDA"), ("tap", "VDDA"), "XP14", "XP13", "XP12", "XP18", "XP19",
-                         "XP22", "XP23", "XP26", "XP27", "XP30", "XP31", ("tap", "VDDA")]),
-    ("logic_p", "pmos", [("well", "VDDA"), ("tap", "VDDA"), "XP5", "XP6", "XP7", "XP8", "XP9",
-                         "XP10", "XP11", "XP17", "XP32", "XP33", "XP34", "XP35", "XP36", ("tap", "VDDA")]),
-    ("bias_p", "pmos", [("well", "VDDA"), ("tap", "VDDA"), "XP1", "XP2", "XP37", "XP38", "XP4",
-                        ("tap", "VDDA")]),
-    ("caps", "pmos", [("well", "VDDA"), ("tap", "VDDA"), "XP3.1", ("tap", "VDDA"), "XP3.2", ("tap", "VDDA")]),
+    ("latch", False, [("well", "VDDA"), ("tap", "VDDA"), "XP26", "XP27",
+                      ("well", "latch_tail"), ("tap", "latch_tail"), "XP28", "XP29",
+                      ("well", None), ("tap", "VSS"), "XN22", "XN24", "XN25", "XN23", "XN26", "XN27", "XN28",
+                      ("well", "VDDA"), "XP30", "XP32", "XP31", "XP33", "XP34", "XP35", "XP36", ("tap", "VDDA"),
+                      ("well", None), "XN29", "XN30", "XN31", "XN32", ("tap", "VSS")]),
+    ("pairs", True, [("well", "fast_tail"), ("tap", "fast_tail"), "XP24", "XP25",
+                     ("well", "VDDA"), ("tap", "VDDA"), "XP22", "XP23", "XP18", "XP19",
+                     ("well", "gain_tail"), ("tap", "gain_tail"), "XP20", "XP21"]),
+    ("gain_n", False, [("space", FAST_WIDTH), ("tap", "VSS"), "XN13", "XN15", "XN16", "XN14", "XN18", "XN19",
+                       "XN20", "XN21", ("tap", "VSS")]),
+    ("logic_n", False, [("space", FAST_WIDTH), ("tap", "VSS"), "XN17", "XN12", "XN3", "XN4", "XN5", "XN6",
+                        "XN9", "XN10", "XN11", ("tap", "VSS")]),
+    ("logic_p", False, [("space", FAST_WIDTH), ("well", "VDDA"), ("tap", "VDDA"), "XP17", "XP5", "XP6", "XP7",
+                        "XP8", "XP9", "XP10", "XP11", ("tap", "VDDA")]),
+    ("mirrors", False, [("well", "VDDA"), ("tap", "VDDA"), "XP14", "XP13", "XP12", "XP1", "XP2",
+                        "XP37", "XP38", ("tap", "VDDA"), "XP4", ("tap", "VDDA")]),
+    ("bias_n", False, [("tap", "VSS"), "XN1", "XN2", "XN7", "XN8", ("tap", "VSS")]),
+    ("caps", False, [("well", "VDDA"), ("tap", "VDDA"), "XP3.1", ("tap", "VDDA"), "XP3.2",
+                     ("tap", "VDDA")]),
 ]
 
 # Tracks of each channel from the row outwards, each a list of nets that
 # share it end to end
 TRACKS = {
-    "pair": [['VDDA'], ['outp'], ['outm'], ['tail'], ['VSS']],
-    "fast": [['VSS'], ['fastp'], ['fastm']],
-    "bias_n.sd": [['tail'], ['VSS'], ['bias', 'wake'], ['cascode', 'delay_sink', 'arm'], ['arm_n'], ['delay', 'en_n', 'sleep']],
-    "bias_n.gate": [['VBN'], ['wake'], ['EN'], ['delay'], ['arm'], ['en_n'], ['sleep']],
-    "latch_n.sd": [['VSS'], ['latchm', 'trip_n', 'stack1', 'stack2', 'OUT'], ['latchp', 'state'], ['state_n']],
-    "latch_n.gate": [['latchm', 'trip_n', 'state_n'], ['latchp', 'arm'], ['arm_n', 'state']],
-    "gain_n.sd": [['outp', 'dir_n', 'midm'], ['outm', 'midp'], ['VSS'], ['gainp', 'gainm']],
-    "gain_n.gate": [['dir_n', 'midm'], ['DIR'], ['midp']],
-    "pairs.sd": [['fastp', 'latch_tail'], ['fastm'], ['gain_tail', 'latchp'], ['midm'], ['midp'], ['latchm'], ['fast_tail']],
-    "pairs.gate": [['fastp'], ['fastm'], ['gainp', 'gainm', 'midm', 'midp']],
-    "mirrors.sd": [['tail', 'top', 'trip_n'], ['VDDA'], ['feed', 'gain_top', 'fast_tail', 'latch_top', 'trip_feed'], ['gain_tail', 'fast_top', 'latch_tail']],
+    "gain_n.sd": [['outp'], ['tail'], ['outm'], ['fastp', 'gainp', 'midm'], ['VSS'], ['fastm', 'gainm', 'midp']],
+    "gain_n.gate": [['DIR', 'midp'], ['dir_n', 'midm']],
+    "pairs.sd": [['VDDA'], ['fast_top', 'gain_top'], ['fast_tail', 'gain_tail'], ['fastp', 'midm'], ['fastm', 'midp']],
+    "pairs.gate": [['bias'], ['sleep'], ['gainp'], ['midm'], ['gainm'], ['midp']],
+    "latch.sd": [['VSS'], ['latchm', 'trip_n'], ['VDDA'], ['latchp'], ['latch_tail', 'stack1'], ['latch_top', 'trip_feed', 'state_n'], ['state', 'stack2'], ['OUT']],
+    "latch.gate": [['fastp', 'latchm', 'trip_n'], ['sleep'], ['fastm', 'latchp', 'state'], ['bias'], ['arm'], ['arm_n'], ['state_n']],
+    "logic_n.sd": [['tail', 'en_n', 'wake', 'delay', 'arm'], ['VSS'], ['delay_sink', 'arm_n'], ['dir_n', 'sleep']],
+    "logic_n.gate": [['DIR'], ['sleep', 'en_n', 'arm'], ['EN'], ['wake', 'delay']],
+    "logic_p.sd": [['VDDA'], ['dir_n', 'en_n', 'wake', 'delay', 'arm_n'], ['sleep', 'arm_stack'], ['arm']],
+    "logic_p.gate": [['DIR', 'EN', 'delay', 'arm'], ['en_n'], ['wake']],
+    "mirrors.sd": [['tail', 'top', 'bias', 'cascode', 'wake'], ['VDDA'], ['feed']],
     "mirrors.gate": [['sleep'], ['cascode'], ['bias']],
-    "logic_p.sd": [['VDDA'], ['en_n', 'OUT'], ['wake', 'state', 'state_n'], ['sleep'], ['dir_n'], ['delay'], ['arm_stack', 'arm_n'], ['arm']],
-    "logic_p.gate": [['EN'], ['en_n'], ['wake', 'state'], ['DIR', 'state_n'], ['delay'], ['trip_n'], ['arm']],
-    "bias_p.sd": [['VDDA'], ['bias'], ['cascode', 'wake']],
-    "bias_p.gate": [['bias'], ['cascode']],
+    "bias_n.sd": [['VSS'], ['bias', 'cascode', 'delay_sink']],
+    "bias_n.gate": [['VBN'], ['delay']],
     "caps.sd": [['VDDA']],
     "caps.gate": [['bias']],
+    "pair": [['VDDA']],
 }
 
 # Metal3 riser of each net that lands in more than one channel; the supply
 # columns are on Metal4
 RISERS = {
-    "outp": (212.6, "Metal3"), "outm": (213.2, "Metal3"), "tail": (213.8, "Metal3"),
-    "fastp": (214.4, "Metal3"), "fastm": (215.0, "Metal3"),
-    "VSS": (215.6, "Metal4"), "VDDA": (216.8, "Metal4"),
-    "DIR": (227.145, "Metal3"),
-    "EN": (237.145, "Metal3"),
-    "OUT": (242.52, "Metal3"),
-    "arm": (239.045, "Metal3"),
-    "arm_n": (232.86, "Metal3"),
-    "bias": (232.09, "Metal3"),
-    "cascode": (231.41, "Metal3"),
-    "delay": (237.99, "Metal3"),
-    "dir_n": (226.435, "Metal3"),
-    "en_n": (240.29, "Metal3"),
-    "fast_tail": (235.03, "Metal3"),
-    "gain_tail": (224.31, "Metal3"),
-    "gainm": (225.59, "Metal3"),
-    "gainp": (222.33, "Metal3"),
-    "latch_tail": (243.29, "Metal3"),
-    "latchm": (228.03, "Metal3"),
-    "latchp": (228.88, "Metal3"),
-    "midm": (233.55, "Metal3"),
-    "midp": (236.44, "Metal3"),
-    "sleep": (244.04, "Metal3"),
-    "state": (235.78, "Metal3"),
-    "state_n": (241.065, "Metal3"),
-    "trip_n": (230.56, "Metal3"),
-    "wake": (234.37, "Metal3"),
+    "tail": (212.8, "Metal3"), "VSS": (213.8, "Metal4"), "VDDA": (215.0, "Metal4"),
+    "DIR": (235.605, "Metal3"), "EN": (239.265, "Metal3"), "arm": (250.5, "Metal3"), "arm_n": (251.145, "Metal3"),
+    "bias": (228.93, "Metal3"), "cascode": (230.53, "Metal3"), "delay": (245.13, "Metal3"), "delay_sink": (233.99, "Metal3"),
+    "dir_n": (236.205, "Metal3"), "en_n": (238.62, "Metal3"), "fastm": (222.9, "Metal3"), "fastp": (220.05, "Metal3"),
+    "gainm": (240.23, "Metal3"), "gainp": (237.01, "Metal3"), "latchm": (234.94, "Metal3"), "latchp": (236.91, "Metal3"),
+    "midm": (243.68, "Metal3"), "midp": (248.09, "Metal3"), "sleep": (237.61, "Metal3"), "state": (254.14, "Metal3"),
+    "state_n": (255.745, "Metal3"), "trip_n": (246.28, "Metal3"), "wake": (241.07, "Metal3"),
 }
 
 CHANNELS = {}    # channel: first track, step outwards
+POSITIONS = {}   # device: left edge
 PINS = {}        # channel: net: landing points
 MISSING = []
 
@@ -591,48 +580,60 @@ def finger(entry):
     return float(w.rstrip("u")) / ng
 
 
-def device_row(cell, name, kind, items, x0, base):
-    """Places one row with its gates below and its strips above; returns the row's extent."""
-    devices = [DEVICES[item] for item in items if isinstance(item, str)]
-    height = max(max(finger(entry) for entry in devices), 1.0)
-    CHANNELS[name + ".sd"] = (base + height + 0.7, 1)
-    CHANNELS[name + ".gate"] = (base - 1.0, -1)
+def row_height(items):
+    return max(max(finger(DEVICES[item]) for item in items if isinstance(item, str)), 1.0)
+
+
+def device_row(cell, name, flip, items, x0, base):
+    """One row with its gates on the side of base and its strips on the other.
+
+    A row that is not flipped has base at the bottom of its devices."""
+    side = -1 if flip else 1
+    height = row_height(items)
+    CHANNELS[name + ".sd"] = (base + side * (height + 0.7), side)
+    CHANNELS[name + ".gate"] = (base - side * 1.0, -side)
+    far = base + side * height
     x, wells, well = x0, [], None
     for item in items:
         if isinstance(item, tuple) and item[0] == "well":
             if well is not None:
                 wells.append((well[0], well[1], x - SPACE))
-                x += GROUP - SPACE
+                x += (GROUP if well[0] and item[1] else APART) - SPACE
             well = (item[1], x)
             continue
+        if isinstance(item, tuple) and item[0] == "space":
+            x += item[1]
+            continue
         if isinstance(item, tuple) and item[0] == "tap":
-            tap = "ntap1" if kind == "pmos" else "ptap1"
-            width = 1.0 if kind == "pmos" else 0.5
-            place(cell, device(tap, w=f"{width}u", l=f"{height}u"), x, base)
-            land(cell, name + ".sd", item[1], x + width / 2, base + height - 0.3)
+            tap = "ptap1" if item[1] == "VSS" else "ntap1"
+            width = 0.5 if item[1] == "VSS" else 1.0
+            place(cell, device(tap, w=f"{width}u", l=f"{height}u"), x, min(base, far))
+            land(cell, name + ".sd", item[1], x + width / 2, far - side * 0.3)
             x += width + SPACE
             continue
         kind_, w, l, ng, drain, gate, source = DEVICES[item]
         part = mos(kind_, w, l, ng)
-        place(cell, part["cell"], x, base)
+        cell.insert(pya.CellInstArray(part["cell"].cell_index(), pya.Trans(0, flip, nm(x), nm(base))))
+        POSITIONS[item] = x
         strips = sorted({round(shape.dbbox().center().x, 3) for shape in part["cell"].each_shape(layer("Metal1"))})
-        top = base + finger(DEVICES[item])
+        end = base + side * finger(DEVICES[item])
         for sx, net in zip(strips, strip_nets(ng, drain, source)):
-            land(cell, name + ".sd", net, x + sx, top)
+            land(cell, name + ".sd", net, x + sx, end - side * 0.1)
 
-        # gates joined by a poly bar under the row, one contact at the middle
+        # gates joined by a poly bar beside the row, one contact at the middle
         poly = [shape.dbbox() for shape in part["cell"].each_shape(layer("GatPoly"))]
         left, right = min(p.left for p in poly), max(p.right for p in poly)
-        box(cell, "GatPoly", x + left, base - 0.6, x + right, base - 0.18)
+        box(cell, "GatPoly", x + left, base - side * 0.6, x + right, base - side * 0.18)
         centre = x + round((strips[0] + strips[-1]) / 2, 3)
-        via(cell, "GatPoly", "Metal1", centre, base - 0.39)
-        land(cell, name + ".gate", gate, centre, base - 0.39)
+        via(cell, "GatPoly", "Metal1", centre, base - side * 0.39)
+        land(cell, name + ".gate", gate, centre, base - side * 0.39)
         x += part["end"] + SPACE
     if well is not None:
         wells.append((well[0], well[1], x - SPACE))
     for net, x1, x2 in wells:
-        box(cell, "NWell", x1 - 0.5, base - 0.5, x2 + 0.5, base + height + 0.5)
-    return x - SPACE, base + height
+        if net is not None:
+            box(cell, "NWell", x1 - 0.5, min(base, far) - 0.5, x2 + 0.5, max(base, far) + 0.5)
+    return x - SPACE
 
 
 def tracks(cell):
@@ -691,7 +692,7 @@ def input_pair(cell, cx, cy):
     order = ["dummy", "XP15", "XP16", "XP16", "XP15", "dummy"]
     nets = {"XP15": ("outp", "INP"), "XP16": ("outm", "INM"), "dummy": ("VDDA", "VDDA")}
     top, bottom = -2.4, -14.4
-    middle = {"VDDA": 0.0, "outm": -0.6, "outp": -1.2, "tail": -1.8}
+    middle = {"VDDA": 0.0, "outm": -0.6, "tail": -1.2, "outp": -1.8}
     gates = {"INP": -15.6, "VDDA": -16.2, "INM": -16.8}
     riser = {"outp": lefts[5] + unit["end"] + 0.6, "INP": lefts[5] + unit["end"] + 1.2}
     edge = riser["INP"] + 0.6
@@ -762,11 +763,12 @@ def reach(channel, net, x):
     PINS.setdefault(channel, {}).setdefault(net, []).append(x)
 
 
-def load_pair(cell, kind, length, segments, x0, y0, channel, nets):
+def load_pair(cell, kind, length, segments, x0, y0, channel, nets, ends="T"):
     """Two resistors of series segments, A B B A ..., between dummies.
 
-    Each end of a resistor is its top head; segments next to each other are
-    joined on Metal1 and the others on Metal2 over the segments between."""
+    Both ends of each resistor are heads on the side of the channel; segments
+    next to each other are joined on Metal1 and the others on Metal2 over the
+    segments between."""
     master = device(kind, w="0.5u", l=f"{length}u", b=0)
     pitch = 1.6
     order = ["dummy"] + ["A", "B", "B", "A"] * (segments // 2) + ["dummy"]
@@ -776,11 +778,11 @@ def load_pair(cell, kind, length, segments, x0, y0, channel, nets):
         place(cell, master, x, y0)
         if name == "dummy":
             strip(cell, x + 0.25, heads["B"], heads["T"])
-            land(cell, channel, "VSS", x + 0.25, heads["T"])
+            land(cell, channel, "VSS", x + 0.25, heads[ends])
     for name, net in zip("AB", nets):
         positions = [index for index, item in enumerate(order) if item == name]
-        land(cell, channel, net, x0 + positions[0] * pitch + 0.25, heads["T"])
-        side = "B"
+        land(cell, channel, net, x0 + positions[0] * pitch + 0.25, heads[ends])
+        side = "B" if ends == "T" else "T"
         for first, second in zip(positions, positions[1:]):
             x1, x2 = x0 + first * pitch + 0.25, x0 + second * pitch + 0.25
             if second - first == 1:
@@ -790,55 +792,84 @@ def load_pair(cell, kind, length, segments, x0, y0, channel, nets):
                     via(cell, "Metal1", "Metal2", x, heads[side])
                 rail(cell, "Metal2", x1 - 0.145, x2 + 0.145, heads[side])
             side = "T" if side == "B" else "B"
-        land(cell, channel, "VSS", x0 + positions[-1] * pitch + 0.25, heads["T"])
+        land(cell, channel, "VSS", x0 + positions[-1] * pitch + 0.25, heads[ends])
     return x0 + (len(order) - 1) * pitch + 0.7
 
 
 PAIR_CENTRE = (181.0, 24.0)   # on the line midway between the C1 and C2 buses
 ENTRY_OFFSET = 2.65           # C1 enters this far left of the centre, C2 as far right
-LOADS = (196.0, -9.4)         # first dummy of XR1 and XR2
-FAST = (196.0, 27.5)          # first dummy of XR3 and XR4
-ROW_START = (219.0, -24.0)    # left edge and floor of the first row
+LOADS = (196.0, -9.4)         # first dummy of XR1 and XR2, under the output channel
+ROW_LEFT = 217.2
 ROW_GAP = 1.2
-PORTS = {"VBN": "bias_n.gate", "EN": "bias_n.gate", "DIR": "gain_n.gate", "OUT": "latch_n.sd"}
+PORTS = {"VBN": "bias_n.gate", "EN": "logic_n.gate", "DIR": "logic_n.gate", "OUT": "latch.sd"}
 
 
 def channel_depth(channel):
-    return (max(len(TRACKS.get(channel, [])), 1) - 1) * TRACK + 0.15
+    return (max(len(TRACKS.get(channel, [])), 1) - 1) * TRACK
+
+
+def rows(cell):
+    """The analog rows round the output channel, then the others downwards."""
+    cy = PAIR_CENTRE[1]
+    rows = {name: (flip, items) for name, flip, items in ROWS}
+    east = ROW_LEFT
+
+    flip, items = rows["gain_n"]
+    base = cy + 0.6 - 0.7 - row_height(items)
+    east = max(east, device_row(cell, "gain_n", flip, items, ROW_LEFT, base))
+    ceiling = CHANNELS["gain_n.gate"][0] - channel_depth("gain_n.gate") - 0.3 - ROW_GAP
+
+    flip, items = rows["pairs"]
+    first = cy + 0.6 + channel_depth("gain_n.sd") + 0.3 + ROW_GAP + channel_depth("pairs.sd")
+    east = max(east, device_row(cell, "pairs", flip, items, ROW_LEFT, first + 0.7 + row_height(items)))
+
+    flip, items = rows["latch"]
+    last = CHANNELS["pairs.gate"][0] + channel_depth("pairs.gate") + 0.3 + ROW_GAP
+    east = max(east, device_row(cell, "latch", flip, items, ROW_LEFT, last + channel_depth("latch.gate") + 1.0))
+    roof = CHANNELS["latch.sd"][0] + channel_depth("latch.sd")
+
+    for name, flip, items in ROWS[3:]:
+        first = ceiling - channel_depth(name + ".sd")
+        east = max(east, device_row(cell, name, flip, items, ROW_LEFT, first - 0.7 - row_height(items)))
+        ceiling = CHANNELS[name + ".gate"][0] - channel_depth(name + ".gate") - 0.3 - ROW_GAP
+    return east, ceiling + ROW_GAP, roof
 
 
 def comparator_block():
     cell = layout.create_cell("imtick_comparator")
     cx, cy = PAIR_CENTRE
+    east, floor, roof = rows(cell)
+
+    # input pair, its outputs into the gain_n.sd channel and VDDA on a track of its own
     ring_edge = input_pair(cell, cx, cy)
+    for net, x in (("outp", cx + 10.28), ("tail", cx + 6.17), ("outm", cx + 5.04)):
+        reach("gain_n.sd", net, x)
     CHANNELS["pair"] = (cy, 1)
-    for net, x in (("VDDA", ring_edge - 0.8), ("outp", cx + 10.28), ("outm", cx + 5.04), ("tail", cx + 6.17)):
-        reach("pair", net, x)
-    load_pair(cell, "rppd", 32.5, 4, *LOADS, "pair", ("outp", "outm"))
-    CHANNELS["fast"] = (FAST[1] + 27.5 + 1.1, 1)
-    load_pair(cell, "rhigh", 27.5, 2, *FAST, "fast", ("fastp", "fastm"))
+    reach("pair", "VDDA", ring_edge - 0.8)
 
-    x0, floor = ROW_START
-    east = x0
-    for name, kind, items in ROWS:
-        base = floor + channel_depth(name + ".gate") + 1.0
-        right, top = device_row(cell, name, kind, items, x0, base)
-        east = max(east, right)
-        floor = CHANNELS[name + ".sd"][0] + channel_depth(name + ".sd") + ROW_GAP
+    # XR1 and XR2 under the output channel west of the rows, XR3 and XR4
+    # under it at the start of the gain_n row
+    load_pair(cell, "rppd", 32.5, 4, *LOADS, "gain_n.sd", ("outp", "outm"))
+    heads = CHANNELS["gain_n.sd"][0] - 1.0
+    load_pair(cell, "rhigh", 13.75, 4, ROW_LEFT + 0.2, heads - 0.28 - 13.75, "gain_n.sd", ("fastp", "fastm"))
+    top = roof + 0.15
 
-    # substrate rings on VSS round the rows and round both resistor pairs,
-    # tied where the VSS tracks cross them
-    rows_ring = (x0 - 1.3, ROW_START[1] - 1.2, east + 1.3, floor - ROW_GAP + 1.2)
-    loads_ring = (LOADS[0] - 1.4, LOADS[1] - 1.8, LOADS[0] + 16.1, CHANNELS["fast"][0] + channel_depth("fast") + 1.0)
+    # substrate rings on VSS round the rows and round XR1 and XR2, tied where
+    # the VSS tracks cross them
+    rows_ring = (ROW_LEFT - 1.3, floor - 1.2, east + 1.3, top + 1.2)
+    loads_ring = (LOADS[0] - 1.4, LOADS[1] - 1.8, LOADS[0] + 16.1, cy + 3.9)
     for x1, y1, x2, y2 in (rows_ring, loads_ring):
         ring(cell, "ptap1", x1, y1, x2, y2, 0.5)
     for channel, nets in PINS.items():
         if "VSS" not in nets:
             continue
         y = channel_y(channel, "VSS")
-        ring_x = rows_ring[0] + 0.25 if channel not in ("pair", "fast") else loads_ring[2] - 0.25
-        via(cell, "Metal1", "Metal2", ring_x, y)
-        reach(channel, "VSS", ring_x)
+        if y is None:
+            continue
+        crossings = [rows_ring[0] + 0.25] + ([loads_ring[2] - 0.25] if channel == "gain_n.sd" else [])
+        for x in crossings:
+            via(cell, "Metal1", "Metal2", x, y)
+            reach(channel, "VSS", x)
     east += 2.5
     for net, channel in PORTS.items():
         reach(channel, net, east)
@@ -847,13 +878,13 @@ def comparator_block():
     risers(cell)
     if MISSING:
         raise AssertionError(f"not routed: {sorted(set(MISSING))}")
-    return cell, east
+    return cell, east, floor - 1.2
 
 
 # ================================================================== core
 ARRAY = (38.0, -14.055)                 # origin of the capacitor array
 C1_BUS, C2_BUS = -20.235, 68.235        # centres of the TopMetal1 buses
-SUPPLY = {"VDDA": ("Metal3", -30.0), "VSS": ("Metal2", -32.0)}
+SUPPLY = {"VDDA": "Metal3", "VSS": "Metal2"}
 ENTRY = {"C1": PAIR_CENTRE[0] - ENTRY_OFFSET, "C2": PAIR_CENTRE[0] + ENTRY_OFFSET}
 
 
@@ -863,7 +894,7 @@ def bus(cell, x1, y1, x2, y2):
     box(cell, "TopMetal1", min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
-def core_floorplan(steering, capacitors, comparator):
+def core_floorplan(steering, capacitors, comparator, bottom):
     cell = layout.create_cell("imtick_core")
     place(cell, steering, 0, 0)
     place(cell, capacitors, *ARRAY)
@@ -886,13 +917,15 @@ def core_floorplan(steering, capacitors, comparator):
     # The supply rails lie more than 8 um below the C1 bus, beyond the side
     # halo of the extraction, so they give C1 no load that C2 lacks. VDDA comes
     # down on Metal3 and VSS on Metal2, so each crosses the other's rail.
+    rails = {"VDDA": min(-30.0, bottom - 2.0), "VSS": min(-32.0, bottom - 4.0)}
     columns = {net: RISERS[net][0] for net in SUPPLY}
-    for name, (metal, y) in SUPPLY.items():
+    for name, metal in SUPPLY.items():
+        y = rails[name]
         box(cell, metal, 0, y - 0.5, columns[name] + 0.5, y + 0.5)
         lowest = min(channel_y(channel, name) for channel, nets in PINS.items() if name in nets)
         box(cell, "Metal4", columns[name] - 0.4, y, columns[name] + 0.4, lowest)
         via(cell, metal, "Metal4", columns[name], y, 2, 2)
-    vdda, vss = SUPPLY["VDDA"][1], SUPPLY["VSS"][1]
+    vdda, vss = rails["VDDA"], rails["VSS"]
     via(cell, "Metal1", "Metal3", 2.0, 20.5)
     patch(cell, "Metal2", 2.0, 20.5)
     box(cell, "Metal3", 1.85, vdda, 2.15, 20.5)
@@ -905,14 +938,14 @@ def core_floorplan(steering, capacitors, comparator):
     for x in (ARRAY[0] + 2.0, ARRAY[0] + 5 * PITCH + 13.0):
         box(cell, "Metal2", x - 0.35, vss, x + 0.35, ARRAY[1] - 2.5)
         via(cell, "Metal2", "Metal5", x, ARRAY[1] - 2.5, 2, 2)
-    return cell, exit_x
+    return cell, exit_x, rails
 
 
-def core_labels(cell, steering_ports, exit_x, east):
+def core_labels(cell, steering_ports, exit_x, east, rails):
     for name, y in steering_ports.items():
         label(cell, "Metal2", name, 0.2, y)
-    for name, (metal, y) in SUPPLY.items():
-        label(cell, metal, name, 0.2, y)
+    for name, metal in SUPPLY.items():
+        label(cell, metal, name, 0.2, rails[name])
     for name, channel in PORTS.items():
         label(cell, "Metal2", name, east, channel_y(channel, name))
     label(cell, "TopMetal1", "C1", exit_x, C1_BUS)
@@ -933,7 +966,7 @@ capacitors = capacitor_array()
 write(capacitors, os.path.join(OUT, "imtick_capacitors.gds"))
 steering, ports = steering_block()
 write(steering, os.path.join(OUT, "imtick_steering.gds"))
-comparator, east = comparator_block()
-core, exit_x = core_floorplan(steering, capacitors, comparator)
-core_labels(core, ports, exit_x, east)
+comparator, east, bottom = comparator_block()
+core, exit_x, rails = core_floorplan(steering, capacitors, comparator, bottom)
+core_labels(core, ports, exit_x, east, rails)
 write(core, os.path.join(OUT, "imtick_core.gds"))
