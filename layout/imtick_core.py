@@ -491,13 +491,12 @@ DEVICES = {
 # leaves room for XR3 and XR4, which hang from the output channel.
 FAST_WIDTH = 16.2
 ROWS = [
-    ("latch", False, [("well", "VDDA"), ("tap", "VDDA"), "XP26", "XP27",
-                      ("well", "latch_tail"), ("tap", "latch_tail"), "XP28", "XP29",
+    ("latch", False, [("well", "latch_tail"), ("tap", "latch_tail"), "XP28", "XP29",
                       ("well", None), ("tap", "VSS"), "XN22", "XN24", "XN25", "XN23", "XN26", "XN27", "XN28",
                       ("well", "VDDA"), "XP30", "XP32", "XP31", "XP33", "XP34", "XP35", "XP36", ("tap", "VDDA"),
                       ("well", None), "XN29", "XN30", "XN31", "XN32", ("tap", "VSS")]),
     ("pairs", True, [("well", "fast_tail"), ("tap", "fast_tail"), "XP24", "XP25",
-                     ("well", "VDDA"), ("tap", "VDDA"), "XP22", "XP23", "XP18", "XP19",
+                     ("well", "VDDA"), ("tap", "VDDA"), "XP22", "XP23", "XP26", "XP27", "XP18", "XP19",
                      ("well", "gain_tail"), ("tap", "gain_tail"), "XP20", "XP21"]),
     ("gain_n", False, [("space", FAST_WIDTH), ("tap", "VSS"), "XN13", "XN15", "XN16", "XN14", "XN18", "XN19",
                        "XN20", "XN21", ("tap", "VSS")]),
@@ -517,13 +516,13 @@ ROWS = [
 TRACKS = {
     "gain_n.sd": [['outp'], ['tail'], ['outm'], ['fastp', 'gainp', 'midm'], ['VSS'], ['fastm', 'gainm', 'midp']],
     "gain_n.gate": [['DIR', 'midp'], ['dir_n', 'midm']],
-    "pairs.sd": [['VDDA'], ['fast_top', 'gain_top'], ['fast_tail', 'gain_tail'], ['fastp', 'midm'], ['fastm', 'midp']],
+    "pairs.sd": [['VDDA'], ['fast_top', 'latch_top', 'gain_top'], ['latch_tail'], ['fast_tail', 'gain_tail'], ['fastp', 'midm'], ['fastm', 'midp']],
     "pairs.gate": [['bias'], ['sleep'], ['gainp'], ['midm'], ['gainm'], ['midp']],
-    "latch.sd": [['VSS'], ['latchm', 'trip_n'], ['VDDA'], ['latchp'], ['latch_tail', 'stack1'], ['latch_top', 'trip_feed', 'state_n'], ['state', 'stack2'], ['OUT']],
-    "latch.gate": [['fastp', 'latchm', 'trip_n'], ['sleep'], ['fastm', 'latchp', 'state'], ['bias'], ['arm'], ['arm_n'], ['state_n']],
-    "logic_n.sd": [['tail', 'en_n', 'wake', 'delay', 'arm'], ['VSS'], ['delay_sink', 'arm_n'], ['dir_n', 'sleep']],
-    "logic_n.gate": [['DIR'], ['sleep', 'en_n', 'arm'], ['EN'], ['wake', 'delay']],
-    "logic_p.sd": [['VDDA'], ['dir_n', 'en_n', 'wake', 'delay', 'arm_n'], ['sleep', 'arm_stack'], ['arm']],
+    "latch.sd": [['latchm', 'trip_n'], ['VSS'], ['latchp'], [], ['VDDA'], ['latch_tail', 'stack1'], ['trip_feed', 'state_n'], ['state', 'stack2'], ['OUT']],
+    "latch.gate": [['fastp', 'latchm', 'trip_n'], ['sleep'], ['fastm', 'latchp', 'state'], [], ['bias'], ['arm'], ['arm_n'], ['state_n']],
+    "logic_n.sd": [['tail', 'en_n', 'wake', 'sleep', 'delay', 'arm_n'], ['VSS'], ['delay_sink', 'arm'], ['dir_n']],
+    "logic_n.gate": [['DIR'], ['sleep', 'delay'], ['EN'], ['en_n'], ['wake', 'arm']],
+    "logic_p.sd": [['VDDA'], ['dir_n', 'en_n', 'wake', 'sleep', 'delay', 'arm_n'], ['arm_stack'], ['arm']],
     "logic_p.gate": [['DIR', 'EN', 'delay', 'arm'], ['en_n'], ['wake']],
     "mirrors.sd": [['tail', 'top', 'bias', 'cascode', 'wake'], ['VDDA'], ['feed']],
     "mirrors.gate": [['sleep'], ['cascode'], ['bias']],
@@ -538,12 +537,12 @@ TRACKS = {
 # columns are on Metal4
 RISERS = {
     "tail": (212.8, "Metal3"), "VSS": (213.8, "Metal4"), "VDDA": (215.0, "Metal4"),
-    "DIR": (235.605, "Metal3"), "EN": (239.265, "Metal3"), "arm": (250.5, "Metal3"), "arm_n": (251.145, "Metal3"),
-    "bias": (228.93, "Metal3"), "cascode": (230.53, "Metal3"), "delay": (245.13, "Metal3"), "delay_sink": (233.99, "Metal3"),
-    "dir_n": (236.205, "Metal3"), "en_n": (238.62, "Metal3"), "fastm": (222.9, "Metal3"), "fastp": (220.05, "Metal3"),
-    "gainm": (240.23, "Metal3"), "gainp": (237.01, "Metal3"), "latchm": (234.94, "Metal3"), "latchp": (236.91, "Metal3"),
-    "midm": (243.68, "Metal3"), "midp": (248.09, "Metal3"), "sleep": (237.61, "Metal3"), "state": (254.14, "Metal3"),
-    "state_n": (255.745, "Metal3"), "trip_n": (246.28, "Metal3"), "wake": (241.07, "Metal3"),
+    "DIR": (235.605, "Metal3"), "EN": (239.265, "Metal3"), "arm": (247.1, "Metal3"), "arm_n": (246.465, "Metal3"),
+    "bias": (229.53, "Metal3"), "cascode": (230.53, "Metal3"), "delay": (245.13, "Metal3"), "delay_sink": (233.99, "Metal3"),
+    "dir_n": (236.205, "Metal3"), "en_n": (238.62, "Metal3"), "fastm": (221.8, "Metal3"), "fastp": (219.65, "Metal3"),
+    "gainm": (240.23, "Metal3"), "gainp": (237.01, "Metal3"), "latch_tail": (223.05, "Metal3"), "latchm": (225.96, "Metal3"),
+    "latchp": (227.93, "Metal3"), "midm": (243.68, "Metal3"), "midp": (249.54, "Metal3"), "sleep": (242.21, "Metal3"),
+    "state": (245.16, "Metal3"), "state_n": (247.715, "Metal3"), "trip_n": (237.3, "Metal3"), "wake": (241.07, "Metal3"),
 }
 
 CHANNELS = {}    # channel: first track, step outwards
