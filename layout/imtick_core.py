@@ -400,10 +400,10 @@ def steering_block():
 
 
 # ================================================================== comparator
-# Every device is a PCell of its own. Each row has its gates joined below the
-# channels and its sources and drains taken up on Metal1 strips to Metal2
-# tracks in the channel above; Metal3 risers join a net's tracks in different
-# channels, and Metal4 columns carry the supplies.
+# Every device is a PCell of its own. Each row has its gates joined in a
+# channel on one side and its sources and drains taken on Metal1 strips to
+# Metal2 tracks in a channel on the other. Metal3 risers join a net's tracks
+# in different channels, and Metal4 columns carry the supplies.
 TRACK = 0.6      # pitch of the Metal2 tracks in a channel
 SPACE = 0.8      # between devices in a row
 GROUP = 3.0      # between wells of different nets in one row
@@ -514,23 +514,28 @@ ROWS = [
 # Tracks of each channel from the row outwards, each a list of nets that
 # share it end to end
 TRACKS = {
-    "gain_n.sd": [['outp'], ['tail'], ['outm'], ['fastp', 'gainp', 'midm'], ['VSS'], ['fastm', 'gainm', 'midp']],
-    "gain_n.gate": [['DIR', 'midp'], ['dir_n', 'midm']],
-    "pairs.sd": [['VDDA'], ['fast_top', 'latch_top', 'gain_top'], ['latch_tail'], ['fast_tail', 'gain_tail'], ['fastp', 'midm'], ['fastm', 'midp']],
-    "pairs.gate": [['bias'], ['sleep'], ['gainp'], ['midm'], ['gainm'], ['midp']],
-    "latch.sd": [['latchm', 'trip_n'], ['VSS'], ['latchp'], [], ['VDDA'], ['latch_tail', 'stack1'], ['trip_feed', 'state_n'], ['state', 'stack2'], ['OUT']],
-    "latch.gate": [['fastp', 'latchm', 'trip_n'], ['sleep'], ['fastm', 'latchp', 'state'], [], ['bias'], ['arm'], ['arm_n'], ['state_n']],
-    "logic_n.sd": [['tail', 'en_n', 'wake', 'sleep', 'delay', 'arm_n'], ['VSS'], ['delay_sink', 'arm'], ['dir_n']],
-    "logic_n.gate": [['DIR'], ['sleep', 'delay'], ['EN'], ['en_n'], ['wake', 'arm']],
-    "logic_p.sd": [['VDDA'], ['dir_n', 'en_n', 'wake', 'sleep', 'delay', 'arm_n'], ['arm_stack'], ['arm']],
-    "logic_p.gate": [['DIR', 'EN', 'delay', 'arm'], ['en_n'], ['wake']],
-    "mirrors.sd": [['tail', 'top', 'bias', 'cascode', 'wake'], ['VDDA'], ['feed']],
-    "mirrors.gate": [['sleep'], ['cascode'], ['bias']],
-    "bias_n.sd": [['VSS'], ['bias', 'cascode', 'delay_sink']],
-    "bias_n.gate": [['VBN'], ['delay']],
-    "caps.sd": [['VDDA']],
-    "caps.gate": [['bias']],
-    "pair": [['VDDA']],
+    "gain_n.sd": [["outp"], ["tail"], ["outm"], ["fastp", "gainp", "midm"], ["VSS"],
+                  ["fastm", "gainm", "midp"]],
+    "gain_n.gate": [["DIR", "midp"], ["dir_n", "midm"]],
+    "pairs.sd": [["VDDA"], ["fast_top", "latch_top", "gain_top"], ["latch_tail"], ["fast_tail", "gain_tail"],
+                 ["fastp", "midm"], ["fastm", "midp"]],
+    "pairs.gate": [["bias"], ["sleep"], ["gainp"], ["midm"], ["gainm"], ["midp"]],
+    "latch.sd": [["latchm", "trip_n"], ["VSS"], ["latchp"], [], ["VDDA"], ["latch_tail", "stack1"],
+                 ["trip_feed", "state_n"], ["state", "stack2"], ["OUT"]],
+    "latch.gate": [["fastp", "latchm", "trip_n"], ["sleep"], ["fastm", "latchp", "state"], [], ["bias"],
+                   ["arm"], ["arm_n"], ["state_n"]],
+    "logic_n.sd": [["tail", "en_n", "wake", "sleep", "delay", "arm_n"], ["VSS"], ["delay_sink", "arm"],
+                   ["dir_n"]],
+    "logic_n.gate": [["DIR"], ["sleep", "delay"], ["EN"], ["en_n"], ["wake", "arm"]],
+    "logic_p.sd": [["VDDA"], ["dir_n", "en_n", "wake", "sleep", "delay", "arm_n"], ["arm_stack"], ["arm"]],
+    "logic_p.gate": [["DIR", "EN", "delay", "arm"], ["en_n"], ["wake"]],
+    "mirrors.sd": [["tail", "top", "bias", "cascode", "wake"], ["VDDA"], ["feed"]],
+    "mirrors.gate": [["sleep"], ["cascode"], ["bias"]],
+    "bias_n.sd": [["VSS"], ["bias", "cascode", "delay_sink"]],
+    "bias_n.gate": [["VBN"], ["delay"]],
+    "caps.sd": [["VDDA"]],
+    "caps.gate": [["bias"]],
+    "pair": [["VDDA"]],
 }
 
 # Metal3 riser of each net that lands in more than one channel; the supply

@@ -16,11 +16,11 @@ SHOWN = [
     ((5, 0), 0xd62728, 0),     # GatPoly
     ((8, 0), 0x1f77b4, 0),     # Metal1, links under the sheet
     ((10, 0), 0x9467bd, 0),    # Metal2
-    ((30, 0), 0xe377c2, 0),    # Metal3, links under the sheet
+    ((30, 0), 0xe377c2, 0),    # Metal3, links under the sheet and risers
+    ((50, 0), 0x8c564b, 0),    # Metal4, supply columns
     ((67, 0), 0xc7c7c7, 0),    # Metal5, bottom plates
     ((36, 0), 0x7f7f7f, 0),    # MIM
     ((126, 0), 0xff7f0e, 0),   # TopMetal1, top plates and buses
-    ((63, 0), 0x000000, 1),    # comparator region
 ]
 
 view = pya.LayoutView()

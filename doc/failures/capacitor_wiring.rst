@@ -44,13 +44,21 @@ of each pair, and a VSS rail lies between the two reset drains. The floorplan
 forces one crossing between C1 and C2 at the pairs and one at the trunks, and
 each has a VSS plate between the two wires. The core's supply rails lie more
 than 8 um below the C1 bus, beyond the side halo of the extraction. C2 enters
-the comparator region 5.3 um further along than C1, which makes up the
-0.5 fF that the steering wiring adds to C1. Both buses end at the edge of the
-region in stubs of the same length (21.7 um), with no other wire within 8 um.
+the input pair 5.3 um further along than C1, which makes up the 0.5 fF that
+the steering wiring adds to C1. Both buses end in stubs of the same length
+(27.4 um) that drop onto the input pair, with no other wire within 8 um.
+
+The input pair of the comparator is drawn as two rows, A B B A over B A A B,
+and the upper row with its wiring is the lower row turned half a turn about
+the centre of the pair, with the two halves exchanged. INM (C1) thus carries
+the wiring of INP (C2), and the two stubs land at points that are each
+other's image. The gate tracks of INP and INM in each channel have a VDDA
+track between them.
 
 The extracted wiring capacitances are given in the following table (Magic,
-capacitance only, signoff extract of 2026-12-19 on the blocks and on the core
-without the comparator). A load counts every net except the other capacitor.
+capacitance only, signoff extract of 2026-12-19 on the blocks, on the core
+without the comparator and on the whole core). A load counts every net except
+the other capacitor.
 
 .. list-table::
    :header-rows: 1
@@ -91,15 +99,22 @@ without the comparator). A load counts every net except the other capacitor.
      - 71.4 fF
      - 71.3 fF
      - 0.081 fF
+   * - core with the drawn comparator
+     - 94.83 fF
+     - 94.84 fF
+     - 0.519 fF
 
 Status
 ------
-Fixed in the drawn part. The 0.081 fF left between C1 and C2 makes a
-floating capacitor follow the ramping one by about 0.005 %, against 0.25 %
-before, and the loads of C1 and C2 agree within 0.05 fF (0.07 %). The links
-under the sheet add about 14 fF to each capacitor, 1 % of its 1.5 pF. Both
-capacitors carry it, so the ratio of C1 to C2 holds and the trim takes up
-the gain.
+Fixed in the drawn core. With the comparator drawn, the loads of C1 and C2
+agree within 0.01 fF (0.01 %). Each gains about 24 fF from the input pair and
+its stub, of which 2.95 fF goes to the preamp output on its own side and
+2.5 fF to the tail. The 0.519 fF left between C1 and C2 makes a floating
+capacitor follow the ramping one by about 0.035 %, against 0.25 % in the
+first cut. Without the comparator the coupling was 0.081 fF, so the rest
+comes from the input pair and its stubs. The links under the sheet add about
+14 fF to each capacitor, 1 % of its 1.5 pF. Both capacitors carry it, so the
+ratio of C1 to C2 holds and the trim takes up the gain.
 
 The steering bench on the extracted steering network and pair (no mismatch,
 with the bench's device probes left out) gives the held C1 a gain of
@@ -107,6 +122,5 @@ with the bench's device probes left out) gives the held C1 a gain of
 ff_1v32_70c, against 0.79 fC with the first cut and 0.0018 fC on the
 schematic (tt_1v20_27c). The reset leakage row allows 0.1 fC.
 
-The core without the comparator covers 20920 um2 (19696 um2 before), because
-the supply rails moved 6 um down. The comparator's own input wiring must keep
-INP (C2) and INM (C1) equal in load and apart in the same way.
+The core covers 27855 um2 with the comparator drawn, against 20920 um2
+without it (signoff run of signoff/core.toml, drc and lvs only, 2026-12-19).
