@@ -551,7 +551,6 @@ RISERS = {
 }
 
 CHANNELS = {}    # channel: first track, step outwards
-POSITIONS = {}   # device: left edge
 PINS = {}        # channel: net: landing points
 MISSING = []
 
@@ -618,7 +617,6 @@ def device_row(cell, name, flip, items, x0, base):
         kind_, w, l, ng, drain, gate, source = DEVICES[item]
         part = mos(kind_, w, l, ng)
         cell.insert(pya.CellInstArray(part["cell"].cell_index(), pya.Trans(0, flip, nm(x), nm(base))))
-        POSITIONS[item] = x
         strips = sorted({round(shape.dbbox().center().x, 3) for shape in part["cell"].each_shape(layer("Metal1"))})
         end = base + side * finger(DEVICES[item])
         for sx, net in zip(strips, strip_nets(ng, drain, source)):
@@ -759,7 +757,10 @@ def input_pair(cell, cx, cy):
     for y in (middle["VDDA"], gates["VDDA"], -gates["VDDA"]):
         for x in (cx - edge - 0.5, cx + edge + 0.5):
             via(cell, "Metal1", "Metal2", x, cy + y)
-    return cx + edge + 1.3
+
+    # east ends of the upper row's tracks, where the outputs leave
+    return {"VDDA": cx + edge + 0.5, "outp": cx + riser["outp"], "tail": cx - lefts[1] - 0.15,
+            "outm": cx - centres["XP15"][0]}
 
 
 def reach(channel, net, x):
@@ -815,19 +816,19 @@ def channel_depth(channel):
 def rows(cell):
     """The analog rows round the output channel, then the others downwards."""
     cy = PAIR_CENTRE[1]
-    rows = {name: (flip, items) for name, flip, items in ROWS}
+    table = {name: (flip, items) for name, flip, items in ROWS}
     east = ROW_LEFT
 
-    flip, items = rows["gain_n"]
+    flip, items = table["gain_n"]
     base = cy + 0.6 - 0.7 - row_height(items)
     east = max(east, device_row(cell, "gain_n", flip, items, ROW_LEFT, base))
     ceiling = CHANNELS["gain_n.gate"][0] - channel_depth("gain_n.gate") - 0.3 - ROW_GAP
 
-    flip, items = rows["pairs"]
+    flip, items = table["pairs"]
     first = cy + 0.6 + channel_depth("gain_n.sd") + 0.3 + ROW_GAP + channel_depth("pairs.sd")
     east = max(east, device_row(cell, "pairs", flip, items, ROW_LEFT, first + 0.7 + row_height(items)))
 
-    flip, items = rows["latch"]
+    flip, items = table["latch"]
     last = CHANNELS["pairs.gate"][0] + channel_depth("pairs.gate") + 0.3 + ROW_GAP
     east = max(east, device_row(cell, "latch", flip, items, ROW_LEFT, last + channel_depth("latch.gate") + 1.0))
     roof = CHANNELS["latch.sd"][0] + channel_depth("latch.sd")
@@ -845,11 +846,11 @@ def comparator_block():
     east, floor, roof = rows(cell)
 
     # input pair, its outputs into the gain_n.sd channel and VDDA on a track of its own
-    ring_edge = input_pair(cell, cx, cy)
-    for net, x in (("outp", cx + 10.28), ("tail", cx + 6.17), ("outm", cx + 5.04)):
-        reach("gain_n.sd", net, x)
+    exits = input_pair(cell, cx, cy)
+    for net in ("outp", "tail", "outm"):
+        reach("gain_n.sd", net, exits[net])
     CHANNELS["pair"] = (cy, 1)
-    reach("pair", "VDDA", ring_edge - 0.8)
+    reach("pair", "VDDA", exits["VDDA"])
 
     # XR1 and XR2 under the output channel west of the rows, XR3 and XR4
     # under it at the start of the gain_n row
