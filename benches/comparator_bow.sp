@@ -5,9 +5,8 @@ imtick comparator input charge: held-input bow and X2 residue gain
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.include ../cells/imtick_comparator.spice
+.include ../cells/imtick_core.spice
 .include ../cells/imtick_oneshot.spice
-.include ../cells/imtick_capacitors.spice
 .include ../cells/imtick_bias.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -15,8 +14,8 @@ imtick comparator input charge: held-input bow and X2 residue gain
 * C1 starts at the level and C2 at 0 V, both floating with the comparator
 * asleep, as when a capacitor leaves reset. At 20 ns EN rises and C2 ramps
 * with Iref over C1 (VT, or SREF). For X2 the pulse of that event is
-* replayed from a first run: in it EN is low, C1 is reset through a kit
-* nMOS, DIR rises, and at its end Iref moves from C2 to C1, which ramps
+* replayed from a first run: in it EN is low, C1 is reset through the core's
+* own reset, DIR rises, and at its end Iref moves from C2 to C1, which ramps
 * from 0 V over the held C2.
 .param level=0.2 pulse_on=1 pulse_off=2
 
@@ -33,15 +32,11 @@ cwvcp   vcp       0         15f
 cwvbn   vbn       0         12f
 cwvbw   vbw       0         12f
 
-* ramp currents with 1 ns edges, the C1 reset and the capacitor pair
+* ramp currents with 1 ns edges, and the C1 reset of the core
 iramp1  vdda      c1        pwl(0 0 {pulse_off} 0 {pulse_off+1n} {iref})
 iramp2  vdda      c2        pwl(0 0 20n 0 21n {iref} {pulse_off} {iref} {pulse_off+1n} 0)
 vrst    rst_drive 0         pwl(0 0 {pulse_on} 0 {pulse_on+1n} {vdd} {pulse_off-1n} {vdd} {pulse_off} 0)
-xbrst   rst  rst_drive vdda 0 sg13g2_buf_1
-xreset  c1   rst  0   0  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcap    c1 c2 0 imtick_capacitors
-cwire1  c1        0         25f
-cwire2  c2        0         25f
+xbrst1  rst1 rst_drive vdda 0 sg13g2_buf_1
 .ic v(c1)={level} v(c2)=0
 
 * DIR and EN from the logic through kit buffers on VDDA, 1 ns edges
@@ -52,7 +47,18 @@ xbdir   dir dir_drive vdda 0 sg13g2_buf_1
 xben    en  en_drive  vdda 0 sg13g2_buf_1
 
 * comparator, latch one-shot and the buffer into the logic
-xcomp   c2 c1 dir en out vbn vcomp 0 imtick_comparator
+* steering gates held off through kit buffers on VDDA, resets open
+voff    off_drive 0         {vdd}
+von     on_drive  0         0
+xbgin1  gin1 off_drive vdda 0 sg13g2_buf_1
+xbgin2  gin2 off_drive vdda 0 sg13g2_buf_1
+xbging  ging off_drive vdda 0 sg13g2_buf_1
+xbgrf1  grf1 off_drive vdda 0 sg13g2_buf_1
+xbgrf2  grf2 off_drive vdda 0 sg13g2_buf_1
+xbgrfg  grfg off_drive vdda 0 sg13g2_buf_1
+xbrst2  rst2 on_drive  vdda 0 sg13g2_buf_1
+xcore   vdda vdda c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en out vbn vcomp 0
++       imtick_core
 cwout   out       0         3f
 xlatch  out pulse vbw vdda 0 imtick_oneshot
 cwpulse pulse     0         3f

@@ -5,9 +5,8 @@ imtick comparator delay, false trips and trip point at the pedestal gap
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.include ../cells/imtick_comparator.spice
+.include ../cells/imtick_core.spice
 .include ../cells/imtick_oneshot.spice
-.include ../cells/imtick_capacitors.spice
 .include ../cells/imtick_bias.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -38,9 +37,6 @@ iped2   vdda      c2        pwl(0 0 10n 0 11n {iref*ramp1} {10n+pedestal} {iref*
 +                               {11n+pedestal} 0)
 iramp1  vdda      c1        pwl(0 0 100n 0 101n {iref*rate*ramp1})
 iramp2  vdda      c2        pwl(0 0 100n 0 101n {iref*rate*(1-ramp1)})
-xcap    c1 c2 0 imtick_capacitors
-cwire1  c1        0         25f
-cwire2  c2        0         25f
 .ic v(c1)={level} v(c2)={level}
 
 * DIR and EN from the logic through kit buffers on VDDA, 1 ns edges
@@ -50,7 +46,19 @@ xbdir   dir dir_drive vdda 0 sg13g2_buf_1
 xben    en  en_drive  vdda 0 sg13g2_buf_1
 
 * comparator, latch one-shot and the buffer into the logic
-xcomp   c2 c1 dir en out vbn vcomp 0 imtick_comparator
+* steering gates held off through kit buffers on VDDA, resets open
+voff    off_drive 0         {vdd}
+von     on_drive  0         0
+xbgin1  gin1 off_drive vdda 0 sg13g2_buf_1
+xbgin2  gin2 off_drive vdda 0 sg13g2_buf_1
+xbging  ging off_drive vdda 0 sg13g2_buf_1
+xbgrf1  grf1 off_drive vdda 0 sg13g2_buf_1
+xbgrf2  grf2 off_drive vdda 0 sg13g2_buf_1
+xbgrfg  grfg off_drive vdda 0 sg13g2_buf_1
+xbrst1  rst1 on_drive  vdda 0 sg13g2_buf_1
+xbrst2  rst2 on_drive  vdda 0 sg13g2_buf_1
+xcore   vdda vdda c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en out vbn vcomp 0
++       imtick_core
 cwout   out       0         3f
 xlatch  out pulse vbw vdda 0 imtick_oneshot
 cwpulse pulse     0         3f

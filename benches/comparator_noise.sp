@@ -5,9 +5,9 @@ imtick comparator noise through the gain stage
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.include ../cells/imtick_comparator.spice
-.include ../cells/imtick_capacitors.spice
+.include ../cells/imtick_core.spice
 .include ../cells/imtick_bias.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * KLU breaks .noise, so this deck uses the sparse solver
 .options sparse
@@ -33,13 +33,22 @@ vinp    drivep    0         dc {vcm+null} ac 1
 vinm    drivem    0         dc {vcm}
 rinp    drivep    c2        100meg noisy=0
 rinm    drivem    c1        100meg noisy=0
-xcap    c1 c2 0 imtick_capacitors
-cwire1  c1        0         25f
-cwire2  c2        0         25f
 
 ven     en        0         {vdd}
 vdir    dir       0         0
-xcomp   c2 c1 dir en out vbn vdda 0 imtick_comparator
+* steering gates held off through kit buffers on VDDA, resets open
+voff    off_drive 0         {vdd}
+von     on_drive  0         0
+xbgin1  gin1 off_drive vdda 0 sg13g2_buf_1
+xbgin2  gin2 off_drive vdda 0 sg13g2_buf_1
+xbging  ging off_drive vdda 0 sg13g2_buf_1
+xbgrf1  grf1 off_drive vdda 0 sg13g2_buf_1
+xbgrf2  grf2 off_drive vdda 0 sg13g2_buf_1
+xbgrfg  grfg off_drive vdda 0 sg13g2_buf_1
+xbrst1  rst1 on_drive  vdda 0 sg13g2_buf_1
+xbrst2  rst2 on_drive  vdda 0 sg13g2_buf_1
+xcore   vdda vdda c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en out vbn vdda 0
++       imtick_core
 
 * ================================================================== analysis
 * The noise at the gain-stage output, the last stage that stays linear ahead
@@ -49,8 +58,10 @@ xcomp   c2 c1 dir en out vbn vdda 0 imtick_comparator
 * integral from 1 kHz is printed for the record.
 *
 * A mismatch sample can put tens of millivolts of offset on the gain-stage
-* output, so each common mode first moves INP by the input-referred offset
-* and then takes the noise at the balance that this gives.
+* output, so each common mode first finds the INP shift that balances it, by
+* bisection because a saturated stage makes a one-step estimate overshoot,
+* and then takes the noise at that balance. At 0.01 V the pair's gate current
+* through the 100 Mohm drive resistors adds up to about 10 mV to the shift.
 .control
 let noise_uv = 0
 let noise_1khz_uv = 0
@@ -62,20 +73,44 @@ let referred = 0
 let referred_1khz = 0
 let bandwidth = 0
 let offset = 0
+let lower = 0
+let upper = 0
+let sign_lower = 0
+let drive = 0
 let missing = 0
 foreach level 0.2 0.01 0.395
   alterparam vcm = $level
   alterparam null = 0
   reset
-  ac dec 20 1k 1g
-  let response = mag((v(xcomp.midp) - v(xcomp.midm)) / (v(c2) - v(c1)))
-  let const.low = response[0]
+  * bisection on the INP shift over +-50 mV for a balanced gain-stage output
+  let const.lower = -50e-3
+  let const.upper = 50e-3
+  let const.drive = $level + const.lower
+  alter vinp dc = $&const.drive
   op
-  let const.offset = -(v(xcomp.midp) - v(xcomp.midm)) / const.low
-  alterparam null = $&const.offset
-  reset
+  let const.sign_lower = (v(xcore.xcomp.midp) - v(xcore.xcomp.midm)) gt 0
+  let const.drive = $level + const.upper
+  alter vinp dc = $&const.drive
+  op
+  if ((v(xcore.xcomp.midp) - v(xcore.xcomp.midm)) gt 0) eq const.sign_lower
+    let const.missing = const.missing + 1
+  end
+  repeat 17
+    let const.offset = (const.lower + const.upper) / 2
+    let const.drive = $level + const.offset
+    alter vinp dc = $&const.drive
+    op
+    if ((v(xcore.xcomp.midp) - v(xcore.xcomp.midm)) gt 0) eq const.sign_lower
+      let const.lower = const.offset
+    else
+      let const.upper = const.offset
+    end
+  end
+  let const.offset = (const.lower + const.upper) / 2
+  let const.drive = $level + const.offset
+  alter vinp dc = $&const.drive
   ac dec 20 1k 1g
-  let response = mag((v(xcomp.midp) - v(xcomp.midm)) / (v(c2) - v(c1)))
+  let response = mag((v(xcore.xcomp.midp) - v(xcore.xcomp.midm)) / (v(c2) - v(c1)))
   let const.low = response[0]
   let edge = const.low / sqrt(2)
   let rolloff = -1
@@ -84,9 +119,9 @@ foreach level 0.2 0.01 0.395
     let const.missing = const.missing + 1
   end
   let const.bandwidth = rolloff
-  noise v(xcomp.midp, xcomp.midm) vinp dec 20 27k 1g
+  noise v(xcore.xcomp.midp, xcore.xcomp.midm) vinp dec 20 27k 1g
   let const.referred = onoise_total / const.low * 1e6
-  noise v(xcomp.midp, xcomp.midm) vinp dec 20 1k 1g
+  noise v(xcore.xcomp.midp, xcore.xcomp.midm) vinp dec 20 1k 1g
   let const.referred_1khz = onoise_total / const.low * 1e6
   let offset_print = const.offset * 1e3
   echo "common mode $level V: offset $&offset_print mV, gain $&const.low, input $&const.referred uV rms from 27 kHz, $&const.referred_1khz uV rms from 1 kHz"

@@ -14,10 +14,8 @@ XLATCH COMPOUT EVENTPULSE VBW VDDA VSS imtick_oneshot
 XPED   FIRE PEDESTALPULSE VBW VDDA VSS imtick_oneshot
 
 * wire loads
-* Estimated from the floor plan: the capacitor nets run across the array to the
-* steering and the comparator; bias nets run to two or three blocks.
-CW_C1      C1            VSS 25f
-CW_C2      C2            VSS 25f
+* Estimated from the floor plan: bias nets run to two or three blocks. The
+* capacitor nets lie inside the drawn core, whose extraction holds them.
 CW_IREFO   IREFO         VSS 8f
 CW_VBP     VBP           VSS 15f
 CW_VCP     VCP           VSS 15f
