@@ -3,26 +3,47 @@
 # ------------------------------------------------------------------------------
 CORNER ?= tt_1v20_27c
 IIN    ?= 250n
+JOBS   ?= 2
 PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all sim trim trim-test test unit-test signoff core-layout ramp datasheet clean
+.PHONY: all sim trim trim-test test unit-test psp-check signoff core-layout ramp datasheet clean
+.PHONY: tolerance sweep speed oneshot-tolerance
 
-all: logic
+all: logic osdi
 
 include mk/logic.mk
+include mk/osdi.mk
 
 # ------------------------------------------------------------ whole circuit
-sim: logic
-	$(PYTHON) scripts/sim.py --corner $(CORNER) --current $(IIN)
+sim: logic osdi
+	$(PYTHON) scripts/sim.py --corner $(CORNER) --current $(IIN) --jobs $(JOBS)
 
-trim: logic
-	$(PYTHON) scripts/sim.py --corner $(CORNER) --trim-only
+trim: logic osdi
+	$(PYTHON) scripts/sim.py --corner $(CORNER) --trim-only --jobs $(JOBS)
+
+# ---------------------------------------------------------- recorded runs
+# Each writes its record under doc/records/, misses too.
+tolerance: logic osdi
+	$(PYTHON) scripts/tolerance.py --jobs $(JOBS)
+
+sweep: logic osdi
+	$(PYTHON) scripts/sweep.py --corner $(CORNER) --jobs $(JOBS)
+
+speed: logic osdi
+	$(PYTHON) scripts/speed.py --jobs $(JOBS)
+
+oneshot-tolerance: osdi
+	$(PYTHON) scripts/deck_tolerance.py --deck benches/oneshot.sp --jobs $(JOBS)
 
 # ------------------------------------------------------------------- checks
 unit-test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# the project's PSP build against the kit's: device currents, bias point, codes
+psp-check: logic osdi
+	$(PYTHON) -m unittest tests/check_psp_build.py -v
 
 signoff: logic
 	@for config in signoff/*.toml; do \
@@ -31,7 +52,7 @@ signoff: logic
 	  signoff run $$config || exit 1; \
 	done
 
-test: unit-test rtl-test signoff
+test: unit-test rtl-test psp-check signoff
 
 # ------------------------------------------------------------- not built yet
 core-layout ramp datasheet:
@@ -42,5 +63,5 @@ clean:
 	rm -rf build
 
 # trim procedure near both ends of its range
-trim-test: logic
+trim-test: logic osdi
 	$(PYTHON) scripts/trim_range.py

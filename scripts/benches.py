@@ -59,7 +59,7 @@ def convert(bench, vdd, temp):
 def accuracy(bench, vdd, temp):
     code = trimmed(bench)
     bench.conditions(vdd, temp)
-    done = [bench.convert(current, code) for current in ACCURACY_CURRENTS]
+    done = bench.convert_all([(current, code) for current in ACCURACY_CURRENTS])
     for one in done:
         report(**{f"code_{round(one.current * 1e9)}n": one.code, f"error_{round(one.current * 1e9)}n_lsb": one.error})
     error, _ = converter.worst([one.error for one in done])
@@ -79,8 +79,7 @@ def latency(bench, vdd, temp):
     lag = sref_lag(bench, probe)
     report(sref_lag_ns=lag * 1e9)
     gain = probe.code / converter.ideal_code(PROBE_CURRENT)
-    done = [bench.convert(current, code) for current in longest_currents(lag, gain)]
-    over = bench.convert(OVER_RANGE_CURRENT, code)
+    *done, over = bench.convert_all([(current, code) for current in [*longest_currents(lag, gain), OVER_RANGE_CURRENT]])
     for one in [*done, over]:
         label = f"{one.current * 1e9:.4g}n".replace(".", "p")
         report(**{f"cycles_{label}": one.cycles, f"code_{label}": one.code})
@@ -173,7 +172,7 @@ def logic_power(bench, vdd, stimulus, start, stop):
         "wrdata run.txt i(vddd)",
         ".endc",
         ".end", ""]))
-    vectors = spice_run.run(folder, "run.sp", "run.txt", ["time", "i(vddd)"], bench.log)
+    vectors, _ = spice_run.run(folder, "run.sp", "run.txt", ["time", "i(vddd)"], bench.log)
     return -converter.average(vectors["time"], vectors["i(vddd)"], start, stop) * vdd
 
 

@@ -4,11 +4,14 @@
 """Conversions of the whole transistor-level converter, and the few measurements
 that are taken from their waveforms."""
 
+import concurrent.futures
+import contextlib
 import dataclasses
 import math
 import os
 import pathlib
 import sys
+import threading
 import tomllib
 
 import numpy
@@ -133,18 +136,30 @@ def corners():
             for entry in table["corner"]}
 
 
-def own_header(corner, seed=None):
-    """Model cards for a run outside sign-off, as sign-off loads them for a corner."""
+def spice_options():
+    """The [spice] options of the sign-off configuration."""
+    return tomllib.loads(CONFIGURATION.read_text())["spice"]["options"]
+
+
+def own_header(corner, seed=None, options=None):
+    """Model cards for a run outside sign-off, as sign-off loads them for a corner,
+    with the [spice] options of the configuration unless others are given."""
     folder = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
     end = "_mismatch" if seed else ""
     sections = {"MOSlv": f"mos_{corner.process}{end}", "MOShv": f"mos_{corner.process}{end}",
                 "RES": f"res_{corner.res}{end}", "CAP": f"cap_{corner.cap}{end}", "HBT": f"hbt_{corner.hbt}{end}",
                 "DIO": f"dio_{corner.process if corner.process in ('ss', 'ff') else 'tt'}"}
     lines = [f".lib {folder}/corner{name}.lib {section}" for name, section in sections.items()]
-    options = tomllib.loads(CONFIGURATION.read_text())["spice"]["options"]
-    lines += [f".option seed={seed or 1} {options}", f".temp {corner.temp}",
+    lines += [f".option seed={seed or 1} {spice_options() if options is None else options}", f".temp {corner.temp}",
               f".param vdd={corner.vdd}", f".param iref={IREF}"]
     return "\n".join(lines) + "\n"
+
+
+def own_netlist(folder):
+    """The leaf cells for a run outside sign-off."""
+    netlist = pathlib.Path(folder).resolve() / "cells.spice"
+    netlist.write_text("".join(f".include {ROOT}/cells/{name}.spice\n" for name in LEAF_CELLS))
+    return netlist
 
 
 # --------------------------------------------------------------- conversion
@@ -156,48 +171,71 @@ class Conversion:
     cycles: int
     vdd: float
     temp: float
+    cpu: float = math.nan
+    name: str = ""
 
     @property
     def error(self):
         return self.code - ideal_code(self.current)
 
 
+@dataclasses.dataclass(frozen=True)
+class Plan:
+    current: float
+    trim: int
+    vdd: float
+    temp: float
+    name: str
+    parameters: dict
+    whole_frame: bool
+
+
 class Converter:
     """The whole converter on transistors. header and netlist are the files that
-    sign-off gives a command bench, or own_header() and the leaf cells.
+    sign-off gives a command bench, or own_header() and own_netlist().
 
     Each conversion is a batch ngspice run of its own, because the cosimulated
     logic keeps its own time across a reset and so cannot run a second transient
     in one ngspice session. Every run reads the same deck and seed, so a mismatch
     sample draws the same devices at every supply, temperature and trim code.
     Runs at one supply and temperature must give the same bias point, and a run
-    that does not raises SimulationError."""
+    that does not raises SimulationError. Up to jobs conversions run at once,
+    and a line goes to progress as each one ends."""
 
     SAVED = ["valid", *(f"dout{weight}" for weight in range(BITS)), "i(vdda)", "xdut.event_b", "xdut.ped_b", "xdut.vbn"]
-    # Largest time step and integration method of each attempt, tried in turn.
-    # With reltol = 1e-5 (the [spice] options of the configuration) all eight
-    # conversions of a test set at tt_1v20_27c passed on the first attempt,
-    # where reltol = 1e-4 stalled in all eight with "Timestep too small" (see
-    # the failure note on the simulator stall). A stalled attempt is repeated
-    # with another largest step, which moves every time point.
-    ATTEMPTS = (("20n", "gear"), ("13n", "gear"), ("7n", "gear"))
+    LARGEST_STEP = "20n"
+    # The kit's PSP 103 has no voltage limiting, and at reltol 1e-4 one conversion
+    # in five stalled with it (failure note on the simulator stall). Sign-off loads
+    # the kit's build ahead of the project's, so a run that uses it repeats a
+    # stalled conversion with other largest steps, which move every time point.
+    KIT_RETRY_STEPS = ("13n", "7n")
 
-    def __init__(self, folder, header, netlist, log=None):
-        self.folder = pathlib.Path(folder)
+    def __init__(self, folder, header, netlist, log=None, jobs=1, progress=None, psp=None, slots=None):
+        self.folder = pathlib.Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.library = ROOT / "build/logic/imtick_control_cosim.so"
         if not self.library.is_file():
             raise FileNotFoundError(f"{self.library} is missing: run make logic")
-        self.header, self.netlist = pathlib.Path(header), pathlib.Path(netlist)
+        if not int(jobs) >= 1:
+            raise ValueError(f"jobs must be a whole number of at least 1, not {jobs!r}")
+        self.header, self.netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
         self.stdcells = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
         self.log = log or sys.stdout
+        self.jobs = int(jobs)
+        self.progress = progress
+        self.psp = psp
+        self.slots = slots or contextlib.nullcontext()
         self.runs = 0
         self.retries = 0
+        self.cpu = 0.0
         self.reference = 1.0
         self.vdd = None
         self.temp = None
         self.vectors = {}
         self.bias_points = {}
+        self.last_vectors = {}
+        self.label = ""
+        self.lock = threading.Lock()
 
     def conditions(self, vdd, temp):
         self.vdd, self.temp = vdd, temp
@@ -206,14 +244,13 @@ class Converter:
         """Scales the bench reference drawn out of IREF, as a die with that mirror error."""
         self.reference = factor
 
-    def deck(self, name, parameters, stop, step, method, whole_frame):
+    def deck(self, name, parameters, stop, whole_frame, step=None):
         # The run stops once VALID is nearly high, when DOUT has settled with it,
         # unless the whole frame is needed (the power bench).
         halt = [] if whole_frame else [f"stop when v(valid) > {0.95 * self.vdd:.4g}"]
         text = "\n".join([
             f"* imtick whole converter, {name}",
             f".include {self.header}",
-            f".option method={method}",
             f".include {self.netlist}",
             f".include {self.stdcells}",
             f".include {ROOT}/cells/imtick.spice",
@@ -223,7 +260,7 @@ class Converter:
             ".control",
             f"option temp={self.temp}",
             *halt,
-            f"tran {step} {stop}",
+            f"tran {step or self.LARGEST_STEP} {stop}",
             "wrdata run.txt " + " ".join(self.SAVED),
             ".endc",
             ".end", ""])
@@ -233,37 +270,93 @@ class Converter:
         return folder
 
     def convert(self, current, trim, whole_frame=False):
-        if not 0 <= trim <= 31 or trim != int(trim):
-            raise ValueError(f"trim code {trim!r} is not an integer from 0 to 31")
+        """One conversion; its waveforms stay in vectors."""
+        return self.convert_all([(current, trim)], whole_frame)[0]
+
+    def convert_all(self, requests, whole_frame=False, keep_failures=False):
+        """Conversions of (current, trim) pairs at the present conditions, up to jobs
+        at once, in the order given. The waveforms of the one that ended last stay
+        in vectors. With keep_failures, a conversion that fails gives its error in
+        place of its result."""
+        done = convert_together([(self, current, trim) for current, trim in requests], self.jobs, whole_frame,
+                                keep_failures)
+        self.vectors = self.last_vectors
+        return done
+
+    def plan(self, current, trim, whole_frame=False):
+        """The name and deck parameters of one conversion at the present conditions."""
         if self.vdd is None:
             raise RuntimeError("conditions() must come first")
-        self.runs += 1
-        name = f"run{self.runs:02d}_{current * 1e9:.4g}n_trim{int(trim)}_{self.vdd:g}v_{self.temp:g}c"
+        if not 0 <= trim <= 31 or trim != int(trim):
+            raise ValueError(f"trim code {trim!r} is not an integer from 0 to 31")
+        if not (isinstance(current, (int, float)) and math.isfinite(current) and current >= 0):
+            raise ValueError(f"input current {current!r} is not a finite current of 0 or more")
+        with self.lock:
+            self.runs += 1
+            number = self.runs
+        name = f"run{number:02d}_{current * 1e9:.4g}n_trim{int(trim)}_{self.vdd:g}v_{self.temp:g}c"
         parameters = {"vdd": self.vdd, "iin": current, "trim": int(trim), "iref": IREF * self.reference}
-        for attempt, (step, method) in enumerate(self.ATTEMPTS):
-            folder = self.deck(f"{name}_try{attempt}", parameters, CLEAR_EDGE + (FRAME_EDGES + 0.1) * PERIOD,
-                               step, method, whole_frame)
+        return Plan(current, int(trim), self.vdd, self.temp, name, parameters, whole_frame)
+
+    def run_planned(self, plan):
+        stop = CLEAR_EDGE + (FRAME_EDGES + 0.1) * PERIOD
+        cpu, steps = 0.0, [None, *self.KIT_RETRY_STEPS]
+        for attempt, step in enumerate(steps):
+            name = plan.name if step is None else f"{plan.name}_step{step}"
+            folder = self.deck(name, plan.parameters, stop, plan.whole_frame, step)
             try:
-                self.vectors = spice_run.run(folder, "run.sp", "run.txt", ["time", *self.SAVED], self.log)
+                with self.slots:
+                    vectors, used = spice_run.run(folder, "run.sp", "run.txt", ["time", *self.SAVED], self.log,
+                                                  psp=self.psp)
+                cpu += used
                 break
             except spice_run.SimulationError as error:
-                if "Timestep too small" not in str(error) or attempt == len(self.ATTEMPTS) - 1:
+                cpu += error.cpu
+                stalled = "Timestep too small" in str(error)
+                if not stalled or not spice_run.kit_psp(spice_run.psp_build(folder)) or attempt == len(steps) - 1:
                     raise
-                self.retries += 1
-        self.same_sample()
-        bits = [self.vectors[f"dout{weight}"] for weight in range(BITS)]
-        code, moment = read_code(self.vectors["time"], self.vectors["valid"], bits, self.vdd)
-        return Conversion(current, int(trim), code, cycles_to_valid(moment), self.vdd, self.temp)
+                with self.lock:
+                    self.retries += 1
+        current, trim, vdd, temp = plan.current, plan.trim, plan.vdd, plan.temp
+        with self.lock:
+            self.cpu += cpu
+            self.same_sample(vectors, vdd, temp)
+            self.last_vectors = vectors
+        bits = [vectors[f"dout{weight}"] for weight in range(BITS)]
+        code, moment = read_code(vectors["time"], vectors["valid"], bits, vdd)
+        conversion = Conversion(current, trim, code, cycles_to_valid(moment), vdd, temp, cpu, folder.name)
+        if self.progress:
+            with self.lock:
+                print(f"{self.label}{folder.name}: code {code} ({conversion.error:+.2f} LSB), "
+                      f"{conversion.cycles} cycles, {cpu:.0f} s CPU", file=self.progress, flush=True)
+        return conversion
 
-    def same_sample(self):
+    def same_sample(self, vectors, vdd, temp):
         """VBN at time zero depends on neither the input nor the trim code, so it
         repeats within 10 uV at one supply and temperature if the draw does, and a
         new draw moves it by millivolts."""
-        point = float(self.vectors["xdut.vbn"][0])
-        first = self.bias_points.setdefault((self.vdd, self.temp), point)
+        point = float(vectors["xdut.vbn"][0])
+        first = self.bias_points.setdefault((vdd, temp), point)
         if abs(point - first) > 10e-6:
             raise spice_run.SimulationError(f"the bias point moved from {first} to {point} at one supply and "
                                             "temperature, so the mismatch sample was not drawn again")
 
     def frame_vectors(self, *names):
         return [self.vectors[name] for name in ("time", *names)]
+
+
+def convert_together(requests, jobs, whole_frame=False, keep_failures=False):
+    """Conversions of (converter, current, trim) triples, each at its converter's
+    present conditions, up to jobs at once; the results keep the order given.
+    With keep_failures, a simulation or reading error takes the place of its result."""
+    if not int(jobs) >= 1:
+        raise ValueError(f"jobs must be a whole number of at least 1, not {jobs!r}")
+    planned = [(converter, converter.plan(current, trim, whole_frame)) for converter, current, trim in requests]
+    if not planned:
+        return []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(int(jobs), len(planned))) as pool:
+        futures = [pool.submit(converter.run_planned, plan) for converter, plan in planned]
+        if not keep_failures:
+            return [future.result() for future in futures]
+        return [future.exception() if isinstance(future.exception(), (spice_run.SimulationError, ValueError))
+                else future.result() for future in futures]

@@ -3,7 +3,8 @@
 # sim.py  one trimmed conversion of the whole converter
 # ------------------------------------------------------------------------------
 """make sim and make trim: the production trim at 27 C, then one conversion at
-the corner, on transistors."""
+the corner, on transistors. The trim's conversions run up to JOBS at once, and
+a line is printed as each one ends."""
 
 import argparse
 import pathlib
@@ -34,7 +35,10 @@ def main():
     parser.add_argument("--corner", default="tt_1v20_27c")
     parser.add_argument("--current", default="250n")
     parser.add_argument("--trim-only", action="store_true")
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
+    if args.jobs < 1:
+        raise SystemExit(f"make sim: JOBS={args.jobs} must be 1 or more")
 
     known = converter.corners()
     if args.corner not in known:
@@ -49,11 +53,10 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(converter.own_header(corner))
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join(f".include {converter.ROOT}/cells/{name}.spice\n" for name in converter.LEAF_CELLS))
+    netlist = converter.own_netlist(folder)
 
     with open(folder / "ngspice.log", "w") as log:
-        bench = converter.Converter(folder, header, netlist, log)
+        bench = converter.Converter(folder, header, netlist, log, jobs=args.jobs, progress=sys.stdout)
         result = trim.production_trim(bench)
         print(f"trim code = {result.code}" + " (clamped)" * result.clamped)
         (converter.ROOT / "build" / "trim_code").write_text(f"{result.code}\n")

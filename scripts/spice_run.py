@@ -8,8 +8,13 @@ import os
 import pathlib
 import re
 import subprocess
+import time
 
 import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+KIT_OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
+LIMITED_PSP = ROOT / "build" / "osdi" / "psp103.osdi"
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open|Undefined parameter|"
@@ -17,17 +22,49 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
 
 
 class SimulationError(RuntimeError):
-    pass
+    """A run that failed; cpu holds the CPU seconds that it used."""
+
+    def __init__(self, message, cpu=0.0):
+        super().__init__(message)
+        self.cpu = cpu
 
 
-def start_up(folder):
-    """A start-up file beside the deck, unless sign-off has given ngspice its own."""
+def signoff_start_up():
+    """True when sign-off has given ngspice its own start-up file."""
     given = os.environ.get("SPICE_USERINIT_DIR")
-    if given and (pathlib.Path(given) / ".spiceinit").is_file():
+    return bool(given) and (pathlib.Path(given) / ".spiceinit").is_file()
+
+
+def psp_build(folder, psp=None):
+    """The PSP 103 build that a run in folder uses: the first psp103.osdi that its
+    start-up file loads, since ngspice keeps the first of two builds of one model."""
+    given = os.environ.get("SPICE_USERINIT_DIR")
+    init = pathlib.Path(given) / ".spiceinit" if signoff_start_up() else pathlib.Path(folder) / ".spiceinit"
+    for line in init.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == "osdi" and words[1].strip("'\"").endswith("/psp103.osdi"):
+            return pathlib.Path(words[1].strip("'\""))
+    raise SimulationError(f"{init} loads no psp103.osdi")
+
+
+def kit_psp(path):
+    return pathlib.Path(path).resolve() == (pathlib.Path(os.environ["PDK_ROOT"]) / KIT_OSDI / "psp103.osdi").resolve()
+
+
+def start_up(folder, psp=None):
+    """A start-up file beside the deck, unless sign-off has given ngspice its own.
+    It loads the project's PSP 103 build with voltage limiting (make osdi) in place
+    of the kit's psp103.osdi, or the build given as psp. Both define the same
+    model, and ngspice keeps the first one that it loads."""
+    if signoff_start_up():
         return
-    models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / KIT_OSDI
+    psp = pathlib.Path(psp) if psp else LIMITED_PSP
+    if not psp.is_file():
+        raise SimulationError(f"{psp} is missing: run make osdi")
+    libraries = [psp] + [path for path in sorted(kit.glob("*.osdi")) if path.name != "psp103.osdi"]
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in sorted(models.glob("*.osdi"))]
+    lines += [f"osdi {path}" for path in libraries]
     (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
@@ -45,20 +82,40 @@ def read_columns(path, names):
     return columns
 
 
-def run(folder, deck, output, names, log, minutes=30):
-    """Runs deck in folder; returns the vectors written to output. Any error line,
-    a time-out or a missing output raises SimulationError."""
+def batch(folder, deck, minutes=30):
+    """Runs deck in batch ngspice in folder, its output in ngspice.log; returns the
+    exit status and the CPU seconds of that ngspice alone."""
     folder = pathlib.Path(folder)
-    start_up(folder)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                              timeout=60 * minutes, env=os.environ | {"PDK": "ihp-sg13g2"})
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran longer than {minutes} minutes in {folder}") from None
-    text = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(text)
+    with open(folder / "ngspice.log", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                   env=os.environ | {"PDK": "ihp-sg13g2"})
+        # wait4 gives this child's own CPU time, which a thread pool of runs needs
+        deadline = time.monotonic() + 60 * minutes
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise SimulationError(f"ngspice ran longer than {minutes} minutes in {folder}")
+            time.sleep(0.2)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def run(folder, deck, output, names, log, minutes=30, psp=None):
+    """Runs deck in folder; returns the vectors written to output and the CPU
+    seconds. Any error line, a time-out or a missing output raises SimulationError."""
+    folder = pathlib.Path(folder)
+    start_up(folder, psp)
+    code, cpu = batch(folder, deck, minutes)
+    text = (folder / "ngspice.log").read_text(errors="replace")
     errors = [line for line in text.split("\n") if ERROR.search(line)]
-    print(f"{folder.name}: {'failed' if errors or done.returncode else 'done'}", file=log, flush=True)
-    if errors or done.returncode:
-        raise SimulationError(f"ngspice in {folder}: " + (errors[0].strip()[:200] if errors else f"exit code {done.returncode}"))
-    return read_columns(folder / output, names)
+    print(f"{folder.name}: {'failed' if errors or code else 'done'}", file=log, flush=True)
+    if errors or code:
+        raise SimulationError(f"ngspice in {folder}: " + (errors[0].strip()[:200] if errors else f"exit code {code}"), cpu)
+    try:
+        return read_columns(folder / output, names), cpu
+    except SimulationError as error:
+        raise SimulationError(str(error), cpu) from None

@@ -50,10 +50,11 @@ def production_trim(converter):
     """Runs at 1.2 V and 27 C, and leaves the converter there."""
     converter.conditions(TRIM_VDD, TRIM_TEMP)
     target = ideal_code(TRIM_CURRENT)
-    codes = {trim: converter.convert(TRIM_CURRENT, trim).code for trim in (LOW, HIGH)}
+    codes = {done.trim: done.code for done in converter.convert_all([(TRIM_CURRENT, LOW), (TRIM_CURRENT, HIGH)])}
     estimate = interpolate(codes[LOW], codes[HIGH], target)
     nearest, other, clamped = choose(estimate)
-    for trim in (nearest, other):
-        codes.setdefault(trim, converter.convert(TRIM_CURRENT, trim).code)
+    missing = [(TRIM_CURRENT, trim) for trim in (nearest, other) if trim not in codes]
+    if missing:
+        codes.update({done.trim: done.code for done in converter.convert_all(missing)})
     best = min((nearest, other), key=lambda trim: (abs(codes[trim] - target), trim != nearest))
     return Trim(best, clamped, estimate, codes)

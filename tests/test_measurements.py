@@ -178,6 +178,9 @@ class FakeConverter:
         code = round(converter.ideal_code(current) * self.gain / (1 + 0.006 * (trim_code - 16)))
         return converter.Conversion(current, trim_code, min(code, 1023), 20, *self.state)
 
+    def convert_all(self, requests):
+        return [self.convert(current, trim_code) for current, trim_code in requests]
+
 
 class ProductionTrim(unittest.TestCase):
     def test_known_gains(self):
