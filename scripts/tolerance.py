@@ -81,10 +81,11 @@ def cell(results, name, current, field):
 
 def record(run, settings, outcomes):
     summary, sections = [], []
-    for corner, (found, results) in outcomes.items():
+    for section, (corner, (found, results)) in enumerate(outcomes.items(), start=2):
+        title = f"{section}. {corner}"
         if not isinstance(found, campaign.trim.Trim):
             summary.append([corner, "n/a", "n/a", "n/a", "incomplete"])
-            sections += [corner, "-" * len(corner), "",
+            sections += [title, "-" * len(title), "",
                          f"The production trim at {corner} failed: {campaign.failure_text(found)}.", ""]
             continue
         differences, worst = compare(codes(results, "tight"), codes(results, "CI"))
@@ -95,7 +96,7 @@ def record(run, settings, outcomes):
                  "n/a" if differences[current] is None else f"{differences[current]:+d}",
                  cell(results, "CI", current, "cpu"), cell(results, "tight", current, "cpu")]
                 for current in benches.ACCURACY_CURRENTS]
-        sections += [corner, "-" * len(corner), "",
+        sections += [title, "-" * len(title), "",
                      f"The table gives the codes at {corner} after the trim (code {found.code}, estimate "
                      f"{found.estimate:.2f}).", "",
                      campaign.table(["input (nA)", "ideal", "code, CI", "code, reltol 1e-6", "CI less 1e-6 (LSB)",
@@ -105,7 +106,7 @@ def record(run, settings, outcomes):
              campaign.run_lines(run, settings), "",
              "The trim code comes from the production trim at the CI setting, and both settings convert with it. "
              f"The target is a difference of at most {TARGET_LSB} LSB at every input.", "",
-             "Summary", "-------", "", "The summary gives the largest difference at each corner.", "",
+             "1. Summary", "----------", "", "The summary gives the largest difference at each corner.", "",
              campaign.table(["corner", "trim code", "largest difference (LSB)", "at input (nA)", "target"], summary),
              "", *sections]
     return "\n".join(lines), [row[-1] for row in summary]
