@@ -3,8 +3,8 @@
 # tolerance.py  accuracy codes at the CI tolerance and at reltol 1e-6
 # ------------------------------------------------------------------------------
 """make tolerance: at each corner, the production trim at the CI setting, then
-the five accuracy inputs at the CI setting and at the same setting with reltol
-1e-6, on transistors. The codes of the two settings must agree within 1 LSB.
+the five accuracy inputs at the CI setting and at reltol 1e-6 with the default
+chgtol, on transistors. The codes of the two settings must agree within 1 LSB.
 The result, misses too, is written to doc/records/tolerance.rst."""
 
 import argparse
@@ -125,7 +125,7 @@ def main():
         raise SystemExit(f"make tolerance: {', '.join(unknown)} is not a corner; the corners are {', '.join(known)}")
 
     options = converter.spice_options()
-    settings = {"CI": options, "tight": campaign.with_reltol(options, campaign.TIGHT_RELTOL)}
+    settings = {"CI": options, "tight": campaign.tight_options(options)}
     run = campaign.identity("scripts/tolerance.py", f"make tolerance JOBS={args.jobs}", args.jobs)
     pool = campaign.Pool(converter.ROOT / "build" / "tolerance", args.jobs)
     try:

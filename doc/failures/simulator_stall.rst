@@ -75,14 +75,57 @@ source, not a proof.
 
 Fix
 ---
-The sign-off configuration sets reltol = 1e-5 with gear integration. The
-tighter tolerance makes the step control shorten the step before each
-regenerative edge instead of across it. A conversion costs about 180 to
-200 s of CPU in the test set above (schematic, cosimulation at
-tt_1v20_27c), and 220 to 260 s in the sign-off benches of the CI run of
-2026-12-19, where every conversion passed on its first attempt.
-A stalled conversion is repeated with a largest step of 13 ns and then 7 ns,
-and the benches print how many repeats they needed.
+PSP 103 is rebuilt from the kit's own psp103.va (``make osdi``, into
+build/osdi/) with ngspice's limitlog at 1 V on Vgs, Vgd and Vsb, and the
+project's runs outside sign-off load it in place of the kit's build. Its
+device currents equal the kit build's and its bias point agrees within the
+solver's tolerance (``make psp-check``). The circuit's own timing was made
+robust at the same time (failure note on the one-shot window), and the
+converter now runs at reltol 1e-4 with gear integration.
+
+The table gives the whole conversions at tt_1v20_27c (trim code 16, 10 to
+480 nA, schematic, cosimulated, outside sign-off, 2026-12-19) that chose the
+setting.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PSP build
+     - options
+     - passed
+     - codes against reltol 1e-6
+   * - limited
+     - reltol 1e-4, gear
+     - 6 of 6
+     - equal at every input
+   * - kit
+     - reltol 1e-4, gear
+     - 4 of 5
+     - equal where it ran; 480 nA stalled at 9.96 us
+   * - limited
+     - reltol 1e-4, trapezoidal
+     - 1 of 2
+     - 515 against 514 at 250 nA; 10 nA stalled at 2.70 us
+   * - limited
+     - reltol 1e-4, gear, chgtol 1e-13
+     - 0 of 5
+     - every run stalled between 3.6 and 10.5 us
+
+Limiting does not cure every stall. The stalled runs above end with ngspice's
+message that limitlog received a NaN, so some iterate is still not a number
+when the step is loose. A scratch build that limits the two junction voltages
+as well passed the chgtol 1e-13 run at 125 nA, but that setting moved its code
+by 2 LSB, so the build keeps the three limits that were asked for and the
+setting stays at the default chgtol.
+
+Sign-off cannot use the project's build. It writes a start-up file that loads
+every kit build first and then the builds listed in [spice] osdi, and ngspice
+keeps the first of two builds of one model, so the kit's is the one used. A
+scratch build whose Vgs carried a 0.3 V offset, listed in [spice] osdi, left
+every figure of the reference bench unchanged. The sign-off benches therefore
+run the kit's build at reltol 1e-4, and a conversion that stalls with it is
+repeated with largest steps of 13 ns and then 7 ns. Only runs that load the
+kit's build first repeat, and the benches print how many repeats they needed.
 
 The first cut's note blamed the cap_cmim decoupling of VCG; the runs above
 show that MOS and MIM decoupling both stall at reltol 1e-3 and 1e-4. VCG and
