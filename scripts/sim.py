@@ -10,6 +10,7 @@ import argparse
 import pathlib
 import re
 import sys
+import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
@@ -48,6 +49,7 @@ def main():
     except ValueError as error:
         raise SystemExit(f"make sim: {error}")
     corner = known[args.corner]
+    start = time.monotonic()
 
     folder = converter.ROOT / "build" / "sim" / corner.name
     folder.mkdir(parents=True, exist_ok=True)
@@ -57,16 +59,29 @@ def main():
 
     with open(folder / "ngspice.log", "w") as log:
         bench = converter.Converter(folder, header, netlist, log, jobs=args.jobs, progress=sys.stdout)
-        result = trim.production_trim(bench)
+        at_corner = converter.Converter(folder / "corner", header, netlist, log, jobs=args.jobs, progress=sys.stdout)
+        at_corner.conditions(corner.vdd, corner.temp)
+
+        # Jobs that the trim's second round leaves free convert at its candidate
+        # codes already, the nearer first, so that the chosen code's conversion
+        # is often done when the trim ends.
+        def ahead(nearest, other):
+            if args.trim_only:
+                return []
+            free = args.jobs - sum(code not in (trim.LOW, trim.HIGH) for code in (nearest, other))
+            return [(at_corner, current, code) for code in (nearest, other)[:max(free, 0)]]
+
+        result, early = trim.production_trim(bench, ahead)
         print(f"trim code = {result.code}" + " (clamped)" * result.clamped)
         (converter.ROOT / "build" / "trim_code").write_text(f"{result.code}\n")
         if args.trim_only:
             return
-        bench.conditions(corner.vdd, corner.temp)
-        done = bench.convert(current, result.code)
+        done = next((one for one in early if one.trim == result.code), None) or at_corner.convert(current, result.code)
         print(f"code = {done.code}")
         print(f"ideal = {converter.ideal_code(current):.2f}, error = {done.error:+.2f} LSB, "
               f"cycles = {done.cycles}, {corner.name}, schematic")
+        print(f"wall = {time.monotonic() - start:.0f} s, CPU = {bench.cpu + at_corner.cpu:.0f} s in "
+              f"{bench.runs + at_corner.runs} conversions, {args.jobs} at once")
 
 
 if __name__ == "__main__":

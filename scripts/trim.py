@@ -8,7 +8,7 @@ neighbour converted and the better kept."""
 import dataclasses
 import math
 
-from converter import ideal_code
+from converter import convert_together, ideal_code
 
 TRIM_CURRENT = 400e-9
 LOW, HIGH = 8, 24
@@ -46,15 +46,22 @@ def choose(estimate, lowest=0, highest=31):
     return nearest, other, clamped
 
 
-def production_trim(converter):
-    """Runs at 1.2 V and 27 C, and leaves the converter there."""
+def production_trim(converter, extra=None):
+    """Runs at 1.2 V and 27 C, and leaves the converter there. extra, when given,
+    takes the two candidate codes and returns (converter, current, trim) requests
+    that run beside the candidates' conversions; their results come back as the
+    second item."""
     converter.conditions(TRIM_VDD, TRIM_TEMP)
     target = ideal_code(TRIM_CURRENT)
     codes = {done.trim: done.code for done in converter.convert_all([(TRIM_CURRENT, LOW), (TRIM_CURRENT, HIGH)])}
     estimate = interpolate(codes[LOW], codes[HIGH], target)
     nearest, other, clamped = choose(estimate)
-    missing = [(TRIM_CURRENT, trim) for trim in (nearest, other) if trim not in codes]
-    if missing:
-        codes.update({done.trim: done.code for done in converter.convert_all(missing)})
+    missing = [(converter, TRIM_CURRENT, trim) for trim in (nearest, other) if trim not in codes]
+    more = extra(nearest, other) if extra else []
+    if missing or more:
+        done = convert_together(missing + more, converter.jobs)
+        codes.update({one.trim: one.code for one in done[:len(missing)]})
+        more = done[len(missing):]
     best = min((nearest, other), key=lambda trim: (abs(codes[trim] - target), trim != nearest))
-    return Trim(best, clamped, estimate, codes)
+    result = Trim(best, clamped, estimate, codes)
+    return (result, more) if extra else result

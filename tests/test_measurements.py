@@ -178,8 +178,16 @@ class FakeConverter:
         code = round(converter.ideal_code(current) * self.gain / (1 + 0.006 * (trim_code - 16)))
         return converter.Conversion(current, trim_code, min(code, 1023), 20, *self.state)
 
+    jobs = 2
+
     def convert_all(self, requests):
         return [self.convert(current, trim_code) for current, trim_code in requests]
+
+    def plan(self, current, trim_code, whole_frame=False):
+        return current, trim_code
+
+    def run_planned(self, plan):
+        return self.convert(*plan)
 
 
 class ProductionTrim(unittest.TestCase):
