@@ -7,50 +7,68 @@ Comparator events move with the step control
 
 Symptom
 -------
-Whole conversions at tt_1v20_27c (trim code 16, schematic, cosimulated,
-outside sign-off, 2026-12-19) gave the codes of reltol 1e-6 at reltol 1e-4
-with gear integration, but settings that loosen the step control only a
-little moved them by up to 8 LSB. The table gives the time of the first
-comparator event at 250 nA against reltol 1e-6 (514) and the code.
+Whole conversions (trim code 16, schematic, cosimulated, outside sign-off,
+2026-12-19) moved their first comparator event by 17 to 24 ns, and their codes
+by up to 8 LSB, at settings only a little looser than those that gave the codes
+of reltol 1e-6. The table gives the first event against reltol 1e-6 and the
+code.
 
 .. list-table::
    :header-rows: 1
 
-   * - options
+   * - conditions, input
+     - options
      - first event against reltol 1e-6
-     - code at 250 nA
-   * - reltol 1e-5, gear
-     - +0.01 ns
-     - 514
-   * - reltol 1e-4, gear
+     - code (reltol 1e-6)
+   * - tt_1v20_27c, 250 nA
+     - reltol 1e-4, gear
      - +0.05 ns
-     - 514
-   * - reltol 1e-4, gear, chgtol 2e-14
+     - 514 (514)
+   * - tt_1v20_27c, 250 nA
+     - reltol 1e-4, gear, chgtol 2e-14
      - -23.8 ns
-     - 506
-   * - reltol 1e-4, trapezoidal
+     - 506 (514)
+   * - tt_1v20_27c, 250 nA
+     - reltol 1e-4, trapezoidal
      - -16.9 ns
-     - 515
+     - 515 (514)
+   * - ff process, 1.2 V, 27 C, 400 nA
+     - reltol 1e-4, gear
+     - -22.7 ns
+     - 810 (818)
+   * - ff process, 1.2 V, 27 C, 400 nA
+     - reltol 1e-4, gear, chgtol 3e-15
+     - +0.05 ns
+     - 818 (818)
+   * - ff process, 1.2 V, 27 C, 400 nA
+     - reltol 1e-4, gear, chgtol 1e-15
+     - +0.04 ns
+     - 818 (818)
+   * - ff process, 1.2 V, 27 C, 400 nA
+     - reltol 1e-5, gear
+     - +0.02 ns
+     - 818 (818)
 
-The pedestal and the latch pulse widths stayed within 0.15 ns in the same
-runs, so the error is in the time from the crossing to the event.
+The first one-shot's cut gave the same -22.5 ns at the ff process with gear at
+reltol 1e-4, and the pedestal and latch pulse widths stayed within 0.15 ns in
+every run, so the error lies between the crossing and the comparator output.
 
 Cause
 -----
-The comparator's positive-feedback stage decides from a small imbalance on
-nodes of a few femtofarads, whose charge lies below chgtol, so the local
-truncation error bound on them is reltol times chgtol. Twice that bound, or
-the trapezoidal rule's weaker damping, lets the stage decide 17 to 24 ns
-early, which the following iterations double. The change is a jump, not a
-drift: the same runs at the default chgtol matched reltol 1e-6 within 0.3 ns
-at every event.
+The runs point at the comparator's positive-feedback stage, which decides
+from a small imbalance on nodes of a few femtofarads. Their charge lies below
+chgtol, so the bound on their local truncation error is reltol times chgtol.
+At 1e-18 or more (and with the trapezoidal rule's weaker damping at tt) the
+stage decides about 20 ns early, which the iterations then double. The change
+is a jump rather than a drift, which suggests a decision taken inside one long
+step. This is read from the runs above, not proven.
 
 Status
 ------
-The converter runs at reltol 1e-4 with gear and the default chgtol, where
-the five accuracy inputs gave the codes of reltol 1e-6 at tt_1v20_27c, and the
-tolerance record compares the two at every corner. A conversion then costs 70
-to 105 s of CPU, so the CPU budget of the architecture is not met. A
-comparator whose decision does not hang on the step control would allow the
-looser settings, and ngspice's ``set xtrtol`` (the step-control factor that
-XSPICE devices otherwise force to 1) would then be worth trying.
+The configuration runs gear at reltol 1e-4 with chgtol 1e-15, which bounds the
+small nodes as reltol 1e-5 did, and the tolerance record compares its codes
+with reltol 1e-6 at every corner. A conversion then costs about 100 to 120 s
+of CPU, so the 60 s aim is not met. A comparator whose decision does not hang
+on the step control would allow the default chgtol, and ngspice's ``set
+xtrtol`` (the step-control factor that XSPICE devices otherwise force to 1)
+would then be worth trying.

@@ -81,7 +81,8 @@ project's runs outside sign-off load it in place of the kit's build. Its
 device currents equal the kit build's and its bias point agrees within the
 solver's tolerance (``make psp-check``). The circuit's own timing was made
 robust at the same time (failure note on the one-shot window), and the
-converter now runs at reltol 1e-4 with gear integration.
+converter now runs at reltol 1e-4 with gear integration and chgtol 1e-15,
+which the comparator needs (failure note on its step sensitivity).
 
 The table gives the whole conversions at tt_1v20_27c (trim code 16, 10 to
 480 nA, schematic, cosimulated, outside sign-off, 2026-12-19) that chose the
@@ -123,7 +124,7 @@ every kit build first and then the builds listed in [spice] osdi, and ngspice
 keeps the first of two builds of one model, so the kit's is the one used. A
 scratch build whose Vgs carried a 0.3 V offset, listed in [spice] osdi, left
 every figure of the reference bench unchanged. The sign-off benches therefore
-run the kit's build at reltol 1e-4, and a conversion that stalls with it is
+run the kit's build at the same setting, and a conversion that stalls with it is
 repeated with largest steps of 13 ns and then 7 ns. Only runs that load the
 kit's build first repeat, and the benches print how many repeats they needed.
 
