@@ -24,7 +24,10 @@ KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / spice_run.KIT_OSDI 
 BUILDS = {"kit": KIT, "limited": spice_run.LIMITED_PSP}
 
 # tolerances
-BIAS_TOLERANCE = 15e-9
+# The two builds differ by up to about 15 nV at reltol 1e-5, and the solver's
+# own spread is of that size: the kit's build alone moves VBN by 19 nV between
+# reltol 1e-5 and 1e-6. Blocks that change move it, so the bound is 25 nV.
+BIAS_TOLERANCE = 25e-9
 # VCP and VCG are each set by a diode at a few nanoamperes, and the solver's
 # current tolerance leaves them loose: the kit's build alone moves VCP, VCG and
 # IIN by 56 to 73 nV between reltol 1e-5 and 1e-6. The nodes that follow them
