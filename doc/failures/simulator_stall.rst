@@ -97,7 +97,7 @@ setting.
      - codes against reltol 1e-6
    * - limited
      - reltol 1e-4, gear
-     - 6 of 6
+     - 5 of 5
      - equal at every input
    * - kit
      - reltol 1e-4, gear
