@@ -63,10 +63,6 @@ cwout   out       0         3f
 xlatch  out pulse vbw vdda 0 imtick_oneshot
 cwpulse pulse     0         3f
 xload   pulse_b pulse vdda 0 sg13g2_buf_1
-* The one-shot's latch has no reset, and the operating point can leave it
-* half set, so that it fires on its own a few ns in. The initial condition
-* starts it idle.
-.ic v(xlatch.state)=0
 
 * ================================================================== cases
 * Cases 1 to 4 ramp at Iref over the pedestal gap, C2 over C1 and C1 over
