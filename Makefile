@@ -5,6 +5,8 @@ CORNER ?= tt_1v20_27c
 IIN    ?= 250n
 JOBS   ?= 2
 PYTHON ?= python3
+CORE_GDS     := build/layout/imtick_core.gds
+CORE_NETLIST := build/extracted/imtick_core.spice
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
@@ -25,11 +27,12 @@ trim: logic osdi
 
 # ---------------------------------------------------------- recorded runs
 # Each writes its record under doc/records/, misses too.
-tolerance: logic osdi
-	$(PYTHON) scripts/tolerance.py --jobs $(JOBS)
+# on the extracted core, as sign-off simulates it
+tolerance: logic osdi $(CORE_NETLIST)
+	$(PYTHON) scripts/tolerance.py --jobs $(JOBS) --core $(CORE_NETLIST)
 
-sweep: logic osdi
-	$(PYTHON) scripts/sweep.py --corner $(CORNER) --jobs $(JOBS)
+sweep: logic osdi $(CORE_NETLIST)
+	$(PYTHON) scripts/sweep.py --corner $(CORNER) --jobs $(JOBS) --core $(CORE_NETLIST)
 
 speed: logic osdi
 	$(PYTHON) scripts/speed.py --jobs $(JOBS)
@@ -57,7 +60,6 @@ test: unit-test rtl-test psp-check signoff
 # --------------------------------------------------------------- drawn core
 KLAYOUT      ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CORE_GDS      = build/layout/imtick_core.gds
 export KLAYOUT_PATH
 
 # Drawn afresh on every call, with the old GDS removed first, so that a
@@ -72,8 +74,15 @@ $(CORE_GDS): core-gds ;
 doc/imtick_core.png: $(CORE_GDS) layout/plot_core.py
 	$(KLAYOUT) -zz -r layout/plot_core.py -rd gds=$(CORE_GDS) -rd png=$@
 
-core-layout: core-gds doc/imtick_core.png
+# the core's sign-off, then the trim and one conversion at 250 nA at typical
+# on the extracted core
+core-layout: core-gds doc/imtick_core.png logic osdi
 	signoff run signoff/core.toml
+	signoff extract signoff/core.toml imtick_core
+	$(PYTHON) scripts/sim.py --corner tt_1v20_27c --current 250n --jobs $(JOBS) --core $(CORE_NETLIST)
+
+$(CORE_NETLIST): $(CORE_GDS)
+	signoff extract signoff/core.toml imtick_core
 
 # ------------------------------------------------------------- not built yet
 ramp datasheet:

@@ -154,10 +154,17 @@ def own_header(corner, seed=None, options=None):
     return "\n".join(lines) + "\n"
 
 
-def own_netlist(folder):
-    """The leaf cells for a run outside sign-off."""
+def own_netlist(folder, core=None):
+    """The leaf cells for a run outside sign-off, with the drawn core's extracted
+    netlist in place of its schematic when core names one."""
+    files = [ROOT / "cells" / f"{name}.spice" for name in LEAF_CELLS]
+    if core is not None:
+        core = pathlib.Path(core).resolve()
+        if not core.is_file():
+            raise FileNotFoundError(f"{core} is missing: run make core-layout")
+        files[LEAF_CELLS.index("imtick_core")] = core
     netlist = pathlib.Path(folder).resolve() / "cells.spice"
-    netlist.write_text("".join(f".include {ROOT}/cells/{name}.spice\n" for name in LEAF_CELLS))
+    netlist.write_text("".join(f".include {path}\n" for path in files))
     return netlist
 
 
@@ -203,6 +210,11 @@ class Converter:
 
     SAVED = ["valid", *(f"dout{weight}" for weight in range(BITS)), "i(vdda)", "xdut.event_b", "xdut.ped_b", "xdut.vbn"]
     LARGEST_STEP = "20n"
+    # XSPICE devices cut trtol to 1 unless xtrtol is set, which put most of a
+    # conversion's time points at its logic edges. xtrtol 3 kept the codes of
+    # reltol 1e-6 and took 136 s a conversion on the extracted core against
+    # 220 s; xtrtol 7 moved them by 2 LSB. None leaves the XSPICE default.
+    XTRTOL = 3
     # The kit's PSP 103 has no voltage limiting, and at reltol 1e-4 one conversion
     # in five stalled with it (failure note on the simulator stall). Sign-off loads
     # the kit's build ahead of the project's, so a run that uses it repeats a
@@ -234,6 +246,7 @@ class Converter:
         self.bias_points = {}
         self.last_vectors = {}
         self.label = ""
+        self.xtrtol = self.XTRTOL
         self.lock = threading.Lock()
 
     def conditions(self, vdd, temp):
@@ -257,6 +270,7 @@ class Converter:
             f".model imtick_logic d_cosim (simulation=\"{self.library}\" delay=1n)",
             *(f".param {key}={value}" for key, value in parameters.items()),
             ".control",
+            *([f"set xtrtol={self.xtrtol}"] if self.xtrtol else []),
             f"option temp={self.temp}",
             *halt,
             f"tran {step or self.LARGEST_STEP} {stop}",

@@ -120,7 +120,7 @@ def main():
                      campaign.table(["figure", "CI", "reltol 1e-6", "CI less 1e-6"], rows), ""]
     title = f"{deck.name} at two simulator tolerances"
     text = "\n".join([campaign.banner(f"{deck.stem}_tolerance.rst", "a bench deck at two simulator tolerances"),
-                      "", title, "=" * len(title), "", campaign.run_lines(run, settings, "the leaf blocks as written"), "",
+                      "", title, "=" * len(title), "", campaign.run_lines(run, settings, subject="Schematic: the leaf blocks as written"), "",
                       f"The deck {args.deck} runs at each corner as sign-off runs it, with the corner's models and "
                       "the leaf cells, once at each setting.", "", *sections])
     path = campaign.write_record(campaign.RECORDS / f"{deck.stem}_tolerance.rst", text)

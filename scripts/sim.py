@@ -37,6 +37,7 @@ def main():
     parser.add_argument("--current", default="250n")
     parser.add_argument("--trim-only", action="store_true")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--core", type=pathlib.Path, help="extracted netlist of imtick_core in place of its schematic")
     args = parser.parse_args()
     if args.jobs < 1:
         raise SystemExit(f"make sim: JOBS={args.jobs} must be 1 or more")
@@ -55,7 +56,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(converter.own_header(corner))
-    netlist = converter.own_netlist(folder)
+    netlist = converter.own_netlist(folder, args.core)
 
     with open(folder / "ngspice.log", "w") as log:
         bench = converter.Converter(folder, header, netlist, log, jobs=args.jobs, progress=sys.stdout)
@@ -79,7 +80,7 @@ def main():
         done = next((one for one in early if one.trim == result.code), None) or at_corner.convert(current, result.code)
         print(f"code = {done.code}")
         print(f"ideal = {converter.ideal_code(current):.2f}, error = {done.error:+.2f} LSB, "
-              f"cycles = {done.cycles}, {corner.name}, schematic")
+              f"cycles = {done.cycles}, {corner.name}, {'extracted core' if args.core else 'schematic'}")
         print(f"wall = {time.monotonic() - start:.0f} s, CPU = {bench.cpu + at_corner.cpu:.0f} s in "
               f"{bench.runs + at_corner.runs} conversions, {args.jobs} at once")
 

@@ -37,11 +37,11 @@ def summarise(conversions):
 
 
 # ---------------------------------------------------------------------- run
-def record(run, settings, corner, found, results):
+def record(run, settings, corner, found, results, core=None):
     name = f"sweep_{corner.name}.rst"
     lines = [campaign.banner(name, f"trimmed codes over the input range at {corner.name}"), "",
              f"Input sweep at {corner.name}", "=" * len(f"Input sweep at {corner.name}"), "",
-             campaign.run_lines(run, settings), ""]
+             campaign.run_lines(run, settings, core), ""]
     if not isinstance(found, campaign.trim.Trim):
         lines += [f"The production trim failed: {campaign.failure_text(found)}. No input was converted.", ""]
         return "\n".join(lines), False
@@ -69,6 +69,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt_1v20_27c")
     parser.add_argument("--jobs", type=campaign.jobs_argument, default=2)
+    parser.add_argument("--core", type=pathlib.Path, help="extracted netlist of imtick_core in place of its schematic")
     parser.add_argument("--record", type=pathlib.Path)
     args = parser.parse_args()
     known = converter.corners()
@@ -78,7 +79,7 @@ def main():
 
     settings = {"CI": converter.spice_options()}
     run = campaign.identity("scripts/sweep.py", f"make sweep CORNER={corner.name} JOBS={args.jobs}", args.jobs)
-    pool = campaign.Pool(converter.ROOT / "build" / "sweep" / corner.name, args.jobs)
+    pool = campaign.Pool(converter.ROOT / "build" / "sweep" / corner.name, args.jobs, core=args.core)
     try:
         bench = pool.converter(corner, settings["CI"], "ci")
         try:
@@ -89,7 +90,7 @@ def main():
             found, results = error, []
     finally:
         pool.close()
-    text, complete = record(run, settings, corner, found, results)
+    text, complete = record(run, settings, corner, found, results, args.core)
     path = campaign.write_record(args.record or campaign.RECORDS / f"sweep_{corner.name}.rst", text)
     print(f"record = {path.relative_to(converter.ROOT)}")
     return 0 if complete else 1

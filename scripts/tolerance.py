@@ -79,7 +79,7 @@ def cell(results, name, current, field):
     return campaign.failure_text(done) if field == "code" and done is not None else "n/a"
 
 
-def record(run, settings, outcomes):
+def record(run, settings, outcomes, core=None):
     summary, sections = [], []
     for section, (corner, (found, results)) in enumerate(outcomes.items(), start=2):
         title = f"{section}. {corner}"
@@ -103,7 +103,7 @@ def record(run, settings, outcomes):
                                      "CPU, CI (s)", "CPU, 1e-6 (s)"], rows), ""]
     lines = [campaign.banner("tolerance.rst", "accuracy codes at two simulator tolerances"), "",
              "Accuracy codes against the simulator tolerance", "=" * 46, "",
-             campaign.run_lines(run, settings), "",
+             campaign.run_lines(run, settings, core), "",
              "The trim code comes from the production trim at the CI setting, and both settings convert with it. "
              f"The target is a difference of at most {TARGET_LSB} LSB at every input.", "",
              "1. Summary", "----------", "", "The summary gives the largest difference at each corner.", "",
@@ -115,6 +115,7 @@ def record(run, settings, outcomes):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=campaign.jobs_argument, default=2)
+    parser.add_argument("--core", type=pathlib.Path, help="extracted netlist of imtick_core in place of its schematic")
     parser.add_argument("--corner", action="append", help="one corner; every corner when none is given")
     parser.add_argument("--record", type=pathlib.Path, default=campaign.RECORDS / "tolerance.rst")
     args = parser.parse_args()
@@ -127,14 +128,14 @@ def main():
     options = converter.spice_options()
     settings = {"CI": options, "tight": campaign.tight_options(options)}
     run = campaign.identity("scripts/tolerance.py", f"make tolerance JOBS={args.jobs}", args.jobs)
-    pool = campaign.Pool(converter.ROOT / "build" / "tolerance", args.jobs)
+    pool = campaign.Pool(converter.ROOT / "build" / "tolerance", args.jobs, core=args.core)
     try:
         results = campaign.in_parallel([lambda corner=known[name]: corner_run(pool, corner, settings)
                                         for name in names])
     finally:
         pool.close()
     outcomes = dict(zip(names, results))
-    text, states = record(run, settings, outcomes)
+    text, states = record(run, settings, outcomes, args.core)
     path = campaign.write_record(args.record, text)
     print(f"record = {path.relative_to(converter.ROOT)}")
     for name, state in zip(names, states):
