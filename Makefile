@@ -19,22 +19,22 @@ include mk/logic.mk
 include mk/osdi.mk
 
 # ------------------------------------------------------------ whole circuit
-sim: logic osdi
+sim: logic
 	$(PYTHON) scripts/sim.py --corner $(CORNER) --current $(IIN) --jobs $(JOBS)
 
-trim: logic osdi
+trim: logic
 	$(PYTHON) scripts/sim.py --corner $(CORNER) --trim-only --jobs $(JOBS)
 
 # ---------------------------------------------------------- recorded runs
 # Each writes its record under doc/records/, misses too.
 # on the extracted core, as sign-off simulates it
-tolerance: logic osdi $(CORE_NETLIST)
+tolerance: logic $(CORE_NETLIST)
 	$(PYTHON) scripts/tolerance.py --jobs $(JOBS) --core $(CORE_NETLIST)
 
-sweep: logic osdi $(CORE_NETLIST)
+sweep: logic $(CORE_NETLIST)
 	$(PYTHON) scripts/sweep.py --corner $(CORNER) --jobs $(JOBS) --core $(CORE_NETLIST)
 
-speed: logic osdi
+speed: logic
 	$(PYTHON) scripts/speed.py --jobs $(JOBS)
 
 oneshot-tolerance: osdi
@@ -76,12 +76,15 @@ doc/imtick_core.png: $(CORE_GDS) layout/plot_core.py
 
 # the core's sign-off, then the trim and one conversion at 250 nA at typical
 # on the extracted core
-core-layout: core-gds doc/imtick_core.png logic osdi
+core-layout: core-gds doc/imtick_core.png logic
 	signoff run signoff/core.toml
 	signoff extract signoff/core.toml imtick_core
 	$(PYTHON) scripts/sim.py --corner tt_1v20_27c --current 250n --jobs $(JOBS) --core $(CORE_NETLIST)
 
-$(CORE_NETLIST): $(CORE_GDS)
+# Remade only when the layout script or a cell of the core changes, so that
+# recorded runs started side by side share one extraction.
+$(CORE_NETLIST): layout/imtick_core.py cells/imtick_core.spice cells/imtick_steering.spice cells/imtick_capacitors.spice cells/imtick_comparator.spice
+	$(MAKE) core-gds
 	signoff extract signoff/core.toml imtick_core
 
 # ------------------------------------------------------------- not built yet
@@ -93,5 +96,5 @@ clean:
 	rm -rf build
 
 # trim procedure near both ends of its range
-trim-test: logic osdi
+trim-test: logic
 	$(PYTHON) scripts/trim_range.py

@@ -53,13 +53,16 @@ def kit_psp(path):
 
 def start_up(folder, psp=None):
     """A start-up file beside the deck, unless sign-off has given ngspice its own.
-    It loads the project's PSP 103 build with voltage limiting (make osdi) in place
-    of the kit's psp103.osdi, or the build given as psp. Both define the same
-    model, and ngspice keeps the first one that it loads."""
+    It loads the kit's builds as sign-off does, or the PSP 103 build given as psp
+    (make osdi builds one with voltage limiting) in place of the kit's. Both
+    define the same model, and ngspice keeps the first one that it loads. The
+    project's runs use the kit's build by default, because sign-off can load no
+    other, and because the limited build failed the operating point of the
+    extracted core at the ss process (failure note on the simulator stall)."""
     if signoff_start_up():
         return
     kit = pathlib.Path(os.environ["PDK_ROOT"]) / KIT_OSDI
-    psp = pathlib.Path(psp) if psp else LIMITED_PSP
+    psp = pathlib.Path(psp) if psp else kit / "psp103.osdi"
     if not psp.is_file():
         raise SimulationError(f"{psp} is missing: run make osdi")
     libraries = [psp] + [path for path in sorted(kit.glob("*.osdi")) if path.name != "psp103.osdi"]

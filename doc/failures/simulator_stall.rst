@@ -128,6 +128,16 @@ run the kit's build at the same setting, and a conversion that stalls with it is
 repeated with largest steps of 13 ns and then 7 ns. Only runs that load the
 kit's build first repeat, and the benches print how many repeats they needed.
 
+The project's own runs load the kit's build as well. With the drawn core
+extracted, the limited build failed the operating point of the whole
+converter at the ss process, 1.2 V and 27 C: ngspice reported that its
+limiting function received NaN, fell back to a transient operating point, and
+the bias, whose VBP node carries about 20 pF, was still settling 8 us later.
+The pedestal one-shot's sink then ran too weak to end its pulse, and the
+conversion overflowed to 1023. The kit's build found the operating point by
+gmin stepping and gave code 780 at trim code 24 in the same run. The limited
+build is kept with its test (``make psp-check``), which covers the schematic.
+
 The first cut's note blamed the cap_cmim decoupling of VCG; the runs above
 show that MOS and MIM decoupling both stall at reltol 1e-3 and 1e-4. VCG and
 VBW keep their MOS capacitors, which take a fifth of the area.
