@@ -34,8 +34,8 @@ tolerance: logic $(CORE_NETLIST)
 sweep: logic $(CORE_NETLIST)
 	$(PYTHON) scripts/sweep.py --corner $(CORNER) --jobs $(JOBS) --core $(CORE_NETLIST)
 
-speed: logic
-	$(PYTHON) scripts/speed.py --jobs $(JOBS)
+speed: logic $(CORE_NETLIST)
+	$(PYTHON) scripts/speed.py --jobs $(JOBS) --core $(CORE_NETLIST)
 
 oneshot-tolerance: osdi
 	$(PYTHON) scripts/deck_tolerance.py --deck benches/oneshot.sp --jobs $(JOBS)

@@ -38,18 +38,21 @@ def slowest(cpu):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=campaign.jobs_argument, default=2)
+    parser.add_argument("--core", type=pathlib.Path, help="extracted netlist of imtick_core in place of its schematic")
     parser.add_argument("--record", type=pathlib.Path, default=campaign.RECORDS / "speed.rst")
     args = parser.parse_args()
     options = converter.spice_options()
     settings = {"first cut": FIRST_CUT, "CI": options}
     run = campaign.identity("scripts/speed.py", f"make speed JOBS={args.jobs}", args.jobs)
-    pool = campaign.Pool(converter.ROOT / "build" / "speed", args.jobs)
+    pool = campaign.Pool(converter.ROOT / "build" / "speed", args.jobs, core=args.core)
     results = {}
     try:
         for corner in converter.corners().values():
             benches = {}
             for name, setting in settings.items():
                 benches[name] = pool.converter(corner, setting, f"{corner.name}_{name.replace(' ', '_')}")
+                if name == "first cut":
+                    benches[name].xtrtol = None
                 benches[name].conditions(corner.vdd, corner.temp)
             done = converter.convert_together([(bench, CURRENT, TRIM_CODE) for bench in benches.values()],
                                               args.jobs, keep_failures=True)
@@ -84,10 +87,11 @@ def main():
     text = "\n".join([
         campaign.banner("speed.rst", "CPU of one conversion at each simulator setting"), "",
         "Conversion CPU time against the simulator setting", "=" * 49, "",
-        campaign.run_lines(run, settings), "",
+        campaign.run_lines(run, settings, args.core), "",
         f"Each corner converts {CURRENT * 1e9:g} nA at trim code {TRIM_CODE} once with each setting, both runs "
         "at the same time, so that they share the machine's load. The CPU time is that of the ngspice process "
-        "alone, on one thread. The first-cut setting is the one that the first circuit needed.", "",
+        "alone, on one thread. The first-cut setting is the one that the first circuit needed, with the "
+        "XSPICE default of xtrtol.", "",
         outcome, "",
         "The table gives the code and CPU time of each run.", "",
         campaign.table(header, rows), ""])
