@@ -197,6 +197,20 @@ listed in the following table with what the project did about it.
        estimate spans 79.3 to 94.4 uV rms at ff_1v32_70c.
      - Comparator noise deck, row comp_noise at every corner and
        comp_noise_mismatch with 30 samples at ff_1v32_70c.
+   * - 16
+     - At ss_1v08_0c, 10 to 20 fF on the preamp outputs and 5 to 10 fF on the
+       gain inputs moved the first comparator's delay from 51.96 to 55.16 and
+       58.41 ns, and its cell had no inner wire loads.
+     - serious
+     - The second cut carried estimated inner wire loads until it was drawn
+       (43.1 ns at ss_1v08_0c with them). The drawn wiring came out at 1.7
+       to 4.6 times the estimates, and the extracted core gives 53.75 ns at
+       ss_1v08_0c, so the layout took the 10 ns that the timing budget left
+       it and 6.25 ns remain under the 60 ns limit. A first floor plan with
+       the latch spread out gave 83 ns and false trips (failure note on the
+       detector and latch loads of the drawn comparator).
+     - Comparator deck on the extracted core: row core_delay of the core's
+       configuration and comp_delay of the converter's, every corner.
    * - 17
      - At the ss process, trim code 16 moved Iref by -0.110 % from 1.2 V and
        27 C to 1.08 V and 0 C, over the 0.8 LSB drift share.
@@ -209,6 +223,22 @@ listed in the following table with what the project did about it.
      - Project row reference_drift of the reference bench: the worst change
        from 1.2 V and 27 C to either end of supply and temperature, eight
        mismatch samples at each corner.
+   * - 18
+     - The codes moved by 4 LSB from reltol 1e-5 to 1e-4, the latch one-shot
+       lost events at 1e-3, and a conversion cost 150 to 260 s of CPU, which
+       left CI no room.
+     - serious
+     - A latch-free one-shot whose width moves by less than 0.01 ns from
+       the CI setting to reltol 1e-6, and a comparator whose delays move by
+       less than 0.1 ns. The converter runs at reltol 1e-4 with gear and sets
+       xtrtol 3 in its decks, because XSPICE devices otherwise cut trtol to
+       1. A PSP 103 build with voltage limiting is built and tested, but
+       sign-off loads the kit's build ahead of it, so every run uses the
+       kit's build. A conversion on the extracted core costs about 136 s of
+       CPU against the 60 s target (failure note on the simulator stall).
+     - ``make tolerance`` (the five accuracy inputs at the CI setting and at
+       reltol 1e-6, every corner, recorded), ``make oneshot-tolerance`` and
+       ``make speed``, recorded. CPU of each bench in the README.
    * - 19
      - Inputs between the five of the accuracy bench bowed by 5 to 7 LSB,
        because the first comparator's input pair took its gate charge from
