@@ -23,3 +23,6 @@ Status
 ------
 Open. The power row is judged at full scale by the power bench; the current
 split between the preamp and the latch has not been tuned yet.
+
+The second cut replaced this comparator. Its own current, with the attempts
+on it, is in the failure note on the second-cut comparator's current.

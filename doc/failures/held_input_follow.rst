@@ -40,3 +40,7 @@ charge and the start state of X2. The first-cut comparator, which meets the
 noise, delay and offset limits, is kept, and the accuracy bench is the judge of
 what the follow costs. The small-pair design is kept aside as the second
 attempt on this item.
+
+The second cut replaced this comparator. Its preamp sleeps while EN is low,
+so each input holds a charge set by its own voltage (failure note on the
+comparator input charge).
