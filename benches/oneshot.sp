@@ -61,6 +61,9 @@ xload   pulse_b pulse vdda 0 sg13g2_buf_1
 * 3 drive TRIG with 0.1 ns and 5 ns edges. Each setup must give exactly ten
 * pulses. The supply is that of both copies over a 37 us conversion with 17
 * latch pulses (10 ns TRIG) and 9 pedestals (TRIG held for 500 ns).
+* At the default chgtol the kit's PSP build stalled this deck at ss_1v08_0c
+* (time step too small at VBW, 0.45 us), so the deck tightens it.
+.option chgtol=1e-15
 .control
 compose routes values 0    0   1    1
 compose edges  values 1n   1n  0.1n 5n
