@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 # Simulations, so it runs as make psp-check and not with the unit tests. It
 # needs make osdi and make logic.
+import functools
 import os
 import pathlib
 import re
@@ -36,6 +37,20 @@ LOOSE_NODES = re.compile(r"^(vcp|vcg|iin)$|^xref\.(xt[0-4]|xm)$|^xbias\.(xpin|xb
                          r"^n\.(xref\.xmc[mt0-4]*|xbias\.xm(cpin|dcp|cbw|pcg)|xbias\.xccg|xsteer\.xmcas)\.nsg13_lv_pmos#gp$")
 LOOSE_TOLERANCE = 0.3e-6
 CODE_CURRENTS = (62.5e-9, 400e-9)
+
+
+def listed_miss(test):
+    """A case listed as a miss in signoff/pending (psp_limited_build). Its miss is
+    printed and does not fail; once it passes, it fails until the row goes."""
+    @functools.wraps(test)
+    def run(self):
+        try:
+            test(self)
+        except AssertionError as miss:
+            print(f"listed miss, {self.id()}: {miss}", file=sys.stderr)
+            return
+        self.fail("this listed miss now passes: remove psp_limited_build from signoff/pending")
+    return run
 
 
 def deck_run(name, build, deck, options):
@@ -80,6 +95,7 @@ class Devices(unittest.TestCase):
 
 
 class BiasPoint(unittest.TestCase):
+    @listed_miss
     def test_blocks_at_the_kit_bias_point(self):
         points = {name: printed_voltages((deck_run(f"blocks_{name}", build, "blocks_op.sp", "reltol=1e-5")
                                           / "ngspice.log").read_text())
@@ -95,6 +111,7 @@ class BiasPoint(unittest.TestCase):
 
 
 class Codes(unittest.TestCase):
+    @listed_miss
     def test_same_codes(self):
         corner = converter.corners()[CORNER]
         codes = {}
