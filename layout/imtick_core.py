@@ -239,8 +239,12 @@ def steering_pairs(cell):
     rows = {"iref": 26.0, "iin": 28.6, "cascode": 33.0}
     band = {"C2": 28.05, "VSS": 27.45, "C1": 26.85}
     iin_gates = {"GIN1": 30.0, "GING": 30.6, "GIN2": 31.2}
-    iref_gates = {"GRF1": 25.15, "GRFG": 24.55, "GRF2": 23.95}
+    iref_gates = {"GRF1": 25.43, "GRFG": 24.91, "GRF2": 24.39}
     sin, iin_rail, irefo = 31.8, 32.4, 23.35
+    # A gate rail beside IREFO put 2.5 fF from GRF2 on the reference node, and
+    # each edge of GRF2 moved 3 fC between the capacitors (about 5 LSB of
+    # offset), so a VDDA shield runs between them, tied to the well ring.
+    shield = 23.87
     drains = ["C1", "VSS", "C2"]
 
     for part, y, gates, source, above in ((iin, rows["iin"], iin_gates, sin, True),
@@ -261,6 +265,9 @@ def steering_pairs(cell):
             gate_y = list(gates.values())[k - 1]
             net = drains[k - 1]
             strip(cell, gx, pad, gate_y)
+            if abs(pad - gate_y) < 0.5:
+                # pads this close leave a notch beside the strip (M1.b)
+                strip(cell, gx, pad, gate_y, 0.29)
             via(cell, "Metal1", "Metal2", gx, gate_y)
             rail(cell, "Metal2", 0, gx + 0.145, gate_y)
             strip(cell, sx, near, source)
@@ -289,6 +296,8 @@ def steering_pairs(cell):
     rail(cell, "Metal2", strips[1] - 0.145, strips[7] + 0.145, sin)
     rail(cell, "Metal2", 0, strips[8] + 0.145, iin_rail)
     rail(cell, "Metal2", 0, FIRST + 3 * PAIR + iref["left"] + 0.145, irefo)
+    rail(cell, "Metal2", 1.7, FIRST + 3 * PAIR + iref["left"] + 0.5, shield)
+    via(cell, "Metal1", "Metal2", 2.0, shield)
     # C1 passes over the Iref drain of C2 on Metal3, with a VSS plate between them
     crossing = FIRST + (drains.index("C2") + 1) * PAIR + iref["right"]
     for net, y in band.items():
