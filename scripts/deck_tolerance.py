@@ -3,8 +3,8 @@
 # deck_tolerance.py  a bench deck's figures at two simulator tolerances
 # ------------------------------------------------------------------------------
 """make oneshot-tolerance: a plain bench deck at every corner, once at the CI
-setting and once at reltol 1e-6 with the default chgtol, outside sign-off and with the project's PSP
-build. Its figures at both settings go to doc/records/DECK_tolerance.rst."""
+setting and once at reltol 1e-6 with the default chgtol, outside sign-off and with the kit's PSP
+build, as sign-off loads it. Its figures at both settings go to doc/records/DECK_tolerance.rst."""
 
 import argparse
 import math

@@ -65,10 +65,11 @@ step. This is read from the runs above, not proven.
 
 Status
 ------
-The configuration runs gear at reltol 1e-4 with chgtol 1e-15, which bounds the
-small nodes as reltol 1e-5 did, and the tolerance record compares its codes
-with reltol 1e-6 at every corner. A conversion then costs about 100 to 120 s
-of CPU, so the 60 s aim is not met. A comparator whose decision does not hang
-on the step control would allow the default chgtol, and ngspice's ``set
-xtrtol`` (the step-control factor that XSPICE devices otherwise force to 1)
-would then be worth trying.
+This was the first-cut comparator. The second cut decides through a gain
+stage, a buffer and a latch of larger nodes, and with it the whole-converter
+decks run gear at reltol 1e-4 with the default chgtol and xtrtol 3 (the
+step-control factor that XSPICE devices otherwise force to 1). The tolerance
+record compares the codes of that setting with reltol 1e-6 at every corner on
+the extracted core, and the speed record gives its CPU time. The one-shot deck
+keeps chgtol 1e-15, because the kit's PSP build stalled it at ss_1v08_0c
+without it.

@@ -77,12 +77,16 @@ Fix
 ---
 PSP 103 is rebuilt from the kit's own psp103.va (``make osdi``, into
 build/osdi/) with ngspice's limitlog at 1 V on Vgs, Vgd and Vsb, and the
-project's runs outside sign-off load it in place of the kit's build. Its
-device currents equal the kit build's and its bias point agrees within the
-solver's tolerance (``make psp-check``). The circuit's own timing was made
-robust at the same time (failure note on the one-shot window), and the
-converter now runs at reltol 1e-4 with gear integration and chgtol 1e-15,
-which the comparator needs (failure note on its step sensitivity).
+project's runs outside sign-off first loaded it in place of the kit's build.
+Its device currents equal the kit build's within 1e-6 (``make psp-check``),
+but its bias point and codes do not: in the CI run of 2026-12-19 IREFO lay
+49 nV from the kit build's against a 25 nV bound, and the codes at 62.5 nA
+and 400 nA were 126 and 818 against 122 and 819 (schematic, tt_1v20_27c).
+Both cases stay in the check as listed misses. The circuit's own timing was
+made robust at the same time (failure note on the one-shot window). The
+converter runs at reltol 1e-4 with gear integration and xtrtol 3 at the
+default chgtol, and the one-shot deck at chgtol 1e-15 (failure note on the
+comparator step sensitivity).
 
 The table gives the whole conversions at tt_1v20_27c (trim code 16, 10 to
 480 nA, schematic, cosimulated, outside sign-off, 2026-12-19) that chose the
