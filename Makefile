@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 CORNER ?= tt_1v20_27c
 IIN    ?= 250n
-JOBS   ?= 2
+JOBS   ?= 4
 PYTHON ?= python3
 CORE_GDS     := build/layout/imtick_core.gds
 CORE_NETLIST := build/extracted/imtick_core.spice
@@ -19,15 +19,15 @@ include mk/logic.mk
 include mk/osdi.mk
 
 # ------------------------------------------------------------ whole circuit
-sim: logic
-	$(PYTHON) scripts/sim.py --corner $(CORNER) --current $(IIN) --jobs $(JOBS)
+# on the extracted core, as sign-off simulates it
+sim: logic $(CORE_NETLIST)
+	$(PYTHON) scripts/sim.py --corner $(CORNER) --current $(IIN) --jobs $(JOBS) --core $(CORE_NETLIST)
 
-trim: logic
-	$(PYTHON) scripts/sim.py --corner $(CORNER) --trim-only --jobs $(JOBS)
+trim: logic $(CORE_NETLIST)
+	$(PYTHON) scripts/sim.py --corner $(CORNER) --trim-only --jobs $(JOBS) --core $(CORE_NETLIST)
 
 # ---------------------------------------------------------- recorded runs
-# Each writes its record under doc/records/, misses too.
-# on the extracted core, as sign-off simulates it
+# Each writes its record under doc/records/, misses too, on the extracted core.
 tolerance: logic $(CORE_NETLIST)
 	$(PYTHON) scripts/tolerance.py --jobs $(JOBS) --core $(CORE_NETLIST)
 

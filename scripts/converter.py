@@ -218,8 +218,10 @@ class Converter:
     # The kit's PSP 103 has no voltage limiting, and at reltol 1e-4 one conversion
     # in five stalled with it (failure note on the simulator stall). Sign-off loads
     # the kit's build ahead of the project's, so a run that uses it repeats a
-    # stalled conversion with other largest steps, which move every time point.
-    KIT_RETRY_STEPS = ("13n", "7n")
+    # stalled conversion at tighter step control, which moves every time point.
+    # On the extracted core one conversion stalled at largest steps of 20, 13
+    # and 7 ns, and passed with each of these with equal codes.
+    KIT_RETRIES = ({"xtrtol": None}, {"options": "chgtol=1e-15"}, {"options": "reltol=1e-5"})
 
     def __init__(self, folder, header, netlist, log=None, jobs=1, progress=None, psp=None, slots=None):
         self.folder = pathlib.Path(folder).resolve()
@@ -256,10 +258,12 @@ class Converter:
         """Scales the bench reference drawn out of IREF, as a die with that mirror error."""
         self.reference = factor
 
-    def deck(self, name, parameters, stop, whole_frame, step=None):
+    def deck(self, name, parameters, stop, whole_frame, retry=None):
         # The run stops once VALID is nearly high, when DOUT has settled with it,
         # unless the whole frame is needed (the power bench).
         halt = [] if whole_frame else [f"stop when v(valid) > {0.95 * self.vdd:.4g}"]
+        retry = retry or {}
+        xtrtol = retry.get("xtrtol", self.xtrtol)
         text = "\n".join([
             f"* imtick whole converter, {name}",
             f".include {self.header}",
@@ -270,10 +274,11 @@ class Converter:
             f".model imtick_logic d_cosim (simulation=\"{self.library}\" delay=1n)",
             *(f".param {key}={value}" for key, value in parameters.items()),
             ".control",
-            *([f"set xtrtol={self.xtrtol}"] if self.xtrtol else []),
+            *([f"set xtrtol={xtrtol}"] if xtrtol else []),
             f"option temp={self.temp}",
+            *([f"option {retry['options']}"] if "options" in retry else []),
             *halt,
-            f"tran {step or self.LARGEST_STEP} {stop}",
+            f"tran {self.LARGEST_STEP} {stop}",
             "wrdata run.txt " + " ".join(self.SAVED),
             ".endc",
             ".end", ""])
@@ -313,10 +318,10 @@ class Converter:
 
     def run_planned(self, plan):
         stop = CLEAR_EDGE + (FRAME_EDGES + 0.1) * PERIOD
-        cpu, steps = 0.0, [None, *self.KIT_RETRY_STEPS]
-        for attempt, step in enumerate(steps):
-            name = plan.name if step is None else f"{plan.name}_step{step}"
-            folder = self.deck(name, plan.parameters, stop, plan.whole_frame, step)
+        cpu, retries = 0.0, [None, *self.KIT_RETRIES]
+        for attempt, retry in enumerate(retries):
+            name = plan.name if retry is None else f"{plan.name}_retry{attempt}"
+            folder = self.deck(name, plan.parameters, stop, plan.whole_frame, retry)
             try:
                 with self.slots:
                     vectors, used = spice_run.run(folder, "run.sp", "run.txt", ["time", *self.SAVED], self.log,
@@ -326,7 +331,7 @@ class Converter:
             except spice_run.SimulationError as error:
                 cpu += error.cpu
                 stalled = "Timestep too small" in str(error)
-                if not stalled or not spice_run.kit_psp(spice_run.psp_build(folder)) or attempt == len(steps) - 1:
+                if not stalled or not spice_run.kit_psp(spice_run.psp_build(folder)) or attempt == len(retries) - 1:
                     raise
                 with self.lock:
                     self.retries += 1

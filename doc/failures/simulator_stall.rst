@@ -129,8 +129,13 @@ keeps the first of two builds of one model, so the kit's is the one used. A
 scratch build whose Vgs carried a 0.3 V offset, listed in [spice] osdi, left
 every figure of the reference bench unchanged. The sign-off benches therefore
 run the kit's build at the same setting, and a conversion that stalls with it is
-repeated with largest steps of 13 ns and then 7 ns. Only runs that load the
-kit's build first repeat, and the benches print how many repeats they needed.
+repeated with xtrtol at the XSPICE default, then with chgtol 1e-15, then at
+reltol 1e-5. Only runs that load the kit's build first repeat, and the benches
+print how many repeats they needed. Largest steps of 13 ns and 7 ns were the
+first repeats, until a conversion on the extracted core (400 nA, trim code 16,
+tt_1v20_27c, the sweep run of 2026-12-19) stalled at 13.0, 14.1 and 13.6 us
+with largest steps of 20, 13 and 7 ns. The same deck passed with each of the
+three repeats above and gave code 820 with every one (scratch runs).
 
 The project's own runs load the kit's build as well. With the drawn core
 extracted, the limited build failed the operating point of the whole
