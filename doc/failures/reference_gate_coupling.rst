@@ -41,8 +41,15 @@ and the Iref gate rails, which move up by one track. GRF2 to IREFO is now
 0.23 fF, about what the source straps crossing under each gate rail leave
 (0.07 fF a crossing). The capacitor offset fell to 4 to 11 ns, and the same
 conversions gave 128 at 62.5 nA and 513 at 250 nA, at 115 s of CPU each
-(scratch conversions, extracted core, kit PSP build, CI setting). The core's
-sign-off passed with the shield.
+(scratch conversions, extracted core, kit PSP build, CI setting). The charge
+that the steering bench measures on C2 when GRF2 turns on fell from -3.11 fC
+to -0.34 fC, against -0.0007 fC on C1 for GRF1 (``signoff sim`` of the
+steering bench at tt_1v20_27c, extracted). The core's sign-off passed with
+the shield.
+
+The bench printed this step from the first extraction, but no row holds it,
+so nothing failed. The injection steps are figures of the real-number model,
+whose comparison with the transistor codes will bound them.
 
 The Iin gate rail GIN2 still has 1.8 fF to SIN, which is harmless because
 GIN2 never switches in a frame.
