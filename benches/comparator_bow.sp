@@ -72,6 +72,10 @@ xload   pulse_b pulse vdda 0 sg13g2_buf_1
 * took it in VT and in the pulse, 2 for a comparator whose inputs draw only
 * a charge set by their own voltage; the equivalent rise of the held C2 is
 * printed beside it.
+* At the default chgtol the kit's PSP build stalled this deck at tt_1v20_27c
+* on the extracted core (time step too small at the pin, 5.66 us), so the
+* deck tightens it.
+.option chgtol=1e-15
 .control
 compose levels values 0.005 0.02 0.05 0.1 0.15 0.2 0.3 0.395
 compose x2levels values 0.02 0.15 0.3
