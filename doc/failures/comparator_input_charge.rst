@@ -73,6 +73,13 @@ current of the preamp alone. Wells on VDDA with the preamp always awake
 bow of 3.2 LSB, from the inversion charge of the held device and the step of
 the tail near balance.
 
+On the extracted core the bench gave 1.23 LSB at tt_1v20_27c, 0.94 LSB at
+ss_1v08_0c and 1.53 LSB at ff_1v32_70c (``signoff sim`` of the
+comparator_bow bench, 2026-12-19, the first with the IREFO shield of the note
+on the steering gate coupling). The drawn pair carries 2.9 fF of wiring from
+each gate to its own drain and 2.4 fF to the tail, which the schematic did
+not have.
+
 Status
 ------
 Open against the 0.5 LSB target. The bow that remains comes from the body
