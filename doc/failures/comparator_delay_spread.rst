@@ -63,7 +63,10 @@ scratch decks of the comparator at ss_1v08_0c (schematic).
 
 Status
 ------
-Open. The trip point meets its own rows: 0.52 mV rms against 0.9 mV, within
+Open. On the extracted core the 16 samples reach 83.8 ns at 3 sigma, against
+67.5 ns on the schematic, with the trip sigma at 0.55 mV and no false trip
+(``signoff sim`` of the comparator_mismatch bench at ss_1v08_0c, 2026-12-19).
+On the schematic the trip point meets its own rows: 0.52 mV rms against 0.9 mV, within
 -1.0 mV and +2.1 mV at 3 sigma against the 2.7 mV half of the gap, and
 +0.19 mV late at the nominal sample. The 72.45 ns pedestal therefore needs
 no extension: at 75.8 mV/us it is 5.5 mV, against 1.0 mV of early trip at 3
