@@ -181,8 +181,9 @@ listed in the following table with what the project did about it.
        loads (no early trip), a gain and a buffer stage ahead of the latch,
        and a latch that arms about 35 ns after EN. Trip sigma 0.52 mV, no
        false trip in 16 samples. The delay at the mean plus 3 sigma is
-       67.5 ns against the 50 ns of the timing budget, with three attempts in
-       the failure note on the comparator delay spread.
+       67.5 ns on the schematic and 83.8 ns on the extracted core against the
+       50 ns of the timing budget, with three attempts in the failure note on
+       the comparator delay spread.
      - Comparator mismatch bench at ss_1v08_0c, 16 samples: rows
        comp_delay_mismatch (pending), comp_false_trips, comp_trip_sigma,
        comp_trip_point and comp_trip_late. Accuracy with mismatch samples at
@@ -234,8 +235,10 @@ listed in the following table with what the project did about it.
        xtrtol 3 in its decks, because XSPICE devices otherwise cut trtol to
        1. A PSP 103 build with voltage limiting is built and tested, but
        sign-off loads the kit's build ahead of it, so every run uses the
-       kit's build. A conversion on the extracted core costs about 136 s of
-       CPU against the 60 s target (failure note on the simulator stall).
+       kit's build, and a conversion that stalls with it is repeated at
+       tighter step control. A conversion on the extracted core costs 130 to
+       135 s of CPU against the 60 s target (speed record, failure note on
+       the simulator stall).
      - ``make tolerance`` (the five accuracy inputs at the CI setting and at
        reltol 1e-6, every corner, recorded), ``make oneshot-tolerance`` and
        ``make speed``, recorded. CPU of each bench in the README.
@@ -249,9 +252,11 @@ listed in the following table with what the project did about it.
        capacitor leaves reset while it sleeps, so each input holds a charge
        set by its own voltage. The held-input bow fell from 3.3 to 4.2 LSB
        to 0.59 to 0.81 LSB and the residue gain from about 2.018 to 1.998 to
-       2.002 (comparator bow bench, schematic), against the 0.5 LSB
-       comparator share, with the attempts in the failure note on the
-       comparator input charge.
+       2.002 (comparator bow bench, schematic), and to 0.94 to 1.53 LSB on
+       the extracted core, against the 0.5 LSB comparator share, with the
+       attempts in the failure note on the comparator input charge. After the
+       production trim, 18 inputs from 2 to 499 nA read within -2.08 and
+       +2.44 LSB at the three corners on the extracted core (sweep records).
      - Comparator bow bench at every corner (row comp_bow, pending).
        ``make sweep`` at each corner, recorded.
 
