@@ -154,7 +154,7 @@ def run_lines(run, settings, core=None, subject=None):
 
 
 def write_record(path, text):
-    path = pathlib.Path(path)
+    path = pathlib.Path(path).resolve()
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text.rstrip("\n") + "\n")
     return path

@@ -127,7 +127,11 @@ def main():
 
     options = converter.spice_options()
     settings = {"CI": options, "tight": campaign.tight_options(options)}
-    run = campaign.identity("scripts/tolerance.py", f"make tolerance JOBS={args.jobs}", args.jobs)
+    command = f"make tolerance JOBS={args.jobs}"
+    if args.corner or args.record != campaign.RECORDS / "tolerance.rst":
+        command = " ".join(["python3 scripts/tolerance.py", f"--jobs {args.jobs}", *(f"--corner {name}" for name in args.corner or []),
+                            f"--record {args.record}"])
+    run = campaign.identity("scripts/tolerance.py", command, args.jobs)
     pool = campaign.Pool(converter.ROOT / "build" / "tolerance", args.jobs, core=args.core)
     try:
         results = campaign.in_parallel([lambda corner=known[name]: corner_run(pool, corner, settings)
