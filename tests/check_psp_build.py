@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 # Simulations, so it runs as make psp-check and not with the unit tests. It
 # needs make osdi and make logic.
-import functools
+import contextlib
 import os
 import pathlib
 import re
@@ -39,18 +39,18 @@ LOOSE_TOLERANCE = 0.3e-6
 CODE_CURRENTS = (62.5e-9, 400e-9)
 
 
-def listed_miss(test):
-    """A case listed as a miss in signoff/pending (psp_limited_build). Its miss is
-    printed and does not fail; once it passes, it fails until the row goes."""
-    @functools.wraps(test)
-    def run(self):
-        try:
-            test(self)
-        except AssertionError as miss:
-            print(f"listed miss, {self.id()}: {miss}", file=sys.stderr)
-            return
-        self.fail("this listed miss now passes: remove psp_limited_build from signoff/pending")
-    return run
+@contextlib.contextmanager
+def listed_miss(case):
+    """A comparison listed as a miss in signoff/pending (psp_limited_build). Its
+    miss is printed and does not fail; once it passes, it fails until the row
+    goes. Only the comparison is inside, so a run or a reading that fails still
+    fails the case."""
+    try:
+        yield
+    except AssertionError as miss:
+        print(f"listed miss, {case.id()}: {miss}", file=sys.stderr)
+        return
+    case.fail("this listed miss now passes: remove psp_limited_build from signoff/pending")
 
 
 def deck_run(name, build, deck, options):
@@ -95,7 +95,6 @@ class Devices(unittest.TestCase):
 
 
 class BiasPoint(unittest.TestCase):
-    @listed_miss
     def test_blocks_at_the_kit_bias_point(self):
         points = {name: printed_voltages((deck_run(f"blocks_{name}", build, "blocks_op.sp", "reltol=1e-5")
                                           / "ngspice.log").read_text())
@@ -105,13 +104,13 @@ class BiasPoint(unittest.TestCase):
         self.assertGreater(len(kit), 100)
         for node in ("vbn", "vbw", "vbp", "irefo", "xsteer.sin", "c1", "c2", "compout", "event", "pedestal"):
             self.assertIn(node, kit)
-        for node, volts in kit.items():
-            bound = LOOSE_TOLERANCE if LOOSE_NODES.search(node) else BIAS_TOLERANCE
-            self.assertLessEqual(abs(volts - limited[node]), bound, node)
+        with listed_miss(self):
+            for node, volts in kit.items():
+                bound = LOOSE_TOLERANCE if LOOSE_NODES.search(node) else BIAS_TOLERANCE
+                self.assertLessEqual(abs(volts - limited[node]), bound, node)
 
 
 class Codes(unittest.TestCase):
-    @listed_miss
     def test_same_codes(self):
         corner = converter.corners()[CORNER]
         codes = {}
@@ -126,7 +125,8 @@ class Codes(unittest.TestCase):
                 codes[name] = [done.code for done in bench.convert_all([(current, 16) for current in CODE_CURRENTS])]
             print(f"{name} build: codes {codes[name]} at {[f'{current * 1e9:g} nA' for current in CODE_CURRENTS]}, "
                   f"{bench.retries} repeats after a stall, {bench.cpu:.0f} s CPU", file=sys.stderr)
-        self.assertEqual(codes["kit"], codes["limited"])
+        with listed_miss(self):
+            self.assertEqual(codes["kit"], codes["limited"])
 
 
 class Reading(unittest.TestCase):
