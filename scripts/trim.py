@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------
 """The production trim: the code at 400 nA at trim codes 8 and 24, 1/code
 interpolated to the trim code, clamped to 0..31, then the chosen code and its
-neighbour converted and the better kept."""
+neighbour converted, and further codes until the target lies between two
+codes, and the best kept."""
 
 import dataclasses
 import math
@@ -13,6 +14,7 @@ from converter import convert_together, ideal_code
 TRIM_CURRENT = 400e-9
 LOW, HIGH = 8, 24
 TRIM_VDD, TRIM_TEMP = 1.2, 27.0
+WALK = 3                        # trim codes tried beyond the two candidates
 
 
 @dataclasses.dataclass
@@ -62,6 +64,26 @@ def production_trim(converter, extra=None):
         done = convert_together(missing + more, converter.jobs)
         codes.update({one.trim: one.code for one in done[:len(missing)]})
         more = done[len(missing):]
-    best = min((nearest, other), key=lambda trim: (abs(codes[trim] - target), trim != nearest))
+    # Mismatch in the trim mirror can leave both candidates on one side of the
+    # target (codes 812 and 812 at trim codes 17 and 18 for a target of 819 on
+    # one die), so the trim walks on until the target lies between two codes.
+    candidates = [nearest, other]
+    for _ in range(WALK):
+        if bracketed(codes, candidates, target):
+            break
+        # a higher trim code gives more Iref and so a lower output code
+        step = 1 if codes[nearest] > target else -1
+        following = (max(candidates) if step > 0 else min(candidates)) + step
+        if not 0 <= following <= 31:
+            break
+        codes[following] = converter.convert(TRIM_CURRENT, following).code
+        candidates.append(following)
+    best = min(candidates, key=lambda trim: (abs(codes[trim] - target), trim != nearest))
     result = Trim(best, clamped, estimate, codes)
     return (result, more) if extra else result
+
+
+def bracketed(codes, candidates, target):
+    """Whether the converted candidates hold codes on both sides of the target."""
+    values = [codes[trim] for trim in candidates]
+    return min(values) <= target <= max(values)

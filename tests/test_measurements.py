@@ -190,7 +190,29 @@ class FakeConverter:
         return self.convert(*plan)
 
 
+class SegmentedConverter(FakeConverter):
+    """A trim mirror whose 16 unit bit is 1.6 % of Iref too large, so that codes
+    from 16 up read low and the interpolation lands one side of the target."""
+
+    def convert(self, current, trim_code):
+        self.asked.append(trim_code)
+        step = 1 + 0.006 * (trim_code - 16) + (0.016 if trim_code >= 16 else 0)
+        code = round(converter.ideal_code(current) * self.gain / step)
+        return converter.Conversion(current, trim_code, min(code, 1023), 20, *self.state)
+
+
 class ProductionTrim(unittest.TestCase):
+    def test_walks_until_bracketed(self):
+        fake = SegmentedConverter(1.016)
+        result = trim.production_trim(fake)
+        target = converter.ideal_code(trim.TRIM_CURRENT)
+        values = list(result.codes.values())
+        self.assertLessEqual(min(values), target)
+        self.assertGreaterEqual(max(values), target)
+        self.assertEqual(result.code, min(result.codes, key=lambda code: abs(result.codes[code] - target)))
+        self.assertLessEqual(abs(result.codes[result.code] - target), 3)
+        self.assertGreater(len(fake.asked), 4)
+
     def test_known_gains(self):
         for gain, expected in ((1.0, 16), (1.05, 24), (0.95, 8), (1.2, 31), (0.8, 0)):
             fake = FakeConverter(gain)
@@ -270,11 +292,11 @@ class TrimRangeJudge(unittest.TestCase):
 
     def test_good_cases(self):
         self.assertEqual(self.judge(1.08, trim.Trim(2, False, 1.6, {8: 780, 24: 850, 2: 820, 1: 825})), [])
-        self.assertEqual(self.judge(0.92, trim.Trim(31, True, 31.7, {8: 850, 24: 790, 31: 806, 30: 810})), [])
+        self.assertEqual(self.judge(0.92, trim.Trim(31, True, 33.7, {8: 890, 24: 845, 31: 830, 30: 835})), [])
 
     def test_misses(self):
         self.assertEqual(len(self.judge(1.0, trim.Trim(2, True, 1.6, {2: 820}))), 1)
         self.assertEqual(len(self.judge(1.0, trim.Trim(31, False, 33.0, {31: 819}))), 1)
-        self.assertEqual(len(self.judge(1.0, trim.Trim(5, False, 1.6, {5: 819}))), 1)
+        self.assertEqual(len(self.judge(1.0, trim.Trim(2, False, 1.6, {2: 822, 1: 820}))), 1)
         self.assertEqual(len(self.judge(1.0, trim.Trim(2, False, 1.6, {2: 825}))), 1)
         self.assertEqual(len(self.judge(1.0, trim.Trim(2, False, 1.6, {2: 813}))), 1)
