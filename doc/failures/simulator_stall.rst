@@ -79,8 +79,8 @@ PSP 103 is rebuilt from the kit's own psp103.va (``make osdi``, into
 build/osdi/) with ngspice's limitlog at 1 V on Vgs, Vgd and Vsb, and the
 project's runs outside sign-off first loaded it in place of the kit's build.
 Its device currents equal the kit build's within 1e-6 (``make psp-check``),
-but its bias point and codes do not: in the CI run of 2026-12-19 IREFO lay
-49 nV from the kit build's against a 25 nV bound, and the codes at 62.5 nA
+but its bias point and codes do not: in the CI run of 2026-12-19 the IREF
+pin lay 49 nV from the kit build's against a 25 nV bound, and the codes at 62.5 nA
 and 400 nA were 126 and 818 against 122 and 819 (schematic, tt_1v20_27c).
 Both cases stay in the check as listed misses. The circuit's own timing was
 made robust at the same time (failure note on the one-shot window). The
