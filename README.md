@@ -12,94 +12,125 @@ The conversion is time-domain and algorithmic. In a dual-slope phase C1 integrat
   IREF --[imtick_bias]--VBP/VCP--[imtick_reference]--IREFO     |
              |  VBN VBW VCG         TRIM4..0            |      |
              |                                          v      |
-  IIN ---(VCG cascode)--[imtick_steering: Iin and Iref to C1, C2 or VSS]
-                                  |            |
-                          [imtick_capacitors: C1, C2 1.5 pF]
-                                  |            |
-                          [imtick_comparator: INP = C2, INM = C1]
-                                  | OUT
+  IIN ---(VCG cascode)-+-------------------------------------+ |
+                       | imtick_core (drawn)                 | |
+                       |  [imtick_steering: Iin and Iref to  | |
+                       |   C1, C2 or VSS, resets]            | |
+                       |  [imtick_capacitors: C1, C2 1.5 pF] | |
+                       |  [imtick_comparator: INP = C2,      | |
+                       |   INM = C1, DIR, EN]                | |
+                       +------------------+------------------+ |
+                                          | COMPOUT            |
                           [imtick_oneshot] latch     [imtick_oneshot] pedestal
                                   | EVENT                ^ FIRE  | PEDESTAL
                           [imtick_control (SystemVerilog, d_cosim)]---- DOUT9..0, VALID
                                   ^ CLK, RST_N
 ```
 
-Every crossing between the logic and the analog blocks goes through a kit buffer cell (sg13g2_buf_1) on transistors.
+Every crossing between the logic and the analog blocks goes through a kit buffer cell (sg13g2_buf_1) on transistors. The drawn core imtick_core holds the steering network, the capacitor pair and the comparator with their wiring. It is drawn by layout/imtick_core.py from the kit's PCells (plan view in doc/imtick_core.png, 27,855 um2), and sign-off simulates it from its layout, extracted with capacitance only.
 
 ## 2. Results
 
-The results are listed in the following table.
+The converter's rows are listed in the following table, from the CI run of 2026-12-19 on a fresh clone of commit a20f3a5 (`.ci/run`, 91 minutes on 8 cores). Every transistor row is judged with imtick_core from its layout, extracted with capacitance only, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The worst value over the corners and samples is given with where it fell, as sign-off printed it. That run ended SIGNOFF FAIL, because code_error_corner_mismatch and latency_code_error missed their 6 LSB limit at ff_1v32_70c and were not yet in signoff/pending. Both stand there now with their figures (failure note on the code errors at ff_1v32_70c), so the same figures give SIGNOFF OPEN; the run with them listed has not been made.
 
-Every figure below is on the schematic (the leaf blocks as hand-written SPICE, the logic cosimulated). All come from the CI run of 2026-12-19 on a fresh clone of commit fdd8daf (`.ci/run`, whose `signoff run signoff/imtick.toml` ended SIGNOFF OPEN after 92 minutes), which gave the same figures as the working sign-off run of the same day. The worst value over the corners is given, with its corner.
+| row | worst figure, where | status |
+|---|---|---|
+| convert_typical | 1 LSB (at most 6) at tt_1v20_27c | met |
+| convert | 1 LSB (at most 6) at tt_1v20_27c; 3 values from 1 to 1 | met |
+| code_error | 1.96 LSB (at most 6) at tt_1v20_27c; 3 values from 1.96 to 1.96 | met |
+| code_error_mismatch | 6 LSB (at most 6) at tt_1v20_27c sample 5; 8 values from 1 to 6 | met |
+| conversion_cycles | 28 cycles (at most 36) at tt_1v20_27c; 3 values from 28 to 28 | met |
+| fs_error | 1.96 LSB (at most 4) at tt_1v20_27c temp=27 vdd=1.2; 3 values from 0.96 to 1.96 | met |
+| comp_delay | 53.7277 ns (at most 60) at ss_1v08_0c; 3 values from 50.994 to 53.728 | met |
+| comp_noise | 81.5136 uV rms (at most 100) at ff_1v32_70c; 3 values from 70.828 to 81.514 | met |
+| power | 11.9625 uW (at most 16) at tt_1v20_27c | met |
+| inl | there is no [[bench]] named model yet | not built, pending |
+| model_agreement | 3 of 3 runs gave no value: at tt_1v20_27c, no line 'model_error_lsb = number' was printed (only: trim_code, trim_clamped, trim_estimate, code_10n, error_10n_lsb, code_125n, error_125n_lsb, code_250n and 10 more) | not built, pending |
+| logic_bench | there is no [[bench]] named logic yet | not built, pending |
+| logic_reset | there is no [[bench]] named logic_reset yet | not built, pending |
+| flow_setup | there is no [[bench]] named flow yet | not built, pending |
+| flow_hold | there is no [[bench]] named flow yet | not built, pending |
+| flow_route | there is no [[bench]] named flow yet | not built, pending |
+| code_error_corner_mismatch | 6.04 LSB (at most 6) at ff_1v32_70c sample 4; 8 values from 1 to 6.04, 1 outside | missed, pending |
+| latency_code_error | 6.17222 LSB (at most 6) at ff_1v32_70c; 3 values from 1.3521 to 6.1722, 1 outside | missed, pending |
+| overrange_code | 0 codes (at most 0) at tt_1v20_27c; 3 values from 0 to 0 | met |
+| trim_range | 0 (at most 0) at tt_1v20_27c | met |
+| comp_delay_mismatch | 83.77219 ns (at most 50) at ss_1v08_0c, 3sigma of 16 samples; 2 values from 28.794 to 83.772, 1 outside | missed, pending |
+| comp_bow | 1.528294 LSB (at most 0.5) at ff_1v32_70c; 3 values from 0.93622 to 1.5283, 3 outside | missed, pending |
+| comp_false_trips | 0 trips (at most 0) at ss_1v08_0c sample 1; 16 values from 0 to 0 | met |
+| comp_trip_sigma | 0.551509 mV (at most 0.9) at ss_1v08_0c, sigma of 16 samples | met |
+| comp_trip_point | 1.954151 mV (at least -2.7, at most 2.7) at ss_1v08_0c, 3sigma of 16 samples; 2 values from -1.3549 to 1.9542 | met |
+| comp_trip_late | 0.2217826 mV (at least 0) at ss_1v08_0c | met |
+| comp_noise_mismatch | 90.0791 uV rms (at most 100) at ff_1v32_70c sample 15; 30 values from 73.333 to 90.079 | met |
+| cosim_code | 0 (at most 0) at tt_1v20_27c; 3 values from 0 to 0 | met |
+| iin_swing | 15.6094 uV (at most 60) at ff_1v32_70c; 3 values from 10.769 to 15.609 | met |
+| iin_branch_step | 1.781193 uV (at most 60) at ff_1v32_70c; 3 values from 0.35703 to 1.7812 | met |
+| sin_step_charge | 0.06061219 fC (at most 0.15) at ss_1v08_0c; 3 values from 0.058463 to 0.060612 | met |
+| reset_leakage | 0.05484954 fC (at most 0.1) at tt_1v20_27c; 3 values from 0.023023 to 0.05485 | met |
+| reference_drift | 0.07804831 % (at most 0.08) at ss_1v08_0c sample 5; 24 values from 0.016787 to 0.078048 | met |
+| trim_step | 0.5556031 % (at most 0.57) at ff_1v32_70c; 3 values from 0.55549 to 0.5556 | met |
+| oneshot_width | 88.9171 ns (at most 100) at ff_1v32_70c; 3 values from 67.062 to 88.917 | met |
+| oneshot_held | 1 pulses (at most 1) at tt_1v20_27c; 3 values from 1 to 1 | met |
+| oneshot_missing | 0 pulses (at most 0) at tt_1v20_27c; 3 values from 0 to 0 | met |
+| fs_error_untrimmed (reported) | 1.96 LSB at tt_1v20_27c, 27 C, 1.2 V; 0.96 to 1.96 LSB | reported |
+| power_stretch (stretch) | 11.96 uW (at most 8) at tt_1v20_27c | missed (stretch) |
+| dnl (stretch) | the model is not built yet | not built |
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| convert_typical: 250 nA after the 27 C trim | 6 LSB | 2 LSB (code 514) | tt_1v20_27c | met |
-| convert | 6 LSB | 3 LSB (code 515) | ss_1v08_0c | met |
-| code_error: 10, 125, 250, 375, 480 nA | 6 LSB | 3.04 LSB | ff_1v32_70c | met |
-| code_error_mismatch: 8 samples | 6 LSB | 4 LSB | tt_1v20_27c sample 5 | met |
-| conversion_cycles | 36 cycles | 28 cycles | ff_1v32_70c | met |
-| latency_code_error (project row) | 6 LSB | 1.67 LSB | ss_1v08_0c | met |
-| overrange_code, 600 nA (project row) | 0 | 0 (code 1023) | every corner | met |
-| fs_error, 480 nA after the trim at 1.2 V, 27 C | 4 LSB | 2.04 LSB | ff process | met |
-| fs_error_untrimmed (reported) | none | -2.04 LSB | ff process | reported |
-| trim_range: trim test at -8 % and +8 % (project row) | 0 failures | 0 | tt_1v20_27c | met |
-| comp_delay | 60 ns | 51.96 ns | ss_1v08_0c | met on the schematic; the row asks for the extracted core, not drawn yet |
-| comp_noise | 100 uV rms | 95.86 uV rms | ff_1v32_70c | met |
-| power at 500 nA | 16 uW | 12.04 uW (analog 9.05, logic 3.00) | tt_1v20_27c | met |
-| power_stretch | 8 uW | 12.04 uW | tt_1v20_27c | missed (stretch) |
-| inl, dnl, model_agreement | 2, -0.5, 2 LSB | not measured | | the model is not built yet |
-| logic_bench, logic_reset, flow rows | | not measured | | not built yet |
-| iin_swing (project row) | 60 uV | 15.9 uV | ff_1v32_70c | met |
-| iin_branch_step (project row) | 60 uV | 0.42 uV | ss_1v08_0c | met |
-| sin_step_charge (project row) | 0.15 fC | 0.035 fC | ss_1v08_0c | met |
-| reset_leakage (project row) | 0.1 fC | 0.85 fC | ff_1v32_70c | missed; pending |
-| trim_step (project row) | 0.57 % | 0.556 % | ff_1v32_70c | met |
-| oneshot_width (project row) | 100 ns | 89.7 ns | ff_1v32_70c | met |
-| oneshot_held, oneshot_missing (project rows) | 1, 0 | 1, 0 | every corner | met |
+In that run the production trim chose code 16 at every corner and 16 or 17 over the mismatch samples. The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, 95 devices and 19 ports matched by LVS, 667.9 fF of wiring extracted, and core_delay 53.73 ns at ss_1v08_0c (extracted). The planted faults were caught: the trim mirror with a bit of the wrong fingers (trim_step) and the capacitor unit left out of its link stack (LVS).
 
-In that run the production trim chose code 16 at every corner, and 15 to 17 over the eight mismatch samples (estimates 15.48 to 17.86). The trim range of the reference is -8.89 % to +8.33 % of Iref (reference bench, all corners).
+The recorded runs are too long for CI and stand in doc/records/, each written by its generator with the command, date and commit that made it, misses too. The following table gives their results. Every one ran on the extracted core with the kit's PSP build on 2026-12-19, each ngspice run on one thread.
+
+| record | run | result |
+|---|---|---|
+| tolerance.rst, tolerance_tt_1v20_27c.rst | the five accuracy inputs after the trim, at the CI setting and at reltol 1e-6 | equal codes at tt_1v20_27c and ss_1v08_0c, 1 LSB apart at 480 nA at ff_1v32_70c, against the 1 LSB target (met); tt_1v20_27c was run again alone (`python3 scripts/tolerance.py --corner tt_1v20_27c`, whose record names `make tolerance`), because its trim had stalled three times under the repeats of the time |
+| sweep_tt_1v20_27c.rst, sweep_ss_1v08_0c.rst, sweep_ff_1v32_70c.rst | 18 inputs from 2 to 499 nA after the production trim (code 16 at each corner) | -0.10 to +1.92 LSB at tt_1v20_27c, -0.10 to +2.44 LSB at ss_1v08_0c, -2.08 to +1.44 LSB at ff_1v32_70c |
+| speed.rst | 250 nA at trim code 16 at each corner, the first circuit's setting (reltol 1e-5) and the CI setting side by side | 309 to 331 s and 130 to 135 s of CPU a conversion, 245 s at ff_1v32_70c where the CI run stalled once and was repeated; code 513 in all six, against the 60 s target (missed) |
+| oneshot_tolerance.rst | the one-shot deck at both settings (schematic one-shot) | no figure moved by more than 0.034 ns |
+
+`make sim` at its defaults printed trim code 16 and code 513 (+1.00 LSB, 28 cycles) in 370 s of wall time and 905 s of CPU in six conversions, four at once (extracted core, 2026-12-19). The trim's conversion at code 16 stalls at the CI setting and is repeated, so the run misses the 5-minute target (pending row make_sim_time).
 
 ## 3. Use
 
-The tools that the project needs are ngspice 45 with its shared library, Verilator 5, Icarus Verilog 13, Yosys with read_slang, Python 3.11 with NumPy, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
+The tools that the project needs are ngspice 45 with its shared library, OpenVAF, Verilator 5, Icarus Verilog 13, Yosys with read_slang, KLayout with its Python module, Python 3.11 with NumPy, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 
-The commands are listed in the following table.
+The commands are listed in the following table. Every whole-converter command runs on the extracted core, as sign-off simulates it, and runs up to JOBS conversions at once (4 unless given), each a batch ngspice run on one thread.
 
 | command | what it does |
 |---|---|
-| `make sim` | the production trim at 27 C, then one conversion on transistors; prints the trim code and the code (defaults CORNER=tt_1v20_27c IIN=250n) |
+| `make sim` | the production trim at 27 C, then one conversion; prints a line as each conversion ends, then the trim code and the code (defaults CORNER=tt_1v20_27c IIN=250n) |
 | `make sim CORNER=ss_1v08_0c IIN=480n` | the same at another corner and input |
 | `make trim` | the production trim at 1.2 V and 27 C; writes the trim code to build/trim_code |
-| `make test` | the project's Python tests, the RTL test, and `signoff run` on every configuration in signoff/, which includes the trim test |
-| `make trim-test` | the trim test alone: the production trim with the bench reference scaled by -8 % and +8 % |
+| `make test` | the Python tests, the RTL test, the PSP build check and `signoff run` on every configuration in signoff/ |
+| `make core-gds` | draws build/layout/imtick_core.gds from layout/imtick_core.py |
+| `make core-layout` | draws the core, runs its sign-off (signoff/core.toml), extracts it, and converts 250 nA at tt_1v20_27c after the trim |
+| `make tolerance` | the five accuracy inputs at the CI setting and at reltol 1e-6, every corner; writes doc/records/tolerance.rst |
+| `make sweep CORNER=...` | 18 inputs from 2 to 499 nA after the production trim; writes doc/records/sweep_CORNER.rst |
+| `make speed` | one conversion at each corner at the first circuit's setting and at the CI setting side by side; writes doc/records/speed.rst |
+| `make oneshot-tolerance` | the one-shot deck at both settings, every corner; writes doc/records/oneshot_tolerance.rst |
+| `make psp-check` | the project's PSP 103 build with voltage limiting against the kit's build |
+| `make trim-test` | the production trim with the bench reference scaled by -8 % and +8 % |
 | `make rtl-test` | the RTL test of the control logic in Icarus Verilog |
-| `make logic` | builds the cosimulation library and the gate netlist of the control logic |
+| `make logic`, `make osdi` | the cosimulation library and gate netlist of the logic; the limited PSP build |
 
-`make sim` runs five conversions (four for the trim, one at the corner), 21 minutes of CPU on one thread. At the defaults it printed trim code 16 and code 514 (+2.00 LSB, 26 cycles) on 2026-12-19 (schematic).
-
-`make core-layout`, `make ramp` and `make datasheet` are not built yet and say so.
-
-The corners are tt_1v20_27c, ss_1v08_0c and ff_1v32_70c. `make sim` stops with a message for any other corner, and for a current that is not a number from 0 to 2u.
+`make ramp` and `make datasheet` are not built yet and say so. The corners are tt_1v20_27c, ss_1v08_0c and ff_1v32_70c. `make sim` stops with a message for any other corner, and for a current that is not a number from 0 to 2u.
 
 ## 4. Verification
 
-CI (`.ci/run`) installs what it needs and runs `make test`. The sign-off configuration is signoff/imtick.toml, which includes the locked limits. What is not met yet stands in signoff/pending with its reason and best figure.
+CI (`.ci/run`) installs what it needs and runs `make test`. Two configurations are signed off. signoff/imtick.toml judges the whole converter and its blocks against the locked limits, with imtick_core from its layout, extracted with capacitance only, and the bias, reference and one-shots as hand-written SPICE. signoff/core.toml signs off the drawn core alone: DRC, LVS, extraction and the comparator delay on the extracted core. What is not met yet stands in signoff/pending with its reason and best figure.
 
-Each conversion of the whole converter is a batch ngspice run of its own, because the cosimulated logic cannot run a second transient in one ngspice session. Every run of a bench reads the same header and seed, so a mismatch sample draws the same devices through the trim at 1.2 V and 27 C and the conversions at the corner, and the bench checks that the bias point repeats within 10 uV. The simulator runs at reltol = 1e-5: at 1e-4 and 1e-3 the whole-converter transient stalls with "Timestep too small" (failure note on the simulator stall).
+Each conversion of the whole converter is a batch ngspice run of its own, because the cosimulated logic cannot run a second transient in one ngspice session. Every run of a bench reads the same header and seed, so a mismatch sample draws the same devices through the trim at 1.2 V and 27 C and the conversions at the corner, and the bench checks that the bias point repeats within 10 uV.
 
-The CPU time of each bench, on one thread, is listed in the table below. The command benches' figures are the CPU time that they printed (cpu_s) in the CI run of 2026-12-19 on commit fdd8daf, eight ngspice runs at once on 8 cores; the decks are timed from the start and end of their run files in the same run. The trim test also ran alone (`make trim-test`, 1930 s).
+The simulator runs gear integration at reltol 1e-4 ([spice] options), and the whole-converter decks set xtrtol 3, because XSPICE devices otherwise cut the step-control factor to 1 at every logic edge. The one-shot and bow decks tighten chgtol to 1e-15, where the kit's PSP build stalled them at the default. The kit's PSP 103 has no voltage limiting, and about one conversion in five stalls with it ("Timestep too small"). A stalled conversion is repeated with xtrtol at its default, then with chgtol 1e-15, then at reltol 1e-5, and each bench prints how many repeats it needed (spice_retries). The project's own build with limiting (`make osdi`) cannot serve sign-off, which loads the kit's build first, and it does not give the kit build's codes (pending rows psp_osdi_ignored and psp_limited_build, failure note on the simulator stall).
 
-| bench | runs | CPU for one corner or sample |
-|---|---|---|
-| convert | 5 conversions | 1270 to 1280 s |
-| accuracy | 9 conversions | 2000 to 2330 s (11 runs: 3 corners, 8 samples) |
-| latency | 8 conversions | 1600 to 1780 s |
-| trim | 6 conversions | 1330 to 1380 s |
-| trim_range | 2 processes of 4 conversions | 1830 s in all |
-| power | 1 whole frame and 8 us of the logic on kit cells | 560 s |
-| comparator | deck | about 80 s |
-| comparator_noise | deck | about 2 s |
-| steering, reference, oneshot | decks | about 17 s, 4 s, 80 to 100 s |
+The bench reference that draws Iref out of the IREF pin is a cascoded sink modelled as 10 Gohm, because the pin moves with the supply and a sink of 1 Gohm moved Iref by 0.1 % for a 0.12 V step, which the reference drift row would read as the block's own drift (failure note on the reference drift). The bias node VBP carries about 20 pF of mirror gate, and from a transient start it was still settling 8 us later (failure note on the simulator stall), so every bench starts from the DC operating point.
 
-A conversion costs 220 to 260 s of CPU, against 40 s in the CPU budget of the architecture (section 4, Budgets), because reltol = 1e-5 is needed to get past the regenerative edges (see the failure note on the simulator stall). The whole CI run took 92 minutes on 8 cores (667 minutes of CPU), against the aim of 30 minutes; this stands in signoff/pending.
+The CPU time of the command benches in that CI run, on one thread for each ngspice run, is given in the following table. The decks took from under a minute (steering) to about 7 minutes (the bow deck, at chgtol 1e-15) in the `signoff sim` runs of the same day. The whole run took 91 minutes on 8 cores, against the 45-minute target (pending row conversion_cpu).
+
+| bench | runs | conversions a run | CPU a run (s) | repeats after a stall |
+|---|---|---|---|---|
+| accuracy | 19 | 9 to 11 | 922 to 2349 | 50 |
+| convert | 3 | 5 | 486 to 539 | 2 |
+| latency | 3 | 8 | 737 to 787 | 2 |
+| power | 1 | 1 and the logic on kit cells | 276 | 0 |
+| trim | 3 | 6 | 620 to 668 | 1 |
+| trim_range | 1 | two processes of four or more | 2124 | 0 |
