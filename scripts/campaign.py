@@ -167,6 +167,8 @@ def number(value, digits=2):
 def failure_text(error):
     """One line for a conversion that could not be made."""
     text = str(error).strip().splitlines()[0] if str(error).strip() else type(error).__name__
+    # run folders are named from the project's root, so the record holds no machine path
+    text = text.replace(f"{converter.ROOT}/", "")
     return text[:160].replace("|", "/")
 
 
