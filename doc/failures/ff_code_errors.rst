@@ -17,11 +17,19 @@ was 6.00 LSB (sample 5, -6 at 375 nA), at the limit.
 
 Cause
 -----
-Not analysed yet. The errors are single inputs of several LSB on otherwise
-good dies, not gain or offset, and the comparator's delay spread under
-mismatch (83.8 ns at 3 sigma against the 50 ns of its timing budget, pending
-row comp_delay_mismatch) is the first thing to look at. The waveforms of both
-runs were not saved.
+Not found yet. The errors are single inputs of several LSB on otherwise good
+dies, not gain or offset. The waveforms of the CI runs were not saved.
+
+A scratch conversion of 221.1 nA at trim code 16 on the nominal extracted
+core at ff_1v32_70c (kit PSP build, CI setting, node voltages saved) read
+460, +7.19 LSB, so the latency case repeats outside sign-off. In 15 of its 17
+armed phases the comparator fired 50.2 to 51.2 ns after the capacitors
+crossed, and in two (VT of the first iteration and X2 of the sixth) it fired
+after 24.9 and 24.6 ns. An early decision of 25 ns in one phase does not
+cancel between the iterations. The charge that each ramp took to reach the
+held capacitor was within the 5 to 14 ns of Iref time of the other phases,
+so the capacitors and the steering did not cause it. Why the comparator
+decided early in those two phases was not looked into.
 
 Fix
 ---
