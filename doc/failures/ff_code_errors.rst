@@ -28,9 +28,20 @@ crossed, and in two (VT of the first iteration and X2 of the sixth) it fired
 after 24.9 and 24.6 ns. An early decision of 25 ns in one phase does not
 cancel between the iterations. The charge that each ramp took to reach the
 held capacitor was within the 5 to 14 ns of Iref time of the other phases,
-so the capacitors and the steering did not cause it. Why the comparator
-decided early in those two phases was not looked into.
+so the capacitors and the steering did not cause it.
+
+The same deck with xtrtol at its XSPICE default, and otherwise the CI
+setting, read 454 (+1.19 LSB), and every one of its 17 delays lay between
+50.4 and 51.5 ns (scratch run, 189 s of CPU against 123 s). The early
+decisions therefore come from the loose step control that xtrtol 3 allows
+near the logic edges, not from the circuit. The mismatch sample was not run
+again.
 
 Fix
 ---
-None yet. Both rows stand in signoff/pending with their figures.
+None yet. Both rows stand in signoff/pending with their figures. Dropping
+xtrtol 3 would cost about half as much CPU again on every conversion, and
+the tolerance record, whose five inputs agreed with reltol 1e-6 within 1 LSB,
+did not catch it, so the setting needs a wider comparison than those five
+inputs.
+
