@@ -214,6 +214,9 @@ class Converter:
     # conversion's time points at its logic edges. xtrtol 3 kept the codes of
     # reltol 1e-6 and took 136 s a conversion on the extracted core against
     # 220 s; xtrtol 7 moved them by 2 LSB. None leaves the XSPICE default.
+    # At ff_1v32_70c it let the comparator decide 25 ns early in one latency
+    # input (+7.19 LSB against +1.19 at the default; failure note on the code
+    # errors at ff_1v32_70c).
     XTRTOL = 3
     # The kit's PSP 103 has no voltage limiting, and at reltol 1e-4 one conversion
     # in five stalled with it (failure note on the simulator stall). Sign-off loads
