@@ -39,16 +39,21 @@ def case(factor):
 
 def judge(factor, result):
     """Misses of one case: the clamp flag must match the estimate, the code kept
-    must be the one nearest the target of those converted after the estimate,
-    and an unclamped code must leave at most half a step and one LSB at the
-    trim current. The trim may walk past the estimate's neighbours, so the code
-    need not be next to the estimate."""
+    must lie within the trim's walk of the estimate's nearest code and be the
+    one nearest the target of the codes converted there, and an unclamped code
+    must leave at most half a step and one LSB at the trim current."""
     misses = []
     if result.clamped != (not 0 <= result.estimate <= 31):
         misses.append(f"clamp flag {result.clamped} with estimate {result.estimate:.2f}")
     target = converter.ideal_code(trim.TRIM_CURRENT)
-    tried = {code: value for code, value in result.codes.items() if code not in (trim.LOW, trim.HIGH)}
-    if abs(result.codes[result.code] - target) > min(abs(value - target) for value in tried.values()):
+    nearest = min(max(round(result.estimate), 0), 31)
+    reach = 1 + trim.WALK
+    if abs(result.code - nearest) > reach:
+        misses.append(f"code {result.code} is more than {reach} codes from the estimate {result.estimate:.2f}")
+    tried = {code: value for code, value in result.codes.items() if abs(code - nearest) <= reach}
+    if nearest not in tried:
+        misses.append(f"the estimate's nearest code {nearest} was not converted")
+    elif abs(result.codes[result.code] - target) > min(abs(value - target) for value in tried.values()):
         misses.append(f"code {result.code} is not the nearest of {tried}")
     error = result.codes[result.code] - target
     if not result.clamped and abs(error) > target * STEP_PCT / 200 + 1:

@@ -298,5 +298,7 @@ class TrimRangeJudge(unittest.TestCase):
         self.assertEqual(len(self.judge(1.0, trim.Trim(2, True, 1.6, {2: 820}))), 1)
         self.assertEqual(len(self.judge(1.0, trim.Trim(31, False, 33.0, {31: 819}))), 1)
         self.assertEqual(len(self.judge(1.0, trim.Trim(2, False, 1.6, {2: 822, 1: 820}))), 1)
+        self.assertEqual(len(self.judge(1.0, trim.Trim(9, False, 1.6, {2: 830, 9: 819}))), 1)
+        self.assertEqual(len(self.judge(1.0, trim.Trim(3, False, 1.6, {3: 819}))), 1)
         self.assertEqual(len(self.judge(1.0, trim.Trim(2, False, 1.6, {2: 825}))), 1)
         self.assertEqual(len(self.judge(1.0, trim.Trim(2, False, 1.6, {2: 813}))), 1)
