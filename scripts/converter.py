@@ -209,22 +209,28 @@ class Converter:
     and a line goes to progress as each one ends."""
 
     SAVED = ["valid", *(f"dout{weight}" for weight in range(BITS)), "i(vdda)", "xdut.event_b", "xdut.ped_b", "xdut.vbn"]
-    LARGEST_STEP = "20n"
+    # The comparator decides about 50 ns after the crossing, and with xtrtol 3
+    # the step control lets that decision fall inside the largest step. With
+    # steps of up to 20 ns it fired 25 ns early in some phases, which read 6 to
+    # 7 LSB off at ff_1v32_70c; at 10 ns the worst phase seen was 11 ns early,
+    # at 8 ns 6.5 ns, and at 8 ns the decks of the three misses gave the codes
+    # of the default xtrtol or within 1 LSB of the ideal (failure note on the
+    # code errors at ff_1v32_70c).
+    LARGEST_STEP = "8n"
     # XSPICE devices cut trtol to 1 unless xtrtol is set, which put most of a
     # conversion's time points at its logic edges. xtrtol 3 kept the codes of
-    # reltol 1e-6 and took 136 s a conversion on the extracted core against
-    # 220 s; xtrtol 7 moved them by 2 LSB. None leaves the XSPICE default.
-    # At ff_1v32_70c it let the comparator decide 25 ns early in one latency
-    # input (+7.19 LSB against +1.19 at the default; failure note on the code
-    # errors at ff_1v32_70c).
+    # reltol 1e-6 at the five accuracy inputs and took 136 s a conversion on the
+    # extracted core against 220 s; xtrtol 7 moved them by 2 LSB. None leaves
+    # the XSPICE default.
     XTRTOL = 3
     # The kit's PSP 103 has no voltage limiting, and at reltol 1e-4 one conversion
     # in five stalled with it (failure note on the simulator stall). Sign-off loads
     # the kit's build ahead of the project's, so a run that uses it repeats a
     # stalled conversion at tighter step control, which moves every time point.
-    # On the extracted core one conversion stalled at largest steps of 20, 13
-    # and 7 ns, and passed with each of these with equal codes.
-    KIT_RETRIES = ({"xtrtol": None}, {"options": "chgtol=1e-15"}, {"options": "reltol=1e-5"})
+    # A stall falls at one time point, most often as the comparator decides, so
+    # the first repeat only moves the time points, by a smaller largest step, at
+    # the cost of a normal conversion; the later ones tighten the step control.
+    KIT_RETRIES = ({"largest_step": "6n"}, {"xtrtol": None}, {"options": "chgtol=1e-15"})
 
     def __init__(self, folder, header, netlist, log=None, jobs=1, progress=None, psp=None, slots=None):
         self.folder = pathlib.Path(folder).resolve()
@@ -281,7 +287,7 @@ class Converter:
             f"option temp={self.temp}",
             *([f"option {retry['options']}"] if "options" in retry else []),
             *halt,
-            f"tran {self.LARGEST_STEP} {stop}",
+            f"tran {retry.get('largest_step', self.LARGEST_STEP)} {stop}",
             "wrdata run.txt " + " ".join(self.SAVED),
             ".endc",
             ".end", ""])

@@ -3,8 +3,8 @@
 # tolerance.py  accuracy codes at the CI tolerance and at reltol 1e-6
 # ------------------------------------------------------------------------------
 """make tolerance: at each corner, the production trim at the CI setting, then
-the five accuracy inputs at the CI setting and at reltol 1e-6 with the default
-chgtol, on transistors. The codes of the two settings must agree within 1 LSB.
+the five accuracy inputs and two latency inputs at the CI setting and at reltol
+1e-6 with the default chgtol, on transistors. The codes of the two settings must agree within 1 LSB.
 The result, misses too, is written to doc/records/tolerance.rst."""
 
 import argparse
@@ -18,6 +18,11 @@ import campaign
 import converter
 
 TARGET_LSB = 1
+# The five accuracy inputs alone agreed within 1 LSB at a setting that read
+# 221.1 nA 6 LSB off at ff_1v32_70c, so the comparison also takes the two
+# inputs of the latency bench at that corner (failure note on the code errors
+# at ff_1v32_70c).
+CURRENTS = tuple(sorted(benches.ACCURACY_CURRENTS + (221.1e-9, 345.9e-9)))
 
 
 # ---------------------------------------------------------------- comparison
@@ -61,7 +66,7 @@ def corner_run(pool, corner, settings):
         return error, {}
     for bench in benches_at.values():
         bench.conditions(corner.vdd, corner.temp)
-    keys = [(name, current) for current in benches.ACCURACY_CURRENTS for name in settings]
+    keys = [(name, current) for current in CURRENTS for name in settings]
     done = converter.convert_together([(benches_at[name], current, found.code) for name, current in keys],
                                       pool.jobs, keep_failures=True)
     return found, dict(zip(keys, done))
@@ -69,7 +74,7 @@ def corner_run(pool, corner, settings):
 
 def codes(results, name):
     """{current: code, or None where the conversion failed} of one setting."""
-    return {current: getattr(results.get((name, current)), "code", None) for current in benches.ACCURACY_CURRENTS}
+    return {current: getattr(results.get((name, current)), "code", None) for current in CURRENTS}
 
 
 def cell(results, name, current, field):
@@ -95,7 +100,7 @@ def record(run, settings, outcomes, core=None):
                  cell(results, "CI", current, "code"), cell(results, "tight", current, "code"),
                  "n/a" if differences[current] is None else f"{differences[current]:+d}",
                  cell(results, "CI", current, "cpu"), cell(results, "tight", current, "cpu")]
-                for current in benches.ACCURACY_CURRENTS]
+                for current in CURRENTS]
         sections += [title, "-" * len(title), "",
                      f"The table gives the codes at {corner} after the trim (code {found.code}, estimate "
                      f"{found.estimate:.2f}).", "",

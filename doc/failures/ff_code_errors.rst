@@ -37,11 +37,105 @@ decisions therefore come from the loose step control that xtrtol 3 allows
 near the logic edges, not from the circuit. The mismatch sample was not run
 again.
 
+Cause, continued
+----------------
+The early phases lie where the step control let the comparator's decision
+fall inside long steps. In the latency deck at xtrtol 3 the steps were the
+largest allowed, 20 ns, through the crossing and for 30 ns after it, and the
+comparator then fired within one step of 12 ns. The comparator decides about
+50 ns after the crossing, so a 20 ns step spans much of its decision.
+
+The decks of the misses were run again from the CI run's own folders (same
+header, mismatch draw and trim code) with only the step control changed, and
+with the capacitor voltages, EN, the event pulse and the comparator output
+saved (scratch runs of 2026-12-20, extracted core, kit's PSP build, up to
+eleven runs at once on eight cores). The third deck is sample 5 at
+tt_1v20_27c, whose -6 LSB at 375 nA set the code_error_mismatch figure of
+that CI run at its limit. The table gives the codes and the comparator delays
+of the 17 armed phases. A stalled run gave no code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - xtrtol
+     - largest step
+     - code
+     - delays (ns)
+   * - latency, 221.1 nA, ff_1v32_70c
+     - 3
+     - 20 ns
+     - 459 (+6.2 LSB)
+     - two of 24.9 and 25.1, the others 49.6 to 51.2
+   * - latency, 221.1 nA, ff_1v32_70c
+     - 3
+     - 10 ns
+     - 454 (+1.2 LSB)
+     - 50.1 to 51.1
+   * - latency, 221.1 nA, ff_1v32_70c
+     - 3
+     - 8 ns and 5 ns
+     - stalled at 20.1 and 8.1 us
+     - n/a
+   * - latency, 221.1 nA, ff_1v32_70c
+     - 3
+     - 6 ns
+     - 454 (+1.2 LSB)
+     - 50.2 to 51.3
+   * - latency, 221.1 nA, ff_1v32_70c
+     - XSPICE default
+     - 20 ns
+     - 454 (+1.2 LSB)
+     - 50.4 to 51.5
+   * - sample 4, 480 nA, ff_1v32_70c
+     - 3
+     - 20 ns
+     - 977 (-6.0 LSB)
+     - four of 25.4 to 29.1, the others 44.3 to 51.9
+   * - sample 4, 480 nA, ff_1v32_70c
+     - 3
+     - 10 ns
+     - stalled at 11.2 us
+     - n/a
+   * - sample 4, 480 nA, ff_1v32_70c
+     - 3
+     - 9, 8 and 5 ns
+     - 982 (-1.0 LSB) with each
+     - 44.2 to 51.5
+   * - sample 5, 375 nA, tt_1v20_27c
+     - 3
+     - 20 ns
+     - 762 (-6.0 LSB), the CI run
+     - not saved
+   * - sample 5, 375 nA, tt_1v20_27c
+     - 3
+     - 10 ns
+     - stalled at 8.6 us
+     - n/a
+   * - sample 5, 375 nA, tt_1v20_27c
+     - 3
+     - 8 ns
+     - 769 (+1.0 LSB)
+     - 48.8 to 49.9
+
+The delays on sample 4 alternate between about 45 and 51 ns because its
+comparator offset takes a sign in each direction of DIR.
+
+The size of the early decision follows the largest step. Sixteen further
+decks of the same CI run at all three corners, each of which had stalled
+there and been repeated at the default xtrtol, were run at 10 ns, and the
+five that stalled and sample 4 at 480 nA at 8 ns. The worst phase of a run
+lay up to 11.6 ns below the median of its direction at 10 ns (11 decks that
+ran), and up to 6.8 ns below at 8 ns (8 decks that ran, among them the two of
+11.6 and 10.7 ns at 10 ns, 125 nA on samples 3 and 4 at ff_1v32_70c, which
+lay within 0.8 ns at 8 ns). Every deck that ran gave the code of its CI
+repeat, or in one case 1 LSB from it.
+
 Fix
 ---
-None yet. Both rows stand in signoff/pending with their figures. Dropping
-xtrtol 3 would cost about half as much CPU again on every conversion, and
-the tolerance record, whose five inputs agreed with reltol 1e-6 within 1 LSB,
-did not catch it, so the setting needs a wider comparison than those five
-inputs.
-
+The whole-converter decks now take steps of at most 8 ns (scripts/
+converter.py), with xtrtol 3 as before, and a stall is repeated first at 6 ns
+(failure note on the simulator stall). The tolerance comparison now also
+takes the two latency inputs, 221.1 and 345.9 nA, beside the five accuracy
+inputs, and the tolerance record of 2026-12-20 holds the comparison at this
+setting. The rows are judged again by the CI run that follows the change.

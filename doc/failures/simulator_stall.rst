@@ -128,14 +128,41 @@ every kit build first and then the builds listed in [spice] osdi, and ngspice
 keeps the first of two builds of one model, so the kit's is the one used. A
 scratch build whose Vgs carried a 0.3 V offset, listed in [spice] osdi, left
 every figure of the reference bench unchanged. The sign-off benches therefore
-run the kit's build at the same setting, and a conversion that stalls with it is
+run the kit's build at the same setting, and a conversion that stalls with it was
 repeated with xtrtol at the XSPICE default, then with chgtol 1e-15, then at
-reltol 1e-5. Only runs that load the kit's build first repeat, and the benches
+reltol 1e-5, until the change in the next section. Only runs that load the kit's build first repeat, and the benches
 print how many repeats they needed. Largest steps of 13 ns and 7 ns were the
 first repeats, until a conversion on the extracted core (400 nA, trim code 16,
 tt_1v20_27c, the sweep run of 2026-12-19) stalled at 13.0, 14.1 and 13.6 us
 with largest steps of 20, 13 and 7 ns. The same deck passed with each of the
 three repeats above and gave code 820 with every one (scratch runs).
+
+Where the stalls fall on the extracted core
+-------------------------------------------
+In the CI run of 2026-12-19 (commit a20f3a5, largest step 20 ns) 53 of 236
+first conversions of the command benches stalled: 48 of 178 in the accuracy
+bench, whose mismatch samples at ff_1v32_70c stalled in 2 to 5 of their 9
+conversions, 2 of 24 in the latency bench, 2 of 15 in the convert bench and 1
+of 18 in the trim bench. Every stall ended at the same smallest step, 2.5e-20 s,
+and 62 of the 65 stall messages of that run name no node ("cause
+unrecorded"); the other three name vdda. The saved vectors of stalled scratch
+runs (2026-12-20) end as the comparator decides: the supply current rises by
+1 to 2 uA within a few nanoseconds while OUT is still low, about 40 ns after
+the capacitors crossed. One stall fell at the end of an event pulse. From the
+last accepted point every step down to the smallest failed, and itl4 at 40 in
+place of 10 stalled at the same time point, so more Newton iterations do not
+help there. Largest steps of 10 ns stalled 5 of 16 decks that had stalled
+in CI and 2 of 3 that had not; 5 of 6 of them then passed at 8 ns, and the
+sixth (400 nA, trim code 16, sample 4 at ff_1v32_70c, at 1.2 V and 27 C)
+stalled at 20, 10 and 8 ns.
+
+Since a stall hangs on where the time points fall, the first repeat is now a
+conversion at a largest step of 8 ns in place of 10 ns, which costs about as
+much as the first try, where a repeat at the XSPICE default of xtrtol cost
+about half as much again. The second and third repeats are the default
+xtrtol and chgtol 1e-15 as before. The codes of the repeated decks equalled
+those of the CI repeats at the default xtrtol, or lay 1 LSB from them in one of
+five (scratch runs). Its cause at the comparator's decision is not found.
 
 The project's own runs load the kit's build as well. With the drawn core
 extracted, the limited build failed the operating point of the whole

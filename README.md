@@ -82,7 +82,7 @@ The recorded runs are too long for CI and stand in doc/records/, each written by
 
 | record | run | result |
 |---|---|---|
-| tolerance.rst, tolerance_tt_1v20_27c.rst | the five accuracy inputs after the trim, at the CI setting and at reltol 1e-6 | equal codes at tt_1v20_27c and ss_1v08_0c, 1 LSB apart at 480 nA at ff_1v32_70c, against the 1 LSB target (met); tt_1v20_27c was run again alone (`python3 scripts/tolerance.py --corner tt_1v20_27c`, whose record names `make tolerance`), because its trim had stalled three times under the repeats of the time |
+| tolerance.rst | the five accuracy inputs and the two latency inputs (221.1 and 345.9 nA) after the trim, at the CI setting and at reltol 1e-6 (2026-12-20, largest step 8 ns) | equal codes at all 21 inputs but 10 nA at ss_1v08_0c, 1 LSB apart, against the 1 LSB target (met at every corner) |
 | sweep_tt_1v20_27c.rst, sweep_ss_1v08_0c.rst, sweep_ff_1v32_70c.rst | 18 inputs from 2 to 499 nA after the production trim (code 16 at each corner) | -0.10 to +1.92 LSB at tt_1v20_27c, -0.10 to +2.44 LSB at ss_1v08_0c, -2.08 to +1.44 LSB at ff_1v32_70c |
 | speed.rst | 250 nA at trim code 16 at each corner, the first circuit's setting (reltol 1e-5) and the CI setting side by side | 309 to 331 s and 130 to 135 s of CPU a conversion, 245 s at ff_1v32_70c where the CI run stalled once and was repeated; code 513 in all six, against the 60 s target (missed) |
 | oneshot_tolerance.rst | the one-shot deck at both settings (schematic one-shot) | no figure moved by more than 0.034 ns |
@@ -120,7 +120,7 @@ CI (`.ci/run`) installs what it needs and runs `make test`. Two configurations a
 
 Each conversion of the whole converter is a batch ngspice run of its own, because the cosimulated logic cannot run a second transient in one ngspice session. Every run of a bench reads the same header and seed, so a mismatch sample draws the same devices through the trim at 1.2 V and 27 C and the conversions at the corner, and the bench checks that the bias point repeats within 10 uV.
 
-The simulator runs gear integration at reltol 1e-4 ([spice] options), and the whole-converter decks set xtrtol 3, because XSPICE devices otherwise cut the step-control factor to 1 at every logic edge. It is not robust everywhere: at ff_1v32_70c it let the comparator decide 25 ns early in two phases of one latency input, which read +7.19 LSB against +1.19 LSB at the default xtrtol (scratch runs on the extracted core), and that is the latency_code_error miss (failure note on the code errors at ff_1v32_70c). The one-shot and bow decks tighten chgtol to 1e-15, where the kit's PSP build stalled them at the default. The kit's PSP 103 has no voltage limiting, and about one conversion in five stalls with it ("Timestep too small"). A stalled conversion is repeated with xtrtol at its default, then with chgtol 1e-15, then at reltol 1e-5, and each bench prints how many repeats it needed (spice_retries). The project's own build with limiting (`make osdi`) cannot serve sign-off, which loads the kit's build first, and it does not give the kit build's codes (pending rows psp_osdi_ignored and psp_limited_build, failure note on the simulator stall).
+The simulator runs gear integration at reltol 1e-4 ([spice] options), and the whole-converter decks set xtrtol 3, because XSPICE devices otherwise cut the step-control factor to 1 at every logic edge, and take steps of at most 8 ns. At steps of up to 20 ns the comparator's decision fell inside single steps: in the CI run of a20f3a5 it fired 25 ns early in some phases, and three rows read 6 to 7 LSB off (latency at 221.1 nA and sample 4 at 480 nA at ff_1v32_70c, sample 5 at 375 nA at tt_1v20_27c). The same decks at 8 ns read +1.2, -1.0 and +1.0 LSB (scratch runs on the extracted core, failure note on the code errors at ff_1v32_70c). The one-shot and bow decks tighten chgtol to 1e-15, where the kit's PSP build stalled them at the default. The kit's PSP 103 has no voltage limiting, and with it about one conversion in five stalls ("Timestep too small"), most often as the comparator decides. A stalled conversion is repeated at a largest step of 6 ns, then with xtrtol at its default, then with chgtol 1e-15, and each bench prints how many repeats it needed (spice_retries). The project's own build with limiting (`make osdi`) cannot serve sign-off, which loads the kit's build first, and it does not give the kit build's codes (pending rows psp_osdi_ignored and psp_limited_build, failure note on the simulator stall).
 
 The bench reference that draws Iref out of the IREF pin is a cascoded sink modelled as 10 Gohm, because the pin moves with the supply and a sink of 1 Gohm moved Iref by 0.1 % for a 0.12 V step, which the reference drift row would read as the block's own drift (failure note on the reference drift). The bias node VBP carries about 20 pF of mirror gate, and from a transient start it was still settling 8 us later (failure note on the simulator stall), so every bench starts from the DC operating point.
 
