@@ -212,10 +212,10 @@ class Converter:
     # The comparator decides about 50 ns after the crossing, and with xtrtol 3
     # the step control lets that decision fall inside the largest step. With
     # steps of up to 20 ns it fired 25 ns early in some phases, which read 6 to
-    # 7 LSB off at ff_1v32_70c; at 10 ns the worst phase seen was 11 ns early,
-    # at 8 ns 6.5 ns, and at 8 ns the decks of the three misses gave the codes
-    # of the default xtrtol or within 1 LSB of the ideal (failure note on the
-    # code errors at ff_1v32_70c).
+    # 7 LSB off at ff_1v32_70c; at 10 ns the worst phase seen was 11.6 ns early
+    # and at 8 ns 6.8 ns. At 8 ns two decks of those misses read -1.0 and +1.0
+    # LSB, and the third stalled and read the default xtrtol's code at 6 ns
+    # (failure note on the code errors at ff_1v32_70c).
     LARGEST_STEP = "8n"
     # XSPICE devices cut trtol to 1 unless xtrtol is set, which put most of a
     # conversion's time points at its logic edges. xtrtol 3 kept the codes of

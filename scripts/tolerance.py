@@ -4,8 +4,9 @@
 # ------------------------------------------------------------------------------
 """make tolerance: at each corner, the production trim at the CI setting, then
 the five accuracy inputs and two latency inputs at the CI setting and at reltol
-1e-6 with the default chgtol, on transistors. The codes of the two settings must agree within 1 LSB.
-The result, misses too, is written to doc/records/tolerance.rst."""
+1e-6 with the default chgtol, on transistors. The codes of the two settings
+must agree within 1 LSB. The result, misses too, is written to
+doc/records/tolerance.rst."""
 
 import argparse
 import pathlib

@@ -78,13 +78,13 @@ The converter's rows are listed in the following table, from the CI run of 2026-
 
 In that run the production trim chose code 16 at every corner and 16 or 17 over the mismatch samples. The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, 95 devices and 19 ports matched by LVS, 667.9 fF of wiring extracted, and core_delay 53.73 ns at ss_1v08_0c (extracted). The planted faults were caught: the trim mirror with a bit of the wrong fingers (trim_step) and the capacitor unit left out of its link stack (LVS).
 
-The recorded runs are too long for CI and stand in doc/records/, each written by its generator with the command, date and commit that made it, misses too. The following table gives their results. Every one ran on the extracted core with the kit's PSP build on 2026-12-19, each ngspice run on one thread.
+The recorded runs are too long for CI and stand in doc/records/, each written by its generator with the command, date and commit that made it, misses too. The following table gives their results. Every one ran on the extracted core with the kit's PSP build, each ngspice run on one thread: the tolerance and speed records on 2026-12-20 with the largest step of 8 ns that CI now uses, the sweeps and the one-shot record on 2026-12-19, the sweeps with the earlier largest step of 20 ns.
 
 | record | run | result |
 |---|---|---|
 | tolerance.rst | the five accuracy inputs and the two latency inputs (221.1 and 345.9 nA) after the trim, at the CI setting and at reltol 1e-6 (2026-12-20, largest step 8 ns) | equal codes at all 21 inputs but 10 nA at ss_1v08_0c, 1 LSB apart, against the 1 LSB target (met at every corner) |
 | sweep_tt_1v20_27c.rst, sweep_ss_1v08_0c.rst, sweep_ff_1v32_70c.rst | 18 inputs from 2 to 499 nA after the production trim (code 16 at each corner) | -0.10 to +1.92 LSB at tt_1v20_27c, -0.10 to +2.44 LSB at ss_1v08_0c, -2.08 to +1.44 LSB at ff_1v32_70c |
-| speed.rst | 250 nA at trim code 16 at each corner, the first circuit's setting (reltol 1e-5) and the CI setting side by side | 309 to 331 s and 130 to 135 s of CPU a conversion, 245 s at ff_1v32_70c where the CI run stalled once and was repeated; code 513 in all six, against the 60 s target (missed) |
+| speed.rst | 250 nA at trim code 16 at each corner, the first circuit's setting (reltol 1e-5) and the CI setting side by side (2026-12-20, largest step 8 ns) | 384 to 441 s and 155 to 190 s of CPU a conversion, code 513 in all six, against the 60 s target (missed); the six ran beside `make sim` and `make psp-check`, up to nine ngspice runs on 8 cores, so the figures are higher than alone: the record of 2026-12-19 at 20 ns, two runs at once, gave 309 to 331 s and 130 to 135 s |
 | oneshot_tolerance.rst | the one-shot deck at both settings (schematic one-shot) | no figure moved by more than 0.034 ns |
 
 `make sim` at its defaults printed trim code 16 and code 513 (+1.00 LSB, 28 cycles) in 370 s of wall time and 905 s of CPU in six conversions, four at once (extracted core, 2026-12-19). The trim's conversion at code 16 stalls at the CI setting and is repeated, so the run misses the 5-minute target (pending row make_sim_time).
