@@ -236,14 +236,16 @@ listed in the following table with what the project did about it.
        1, with steps of at most 8 ns, because at 20 ns the comparator's
        decision fell inside single steps and read 6 to 7 LSB off at
        ff_1v32_70c (failure note on the code errors at ff_1v32_70c). A PSP
-       103 build with voltage limiting is built and tested, but sign-off loads the kit's build ahead of it, so every run uses the
-       kit's build, and a conversion that stalls with it is repeated at
-       a smaller largest step first. A conversion on the extracted core costs
+       103 build with voltage limiting is built and tested, but sign-off
+       loads the kit's build ahead of it, so every run uses the kit's build,
+       and a conversion that stalls with it is repeated at a smaller largest
+       step first. A conversion on the extracted core costs
        130 to 190 s of CPU against the 60 s target (speed records of
        2026-12-19 and 2026-12-20, failure note on the simulator stall).
      - ``make tolerance`` (the five accuracy inputs and two latency inputs
        at the CI setting and at reltol 1e-6, every corner, recorded),
-       ``make oneshot-tolerance`` and ``make speed``, recorded. CPU of each bench in the README.
+       ``make oneshot-tolerance`` and ``make speed``, recorded. CPU of each
+       bench in the README.
    * - 19
      - Inputs between the five of the accuracy bench bowed by 5 to 7 LSB,
        because the first comparator's input pair took its gate charge from

@@ -112,17 +112,22 @@ class BiasPoint(unittest.TestCase):
 
 class Codes(unittest.TestCase):
     def test_same_codes(self):
+        # The conversions of both builds run at once, four ngspice runs.
         corner = converter.corners()[CORNER]
-        codes = {}
-        for name, build in BUILDS.items():
-            folder = FOLDER / f"codes_{name}"
-            folder.mkdir(parents=True, exist_ok=True)
-            header = folder / "header.spice"
-            header.write_text(converter.own_header(corner))
-            with open(folder / "ngspice.log", "w") as log:
-                bench = converter.Converter(folder, header, converter.own_netlist(folder), log, jobs=2, psp=build)
-                bench.conditions(corner.vdd, corner.temp)
-                codes[name] = [done.code for done in bench.convert_all([(current, 16) for current in CODE_CURRENTS])]
+        benches = {}
+        with contextlib.ExitStack() as logs:
+            for name, build in BUILDS.items():
+                folder = FOLDER / f"codes_{name}"
+                folder.mkdir(parents=True, exist_ok=True)
+                header = folder / "header.spice"
+                header.write_text(converter.own_header(corner))
+                log = logs.enter_context(open(folder / "ngspice.log", "w"))
+                benches[name] = converter.Converter(folder, header, converter.own_netlist(folder), log, psp=build)
+                benches[name].conditions(corner.vdd, corner.temp)
+            requests = [(benches[name], current, 16) for name in BUILDS for current in CODE_CURRENTS]
+            done = converter.convert_together(requests, len(requests))
+        codes = {name: [one.code for one, (bench, _, _) in zip(done, requests) if bench is benches[name]] for name in BUILDS}
+        for name, bench in benches.items():
             print(f"{name} build: codes {codes[name]} at {[f'{current * 1e9:g} nA' for current in CODE_CURRENTS]}, "
                   f"{bench.retries} repeats after a stall, {bench.cpu:.0f} s CPU", file=sys.stderr)
         with listed_miss(self):

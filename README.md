@@ -31,28 +31,28 @@ Every crossing between the logic and the analog blocks goes through a kit buffer
 
 ## 2. Results
 
-The converter's rows are listed in the following table, from the CI run of 2026-12-19 on a fresh clone of commit a20f3a5 (`.ci/run`, 91 minutes on 8 cores). Every transistor row is judged with imtick_core from its layout, extracted with capacitance only, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The worst value over the corners and samples is given with where it fell, as sign-off printed it. That run ended SIGNOFF FAIL, because code_error_corner_mismatch and latency_code_error missed their 6 LSB limit at ff_1v32_70c and were not yet in signoff/pending. Both stand there now with their figures (failure note on the code errors at ff_1v32_70c), so the same figures give SIGNOFF OPEN; the run with them listed has not been made.
+The converter's rows are listed in the following table, from the CI run of 2026-12-20 on a fresh clone of commit 5743a50 (`.ci/run` with an empty HOME, 102 minutes on 8 cores, exit 0). Every transistor row is judged with imtick_core from its layout, extracted with capacitance only, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The worst value over the corners and samples is given with where it fell, as sign-off printed it. That run ended SIGNOFF OPEN: every row that failed stands in signoff/pending. It was the first at the largest step of 8 ns; in the run before it (2026-12-19, commit a20f3a5, 20 ns) code_error_corner_mismatch read 6.04 LSB, latency_code_error 6.17 LSB and code_error_mismatch 6.00 LSB, from comparator decisions that fell inside single steps (failure note on the code errors at ff_1v32_70c).
 
 | row | worst figure, where | status |
 |---|---|---|
 | convert_typical | 1 LSB (at most 6) at tt_1v20_27c | met |
 | convert | 1 LSB (at most 6) at tt_1v20_27c; 3 values from 1 to 1 | met |
-| code_error | 1.96 LSB (at most 6) at tt_1v20_27c; 3 values from 1.96 to 1.96 | met |
-| code_error_mismatch | 6 LSB (at most 6) at tt_1v20_27c sample 5; 8 values from 1 to 6 | met |
+| code_error | 1.96 LSB (at most 6) at tt_1v20_27c; 3 values from 1 to 1.96 | met |
+| code_error_mismatch | 2 LSB (at most 6) at tt_1v20_27c sample 1; 8 values from 0.52 to 2 | met |
 | conversion_cycles | 28 cycles (at most 36) at tt_1v20_27c; 3 values from 28 to 28 | met |
 | fs_error | 1.96 LSB (at most 4) at tt_1v20_27c temp=27 vdd=1.2; 3 values from 0.96 to 1.96 | met |
 | comp_delay | 53.7277 ns (at most 60) at ss_1v08_0c; 3 values from 50.994 to 53.728 | met |
 | comp_noise | 81.5136 uV rms (at most 100) at ff_1v32_70c; 3 values from 70.828 to 81.514 | met |
-| power | 11.9625 uW (at most 16) at tt_1v20_27c | met |
+| power | 11.9819 uW (at most 16) at tt_1v20_27c | met |
 | inl | there is no [[bench]] named model yet | not built, pending |
-| model_agreement | 3 of 3 runs gave no value: at tt_1v20_27c, no line 'model_error_lsb = number' was printed (only: trim_code, trim_clamped, trim_estimate, code_10n, error_10n_lsb, code_125n, error_125n_lsb, code_250n and 10 more) | not built, pending |
+| model_agreement | 3 of 3 runs gave no value: at tt_1v20_27c, no line 'model_error_lsb = number' was printed (only: trim_code, trim_clamped, trim_estimate, code_10n, error_10n_lsb, code_125n, error_125n_lsb, code_250n and 10 more); see build/signoff/imtick/spec/accuracy/tt_1v20_27c/command.log | not built, pending |
 | logic_bench | there is no [[bench]] named logic yet | not built, pending |
 | logic_reset | there is no [[bench]] named logic_reset yet | not built, pending |
 | flow_setup | there is no [[bench]] named flow yet | not built, pending |
 | flow_hold | there is no [[bench]] named flow yet | not built, pending |
 | flow_route | there is no [[bench]] named flow yet | not built, pending |
-| code_error_corner_mismatch | 6.04 LSB (at most 6) at ff_1v32_70c sample 4; 8 values from 1 to 6.04, 1 outside | missed, pending |
-| latency_code_error | 6.17222 LSB (at most 6) at ff_1v32_70c; 3 values from 1.3521 to 6.1722, 1 outside | missed, pending |
+| code_error_corner_mismatch | 2.04 LSB (at most 6) at ss_1v08_0c sample 4; 8 values from 1 to 2.04 | met |
+| latency_code_error | 1.71124 LSB (at most 6) at ss_1v08_0c; 3 values from 1.1919 to 1.7112 | met |
 | overrange_code | 0 codes (at most 0) at tt_1v20_27c; 3 values from 0 to 0 | met |
 | trim_range | 0 (at most 0) at tt_1v20_27c | met |
 | comp_delay_mismatch | 83.77219 ns (at most 50) at ss_1v08_0c, 3sigma of 16 samples; 2 values from 28.794 to 83.772, 1 outside | missed, pending |
@@ -73,10 +73,10 @@ The converter's rows are listed in the following table, from the CI run of 2026-
 | oneshot_held | 1 pulses (at most 1) at tt_1v20_27c; 3 values from 1 to 1 | met |
 | oneshot_missing | 0 pulses (at most 0) at tt_1v20_27c; 3 values from 0 to 0 | met |
 | fs_error_untrimmed (reported) | 1.96 LSB at tt_1v20_27c, 27 C, 1.2 V; 0.96 to 1.96 LSB | reported |
-| power_stretch (stretch) | 11.96 uW (at most 8) at tt_1v20_27c | missed (stretch) |
+| power_stretch (stretch) | 11.98 uW (at most 8) at tt_1v20_27c | missed (stretch) |
 | dnl (stretch) | the model is not built yet | not built |
 
-In that run the production trim chose code 16 at every corner and 16 or 17 over the mismatch samples. The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, 95 devices and 19 ports matched by LVS, 667.9 fF of wiring extracted, and core_delay 53.73 ns at ss_1v08_0c (extracted). The planted faults were caught: the trim mirror with a bit of the wrong fingers (trim_step) and the capacitor unit left out of its link stack (LVS).
+In that run the production trim chose code 16 at every corner and over the mismatch samples, but code 17 on tt_1v20_27c sample 5. The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, 95 devices and 19 ports matched by LVS, 667.9 fF of wiring extracted, and core_delay 53.73 ns at ss_1v08_0c (extracted). The planted faults were caught: the trim mirror with a bit of the wrong fingers (trim_step) and the capacitor unit left out of its link stack (LVS).
 
 The recorded runs are too long for CI and stand in doc/records/, each written by its generator with the command, date and commit that made it, misses too. The following table gives their results. Every one ran on the extracted core with the kit's PSP build, each ngspice run on one thread: the tolerance and speed records on 2026-12-20 with the largest step of 8 ns that CI now uses, the sweeps and the one-shot record on 2026-12-19, the sweeps with the earlier largest step of 20 ns.
 
@@ -87,7 +87,7 @@ The recorded runs are too long for CI and stand in doc/records/, each written by
 | speed.rst | 250 nA at trim code 16 at each corner, the first circuit's setting (reltol 1e-5) and the CI setting side by side (2026-12-20, largest step 8 ns) | 384 to 441 s and 155 to 190 s of CPU a conversion, code 513 in all six, against the 60 s target (missed); the six ran beside `make sim` and `make psp-check`, up to nine ngspice runs on 8 cores, so the figures are higher than alone: the record of 2026-12-19 at 20 ns, two runs at once, gave 309 to 331 s and 130 to 135 s |
 | oneshot_tolerance.rst | the one-shot deck at both settings (schematic one-shot) | no figure moved by more than 0.034 ns |
 
-`make sim` at its defaults printed trim code 16 and code 513 (+1.00 LSB, 28 cycles) in 370 s of wall time and 905 s of CPU in six conversions, four at once (extracted core, 2026-12-19). The trim's conversion at code 16 stalls at the CI setting and is repeated, so the run misses the 5-minute target (pending row make_sim_time).
+`make sim` at its defaults printed trim code 16 and code 513 (+1.00 LSB, 28 cycles) in 528 s of wall time and 1244 s of CPU in six conversions, four at once (extracted core, 2026-12-20, largest step 8 ns, beside `make speed` and `make psp-check` on the same 8 cores). The trim converts at codes 8 and 24, then at the two codes nearest its estimate together with the frame at both, and a round ends when all its conversions have; the frame at code 17, which the trim did not choose, stalled and was repeated, so the run missed the 5-minute target (pending row make_sim_time).
 
 ## 3. Use
 
@@ -124,13 +124,13 @@ The simulator runs gear integration at reltol 1e-4 ([spice] options), and the wh
 
 The bench reference that draws Iref out of the IREF pin is a cascoded sink modelled as 10 Gohm, because the pin moves with the supply and a sink of 1 Gohm moved Iref by 0.1 % for a 0.12 V step, which the reference drift row would read as the block's own drift (failure note on the reference drift). The bias node VBP carries about 20 pF of mirror gate, and from a transient start it was still settling 8 us later (failure note on the simulator stall), so every bench starts from the DC operating point.
 
-The CPU time of the command benches in that CI run, on one thread for each ngspice run, is given in the following table. The decks took from under a minute (steering) to about 7 minutes (the bow deck, at chgtol 1e-15) in the `signoff sim` runs of the same day. The whole run took 91 minutes on 8 cores, against the 45-minute target (pending row conversion_cpu).
+The CPU time of the command benches in that CI run, on one thread for each ngspice run, is given in the following table. The decks took from under a minute (steering) to about 7 minutes (the bow deck, at chgtol 1e-15) in the `signoff sim` runs of 2026-12-19. The command benches took 40,121 s of CPU over 231 conversions and 60 repeats after a stall, 174 s a conversion, against 36,457 s and 154 s in the run of a20f3a5 at the largest step of 20 ns; the same deck (10 nA at tt_1v20_27c) took 12,338 time points at 8 ns against 11,174 at 20 ns. The whole run took 102 minutes on 8 cores, against the 45-minute target (pending row conversion_cpu). Scratch conversions at the lowest priority ran beside it for its first 93 minutes and took the cores that it left idle, chiefly in its first 13 minutes, while the PSP build check and the core's sign-off ran.
 
 | bench | runs | conversions a run | CPU a run (s) | repeats after a stall |
 |---|---|---|---|---|
-| accuracy | 19 | 9 to 11 | 922 to 2349 | 50 |
-| convert | 3 | 5 | 486 to 539 | 2 |
-| latency | 3 | 8 | 737 to 787 | 2 |
-| power | 1 | 1 and the logic on kit cells | 276 | 0 |
-| trim | 3 | 6 | 620 to 668 | 1 |
-| trim_range | 1 | two processes of four or more | 2124 | 0 |
+| accuracy | 19 | 9 to 10 | 980 to 2253 | 53 |
+| convert | 3 | 5 | 942 to 1220 | 2 |
+| latency | 3 | 8 | 1041 to 1367 | 3 |
+| power | 1 | 1 and the logic on kit cells | 445 | 0 |
+| trim | 3 | 6 | 855 to 1128 | 2 |
+| trim_range | 1 | two processes of four or more | 865 | 0 |
