@@ -259,8 +259,9 @@ listed in the following table with what the project did about it.
        2.002 (comparator bow bench, schematic), and to 0.94 to 1.53 LSB on
        the extracted core, against the 0.5 LSB comparator share, with the
        attempts in the failure note on the comparator input charge. After the
-       production trim, 18 inputs from 2 to 499 nA read within -2.08 and
-       +2.44 LSB at the three corners on the extracted core (sweep records).
+       production trim, 18 inputs from 2 to 499 nA read within -0.10 and
+       +1.92 LSB at the three corners on the extracted core (sweep records of
+       2026-12-20; -2.08 to +2.44 LSB at the 20 ns step of 2026-12-19).
      - Comparator bow bench at every corner (row comp_bow, pending).
        ``make sweep`` at each corner, recorded.
 

@@ -230,6 +230,8 @@ class Converter:
     # A stall falls at one time point, most often as the comparator decides, so
     # the first repeat only moves the time points, by a smaller largest step, at
     # the cost of a normal conversion; the later ones tighten the step control.
+    # In the CI run of 2026-12-20, 18 of 42 first repeats stalled again and
+    # passed at the second (failure note on the simulator stall).
     KIT_RETRIES = ({"largest_step": "6n"}, {"xtrtol": None}, {"options": "chgtol=1e-15"})
 
     def __init__(self, folder, header, netlist, log=None, jobs=1, progress=None, psp=None, slots=None):

@@ -138,4 +138,10 @@ converter.py), with xtrtol 3 as before, and a stall is repeated first at 6 ns
 (failure note on the simulator stall). The tolerance comparison now also
 takes the two latency inputs, 221.1 and 345.9 nA, beside the five accuracy
 inputs, and the tolerance record of 2026-12-20 holds the comparison at this
-setting. The rows are judged again by the CI run that follows the change.
+setting.
+
+The CI run of 2026-12-20 on a fresh clone of commit 5743a50, the first at
+this setting, met both rows: code_error_corner_mismatch read 2.04 LSB worst
+(ss_1v08_0c sample 4) and latency_code_error 1.71 LSB (ss_1v08_0c), and
+code_error_mismatch, 6.00 LSB at the limit in the run before, read 2 LSB
+(tt_1v20_27c sample 1). Both rows left signoff/pending.

@@ -164,6 +164,13 @@ xtrtol and chgtol 1e-15 as before. The codes of the repeated decks equalled
 those of the CI repeats at the default xtrtol, or lay 1 LSB from them in one of
 five (scratch runs). Its cause at the comparator's decision is not found.
 
+In the CI run of 2026-12-20 (commit 5743a50, largest step 8 ns) 42 of 231
+first conversions of the command benches stalled (38 of 173 in the accuracy
+bench), and 18 of those 42 stalled again at 6 ns and passed at the default
+xtrtol; none needed the third repeat. A first repeat at the default xtrtol,
+which stalled again in 2 of 50 repeats in the run before, may cost less than
+the 6 ns repeat over a whole run; that was not tried.
+
 The project's own runs load the kit's build as well. With the drawn core
 extracted, the limited build failed the operating point of the whole
 converter at the ss process, 1.2 V and 27 C: ngspice reported that its

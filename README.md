@@ -78,16 +78,16 @@ The converter's rows are listed in the following table, from the CI run of 2026-
 
 In that run the production trim chose code 16 at every corner and over the mismatch samples, but code 17 on tt_1v20_27c sample 5. The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, 95 devices and 19 ports matched by LVS, 667.9 fF of wiring extracted, and core_delay 53.73 ns at ss_1v08_0c (extracted). The planted faults were caught: the trim mirror with a bit of the wrong fingers (trim_step) and the capacitor unit left out of its link stack (LVS).
 
-The recorded runs are too long for CI and stand in doc/records/, each written by its generator with the command, date and commit that made it, misses too. The following table gives their results. Every one ran on the extracted core with the kit's PSP build, each ngspice run on one thread: the tolerance and speed records on 2026-12-20 with the largest step of 8 ns that CI now uses, the sweeps and the one-shot record on 2026-12-19, the sweeps with the earlier largest step of 20 ns.
+The recorded runs are too long for CI and stand in doc/records/, each written by its generator with the command, date and commit that made it, misses too. The following table gives their results. Every one ran on the extracted core with the kit's PSP build, each ngspice run on one thread: the tolerance, sweep and speed records on 2026-12-20 with the largest step of 8 ns that CI now uses, the one-shot record on 2026-12-19.
 
 | record | run | result |
 |---|---|---|
 | tolerance.rst | the five accuracy inputs and the two latency inputs (221.1 and 345.9 nA) after the trim, at the CI setting and at reltol 1e-6 (2026-12-20, largest step 8 ns) | equal codes at all 21 inputs but 10 nA at ss_1v08_0c, 1 LSB apart, against the 1 LSB target (met at every corner) |
-| sweep_tt_1v20_27c.rst, sweep_ss_1v08_0c.rst, sweep_ff_1v32_70c.rst | 18 inputs from 2 to 499 nA after the production trim (code 16 at each corner) | -0.10 to +1.92 LSB at tt_1v20_27c, -0.10 to +2.44 LSB at ss_1v08_0c, -2.08 to +1.44 LSB at ff_1v32_70c |
-| speed.rst | 250 nA at trim code 16 at each corner, the first circuit's setting (reltol 1e-5) and the CI setting side by side (2026-12-20, largest step 8 ns) | 384 to 441 s and 155 to 190 s of CPU a conversion, code 513 in all six, against the 60 s target (missed); the six ran beside `make sim` and `make psp-check`, up to nine ngspice runs on 8 cores, so the figures are higher than alone: the record of 2026-12-19 at 20 ns, two runs at once, gave 309 to 331 s and 130 to 135 s |
+| sweep_tt_1v20_27c.rst, sweep_ss_1v08_0c.rst, sweep_ff_1v32_70c.rst | 18 inputs from 2 to 499 nA after the production trim (code 16 at each corner), 2026-12-20, largest step 8 ns | -0.10 to +1.92 LSB at tt_1v20_27c and at ss_1v08_0c, -0.10 to +1.44 LSB at ff_1v32_70c; on 2026-12-19 at 20 ns the same sweeps gave up to +2.44 LSB at ss_1v08_0c and -2.08 LSB at ff_1v32_70c |
+| speed.rst | 250 nA at trim code 16 at each corner, the first circuit's setting (reltol 1e-5) and the CI setting side by side, two runs at once (2026-12-20, largest step 8 ns) | 317 to 390 s and 136 to 178 s of CPU a conversion, code 513 in all six, against the 60 s target (missed); the first pair ran beside `make sim`. The record of 2026-12-19 at 20 ns gave 309 to 331 s and 130 to 135 s, and a run of the same day at 8 ns beside more runs 384 to 441 s and 155 to 190 s, so the figures move with the machine's load |
 | oneshot_tolerance.rst | the one-shot deck at both settings (schematic one-shot) | no figure moved by more than 0.034 ns |
 
-`make sim` at its defaults printed trim code 16 and code 513 (+1.00 LSB, 28 cycles) in 528 s of wall time and 1244 s of CPU in six conversions, four at once (extracted core, 2026-12-20, largest step 8 ns, beside `make speed` and `make psp-check` on the same 8 cores). The trim converts at codes 8 and 24, then at the two codes nearest its estimate together with the frame at both, and a round ends when all its conversions have; the frame at code 17, which the trim did not choose, stalled and was repeated, so the run missed the 5-minute target (pending row make_sim_time).
+`make sim` at its defaults printed trim code 16 and code 513 (+1.00 LSB, 28 cycles) in 435 s of wall time and 968 s of CPU in six conversions, four at once (extracted core, 2026-12-20, largest step 8 ns, beside `make speed`). The trim converts at codes 8 and 24, then at the two codes nearest its estimate together with the frame at both, and a round ends when all its conversions have; the frame at code 17, which the trim did not choose, stalled and was repeated, as it did in an earlier run of 528 s, so the run misses the 5-minute target (pending row make_sim_time).
 
 ## 3. Use
 
