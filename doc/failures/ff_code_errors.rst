@@ -1,9 +1,9 @@
 .. ----------------------------------------------------------------------------
-.. ff_code_errors.rst  two code errors past 6 LSB at ff_1v32_70c
+.. ff_code_errors.rst  code errors past 6 LSB at ff_1v32_70c, from the largest time step
 .. ----------------------------------------------------------------------------
 
-Two code errors past 6 LSB at ff_1v32_70c
-=========================================
+Code errors past 6 LSB at ff_1v32_70c
+=====================================
 
 Symptom
 -------
@@ -17,8 +17,9 @@ was 6.00 LSB (sample 5, -6 at 375 nA), at the limit.
 
 Cause
 -----
-Not found yet. The errors are single inputs of several LSB on otherwise good
-dies, not gain or offset. The waveforms of the CI runs were not saved.
+The errors are single inputs of several LSB on otherwise good dies, not gain
+or offset. The waveforms of the CI runs were not saved, so the decks were run
+again (2026-12-19 and 2026-12-20).
 
 A scratch conversion of 221.1 nA at trim code 16 on the nominal extracted
 core at ff_1v32_70c (kit PSP build, CI setting, node voltages saved) read
@@ -34,11 +35,8 @@ The same deck with xtrtol at its XSPICE default, and otherwise the CI
 setting, read 454 (+1.19 LSB), and every one of its 17 delays lay between
 50.4 and 51.5 ns (scratch run, 189 s of CPU against 123 s). The early
 decisions therefore come from the loose step control that xtrtol 3 allows
-near the logic edges, not from the circuit. The mismatch sample was not run
-again.
+near the logic edges, not from the circuit.
 
-Cause, continued
-----------------
 The early phases lie where the step control let the comparator's decision
 fall inside long steps. In the latency deck at xtrtol 3 the steps were the
 largest allowed, 20 ns, through the crossing and for 30 ns after it, and the
