@@ -11,7 +11,7 @@ export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all sim trim trim-test test unit-test psp-check signoff core-gds core-layout ramp datasheet clean
-.PHONY: tolerance sweep speed oneshot-tolerance
+.PHONY: tolerance sweep speed oneshot-tolerance corner-mismatch
 
 all: logic osdi
 
@@ -33,6 +33,9 @@ tolerance: logic $(CORE_NETLIST)
 
 sweep: logic $(CORE_NETLIST)
 	$(PYTHON) scripts/sweep.py --corner $(CORNER) --jobs $(JOBS) --core $(CORE_NETLIST)
+
+corner-mismatch: logic $(CORE_NETLIST)
+	$(PYTHON) scripts/corner_mismatch.py --jobs $(JOBS) --core $(CORE_NETLIST)
 
 speed: logic $(CORE_NETLIST)
 	$(PYTHON) scripts/speed.py --jobs $(JOBS) --core $(CORE_NETLIST)

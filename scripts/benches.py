@@ -27,6 +27,7 @@ OVER_RANGE_CURRENT = 600e-9
 LONGEST_EDGES = (2, 3)          # the counted edge that the SREF event follows
 LATE_EVENT = 10e-9              # how far past that edge the event falls
 LOGIC_WINDOW = 8e-6
+MIDDLE_TRIM = 16
 
 
 def environment():
@@ -72,8 +73,11 @@ def latency(bench, vdd, temp):
     TV(0) last nearly a cycle more, the longest sequence that an in-range input
     can take; the 250 nA probe run measures where the event falls at this corner.
     Each in-range code must also be right, since a forced exit still gives VALID
-    in time, and 600 nA must give the overflow code."""
-    code = trimmed(bench)
+    in time, and 600 nA must give the overflow code. The bench runs at the middle
+    trim code, with no production trim, so its codes carry the untrimmed gain
+    error as well."""
+    code = MIDDLE_TRIM
+    report(trim_code=code)
     bench.conditions(vdd, temp)
     probe = bench.convert(PROBE_CURRENT, code)
     lag = sref_lag(bench, probe)
@@ -108,7 +112,7 @@ def longest_currents(lag, gain, after=LATE_EVENT):
 
 def full_scale(bench, vdd, temp):
     bench.conditions(trim.TRIM_VDD, trim.TRIM_TEMP)
-    untrimmed = bench.convert(FULL_SCALE_CHECK, 16)
+    untrimmed = bench.convert(FULL_SCALE_CHECK, MIDDLE_TRIM)
     code = trimmed(bench)
     done = bench.convert(FULL_SCALE_CHECK, code)
     report(fs_code=done.code, fs_error_lsb=abs(done.error), fs_signed_error_lsb=done.error,
@@ -117,7 +121,7 @@ def full_scale(bench, vdd, temp):
 
 def power(bench, vdd, temp):
     bench.conditions(vdd, temp)
-    done = bench.convert(POWER_CURRENT, 16, whole_frame=True)
+    done = bench.convert(POWER_CURRENT, MIDDLE_TRIM, whole_frame=True)
     time, supply, event, pedestal = bench.frame_vectors("i(vdda)", "xdut.event_b", "xdut.ped_b")
     start, stop = converter.CLEAR_EDGE, converter.CLEAR_EDGE + converter.FRAME_EDGES * converter.PERIOD
     # the supply source's branch current is negative when it delivers power

@@ -78,11 +78,11 @@ class Pool:
         self.slots = threading.BoundedSemaphore(jobs)
         self.logs = []
 
-    def converter(self, corner, options, name):
+    def converter(self, corner, options, name, seed=None):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
-        header.write_text(converter.own_header(corner, options=options))
+        header.write_text(converter.own_header(corner, seed=seed, options=options))
         log = open(folder / "ngspice.log", "w")
         self.logs.append(log)
         bench = converter.Converter(folder, header, converter.own_netlist(folder, self.core), log, jobs=self.jobs,

@@ -13,6 +13,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts
 
 import campaign
 import converter
+import corner_mismatch
 import deck_tolerance
 import speed
 import spice_run
@@ -111,6 +112,27 @@ class SweepSummary(unittest.TestCase):
         self.assertAlmostEqual(min(sweep.CURRENTS), 2e-9)
         self.assertAlmostEqual(max(sweep.CURRENTS), 499e-9)
         self.assertEqual(len(set(sweep.CURRENTS)), len(sweep.CURRENTS))
+
+
+class CornerSamples(unittest.TestCase):
+    def test_worst_in_both_orders(self):
+        low, high = conversion(10e-9, 18), conversion(480e-9, 986)
+        first = {("ss_1v08_0c", 1): [low], ("ff_1v32_70c", 2): [high]}
+        second = {("ff_1v32_70c", 2): [high], ("ss_1v08_0c", 1): [low]}
+        for samples in (first, second):
+            error, corner, seed, current = corner_mismatch.worst_sample(samples)
+            self.assertAlmostEqual(error, 986 - 983.04)
+            self.assertEqual((corner, seed, current), ("ff_1v32_70c", 2, 480e-9))
+
+    def test_negative_error_counts(self):
+        samples = {("ss_1v08_0c", 3): [conversion(250e-9, 508), conversion(125e-9, 257), None]}
+        self.assertEqual(corner_mismatch.worst_sample(samples)[0], -4.0)
+
+    def test_nothing_converted(self):
+        with self.assertRaises(ValueError):
+            corner_mismatch.worst_sample({("ss_1v08_0c", 1): [None]})
+        with self.assertRaises(ValueError):
+            corner_mismatch.worst_sample({})
 
 
 class Slowest(unittest.TestCase):
