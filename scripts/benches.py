@@ -28,6 +28,7 @@ LONGEST_EDGES = (2, 3)          # the counted edge that the SREF event follows
 LATE_EVENT = 10e-9              # how far past that edge the event falls
 LOGIC_WINDOW = 8e-6
 MIDDLE_TRIM = 16
+CONVERSIONS_AT_ONCE = 2
 
 
 def environment():
@@ -189,7 +190,9 @@ def main():
     args = parser.parse_args()
     folder, header, netlist, vdd, temp = environment()
     with open(folder / "ngspice.log", "w") as log:
-        bench = converter.Converter(folder, header, netlist, log)
+        # Two conversions at once halve the bench's wall time, so that its
+        # longest runs do not hold CI's end while the other cores stand idle.
+        bench = converter.Converter(folder, header, netlist, log, jobs=CONVERSIONS_AT_ONCE)
         BENCHES[args.bench](bench, vdd, temp)
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         report(conversions=bench.runs, spice_retries=bench.retries, cpu_s=used.ru_utime + used.ru_stime)
