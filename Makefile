@@ -87,8 +87,15 @@ $(CORE_NETLIST): layout/imtick_core.py cells/imtick_core.spice cells/imtick_stee
 	$(MAKE) core-gds
 	signoff extract signoff/core.toml imtick_core
 
+# ------------------------------------------------------------------- model
+# The ramp runs on the parameter file given as PARAMS until the fit from block
+# benches is joined, and CORNER only names the run.
+ramp:
+	@test -n "$(PARAMS)" || { echo "make ramp: PARAMS=FILE is needed (tests/cases/model_typical.params holds test values)" >&2; exit 1; }
+	$(PYTHON) scripts/model_run.py ramp --params $(PARAMS) --corner $(CORNER) --png build/model/ramp_$(CORNER).png
+
 # ------------------------------------------------------------- not built yet
-ramp datasheet:
+datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
 	@exit 1
 
