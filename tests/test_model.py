@@ -85,6 +85,17 @@ class Simulators(unittest.TestCase):
         verilator = [done.code for done in model_run.Model("verilator").run(TYPICAL, requests)]
         self.assertEqual(icarus, verilator)
 
+    def test_logic_delay_near_an_edge(self):
+        # These inputs put the SREF event about 2 ns before frame edge 3, so
+        # the clock edge follows the event within the logic delay; code 196
+        # begins at 195.81 LSB with the delay as without it
+        values = model_run.ideal_parameters()
+        values["logic_delay"] = 2e-9
+        requests = [(level * model_run.LSB_CURRENT, 16) for level in (195.5625, 195.6875, 195.875)]
+        for model in (ICARUS, model_run.Model("verilator")):
+            with self.subTest(simulator=model.simulator):
+                self.assertEqual([done.code for done in model.run(values, requests)], [195, 195, 196])
+
 
 class ProductionTrim(unittest.TestCase):
     def test_reference_five_percent_low(self):
