@@ -51,6 +51,22 @@ class IdealCodes(unittest.TestCase):
             self.assertEqual(done.code, converter.FULL_CODE)
 
 
+class Bow(unittest.TestCase):
+    def test_step_above_the_iterations(self):
+        # A 3 mV held step at 0.25 V and above reaches the SREF crossing at
+        # 450 nA (C1 at 0.3075 V) and no crossing at 200 nA or in VT and X2,
+        # which stay below 0.2 V. 3 mV at 83.3 mV/us is 36 ns, or 9.22 LSB.
+        values = model_run.ideal_parameters()
+        levels = (0.005, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.395)
+        values.update({f"bow_level_{point}": level for point, level in enumerate(levels)})
+        values.update({f"bow_step_{point}": 3e-3 if level >= 0.25 else 0.0 for point, level in enumerate(levels)})
+        requests = [(450e-9, 16), (200e-9, 16)]
+        plain = ICARUS.run(model_run.ideal_parameters(), requests)
+        bowed = ICARUS.run(values, requests)
+        self.assertAlmostEqual(bowed[0].code - plain[0].code, 9.22, delta=1.0)
+        self.assertEqual(bowed[1].code, plain[1].code)
+
+
 class Latency(unittest.TestCase):
     def test_slow_comparator_and_pulses(self):
         currents = [step * 12.5e-9 for step in range(41)] + [375e-9, 499.9e-9]
