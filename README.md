@@ -110,9 +110,10 @@ The commands are listed in the following table. Every whole-converter command ru
 | `make psp-check` | the project's PSP 103 build with voltage limiting against the kit's build |
 | `make trim-test` | the production trim with the bench reference scaled by -8 % and +8 % |
 | `make rtl-test` | the RTL test of the control logic in Icarus Verilog |
+| `make ramp CORNER=... PARAMS=FILE` | the production trim and the 1024-level ramp on the real-number model with the parameters in FILE (CORNER names the run); prints INL and DNL and writes build/model/ramp_CORNER.png |
 | `make logic`, `make osdi` | the cosimulation library and gate netlist of the logic; the limited PSP build |
 
-`make ramp` and `make datasheet` are not built yet and say so. The corners are tt_1v20_27c, ss_1v08_0c and ff_1v32_70c. `make sim` stops with a message for any other corner, and for a current that is not a number from 0 to 2u.
+`make ramp` needs a parameter file of the real-number model (PARAMS=FILE) until the fit from block benches is joined, and model/README.rst describes the model and its keys. `make datasheet` is not built yet and says so. The corners are tt_1v20_27c, ss_1v08_0c and ff_1v32_70c. `make sim` stops with a message for any other corner, and for a current that is not a number from 0 to 2u.
 
 ## 4. Verification
 
