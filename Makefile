@@ -59,6 +59,7 @@ signoff: logic $(CORE_GDS)
 	done
 
 test: unit-test rtl-test psp-check signoff
+	$(MAKE) datasheet
 
 # --------------------------------------------------------------- drawn core
 KLAYOUT      ?= klayout
@@ -97,10 +98,10 @@ ramp:
 	@test -n "$(PARAMS)" || { echo "make ramp: PARAMS=FILE is needed (tests/cases/model_typical.params holds test values)" >&2; exit 1; }
 	$(PYTHON) scripts/model_run.py ramp --params $(PARAMS) --corner $(CORNER) --png build/model/ramp_$(CORNER).png
 
-# ------------------------------------------------------------- not built yet
+# --------------------------------------------------------------- datasheet
+# from the sign-off results under build/signoff (make signoff) and the records
 datasheet:
-	@echo "make $@: not built yet; it is listed in signoff/pending" >&2
-	@exit 1
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build

@@ -208,7 +208,8 @@ class Converter:
     that does not raises SimulationError. Up to jobs conversions run at once,
     and a line goes to progress as each one ends."""
 
-    SAVED = ["valid", *(f"dout{weight}" for weight in range(BITS)), "i(vdda)", "xdut.event_b", "xdut.ped_b", "xdut.vbn"]
+    SAVED = ["valid", *(f"dout{weight}" for weight in range(BITS)), "i(vdda)", "xdut.event_b", "xdut.ped_b", "xdut.vbn",
+             "xdut.c1", "xdut.c2"]
     # The comparator decides about 50 ns after the crossing, and with xtrtol 3
     # the step control lets that decision fall inside the largest step. With
     # steps of up to 20 ns it fired 25 ns early in some phases, which read 6 to
