@@ -58,7 +58,30 @@ signoff: logic $(CORE_GDS)
 	  signoff run $$config || exit 1; \
 	done
 
-test: unit-test rtl-test psp-check signoff
+# CI's whole test. The PSP build check and the smaller configurations run
+# beside the converter's sign-off, whose benches would otherwise wait for them
+# on idle cores, and their logs are printed once it ends.
+test: unit-test rtl-test logic osdi $(CORE_GDS)
+	@rm -rf build/test && mkdir -p build/test
+	@( $(MAKE) --no-print-directory psp-check > build/test/psp-check.log 2>&1; \
+	   echo $$? > build/test/psp-check.status ) & \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|signoff/imtick.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/test/signoff-$$name.log 2>&1; \
+	    echo $$? > build/test/signoff-$$name.status ) & \
+	done; \
+	echo "signoff run signoff/imtick.toml"; \
+	signoff run signoff/imtick.toml; echo $$? > build/test/signoff-imtick.status; \
+	wait; \
+	failed=0; \
+	for log in build/test/*.log; do \
+	  echo "---- $$log"; cat $$log; \
+	done; \
+	for status in build/test/*.status; do \
+	  if [ "$$(cat $$status)" != 0 ]; then echo "$$status: exit $$(cat $$status)"; failed=1; fi; \
+	done; \
+	exit $$failed
 	$(MAKE) datasheet
 
 # --------------------------------------------------------------- drawn core
