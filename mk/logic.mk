@@ -12,7 +12,7 @@ LOGIC_GATES   := $(LOGIC_BUILD)/imtick_control_gates.spice
 STDCELL_LIB   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: logic logic-gates rtl-test
+.PHONY: logic logic-gates rtl-test reset-test
 
 logic: $(LOGIC_LIBRARY) $(LOGIC_GATES)
 
@@ -37,3 +37,6 @@ $(LOGIC_LIBRARY): $(LOGIC_SOURCES)
 
 rtl-test:
 	$(PYTHON) rtl/tests/run_rtl_test.py --build $(LOGIC_BUILD)/rtl-test
+
+reset-test:
+	$(PYTHON) rtl/tests/run_reset_test.py --build $(LOGIC_BUILD)/reset-test

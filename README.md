@@ -110,6 +110,7 @@ The commands are listed in the following table. Every whole-converter command ru
 | `make psp-check` | the project's PSP 103 build with voltage limiting against the kit's build |
 | `make trim-test` | the production trim with the bench reference scaled by -8 % and +8 % |
 | `make rtl-test` | the RTL test of the control logic in Icarus Verilog |
+| `make reset-test` | the reset test of the control logic in Icarus Verilog, which prints the outputs still unknown after reset |
 | `make logic`, `make osdi` | the cosimulation library and gate netlist of the logic; the limited PSP build |
 
 `make ramp` and `make datasheet` are not built yet and say so. The corners are tt_1v20_27c, ss_1v08_0c and ff_1v32_70c. `make sim` stops with a message for any other corner, and for a current that is not a number from 0 to 2u.
