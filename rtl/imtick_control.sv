@@ -174,7 +174,7 @@ module imtick_control (
     logic       exit_pending;
     logic       reported;
 
-    logic       next_stopped, next_exit_pending, next_reported, load;
+    logic       next_stopped, next_exit_pending, next_reported, load, digit_write;
     logic [3:0] next_finishes;
     logic [2:0] next_edge_count, next_count_n;
     logic [7:0] next_digit_bits, next_two_flags;
@@ -197,6 +197,7 @@ module imtick_control (
         next_exit_pending = exit_pending;
         next_reported     = reported;
         load              = 1'b0;
+        digit_write       = 1'b0;
         digit_done        = 1'b0;
         digit_value       = 2'd0;
 
@@ -206,9 +207,11 @@ module imtick_control (
                 next_count_n    = edge_count;
                 next_finishes   = 4'd1;
                 next_edge_count = 3'd0;
+                digit_write     = 1'b1;
             end else if (frame_edge >= 6'd3) begin
                 if (edge_count == 3'd4) begin
                     next_count_n      = OVERFLOW_N;
+                    digit_write       = 1'b1;
                     next_stopped      = 1'b1;
                     next_exit_pending = 1'b1;
                 end else begin
@@ -220,6 +223,7 @@ module imtick_control (
         end else if (run_phase && !stopped) begin
             if (new_finish || edge_count == 3'd2) begin
                 digit_done      = 1'b1;
+                digit_write     = 1'b1;
                 digit_value     = new_finish ? 2'(edge_count) : 2'd2;
                 next_finishes   = finishes + 4'd1;
                 next_edge_count = 3'd0;
@@ -250,7 +254,10 @@ module imtick_control (
         if (frame_edge == LAST_EDGE && !reported && !load) begin
             load         = 1'b1;
             next_stopped = 1'b1;
-            if (next_finishes == 4'd0) next_count_n = OVERFLOW_N;
+            if (next_finishes == 4'd0) begin
+                next_count_n = OVERFLOW_N;
+                digit_write  = 1'b1;
+            end
         end
 
         if (load) begin
@@ -281,44 +288,77 @@ module imtick_control (
         if (!RST_N) begin
             fire_clear   <= 1'b0;
             owner_seen   <= 1'b0;
-            finishes     <= 4'd0;
             edge_count   <= 3'd0;
-            count_n      <= 3'd0;
-            digit_bits   <= 8'd0;
-            two_flags    <= 8'd0;
             stopped      <= 1'b1;
             exit_pending <= 1'b0;
             reported     <= 1'b1;
-            DOUT         <= 10'd0;
             VALID        <= 1'b0;
         end else begin
             fire_clear <= owner ^ sin_toggle;
             owner_seen <= owner;
             VALID      <= 1'b0;
             if (frame_edge == 6'd0) begin
-                finishes     <= 4'd0;
                 edge_count   <= 3'd0;
-                count_n      <= 3'd0;
-                digit_bits   <= 8'd0;
-                two_flags    <= 8'd0;
                 stopped      <= 1'b0;
                 exit_pending <= 1'b0;
                 reported     <= 1'b0;
             end else begin
-                finishes     <= next_finishes;
                 edge_count   <= next_edge_count;
-                count_n      <= next_count_n;
-                digit_bits   <= next_digit_bits;
-                two_flags    <= next_two_flags;
                 stopped      <= next_stopped;
                 exit_pending <= next_exit_pending;
                 reported     <= next_reported;
-                if (load) begin
-                    DOUT  <= code;
-                    VALID <= 1'b1;
-                end
+                VALID        <= load;
             end
         end
+    end
+
+    // -------------------------------------------------------------------------
+    // Gated falling-edge clocks
+    // -------------------------------------------------------------------------
+
+    // The digit registers and DOUT take a falling clock edge only in the
+    // cycles that write them, to save their clock power. Each enable is
+    // latched while CLK is high and gates the inverted clock, so the gated
+    // clock rises exactly with the falling edge of CLK and cannot glitch.
+    logic digits_enable, output_enable;
+    logic digits_gate, output_gate;
+    logic digits_clock, output_clock;
+
+    assign digits_enable = digit_write | (frame_edge == 6'd0);
+    assign output_enable = load & (frame_edge != 6'd0);
+
+    always_latch begin
+        if (CLK) begin
+            digits_gate = digits_enable;
+            output_gate = output_enable;
+        end
+    end
+
+    assign digits_clock = ~CLK & digits_gate;
+    assign output_clock = ~CLK & output_gate;
+
+    always_ff @(posedge digits_clock or negedge RST_N) begin
+        if (!RST_N) begin
+            finishes   <= 4'd0;
+            count_n    <= 3'd0;
+            digit_bits <= 8'd0;
+            two_flags  <= 8'd0;
+        end else if (frame_edge == 6'd0) begin
+            finishes   <= 4'd0;
+            count_n    <= 3'd0;
+            digit_bits <= 8'd0;
+            two_flags  <= 8'd0;
+        end else begin
+            finishes   <= next_finishes;
+            count_n    <= next_count_n;
+            digit_bits <= next_digit_bits;
+            two_flags  <= next_two_flags;
+        end
+    end
+
+    always_ff @(posedge output_clock or negedge RST_N) begin
+        if (!RST_N) DOUT <= 10'd0;
+        else        DOUT <= code;
     end
 
     // -------------------------------------------------------------------------
