@@ -286,29 +286,15 @@ module imtick_control (
 
     always_ff @(negedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            fire_clear   <= 1'b0;
-            owner_seen   <= 1'b0;
-            edge_count   <= 3'd0;
-            stopped      <= 1'b1;
-            exit_pending <= 1'b0;
-            reported     <= 1'b1;
-            VALID        <= 1'b0;
+            fire_clear <= 1'b0;
+            owner_seen <= 1'b0;
+            edge_count <= 3'd0;
+            VALID      <= 1'b0;
         end else begin
             fire_clear <= owner ^ sin_toggle;
             owner_seen <= owner;
-            VALID      <= 1'b0;
-            if (frame_edge == 6'd0) begin
-                edge_count   <= 3'd0;
-                stopped      <= 1'b0;
-                exit_pending <= 1'b0;
-                reported     <= 1'b0;
-            end else begin
-                edge_count   <= next_edge_count;
-                stopped      <= next_stopped;
-                exit_pending <= next_exit_pending;
-                reported     <= next_reported;
-                VALID        <= load;
-            end
+            edge_count <= (frame_edge == 6'd0) ? 3'd0 : next_edge_count;
+            VALID      <= (frame_edge != 6'd0) & load;
         end
     end
 
@@ -316,15 +302,15 @@ module imtick_control (
     // Gated falling-edge clocks
     // -------------------------------------------------------------------------
 
-    // The digit registers and DOUT take a falling clock edge only in the
-    // cycles that write them, to save their clock power. Each enable is
+    // The digit and state registers and DOUT take a falling clock edge only
+    // in the cycles that write them, to save their clock power. Each enable is
     // latched while CLK is high and gates the inverted clock, so the gated
     // clock rises exactly with the falling edge of CLK and cannot glitch.
     logic digits_enable, output_enable;
     logic digits_gate, output_gate;
     logic digits_clock, output_clock;
 
-    assign digits_enable = digit_write | (frame_edge == 6'd0);
+    assign digits_enable = digit_write | load | (frame_edge == 6'd0);
     assign output_enable = load & (frame_edge != 6'd0);
 
     always_latch begin
@@ -339,20 +325,29 @@ module imtick_control (
 
     always_ff @(posedge digits_clock or negedge RST_N) begin
         if (!RST_N) begin
-            finishes   <= 4'd0;
-            count_n    <= 3'd0;
-            digit_bits <= 8'd0;
-            two_flags  <= 8'd0;
+            finishes     <= 4'd0;
+            count_n      <= 3'd0;
+            digit_bits   <= 8'd0;
+            two_flags    <= 8'd0;
+            stopped      <= 1'b1;
+            exit_pending <= 1'b0;
+            reported     <= 1'b1;
         end else if (frame_edge == 6'd0) begin
-            finishes   <= 4'd0;
-            count_n    <= 3'd0;
-            digit_bits <= 8'd0;
-            two_flags  <= 8'd0;
+            finishes     <= 4'd0;
+            count_n      <= 3'd0;
+            digit_bits   <= 8'd0;
+            two_flags    <= 8'd0;
+            stopped      <= 1'b0;
+            exit_pending <= 1'b0;
+            reported     <= 1'b0;
         end else begin
-            finishes   <= next_finishes;
-            count_n    <= next_count_n;
-            digit_bits <= next_digit_bits;
-            two_flags  <= next_two_flags;
+            finishes     <= next_finishes;
+            count_n      <= next_count_n;
+            digit_bits   <= next_digit_bits;
+            two_flags    <= next_two_flags;
+            stopped      <= next_stopped;
+            exit_pending <= next_exit_pending;
+            reported     <= next_reported;
         end
     end
 
