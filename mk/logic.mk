@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# logic.mk  control logic: cosimulation library and RTL test
+# logic.mk  control logic: cosimulation, tests and flow
 # ------------------------------------------------------------------------------
 
 LOGIC_BUILD   := build/logic
@@ -12,7 +12,7 @@ LOGIC_GATES   := $(LOGIC_BUILD)/imtick_control_gates.spice
 STDCELL_LIB   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: logic logic-gates rtl-test reset-test
+.PHONY: logic logic-gates rtl-test reset-test logic-bench flow
 
 logic: $(LOGIC_LIBRARY) $(LOGIC_GATES)
 
@@ -40,3 +40,10 @@ rtl-test:
 
 reset-test:
 	$(PYTHON) rtl/tests/run_reset_test.py --build $(LOGIC_BUILD)/reset-test
+
+logic-bench:
+	$(PYTHON) rtl/tests/run_logic_bench.py --build $(LOGIC_BUILD)/bench
+
+# stock ORFS flow on ihp-sg13g2, routed, slow and fast corners
+flow:
+	$(PYTHON) flow/run_flow.py --work build/flow

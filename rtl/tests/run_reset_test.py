@@ -37,7 +37,7 @@ def main():
     parser.add_argument("--rtl", nargs="+", default=RTL, help="sources of imtick_control, from the project root")
     args = parser.parse_args()
 
-    build = pathlib.Path(args.build or os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic/reset-test")
+    build = pathlib.Path(args.build or os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic/reset-test").resolve()
     build.mkdir(parents=True, exist_ok=True)
     image = build / "imtick_control_reset_tb.vvp"
 
