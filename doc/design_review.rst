@@ -68,20 +68,22 @@ following table.
      - A second one-shot of the same design, fired only by the logic, makes
        both pedestals.
      - RTL test with events 0, 2, 5, 10 and 20 ns before an edge in SREF and
-       X2(0). One-shot bench (width for triggers 0 to 50 ns after a pulse).
+       X2(0). Logic bench around the model (a fine input sweep, with the
+       events 0 to 20 ns before an edge in SREF and in each X2 counted).
+       One-shot bench (width for triggers 0 to 50 ns after a pulse).
    * - 6
      - Nothing ended an over-range frame, and a stuck comparator hung it.
      - serious
      - SREF ends at its fifth counted edge (code 1023). A third edge in one VT
        and X2 ends the conversion. Edge 36 forces EXIT.
-     - RTL test at 600 nA, 1 uA and 2 uA and with the comparator never firing
-       in each armed state. Latency bench at 600 nA.
+     - RTL test and logic bench at 600 nA, 1 uA and 2 uA and with the
+       comparator never firing in each armed state. Latency bench at 600 nA.
    * - 7
      - DOUT and VALID came only at frame end, and VALID only on a changed code.
      - serious
      - DOUT is loaded and VALID is high for one cycle at the EXIT edge of
        every frame. Latency is counted from the CLEAR edge to VALID.
-     - Latency bench. RTL test (one VALID per frame).
+     - Latency bench. RTL test and logic bench (one VALID per frame).
    * - 8
      - A direction swap at the preamp inputs lets the latch fire at once at
        the start of X2, after the VT pulse left the preamp saturated.

@@ -4,7 +4,9 @@
 yosys -import
 set liberty $::env(LIBERTY)
 
-read_slang rtl/imtick_control.sv
+# The kit's cells as black boxes, for the clock gates that the RTL names
+read_liberty -lib $liberty
+read_slang -D IMTICK_KIT_CELLS rtl/imtick_control.sv
 hierarchy -check -top imtick_control
 synth -top imtick_control -flatten
 dfflibmap -liberty $liberty

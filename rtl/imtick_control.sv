@@ -303,25 +303,17 @@ module imtick_control (
     // -------------------------------------------------------------------------
 
     // The digit and state registers and DOUT take a falling clock edge only
-    // in the cycles that write them, to save their clock power. Each enable is
-    // latched while CLK is high and gates the inverted clock, so the gated
-    // clock rises exactly with the falling edge of CLK and cannot glitch.
-    logic digits_enable, output_enable;
-    logic digits_gate, output_gate;
-    logic digits_clock, output_clock;
+    // in the cycles that write them, to save their clock power. Each gate
+    // latches its enable while CLK is high, so the gated clock rises exactly
+    // with the falling edge of CLK and cannot glitch.
+    logic clock_fall, digits_enable, output_enable, digits_clock, output_clock;
 
+    assign clock_fall    = ~CLK;
     assign digits_enable = digit_write | load | (frame_edge == 6'd0);
     assign output_enable = load & (frame_edge != 6'd0);
 
-    always_latch begin
-        if (CLK) begin
-            digits_gate = digits_enable;
-            output_gate = output_enable;
-        end
-    end
-
-    assign digits_clock = ~CLK & digits_gate;
-    assign output_clock = ~CLK & output_gate;
+    imtick_clock_gate digits_gate (.CLK(clock_fall), .GATE(digits_enable), .GCLK(digits_clock));
+    imtick_clock_gate output_gate (.CLK(clock_fall), .GATE(output_enable), .GCLK(output_clock));
 
     always_ff @(posedge digits_clock or negedge RST_N) begin
         if (!RST_N) begin
@@ -395,5 +387,30 @@ module imtick_control (
     // The SIN pulse, then one pulse per owner change. The last change of a
     // conversion is masked, because after X2(7) the edge is the EXIT edge.
     assign FIRE  = (owner ^ sin_toggle ^ fire_clear) & ~final_gate;
+
+endmodule
+
+// -----------------------------------------------------------------------------
+// Clock gate, the kit's latch cell in synthesis
+// -----------------------------------------------------------------------------
+
+// Synthesis defines IMTICK_KIT_CELLS and takes the kit's integrated gate, whose
+// Liberty times the enable against the clock edge. A discrete latch and gate
+// would be timed with the latch borrowing, at a slack of exactly zero.
+module imtick_clock_gate (
+    input  logic CLK,
+    input  logic GATE,
+    output logic GCLK
+);
+
+`ifdef IMTICK_KIT_CELLS
+    sg13g2_lgcp_1 gate (.CLK(CLK), .GATE(GATE), .GCLK(GCLK));
+`else
+    logic held;
+
+    always_latch if (!CLK) held = GATE;
+
+    assign GCLK = CLK & held;
+`endif
 
 endmodule
