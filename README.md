@@ -111,6 +111,7 @@ The commands are listed in the following table. Every whole-converter command ru
 | `make trim-test` | the production trim with the bench reference scaled by -8 % and +8 % |
 | `make rtl-test` | the RTL test of the control logic in Icarus Verilog |
 | `make ramp CORNER=... PARAMS=FILE` | the production trim and the 1024-level ramp on the real-number model with the parameters in FILE (CORNER names the run); prints INL and DNL and writes build/model/ramp_CORNER.png |
+| `make reset-test` | the reset test of the control logic in Icarus Verilog, which prints the outputs still unknown after reset |
 | `make logic`, `make osdi` | the cosimulation library and gate netlist of the logic; the limited PSP build |
 
 `make ramp` needs a parameter file of the real-number model (PARAMS=FILE) until the fit from block benches is joined, and model/README.rst describes the model and its keys. `make datasheet` is not built yet and says so. The corners are tt_1v20_27c, ss_1v08_0c and ff_1v32_70c. `make sim` stops with a message for any other corner, and for a current that is not a number from 0 to 2u.
