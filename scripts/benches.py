@@ -15,6 +15,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import converter
+import model_bench
 import spice_run
 import trim
 
@@ -64,6 +65,16 @@ def accuracy(bench, vdd, temp):
         report(**{f"code_{round(one.current * 1e9)}n": one.code, f"error_{round(one.current * 1e9)}n_lsb": one.error})
     error, _ = converter.worst([one.error for one in done])
     report(code_error_lsb=abs(error), cycles_max=max(one.cycles for one in done))
+
+    # Only the model_agreement row reads model_error_lsb, and it takes no
+    # mismatch samples, so a sample run (SIGNOFF_SEED set) leaves the fit out.
+    if model_bench.sample_run():
+        return
+    codes, fitted = model_bench.agreement(bench.folder, bench.header, bench.netlist, vdd, temp, bench.log, done)
+    for one, code in zip(done, codes):
+        report(**{f"model_code_{round(one.current * 1e9)}n": code})
+    difference, _ = model_bench.worst_difference(codes, [one.code for one in done])
+    report(model_error_lsb=abs(difference), model_fit_cpu_s=fitted.cpu)
 
 
 def latency(bench, vdd, temp):
@@ -176,7 +187,12 @@ def logic_power(bench, vdd, stimulus, start, stop):
     return -converter.average(vectors["time"], vectors["i(vddd)"], start, stop) * vdd
 
 
-BENCHES = {"convert": convert, "accuracy": accuracy, "latency": latency, "trim": full_scale, "power": power}
+def model(bench, vdd, temp):
+    model_bench.ramp_bench(bench.folder, bench.header, bench.netlist, vdd, temp, bench.log)
+
+
+BENCHES = {"convert": convert, "accuracy": accuracy, "latency": latency, "trim": full_scale, "power": power,
+           "model": model}
 
 
 def main():
