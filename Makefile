@@ -11,7 +11,7 @@ export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all sim trim trim-test test unit-test psp-check signoff core-gds core-layout ramp datasheet clean
-.PHONY: tolerance sweep speed oneshot-tolerance
+.PHONY: tolerance sweep speed oneshot-tolerance model-sweep
 
 all: logic osdi
 
@@ -39,6 +39,10 @@ speed: logic $(CORE_NETLIST)
 
 oneshot-tolerance: osdi
 	$(PYTHON) scripts/deck_tolerance.py --deck benches/oneshot.sp --jobs $(JOBS)
+
+# the model, fitted at each corner, against the recorded transistor sweeps
+model-sweep: logic $(CORE_NETLIST)
+	$(PYTHON) scripts/model_sweep.py --jobs $(JOBS) --core $(CORE_NETLIST)
 
 # ------------------------------------------------------------------- checks
 unit-test:
