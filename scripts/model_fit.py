@@ -54,6 +54,7 @@ RAMP_TAIL = 0.16e-6             # run time after the expected crossing
 EN_LEAD = 20e-9
 RESET_TIME = 100e-9
 EDGE = 5e-9                     # edges of the bench currents
+LAST_PULSE = 0.4e-6             # run time left for a pulse that outlasts its case
 PACE_STEP = 2e-9
 PACE_WINDOW = (10e-9, 70e-9)    # after the expected crossing
 PACED = ((0, 0.02), (0, 0.2), (0, 0.395), (1, 0.2))
@@ -441,7 +442,8 @@ def ramp_deck(header, netlist, segments):
     for cap in (1, 2):
         if any(later[0] <= earlier[0] for earlier, later in zip(bench[cap], bench[cap][1:])):
             raise FitError(f"the bench current into C{cap} has points out of order")
-    stop = segments[-1].end + 2 * EDGE
+    # The last latch pulse must end inside the run even when the one-shot is slow.
+    stop = segments[-1].end + LAST_PULSE
     gates = {gate: f"{{{level}*vdd}}" for gate, level in dict(gin1=1, gin2=1, ging=0, grf1=1, grf2=1, grfg=0).items()}
     gates.update(rst1=gate_pwl(0, resets), rst2=gate_pwl(0, resets), en=gate_pwl(0, enable),
                  dir=gate_pwl(0, direction))
@@ -482,7 +484,7 @@ def steering_deck(header, netlist, steps):
 
 
 FRAME_SAVED = ("v(clk)", "v(xdut.gin1)", "v(xdut.ging)", "v(xdut.grf1)", "v(xdut.grfg)", "v(xdut.pedestalpulse)")
-FRAME_STOP = converter.CLEAR_EDGE + 1.25 * converter.PERIOD
+FRAME_STOP = converter.CLEAR_EDGE + converter.PERIOD + LAST_PULSE
 SIN_EDGE = converter.CLEAR_EDGE + converter.PERIOD
 
 
@@ -582,6 +584,8 @@ class Bench:
         held_cap, ramp_cap = (c1, c2) if segment.direction == 0 else (c2, c1)
         held, ramp = (wave["v(c1)"], wave["v(c2)"]) if segment.direction == 0 else (wave["v(c2)"], wave["v(c1)"])
         gap, half, name = ramp - held, self.vdd / 2, segment.name
+        # A pulse may end after its case, since the next case resets and charges
+        # for some 200 ns before its comparator wakes.
         found = [pulse for pulse in pulses(time, wave["v(pulse)"], half, segment.start) if pulse[0] < segment.end]
         if len(found) != 1 or found[0][0] < segment.wake:
             raise FitError(f"{name}: {len(found)} latch pulses in the case, not one after the wake")
