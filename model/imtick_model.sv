@@ -245,7 +245,7 @@ module imtick_model (
 
     // A testbench may assign or force these. comparator_stuck keeps the
     // comparator from tripping, so an armed state lasts until the logic ends
-    // it. event_shift (s) is added to the next crossing-to-event delays.
+    // it. event_shift (s) is added to the delay of every crossing while set.
     bit  comparator_stuck = 1'b0;
     real event_shift      = 0.0;
 
@@ -254,8 +254,14 @@ module imtick_model (
     // -------------------------------------------------------------------------
 
     // Every logic output reaches the core logic_delay after it changes, as a
-    // transport delay, so a pulse shorter than the delay still arrives.
+    // transport delay, so a pulse shorter than the delay still arrives. The
+    // delay line is a queue because Verilator evaluates the right-hand side
+    // of an intra-assignment delay when the delay ends, which let a clock
+    // edge 1.6 ns after an event reach the core with the event.
     logic [10:0] gates, gates_late;
+    logic [10:0] gates_pending [$];
+    real         gates_due [$];
+    event        gates_queued;
     logic        gin1_late, gin2_late, grf1_late, grf2_late, rst1_late, rst2_late;
     logic        dir_late, en_late;
     wire         fire_late;
@@ -264,7 +270,22 @@ module imtick_model (
     assign fire_late = gates_late[0];
 
     initial gates_late = 'x;
-    always @(gates) gates_late <= #(logic_delay * NS) gates;
+
+    always @(gates) begin
+        gates_pending.push_back(gates);
+        gates_due.push_back($realtime + logic_delay * NS);
+        -> gates_queued;
+    end
+
+    always begin
+        if (gates_due.size() == 0) begin
+            @(gates_queued);
+        end else begin
+            if (gates_due[0] > $realtime) #(gates_due[0] - $realtime);
+            gates_late = gates_pending.pop_front();
+            void'(gates_due.pop_front());
+        end
+    end
 
     // -------------------------------------------------------------------------
     // Capacitor pair

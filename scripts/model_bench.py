@@ -122,13 +122,13 @@ def ramp_bench(folder, header, netlist, vdd, temp, log):
     model_fit.report(done.parameters, prefix="param_")
     model = model_run.Model("verilator", build=pathlib.Path(folder) / "model", jobs=1)
     found = model_run.production_trim(model, done.trim_parameters)
-    currents, codes, cycles = model_run.ramp(model, done.parameters, found.code)
+    currents, codes, exit_edge = model_run.ramp(model, done.parameters, found.code)
     result = model_run.linearity(currents, codes)
     report(trim_code=found.code, trim_estimate=found.estimate, trim_clamped=int(found.clamped),
            inl_lsb=float(numpy.max(numpy.abs(result.inl))), inl_best_fit_lsb=float(numpy.max(numpy.abs(
                result.inl_best_fit))), dnl_min_lsb=float(numpy.min(result.dnl)),
            dnl_max_lsb=float(numpy.max(result.dnl)), missing_codes=int(numpy.count_nonzero(result.dnl <= -1 + 1e-9)),
-           ramp_conversions=len(currents), ramp_cycles_max=cycles)
+           ramp_conversions=len(currents), ramp_exit_edge_max=exit_edge)
     shares = budget(model, done.parameters, done.trim_parameters, found.code)
     full = window_errors(model, done.parameters, found.code)
     report(**{f"share_{name}_lsb": value for name, value in shares.items()},

@@ -103,7 +103,8 @@ class Result:
     current: float
     trim: int
     code: int
-    cycles: int
+    cycles: int                  # as the transistor benches count them (converter.cycles_to_valid)
+    exit_edge: int               # the EXIT edge, counted from the CLEAR edge; VALID rises half a cycle later
 
     @property
     def error(self):
@@ -218,7 +219,8 @@ def parse_frames(done, requests):
         valid, delay = int(match[4]), float(match[3]) * 1e-9
         if valid != 1 or not 0 <= int(match[2]) <= converter.FULL_CODE:
             raise ModelError(f"frame {match[1]} at {current:g} A gave {valid} VALID pulses and code {match[2]}")
-        results.append(Result(current, code, int(match[2]), converter.cycles_to_valid(delay, 0.0)))
+        exit_edge = round(delay / converter.PERIOD - 0.5)
+        results.append(Result(current, code, int(match[2]), converter.cycles_to_valid(delay, 0.0), exit_edge))
     if total != len(requests) or len(results) != len(requests):
         raise ModelError(f"model converted {len(results)} frames of {len(requests)} (frames = {total})")
     return results
@@ -345,7 +347,7 @@ def ramp(model, parameters, code, step=RAMP_STEP, start=RAMP_START, stop=RAMP_ST
     currents = (start + step * numpy.arange(count)) * LSB_CURRENT
     done = model.run(parameters, [(current, code) for current in currents])
     codes = numpy.array([result.code for result in done])
-    return currents, codes, max(result.cycles for result in done)
+    return currents, codes, max(result.exit_edge for result in done)
 
 
 # ---------------------------------------------------------------------- cli
@@ -378,17 +380,18 @@ def main():
 
     if args.action == "convert":
         for result in model.run(args.params, [(current, code) for current in args.current]):
-            print(f"{result.current:.6g} A: code {result.code} ({result.error:+.2f} LSB), {result.cycles} cycles")
+            print(f"{result.current:.6g} A: code {result.code} ({result.error:+.2f} LSB), {result.cycles} cycles, EXIT at edge {result.exit_edge}")
         return 0
 
-    currents, codes, cycles = ramp(model, args.params, code, args.step)
+    currents, codes, exit_edge = ramp(model, args.params, code, args.step)
     result = linearity(currents, codes)
-    label = f"{args.corner}, trim code {code}, {len(currents)} conversions ({args.simulator})"
+    label = f"{args.corner}, parameters {args.params.name}, trim code {code}, {len(currents)} conversions ({args.simulator})"
     report(result, label)
-    print(f"cycles_max = {cycles}")
+    print(f"exit_edge_max = {exit_edge}")
     print(f"ramp_seconds = {time.monotonic() - started:.1f}")
     if args.png:
-        caption = f"imtick INL and DNL, model, {args.corner}, trim code {code}, step {args.step:g} LSB"
+        caption = (f"imtick INL and DNL on the model, {args.corner}, {args.params.name}, trim code {code}, "
+                   f"step {args.step:g} LSB")
         print(f"plot = {plot(result, args.png, caption)}")
     return 0
 
