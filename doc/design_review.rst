@@ -52,8 +52,8 @@ following table.
        missing.
      - serious
      - Budget per input at 10 nA and 480 nA. Noise is a separate estimate.
-     - Accuracy at 480 nA at both extreme corners. The per-share print of the
-       model is pending, because the model is not built yet.
+     - Accuracy at 480 nA at both extreme corners. The model bench prints
+       each share at 480 nA, computed on the model fitted at its corner.
    * - 4
      - The trim read full scale where the code clips, and fitted a straight
        line to a 1/Iref curve.

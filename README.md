@@ -86,6 +86,7 @@ The recorded runs are too long for CI and stand in doc/records/, each written by
 | sweep_tt_1v20_27c.rst, sweep_ss_1v08_0c.rst, sweep_ff_1v32_70c.rst | 18 inputs from 2 to 499 nA after the production trim (code 16 at each corner), 2026-12-20, largest step 8 ns | -0.10 to +1.92 LSB at tt_1v20_27c and at ss_1v08_0c, -0.10 to +1.44 LSB at ff_1v32_70c; on 2026-12-19 at 20 ns the same sweeps gave up to +2.44 LSB at ss_1v08_0c and -2.08 LSB at ff_1v32_70c |
 | speed.rst | 250 nA at trim code 16 at each corner, the first circuit's setting (reltol 1e-5) and the CI setting side by side, two runs at once (2026-12-20, largest step 8 ns) | 317 to 390 s and 136 to 178 s of CPU a conversion, code 513 in all six, against the 60 s target (missed); the first pair ran beside `make sim`. The record of 2026-12-19 at 20 ns gave 309 to 331 s and 130 to 135 s, and a run of the same day at 8 ns beside more runs 384 to 441 s and 155 to 190 s, so the figures move with the machine's load |
 | oneshot_tolerance.rst | the one-shot deck at both settings (schematic one-shot) | no figure moved by more than 0.034 ns |
+| model_sweep.rst | the model fitted at each corner (extracted core) converts the 18 inputs of each sweep record at its trim code, 2026-12-20 | model codes 0 to 1 LSB below the transistor codes at tt_1v20_27c, up to 2 LSB below at ss_1v08_0c, and from 1 LSB above to 3 LSB below at ff_1v32_70c (missed there against the 2 LSB of model_agreement) |
 
 `make sim` at its defaults printed trim code 16 and code 513 (+1.00 LSB, 28 cycles) in 435 s of wall time and 968 s of CPU in six conversions, four at once (extracted core, 2026-12-20, largest step 8 ns, beside `make speed`). The trim converts at codes 8 and 24, then at the two codes nearest its estimate together with the frame at both, and a round ends when all its conversions have; the frame at code 17, which the trim did not choose, stalled and was repeated, as it did in an earlier run of 528 s, so the run misses the 5-minute target (pending row make_sim_time).
 
@@ -107,6 +108,7 @@ The commands are listed in the following table. Every whole-converter command ru
 | `make sweep CORNER=...` | 18 inputs from 2 to 499 nA after the production trim; writes doc/records/sweep_CORNER.rst |
 | `make speed` | one conversion at each corner at the first circuit's setting and at the CI setting side by side; writes doc/records/speed.rst |
 | `make oneshot-tolerance` | the one-shot deck at both settings, every corner; writes doc/records/oneshot_tolerance.rst |
+| `make model-sweep` | the model fitted from block benches at each corner against the transistor sweep records; writes doc/records/model_sweep.rst |
 | `make psp-check` | the project's PSP 103 build with voltage limiting against the kit's build |
 | `make trim-test` | the production trim with the bench reference scaled by -8 % and +8 % |
 | `make rtl-test` | the RTL test of the control logic in Icarus Verilog |
