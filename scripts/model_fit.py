@@ -3,9 +3,10 @@
 # model_fit.py  model parameters from block benches at a corner
 # ------------------------------------------------------------------------------
 """Fits the parameters of the real-number model (model/imtick_model.sv) from
-three block benches on the circuit that sign-off gives a command bench: bias
-points and capacitances, the comparator and steering transients, and the start
-of one whole-converter frame for the logic delay and the pedestal."""
+four block decks on the circuit that sign-off gives a command bench: bias
+points, branch slopes and capacitances; the comparator and latch one-shot on
+the capacitor pair; the steering steps and the reset level; and the start of
+one whole-converter frame for the logic delay and the pedestal."""
 
 import argparse
 import dataclasses
