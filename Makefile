@@ -119,11 +119,10 @@ $(CORE_NETLIST): layout/imtick_core.py cells/imtick_core.spice cells/imtick_stee
 	signoff extract signoff/core.toml imtick_core
 
 # ------------------------------------------------------------------- model
-# The ramp runs on the parameter file given as PARAMS until the fit from block
-# benches is joined, and CORNER only names the run.
-ramp:
-	@test -n "$(PARAMS)" || { echo "make ramp: PARAMS=FILE is needed (tests/cases/model_typical.params holds test values)" >&2; exit 1; }
-	$(PYTHON) scripts/model_run.py ramp --params $(PARAMS) --corner $(CORNER) --png build/model/ramp_$(CORNER).png
+# The model fitted from block benches at CORNER (extracted core), or the
+# parameter file given as PARAMS.
+ramp: logic $(CORE_NETLIST)
+	$(PYTHON) scripts/ramp.py --corner $(CORNER) --core $(CORE_NETLIST) $(if $(PARAMS),--params $(PARAMS))
 
 # --------------------------------------------------------------- datasheet
 # from the sign-off results under build/signoff (make signoff) and the records

@@ -120,6 +120,9 @@ def ramp_bench(folder, header, netlist, vdd, temp, log):
     27 C, the ramp at the corner, and the budget shares."""
     done = fit_here(folder, header, netlist, vdd, temp, log)
     model_fit.report(done.parameters, prefix="param_")
+    # kept for the datasheet's INL and DNL plot
+    model_run.write_parameters(done.parameters, pathlib.Path(folder) / "model_corner.params")
+    model_run.write_parameters(done.trim_parameters, pathlib.Path(folder) / "model_trim.params")
     model = model_run.Model("verilator", build=pathlib.Path(folder) / "model", jobs=1)
     found = model_run.production_trim(model, done.trim_parameters)
     currents, codes, exit_edge = model_run.ramp(model, done.parameters, found.code)

@@ -92,7 +92,7 @@ The recorded runs are too long for CI and stand in doc/records/, each written by
 
 ## 3. Use
 
-The tools that the project needs are ngspice 45 with its shared library, OpenVAF, Verilator 5, Icarus Verilog 13, Yosys with read_slang, KLayout with its Python module, Python 3.11 with NumPy, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
+The tools that the project needs are ngspice 45 with its shared library, OpenVAF, Verilator 5, Icarus Verilog 13, Yosys with read_slang, KLayout with its Python module, Python 3.11 with NumPy and Matplotlib, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 
 The commands are listed in the following table. Every whole-converter command runs on the extracted core, as sign-off simulates it, and runs up to JOBS conversions at once (4 unless given), each a batch ngspice run on one thread.
 
@@ -101,7 +101,7 @@ The commands are listed in the following table. Every whole-converter command ru
 | `make sim` | the production trim at 27 C, then one conversion; prints a line as each conversion ends, then the trim code and the code (defaults CORNER=tt_1v20_27c IIN=250n) |
 | `make sim CORNER=ss_1v08_0c IIN=480n` | the same at another corner and input |
 | `make trim` | the production trim at 1.2 V and 27 C; writes the trim code to build/trim_code |
-| `make test` | the Python tests, the RTL test, the PSP build check and `signoff run` on every configuration in signoff/ |
+| `make test` | the Python tests and the RTL test, then `signoff run` on every configuration in signoff/ with the PSP build check beside it, then `make datasheet` |
 | `make core-gds` | draws build/layout/imtick_core.gds from layout/imtick_core.py |
 | `make core-layout` | draws the core, runs its sign-off (signoff/core.toml), extracts it, and converts 250 nA at tt_1v20_27c after the trim |
 | `make tolerance` | the five accuracy inputs and two latency inputs (221.1 and 345.9 nA) at the CI setting and at reltol 1e-6, every corner; writes doc/records/tolerance.rst |
@@ -112,11 +112,13 @@ The commands are listed in the following table. Every whole-converter command ru
 | `make psp-check` | the project's PSP 103 build with voltage limiting against the kit's build |
 | `make trim-test` | the production trim with the bench reference scaled by -8 % and +8 % |
 | `make rtl-test` | the RTL test of the control logic in Icarus Verilog |
-| `make ramp CORNER=... PARAMS=FILE` | the production trim and the 1024-level ramp on the real-number model with the parameters in FILE (CORNER names the run); prints INL and DNL and writes build/model/ramp_CORNER.png |
+| `make ramp CORNER=...` | the model's parameters fitted from block benches at the corner (extracted core), the production trim on the model at 1.2 V and 27 C and the 1024-level ramp at the corner; prints INL and DNL and writes build/model/ramp_CORNER.png (PARAMS=FILE runs on a parameter file in place of the fit) |
+| `make corner-mismatch` | four mismatch samples at ss_1v08_0c and at ff_1v32_70c, each trimmed at 1.2 V and 27 C with its own draw, at the five accuracy inputs; writes doc/records/corner_mismatch.rst |
+| `make datasheet` | doc/datasheet.rst and its plots in doc/plots/ from the sign-off results under build/signoff and the records in doc/records |
 | `make reset-test` | the reset test of the control logic in Icarus Verilog, which prints the outputs still unknown after reset |
 | `make logic`, `make osdi` | the cosimulation library and gate netlist of the logic; the limited PSP build |
 
-`make ramp` needs a parameter file of the real-number model (PARAMS=FILE) until the fit from block benches is joined, and model/README.rst describes the model and its keys. `make datasheet` is not built yet and says so. The corners are tt_1v20_27c, ss_1v08_0c and ff_1v32_70c. `make sim` stops with a message for any other corner, and for a current that is not a number from 0 to 2u.
+model/README.rst describes the real-number model and its keys. `make datasheet` stops with a message when build/signoff holds no result of signoff/imtick.toml, and says in the datasheet which runs it read. The corners are tt_1v20_27c, ss_1v08_0c and ff_1v32_70c. `make sim` stops with a message for any other corner, and for a current that is not a number from 0 to 2u.
 
 ## 4. Verification
 
