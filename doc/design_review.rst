@@ -137,11 +137,12 @@ did about it.
      - A bench that trims at the corner's own supply hides the supply drift
        of the reference, which a part trimmed at 1.2 V then shows.
      - serious
-     - The convert, accuracy and latency benches, with each mismatch sample,
-       trim at 1.2 V and 27 C and then move both supply and temperature to
-       the corner with the trim code held.
-     - Convert, accuracy and latency benches (the production trim sets
-       1.2 V and 27 C before its runs).
+     - The convert and accuracy benches, with each mismatch sample, trim at
+       1.2 V and 27 C and then move both supply and temperature to the
+       corner with the trim code held. The latency bench runs at the middle
+       trim code, untrimmed.
+     - Convert and accuracy benches (the production trim sets 1.2 V and
+       27 C before its runs).
    * - 13
      - The conversion_cycles row cannot exceed 36, because a forced exit
        still ends with DOUT and VALID. An aborted conversion with a wrong
@@ -189,7 +190,8 @@ listed in the following table with what the project did about it.
      - Comparator mismatch bench at ss_1v08_0c, 16 samples: rows
        comp_delay_mismatch (pending), comp_false_trips, comp_trip_sigma,
        comp_trip_point and comp_trip_late. Accuracy with mismatch samples at
-       the extreme corners (row code_error_corner_mismatch).
+       the extreme corners (make corner-mismatch, outside CI until a
+       conversion costs about 60 s; pending row corner_mismatch_out_of_ci).
    * - 15
      - Over 30 seeds at ff_1v32_70c, 8 noise estimates of the first
        comparator passed 100 uV rms, and the gain stage was not in the
