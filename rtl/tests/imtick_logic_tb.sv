@@ -9,7 +9,6 @@ module imtick_logic_tb;
     localparam real PERIOD    = 1000.0;
     localparam real IREF      = 125.0e-9;
     localparam real TIE       = 1.0e-6;
-    localparam real WINDOW    = 20.0;
     localparam int  FRAME     = 37;
     localparam int  MAX_MARKS = 64;
     localparam int  STATES    = 17;
@@ -208,6 +207,7 @@ module imtick_logic_tb;
     real   worst_ideal   = 0.0;
     int    stuck_state   = -1;
     bit    expect_valid  = 1'b1;
+    bit    sweeping      = 1'b0;
 
     task automatic check_frame(string label, bit print_always);
         bit    pass;
@@ -249,10 +249,13 @@ module imtick_logic_tb;
             if (ideal_error > worst_ideal) worst_ideal = ideal_error;
         end
 
-        if (expect_valid) count_windows();
+        if (sweeping) count_windows();
         frames_run++;
         if (!pass) failures++;
-        if (!pass || print_always) begin
+        if (!expect_valid && (!pass || print_always)) begin
+            $display("%-34s iin=%8.3f nA no VALID expected, valids=%0d%s  %s", label, IIN * 1.0e9,
+                     valid_count, detail, pass ? "pass" : "FAIL");
+        end else if (!pass || print_always) begin
             string digit_text;
             digit_text = "";
             for (int k = 0; k < expected_completed; k++)
@@ -321,7 +324,7 @@ module imtick_logic_tb;
 
     initial begin
         real sweep_step, current;
-        int  sweep_frames, reset_at, valid_during_reset;
+        int  sweep_frames;
 
         if (!$value$plusargs("sweep_step=%f", sweep_step)) sweep_step = 0.171e-9;
 
@@ -332,10 +335,12 @@ module imtick_logic_tb;
 
         // Fine sweep of the range
         sweep_frames = 0;
+        sweeping     = 1'b1;
         for (current = 0.0; current <= 4.0 * IREF; current += sweep_step) begin
             run_frame(current, "sweep", 1'b0);
             sweep_frames++;
         end
+        sweeping = 1'b0;
         $display("sweep: %0d frames from 0 to 500 nA in steps of %0.4f nA", sweep_frames,
                  sweep_step * 1.0e9);
 
@@ -359,7 +364,6 @@ module imtick_logic_tb;
         expect_valid = 1'b0;
         wait (event_count == 6);
         #100.0 RST_N = 1'b0;
-        valid_during_reset = 0;
         #1.0;
         if (!(RST1 === 1'b1 && RST2 === 1'b1 && EN === 1'b0 && FIRE === 1'b0 && VALID === 1'b0)) begin
             frame_errors++;
