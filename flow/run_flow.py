@@ -76,7 +76,11 @@ def main():
             print("FLOW_HOME does not hold the ORFS flow", file=sys.stderr)
             return 1
 
-        # A fresh folder, so that no report of an earlier run is read
+        # A fresh folder, so that no report of an earlier run is read. Only an
+        # empty folder or an earlier flow folder is removed.
+        if work.is_dir() and any(work.iterdir()) and not (work / "flow.log").is_file():
+            print(f"{work} holds files of no flow run; give an empty or new folder", file=sys.stderr)
+            return 1
         shutil.rmtree(work, ignore_errors=True)
         work.mkdir(parents=True)
         log = work / "flow.log"
