@@ -325,9 +325,17 @@ def build(output):
     code_error_runs = plot_code_error(PLOTS / "code_error.png")
     frame_file, frame_source = find_frame()
     if frame_file is not None:
-        plot_frame(frame_file, 1.2, PLOTS / "frame.png")
+        try:
+            plot_frame(frame_file, 1.2, PLOTS / "frame.png")
+        except (OSError, ValueError, KeyError) as error:
+            notes.append(f"the frame plot, because {frame_file} could not be read ({error})")
+            frame_file = None
     parameters = find_model_parameters()
-    linearity = plot_linearity(parameters, PLOTS / "linearity.png") if parameters else {}
+    try:
+        linearity = plot_linearity(parameters, PLOTS / "linearity.png") if parameters else {}
+    except Exception as error:     # the model run's own errors are of several kinds
+        notes.append(f"the INL and DNL plot, because the model ramp failed ({error})")
+        linearity = {}
 
     lines = [".. " + "-" * 76, ".. datasheet.rst  imtick converter datasheet", ".. " + "-" * 76, "",
              "=================", "imtick datasheet", "=================", "",
@@ -372,7 +380,7 @@ def build(output):
         lines += [".. figure:: plots/frame.png", "",
                   f"   One frame at 500 nA at tt_1v20_27c, trim code 16 (transistors, extracted core), from the "
                   f"power bench of {frame_source}.", ""]
-    else:
+    elif not any(note.startswith("the frame plot") for note in notes):
         notes.append("the frame plot, because no run of the power bench is in build/signoff")
 
     lines += heading(4, "Results over corners and mismatch")
@@ -397,9 +405,11 @@ def build(output):
                             for corner, (code, inl, low, high) in linearity.items()])
         lines += [".. figure:: plots/linearity.png", "",
                   "   INL and DNL over the ramp (model, parameters from the model bench of the sign-off run).", ""]
-    else:
+    elif not parameters:
         lines += ["No run of the model bench is in build/signoff, so the ramp is not shown.", ""]
         notes.append("the INL and DNL plot, because no run of the model bench is in build/signoff")
+    else:
+        lines += ["The ramp on the model failed in this build, so it is not shown.", ""]
 
     lines += heading(6, "Code error against input")
     lines += ["The code error after the production trim, at 18 inputs from 2 to 499 nA, is shown below for "
