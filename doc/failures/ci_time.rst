@@ -1,0 +1,41 @@
+.. ----------------------------------------------------------------------------
+.. ci_time.rst  CI did not end within its 120 minutes
+.. ----------------------------------------------------------------------------
+
+CI did not end within its 120 minutes
+=====================================
+
+Symptom
+-------
+The CI run of the landing after commit bdcd3d0 stopped at its limit of 7200 s.
+The same work had taken 102 minutes on 8 cores in a fresh clone the day
+before (commit 5743a50), and the landing before it had taken 6101 s for work
+that had run in 91 minutes.
+
+Cause
+-----
+The command benches took 40,121 s of CPU over 231 conversions and 60 repeats
+after a stall, 174 s a conversion at the largest step of 8 ns. 144 of those
+conversions were mismatch samples, each trimmed with its own draw: eight at
+tt_1v20_27c for code_error_mismatch and four at each extreme corner for the
+project row of the accuracy bench. The CPU budget of the architecture
+(section 4, Budgets) fits the samples at the extreme corners only at about
+60 s a conversion. Each bench also ran its conversions one after the other,
+so its longest runs, nine conversions of the accuracy bench, held the end of
+the run while other cores stood idle, and the PSP build check and the core's
+sign-off ran before the converter's sign-off began.
+
+Fix
+---
+The samples at the extreme corners run as make corner-mismatch, outside CI,
+and stand in signoff/pending (row corner_mismatch_out_of_ci) until a
+conversion costs about 60 s. The latency bench runs at the middle trim code,
+with no production trim, which takes its conversions from 8 to 4 at each
+corner. Each command bench runs two conversions at once, and make test runs
+the PSP build check and the core's sign-off beside the converter's. The
+whole converter's conversions are about 155 a run after the change.
+
+Conversions on this machine on 2026-12-20 took 246 to 356 s of CPU each
+(signoff sim of the latency bench and a scratch run of the speed deck), about
+twice the speed record's figures of the day before, so the CI time depends on
+the machine as much as on the work.
