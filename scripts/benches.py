@@ -27,6 +27,7 @@ OVER_RANGE_CURRENT = 600e-9
 LONGEST_EDGES = (2, 3)          # the counted edge that the SREF event follows
 LATE_EVENT = 10e-9              # how far past that edge the event falls
 LOGIC_WINDOW = 8e-6
+LOGIC_OPTIONS = ("reltol=1e-4", "reltol=1e-4 chgtol=1e-15")   # logic run, then its repeat
 
 
 def environment():
@@ -123,9 +124,9 @@ def power(bench, vdd, temp):
     # the supply source's branch current is negative when it delivers power
     analog = -converter.average(time, supply, start, stop) * vdd
     stimulus = {"event": converter.edges(time, event, vdd / 2), "pedestal": converter.edges(time, pedestal, vdd / 2)}
-    logic = logic_power(bench, vdd, stimulus, start, start + LOGIC_WINDOW)
+    logic, repeats = logic_power(bench, vdd, stimulus, start, start + LOGIC_WINDOW)
     report(code=done.code, analog_uw=analog * 1e6, logic_uw=logic * 1e6, total_uw=(analog + logic) * 1e6,
-           logic_window_us=LOGIC_WINDOW * 1e6)
+           logic_window_us=LOGIC_WINDOW * 1e6, logic_spice_retries=repeats)
 
 
 def pulse_train(rising, falling, vdd, edge=0.2e-9):
@@ -138,42 +139,55 @@ def pulse_train(rising, falling, vdd, edge=0.2e-9):
 
 def logic_power(bench, vdd, stimulus, start, stop):
     """VDDD of the synthesised logic on kit transistors, replaying the EVENT and
-    PEDESTAL pulses of the full-scale frame. The 489 kit cells cost about 40 s of
-    CPU for each microsecond, so only the frame's first cycles are simulated:
-    CLEAR, SIN, SREF and the first iterations, whose clock load is that of every
-    later cycle."""
+    PEDESTAL pulses of the full-scale frame. The kit cells cost about 105 s of
+    CPU for each microsecond at reltol 1e-4, so only the frame's first cycles
+    are simulated: CLEAR, SIN, SREF and the first iterations. The ungated
+    registers take every clock edge there as in any later cycle, and the gated
+    ones take about as many edges a cycle there (the clear, the end of SREF, the
+    first digit) as over a whole frame. Returns the power and the number of
+    repeats after a stall."""
     gates = converter.ROOT / "build/logic/imtick_control_gates.spice"
     if not gates.is_file():
         raise FileNotFoundError(f"{gates} is missing: run make logic-gates")
     ports = gates.read_text().split(".subckt imtick_control ", 1)[1].split("\n", 1)[0].split()
     outputs = [port for port in ports[:-2] if port not in ("CLK", "RST_N", "EVENT", "PEDESTAL")]
-    folder = bench.folder / "logic_power"
-    folder.mkdir(exist_ok=True)
-    (folder / "run.sp").write_text("\n".join([
-        "* imtick control logic on kit cells",
-        f".include {bench.header}",
-        f".include {bench.stdcells}",
-        f".include {gates}",
-        "* the trapezoidal rule at reltol 1e-3: gear stalled on the clock edges of",
-        "* the gates, and the converter's reltol would only slow this logic-only run",
-        ".option reltol=1e-3 method=trap",
-        f".param vdd={vdd}",
-        "VDDD vddd 0 {vdd}",
-        "VCLK clk_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)",
-        "RCLK clk_source CLK 1k",
-        "VRST rst_source 0 pwl(0 {vdd} 20n {vdd} 21n 0 0.2u 0 0.201u {vdd})",
-        "RRST rst_source RST_N 1k",
-        f"VEVENT EVENT 0 pwl({pulse_train(*stimulus['event'], vdd)})",
-        f"VPED PEDESTAL 0 pwl({pulse_train(*stimulus['pedestal'], vdd)})",
-        f"XLOGIC {' '.join(ports[:-2])} vddd 0 imtick_control",
-        *(f"C{port} {port} 0 3f" for port in outputs),
-        ".control",
-        f"tran 5n {stop} 0 100n",
-        "wrdata run.txt i(vddd)",
-        ".endc",
-        ".end", ""]))
-    vectors, _ = spice_run.run(folder, "run.sp", "run.txt", ["time", "i(vddd)"], bench.log)
-    return -converter.average(vectors["time"], vectors["i(vddd)"], start, stop) * vdd
+    # The kit's PSP 103 can stall a run at a logic edge ("Timestep too small"),
+    # so a stalled run is repeated with a tighter charge tolerance.
+    for attempt, options in enumerate(LOGIC_OPTIONS):
+        folder = bench.folder / ("logic_power" if attempt == 0 else f"logic_power_retry{attempt}")
+        folder.mkdir(exist_ok=True)
+        (folder / "run.sp").write_text("\n".join([
+            "* imtick control logic on kit cells",
+            f".include {bench.header}",
+            f".include {bench.stdcells}",
+            f".include {gates}",
+            "* the trapezoidal rule: gear stalled on the clock edges of the gates. At",
+            "* reltol 1e-3 the clock-gated logic stalled half a nanosecond after an",
+            "* EVENT fall at largest steps of 100 and 50 ns, and the first cut read",
+            "* 13 % above its figure at 1e-4",
+            f".option {options} method=trap",
+            f".param vdd={vdd}",
+            "VDDD vddd 0 {vdd}",
+            "VCLK clk_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)",
+            "RCLK clk_source CLK 1k",
+            "VRST rst_source 0 pwl(0 {vdd} 20n {vdd} 21n 0 0.2u 0 0.201u {vdd})",
+            "RRST rst_source RST_N 1k",
+            f"VEVENT EVENT 0 pwl({pulse_train(*stimulus['event'], vdd)})",
+            f"VPED PEDESTAL 0 pwl({pulse_train(*stimulus['pedestal'], vdd)})",
+            f"XLOGIC {' '.join(ports[:-2])} vddd 0 imtick_control",
+            *(f"C{port} {port} 0 3f" for port in outputs),
+            ".control",
+            f"tran 5n {stop} 0 100n",
+            "wrdata run.txt i(vddd)",
+            ".endc",
+            ".end", ""]))
+        try:
+            vectors, _ = spice_run.run(folder, "run.sp", "run.txt", ["time", "i(vddd)"], bench.log)
+            break
+        except spice_run.SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt == len(LOGIC_OPTIONS) - 1:
+                raise
+    return -converter.average(vectors["time"], vectors["i(vddd)"], start, stop) * vdd, attempt
 
 
 BENCHES = {"convert": convert, "accuracy": accuracy, "latency": latency, "trim": full_scale, "power": power}
