@@ -4,7 +4,7 @@
 current_design imtick_control
 
 set clk_period       1000.0
-set pulse_period      200.0
+set pulse_period      100.0
 set pulse_high         50.0
 set port_budget       200.0
 set output_load        0.005
@@ -12,8 +12,9 @@ set output_load        0.005
 # ------------------------------------------------------------------ clocks
 create_clock -name CLK -period $clk_period [get_ports CLK]
 
-# The one-shot pulses are at least 60 ns wide and at least 100 ns apart, so
-# a 50 ns high time in a 200 ns period is shorter on both sides.
+# The one-shot pulses are 67 to 89 ns wide at the corners, and two pulses are
+# at least a pedestal and a comparator delay apart, so 50 ns high and 50 ns
+# low are shorter than either.
 create_clock -name EVENT    -period $pulse_period -waveform [list 0 $pulse_high] [get_ports EVENT]
 create_clock -name PEDESTAL -period $pulse_period -waveform [list 0 $pulse_high] [get_ports PEDESTAL]
 

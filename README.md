@@ -91,7 +91,7 @@ The recorded runs are too long for CI and stand in doc/records/, each written by
 
 ## 3. Use
 
-The tools that the project needs are ngspice 45 with its shared library, OpenVAF, Verilator 5, Icarus Verilog 13, Yosys with read_slang, KLayout with its Python module, Python 3.11 with NumPy, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
+The tools that the project needs are ngspice 45 with its shared library, OpenVAF, Verilator 5, Icarus Verilog 13, Yosys with read_slang, OpenROAD-flow-scripts under `FLOW_HOME` with its ihp-sg13g2 platform, KLayout with its Python module, Python 3.11 with NumPy, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 
 The commands are listed in the following table. Every whole-converter command runs on the extracted core, as sign-off simulates it, and runs up to JOBS conversions at once (4 unless given), each a batch ngspice run on one thread.
 
@@ -111,6 +111,8 @@ The commands are listed in the following table. Every whole-converter command ru
 | `make trim-test` | the production trim with the bench reference scaled by -8 % and +8 % |
 | `make rtl-test` | the RTL test of the control logic in Icarus Verilog |
 | `make reset-test` | the reset test of the control logic in Icarus Verilog, which prints the outputs still unknown after reset |
+| `make logic-bench` | the control logic testbench around the real-number model in Icarus Verilog, which prints its failures and edge coverage |
+| `make flow` | the control logic through the stock ORFS flow on ihp-sg13g2 (about 9 minutes on two cores), which prints the slacks and route violations |
 | `make logic`, `make osdi` | the cosimulation library and gate netlist of the logic; the limited PSP build |
 
 `make ramp` and `make datasheet` are not built yet and say so. The corners are tt_1v20_27c, ss_1v08_0c and ff_1v32_70c. `make sim` stops with a message for any other corner, and for a current that is not a number from 0 to 2u.
@@ -135,3 +137,42 @@ The CPU time of the command benches in that CI run, on one thread for each ngspi
 | power | 1 | 1 and the logic on kit cells | 445 | 0 |
 | trim | 3 | 6 | 855 to 1128 | 2 |
 | trim_range | 1 | two processes of four or more | 865 | 0 |
+
+## 5. Control logic
+
+The control logic (rtl/imtick_control.sv) holds the sequence, the edge counts, the inverting shift register, the two-edge correction and the output register. The digit and state registers and DOUT take their falling clock edge through two clock gates, only in the cycles that write them, so 19 of its 69 registers see every clock edge. In synthesis each gate is the kit's integrated clock gate (sg13g2_lgcp_1, selected by IMTICK_KIT_CELLS), and in simulation a latch model of it. The first cut mapped to 489 kit cells in `make logic-gates`, and this one maps to 420.
+
+The power bench simulates the synthesised logic alone on kit transistors for the first 8 us of a full-scale frame, with the EVENT and PEDESTAL pulses of the cosimulated converter. The following table gives its logic figure for the first cut and for this one, on the stimulus of one power bench run at tt_1v20_27c (2026-12-20), at the bench's own tolerance and at reltol 1e-4.
+
+| logic | cells | reltol 1e-3 | reltol 1e-4 |
+|---|---|---|---|
+| first cut, every register on every clock edge | 489 | 3.01 uW | 2.66 uW |
+| clock-gated digit, state and output registers | 420 | stalled ("Timestep too small" half a nanosecond after an EVENT fall) | 1.52 uW |
+
+The first cut reads 13 % higher at 1e-3 than at 1e-4, so only figures at one tolerance compare, and the cut is 1.14 uW at 1e-4. The logic run at 1e-3 stalled at the same time point with largest steps of 100 and 50 ns, so the bench now runs the logic at reltol 1e-4 and repeats a stalled run with chgtol 1e-15, and it prints the repeats (logic_spice_retries). In `signoff sim signoff/imtick.toml power --corner tt_1v20_27c` (2026-12-20, 28 minutes, with the logic run at 1e-3 first and its repeat at 1e-4) the power row read 10.50 uW, of which 8.97 uW analog and 1.52 uW logic, against 11.98 uW in the CI run of the first cut. The bench as committed starts at 1e-4 and was not run again. The whole converter stays above the 8 uW stretch row, which the comparator's current decides (pending row comparator_current).
+
+The logic has three sign-off benches of its own, each a command bench with no corner, listed in the following table with their results from `signoff sim signoff/imtick.toml BENCH --corner tt_1v20_27c` on 2026-12-20.
+
+| bench | what it runs | result |
+|---|---|---|
+| logic_reset | Icarus, every input and register unknown, RST_N asserted while CLK, EVENT and PEDESTAL are still unknown, then three frames; output bits unknown at any time after RST_N fell | 0 unknown outputs (21 of 22 were unknown before reset) |
+| logic | Icarus, the logic inside the real-number model on the test values of tests/cases/model_typical.params; each code against the reconstruction equation from the rising clock edges and falling EVENT edges that the testbench sees, VALID once per frame at the EXIT edge, DOUT steady while VALID is high | 0 failures in 2,966 frames |
+| flow | the stock ORFS flow on ihp-sg13g2 (flow/config.mk), routed, slow and fast Liberty corners in one run with a 5 % derate; worst slacks from the final report's metrics and the router's violation count, checked against its report | setup 48.44 ns, hold 0.145 ns, 0 route violations, 9 minutes |
+
+The logic testbench sweeps 0 to 500 nA in steps of 0.171 nA (2,924 frames), then converts 600 nA, 1 uA and 2 uA, holds the comparator stuck from the start of each of the 17 armed states, and pulls RST_N low during X2(2). A cut frame must give no VALID, the capacitors must be held reset and the comparator off while RST_N is low, and the frames after it must convert. The model file (model/imtick_model.sv) is the model's own, copied unchanged. Its test values are not a fit, which does not matter here, because every code is judged against the edges that the model produced and not against the input.
+
+The sweep places events close to clock edges without aiming at them. The following table gives the events that fell in each window before a rising edge, counted over the sweep. No bar is set on these counts.
+
+| event | 0 to 2 ns | 2 to 5 ns | 5 to 10 ns | 10 to 20 ns |
+|---|---|---|---|---|
+| SREF | 7 | 8 | 14 | 30 |
+| X2(0) | 6 | 9 | 14 | 28 |
+| X2(1) | 8 | 7 | 14 | 30 |
+| X2(2) | 7 | 7 | 14 | 29 |
+| X2(3) | 8 | 9 | 13 | 29 |
+| X2(4) | 6 | 4 | 18 | 28 |
+| X2(5) | 6 | 11 | 20 | 22 |
+| X2(6) | 4 | 13 | 13 | 25 |
+| X2(7) | 7 | 9 | 16 | 27 |
+
+The flow's SDC (flow/imtick_control.sdc) gives CLK a 1 us period and makes EVENT and PEDESTAL clocks of their own, 50 ns high and 50 ns low. The one-shot pulses are 67 to 89 ns wide at the corners (one-shot bench) and at least a pedestal and a comparator delay apart, so both phases are shorter than the real ones. The three clocks are asynchronous groups, because the sequence orders their crossings (one owner register samples the event domain) and the testbenches check that order. The flow's write_sdc keeps neither the derate nor the input drive, so flow/stage.tcl, given as the flow's parasitics file, applies both again after the SDC of every stage, and the flow bench fails unless the final report's log shows it. The worst setup path is the low phase of EVENT, from its falling-edge digit count to its rising-edge registers, at the slow corner. The planted logic fault (tests/faults/even_digit_not_inverted.patch) stores the even digits without their inversion. Applied by hand to a copy of rtl/, it made the logic bench report 2,959 failures in 2,966 frames; sign-off's own fault run (`signoff run`) has not been run on it.
