@@ -28,7 +28,7 @@ OVER_RANGE_CURRENT = 600e-9
 LONGEST_EDGES = (2, 3)          # the counted edge that the SREF event follows
 LATE_EVENT = 10e-9              # how far past that edge the event falls
 LOGIC_WINDOW = 8e-6
-LOGIC_OPTIONS = ("reltol=1e-3", "reltol=1e-4", "reltol=1e-4 chgtol=1e-15")   # logic run, then its repeats
+LOGIC_OPTIONS = ("reltol=1e-4", "reltol=1e-4 chgtol=1e-15")   # logic run, then its repeat
 MIDDLE_TRIM = 16
 CONVERSIONS_AT_ONCE = 2
 
@@ -155,21 +155,20 @@ def pulse_train(rising, falling, vdd, edge=0.2e-9):
 
 def logic_power(bench, vdd, stimulus, start, stop):
     """VDDD of the synthesised logic on kit transistors, replaying the EVENT and
-    PEDESTAL pulses of the full-scale frame. The kit cells cost about 45 s of
-    CPU for each microsecond at reltol 1e-3 and about 105 s at 1e-4, so only the
-    frame's first cycles are simulated: CLEAR, SIN, SREF and the first
-    iterations. The ungated registers take every clock edge there as in any
-    later cycle, and the gated ones take about as many edges a cycle there (the
-    clear, the end of SREF, the first digit) as over a whole frame. Returns the
-    power and the number of repeats after a stall."""
+    PEDESTAL pulses of the full-scale frame. The kit cells cost about 105 s of
+    CPU for each microsecond at reltol 1e-4, so only the frame's first cycles
+    are simulated: CLEAR, SIN, SREF and the first iterations. The ungated
+    registers take every clock edge there as in any later cycle, and the gated
+    ones take about as many edges a cycle there (the clear, the end of SREF, the
+    first digit) as over a whole frame. Returns the power and the number of
+    repeats after a stall."""
     gates = converter.ROOT / "build/logic/imtick_control_gates.spice"
     if not gates.is_file():
         raise FileNotFoundError(f"{gates} is missing: run make logic-gates")
     ports = gates.read_text().split(".subckt imtick_control ", 1)[1].split("\n", 1)[0].split()
     outputs = [port for port in ports[:-2] if port not in ("CLK", "RST_N", "EVENT", "PEDESTAL")]
     # The kit's PSP 103 can stall a run at a logic edge ("Timestep too small"),
-    # so a stalled run is repeated at a tighter tolerance. A smaller largest
-    # step stalled at the same time point, half a nanosecond after an EVENT fall.
+    # so a stalled run is repeated with a tighter charge tolerance.
     for attempt, options in enumerate(LOGIC_OPTIONS):
         folder = bench.folder / ("logic_power" if attempt == 0 else f"logic_power_retry{attempt}")
         folder.mkdir(exist_ok=True)
@@ -178,8 +177,10 @@ def logic_power(bench, vdd, stimulus, start, stop):
             f".include {bench.header}",
             f".include {bench.stdcells}",
             f".include {gates}",
-            "* the trapezoidal rule at reltol 1e-3: gear stalled on the clock edges of",
-            "* the gates, and the converter's reltol would only slow this logic-only run",
+            "* the trapezoidal rule: gear stalled on the clock edges of the gates. At",
+            "* reltol 1e-3 the clock-gated logic stalled half a nanosecond after an",
+            "* EVENT fall at largest steps of 100 and 50 ns, and the first cut read",
+            "* 13 % above its figure at 1e-4",
             f".option {options} method=trap",
             f".param vdd={vdd}",
             "VDDD vddd 0 {vdd}",
