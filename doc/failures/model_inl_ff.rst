@@ -29,7 +29,8 @@ because its leakage acts only on a capacitor that takes no branch current.
 
 Fix
 ---
-None yet. The row stands in signoff/pending, and so does the planted one-shot
-fault, whose row already fails at this corner without the patch. This is
-the first attempt. The next is to take the held step on the corner's own
-ramp at every level and to give the model a current on the ramping input.
+None yet, and no fix has been tried. The row stands in signoff/pending, and
+so does the planted one-shot fault, whose row already fails at this corner
+without the patch. The next step is to take the held step on the corner's
+own ramp at every level and to give the model a current on the ramping
+input.
