@@ -88,6 +88,8 @@ The recorded runs are too long for CI and stand in doc/records/, each written by
 | oneshot_tolerance.rst | the one-shot deck at both settings (schematic one-shot) | no figure moved by more than 0.034 ns |
 | model_sweep.rst | the model fitted at each corner (extracted core) converts the 18 inputs of each sweep record at its trim code, 2026-12-20 | model codes 0 to 1 LSB below the transistor codes at tt_1v20_27c, up to 2 LSB below at ss_1v08_0c, and from 1 LSB above to 3 LSB below at ff_1v32_70c (missed there against the 2 LSB of model_agreement) |
 
+The record of `make corner-mismatch`, the four mismatch samples at each extreme corner that left CI, has not been made yet (pending row corner_mismatch_out_of_ci).
+
 `make sim` at its defaults printed trim code 16 and code 513 (+1.00 LSB, 28 cycles) in 435 s of wall time and 968 s of CPU in six conversions, four at once (extracted core, 2026-12-20, largest step 8 ns, beside `make speed`). The trim converts at codes 8 and 24, then at the two codes nearest its estimate together with the frame at both, and a round ends when all its conversions have; the frame at code 17, which the trim did not choose, stalled and was repeated, as it did in an earlier run of 528 s, so the run misses the 5-minute target (pending row make_sim_time).
 
 ## 3. Use
