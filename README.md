@@ -31,7 +31,7 @@ Every crossing between the logic and the analog blocks goes through a kit buffer
 
 ## 2. Results
 
-The converter's rows are listed in the following table, from the CI run of 2026-12-20 on a fresh clone of commit 5743a50 (`.ci/run` with an empty HOME, 102 minutes on 8 cores, exit 0). Every transistor row is judged with imtick_core from its layout, extracted with capacitance only, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The worst value over the corners and samples is given with where it fell, as sign-off printed it. That run ended SIGNOFF OPEN: every row that failed stands in signoff/pending. It was the first at the largest step of 8 ns; in the run before it (2026-12-19, commit a20f3a5, 20 ns) code_error_corner_mismatch read 6.04 LSB, latency_code_error 6.17 LSB and code_error_mismatch 6.00 LSB, from comparator decisions that fell inside single steps (failure note on the code errors at ff_1v32_70c).
+The converter's rows are listed in the following table, from the CI run of 2026-12-20 on a fresh clone of commit a2f549e (`.ci/run` with an empty HOME, 147 minutes on 8 cores). Every transistor row is judged with imtick_core from its layout, extracted with capacitance only, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The model rows are judged on the real-number model, fitted at each corner from block benches on the same netlists. The worst value over the corners and samples is given with where it fell, as sign-off printed it. Every row that failed stands in signoff/pending. The commits after a2f549e change the power bench's logic run (reltol 1e-4 first, where that run repeated a stall at 1e-3 and read its figure at 1e-4), the flow's event clocks (50 ns high and low, 48.44 ns setup slack, 0.145 ns hold and no route violation in a `signoff sim` of the flow bench), bench minutes, the pending list and the docs, and were not run through CI.
 
 | row | worst figure, where | status |
 |---|---|---|
@@ -43,15 +43,14 @@ The converter's rows are listed in the following table, from the CI run of 2026-
 | fs_error | 1.96 LSB (at most 4) at tt_1v20_27c temp=27 vdd=1.2; 3 values from 0.96 to 1.96 | met |
 | comp_delay | 53.7277 ns (at most 60) at ss_1v08_0c; 3 values from 50.994 to 53.728 | met |
 | comp_noise | 81.5136 uV rms (at most 100) at ff_1v32_70c; 3 values from 70.828 to 81.514 | met |
-| power | 11.9819 uW (at most 16) at tt_1v20_27c | met |
-| inl | there is no [[bench]] named model yet | not built, pending |
-| model_agreement | 3 of 3 runs gave no value: at tt_1v20_27c, no line 'model_error_lsb = number' was printed (only: trim_code, trim_clamped, trim_estimate, code_10n, error_10n_lsb, code_125n, error_125n_lsb, code_250n and 10 more); see build/signoff/imtick/spec/accuracy/tt_1v20_27c/command.log | not built, pending |
-| logic_bench | there is no [[bench]] named logic yet | not built, pending |
-| logic_reset | there is no [[bench]] named logic_reset yet | not built, pending |
-| flow_setup | there is no [[bench]] named flow yet | not built, pending |
-| flow_hold | there is no [[bench]] named flow yet | not built, pending |
-| flow_route | there is no [[bench]] named flow yet | not built, pending |
-| code_error_corner_mismatch | 2.04 LSB (at most 6) at ss_1v08_0c sample 4; 8 values from 1 to 2.04 | met |
+| power | 10.4975 uW (at most 16) at tt_1v20_27c | met |
+| inl | 2.27284 LSB (at most 2) at ff_1v32_70c; 3 values from 0.83014 to 2.2728, 1 outside | missed, pending |
+| model_agreement | 2 LSB (at most 2) at ss_1v08_0c; 3 values from 1 to 2 | met |
+| logic_bench | 0 (at most 0) at tt_1v20_27c | met |
+| logic_reset | 0 (at most 0) at tt_1v20_27c | met |
+| flow_setup | 49.3985 ns (at least 0) at tt_1v20_27c | met |
+| flow_hold | 0.1409 ns (at least 0) at tt_1v20_27c | met |
+| flow_route | 0 (at most 0) at tt_1v20_27c | met |
 | latency_code_error | 1.71124 LSB (at most 6) at ss_1v08_0c; 3 values from 1.1919 to 1.7112 | met |
 | overrange_code | 0 codes (at most 0) at tt_1v20_27c; 3 values from 0 to 0 | met |
 | trim_range | 0 (at most 0) at tt_1v20_27c | met |
@@ -73,10 +72,10 @@ The converter's rows are listed in the following table, from the CI run of 2026-
 | oneshot_held | 1 pulses (at most 1) at tt_1v20_27c; 3 values from 1 to 1 | met |
 | oneshot_missing | 0 pulses (at most 0) at tt_1v20_27c; 3 values from 0 to 0 | met |
 | fs_error_untrimmed (reported) | 1.96 LSB at tt_1v20_27c, 27 C, 1.2 V; 0.96 to 1.96 LSB | reported |
-| power_stretch (stretch) | 11.98 uW (at most 8) at tt_1v20_27c | missed (stretch) |
-| dnl (stretch) | the model is not built yet | not built |
+| power_stretch (stretch) | 10.50 uW (at most 8) at tt_1v20_27c | missed (stretch) |
+| dnl (stretch) | -0.875 LSB (at least -0.5) at ff_1v32_70c; -0.062 LSB at tt_1v20_27c and ss_1v08_0c | missed (stretch) |
 
-In that run the production trim chose code 16 at every corner and over the mismatch samples, but code 17 on tt_1v20_27c sample 5. The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, 95 devices and 19 ports matched by LVS, 667.9 fF of wiring extracted, and core_delay 53.73 ns at ss_1v08_0c (extracted). The planted faults were caught: the trim mirror with a bit of the wrong fingers (trim_step) and the capacitor unit left out of its link stack (LVS).
+In that run the production trim chose code 16 at every corner and over the mismatch samples, but code 17 on tt_1v20_27c sample 5. The accuracy bench's model error was 1 LSB at tt_1v20_27c and 2 LSB at ss_1v08_0c and ff_1v32_70c, the model reading below the transistors. The power bench read 8.97 uW analog and 1.52 uW logic, against 11.98 uW in all with the first cut of the logic. The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, 95 devices and 19 ports matched by LVS, 667.9 fF of wiring extracted, and core_delay 53.73 ns at ss_1v08_0c (extracted). Three planted faults were caught: the trim mirror with a bit of the wrong fingers (trim_step), the even digit stored without its inversion (logic_bench) and the capacitor unit left out of its link stack (LVS). The fourth, the one-shot's timer sink drawn too long, could catch nothing, because its row inl fails without it (pending row imtick:faults:oneshot_sink_length). The datasheet (doc/datasheet.rst) was written by make datasheet at the end of that run.
 
 The recorded runs are too long for CI and stand in doc/records/, each written by its generator with the command, date and commit that made it, misses too. The following table gives their results. Every one ran on the extracted core with the kit's PSP build, each ngspice run on one thread: the tolerance, sweep and speed records on 2026-12-20 with the largest step of 8 ns that CI now uses, the one-shot record on 2026-12-19.
 
@@ -134,16 +133,17 @@ The simulator runs gear integration at reltol 1e-4 ([spice] options), and the wh
 
 The bench reference that draws Iref out of the IREF pin is a cascoded sink modelled as 10 Gohm, because the pin moves with the supply and a sink of 1 Gohm moved Iref by 0.1 % for a 0.12 V step, which the reference drift row would read as the block's own drift (failure note on the reference drift). The bias node VBP carries about 20 pF of mirror gate, and from a transient start it was still settling 8 us later (failure note on the simulator stall), so every bench starts from the DC operating point.
 
-The CPU time of the command benches in that CI run, on one thread for each ngspice run, is given in the following table. The decks took from under a minute (steering) to about 7 minutes (the bow deck, at chgtol 1e-15) in the `signoff sim` runs of 2026-12-19. The command benches took 40,121 s of CPU over 231 conversions and 60 repeats after a stall, 174 s a conversion, against 36,457 s and 154 s in the run of a20f3a5 at the largest step of 20 ns; the same deck (10 nA at tt_1v20_27c) took 12,338 time points at 8 ns against 11,174 at 20 ns. The whole run took 102 minutes on 8 cores, against the 45-minute target (pending row conversion_cpu). Scratch conversions at the lowest priority ran beside it for its first 93 minutes and took the cores that it left idle, chiefly in its first 13 minutes, while the PSP build check and the core's sign-off ran.
+The CPU time of the command benches in that CI run, on one thread for each ngspice run and two conversions at once in each bench, is given in the following table. The command benches took 55,198 s of CPU over 147 conversions and 34 repeats after a stall, about 355 s a conversion, against 40,121 s over 231 conversions and 174 s a conversion in the CI run of 5743a50 on another machine; conversions on this machine took about twice the CPU of that day's speed record. The whole run took 147 minutes on 8 cores, against the 45-minute target (pending row conversion_cpu).
 
 | bench | runs | conversions a run | CPU a run (s) | repeats after a stall |
 |---|---|---|---|---|
-| accuracy | 19 | 9 to 10 | 980 to 2253 | 53 |
-| convert | 3 | 5 | 942 to 1220 | 2 |
-| latency | 3 | 8 | 1041 to 1367 | 3 |
-| power | 1 | 1 and the logic on kit cells | 445 | 0 |
-| trim | 3 | 6 | 855 to 1128 | 2 |
-| trim_range | 1 | two processes of four or more | 865 | 0 |
+| accuracy | 11 | 9 to 10 | 2630 to 4349 | 29 |
+| convert | 3 | 5 to 5 | 1477 to 2085 | 2 |
+| latency | 3 | 4 to 4 | 976 to 1093 | 1 |
+| model | 3 | 0 to 0 | 136 to 183 | 0 |
+| power | 1 | 1 to 1 | 1620 to 1620 | 0 |
+| trim | 3 | 6 to 6 | 1782 to 2257 | 2 |
+| trim_range | 1 | n/a | 2440 to 2440 | 0 |
 
 ## 5. Control logic
 
