@@ -33,9 +33,11 @@ conversion costs about 60 s. The latency bench runs at the middle trim code,
 with no production trim, which takes its conversions from 8 to 4 at each
 corner. Each command bench runs two conversions at once, and make test runs
 the PSP build check and the core's sign-off beside the converter's. The
-whole converter's conversions are about 155 a run after the change.
+CI run of a2f549e made 147 conversions and 34 repeats after a stall, and took 147 minutes on this machine, with the command benches at 55,198 s of CPU.
 
 Conversions on this machine on 2026-12-20 took 246 to 356 s of CPU each
 (signoff sim of the latency bench and a scratch run of the speed deck), about
 twice the speed record's figures of the day before, so the CI time depends on
 the machine as much as on the work.
+
+A profile of one conversion (perf, 3 us of a frame at tt_1v20_27c) put about 70 % of its time in the PSP 103 evaluations and their maths. On a 10 us deck KLU, itl4 25, trtol 7, logic edges of 0.2 ns and 100 pF on each supply changed the Newton iterations by 2 % or less, and the trapezoidal rule by 14 %, so none was taken (scratch runs, not committed).
