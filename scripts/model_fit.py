@@ -21,17 +21,12 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import converter
+import model_run
 import spice_run
+from model_run import BOW_POINTS, KEYS, TRIM_CODES
 
 ROOT = converter.ROOT
-TRIM_CODES = 32
 TRIM_VDD, TRIM_TEMP = 1.2, 27.0
-BOW_POINTS = 8
-KEYS = ("c1", "c2", *(f"iref_{code}" for code in range(TRIM_CODES)), "iin_gain", "iin_slope", "iref_slope",
-        "comp_delay_0", "comp_delay_1", "comp_offset_0", "comp_offset_1", "comp_delay_slope",
-        "oneshot_width", "pedestal_width", "logic_delay", "inj_iin", "inj_iref", "leak",
-        *(f"bow_level_{point}" for point in range(BOW_POINTS)),
-        *(f"bow_step_{point}" for point in range(BOW_POINTS)), "reset_level")
 
 # ------------------------------------------------------------------ settings
 BOW_LEVELS = (0.005, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.395)
@@ -720,6 +715,16 @@ def report(parameters, prefix="", out=sys.stdout):
         print(f"{prefix}{key} = {parameters[key]:.6g}", file=out)
 
 
+def fit_corner(corner, core, folder, log=None):
+    """The fit at a corner outside sign-off, from the corner's own header and
+    the leaf cells, with the extracted core when core names it."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(converter.own_header(corner))
+    return fit(folder / "fit", header, converter.own_netlist(folder, core), corner.vdd, corner.temp, log)
+
+
 # ----------------------------------------------------------------------- cli
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -733,15 +738,9 @@ def main():
     if args.corner not in corners:
         raise SystemExit(f"unknown corner {args.corner}; the corners are {', '.join(corners)}")
     corner = corners[args.corner]
-    folder = args.folder / args.corner
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(converter.own_header(corner))
-    netlist = converter.own_netlist(folder, args.core)
-    done = fit(folder, header, netlist, corner.vdd, corner.temp)
+    done = fit_corner(corner, args.core, args.folder / args.corner)
     report(done.parameters)
     print(f"fit_cpu_s = {done.cpu:.1f}")
-    import model_run
     if args.params:
         model_run.write_parameters(done.parameters, args.params)
     if args.trim_params:

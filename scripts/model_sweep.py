@@ -72,11 +72,8 @@ def one_corner(corner, core, folder):
         found.update(trim=code, conversions=conversions, date=date, commit=commit)
         folder = pathlib.Path(folder) / corner.name
         folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(converter.own_header(corner))
         with open(folder / "fit.log", "w") as log:
-            done = model_fit.fit(folder / "fit", header, converter.own_netlist(folder, core), corner.vdd,
-                                 corner.temp, log)
+            done = model_fit.fit_corner(corner, core, folder, log)
         model = model_run.Model("icarus", build=folder / "model")
         results = model.run(done.parameters, [(current, code) for current, _ in conversions])
         found.update(model_codes=[result.code for result in results], cpu=done.cpu)

@@ -24,11 +24,8 @@ def fitted(corner, core, folder):
     """(parameters, trim parameters) fitted at the corner; both are also written
     beside the fit as model_corner.params and model_trim.params."""
     folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(converter.own_header(corner))
     with open(folder / "fit.log", "w") as log:
-        done = model_fit.fit(folder / "fit", header, converter.own_netlist(folder, core), corner.vdd, corner.temp,
-                             log)
+        done = model_fit.fit_corner(corner, core, folder, log)
     model_run.write_parameters(done.parameters, folder / "model_corner.params")
     model_run.write_parameters(done.trim_parameters, folder / "model_trim.params")
     print(f"fit_cpu_s = {done.cpu:.1f}")
