@@ -58,8 +58,12 @@ following table.
      - The trim read full scale where the code clips, and fitted a straight
        line to a 1/Iref curve.
      - serious
-     - Codes at 400 nA at trim codes 8 and 24, 1/code interpolated, clamped
-       to 0..31 and flagged, chosen code and its neighbour converted.
+     - The code at 400 nA at the middle trim code, 1/code taken as linear in
+       the trim code at the design step, clamped to 0..31 and flagged, that
+       code converted, and its neighbours until the target is bracketed
+       unless it lies within a quarter step. The first procedure (codes 8
+       and 24, then the chosen code and its neighbour) took about four
+       conversions a trim, and this one one to three.
      - Trim bench. Trim test with the bench reference scaled by -8 % and +8 %.
    * - 5
      - One one-shot served the latch and the pedestal, so an SREF event 3 ns

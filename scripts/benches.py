@@ -29,7 +29,7 @@ LONGEST_EDGES = (2, 3)          # the counted edge that the SREF event follows
 LATE_EVENT = 10e-9              # how far past that edge the event falls
 LOGIC_WINDOW = 8e-6
 LOGIC_OPTIONS = ("reltol=1e-4", "reltol=1e-4 chgtol=1e-15")   # logic run, then its repeat
-MIDDLE_TRIM = 16
+MIDDLE_TRIM = trim.MIDDLE
 CONVERSIONS_AT_ONCE = 2
 
 
@@ -47,8 +47,12 @@ def report(**figures):
 
 
 def trimmed(bench):
-    result = trim.production_trim(bench)
-    report(trim_code=result.code, trim_clamped=int(result.clamped), trim_estimate=result.estimate)
+    return report_trim(trim.production_trim(bench))
+
+
+def report_trim(result):
+    report(trim_code=result.code, trim_clamped=int(result.clamped), trim_estimate=result.estimate,
+           trim_conversions=len(result.codes))
     return result.code
 
 
@@ -124,10 +128,14 @@ def longest_currents(lag, gain, after=LATE_EVENT):
 
 
 def full_scale(bench, vdd, temp):
-    bench.conditions(trim.TRIM_VDD, trim.TRIM_TEMP)
-    untrimmed = bench.convert(FULL_SCALE_CHECK, MIDDLE_TRIM)
-    code = trimmed(bench)
-    done = bench.convert(FULL_SCALE_CHECK, code)
+    # The untrimmed full scale runs beside the trim's first conversion, and is
+    # the trimmed one too when the trim keeps the middle code.
+    def untrimmed_beside(codes):
+        return [(bench, FULL_SCALE_CHECK, MIDDLE_TRIM)] if codes == [trim.MIDDLE] else []
+
+    result, (untrimmed,) = trim.production_trim(bench, untrimmed_beside)
+    code = report_trim(result)
+    done = untrimmed if code == MIDDLE_TRIM else bench.convert(FULL_SCALE_CHECK, code)
     report(fs_code=done.code, fs_error_lsb=abs(done.error), fs_signed_error_lsb=done.error,
            fs_untrimmed_lsb=untrimmed.error)
 

@@ -228,18 +228,24 @@ def parse_frames(done, requests):
 
 # --------------------------------------------------------------------- trim
 def production_trim(model, parameters):
-    """The production trim of scripts/trim.py on the model: codes at 400 nA at
-    trim codes 8 and 24, 1/code interpolated, then the nearest code and its
-    neighbour converted and the better kept. parameters are those of 1.2 V and 27 C."""
-    target = converter.ideal_code(trim.TRIM_CURRENT)
-    low, high = model.run(parameters, [(trim.TRIM_CURRENT, trim.LOW), (trim.TRIM_CURRENT, trim.HIGH)])
-    estimate = trim.interpolate(low.code, high.code, target)
-    nearest, other, clamped = trim.choose(estimate)
-    codes = {trim.LOW: low.code, trim.HIGH: high.code}
-    for done in model.run(parameters, [(trim.TRIM_CURRENT, nearest), (trim.TRIM_CURRENT, other)]):
-        codes[done.trim] = done.code
-    best = min((nearest, other), key=lambda code: (abs(codes[code] - target), code != nearest))
-    return trim.Trim(best, clamped, estimate, codes)
+    """The production trim of scripts/trim.py on the model. parameters are those
+    of 1.2 V and 27 C."""
+    return trim.production_trim(ModelBench(model, parameters))
+
+
+class ModelBench:
+    """The model at fixed parameters, in the shape of a transistor bench for the trim."""
+
+    jobs = 1
+
+    def __init__(self, model, parameters):
+        self.model, self.parameters = model, parameters
+
+    def conditions(self, vdd, temp):
+        pass
+
+    def convert_all(self, requests):
+        return self.model.run(self.parameters, requests)
 
 
 # --------------------------------------------------------------- linearity

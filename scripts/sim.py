@@ -63,14 +63,13 @@ def main():
         at_corner = converter.Converter(folder / "corner", header, netlist, log, jobs=args.jobs, progress=sys.stdout)
         at_corner.conditions(corner.vdd, corner.temp)
 
-        # Jobs that the trim's second round leaves free convert at its candidate
-        # codes already, the nearer first, so that the chosen code's conversion
-        # is often done when the trim ends.
-        def ahead(nearest, other):
+        # Jobs that a round of the trim leaves free convert at its trim codes
+        # already, so that the chosen code's conversion is often done when the
+        # trim ends.
+        def ahead(codes):
             if args.trim_only:
                 return []
-            free = args.jobs - sum(code not in (trim.LOW, trim.HIGH) for code in (nearest, other))
-            return [(at_corner, current, code) for code in (nearest, other)[:max(free, 0)]]
+            return [(at_corner, current, code) for code in codes[:max(args.jobs - len(codes), 0)]]
 
         result, early = trim.production_trim(bench, ahead)
         print(f"trim code = {result.code}" + " (clamped)" * result.clamped)

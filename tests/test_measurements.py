@@ -131,40 +131,34 @@ class Worst(unittest.TestCase):
             converter.worst([1.0, math.nan])
 
 
-class Interpolation(unittest.TestCase):
+class Estimate(unittest.TestCase):
     @staticmethod
     def code(trim_code, gain):
-        # the reference is linear in the trim code, 0.6 % a step, and the code goes as 1/Iref
-        return 819.2 * gain / (1 + 0.006 * (trim_code - 16))
+        # the reference is linear in the trim code, 1/180 a step, and the code goes as 1/Iref
+        return 819.2 * gain / (1 + (trim_code - 16) / 180)
 
     def test_known_answer(self):
-        for gain, expected in ((1.0, 16.0), (1.03, 16 + 0.03 / 0.006), (0.97, 16 - 0.03 / 0.006)):
-            estimate = trim.interpolate(self.code(8, gain), self.code(24, gain), 819.2)
-            self.assertAlmostEqual(estimate, expected, places=9)
-
-    def test_swapped_codes_move_the_other_way(self):
-        estimate = trim.interpolate(self.code(24, 1.03), self.code(8, 1.03), 819.2)
-        self.assertAlmostEqual(estimate, 16 - 0.03 / 0.006, places=9)
+        for gain, expected in ((1.0, 16.0), (1.03, 16 + 0.03 * 180), (0.97, 16 - 0.03 * 180)):
+            self.assertAlmostEqual(trim.estimate_from(self.code(16, gain), 819.2), expected, places=9)
 
     def test_garbled(self):
         with self.assertRaises(ValueError):
-            trim.interpolate(0, 800, 819.2)
+            trim.estimate_from(0, 819.2)
         with self.assertRaises(ValueError):
-            trim.interpolate(800, 800, 819.2)
+            trim.estimate_from(math.nan, 819.2)
         with self.assertRaises(ValueError):
-            trim.interpolate(math.nan, 800, 819.2)
+            trim.estimate_from(800, -1)
 
-    def test_choose(self):
-        self.assertEqual(trim.choose(12.3), (12, 13, False))
-        self.assertEqual(trim.choose(12.7), (13, 12, False))
-        self.assertEqual(trim.choose(-2.0), (0, 1, True))
-        self.assertEqual(trim.choose(33.0), (31, 30, True))
-        self.assertEqual(trim.choose(31.0), (31, 30, False))
+    def test_quarter_step(self):
+        self.assertTrue(trim.within_quarter(820, 819.2))
+        self.assertTrue(trim.within_quarter(818.1, 819.2))
+        self.assertFalse(trim.within_quarter(818, 819.2))
+        self.assertFalse(trim.within_quarter(821, 819.2))
 
 
 class FakeConverter:
     """Codes of a converter whose gain is off by a known factor, with the trim acting
-    as 0.6 % a step on the reference."""
+    as 1/180 a step on the reference."""
 
     def __init__(self, gain):
         self.gain = gain
@@ -175,7 +169,7 @@ class FakeConverter:
 
     def convert(self, current, trim_code):
         self.asked.append(trim_code)
-        code = round(converter.ideal_code(current) * self.gain / (1 + 0.006 * (trim_code - 16)))
+        code = round(converter.ideal_code(current) * self.gain / (1 + (trim_code - 16) / 180))
         return converter.Conversion(current, trim_code, min(code, 1023), 20, *self.state)
 
     jobs = 2
@@ -196,31 +190,44 @@ class SegmentedConverter(FakeConverter):
 
     def convert(self, current, trim_code):
         self.asked.append(trim_code)
-        step = 1 + 0.006 * (trim_code - 16) + (0.016 if trim_code >= 16 else 0)
+        step = 1 + (trim_code - 16) / 180 + (0.016 if trim_code >= 16 else 0)
         code = round(converter.ideal_code(current) * self.gain / step)
         return converter.Conversion(current, trim_code, min(code, 1023), 20, *self.state)
 
 
 class ProductionTrim(unittest.TestCase):
     def test_walks_until_bracketed(self):
-        fake = SegmentedConverter(1.016)
-        result = trim.production_trim(fake)
         target = converter.ideal_code(trim.TRIM_CURRENT)
-        values = list(result.codes.values())
-        self.assertLessEqual(min(values), target)
-        self.assertGreaterEqual(max(values), target)
-        self.assertEqual(result.code, min(result.codes, key=lambda code: abs(result.codes[code] - target)))
-        self.assertLessEqual(abs(result.codes[result.code] - target), 3)
-        self.assertGreater(len(fake.asked), 4)
+        walked = 0
+        for step in range(-40, 41):
+            fake = SegmentedConverter(1 + step / 1000)
+            result = trim.production_trim(fake)
+            codes = result.codes
+            nearest = min(max(round(result.estimate), 0), 31)
+            tried = [code for code in codes if abs(code - nearest) <= 1 + trim.WALK]
+            self.assertEqual(fake.asked[0], trim.MIDDLE)
+            self.assertEqual(len(fake.asked), len(set(fake.asked)))
+            self.assertEqual(result.code, min(tried, key=lambda code: (abs(codes[code] - target), code != nearest)))
+            values = [codes[code] for code in tried]
+            near = result.code == nearest and trim.within_quarter(codes[nearest], target)
+            self.assertTrue(near or min(values) <= target <= max(values), (step, codes))
+            walked += len(fake.asked) > 3
+        self.assertGreater(walked, 0)
 
     def test_known_gains(self):
-        for gain, expected in ((1.0, 16), (1.05, 24), (0.95, 8), (1.2, 31), (0.8, 0)):
+        for gain, expected in ((1.0, 16), (1.05, 25), (0.95, 7), (1.2, 31), (0.8, 0)):
             fake = FakeConverter(gain)
             result = trim.production_trim(fake)
             self.assertLessEqual(abs(result.code - expected), 1, (gain, result))
-            self.assertEqual(fake.asked[:2], [8, 24])
+            self.assertEqual(fake.asked[0], trim.MIDDLE)
+            self.assertLessEqual(len(fake.asked), 3)
             self.assertEqual(result.clamped, gain in (1.2, 0.8))
             self.assertEqual(fake.state, (1.2, 27.0))
+
+    def test_middle_code_alone_when_near(self):
+        fake = FakeConverter(1.0)
+        result = trim.production_trim(fake)
+        self.assertEqual((result.code, fake.asked), (16, [16]))
 
 
 class CurrentArgument(unittest.TestCase):
