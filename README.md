@@ -89,7 +89,7 @@ The recorded runs are too long for CI and stand in doc/records/, each written by
 
 The record of `make corner-mismatch`, the four mismatch samples at each extreme corner that left CI, has not been made yet (pending row corner_mismatch_out_of_ci).
 
-`make sim` at its defaults printed trim code 16 and code 513 (+1.00 LSB, 28 cycles) in 435 s of wall time and 968 s of CPU in six conversions, four at once (extracted core, 2026-12-20, largest step 8 ns, beside `make speed`). The trim converts at codes 8 and 24, then at the two codes nearest its estimate together with the frame at both, and a round ends when all its conversions have; the frame at code 17, which the trim did not choose, stalled and was repeated, as it did in an earlier run of 528 s, so the run misses the 5-minute target (pending row make_sim_time).
+`make sim` at its defaults printed trim code 16 and code 513 (+1.00 LSB, 28 cycles) in 213 s of wall time and 405 s of CPU in two conversions, four jobs allowed (extracted core, 2026-12-20, largest step 8 ns, beside two other ngspice runs), within the 5-minute target. The trim converts 400 nA at trim code 16 with the frame at that code beside it, and the code 820 lay within a quarter step of the target of 819.2, so no second round was needed. A die whose trim lands further away takes one or two more rounds of about 200 s each.
 
 ## 3. Use
 
