@@ -227,13 +227,12 @@ class Converter:
     # The kit's PSP 103 has no voltage limiting, and at reltol 1e-4 one conversion
     # in five stalled with it (failure note on the simulator stall). Sign-off loads
     # the kit's build ahead of the project's, so a run that uses it repeats a
-    # stalled conversion at tighter step control, which moves every time point.
-    # A stall falls at one time point, most often as the comparator decides, so
-    # the first repeat only moves the time points, by a smaller largest step, at
-    # the cost of a normal conversion; the later ones tighten the step control.
-    # In the CI run of 2026-12-20, 18 of 42 first repeats stalled again and
-    # passed at the second (failure note on the simulator stall).
-    KIT_RETRIES = ({"largest_step": "6n"}, {"xtrtol": None}, {"options": "chgtol=1e-15"})
+    # stalled conversion at other step control, which moves every time point.
+    # The first repeat is at the XSPICE default of xtrtol, which costs about 1.6
+    # conversions. In the CI run of 2026-12-20 a repeat at a largest step of
+    # 6 ns cost one conversion but stalled again in 18 of 42, and all 18 then
+    # passed at the default xtrtol.
+    KIT_RETRIES = ({"xtrtol": None}, {"largest_step": "6n"}, {"options": "chgtol=1e-15"})
 
     def __init__(self, folder, header, netlist, log=None, jobs=1, progress=None, psp=None, slots=None):
         self.folder = pathlib.Path(folder).resolve()
