@@ -171,6 +171,22 @@ xtrtol; none needed the third repeat. A first repeat at the default xtrtol,
 which stalled again in 2 of 50 repeats in the run before, may cost less than
 the 6 ns repeat over a whole run; that was not tried.
 
+The repeats now start at the default xtrtol, because in that run every one of
+the 18 conversions that stalled again at 6 ns passed at the default xtrtol,
+at about 1.6 times the CPU of a conversion.
+
+A conversion of mismatch sample 3 at tt_1v20_27c (250 nA, trim code 16) that
+stalled at 10.652 us in the CI run of a2f549e stalled at the same time point in
+a scratch rerun (2026-12-20). Its last accepted points show the comparator's
+latch (latchp) rising and the detector output trip_n falling through 0.86 V,
+so the state latch behind it is about to flip. The step at the stall,
+1e-20 s, is an eighth of the smallest step (1e-11 of the largest), which is
+the cut that follows a Newton failure, and no node failed the convergence
+test, hence "cause unrecorded". itl4 at 2 and at 50, set in the netlist,
+gave the same 4358 time points and the same stall, so the transient's
+iteration limit does not act in these runs either. The device that keeps the
+iteration from converging at that step is not found.
+
 The project's own runs load the kit's build as well. With the drawn core
 extracted, the limited build failed the operating point of the whole
 converter at the ss process, 1.2 V and 27 C: ngspice reported that its
