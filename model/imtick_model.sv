@@ -28,7 +28,7 @@ module imtick_model (
 
     localparam int  TRIM_CODES = 32;
     localparam int  BOW_POINTS = 8;
-    localparam int  KEYS       = 2 + TRIM_CODES + 3 + 5 + 3 + 3 + 2 * BOW_POINTS + 1;
+    localparam int  KEYS       = 2 + TRIM_CODES + 3 + 5 + 3 + 6 + 2 * BOW_POINTS + 1;
     localparam real NS         = 1.0e9;
     localparam real HORIZON    = 100.0e-6;
 
@@ -65,7 +65,7 @@ module imtick_model (
     real iin_gain, iin_slope, iref_slope;
     real comp_delay_0, comp_delay_1, comp_offset_0, comp_offset_1, comp_delay_slope;
     real oneshot_width, pedestal_width, logic_delay;
-    real inj_iin, inj_iref, leak;
+    real inj_iin, inj_iref, leak, leak_slope, held_leak, ramp_leak;
     real bow_level [BOW_POINTS];
     real bow_step  [BOW_POINTS];
     real reset_level;
@@ -94,6 +94,9 @@ module imtick_model (
         key_name[index++] = "inj_iin";
         key_name[index++] = "inj_iref";
         key_name[index++] = "leak";
+        key_name[index++] = "leak_slope";
+        key_name[index++] = "held_leak";
+        key_name[index++] = "ramp_leak";
         for (int point = 0; point < BOW_POINTS; point++) key_name[index++] = $sformatf("bow_level_%0d", point);
         for (int point = 0; point < BOW_POINTS; point++) key_name[index++] = $sformatf("bow_step_%0d", point);
         key_name[index++] = "reset_level";
@@ -219,6 +222,9 @@ module imtick_model (
         inj_iin          = key("inj_iin");
         inj_iref         = key("inj_iref");
         leak             = key("leak");
+        leak_slope       = key("leak_slope");
+        held_leak        = key("held_leak");
+        ramp_leak        = key("ramp_leak");
         for (int point = 0; point < BOW_POINTS; point++) begin
             bow_level[point] = key($sformatf("bow_level_%0d", point));
             bow_step[point]  = key($sformatf("bow_step_%0d", point));
@@ -432,21 +438,6 @@ module imtick_model (
         iin_on  = iin_now;
         iref_on = iref_now;
 
-        // Branch currents
-        for (int index = 0; index < 2; index++) begin
-            base_current[index]  = 0.0;
-            slope_current[index] = 0.0;
-            if (iin_now[index]) begin
-                base_current[index]  += iin_gain * IIN;
-                slope_current[index] += iin_gain * IIN * iin_slope;
-            end
-            if (iref_now[index]) begin
-                base_current[index]  += reference;
-                slope_current[index] += reference * iref_slope;
-            end
-            if (!iin_now[index] && !iref_now[index] && !in_reset[index]) base_current[index] = -leak;
-        end
-
         // Arming. The held input takes its bow step as the comparator wakes,
         // so the crossing is solved against the level it holds at the crossing.
         held = (dir_late === 1'b1) ? 1 : 0;
@@ -460,6 +451,24 @@ module imtick_model (
             armed = 1'b0;
             if (tripped) latch_generation++;
             tripped = 1'b0;
+        end
+
+        // Branch currents and leakage
+        for (int index = 0; index < 2; index++) begin
+            base_current[index]  = 0.0;
+            slope_current[index] = 0.0;
+            if (in_reset[index]) continue;
+            if (iin_now[index]) begin
+                base_current[index]  += iin_gain * IIN;
+                slope_current[index] += iin_gain * IIN * iin_slope;
+            end
+            if (iref_now[index]) begin
+                base_current[index]  += reference;
+                slope_current[index] += reference * iref_slope;
+            end
+            base_current[index]  -= leak;
+            slope_current[index] -= leak_slope;
+            if (armed) base_current[index] -= (index == held) ? held_leak : ramp_leak;
         end
 
         // Next crossing

@@ -30,7 +30,7 @@ SHARE_KEYS = {
                    *(f"bow_step_{point}" for point in range(model_fit.BOW_POINTS))),
     "injection": ("inj_iin", "inj_iref", "reset_level"),
     "output_resistance": ("iin_gain", "iin_slope", "iref_slope"),
-    "leakage": ("leak",),
+    "leakage": ("leak", "leak_slope", "held_leak", "ramp_leak"),
     "capacitor_ratio": ("c1", "c2"),
 }
 

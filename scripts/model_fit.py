@@ -43,9 +43,6 @@ LEAK_GAP = 0.03                 # the other capacitor sits this far below the he
 SLOPE_STOP = 0.4
 IIN_TEST = 250e-9
 HELD_CURRENT = 10e-6            # charges the held capacitor while the comparator sleeps
-FAST_FACTOR = 12
-FAST_MARGIN = 0.02              # V short of the level where the fast ramp hands over
-WAKE_RAMP = 120e-9
 RAMP_TAIL = 0.16e-6             # run time after the expected crossing
 EN_LEAD = 20e-9
 RESET_TIME = 100e-9
@@ -56,6 +53,8 @@ PACE_WINDOW = (10e-9, 70e-9)    # after the expected crossing
 PACED = ((0, 0.02), (0, 0.2), (0, 0.395), (1, 0.2))
 INJECTION_IIN = 480e-9
 RAMP_STEP = "8n"                # largest step, that of the whole-converter runs
+
+LEAK_KEYS = ("leak", "leak_slope", "held_leak", "ramp_leak")
 
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -158,6 +157,20 @@ def relative_slope(volts, currents):
     if not start > 0:
         raise FitError(f"the branch delivers {start:.4g} A at 0 V, so it is not on")
     return float(start), float(slope / start)
+
+
+def leakage_drift(time, volts, start, wake, stop, leakage, armed_key):
+    """Charge that the model's leakage (leakage, a dict of LEAK_KEYS) adds to a
+    capacitor from start to stop on the voltage of the run, with the comparator
+    armed from wake on."""
+    time, volts = _arrays(time, volts)
+    if not time[0] <= start <= wake <= stop <= time[-1]:
+        raise FitError(f"the leakage window {start:.4g} to {stop:.4g} s is not inside the run")
+    inside = (time > start) & (time < stop)
+    points = numpy.unique(numpy.concatenate(([start, wake, stop], time[inside])))
+    current = -(leakage["leak"] + leakage["leak_slope"] * numpy.interp(points, time, volts))
+    charge = float(numpy.sum((current[1:] + current[:-1]) * numpy.diff(points)) / 2)
+    return charge - leakage[armed_key] * (stop - wake)
 
 
 def held_change(time, signal, start, stop, window=20e-9):
@@ -283,21 +296,27 @@ def static_deck(header, netlist, vdd, trim_conditions):
              ".control", "set numdgt=10"]
 
     def table(tag):
-        lines.append("* Iref into C2 held at 0 V, at the codes that the table is built from")
+        lines.append("* Iref into C2 held at 0 V, less the leakage of C1 held beside it, at the codes")
+        lines.append("* that the table is built from")
         for code in TABLE_CODES:
-            lines.extend([f"alter vcode dc={code}", "op", f"let fit_{tag}_{code} = i(vhold2)",
+            lines.extend([f"alter vcode dc={code}", "op", f"let fit_{tag}_{code} = i(vhold2) - i(vhold1)",
                           f"print fit_{tag}_{code}"])
         lines.append("alter vcode dc=16")
 
     table("iref")
-    lines += ["* branch currents, Iin into C1 and Iref into C2, both swept together",
-              "alter rhold1 = 1e15", "alter rfollow1 = 1", "alter vgin1 dc=0", f"alter vging dc={vdd}",
+    leak_sweep = f"dc vhold2 {LEAK_LEVELS[0] - LEAK_GAP:g} {LEAK_LEVELS[-1] - LEAK_GAP:g} {LEAK_STEP}"
+    lines += ["* Both capacitors swept together. C1 follows C2, so i(vhold2) carries both",
+              "* currents and i(vgap) that of C1.",
+              "alter rhold1 = 1e15", "alter rfollow1 = 1",
+              "* leakage with every branch off, then Iin into C1 and Iref into C2",
+              f"alter vgrf2 dc={vdd}", "alter vgrfg dc=0",
+              f"dc vhold2 0 {SLOPE_STOP} 0.05", "wrdata nodes.txt i(vgap) i(vhold2)",
+              "alter vgrf2 dc=0", f"alter vgrfg dc={vdd}", "alter vgin1 dc=0", f"alter vging dc={vdd}",
               f"dc vhold2 0 {SLOPE_STOP} 0.05", "wrdata slopes.txt i(vgap) i(vhold2)",
-              "* leakage with every branch off and the comparator awake, C2 below C1",
+              "* leakage with every branch off, C2 below C1, the comparator asleep and awake",
               f"alter vgin1 dc={vdd}", "alter vging dc=0", f"alter vgrf2 dc={vdd}", "alter vgrfg dc=0",
-              f"alter ven dc={vdd}", f"alter vgap dc={LEAK_GAP}",
-              f"dc vhold2 {LEAK_LEVELS[0] - LEAK_GAP:g} {LEAK_LEVELS[-1] - LEAK_GAP:g} {LEAK_STEP}",
-              "wrdata leak.txt i(vgap)",
+              f"alter vgap dc={LEAK_GAP}", leak_sweep, "wrdata asleep.txt i(vgap) i(vhold2)",
+              f"alter ven dc={vdd}", leak_sweep, "wrdata awake.txt i(vgap) i(vhold2)",
               "* charge run: C1 then C2 takes a charge while the other floats and the comparator sleeps",
               "alter rfollow1 = 1e15", "alter rhold2 = 1e15", "alter ven dc=0",
               f"tran 1n {second[1] + CAP_SETTLE + 10e-9:.6e} 0 5n", "wrdata charge.txt v(c1) v(c2)"]
@@ -330,9 +349,9 @@ def superposed_table(currents):
 class Segment:
     """One comparator case of the ramp run. Both capacitors are reset, released
     and sampled while the comparator sleeps, the held one takes its charge, EN
-    rises at wake, and the other capacitor ramps fast until handover and at the
-    corner's Iref after it. Currents are PWL points; paced cases also get time
-    points every PACE_STEP while the comparator decides."""
+    rises at wake, and the other capacitor ramps from there at the corner's
+    Iref. Currents are PWL points; paced cases also get time points every
+    PACE_STEP while the comparator decides."""
     name: str
     direction: int
     level: float
@@ -340,7 +359,6 @@ class Segment:
     sample: tuple
     held_charge: float
     wake: float
-    handover: float
     end: float
     held_points: list
     ramp_points: list
@@ -361,29 +379,17 @@ def plan_segments(c1, c2, iref, start=0.0):
         held_points = [(charge_start, 0.0), (charge_start + EDGE, current), (charge_start + charge_time, current),
                        (charge_start + charge_time + EDGE, 0.0)]
         wake = charge_start + charge_time + EDGE + EN_LEAD
-        # The ramp runs at Iref while the comparator wakes, as it does in the
-        # converter, and only then fast, because a fast ramp during the wake
-        # changes the charge that the inputs take.
-        settled = wake + WAKE_RAMP
-        early = iref * WAKE_RAMP / ramp_cap
-        fast = level - FAST_MARGIN > early + 0.01
-        if fast:
-            fast_current = FAST_FACTOR * iref
-            handover = settled + ramp_cap * (level - FAST_MARGIN - early) / fast_current
-            ramp_points = [(wake, 0.0), (wake + EDGE, iref), (settled, iref), (settled + EDGE, fast_current),
-                           (handover, fast_current), (handover + EDGE, iref)]
-            crossing = handover + ramp_cap * FAST_MARGIN / iref
-        else:
-            handover = wake
-            ramp_points = [(wake, 0.0), (wake + EDGE, iref)]
-            crossing = wake + ramp_cap * level / iref
+        # The whole ramp runs at Iref, as in the converter, because the held
+        # input's step depends on the time that both inputs spend awake.
+        ramp_points = [(wake, 0.0), (wake + EDGE, iref)]
+        crossing = wake + ramp_cap * level / iref
         end = crossing + RAMP_TAIL
         ramp_points += [(end, iref), (end + EDGE, 0.0)]
         paced = (direction, level) in PACED
         pace = (crossing + PACE_WINDOW[0], crossing + PACE_WINDOW[1]) if paced else ()
         name = f"ramp_{'high' if direction else 'low'}_{level * 1e3:g}mv"
-        segments.append(Segment(name, direction, level, start, sample, current * charge_time, wake, handover,
-                                end, held_points, ramp_points, pace))
+        segments.append(Segment(name, direction, level, start, sample, current * charge_time, wake, end,
+                                held_points, ramp_points, pace))
         start = end + 2 * EDGE
     return segments
 
@@ -527,6 +533,12 @@ class Bench:
             raise FitError(f"ngspice in {folder}: " + (errors[0].strip()[:200] if errors else f"exit code {code}"))
         return folder, output
 
+    def pair_currents(self, folder, name):
+        """(C2 voltage, current into C1, current into C2) of a sweep in which C1
+        follows C2, so that the hold of C2 carries both currents."""
+        sweep = self.columns(folder, name, ["i(vgap)", "i(vhold2)"])
+        return sweep["scale"], sweep["i(vgap)"], sweep["i(vhold2)"] - sweep["i(vgap)"]
+
     def columns(self, folder, name, saved):
         try:
             return spice_run.read_columns(folder / name, ["scale", *saved])
@@ -543,14 +555,23 @@ class Bench:
             values[tag] = superposed_table(dict(zip(TABLE_CODES, need(printed, [f"fit_{tag}_{code}"
                                                                               for code in TABLE_CODES]))))
         values.setdefault("trim", values["iref"])
-        sweep = self.columns(folder, "slopes.txt", ["i(vgap)", "i(vhold2)"])
-        values["iref_slope"] = relative_slope(sweep["scale"], sweep["i(vhold2)"])[1]
-        start, values["iin_slope"] = relative_slope(sweep["scale"], sweep["i(vgap)"])
+        nodes, sweep = (self.pair_currents(folder, name) for name in ("nodes.txt", "slopes.txt"))
+        if not numpy.array_equal(nodes[0], sweep[0]):
+            raise FitError("the leakage and branch sweeps do not share their points")
+        volts = sweep[0]
+        values["iref_slope"] = relative_slope(volts, sweep[2] - nodes[2])[1]
+        start, values["iin_slope"] = relative_slope(volts, sweep[1] - nodes[1])
         values["iin_gain"] = start / IIN_TEST
-        leak = self.columns(folder, "leak.txt", ["i(vgap)"])["i(vgap)"]
-        if len(leak) != len(LEAK_LEVELS):
-            raise FitError(f"the leakage sweep has {len(leak)} points, not {len(LEAK_LEVELS)}")
-        values["leak"] = -float(numpy.mean(leak))
+        linear = volts >= LEAK_LEVELS[0] - 1e-9
+        loss_slope, loss = numpy.polyfit(numpy.concatenate((volts[linear], volts[linear])),
+                                         -numpy.concatenate((nodes[1][linear], nodes[2][linear])), 1)
+        values["leak"], values["leak_slope"] = float(loss), float(loss_slope)
+        asleep, awake = (self.pair_currents(folder, name) for name in ("asleep.txt", "awake.txt"))
+        if not len(asleep[0]) == len(awake[0]) == len(LEAK_LEVELS):
+            raise FitError(f"the leakage sweeps have {len(asleep[0])} and {len(awake[0])} points, "
+                           f"not {len(LEAK_LEVELS)}")
+        values["held_leak"] = -float(numpy.mean(awake[1] - asleep[1]))
+        values["ramp_leak"] = -float(numpy.mean(awake[2] - asleep[2]))
         wave = self.columns(folder, "charge.txt", ["v(c1)", "v(c2)"])
         charge = CAP_CHARGE_CURRENT * CAP_CHARGE_TIME
         for cap, start in ((1, CAP_FIRST), (2, CAP_SECOND)):
@@ -568,15 +589,16 @@ class Bench:
         segments = plan_segments(c1, c2, iref)
         folder, _ = self.simulate("ramps", ramp_deck(self.header, self.netlist, segments))
         wave = self.columns(folder, "ramps.txt", list(RAMP_SAVED))
-        results = [self.read_segment(wave, segment, c1, c2) for segment in segments]
+        results = [self.read_segment(wave, segment, statics) for segment in segments]
 
         # The reset pulse takes the latch one-shot's width from the runs above.
         steps = Steps(width=float(numpy.mean([result["width"] for result in results])))
         folder, _ = self.simulate("steering", steering_deck(self.header, self.netlist, steps))
         return results, self.read_steps(folder, steps, c1, c2)
 
-    def read_segment(self, wave, segment, c1, c2):
+    def read_segment(self, wave, segment, statics):
         time = wave["scale"]
+        c1, c2 = statics["c1"], statics["c2"]
         held_cap, ramp_cap = (c1, c2) if segment.direction == 0 else (c2, c1)
         held, ramp = (wave["v(c1)"], wave["v(c2)"]) if segment.direction == 0 else (wave["v(c2)"], wave["v(c1)"])
         gap, half, name = ramp - held, self.vdd / 2, segment.name
@@ -590,16 +612,19 @@ class Bench:
         tripped = [moment for moment in crossings(time, wave["v(out)"], half, segment.wake)[0] if moment < segment.end]
         if not cross or not tripped:
             raise FitError(f"{name}: the ramp never crossed the held input, or OUT never rose")
-        if cross[0] < segment.handover + 50e-9 and segment.handover > segment.wake:
-            raise FitError(f"{name}: the ramp crossed {1e9 * (segment.handover - cross[0]):.1f} ns before its "
-                           "slow part, so the crossing is not at the corner's ramp")
         if rise < cross[0]:
             raise FitError(f"{name}: the latch fired {1e9 * (cross[0] - rise):.1f} ns before the crossing")
         held_start = window_mean(time, held, *segment.sample)
         ramp_start = window_mean(time, ramp, *segment.sample)
         level = held_start + segment.held_charge / held_cap
+        # The model's own leakage moves both inputs until the crossing, so the
+        # step leaves out what the fitted leakage gives over the same time.
+        sampled = sum(segment.sample) / 2
+        held_drift = leakage_drift(time, held, sampled, segment.wake, cross[0], statics, "held_leak") / held_cap
+        ramp_drift = leakage_drift(time, ramp, sampled, segment.wake, cross[0], statics, "ramp_leak") / ramp_cap
         result = {"name": name, "direction": segment.direction, "level": level, "width": fall - rise,
-                  "cross": cross[0], "step": ramp_start + pwl_charge(segment.ramp_points, cross[0]) / ramp_cap - level}
+                  "cross": cross[0], "step": ramp_start + pwl_charge(segment.ramp_points, cross[0]) / ramp_cap
+                  + ramp_drift - level - held_drift}
         if segment.pace:
             if not segment.pace[0] < tripped[0] < rise < segment.pace[1]:
                 raise FitError(f"{name}: the comparator decided outside its paced window")
@@ -668,7 +693,8 @@ def assemble(statics, ramps, steps, frame, iref_table, iref):
                   "comp_offset_1": offsets[1], "comp_delay_slope": delay_slope,
                   "oneshot_width": float(numpy.mean([result["width"] for result in ramps])),
                   "pedestal_width": frame["pedestal_width"], "logic_delay": frame["logic_delay"],
-                  "inj_iin": steps["inj_iin"], "inj_iref": steps["inj_iref"], "leak": statics["leak"],
+                  "inj_iin": steps["inj_iin"], "inj_iref": steps["inj_iref"],
+                  **{key: statics[key] for key in LEAK_KEYS},
                   **{f"bow_level_{point}": result["level"] for point, result in enumerate(low)},
                   **{f"bow_step_{point}": result["step"] for point, result in enumerate(low)},
                   "reset_level": steps["reset_level"]}

@@ -35,7 +35,8 @@ TRIM_CODES = 32
 BOW_POINTS = 8
 KEYS = ("c1", "c2", *(f"iref_{code}" for code in range(TRIM_CODES)), "iin_gain", "iin_slope", "iref_slope",
         "comp_delay_0", "comp_delay_1", "comp_offset_0", "comp_offset_1", "comp_delay_slope",
-        "oneshot_width", "pedestal_width", "logic_delay", "inj_iin", "inj_iref", "leak",
+        "oneshot_width", "pedestal_width", "logic_delay", "inj_iin", "inj_iref", "leak", "leak_slope",
+        "held_leak", "ramp_leak",
         *(f"bow_level_{point}" for point in range(BOW_POINTS)),
         *(f"bow_step_{point}" for point in range(BOW_POINTS)), "reset_level")
 
@@ -55,7 +56,8 @@ def ideal_parameters():
     values = {"c1": 1.5e-12, "c2": 1.5e-12, "iin_gain": 1.0, "iin_slope": 0.0, "iref_slope": 0.0,
               "comp_delay_0": 50e-9, "comp_delay_1": 50e-9, "comp_offset_0": 0.0, "comp_offset_1": 0.0,
               "comp_delay_slope": 0.0, "oneshot_width": 90e-9, "pedestal_width": 90e-9, "logic_delay": 0.0,
-              "inj_iin": 0.0, "inj_iref": 0.0, "leak": 0.0, "reset_level": 0.0}
+              "inj_iin": 0.0, "inj_iref": 0.0, "leak": 0.0, "leak_slope": 0.0, "held_leak": 0.0,
+              "ramp_leak": 0.0, "reset_level": 0.0}
     values.update({f"iref_{code}": converter.IREF for code in range(TRIM_CODES)})
     values.update({f"bow_level_{point}": 0.005 + 0.055 * point for point in range(BOW_POINTS)})
     values.update({f"bow_step_{point}": 0.0 for point in range(BOW_POINTS)})

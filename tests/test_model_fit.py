@@ -114,6 +114,22 @@ class Charges(unittest.TestCase):
         with self.assertRaises(FitError):
             model_fit.pwl_charge([(2e-9, 0.0), (1e-9, 1e-6)], 5e-9)
 
+    def test_leakage_drift(self):
+        time = numpy.linspace(0.0, 4e-6, 401)
+        volts = 0.1 * time / 4e-6
+        leakage = {"leak": 1e-11, "leak_slope": 1e-10, "held_leak": 0.0, "ramp_leak": -5e-11}
+        # 10 pA plus 5 pA on average lost over 4 us, 50 pA gained over the last 3 us
+        charge = model_fit.leakage_drift(time, volts, 0.0, 1e-6, 4e-6, leakage, "ramp_leak")
+        self.assertAlmostEqual(charge, -15e-12 * 4e-6 + 50e-12 * 3e-6, delta=1e-22)
+        self.assertAlmostEqual(model_fit.leakage_drift(time, volts, 0.0, 1e-6, 4e-6, leakage, "held_leak"),
+                               -15e-12 * 4e-6, delta=1e-22)
+
+    def test_leakage_window_outside_the_run_fails(self):
+        time = numpy.linspace(0.0, 1e-6, 11)
+        leakage = {"leak": 0.0, "leak_slope": 0.0, "held_leak": 0.0, "ramp_leak": 0.0}
+        with self.assertRaises(FitError):
+            model_fit.leakage_drift(time, time, 0.0, 0.5e-6, 2e-6, leakage, "held_leak")
+
     def test_held_change(self):
         time = grid()
         value = numpy.where(time > 0.5e-6, 0.35, 0.05)
@@ -189,7 +205,7 @@ class Printed(unittest.TestCase):
 
 class Plan(unittest.TestCase):
 
-    def test_segments_follow_each_other_and_cross_in_their_slow_part(self):
+    def test_segments_follow_each_other_and_cross_at_their_level(self):
         segments = model_fit.plan_segments(1.77e-12, 1.77e-12, 125e-9)
         self.assertEqual(len(segments), len(model_fit.BOW_LEVELS) + len(model_fit.DIR_HIGH_LEVELS))
         for earlier, later in zip(segments, segments[1:]):
@@ -199,7 +215,7 @@ class Plan(unittest.TestCase):
             self.assertLess(segment.start + model_fit.RESET_TIME, segment.sample[0])
             self.assertLess(segment.held_points[-1][0], segment.wake)
             crossing = segment.end - model_fit.RAMP_TAIL
-            self.assertGreater(crossing, segment.handover)
+            self.assertGreater(crossing, segment.wake)
             charge = model_fit.pwl_charge(segment.ramp_points, crossing)
             # the plan leaves out half an edge of each current change
             self.assertAlmostEqual(charge / 1.77e-12, segment.level, delta=1e-3)
@@ -218,7 +234,8 @@ class Assembly(unittest.TestCase):
 
     def results(self):
         statics = {"c1": 1.7e-12, "c2": 1.8e-12, "iin_gain": 0.999, "iin_slope": -1e-3, "iref_slope": -2e-3,
-                   "leak": 1e-11, "iref": [125e-9] * 32}
+                   "leak": 1e-11, "leak_slope": 2e-10, "held_leak": -5e-11, "ramp_leak": -8e-11,
+                   "iref": [125e-9] * 32}
         ramps = [{"direction": 0, "level": level, "width": 78e-9, "step": -1e-4 * index}
                  for index, level in enumerate(model_fit.BOW_LEVELS)]
         # DIR low decides 50 ns after the crossing at every level, and fires 10 ns/V later
