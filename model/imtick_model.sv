@@ -27,8 +27,9 @@ module imtick_model (
 );
 
     localparam int  TRIM_CODES = 32;
-    localparam int  BOW_POINTS = 8;
-    localparam int  KEYS       = 2 + TRIM_CODES + 3 + 5 + 3 + 6 + 2 * BOW_POINTS + 1;
+    localparam int  BOW_POINTS   = 8;
+    localparam int  REARM_POINTS = 4;
+    localparam int  KEYS         = 2 + TRIM_CODES + 3 + 5 + 3 + 6 + 2 * BOW_POINTS + 2 * REARM_POINTS + 1;
     localparam real NS         = 1.0e9;
     localparam real HORIZON    = 100.0e-6;
 
@@ -68,6 +69,8 @@ module imtick_model (
     real inj_iin, inj_iref, leak, leak_slope, held_leak, ramp_leak;
     real bow_level [BOW_POINTS];
     real bow_step  [BOW_POINTS];
+    real rearm_level [REARM_POINTS];
+    real rearm_step  [REARM_POINTS];
     real reset_level;
 
     string key_name [KEYS];
@@ -99,6 +102,10 @@ module imtick_model (
         key_name[index++] = "ramp_leak";
         for (int point = 0; point < BOW_POINTS; point++) key_name[index++] = $sformatf("bow_level_%0d", point);
         for (int point = 0; point < BOW_POINTS; point++) key_name[index++] = $sformatf("bow_step_%0d", point);
+        for (int point = 0; point < REARM_POINTS; point++)
+            key_name[index++] = $sformatf("rearm_level_%0d", point);
+        for (int point = 0; point < REARM_POINTS; point++)
+            key_name[index++] = $sformatf("rearm_step_%0d", point);
         key_name[index++] = "reset_level";
     endfunction
 
@@ -229,6 +236,10 @@ module imtick_model (
             bow_level[point] = key($sformatf("bow_level_%0d", point));
             bow_step[point]  = key($sformatf("bow_step_%0d", point));
         end
+        for (int point = 0; point < REARM_POINTS; point++) begin
+            rearm_level[point] = key($sformatf("rearm_level_%0d", point));
+            rearm_step[point]  = key($sformatf("rearm_step_%0d", point));
+        end
         reset_level      = key("reset_level");
 
         // Values outside the physics
@@ -243,6 +254,10 @@ module imtick_model (
             if (!(bow_level[point] > bow_level[point - 1]))
                 $fatal(1, "imtick_model: error: bow levels must rise from bow_level_0 to bow_level_%0d",
                        BOW_POINTS - 1);
+        for (int point = 1; point < REARM_POINTS; point++)
+            if (!(rearm_level[point] > rearm_level[point - 1]))
+                $fatal(1, "imtick_model: error: rearm levels must rise from rearm_level_0 to rearm_level_%0d",
+                       REARM_POINTS - 1);
     endtask
 
     // -------------------------------------------------------------------------
@@ -307,6 +322,7 @@ module imtick_model (
 
     bit  [1:0] iin_on  = 2'b00;
     bit  [1:0] iref_on = 2'b00;
+    bit  [1:0] ramped  = 2'b00;
     bit  armed       = 1'b0;
 
     function automatic real capacitance(int index);
@@ -334,15 +350,23 @@ module imtick_model (
                / capacitance(index);
     endfunction
 
-    function automatic real bow(real level);
-        real fraction;
-        if (level <= bow_level[0]) return bow_step[0];
-        for (int point = 1; point < BOW_POINTS; point++)
-            if (level <= bow_level[point]) begin
-                fraction = (level - bow_level[point - 1]) / (bow_level[point] - bow_level[point - 1]);
-                return bow_step[point - 1] + fraction * (bow_step[point] - bow_step[point - 1]);
+    // Linear in the table, held at its end values outside it
+    function automatic real table_step(real level, bit rearmed);
+        real fraction, low_level, high_level, low_step, high_step;
+        int  points;
+        points = rearmed ? REARM_POINTS : BOW_POINTS;
+        if (level <= (rearmed ? rearm_level[0] : bow_level[0])) return rearmed ? rearm_step[0] : bow_step[0];
+        for (int point = 1; point < points; point++) begin
+            high_level = rearmed ? rearm_level[point] : bow_level[point];
+            if (level <= high_level) begin
+                low_level = rearmed ? rearm_level[point - 1] : bow_level[point - 1];
+                low_step  = rearmed ? rearm_step[point - 1] : bow_step[point - 1];
+                high_step = rearmed ? rearm_step[point] : bow_step[point];
+                fraction  = (level - low_level) / (high_level - low_level);
+                return low_step + fraction * (high_step - low_step);
             end
-        return bow_step[BOW_POINTS - 1];
+        end
+        return rearmed ? rearm_step[REARM_POINTS - 1] : bow_step[BOW_POINTS - 1];
     endfunction
 
     // -------------------------------------------------------------------------
@@ -430,6 +454,7 @@ module imtick_model (
             in_reset[index] = reset_now[index];
             if (in_reset[index]) begin
                 charge[index] = capacitance(index) * reset_level;
+                ramped[index] = 1'b0;
             end else begin
                 if (iin_on[index] && !iin_now[index])   charge[index] += inj_iin;
                 if (iref_on[index] && !iref_now[index]) charge[index] += inj_iref;
@@ -438,15 +463,19 @@ module imtick_model (
         iin_on  = iin_now;
         iref_on = iref_now;
 
-        // Arming. The held input takes its bow step as the comparator wakes,
-        // so the crossing is solved against the level it holds at the crossing.
+        // Arming. The held input takes its step as the comparator wakes, so the
+        // crossing is solved against the level it holds at the crossing. An
+        // input that ramped in the last comparison and has not been reset
+        // since takes the rearm table.
         held = (dir_late === 1'b1) ? 1 : 0;
         if (en_late === 1'b1 && !armed) begin
             armed = 1'b1;
             if (!in_reset[held]) begin
                 held_level = charge[held] / capacitance(held);
-                charge[held] += capacitance(held) * bow(held_level);
+                charge[held] += capacitance(held) * table_step(held_level, ramped[held]);
             end
+            ramped[held]     = 1'b0;
+            ramped[1 - held] = !in_reset[1 - held];
         end else if (en_late !== 1'b1) begin
             armed = 1'b0;
             if (tripped) latch_generation++;

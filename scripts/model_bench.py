@@ -27,7 +27,8 @@ MID_LEVEL = 0.2                 # held level at which the budget's ideal compara
 # Each share switches on the fitted values of its keys over the ideal model.
 SHARE_KEYS = {
     "comparator": ("comp_delay_0", "comp_delay_1", "comp_offset_0", "comp_offset_1", "comp_delay_slope",
-                   *(f"bow_step_{point}" for point in range(model_fit.BOW_POINTS))),
+                   *(f"bow_step_{point}" for point in range(model_fit.BOW_POINTS)),
+                   *(f"rearm_step_{point}" for point in range(model_fit.REARM_POINTS))),
     "injection": ("inj_iin", "inj_iref", "reset_level"),
     "output_resistance": ("iin_gain", "iin_slope", "iref_slope"),
     "leakage": ("leak", "leak_slope", "held_leak", "ramp_leak"),
@@ -58,7 +59,9 @@ def ideal(parameters, trim_parameters):
     base.update(c1=capacitance, c2=capacitance, comp_delay_0=delay, comp_delay_1=delay,
                 oneshot_width=parameters["oneshot_width"], pedestal_width=parameters["pedestal_width"],
                 logic_delay=parameters["logic_delay"],
-                **{f"bow_level_{point}": parameters[f"bow_level_{point}"] for point in range(model_fit.BOW_POINTS)})
+                **{f"bow_level_{point}": parameters[f"bow_level_{point}"] for point in range(model_fit.BOW_POINTS)},
+                **{f"rearm_level_{point}": parameters[f"rearm_level_{point}"]
+                   for point in range(model_fit.REARM_POINTS)})
     return base
 
 

@@ -23,7 +23,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import converter
 import model_run
 import spice_run
-from model_run import BOW_POINTS, KEYS, TRIM_CODES
+from model_run import BOW_POINTS, KEYS, REARM_POINTS, TRIM_CODES
 
 ROOT = converter.ROOT
 TRIM_VDD, TRIM_TEMP = 1.2, 27.0
@@ -31,6 +31,9 @@ TRIM_VDD, TRIM_TEMP = 1.2, 27.0
 # ------------------------------------------------------------------ settings
 BOW_LEVELS = (0.005, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.395)
 DIR_HIGH_LEVELS = (0.2,)
+REARM_LEVELS = (0.005, 0.02, 0.05, 0.1)
+REARM_DELAY = 70e-9             # from the planned crossing to the end of the first comparison
+REARM_SLEEP = 90e-9             # comparator asleep and C1 in reset, as for one latch pulse
 CAP_CHARGE_CURRENT = 4e-6
 CAP_CHARGE_TIME = 150e-9        # about 0.35 V on 1.7 pF
 CAP_FIRST = 30e-9
@@ -159,18 +162,18 @@ def relative_slope(volts, currents):
     return float(start), float(slope / start)
 
 
-def leakage_drift(time, volts, start, wake, stop, leakage, armed_key):
+def leakage_drift(time, volts, start, stop, leakage, armed=()):
     """Charge that the model's leakage (leakage, a dict of LEAK_KEYS) adds to a
-    capacitor from start to stop on the voltage of the run, with the comparator
-    armed from wake on."""
+    capacitor from start to stop on the voltage of the run, with the armed
+    current of key over each (from, to, key) of armed."""
     time, volts = _arrays(time, volts)
-    if not time[0] <= start <= wake <= stop <= time[-1]:
+    if not time[0] <= start <= stop <= time[-1]:
         raise FitError(f"the leakage window {start:.4g} to {stop:.4g} s is not inside the run")
     inside = (time > start) & (time < stop)
-    points = numpy.unique(numpy.concatenate(([start, wake, stop], time[inside])))
+    points = numpy.unique(numpy.concatenate(([start, stop], time[inside])))
     current = -(leakage["leak"] + leakage["leak_slope"] * numpy.interp(points, time, volts))
     charge = float(numpy.sum((current[1:] + current[:-1]) * numpy.diff(points)) / 2)
-    return charge - leakage[armed_key] * (stop - wake)
+    return charge - sum(leakage[key] * (to - moment) for moment, to, key in armed)
 
 
 def held_change(time, signal, start, stop, window=20e-9):
@@ -363,13 +366,15 @@ class Segment:
     held_points: list
     ramp_points: list
     pace: tuple = ()
+    rearm: tuple = ()
 
 
 def plan_segments(c1, c2, iref, start=0.0):
     """The cases of the ramp run, one after another from start."""
     segments = []
-    cases = [(0, level) for level in BOW_LEVELS] + [(1, level) for level in DIR_HIGH_LEVELS]
-    for direction, level in cases:
+    cases = [(0, level, False) for level in BOW_LEVELS] + [(1, level, False) for level in DIR_HIGH_LEVELS] \
+        + [(0, level, True) for level in REARM_LEVELS]
+    for direction, level, rearmed in cases:
         held_cap, ramp_cap = (c1, c2) if direction == 0 else (c2, c1)
         released = start + RESET_TIME
         sample = (released + 15e-9, released + 35e-9)
@@ -385,11 +390,23 @@ def plan_segments(c1, c2, iref, start=0.0):
         crossing = wake + ramp_cap * level / iref
         end = crossing + RAMP_TAIL
         ramp_points += [(end, iref), (end + EDGE, 0.0)]
-        paced = (direction, level) in PACED
+        paced = (direction, level) in PACED and not rearmed
         pace = (crossing + PACE_WINDOW[0], crossing + PACE_WINDOW[1]) if paced else ()
         name = f"ramp_{'high' if direction else 'low'}_{level * 1e3:g}mv"
-        segments.append(Segment(name, direction, level, start, sample, current * charge_time, wake, end,
-                                held_points, ramp_points, pace))
+        rearm = ()
+        if rearmed:
+            # C2 keeps its ramp through the latch pulse and is then held, while
+            # C1 is reset and ramps over it, as in VT(k) and X2(k).
+            sleep = crossing + REARM_DELAY
+            woken = sleep + REARM_SLEEP
+            second = woken + c1 * (level + iref * (woken - crossing) / ramp_cap) / iref
+            end = second + RAMP_TAIL
+            ramp_points = ramp_points[:2] + [(woken, iref), (woken + EDGE, 0.0)]
+            held_points = held_points + [(woken, 0.0), (woken + EDGE, iref), (end, iref), (end + EDGE, 0.0)]
+            rearm = (sleep, woken, second)
+            name = f"rearm_{level * 1e3:g}mv"
+        segments.append(Segment(name, direction, level, start, sample,
+                                current * charge_time, wake, end, held_points, ramp_points, pace, rearm))
         start = end + 2 * EDGE
     return segments
 
@@ -430,14 +447,20 @@ def ramp_deck(header, netlist, segments):
     """The comparator cases of segments in one transient, so that the circuit's
     operating point is found once."""
     bench = {1: [(0.0, 0.0)], 2: [(0.0, 0.0)]}
-    resets, enable, direction, pace = [], [], [], [(0.0, 0.0)]
+    resets, first_resets, enable, direction, pace = [], [], [], [], [(0.0, 0.0)]
     for segment in segments:
         held, ramp = (1, 2) if segment.direction == 0 else (2, 1)
         bench[held] += segment.held_points
         bench[ramp] += segment.ramp_points
         resets += [(segment.start + 2e-9, 1), (segment.start + RESET_TIME, 0)]
         direction.append((segment.start + 5e-9, segment.direction))
-        enable += [(segment.wake, 1), (segment.end, 0)]
+        if segment.rearm:
+            sleep, woken, _ = segment.rearm
+            first_resets += [(sleep, 1), (woken, 0)]
+            direction.append((sleep, 1))
+            enable += [(segment.wake, 1), (sleep, 0), (woken, 1), (segment.end, 0)]
+        else:
+            enable += [(segment.wake, 1), (segment.end, 0)]
         if segment.pace:
             moments = numpy.arange(segment.pace[0], segment.pace[1], PACE_STEP)
             pace += [(float(moment), 1e-3 * (index % 2)) for index, moment in enumerate(moments)]
@@ -447,7 +470,7 @@ def ramp_deck(header, netlist, segments):
     # The last latch pulse must end inside the run even when the one-shot is slow.
     stop = segments[-1].end + LAST_PULSE
     gates = {gate: f"{{{level}*vdd}}" for gate, level in dict(gin1=1, gin2=1, ging=0, grf1=1, grf2=1, grfg=0).items()}
-    gates.update(rst1=gate_pwl(0, resets), rst2=gate_pwl(0, resets), en=gate_pwl(0, enable),
+    gates.update(rst1=gate_pwl(0, sorted(resets + first_resets)), rst2=gate_pwl(0, resets), en=gate_pwl(0, enable),
                  dir=gate_pwl(0, direction))
     # The reference is left out, because bench currents make every ramp here and
     # its Iref branch sits on VSS.
@@ -589,12 +612,37 @@ class Bench:
         segments = plan_segments(c1, c2, iref)
         folder, _ = self.simulate("ramps", ramp_deck(self.header, self.netlist, segments))
         wave = self.columns(folder, "ramps.txt", list(RAMP_SAVED))
-        results = [self.read_segment(wave, segment, statics) for segment in segments]
+        results = [self.read_segment(wave, segment, statics) for segment in segments if not segment.rearm]
+        rearms = [self.read_rearm(wave, segment, statics) for segment in segments if segment.rearm]
 
         # The reset pulse takes the latch one-shot's width from the runs above.
         steps = Steps(width=float(numpy.mean([result["width"] for result in results])))
         folder, _ = self.simulate("steering", steering_deck(self.header, self.netlist, steps))
-        return results, self.read_steps(folder, steps, c1, c2)
+        steps = self.read_steps(folder, steps, c1, c2)
+        for result in rearms:
+            result["step"] += steps["reset_level"]
+        return results + rearms, steps
+
+    def read_rearm(self, wave, segment, statics):
+        """Step of C2, held after its own ramp, against C1 ramping from reset,
+        with C1 starting from 0 V; the reset level is added once it is known."""
+        time, c1, c2 = wave["scale"], statics["c1"], statics["c2"]
+        sleep, woken, _ = segment.rearm
+        cross = [moment for moment in crossings(time, wave["v(c1)"] - wave["v(c2)"], 0.0, woken)[0]
+                 if moment < segment.end]
+        if not cross:
+            raise FitError(f"{segment.name}: C1 never crossed C2 after the rearm")
+        sampled = sum(segment.sample) / 2
+        start = window_mean(time, wave["v(c2)"], *segment.sample)
+        held = start + (pwl_charge(segment.ramp_points, cross[0])
+                        + leakage_drift(time, wave["v(c2)"], sampled, cross[0], statics,
+                                        ((segment.wake, sleep, "ramp_leak"), (woken, cross[0], "held_leak")))) / c2
+        level = start + (pwl_charge(segment.ramp_points, woken)
+                         + leakage_drift(time, wave["v(c2)"], sampled, woken, statics,
+                                         ((segment.wake, sleep, "ramp_leak"),))) / c2
+        ramp = (pwl_charge(segment.held_points, cross[0]) - pwl_charge(segment.held_points, woken)
+                + leakage_drift(time, wave["v(c1)"], woken, cross[0], statics, ((woken, cross[0], "ramp_leak"),))) / c1
+        return {"name": segment.name, "direction": "rearm", "level": level, "step": ramp - held}
 
     def read_segment(self, wave, segment, statics):
         time = wave["scale"]
@@ -620,8 +668,10 @@ class Bench:
         # The model's own leakage moves both inputs until the crossing, so the
         # step leaves out what the fitted leakage gives over the same time.
         sampled = sum(segment.sample) / 2
-        held_drift = leakage_drift(time, held, sampled, segment.wake, cross[0], statics, "held_leak") / held_cap
-        ramp_drift = leakage_drift(time, ramp, sampled, segment.wake, cross[0], statics, "ramp_leak") / ramp_cap
+        held_drift = leakage_drift(time, held, sampled, cross[0], statics,
+                                   ((segment.wake, cross[0], "held_leak"),)) / held_cap
+        ramp_drift = leakage_drift(time, ramp, sampled, cross[0], statics,
+                                   ((segment.wake, cross[0], "ramp_leak"),)) / ramp_cap
         result = {"name": name, "direction": segment.direction, "level": level, "width": fall - rise,
                   "cross": cross[0], "step": ramp_start + pwl_charge(segment.ramp_points, cross[0]) / ramp_cap
                   + ramp_drift - level - held_drift}
@@ -675,7 +725,8 @@ def assemble(statics, ramps, steps, frame, iref_table, iref):
     crossing-to-pulse time."""
     low = [result for result in ramps if result["direction"] == 0]
     high = [result for result in ramps if result["direction"] == 1]
-    if len(low) != BOW_POINTS or not high:
+    rearms = [result for result in ramps if result["direction"] == "rearm"]
+    if len(low) != BOW_POINTS or not high or len(rearms) != REARM_POINTS:
         raise FitError("the comparator runs are incomplete")
     offsets, delays = {}, {}
     paced = {0: [result for result in low if "total" in result], 1: [result for result in high if "total" in result]}
@@ -691,12 +742,14 @@ def assemble(statics, ramps, steps, frame, iref_table, iref):
                   "iref_slope": statics["iref_slope"],
                   "comp_delay_0": delay_0, "comp_delay_1": delay_1, "comp_offset_0": offsets[0],
                   "comp_offset_1": offsets[1], "comp_delay_slope": delay_slope,
-                  "oneshot_width": float(numpy.mean([result["width"] for result in ramps])),
+                  "oneshot_width": float(numpy.mean([result["width"] for result in low + high])),
                   "pedestal_width": frame["pedestal_width"], "logic_delay": frame["logic_delay"],
                   "inj_iin": steps["inj_iin"], "inj_iref": steps["inj_iref"],
                   **{key: statics[key] for key in LEAK_KEYS},
                   **{f"bow_level_{point}": result["level"] for point, result in enumerate(low)},
                   **{f"bow_step_{point}": result["step"] for point, result in enumerate(low)},
+                  **{f"rearm_level_{point}": result["level"] for point, result in enumerate(rearms)},
+                  **{f"rearm_step_{point}": result["step"] for point, result in enumerate(rearms)},
                   "reset_level": steps["reset_level"]}
     return check(parameters)
 

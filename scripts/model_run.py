@@ -33,12 +33,15 @@ TOP = "imtick_frames_tb"
 
 TRIM_CODES = 32
 BOW_POINTS = 8
+REARM_POINTS = 4
 KEYS = ("c1", "c2", *(f"iref_{code}" for code in range(TRIM_CODES)), "iin_gain", "iin_slope", "iref_slope",
         "comp_delay_0", "comp_delay_1", "comp_offset_0", "comp_offset_1", "comp_delay_slope",
         "oneshot_width", "pedestal_width", "logic_delay", "inj_iin", "inj_iref", "leak", "leak_slope",
         "held_leak", "ramp_leak",
         *(f"bow_level_{point}" for point in range(BOW_POINTS)),
-        *(f"bow_step_{point}" for point in range(BOW_POINTS)), "reset_level")
+        *(f"bow_step_{point}" for point in range(BOW_POINTS)),
+        *(f"rearm_level_{point}" for point in range(REARM_POINTS)),
+        *(f"rearm_step_{point}" for point in range(REARM_POINTS)), "reset_level")
 
 LSB_CURRENT = converter.IREF / 256
 RAMP_STEP = 1 / 16              # of an LSB
@@ -61,6 +64,8 @@ def ideal_parameters():
     values.update({f"iref_{code}": converter.IREF for code in range(TRIM_CODES)})
     values.update({f"bow_level_{point}": 0.005 + 0.055 * point for point in range(BOW_POINTS)})
     values.update({f"bow_step_{point}": 0.0 for point in range(BOW_POINTS)})
+    values.update({f"rearm_level_{point}": 0.005 + 0.03 * point for point in range(REARM_POINTS)})
+    values.update({f"rearm_step_{point}": 0.0 for point in range(REARM_POINTS)})
     return values
 
 

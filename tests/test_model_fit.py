@@ -119,16 +119,15 @@ class Charges(unittest.TestCase):
         volts = 0.1 * time / 4e-6
         leakage = {"leak": 1e-11, "leak_slope": 1e-10, "held_leak": 0.0, "ramp_leak": -5e-11}
         # 10 pA plus 5 pA on average lost over 4 us, 50 pA gained over the last 3 us
-        charge = model_fit.leakage_drift(time, volts, 0.0, 1e-6, 4e-6, leakage, "ramp_leak")
+        charge = model_fit.leakage_drift(time, volts, 0.0, 4e-6, leakage, ((1e-6, 4e-6, "ramp_leak"),))
         self.assertAlmostEqual(charge, -15e-12 * 4e-6 + 50e-12 * 3e-6, delta=1e-22)
-        self.assertAlmostEqual(model_fit.leakage_drift(time, volts, 0.0, 1e-6, 4e-6, leakage, "held_leak"),
-                               -15e-12 * 4e-6, delta=1e-22)
+        self.assertAlmostEqual(model_fit.leakage_drift(time, volts, 0.0, 4e-6, leakage), -15e-12 * 4e-6, delta=1e-22)
 
     def test_leakage_window_outside_the_run_fails(self):
         time = numpy.linspace(0.0, 1e-6, 11)
         leakage = {"leak": 0.0, "leak_slope": 0.0, "held_leak": 0.0, "ramp_leak": 0.0}
         with self.assertRaises(FitError):
-            model_fit.leakage_drift(time, time, 0.0, 0.5e-6, 2e-6, leakage, "held_leak")
+            model_fit.leakage_drift(time, time, 0.5e-6, 2e-6, leakage)
 
     def test_held_change(self):
         time = grid()
@@ -207,20 +206,33 @@ class Plan(unittest.TestCase):
 
     def test_segments_follow_each_other_and_cross_at_their_level(self):
         segments = model_fit.plan_segments(1.77e-12, 1.77e-12, 125e-9)
-        self.assertEqual(len(segments), len(model_fit.BOW_LEVELS) + len(model_fit.DIR_HIGH_LEVELS))
+        self.assertEqual(len(segments), len(model_fit.BOW_LEVELS) + len(model_fit.DIR_HIGH_LEVELS)
+                         + len(model_fit.REARM_LEVELS))
         for earlier, later in zip(segments, segments[1:]):
             self.assertLess(earlier.end, later.start)
         for segment in segments:
             self.assertAlmostEqual(segment.held_charge, 1.77e-12 * segment.level, delta=1e-18)
             self.assertLess(segment.start + model_fit.RESET_TIME, segment.sample[0])
-            self.assertLess(segment.held_points[-1][0], segment.wake)
-            crossing = segment.end - model_fit.RAMP_TAIL
+            self.assertLess(segment.held_points[3][0], segment.wake)
+            crossing = segment.rearm[0] - model_fit.REARM_DELAY if segment.rearm else segment.end - model_fit.RAMP_TAIL
             self.assertGreater(crossing, segment.wake)
             charge = model_fit.pwl_charge(segment.ramp_points, crossing)
             # the plan leaves out half an edge of each current change
             self.assertAlmostEqual(charge / 1.77e-12, segment.level, delta=1e-3)
         paced = [(segment.direction, segment.level) for segment in segments if segment.pace]
         self.assertEqual(sorted(paced), sorted(model_fit.PACED))
+
+    def test_rearm_crosses_the_ramp_it_follows(self):
+        for segment in model_fit.plan_segments(1.77e-12, 1.77e-12, 125e-9):
+            if not segment.rearm:
+                continue
+            sleep, woken, second = segment.rearm
+            self.assertLess(segment.wake, sleep)
+            self.assertLess(sleep, woken)
+            held = model_fit.pwl_charge(segment.ramp_points, second)
+            ramp = model_fit.pwl_charge(segment.held_points, second) - model_fit.pwl_charge(segment.held_points, woken)
+            self.assertAlmostEqual(ramp, held, delta=2e-3 * 1.77e-12)
+            self.assertAlmostEqual(segment.end - second, model_fit.RAMP_TAIL, delta=1e-15)
 
     def test_missing_netlist_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -242,6 +254,8 @@ class Assembly(unittest.TestCase):
         for result in (ramps[1], ramps[5], ramps[7]):
             result.update(out=50e-9, total=50e-9 + 10e-9 * result["level"])
         ramps.append({"direction": 1, "level": 0.2, "width": 80e-9, "step": 0.0, "out": 40e-9, "total": 45e-9})
+        ramps += [{"direction": "rearm", "level": level + 0.01, "step": -2e-4 * index}
+                  for index, level in enumerate(model_fit.REARM_LEVELS)]
         steps = {"inj_iin": 1e-16, "inj_iref": -1e-16, "reset_level": -2e-4}
         frame = {"logic_delay": 2e-9, "pedestal_width": 79e-9}
         return statics, ramps, steps, frame
@@ -261,6 +275,8 @@ class Assembly(unittest.TestCase):
         self.assertAlmostEqual(values["bow_step_7"], -7e-4, delta=1e-12)
         self.assertEqual(values["bow_level_0"], model_fit.BOW_LEVELS[0])
         self.assertAlmostEqual(values["oneshot_width"], (8 * 78e-9 + 80e-9) / 9, delta=1e-15)
+        self.assertAlmostEqual(values["rearm_step_3"], -6e-4, delta=1e-12)
+        self.assertAlmostEqual(values["rearm_level_0"], model_fit.REARM_LEVELS[0] + 0.01, delta=1e-12)
 
     def test_incomplete_runs_fail(self):
         statics, ramps, steps, frame = self.results()
