@@ -27,8 +27,9 @@ module imtick_model (
 );
 
     localparam int  TRIM_CODES = 32;
-    localparam int  BOW_POINTS = 8;
-    localparam int  KEYS       = 2 + TRIM_CODES + 3 + 5 + 3 + 3 + 2 * BOW_POINTS + 1;
+    localparam int  BOW_POINTS   = 8;
+    localparam int  REARM_POINTS = 4;
+    localparam int  KEYS         = 2 + TRIM_CODES + 3 + 5 + 3 + 6 + 2 * BOW_POINTS + 2 * REARM_POINTS + 1;
     localparam real NS         = 1.0e9;
     localparam real HORIZON    = 100.0e-6;
 
@@ -65,9 +66,11 @@ module imtick_model (
     real iin_gain, iin_slope, iref_slope;
     real comp_delay_0, comp_delay_1, comp_offset_0, comp_offset_1, comp_delay_slope;
     real oneshot_width, pedestal_width, logic_delay;
-    real inj_iin, inj_iref, leak;
+    real inj_iin, inj_iref, leak, leak_slope, held_leak, ramp_leak;
     real bow_level [BOW_POINTS];
     real bow_step  [BOW_POINTS];
+    real rearm_level [REARM_POINTS];
+    real rearm_step  [REARM_POINTS];
     real reset_level;
 
     string key_name [KEYS];
@@ -94,8 +97,15 @@ module imtick_model (
         key_name[index++] = "inj_iin";
         key_name[index++] = "inj_iref";
         key_name[index++] = "leak";
+        key_name[index++] = "leak_slope";
+        key_name[index++] = "held_leak";
+        key_name[index++] = "ramp_leak";
         for (int point = 0; point < BOW_POINTS; point++) key_name[index++] = $sformatf("bow_level_%0d", point);
         for (int point = 0; point < BOW_POINTS; point++) key_name[index++] = $sformatf("bow_step_%0d", point);
+        for (int point = 0; point < REARM_POINTS; point++)
+            key_name[index++] = $sformatf("rearm_level_%0d", point);
+        for (int point = 0; point < REARM_POINTS; point++)
+            key_name[index++] = $sformatf("rearm_step_%0d", point);
         key_name[index++] = "reset_level";
     endfunction
 
@@ -219,9 +229,16 @@ module imtick_model (
         inj_iin          = key("inj_iin");
         inj_iref         = key("inj_iref");
         leak             = key("leak");
+        leak_slope       = key("leak_slope");
+        held_leak        = key("held_leak");
+        ramp_leak        = key("ramp_leak");
         for (int point = 0; point < BOW_POINTS; point++) begin
             bow_level[point] = key($sformatf("bow_level_%0d", point));
             bow_step[point]  = key($sformatf("bow_step_%0d", point));
+        end
+        for (int point = 0; point < REARM_POINTS; point++) begin
+            rearm_level[point] = key($sformatf("rearm_level_%0d", point));
+            rearm_step[point]  = key($sformatf("rearm_step_%0d", point));
         end
         reset_level      = key("reset_level");
 
@@ -237,6 +254,10 @@ module imtick_model (
             if (!(bow_level[point] > bow_level[point - 1]))
                 $fatal(1, "imtick_model: error: bow levels must rise from bow_level_0 to bow_level_%0d",
                        BOW_POINTS - 1);
+        for (int point = 1; point < REARM_POINTS; point++)
+            if (!(rearm_level[point] > rearm_level[point - 1]))
+                $fatal(1, "imtick_model: error: rearm levels must rise from rearm_level_0 to rearm_level_%0d",
+                       REARM_POINTS - 1);
     endtask
 
     // -------------------------------------------------------------------------
@@ -301,6 +322,7 @@ module imtick_model (
 
     bit  [1:0] iin_on  = 2'b00;
     bit  [1:0] iref_on = 2'b00;
+    bit  [1:0] ramped  = 2'b00;
     bit  armed       = 1'b0;
 
     function automatic real capacitance(int index);
@@ -328,15 +350,23 @@ module imtick_model (
                / capacitance(index);
     endfunction
 
-    function automatic real bow(real level);
-        real fraction;
-        if (level <= bow_level[0]) return bow_step[0];
-        for (int point = 1; point < BOW_POINTS; point++)
-            if (level <= bow_level[point]) begin
-                fraction = (level - bow_level[point - 1]) / (bow_level[point] - bow_level[point - 1]);
-                return bow_step[point - 1] + fraction * (bow_step[point] - bow_step[point - 1]);
+    // Linear in the table, held at its end values outside it
+    function automatic real table_step(real level, bit rearmed);
+        real fraction, low_level, high_level, low_step, high_step;
+        int  points;
+        points = rearmed ? REARM_POINTS : BOW_POINTS;
+        if (level <= (rearmed ? rearm_level[0] : bow_level[0])) return rearmed ? rearm_step[0] : bow_step[0];
+        for (int point = 1; point < points; point++) begin
+            high_level = rearmed ? rearm_level[point] : bow_level[point];
+            if (level <= high_level) begin
+                low_level = rearmed ? rearm_level[point - 1] : bow_level[point - 1];
+                low_step  = rearmed ? rearm_step[point - 1] : bow_step[point - 1];
+                high_step = rearmed ? rearm_step[point] : bow_step[point];
+                fraction  = (level - low_level) / (high_level - low_level);
+                return low_step + fraction * (high_step - low_step);
             end
-        return bow_step[BOW_POINTS - 1];
+        end
+        return rearmed ? rearm_step[REARM_POINTS - 1] : bow_step[BOW_POINTS - 1];
     endfunction
 
     // -------------------------------------------------------------------------
@@ -424,6 +454,7 @@ module imtick_model (
             in_reset[index] = reset_now[index];
             if (in_reset[index]) begin
                 charge[index] = capacitance(index) * reset_level;
+                ramped[index] = 1'b0;
             end else begin
                 if (iin_on[index] && !iin_now[index])   charge[index] += inj_iin;
                 if (iref_on[index] && !iref_now[index]) charge[index] += inj_iref;
@@ -432,10 +463,30 @@ module imtick_model (
         iin_on  = iin_now;
         iref_on = iref_now;
 
-        // Branch currents
+        // Arming. The held input takes its step as the comparator wakes, so the
+        // crossing is solved against the level it holds at the crossing. An
+        // input that ramped in the last comparison and has not been reset
+        // since takes the rearm table.
+        held = (dir_late === 1'b1) ? 1 : 0;
+        if (en_late === 1'b1 && !armed) begin
+            armed = 1'b1;
+            if (!in_reset[held]) begin
+                held_level = charge[held] / capacitance(held);
+                charge[held] += capacitance(held) * table_step(held_level, ramped[held]);
+            end
+            ramped[held]     = 1'b0;
+            ramped[1 - held] = !in_reset[1 - held];
+        end else if (en_late !== 1'b1) begin
+            armed = 1'b0;
+            if (tripped) latch_generation++;
+            tripped = 1'b0;
+        end
+
+        // Branch currents and leakage
         for (int index = 0; index < 2; index++) begin
             base_current[index]  = 0.0;
             slope_current[index] = 0.0;
+            if (in_reset[index]) continue;
             if (iin_now[index]) begin
                 base_current[index]  += iin_gain * IIN;
                 slope_current[index] += iin_gain * IIN * iin_slope;
@@ -444,22 +495,9 @@ module imtick_model (
                 base_current[index]  += reference;
                 slope_current[index] += reference * iref_slope;
             end
-            if (!iin_now[index] && !iref_now[index] && !in_reset[index]) base_current[index] = -leak;
-        end
-
-        // Arming. The held input takes its bow step as the comparator wakes,
-        // so the crossing is solved against the level it holds at the crossing.
-        held = (dir_late === 1'b1) ? 1 : 0;
-        if (en_late === 1'b1 && !armed) begin
-            armed = 1'b1;
-            if (!in_reset[held]) begin
-                held_level = charge[held] / capacitance(held);
-                charge[held] += capacitance(held) * bow(held_level);
-            end
-        end else if (en_late !== 1'b1) begin
-            armed = 1'b0;
-            if (tripped) latch_generation++;
-            tripped = 1'b0;
+            base_current[index]  -= leak;
+            slope_current[index] -= leak_slope;
+            if (armed) base_current[index] -= (index == held) ? held_leak : ramp_leak;
         end
 
         // Next crossing
