@@ -77,6 +77,41 @@ def spec_rows(configuration):
     return {row.get("about", row["name"]): row["name"] for row in rows}
 
 
+# Benches whose figures come from no transistor netlist of the library
+OTHER_VIEWS = {"model": "model", "logic": "logic, Icarus", "logic_reset": "logic, Icarus",
+               "flow": "routed logic, ORFS", "cosim_smoke": "cosimulated logic", "trim_range": "schematic"}
+
+
+def row_views(configuration):
+    """{row: what its figure was simulated on}. Sign-off calls a netlist with any
+    cell from its SPICE file a schematic, so a bench that holds the drawn core is
+    named here for the core that is extracted from its layout."""
+    path = ROOT / "signoff" / f"{configuration}.toml"
+    table = tomllib.loads(path.read_text())
+    rows = list(table.get("spec", []))
+    if "include" in table:
+        rows += tomllib.loads((ROOT / table["include"]).read_text()).get("spec", [])
+    drawn = [cell["name"] for cell in table.get("cell", []) if "layout" in cell]
+    benches = {bench["name"]: bench for bench in table.get("bench", [])}
+    views = {}
+    for row in rows:
+        bench_name, quantity = row["figure"].split(".", 1)
+        bench = benches.get(bench_name, {})
+        if quantity.startswith("model_"):
+            views[row["name"]] = "model against transistors, extracted core"
+            continue
+        if bench_name in OTHER_VIEWS:
+            views[row["name"]] = OTHER_VIEWS[bench_name]
+            continue
+        cells = bench.get("cell", [])
+        cells = [cells] if isinstance(cells, str) else list(cells)
+        deck = ROOT / bench["deck"] if "deck" in bench else None
+        text = deck.read_text() if deck and deck.is_file() else ""
+        holds = [name for name in drawn if name in cells or name in text]
+        views[row["name"]] = "extracted core" if holds else "schematic"
+    return views
+
+
 def result_folders(configuration):
     """(folder, source) pairs: the whole run when it left a report, else the
     single-bench runs of signoff sim."""
@@ -289,24 +324,26 @@ def rst_table(header, rows):
 
 def results_section(results, missing):
     lines = ["The rows of the sign-off, with the worst figure over the corners and samples and where it fell, "
-             "are listed in the following table. Each status is the one that sign-off printed, and the last "
-             "column names the run that made the figure.", ""]
+             "are listed in the following table. Each status is the one that sign-off printed, which calls a "
+             "netlist with any block from its SPICE file a schematic. The next column says what the figure was "
+             "simulated on: the drawn core extracted from its layout with the other blocks as schematic, the "
+             "schematic alone, the model or the logic. The last column names the run that made the figure.", ""]
+    views = row_views("imtick")
     rows = [[name, result.limit, f"{result.worst} {result.unit}".strip(), result.where, result.status,
-             result.source] for name, result in results.items()]
-    lines += rst_table(["row", "limit", "worst", "where", "status", "run"], rows)
+             views.get(name, "schematic"), result.source] for name, result in results.items()]
+    lines += rst_table(["row", "limit", "worst", "where", "status", "simulated on", "run"], rows)
     if missing:
         lines += ["The following rows have no result in the runs that this datasheet was built from: "
                   + ", ".join(missing) + ".", ""]
     spread = [(name, result) for name, result in results.items() if len(result.values) > 1]
     if spread:
         lines += ["The figures of rows judged at more than one corner or sample are listed in the following "
-                  "table, from the same runs. Netlist names whether a figure comes from the layout or the "
-                  "schematic.", ""]
+                  "table, from the same runs, with what each was simulated on.", ""]
         rows = []
         for name, result in spread:
-            for where, value, unit, netlist in result.values:
-                rows.append([name, where, f"{value:.5g} {unit}".strip(), netlist])
-        lines += rst_table(["row", "where", "value", "netlist"], rows)
+            for where, value, unit, _ in result.values:
+                rows.append([name, where, f"{value:.5g} {unit}".strip(), views.get(name, "schematic")])
+        lines += rst_table(["row", "where", "value", "simulated on"], rows)
     return lines
 
 

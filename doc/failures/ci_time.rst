@@ -41,3 +41,30 @@ twice the speed record's figures of the day before, so the CI time depends on
 the machine as much as on the work.
 
 A profile of one conversion (perf, 3 us of a frame at tt_1v20_27c) put about 70 % of its time in the PSP 103 evaluations and their maths. On a 10 us deck KLU, itl4 25, trtol 7, logic edges of 0.2 ns and 100 pF on each supply changed the Newton iterations by 2 % or less, and the trapezoidal rule by 14 %, so none was taken (scratch runs, not committed).
+
+Second time over the limit
+--------------------------
+The landing after commit 155ffb6 stopped at 7200 s again, after a run that had
+taken 147 minutes here. In the CI run of a2f549e the production trim made 76 of
+the 147 conversions: it ran 19 times (eleven in the accuracy bench, three each
+in the convert and trim benches, two in the trim test), with four to six
+conversions each at codes 8 and 24 and then at the estimate's two neighbours.
+
+The trim now converts 400 nA at the middle code, takes the code that reaches
+the target at the design step, and stops there when that code lies within a
+quarter step of the target (design review entry 4). Otherwise it converts the
+neighbour toward the target and walks on as before. The trim bench runs its
+untrimmed full scale beside the trim's first conversion and reuses it when the
+trim keeps the middle code, and a stalled conversion is repeated at the
+default xtrtol first. In the CI run of fd62499 (2026-12-20, fresh clone, empty
+HOME, 8 cores) every trim at a nominal corner took one conversion and every
+sample one or two, the trim codes were those of the run before, and the
+command benches took 31,330 s of CPU over 96 conversions and 13 repeats. The
+whole run took 93 minutes, with 85 minutes in the converter's sign-off. The
+accuracy bench still holds more than half of that CPU, because its eleven runs
+each make five conversions after the trim.
+
+Sixteen ngspice runs on the 8 cores, as sign-off's eight bench threads with two
+conversions each give, took about 8 % more CPU a run than eight (scratch runs
+of the first 10 us of a conversion, 66 to 74 s against 74 to 78 s), so the
+conversions at once do not explain the CPU of a conversion.

@@ -31,7 +31,7 @@ Every crossing between the logic and the analog blocks goes through a kit buffer
 
 ## 2. Results
 
-The converter's rows are listed in the following table, from the CI run of 2026-12-20 on a fresh clone of commit a2f549e (`.ci/run` with an empty HOME, 147 minutes on 8 cores). Every transistor row is judged with imtick_core from its layout, extracted with capacitance only, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The model rows are judged on the real-number model, fitted at each corner from block benches on the same netlists. The worst value over the corners and samples is given with where it fell, as sign-off printed it. Every row that failed stands in signoff/pending. The commits after a2f549e change the power bench's logic run (reltol 1e-4 first, where that run repeated a stall at 1e-3 and read its figure at 1e-4), the flow's event clocks (50 ns high and low, 48.44 ns setup slack, 0.145 ns hold and no route violation in a `signoff sim` of the flow bench), bench minutes, the pending list and the docs, and were not run through CI.
+The converter's rows are listed in the following table, from the CI run of 2026-12-20 on a fresh clone of commit fd62499 (`.ci/run` with an empty HOME, 93 minutes on 8 cores). Every transistor row is judged with imtick_core from its layout, extracted with capacitance only, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The model rows are judged on the real-number model, fitted at each corner from block benches on the same netlists. The worst value over the corners and samples is given with where it fell, as sign-off printed it. Every row that failed stands in signoff/pending, and each of the two has three recorded attempts.
 
 | row | worst figure, where | status |
 |---|---|---|
@@ -44,12 +44,12 @@ The converter's rows are listed in the following table, from the CI run of 2026-
 | comp_delay | 53.7277 ns (at most 60) at ss_1v08_0c; 3 values from 50.994 to 53.728 | met |
 | comp_noise | 81.5136 uV rms (at most 100) at ff_1v32_70c; 3 values from 70.828 to 81.514 | met |
 | power | 10.4975 uW (at most 16) at tt_1v20_27c | met |
-| inl | 2.27284 LSB (at most 2) at ff_1v32_70c; 3 values from 0.83014 to 2.2728, 1 outside | missed, pending |
-| model_agreement | 2 LSB (at most 2) at ss_1v08_0c; 3 values from 1 to 2 | met |
+| inl | 1.67237 LSB (at most 2) at ff_1v32_70c; 3 values from 0.73801 to 1.6724 | met |
+| model_agreement | 2 LSB (at most 2) at tt_1v20_27c; 3 values from 2 to 2 | met |
 | logic_bench | 0 (at most 0) at tt_1v20_27c | met |
 | logic_reset | 0 (at most 0) at tt_1v20_27c | met |
-| flow_setup | 49.3985 ns (at least 0) at tt_1v20_27c | met |
-| flow_hold | 0.1409 ns (at least 0) at tt_1v20_27c | met |
+| flow_setup | 48.4401 ns (at least 0) at tt_1v20_27c | met |
+| flow_hold | 0.1446 ns (at least 0) at tt_1v20_27c | met |
 | flow_route | 0 (at most 0) at tt_1v20_27c | met |
 | latency_code_error | 1.71124 LSB (at most 6) at ss_1v08_0c; 3 values from 1.1919 to 1.7112 | met |
 | overrange_code | 0 codes (at most 0) at tt_1v20_27c; 3 values from 0 to 0 | met |
@@ -73,9 +73,9 @@ The converter's rows are listed in the following table, from the CI run of 2026-
 | oneshot_missing | 0 pulses (at most 0) at tt_1v20_27c; 3 values from 0 to 0 | met |
 | fs_error_untrimmed (reported) | 1.96 LSB at tt_1v20_27c, 27 C, 1.2 V; 0.96 to 1.96 LSB | reported |
 | power_stretch (stretch) | 10.50 uW (at most 8) at tt_1v20_27c | missed (stretch) |
-| dnl (stretch) | -0.875 LSB (at least -0.5) at ff_1v32_70c; -0.062 LSB at tt_1v20_27c and ss_1v08_0c | missed (stretch) |
+| dnl (stretch) | -0.563 LSB (at least -0.5) at ff_1v32_70c; -0.062 LSB at tt_1v20_27c and ss_1v08_0c | missed (stretch) |
 
-In that run the production trim chose code 16 at every corner and over the mismatch samples, but code 17 on tt_1v20_27c sample 5. The accuracy bench's model error was 1 LSB at tt_1v20_27c and 2 LSB at ss_1v08_0c and ff_1v32_70c, the model reading below the transistors. The power bench read 8.97 uW analog and 1.52 uW logic, against 11.98 uW in all with the first cut of the logic. The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, 95 devices and 19 ports matched by LVS, 667.9 fF of wiring extracted, and core_delay 53.73 ns at ss_1v08_0c (extracted). Three planted faults were caught: the trim mirror with a bit of the wrong fingers (trim_step), the even digit stored without its inversion (logic_bench) and the capacitor unit left out of its link stack (LVS). The fourth, the one-shot's timer sink drawn too long, could catch nothing, because its row inl fails without it (pending row imtick:faults:oneshot_sink_length). The datasheet (doc/datasheet.rst) was written by make datasheet at the end of that run.
+In that run the production trim chose code 16 at every corner and over the mismatch samples, but code 17 on tt_1v20_27c sample 5, as in the run before, and it took one conversion at every nominal corner and one or two on the samples. The accuracy bench's model error was 2 LSB at every corner, the model reading below the transistors (1 LSB at tt_1v20_27c with the model before its leakage and rearm terms). The power bench read 8.97 uW analog and 1.52 uW logic, against 11.98 uW in all with the first cut of the logic. The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, 95 devices and 19 ports matched by LVS, and core_delay 53.73 ns at ss_1v08_0c (extracted). The four planted faults were caught: the trim mirror with a bit of the wrong fingers (trim_step), the even digit stored without its inversion (logic_bench), the one-shot's timer sink drawn too long (inl, which read 26.6 LSB at tt_1v20_27c with it in a signoff sim of the model bench) and the capacitor unit left out of its link stack (LVS). The datasheet (doc/datasheet.rst) was written by make datasheet from that run's results.
 
 The recorded runs are too long for CI and stand in doc/records/, each written by its generator with the command, date and commit that made it, misses too. The following table gives their results. Every one ran on the extracted core with the kit's PSP build, each ngspice run on one thread: the tolerance, sweep and speed records on 2026-12-20 with the largest step of 8 ns that CI now uses, the one-shot record on 2026-12-19.
 
@@ -85,7 +85,7 @@ The recorded runs are too long for CI and stand in doc/records/, each written by
 | sweep_tt_1v20_27c.rst, sweep_ss_1v08_0c.rst, sweep_ff_1v32_70c.rst | 18 inputs from 2 to 499 nA after the production trim (code 16 at each corner), 2026-12-20, largest step 8 ns | -0.10 to +1.92 LSB at tt_1v20_27c and at ss_1v08_0c, -0.10 to +1.44 LSB at ff_1v32_70c; on 2026-12-19 at 20 ns the same sweeps gave up to +2.44 LSB at ss_1v08_0c and -2.08 LSB at ff_1v32_70c |
 | speed.rst | 250 nA at trim code 16 at each corner, the first circuit's setting (reltol 1e-5) and the CI setting side by side, two runs at once (2026-12-20, largest step 8 ns) | 317 to 390 s and 136 to 178 s of CPU a conversion, code 513 in all six, against the 60 s target (missed); the first pair ran beside `make sim`. The record of 2026-12-19 at 20 ns gave 309 to 331 s and 130 to 135 s, and a run of the same day at 8 ns beside more runs 384 to 441 s and 155 to 190 s, so the figures move with the machine's load |
 | oneshot_tolerance.rst | the one-shot deck at both settings (schematic one-shot) | no figure moved by more than 0.034 ns |
-| model_sweep.rst | the model fitted at each corner (extracted core) converts the 18 inputs of each sweep record at its trim code, 2026-12-20 | model codes 0 to 1 LSB below the transistor codes at tt_1v20_27c, up to 2 LSB below at ss_1v08_0c, and from 1 LSB above to 3 LSB below at ff_1v32_70c (missed there against the 2 LSB of model_agreement) |
+| model_sweep.rst | the model fitted at each corner (extracted core) converts the 18 inputs of each sweep record at its trim code, 2026-12-20, after the leakage and rearm terms of the model | model codes from 1 LSB above (20 nA at ff_1v32_70c) to 2 LSB below the transistor codes, the worst at every corner 2 LSB below (at 360 nA at tt_1v20_27c, 210 nA at ss_1v08_0c and 95 nA at ff_1v32_70c), within the 2 LSB of model_agreement; the fit before those terms read up to 3 LSB below at ff_1v32_70c |
 
 The record of `make corner-mismatch`, the four mismatch samples at each extreme corner that left CI, has not been made yet (pending row corner_mismatch_out_of_ci).
 
@@ -133,17 +133,17 @@ The simulator runs gear integration at reltol 1e-4 ([spice] options), and the wh
 
 The bench reference that draws Iref out of the IREF pin is a cascoded sink modelled as 10 Gohm, because the pin moves with the supply and a sink of 1 Gohm moved Iref by 0.1 % for a 0.12 V step, which the reference drift row would read as the block's own drift (failure note on the reference drift). The bias node VBP carries about 20 pF of mirror gate, and from a transient start it was still settling 8 us later (failure note on the simulator stall), so every bench starts from the DC operating point.
 
-The CPU time of the command benches in that CI run, on one thread for each ngspice run and two conversions at once in each bench, is given in the following table. The command benches took 55,198 s of CPU over 147 conversions and 34 repeats after a stall, about 355 s a conversion, against 40,121 s over 231 conversions and 174 s a conversion in the CI run of 5743a50 on another machine; conversions on this machine took about twice the CPU of that day's speed record. The whole run took 147 minutes on 8 cores, against the 45-minute target (pending row conversion_cpu).
+The CPU time of the command benches in that CI run, on one thread for each ngspice run and two conversions at once in each bench, is given in the following table. The command benches took 31,330 s of CPU over 96 conversions and 13 repeats after a stall, against 55,198 s over 147 conversions and 34 repeats in the CI run of a2f549e, whose trim took four to six conversions at codes 8 and 24 and its neighbours. The whole run took 93 minutes on 8 cores, against 147 minutes for a2f549e and the 45-minute target (pending row conversion_cpu).
 
 | bench | runs | conversions a run | CPU a run (s) | repeats after a stall |
 |---|---|---|---|---|
-| accuracy | 11 | 9 to 10 | 2630 to 4349 | 29 |
-| convert | 3 | 5 to 5 | 1477 to 2085 | 2 |
-| latency | 3 | 4 to 4 | 976 to 1093 | 1 |
-| model | 3 | 0 to 0 | 136 to 183 | 0 |
-| power | 1 | 1 to 1 | 1620 to 1620 | 0 |
-| trim | 3 | 6 to 6 | 1782 to 2257 | 2 |
-| trim_range | 1 | n/a | 2440 to 2440 | 0 |
+| accuracy | 11 | 6 to 7 | 1845 to 2505 | 12 |
+| convert | 3 | 2 | 527 to 567 | 0 |
+| latency | 3 | 4 | 862 to 1066 | 1 |
+| model | 3 | 0 | 184 to 198 | 0 |
+| power | 1 | 1 | 968 | 0 |
+| trim | 3 | 2 | 519 to 551 | 0 |
+| trim_range | 1 | two trims of 2 and 3 | 774 | 0 |
 
 ## 5. Control logic
 
@@ -156,7 +156,7 @@ The power bench simulates the synthesised logic alone on kit transistors for the
 | first cut, every register on every clock edge | 489 | 3.01 uW | 2.66 uW |
 | clock-gated digit, state and output registers | 420 | stalled ("Timestep too small" half a nanosecond after an EVENT fall) | 1.52 uW |
 
-The first cut reads 13 % higher at 1e-3 than at 1e-4, so only figures at one tolerance compare, and the cut is 1.14 uW at 1e-4. The logic run at 1e-3 stalled at the same time point with largest steps of 100 and 50 ns, so the bench now runs the logic at reltol 1e-4 and repeats a stalled run with chgtol 1e-15, and it prints the repeats (logic_spice_retries). In `signoff sim signoff/imtick.toml power --corner tt_1v20_27c` (2026-12-20, 28 minutes, with the logic run at 1e-3 first and its repeat at 1e-4) the power row read 10.50 uW, of which 8.97 uW analog and 1.52 uW logic, against 11.98 uW in the CI run of the first cut. The bench as committed starts at 1e-4 and was not run again. The whole converter stays above the 8 uW stretch row, which the comparator's current decides (pending row comparator_current).
+The first cut reads 13 % higher at 1e-3 than at 1e-4, so only figures at one tolerance compare, and the cut is 1.14 uW at 1e-4. The logic run at 1e-3 stalled at the same time point with largest steps of 100 and 50 ns, so the bench now runs the logic at reltol 1e-4 and repeats a stalled run with chgtol 1e-15, and it prints the repeats (logic_spice_retries). In `signoff sim signoff/imtick.toml power --corner tt_1v20_27c` (2026-12-20, 28 minutes, with the logic run at 1e-3 first and its repeat at 1e-4) the power row read 10.50 uW, of which 8.97 uW analog and 1.52 uW logic, against 11.98 uW in the CI run of the first cut. In the CI run of fd62499 the bench started at 1e-4, needed no repeat and read the same 10.50 uW (8.97 uW analog, 1.52 uW logic). The whole converter stays above the 8 uW stretch row, which the comparator's current decides (pending row comparator_current).
 
 The logic has three sign-off benches of its own, each a command bench with no corner, listed in the following table with their results from `signoff sim signoff/imtick.toml BENCH --corner tt_1v20_27c` on 2026-12-20.
 
@@ -164,7 +164,7 @@ The logic has three sign-off benches of its own, each a command bench with no co
 |---|---|---|
 | logic_reset | Icarus, every input and register unknown, RST_N asserted while CLK, EVENT and PEDESTAL are still unknown, then three frames; output bits unknown at any time after RST_N fell | 0 unknown outputs (21 of 22 were unknown before reset) |
 | logic | Icarus, the logic inside the real-number model on the test values of tests/cases/model_typical.params; each code against the reconstruction equation from the rising clock edges and falling EVENT edges that the testbench sees, VALID once per frame at the EXIT edge, DOUT steady while VALID is high | 0 failures in 2,966 frames |
-| flow | the stock ORFS flow on ihp-sg13g2 (flow/config.mk), routed, slow and fast Liberty corners in one run with a 5 % derate; worst slacks from the final report's metrics and the router's violation count, checked against its report | setup 48.44 ns, hold 0.145 ns, 0 route violations, 9 minutes |
+| flow | the stock ORFS flow on ihp-sg13g2 (flow/config.mk), routed, slow and fast Liberty corners in one run with a 5 % derate; worst slacks from the final report's metrics and the router's violation count, checked against its report | setup 48.44 ns, hold 0.145 ns, 0 route violations, 9 minutes; the same in the CI run of fd62499 |
 
 The logic testbench sweeps 0 to 500 nA in steps of 0.171 nA (2,924 frames), then converts 600 nA, 1 uA and 2 uA, holds the comparator stuck from the start of each of the 17 armed states, and pulls RST_N low during X2(2). A cut frame must give no VALID, the capacitors must be held reset and the comparator off while RST_N is low, and the frames after it must convert. The model file (model/imtick_model.sv) is the model's own, copied unchanged. Its test values are not a fit, which does not matter here, because every code is judged against the edges that the model produced and not against the input.
 
