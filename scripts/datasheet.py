@@ -67,14 +67,18 @@ def read_values(path):
     return found
 
 
-def spec_rows(configuration):
-    """{about: name} of the [[spec]] rows of a configuration and its included limits."""
-    path = ROOT / "signoff" / f"{configuration}.toml"
-    table = tomllib.loads(path.read_text())
+def configuration_rows(configuration):
+    """A configuration's table and its [[spec]] rows with those of its included limits."""
+    table = tomllib.loads((ROOT / "signoff" / f"{configuration}.toml").read_text())
     rows = list(table.get("spec", []))
     if "include" in table:
         rows += tomllib.loads((ROOT / table["include"]).read_text()).get("spec", [])
-    return {row.get("about", row["name"]): row["name"] for row in rows}
+    return table, rows
+
+
+def spec_rows(configuration):
+    """{about: name} of the [[spec]] rows of a configuration and its included limits."""
+    return {row.get("about", row["name"]): row["name"] for row in configuration_rows(configuration)[1]}
 
 
 # Benches whose figures come from no transistor netlist of the library
@@ -86,11 +90,7 @@ def row_views(configuration):
     """{row: what its figure was simulated on}. Sign-off calls a netlist with any
     cell from its SPICE file a schematic, so a bench that holds the drawn core is
     named here for the core that is extracted from its layout."""
-    path = ROOT / "signoff" / f"{configuration}.toml"
-    table = tomllib.loads(path.read_text())
-    rows = list(table.get("spec", []))
-    if "include" in table:
-        rows += tomllib.loads((ROOT / table["include"]).read_text()).get("spec", [])
+    table, rows = configuration_rows(configuration)
     drawn = [cell["name"] for cell in table.get("cell", []) if "layout" in cell]
     benches = {bench["name"]: bench for bench in table.get("bench", [])}
     views = {}

@@ -19,7 +19,7 @@ import converter
 import trim
 
 CASES = (0.92, 1.08)
-STEP_PCT = 100 / 180          # trim step of the reference, percent of Iref
+STEP_PCT = 100 * trim.STEP    # trim step of the reference, percent of Iref
 
 
 def case(factor):
