@@ -63,7 +63,8 @@ following table.
        code converted, and its neighbours until the target is bracketed
        unless it lies within a quarter step. The first procedure (codes 8
        and 24, then the chosen code and its neighbour) took about four
-       conversions a trim, and this one one to three.
+       conversions a trim in the CI run of a2f549e, and this one one or two in
+       the CI run of fd62499 (extracted core).
      - Trim bench. Trim test with the bench reference scaled by -8 % and +8 %.
    * - 5
      - One one-shot served the latch and the pedestal, so an SREF event 3 ns

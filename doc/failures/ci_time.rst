@@ -66,5 +66,6 @@ each make five conversions after the trim.
 
 Sixteen ngspice runs on the 8 cores, as sign-off's eight bench threads with two
 conversions each give, took about 8 % more CPU a run than eight (scratch runs
-of the first 10 us of a conversion, 66 to 74 s against 74 to 78 s), so the
+of the first 10 us of a conversion at 250 nA, tt_1v20_27c, extracted core,
+66 to 74 s against 74 to 78 s), so the
 conversions at once do not explain the CPU of a conversion.

@@ -177,7 +177,7 @@ at about 1.6 times the CPU of a conversion.
 
 A conversion of mismatch sample 3 at tt_1v20_27c (250 nA, trim code 16) that
 stalled at 10.652 us in the CI run of a2f549e stalled at the same time point in
-a scratch rerun (2026-12-20). Its last accepted points show the comparator's
+a scratch rerun of the same deck (extracted core, 2026-12-20). Its last accepted points show the comparator's
 latch (latchp) rising and the detector output trip_n falling through 0.86 V,
 so the state latch behind it is about to flip. The step at the stall,
 1e-20 s, is an eighth of the smallest step (1e-11 of the largest), which is
