@@ -93,6 +93,22 @@ class Devices(unittest.TestCase):
             self.assertGreater(numpy.max(numpy.abs(kit)), 1e-5, table)
             self.assertTrue(numpy.all(numpy.abs(kit - limited) <= 1e-6 * numpy.abs(kit) + 1e-15), table)
 
+    def test_charges_equal(self):
+        # Each row holds (frequency, real, imaginary) for every terminal current;
+        # the imaginary parts are the capacitances that a transient integrates.
+        # The deck appends its rows, so a table left by an earlier run goes first.
+        for name in BUILDS:
+            (FOLDER / f"charges_{name}" / "charges.txt").unlink(missing_ok=True)
+        folders = {name: deck_run(f"charges_{name}", build, "psp_charges.sp", "reltol=1e-6 vntol=1e-9 abstol=1e-15")
+                   for name, build in BUILDS.items()}
+        kit, limited = (numpy.loadtxt(folders[name] / "charges.txt") for name in BUILDS)
+        self.assertEqual(kit.shape, (6, 21))
+        self.assertEqual(kit.shape, limited.shape)
+        values = [column for column in range(kit.shape[1]) if column % 3]
+        kit, limited = kit[:, values], limited[:, values]
+        self.assertGreater(numpy.max(numpy.abs(kit[:, 1::2])), 1e-8)
+        self.assertTrue(numpy.all(numpy.abs(kit - limited) <= 1e-6 * numpy.abs(kit) + 1e-18))
+
 
 class BiasPoint(unittest.TestCase):
     def test_blocks_at_the_kit_bias_point(self):
