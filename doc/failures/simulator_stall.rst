@@ -200,3 +200,31 @@ build is kept with its test (``make psp-check``), which covers the schematic.
 The first cut's note blamed the cap_cmim decoupling of VCG; the runs above
 show that MOS and MIM decoupling both stall at reltol 1e-3 and 1e-4. VCG and
 VBW keep their MOS capacitors, which take a fifth of the area.
+
+Why the limited build does not give the kit build's codes
+---------------------------------------------------------
+Scratch runs of 2026-12-20 (schematic, tt_1v20_27c, trim code 16, the CI
+setting, largest step 8 ns, kit's build unless named) give the following.
+
+* The two builds' terminal capacitances agree to the nine digits that the
+  run writes, at six gate biases from 0 to 1.2 V (AC at 1 MHz on the device
+  deck). The check now has this case beside the device currents.
+* openvaf run on the kit's psp103.va unchanged, with the flags of
+  ``make osdi``, gives the kit build's 62.5 nA conversion bit for bit: the
+  same 12,330 saved time points and code 127.
+* A third limited build, which limits Vds itself in place of rebuilding it
+  from the limited Vgs and Vgd, gave code 126 at 62.5 nA, and its operating
+  point already lay 7.5 nV from the kit build's at one saved node. Limiting
+  changes the Newton path wherever it acts, from the operating point on.
+* The kit's build at reltol 1.001e-4 in place of 1e-4 gave codes 128 and 819
+  against 127 and 820 at 62.5 and 400 nA (one conversion of each setting
+  stalled and was repeated at the default xtrtol).
+
+Three limited builds have been tried: Vgs, Vgd and Vsb (``make osdi``);
+those and the two junction voltages (the scratch build above); Vgs, Vds and
+Vsb. The first gives the kit build's device currents and capacitances, and
+its codes differ from the kit build's as any change of the Newton path moves
+a code at this setting: by 1 LSB for a 0.1 % change of reltol, by 2 LSB for
+that build, by 1 LSB for the third. Equal codes would need a build whose
+limiting never acts. The check keeps its code and bias-point comparisons as
+listed misses (pending row psp_limited_build).
