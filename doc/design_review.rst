@@ -196,7 +196,10 @@ listed in the following table with what the project did about it.
        comp_delay_mismatch (pending), comp_false_trips, comp_trip_sigma,
        comp_trip_point and comp_trip_late. Accuracy with mismatch samples at
        the extreme corners (make corner-mismatch, outside CI until a
-       conversion costs about 60 s; pending row corner_mismatch_out_of_ci).
+       conversion costs about 60 s; pending row corner_mismatch_out_of_ci):
+       the record of 2026-12-20, four samples at each extreme corner on the
+       extracted core, read -2.04 LSB worst against 6 LSB, and every sample
+       trimmed to code 16 and converted all five inputs.
    * - 15
      - Over 30 seeds at ff_1v32_70c, 8 noise estimates of the first
        comparator passed 100 uV rms, and the gain stage was not in the

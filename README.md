@@ -86,8 +86,9 @@ The recorded runs are too long for CI and stand in doc/records/, each written by
 | speed.rst | 250 nA at trim code 16 at each corner, the first circuit's setting (reltol 1e-5) and the CI setting side by side, two runs at once (2026-12-20, largest step 8 ns) | 317 to 390 s and 136 to 178 s of CPU a conversion, code 513 in all six, against the 60 s target (missed); the first pair ran beside `make sim`. The record of 2026-12-19 at 20 ns gave 309 to 331 s and 130 to 135 s, and a run of the same day at 8 ns beside more runs 384 to 441 s and 155 to 190 s, so the figures move with the machine's load |
 | oneshot_tolerance.rst | the one-shot deck at both settings (schematic one-shot) | no figure moved by more than 0.034 ns |
 | model_sweep.rst | the model fitted at each corner (extracted core) converts the 18 inputs of each sweep record at its trim code, 2026-12-20, after the leakage and rearm terms of the model | model codes from 1 LSB above (20 nA at ff_1v32_70c) to 2 LSB below the transistor codes, the worst at every corner 2 LSB below (at 360 nA at tt_1v20_27c, 210 nA at ss_1v08_0c and 95 nA at ff_1v32_70c), within the 2 LSB of model_agreement; the fit before those terms read up to 3 LSB below at ff_1v32_70c |
+| corner_mismatch.rst | four mismatch samples at ss_1v08_0c and four at ff_1v32_70c, each trimmed at 1.2 V and 27 C with its own draw, then the five accuracy inputs at the corner (`make corner-mismatch JOBS=6`, 2026-12-20, commit f2ef4d7, largest step 8 ns) | trim code 16 on all eight samples; worst error -2.04 LSB (480 nA, ss_1v08_0c seed 4) against the 6 LSB bound, met; 53 conversions with 9 repeats after a stall, 15,340 s of CPU, 49 minutes on 6 cores |
 
-The record of `make corner-mismatch`, the four mismatch samples at each extreme corner that left CI, has not been made yet (pending row corner_mismatch_out_of_ci).
+The samples at the extreme corners run outside CI, because with them CI passed its 120 minutes (pending row corner_mismatch_out_of_ci).
 
 `make sim` at its defaults printed trim code 16 and code 513 (+1.00 LSB, 28 cycles) in 213 s of wall time and 405 s of CPU in two conversions, four jobs allowed (extracted core, 2026-12-20, largest step 8 ns, beside two other ngspice runs), within the 5-minute target. The trim converts 400 nA at trim code 16 with the frame at that code beside it, and the code 820 lay within a quarter step of the target of 819.2, so no second round was needed. A die whose trim lands further away takes one or two more rounds of about 200 s each.
 
