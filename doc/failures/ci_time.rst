@@ -69,3 +69,11 @@ conversions each give, took about 8 % more CPU a run than eight (scratch runs
 of the first 10 us of a conversion at 250 nA, tt_1v20_27c, extracted core,
 66 to 74 s against 74 to 78 s), so the
 conversions at once do not explain the CPU of a conversion.
+
+The run folders of the CI run of fd62499 (their start and last write times,
+read after the run) show 8 to 14 ngspice runs under way from the 5th to the
+84th minute of the converter's sign-off, and 7 to 8 in its last minutes,
+so its cores were not left idle, and a scheduler that fills idle cores would
+not shorten it. The record of the samples at the extreme corners
+(make corner-mismatch, 2026-12-20) took 15,340 s of CPU over 53
+conversions, about 32 more minutes of CI on 8 cores.
