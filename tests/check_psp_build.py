@@ -95,7 +95,8 @@ class Devices(unittest.TestCase):
 
     def test_charges_equal(self):
         # Each row holds (frequency, real, imaginary) for every terminal current;
-        # the imaginary parts are the capacitances that a transient integrates.
+        # the imaginary parts are 2 pi f times the capacitances that a transient
+        # integrates.
         # The deck appends its rows, so a table left by an earlier run goes first.
         for name in BUILDS:
             (FOLDER / f"charges_{name}" / "charges.txt").unlink(missing_ok=True)
