@@ -73,3 +73,10 @@ record compares the codes of that setting with reltol 1e-6 at every corner on
 the extracted core, and the speed record gives its CPU time. The one-shot deck
 keeps chgtol 1e-15, because the kit's PSP build stalled it at ss_1v08_0c
 without it.
+
+Conversions of the second cut at 125, 250 and 400 nA at tt_1v20_27c (trim
+code 16, extracted core, scratch runs of 2026-12-20) gave codes 257, 513
+and 820 at the CI setting, with chgtol 1e-15, at a largest step of 2 ns,
+and at reltol 1e-6 with chgtol 1e-15 and 2 ns together, at 277 to 283 s,
+417 to 431 s, 282 to 355 s and 1226 to 1287 s of CPU a conversion (eight
+runs at once). The extreme corners were not run at these settings.

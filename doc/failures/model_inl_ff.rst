@@ -119,7 +119,12 @@ ff_1v32_70c.
   The latch pulse follows the crossing by 55.7 ns there, against 50.2 ns in
   the paced cases of the fit and 44.5 ns in its cases without pacing, so the
   8 ns largest step of the transistor runs moves the decision by several
-  nanoseconds either way, about 1.5 LSB in SREF.
+  nanoseconds either way, about 1.5 LSB in SREF. At tt_1v20_27c, though,
+  conversions at 125, 250 and 400 nA gave the codes of the CI setting at a
+  largest step of 2 ns, with chgtol 1e-15, and with both at reltol 1e-6
+  (scratch runs of 2026-12-20, extracted core), so there the step moves no
+  code and the model's difference is the model's. This was not run at
+  ff_1v32_70c.
 * A ramp capacitor released from reset as the comparator wakes, as in SREF,
   reads a step 0.39 mV higher than one released 150 ns before, of which the
   model's reset level gives 0.33 mV (fit's ramp run at ff_1v32_70c). A wake
