@@ -31,7 +31,7 @@ Every crossing between the logic and the analog blocks goes through a kit buffer
 
 ## 2. Results
 
-The converter's rows are listed in the following table, from the CI run of 2026-12-20 on a fresh clone of commit fd62499 (`.ci/run` with an empty HOME, 93 minutes on 8 cores). Every transistor row is judged with imtick_core from its layout, extracted with capacitance only, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The model rows are judged on the real-number model, fitted at each corner from block benches on the same netlists. The worst value over the corners and samples is given with where it fell, as sign-off printed it. Every row that failed stands in signoff/pending, and each of the two has three recorded attempts.
+The converter's rows are listed in the following table, from the CI run of 2026-12-20 on a fresh clone of commit abed12a (`.ci/run` with an empty HOME, 99 minutes on 8 cores), whose 36 figures equal those of the CI run of fd62499 row by row. Every transistor row is judged with imtick_core from its layout, extracted with capacitance only, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The model rows are judged on the real-number model, fitted at each corner from block benches on the same netlists. The worst value over the corners and samples is given with where it fell, as sign-off printed it. Every row that failed stands in signoff/pending, and each of the two has three recorded attempts.
 
 | row | worst figure, where | status |
 |---|---|---|
@@ -134,17 +134,17 @@ The simulator runs gear integration at reltol 1e-4 ([spice] options), and the wh
 
 The bench reference that draws Iref out of the IREF pin is a cascoded sink modelled as 10 Gohm, because the pin moves with the supply and a sink of 1 Gohm moved Iref by 0.1 % for a 0.12 V step, which the reference drift row would read as the block's own drift (failure note on the reference drift). The bias node VBP carries about 20 pF of mirror gate, and from a transient start it was still settling 8 us later (failure note on the simulator stall), so every bench starts from the DC operating point.
 
-The CPU time of the command benches in that CI run, on one thread for each ngspice run and two conversions at once in each bench, is given in the following table. The command benches took 31,330 s of CPU over 96 conversions and 13 repeats after a stall, against 55,198 s over 147 conversions and 34 repeats in the CI run of a2f549e, whose trim took four to six conversions at codes 8 and 24 and its neighbours. The whole run took 93 minutes on 8 cores, against 147 minutes for a2f549e and the 45-minute target (pending row conversion_cpu).
+The CPU time of the command benches in that CI run, on one thread for each ngspice run and two conversions at once in each bench, is given in the following table. The command benches took 33,203 s of CPU over 96 conversions and 13 repeats after a stall, against 31,330 s over the same conversions and repeats in the CI run of fd62499 the same day, and 55,198 s over 147 conversions and 34 repeats in the CI run of a2f549e, whose trim took four to six conversions at codes 8 and 24 and its neighbours. The whole run took 99 minutes on 8 cores, against 93 minutes for fd62499, 147 minutes for a2f549e and the 45-minute target (pending row conversion_cpu); the same work took 6 % more CPU than that morning, which is the machine's own spread (Kit and tool notes, section 2, "ngspice", fact 18).
 
 | bench | runs | conversions a run | CPU a run (s) | repeats after a stall |
 |---|---|---|---|---|
-| accuracy | 11 | 6 to 7 | 1845 to 2505 | 12 |
-| convert | 3 | 2 | 527 to 567 | 0 |
-| latency | 3 | 4 | 862 to 1066 | 1 |
-| model | 3 | 0 | 184 to 198 | 0 |
-| power | 1 | 1 | 968 | 0 |
-| trim | 3 | 2 | 519 to 551 | 0 |
-| trim_range | 1 | two trims of 2 and 3 | 774 | 0 |
+| accuracy | 11 | 6 to 7 | 1952 to 2610 | 12 |
+| convert | 3 | 2 | 541 to 580 | 0 |
+| latency | 3 | 4 | 937 to 1134 | 1 |
+| model | 3 | 0 | 231 to 244 | 0 |
+| power | 1 | 1 | 1094 | 0 |
+| trim | 3 | 2 | 540 to 584 | 0 |
+| trim_range | 1 | two trims of 2 and 3 | 940 | 0 |
 
 ## 5. Control logic
 
