@@ -214,8 +214,10 @@ setting, largest step 8 ns, kit's build unless named) give the following.
   same 12,330 saved time points and code 127.
 * A third limited build, which limits Vds itself in place of rebuilding it
   from the limited Vgs and Vgd, gave code 126 at 62.5 nA, and its operating
-  point already lay 7.5 nV from the kit build's at one saved node. Limiting
-  changes the Newton path wherever it acts, from the operating point on.
+  point already lay 7.5 nV from the kit build's at one saved node. So a
+  limited build takes another Newton path from the operating point on,
+  where its limiting acts or its compiled code orders the sums otherwise;
+  which of the two it is was not found.
 * The kit's build at reltol 1.001e-4 in place of 1e-4 gave codes 128 and 819
   against 127 and 820 at 62.5 and 400 nA (one conversion of each setting
   stalled and was repeated at the default xtrtol).
