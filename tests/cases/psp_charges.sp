@@ -1,4 +1,4 @@
-* PSP 103 small-signal charges over terminal voltages
+* PSP 103 small-signal admittances over gate voltage
 * ------------------------------------------------------------------------------
 * psp_charges.sp  terminal admittances of sg13_lv devices on ideal sources
 * ------------------------------------------------------------------------------
