@@ -54,13 +54,13 @@ ven     en_drive  0         pwl(0 0 19.5n 0 20.5n {vdd} {tlow-0.5n} {vdd} {tlow+
 xbdir   dir dir_drive vdda 0 sg13g2_buf_1
 xben    en  en_drive  vdda 0 sg13g2_buf_1
 
-* core with its own comparator supply, one-shot and the buffer into the logic
+* core with its own comparator supply, one-shot and the input of the logic
 xcore   vdda vdda c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en out vbn vcomp 0
 +       imtick_core
 cwout   out       0         3f
 xlatch  out pulse vbw vdda 0 imtick_oneshot
 cwpulse pulse     0         3f
-xload   pulse_b pulse vdda 0 sg13g2_buf_1
+cload   pulse     0         2.3f
 
 * ================================================================== cases
 * Cases 1 to 6 are armed at 20 ns and ramp from 0 V to 0.01 V and 0.2 V,

@@ -46,7 +46,7 @@ ven     en_drive  0         pwl(0 0 19.5n 0 20.5n {vdd} {pulse_on} {vdd} {pulse_
 xbdir   dir dir_drive vdda 0 sg13g2_buf_1
 xben    en  en_drive  vdda 0 sg13g2_buf_1
 
-* comparator, latch one-shot and the buffer into the logic
+* comparator, latch one-shot and the input of the logic
 * steering gates held off through kit buffers on VDDA, resets open
 voff    off_drive 0         {vdd}
 von     on_drive  0         0
@@ -62,7 +62,7 @@ xcore   vdda vdda c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en out v
 cwout   out       0         3f
 xlatch  out pulse vbw vdda 0 imtick_oneshot
 cwpulse pulse     0         3f
-xload   pulse_b pulse vdda 0 sg13g2_buf_1
+cload   pulse     0         2.3f
 
 * ================================================================== sweep
 * Held change: C1 at the crossing less C1 just before EN, at eight levels.

@@ -45,7 +45,7 @@ ven     en_drive  0         pwl(0 0 99.5n 0 100.5n {vdd})
 xbdir   dir dir_drive vdda 0 sg13g2_buf_1
 xben    en  en_drive  vdda 0 sg13g2_buf_1
 
-* comparator, latch one-shot and the buffer into the logic
+* comparator, latch one-shot and the input of the logic
 * steering gates held off through kit buffers on VDDA, resets open
 voff    off_drive 0         {vdd}
 von     on_drive  0         0
@@ -62,7 +62,7 @@ xcore   vdda vdda c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en out v
 cwout   out       0         3f
 xlatch  out pulse vbw vdda 0 imtick_oneshot
 cwpulse pulse     0         3f
-xload   pulse_b pulse vdda 0 sg13g2_buf_1
+cload   pulse     0         2.3f
 
 * ================================================================== cases
 * Cases 1 to 4 ramp at Iref over the pedestal gap, C2 over C1 and C1 over

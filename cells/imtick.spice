@@ -29,10 +29,15 @@ CW_IIN     IIN           VSS 10f
 
 * ================================================================ crossings
 * pins into the logic
-XBCLK   CLK_B   CLK           VDDD VSS sg13g2_buf_1
-XBRST   RST_B   RST_N         VDDD VSS sg13g2_buf_1
-XBEVENT EVENT_B EVENTPULSE    VDDD VSS sg13g2_buf_1
-XBPED   PED_B   PEDESTALPULSE VDDD VSS sg13g2_buf_1
+* Each input of the routed logic is the input buffer that the flow places on
+* its port, so the bridge reads the net itself and the net carries that
+* buffer's A pin (2.26 fF, sg13g2_buf_1 in the kit's typical Liberty). The
+* buffer's own transistors sit in the logic, whose power the power bench takes
+* from the synthesised netlist.
+CIN_CLK   CLK           VSS 2.3f
+CIN_RST   RST_N         VSS 2.3f
+CIN_EVENT EVENTPULSE    VSS 2.3f
+CIN_PED   PEDESTALPULSE VSS 2.3f
 
 * logic to the analog gates, buffered on VDDA
 XBGIN1 GIN1 GIN1_L VDDA VSS sg13g2_buf_1
@@ -61,7 +66,7 @@ CW_EN   EN   VSS 3f
 CW_FIRE FIRE VSS 3f
 
 * ================================================================ logic
-AIN [CLK_B RST_B EVENT_B PED_B] [clk_d rst_d event_d pedestal_d] imtick_into_logic
+AIN [CLK RST_N EVENTPULSE PEDESTALPULSE] [clk_d rst_d event_d pedestal_d] imtick_into_logic
 ALOGIC [clk_d rst_d event_d pedestal_d]
 + [gin1_d gin2_d ging_d grf1_d grf2_d grfg_d rst1_d rst2_d dir_d en_d fire_d
 +  dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d valid_d] imtick_logic

@@ -81,7 +81,7 @@ def accuracy(bench, vdd, temp):
     for one, code in zip(done, codes):
         report(**{f"model_code_{round(one.current * 1e9)}n": code})
     difference, _ = model_bench.worst_difference(codes, [one.code for one in done])
-    report(model_error_lsb=abs(difference), model_fit_cpu_s=fitted.cpu)
+    report(model_error_lsb=abs(difference), model_fit_cpu_s=fitted.cpu, model_fit_psp_instances=fitted.instances)
 
 
 def latency(bench, vdd, temp):
@@ -112,7 +112,7 @@ def latency(bench, vdd, temp):
 def sref_lag(bench, probe):
     """Time from the SREF edge to the first event, less the ramp time that the
     code stands for: the pedestal, the comparator delay and the pulse width."""
-    time, event = bench.frame_vectors("xdut.event_b")
+    time, event = bench.frame_vectors("xdut.eventpulse")
     start = converter.CLEAR_EDGE + 2 * converter.PERIOD
     falling = [moment for moment in converter.edges(time, event, bench.vdd / 2)[1] if moment > start]
     if not falling:
@@ -143,14 +143,14 @@ def full_scale(bench, vdd, temp):
 def power(bench, vdd, temp):
     bench.conditions(vdd, temp)
     done = bench.convert(POWER_CURRENT, MIDDLE_TRIM, whole_frame=True)
-    time, supply, event, pedestal = bench.frame_vectors("i(vdda)", "xdut.event_b", "xdut.ped_b")
+    time, supply, event, pedestal = bench.frame_vectors("i(vdda)", "xdut.eventpulse", "xdut.pedestalpulse")
     start, stop = converter.CLEAR_EDGE, converter.CLEAR_EDGE + converter.FRAME_EDGES * converter.PERIOD
     # the supply source's branch current is negative when it delivers power
     analog = -converter.average(time, supply, start, stop) * vdd
     stimulus = {"event": converter.edges(time, event, vdd / 2), "pedestal": converter.edges(time, pedestal, vdd / 2)}
-    logic, repeats = logic_power(bench, vdd, stimulus, start, start + LOGIC_WINDOW)
+    logic, repeats, instances = logic_power(bench, vdd, stimulus, start, start + LOGIC_WINDOW)
     report(code=done.code, analog_uw=analog * 1e6, logic_uw=logic * 1e6, total_uw=(analog + logic) * 1e6,
-           logic_window_us=LOGIC_WINDOW * 1e6, logic_spice_retries=repeats)
+           logic_window_us=LOGIC_WINDOW * 1e6, logic_spice_retries=repeats, logic_psp_instances=instances)
 
 
 def pulse_train(rising, falling, vdd, edge=0.2e-9):
@@ -206,16 +206,18 @@ def logic_power(bench, vdd, stimulus, start, stop):
             ".endc",
             ".end", ""]))
         try:
+            instances = spice_run.psp_instances(folder / "run.sp")
             vectors, _ = spice_run.run(folder, "run.sp", "run.txt", ["time", "i(vddd)"], bench.log)
             break
         except spice_run.SimulationError as error:
             if "Timestep too small" not in str(error) or attempt == len(LOGIC_OPTIONS) - 1:
                 raise
-    return -converter.average(vectors["time"], vectors["i(vddd)"], start, stop) * vdd, attempt
+    return -converter.average(vectors["time"], vectors["i(vddd)"], start, stop) * vdd, attempt, instances
 
 
 def model(bench, vdd, temp):
-    model_bench.ramp_bench(bench.folder, bench.header, bench.netlist, vdd, temp, bench.log)
+    fitted = model_bench.ramp_bench(bench.folder, bench.header, bench.netlist, vdd, temp, bench.log)
+    report(psp_instances=fitted.instances)
 
 
 BENCHES = {"convert": convert, "accuracy": accuracy, "latency": latency, "trim": full_scale, "power": power,
@@ -233,6 +235,8 @@ def main():
         bench = converter.Converter(folder, header, netlist, log, jobs=CONVERSIONS_AT_ONCE)
         BENCHES[args.bench](bench, vdd, temp)
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        if bench.instances is not None:
+            report(psp_instances=bench.instances, newton_iterations=bench.iterations)
         report(conversions=bench.runs, spice_retries=bench.retries, cpu_s=used.ru_utime + used.ru_stime)
 
 

@@ -179,6 +179,7 @@ class Conversion:
     temp: float
     cpu: float = math.nan
     name: str = ""
+    iterations: int = 0
 
     @property
     def error(self):
@@ -208,7 +209,7 @@ class Converter:
     that does not raises SimulationError. Up to jobs conversions run at once,
     and a line goes to progress as each one ends."""
 
-    SAVED = ["valid", *(f"dout{weight}" for weight in range(BITS)), "i(vdda)", "xdut.event_b", "xdut.ped_b", "xdut.vbn",
+    SAVED = ["valid", *(f"dout{weight}" for weight in range(BITS)), "i(vdda)", "xdut.eventpulse", "xdut.pedestalpulse", "xdut.vbn",
              "xdut.c1", "xdut.c2"]
     # The comparator decides about 50 ns after the crossing, and with xtrtol 3
     # the step control lets that decision fall inside the largest step. With
@@ -252,6 +253,8 @@ class Converter:
         self.runs = 0
         self.retries = 0
         self.cpu = 0.0
+        self.iterations = 0
+        self.instances = None
         self.reference = 1.0
         self.vdd = None
         self.temp = None
@@ -290,6 +293,7 @@ class Converter:
             *([f"option {retry['options']}"] if "options" in retry else []),
             *halt,
             f"tran {retry.get('largest_step', self.LARGEST_STEP)} {stop}",
+            "rusage traniter accept rejected",
             "wrdata run.txt " + " ".join(self.SAVED),
             ".endc",
             ".end", ""])
@@ -329,18 +333,22 @@ class Converter:
 
     def run_planned(self, plan):
         stop = CLEAR_EDGE + (FRAME_EDGES + 0.1) * PERIOD
-        cpu, retries = 0.0, [None, *self.KIT_RETRIES]
+        cpu, iterations, retries = 0.0, 0, [None, *self.KIT_RETRIES]
         for attempt, retry in enumerate(retries):
             name = plan.name if retry is None else f"{plan.name}_retry{attempt}"
             folder = self.deck(name, plan.parameters, stop, plan.whole_frame, retry)
+            if self.instances is None:
+                self.instances = spice_run.psp_instances(folder / "run.sp")
             try:
                 with self.slots:
                     vectors, used = spice_run.run(folder, "run.sp", "run.txt", ["time", *self.SAVED], self.log,
                                                   psp=self.psp)
                 cpu += used
+                iterations += self.counted(folder)
                 break
             except spice_run.SimulationError as error:
                 cpu += error.cpu
+                iterations += self.counted(folder, stalled=True)
                 stalled = "Timestep too small" in str(error)
                 if not stalled or not spice_run.kit_psp(spice_run.psp_build(folder)) or attempt == len(retries) - 1:
                     raise
@@ -349,16 +357,28 @@ class Converter:
         current, trim, vdd, temp = plan.current, plan.trim, plan.vdd, plan.temp
         with self.lock:
             self.cpu += cpu
+            self.iterations += iterations
             self.same_sample(vectors, vdd, temp)
             self.last_vectors = vectors
         bits = [vectors[f"dout{weight}"] for weight in range(BITS)]
         code, moment = read_code(vectors["time"], vectors["valid"], bits, vdd)
-        conversion = Conversion(current, trim, code, cycles_to_valid(moment), vdd, temp, cpu, folder.name)
+        conversion = Conversion(current, trim, code, cycles_to_valid(moment), vdd, temp, cpu, folder.name,
+                                iterations)
         if self.progress:
             with self.lock:
                 print(f"{self.label}{folder.name}: code {code} ({conversion.error:+.2f} LSB), "
                       f"{conversion.cycles} cycles, {cpu:.0f} s CPU", file=self.progress, flush=True)
         return conversion
+
+    @staticmethod
+    def counted(folder, stalled=False):
+        """Newton iterations of the run in folder. A finished run must have
+        printed its count; a stalled one counts what it printed, if anything."""
+        log = pathlib.Path(folder) / "ngspice.log"
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        if not stalled and "Transient iterations" not in text:
+            raise spice_run.SimulationError(f"ngspice in {folder} printed no iteration count")
+        return spice_run.run_counts(text)["iterations"]
 
     def same_sample(self, vectors, vdd, temp):
         """VBN at time zero depends on neither the input nor the trim code, so it

@@ -251,7 +251,7 @@ def plot_frame(run_file, vdd, path):
     top.set_ylabel("V")
     top.legend(fontsize=8)
     top.grid(alpha=0.3)
-    for offset, name, label in ((0.0, "xdut.event_b", "EVENT"), (1.5, "xdut.ped_b", "PEDESTAL"),
+    for offset, name, label in ((0.0, "xdut.eventpulse", "EVENT"), (1.5, "xdut.pedestalpulse", "PEDESTAL"),
                                 (3.0, "valid", "VALID")):
         bottom.plot(time, columns[name] / vdd + offset, linewidth=0.8, label=label)
     bottom.set_yticks([0.5, 2.0, 3.5], ["EVENT", "PEDESTAL", "VALID"], fontsize=8)

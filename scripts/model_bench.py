@@ -140,6 +140,7 @@ def ramp_bench(folder, header, netlist, vdd, temp, log):
     report(**{f"share_{name}_lsb": value for name, value in shares.items()},
            error_480n_lsb=float(numpy.mean(full)), error_480n_worst_lsb=float(full[numpy.argmax(numpy.abs(full))]),
            fit_cpu_s=done.cpu)
+    return done
 
 
 def sample_run():

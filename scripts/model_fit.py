@@ -439,8 +439,8 @@ STEERING_SAVED = ("v(c1)", "v(c2)", "v(gin1)", "v(grf2)", "v(rst1)")
 
 
 def latch_lines():
-    return ["* latch one-shot and the buffer into the logic", "XLATCH out pulse vbw vdda 0 imtick_oneshot",
-            "CWPULSE pulse 0 3f", "XBEVENT pulse_b pulse vdda 0 sg13g2_buf_1"]
+    return ["* latch one-shot and the logic's input", "XLATCH out pulse vbw vdda 0 imtick_oneshot",
+            "CWPULSE pulse 0 3f", "CINPULSE pulse 0 2.3f"]
 
 
 def ramp_deck(header, netlist, segments):
@@ -541,11 +541,13 @@ class Bench:
         self.vdd, self.temp = float(vdd), float(temp)
         self.log = log or sys.stdout
         self.cpu = 0.0
+        self.instances = 0
 
     def simulate(self, name, text):
         folder = self.folder / name
         folder.mkdir(exist_ok=True)
         (folder / "run.sp").write_text(text)
+        self.instances = max(self.instances, spice_run.psp_instances(folder / "run.sp"))
         spice_run.start_up(folder)
         code, cpu = spice_run.batch(folder, "run.sp", minutes=10)
         self.cpu += cpu
@@ -770,6 +772,7 @@ class Fit:
     parameters: dict             # at the run's corner
     trim_parameters: dict        # the same with the Iref table of 1.2 V and 27 C
     cpu: float
+    instances: int
     details: dict
 
 
@@ -784,7 +787,7 @@ def fit(folder, header, netlist, vdd, temp, log=None):
     parameters = assemble(statics, ramps, steps, frame, statics["iref"], iref)
     trim_parameters = dict(parameters, **{f"iref_{code}": float(statics["trim"][code])
                                           for code in range(TRIM_CODES)})
-    return Fit(parameters, trim_parameters, bench.cpu, {"statics": statics, "ramps": ramps, "steps": steps,
+    return Fit(parameters, trim_parameters, bench.cpu, bench.instances, {"statics": statics, "ramps": ramps, "steps": steps,
                                                         "frame": frame})
 
 

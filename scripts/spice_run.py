@@ -16,6 +16,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT_OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 LIMITED_PSP = ROOT / "build" / "osdi" / "psp103.osdi"
 
+PSP_DEVICE = re.compile(r"sg13_(lv|hv)_(nmos|pmos)", re.I)
+COUNTS = {"iterations": "Transient iterations", "accepted": "Accepted timepoints", "rejected": "Rejected timepoints"}
+
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open|Undefined parameter|"
                    r"could not find|Too (few|many) parameters|interrupted due to error", re.I)
@@ -83,6 +86,74 @@ def read_columns(path, names):
     for index, name in enumerate(names[1:]):
         columns[name] = table[:, 2 * index + 1]
     return columns
+
+
+# ---------------------------------------------------------------- counts
+def spice_lines(path):
+    """Logical lines of a SPICE file: continuations joined, comments dropped."""
+    lines = []
+    for raw in pathlib.Path(path).read_text(errors="replace").splitlines():
+        text = raw.split(";")[0].rstrip() if not raw.lstrip().startswith("*") else ""
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        elif text.strip():
+            lines.append(text.strip())
+    return lines
+
+
+def psp_instances(deck):
+    """PSP 103 instances that one ngspice run of deck evaluates: the kit's
+    sg13 MOS devices reached from the deck's top level through every
+    subcircuit, following .include files. .lib sections (the kit's models)
+    are not read, and a subcircuit that no file read defines is taken as a
+    kit element without a MOS device (cap_cmim, rppd)."""
+    definitions, top = {}, []
+
+    def read(path, stack):
+        path = pathlib.Path(path)
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing")
+        for line in spice_lines(path):
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".include" and len(words) > 1:
+                name = pathlib.Path(os.path.expandvars(words[1].strip("'\"")))
+                read(name if name.is_absolute() else path.parent / name, stack)
+            elif keyword == ".subckt" and len(words) > 1:
+                stack.append(words[1].lower())
+                definitions[stack[-1]] = []
+            elif keyword == ".ends":
+                if not stack:
+                    raise ValueError(f"{path}: .ends without .subckt")
+                stack.pop()
+            elif keyword[0] == "x":
+                names = [word for word in words[1:] if "=" not in word]
+                if len(names) < 2:
+                    raise ValueError(f"{path}: cannot read the instance '{line[:60]}'")
+                (definitions[stack[-1]] if stack else top).append(names[-1].lower())
+
+    def count(name, seen=()):
+        if PSP_DEVICE.fullmatch(name):
+            return 1
+        if name not in definitions:
+            return 0
+        if name in seen:
+            raise ValueError(f"subcircuit {name} instantiates itself")
+        return sum(count(child, (*seen, name)) for child in definitions[name])
+
+    read(deck, [])
+    return sum(count(name) for name in top)
+
+
+def run_counts(log_text):
+    """Transient Newton iterations and accepted and rejected time points that
+    ngspice's rusage printed, summed over the analyses of one run; zeros where
+    it printed none (a run stopped before its rusage line)."""
+    counts = dict.fromkeys(COUNTS, 0)
+    for key, label in COUNTS.items():
+        for found in re.finditer(rf"^{label} = (\d+)\s*$", log_text, re.M):
+            counts[key] += int(found[1])
+    return counts
 
 
 def batch(folder, deck, minutes=30):

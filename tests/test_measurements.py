@@ -251,7 +251,7 @@ class FakeFrame:
         event = numpy.zeros_like(time)
         for fall in falls:
             event[(time > fall - 20e-9) & (time <= fall)] = vdd
-        self.vectors = {"time": time, "xdut.event_b": event}
+        self.vectors = {"time": time, "xdut.eventpulse": event}
 
     def frame_vectors(self, *names):
         return [self.vectors[name] for name in ("time", *names)]
