@@ -7,6 +7,7 @@ JOBS   ?= 4
 PYTHON ?= python3
 CORE_GDS     := build/layout/imtick_core.gds
 CORE_NETLIST := build/extracted/imtick_core.spice
+NEEDS  := $(PYTHON) scripts/needs.py
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
@@ -21,38 +22,48 @@ include mk/osdi.mk
 # ------------------------------------------------------------ whole circuit
 # on the extracted core, as sign-off simulates it
 sim: logic $(CORE_NETLIST)
-	$(PYTHON) scripts/sim.py --corner $(CORNER) --current $(IIN) --jobs $(JOBS) --core $(CORE_NETLIST)
+	@$(NEEDS) $@ numpy
+	$(PYTHON) scripts/sim.py --corner $(CORNER) --current=$(IIN) --jobs $(JOBS) --core $(CORE_NETLIST)
 
 trim: logic $(CORE_NETLIST)
+	@$(NEEDS) $@ numpy
 	$(PYTHON) scripts/sim.py --corner $(CORNER) --trim-only --jobs $(JOBS) --core $(CORE_NETLIST)
 
 # ---------------------------------------------------------- recorded runs
 # Each writes its record under doc/records/, misses too, on the extracted core.
 tolerance: logic $(CORE_NETLIST)
+	@$(NEEDS) $@ numpy
 	$(PYTHON) scripts/tolerance.py --jobs $(JOBS) --core $(CORE_NETLIST)
 
 sweep: logic $(CORE_NETLIST)
+	@$(NEEDS) $@ numpy
 	$(PYTHON) scripts/sweep.py --corner $(CORNER) --jobs $(JOBS) --core $(CORE_NETLIST)
 
 corner-mismatch: logic $(CORE_NETLIST)
+	@$(NEEDS) $@ numpy
 	$(PYTHON) scripts/corner_mismatch.py --jobs $(JOBS) --core $(CORE_NETLIST)
 
 speed: logic $(CORE_NETLIST)
+	@$(NEEDS) $@ numpy
 	$(PYTHON) scripts/speed.py --jobs $(JOBS) --core $(CORE_NETLIST)
 
 oneshot-tolerance: osdi
+	@$(NEEDS) $@ numpy
 	$(PYTHON) scripts/deck_tolerance.py --deck benches/oneshot.sp --jobs $(JOBS)
 
 # the model, fitted at each corner, against the recorded transistor sweeps
 model-sweep: logic $(CORE_NETLIST)
+	@$(NEEDS) $@ numpy
 	$(PYTHON) scripts/model_sweep.py --jobs $(JOBS) --core $(CORE_NETLIST)
 
 # ------------------------------------------------------------------- checks
 unit-test:
+	@$(NEEDS) $@ numpy matplotlib
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 # the project's PSP build against the kit's: device currents, bias point, codes
 psp-check: logic osdi
+	@$(NEEDS) $@ numpy
 	$(PYTHON) -m unittest tests/check_psp_build.py -v
 
 signoff: logic $(CORE_GDS)
@@ -66,6 +77,7 @@ signoff: logic $(CORE_GDS)
 # beside the converter's sign-off, whose benches would otherwise wait for them
 # on idle cores, and their logs are printed once it ends.
 test: unit-test rtl-test logic osdi $(CORE_GDS)
+	@$(NEEDS) $@ numpy matplotlib
 	@rm -rf build/test && mkdir -p build/test
 	@( $(MAKE) --no-print-directory psp-check > build/test/psp-check.log 2>&1; \
 	   echo $$? > build/test/psp-check.status ) & \
@@ -122,11 +134,13 @@ $(CORE_NETLIST): layout/imtick_core.py cells/imtick_core.spice cells/imtick_stee
 # The model fitted from block benches at CORNER (extracted core), or the
 # parameter file given as PARAMS.
 ramp: logic $(CORE_NETLIST)
+	@$(NEEDS) $@ numpy matplotlib
 	$(PYTHON) scripts/ramp.py --corner $(CORNER) --core $(CORE_NETLIST) $(if $(PARAMS),--params $(PARAMS))
 
 # --------------------------------------------------------------- datasheet
 # from the sign-off results under build/signoff (make signoff) and the records
 datasheet:
+	@$(NEEDS) $@ numpy matplotlib
 	$(PYTHON) scripts/datasheet.py
 
 clean:
@@ -134,4 +148,5 @@ clean:
 
 # trim procedure near both ends of its range
 trim-test: logic
+	@$(NEEDS) $@ numpy
 	$(PYTHON) scripts/trim_range.py

@@ -46,28 +46,41 @@ def report(**figures):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def trimmed(bench):
-    return report_trim(trim.production_trim(bench))
-
-
 def report_trim(result):
     report(trim_code=result.code, trim_clamped=int(result.clamped), trim_estimate=result.estimate,
            trim_conversions=len(result.codes))
     return result.code
 
 
+def trimmed_then(bench, vdd, temp, currents):
+    """The production trim, then currents at the corner with the code kept. The
+    round that checks the interpolated code converts the first currents at
+    that code beside it, and at 1.2 V and 27 C the trim's own conversion at the
+    code kept stands for the trim current. Returns the conversions in the
+    order of currents."""
+    corner = bench.twin("corner")
+    corner.conditions(vdd, temp)
+    reuse = (vdd, temp) == (trim.TRIM_VDD, trim.TRIM_TEMP)
+    left = [current for current in currents if not (reuse and current == trim.TRIM_CURRENT)]
+    result, early = trim.production_trim(bench, trim.ahead(
+        lambda code: [(corner, current, code) for current in left], bench.jobs))
+    code = report_trim(result)
+    done = {one.current: one for one in early if one.trim == code}
+    if reuse and trim.TRIM_CURRENT in currents:
+        done[trim.TRIM_CURRENT] = result.conversion
+    rest = [current for current in currents if current not in done]
+    done.update({one.current: one for one in corner.convert_all([(current, code) for current in rest])})
+    return [done[current] for current in currents]
+
+
 # ------------------------------------------------------------------ benches
 def convert(bench, vdd, temp):
-    code = trimmed(bench)
-    bench.conditions(vdd, temp)
-    done = bench.convert(CONVERT_CURRENT, code)
+    done, = trimmed_then(bench, vdd, temp, [CONVERT_CURRENT])
     report(code=done.code, error_lsb=abs(done.error), signed_error_lsb=done.error, cycles=done.cycles)
 
 
 def accuracy(bench, vdd, temp):
-    code = trimmed(bench)
-    bench.conditions(vdd, temp)
-    done = bench.convert_all([(current, code) for current in ACCURACY_CURRENTS])
+    done = trimmed_then(bench, vdd, temp, ACCURACY_CURRENTS)
     for one in done:
         report(**{f"code_{round(one.current * 1e9)}n": one.code, f"error_{round(one.current * 1e9)}n_lsb": one.error})
     error, _ = converter.worst([one.error for one in done])
@@ -128,15 +141,15 @@ def longest_currents(lag, gain, after=LATE_EVENT):
 
 
 def full_scale(bench, vdd, temp):
-    # The untrimmed full scale runs beside the trim's first conversion, and is
-    # the trimmed one too when the trim keeps the middle code.
-    def untrimmed_beside(codes):
-        return [(bench, FULL_SCALE_CHECK, MIDDLE_TRIM)] if codes == [trim.MIDDLE] else []
-
-    result, (untrimmed,) = trim.production_trim(bench, untrimmed_beside)
+    # The check round of the trim converts full scale at its code beside it,
+    # which is the untrimmed full scale too when that code is the middle one.
+    result, early = trim.production_trim(bench, trim.ahead(lambda code: [(bench, FULL_SCALE_CHECK, code)], bench.jobs))
     code = report_trim(result)
-    done = untrimmed if code == MIDDLE_TRIM else bench.convert(FULL_SCALE_CHECK, code)
-    report(fs_code=done.code, fs_error_lsb=abs(done.error), fs_signed_error_lsb=done.error,
+    done = {one.trim: one for one in early}
+    wanted = [trim_code for trim_code in (code, MIDDLE_TRIM) if trim_code not in done]
+    done.update({one.trim: one for one in bench.convert_all([(FULL_SCALE_CHECK, trim_code) for trim_code in wanted])})
+    trimmed, untrimmed = done[code], done[MIDDLE_TRIM]
+    report(fs_code=trimmed.code, fs_error_lsb=abs(trimmed.error), fs_signed_error_lsb=trimmed.error,
            fs_untrimmed_lsb=untrimmed.error)
 
 
@@ -235,9 +248,11 @@ def main():
         bench = converter.Converter(folder, header, netlist, log, jobs=CONVERSIONS_AT_ONCE)
         BENCHES[args.bench](bench, vdd, temp)
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        if bench.instances is not None:
-            report(psp_instances=bench.instances, newton_iterations=bench.iterations)
-        report(conversions=bench.runs, spice_retries=bench.retries, cpu_s=used.ru_utime + used.ru_stime)
+        runs, retries, _, iterations = bench.totals()
+        instances = [one.instances for one in [bench, *bench.twins] if one.instances is not None]
+        if instances:
+            report(psp_instances=max(instances), newton_iterations=iterations)
+        report(conversions=runs, spice_retries=retries, cpu_s=used.ru_utime + used.ru_stime)
 
 
 if __name__ == "__main__":

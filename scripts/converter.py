@@ -263,10 +263,29 @@ class Converter:
         self.last_vectors = {}
         self.label = ""
         self.xtrtol = self.XTRTOL
+        self.twins = []
         self.lock = threading.Lock()
 
     def conditions(self, vdd, temp):
         self.vdd, self.temp = vdd, temp
+
+    def twin(self, name):
+        """A converter of the same sample, netlist and jobs in a folder of its own,
+        for conversions at other conditions beside this one's. It shares the
+        bias points, so the sample check spans both."""
+        other = Converter(self.folder / name, self.header, self.netlist, self.log, self.jobs, self.progress,
+                          self.psp, self.slots)
+        other.reference, other.xtrtol, other.label = self.reference, self.xtrtol, self.label
+        other.bias_points, other.lock = self.bias_points, self.lock
+        self.twins.append(other)
+        return other
+
+    def totals(self):
+        """Conversions, repeats after a stall, CPU seconds and Newton iterations of
+        this converter and its twins."""
+        every = [self, *self.twins]
+        return (sum(one.runs for one in every), sum(one.retries for one in every), sum(one.cpu for one in every),
+                sum(one.iterations for one in every))
 
     def scale_reference(self, factor):
         """Scales the bench reference drawn out of IREF, as a die with that mirror error."""

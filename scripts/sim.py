@@ -22,7 +22,7 @@ HIGHEST_CURRENT = 2e-6
 
 
 def parse_current(text):
-    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([munp]?)A?\s*", text)
+    match = re.fullmatch(r"\s*([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*([munp]?)A?\s*", text)
     if not match:
         raise ValueError(f"IIN={text!r} is not a current such as 250n or 2.5e-7")
     value = float(match[1]) * SCALES[match[2]]
@@ -63,14 +63,10 @@ def main():
         at_corner = converter.Converter(folder / "corner", header, netlist, log, jobs=args.jobs, progress=sys.stdout)
         at_corner.conditions(corner.vdd, corner.temp)
 
-        # Jobs that a round of the trim leaves free convert at its trim codes
+        # Jobs that the trim's check round leaves free convert at its code
         # already, so that the chosen code's conversion is often done when the
         # trim ends.
-        def ahead(codes):
-            if args.trim_only:
-                return []
-            return [(at_corner, current, code) for code in codes[:max(args.jobs - len(codes), 0)]]
-
+        ahead = trim.ahead(lambda code: [] if args.trim_only else [(at_corner, current, code)], args.jobs)
         result, early = trim.production_trim(bench, ahead)
         print(f"trim code = {result.code}" + " (clamped)" * result.clamped)
         (converter.ROOT / "build" / "trim_code").write_text(f"{result.code}\n")

@@ -34,7 +34,7 @@ def case(factor):
         bench.scale_reference(factor)
         result = trim.production_trim(bench)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return factor, result, used.ru_utime + used.ru_stime
+    return factor, result, used.ru_utime + used.ru_stime, bench.instances, bench.iterations
 
 
 def judge(factor, result):
@@ -57,7 +57,7 @@ def judge(factor, result):
         misses.append(f"code {result.code} is not the nearest of {tried}")
     error = result.codes[result.code] - target
     if not result.clamped and abs(error) > target * STEP_PCT / 200 + 1:
-        misses.append(f"{error:+.1f} LSB left at 400 nA")
+        misses.append(f"{error:+.1f} LSB left at {trim.TRIM_CURRENT * 1e9:.0f} nA")
     return misses
 
 
@@ -66,7 +66,7 @@ def main():
     with multiprocessing.Pool(len(CASES), maxtasksperchild=1) as pool:
         outcomes = pool.map(case, CASES)
     failures = 0
-    for factor, result, _ in outcomes:
+    for factor, result, *_ in outcomes:
         misses = judge(factor, result)
         failures += bool(misses)
         print(f"reference x {factor:.2f}: trim code {result.code}, estimate {result.estimate:.2f}, "
@@ -74,7 +74,9 @@ def main():
     # The figure is judged by the trim_range row of the sign-off; a simulation
     # that fails raises and ends the run with a non-zero exit.
     print(f"failures = {failures}")
-    print(f"cpu_s = {sum(cpu for _, _, cpu in outcomes):.6g}")
+    print(f"psp_instances = {max(outcome[3] for outcome in outcomes)}")
+    print(f"newton_iterations = {sum(outcome[4] for outcome in outcomes)}")
+    print(f"cpu_s = {sum(outcome[2] for outcome in outcomes):.6g}")
     return 0
 
 

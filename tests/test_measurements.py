@@ -131,29 +131,42 @@ class Worst(unittest.TestCase):
             converter.worst([1.0, math.nan])
 
 
-class Estimate(unittest.TestCase):
+class Interpolation(unittest.TestCase):
     @staticmethod
-    def code(trim_code, gain):
-        # the reference is linear in the trim code, 1/180 a step, and the code goes as 1/Iref
-        return 819.2 * gain / (1 + (trim_code - 16) / 180)
+    def code(trim_code, gain, step=1 / 180):
+        # the reference is linear in the trim code and the code goes as 1/Iref
+        return 768 * gain / (1 + (trim_code - 16) * step)
 
     def test_known_answer(self):
         for gain, expected in ((1.0, 16.0), (1.03, 16 + 0.03 * 180), (0.97, 16 - 0.03 * 180)):
-            self.assertAlmostEqual(trim.estimate_from(self.code(16, gain), 819.2), expected, places=9)
+            found = trim.interpolate(self.code(8, gain), self.code(24, gain), 768)
+            self.assertAlmostEqual(found, expected, places=9)
+
+    def test_measured_slope(self):
+        # a mirror whose step is 1.5 times the design step trims from its own slope
+        low, high = self.code(8, 1.03, 1.5 / 180), self.code(24, 1.03, 1.5 / 180)
+        self.assertAlmostEqual(trim.interpolate(low, high, 768), 16 + 0.03 * 120, places=9)
+        # at the target, d(code)/d(trim) = target * step / gain
+        self.assertAlmostEqual(trim.code_step(low, high, 768), 768 * 1.5 / 180 / 1.03, places=9)
+
+    def test_swapped_codes(self):
+        with self.assertRaises(ValueError):
+            trim.interpolate(self.code(24, 1.0), self.code(8, 1.0), 768)
 
     def test_garbled(self):
         with self.assertRaises(ValueError):
-            trim.estimate_from(0, 819.2)
+            trim.interpolate(0, 700, 768)
         with self.assertRaises(ValueError):
-            trim.estimate_from(math.nan, 819.2)
+            trim.interpolate(math.nan, 700, 768)
         with self.assertRaises(ValueError):
-            trim.estimate_from(800, -1)
+            trim.interpolate(800, 700, -1)
 
     def test_quarter_step(self):
-        self.assertTrue(trim.within_quarter(820, 819.2))
-        self.assertTrue(trim.within_quarter(818.1, 819.2))
-        self.assertFalse(trim.within_quarter(818, 819.2))
-        self.assertFalse(trim.within_quarter(821, 819.2))
+        step = 768 / 180
+        self.assertTrue(trim.within_quarter(769, 768, step))
+        self.assertTrue(trim.within_quarter(767, 768, -step))
+        self.assertFalse(trim.within_quarter(766.9, 768, step))
+        self.assertFalse(trim.within_quarter(769.1, 768, step))
 
 
 class FakeConverter:
@@ -205,11 +218,12 @@ class ProductionTrim(unittest.TestCase):
             codes = result.codes
             nearest = min(max(round(result.estimate), 0), 31)
             tried = [code for code in codes if abs(code - nearest) <= 1 + trim.WALK]
-            self.assertEqual(fake.asked[0], trim.MIDDLE)
+            self.assertEqual(fake.asked[:2], [trim.LOW, trim.HIGH])
             self.assertEqual(len(fake.asked), len(set(fake.asked)))
             self.assertEqual(result.code, min(tried, key=lambda code: (abs(codes[code] - target), code != nearest)))
             values = [codes[code] for code in tried]
-            near = result.code == nearest and trim.within_quarter(codes[nearest], target)
+            step_codes = trim.code_step(codes[trim.LOW], codes[trim.HIGH], target)
+            near = result.code == nearest and trim.within_quarter(codes[nearest], target, step_codes)
             self.assertTrue(near or min(values) <= target <= max(values), (step, codes))
             walked += len(fake.asked) > 3
         self.assertGreater(walked, 0)
@@ -219,15 +233,31 @@ class ProductionTrim(unittest.TestCase):
             fake = FakeConverter(gain)
             result = trim.production_trim(fake)
             self.assertLessEqual(abs(result.code - expected), 1, (gain, result))
-            self.assertEqual(fake.asked[0], trim.MIDDLE)
-            self.assertLessEqual(len(fake.asked), 3)
+            self.assertEqual(fake.asked[:2], [trim.LOW, trim.HIGH])
+            self.assertLessEqual(len(fake.asked), 4)
             self.assertEqual(result.clamped, gain in (1.2, 0.8))
             self.assertEqual(fake.state, (1.2, 27.0))
+            self.assertEqual(result.conversion.code, result.codes[result.code])
+            self.assertEqual(result.conversion.current, trim.TRIM_CURRENT)
 
-    def test_middle_code_alone_when_near(self):
+    def test_two_codes_and_the_check_when_near(self):
         fake = FakeConverter(1.0)
         result = trim.production_trim(fake)
-        self.assertEqual((result.code, fake.asked), (16, [16]))
+        self.assertEqual((result.code, fake.asked), (16, [8, 24, 16]))
+
+    def test_check_round_converts_ahead(self):
+        fake, beside = FakeConverter(1.0), FakeConverter(1.0)
+        beside.conditions(1.08, 0.0)
+        extra = trim.ahead(lambda code: [(beside, 250e-9, code), (beside, 10e-9, code)], 2)
+        result, early = trim.production_trim(fake, extra)
+        self.assertEqual([(one.current, one.trim, one.vdd) for one in early], [(250e-9, 16, 1.08)])
+        self.assertEqual(fake.asked, [8, 24, 16])
+
+    def test_no_spare_job_no_conversion_ahead(self):
+        fake, beside = FakeConverter(1.0), FakeConverter(1.0)
+        beside.conditions(1.08, 0.0)
+        result, early = trim.production_trim(fake, trim.ahead(lambda code: [(beside, 250e-9, code)], 1))
+        self.assertEqual((early, beside.asked), ([], []))
 
 
 class CurrentArgument(unittest.TestCase):
@@ -239,6 +269,11 @@ class CurrentArgument(unittest.TestCase):
     def test_wrong(self):
         for text in ("abc", "-5n", "3u", "250x", ""):
             with self.assertRaises(ValueError):
+                sim.parse_current(text)
+
+    def test_out_of_range_in_either_direction(self):
+        for text in ("-1n", "5u"):
+            with self.assertRaisesRegex(ValueError, "outside 0 to 2u"):
                 sim.parse_current(text)
 
 
@@ -298,14 +333,14 @@ class TrimRangeJudge(unittest.TestCase):
         self.judge = trim_range.judge
 
     def test_good_cases(self):
-        self.assertEqual(self.judge(1.08, trim.Trim(2, False, 1.6, {8: 780, 24: 850, 2: 820, 1: 825})), [])
-        self.assertEqual(self.judge(0.92, trim.Trim(31, True, 33.7, {8: 890, 24: 845, 31: 830, 30: 835})), [])
+        self.assertEqual(self.judge(1.08, trim.Trim(2, False, 1.6, {8: 729, 24: 799, 2: 769, 1: 774})), [])
+        self.assertEqual(self.judge(0.92, trim.Trim(31, True, 33.7, {8: 839, 24: 794, 31: 779, 30: 784})), [])
 
     def test_misses(self):
-        self.assertEqual(len(self.judge(1.0, trim.Trim(2, True, 1.6, {2: 820}))), 1)
-        self.assertEqual(len(self.judge(1.0, trim.Trim(31, False, 33.0, {31: 819}))), 1)
-        self.assertEqual(len(self.judge(1.0, trim.Trim(2, False, 1.6, {2: 822, 1: 820}))), 1)
-        self.assertEqual(len(self.judge(1.0, trim.Trim(9, False, 1.6, {2: 830, 9: 819}))), 1)
-        self.assertEqual(len(self.judge(1.0, trim.Trim(3, False, 1.6, {3: 819}))), 1)
-        self.assertEqual(len(self.judge(1.0, trim.Trim(2, False, 1.6, {2: 825}))), 1)
-        self.assertEqual(len(self.judge(1.0, trim.Trim(2, False, 1.6, {2: 813}))), 1)
+        self.assertEqual(len(self.judge(1.0, trim.Trim(2, True, 1.6, {2: 769}))), 1)
+        self.assertEqual(len(self.judge(1.0, trim.Trim(31, False, 33.0, {31: 768}))), 1)
+        self.assertEqual(len(self.judge(1.0, trim.Trim(2, False, 1.6, {2: 771, 1: 769}))), 1)
+        self.assertEqual(len(self.judge(1.0, trim.Trim(9, False, 1.6, {2: 779, 9: 768}))), 1)
+        self.assertEqual(len(self.judge(1.0, trim.Trim(3, False, 1.6, {3: 768}))), 1)
+        self.assertEqual(len(self.judge(1.0, trim.Trim(2, False, 1.6, {2: 774}))), 1)
+        self.assertEqual(len(self.judge(1.0, trim.Trim(2, False, 1.6, {2: 762}))), 1)

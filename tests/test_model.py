@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import converter
 import model_run
+import trim
 
 TYPICAL = ROOT / "tests" / "cases" / "model_typical.params"
 HOOKS = ROOT / "tests" / "cases" / "model_hooks_tb.sv"
@@ -121,7 +122,7 @@ class ProductionTrim(unittest.TestCase):
         found = model_run.production_trim(ICARUS, values)
         self.assertIn(found.code, (24, 25))
         self.assertFalse(found.clamped)
-        self.assertLessEqual(abs(found.codes[found.code] - converter.ideal_code(400e-9)), 3.5)
+        self.assertLessEqual(abs(found.codes[found.code] - converter.ideal_code(trim.TRIM_CURRENT)), 3.5)
 
 
 # --------------------------------------------------------------- parameters
