@@ -27,7 +27,7 @@ The conversion is time-domain and algorithmic. In a dual-slope phase C1 integrat
                                   ^ CLK, RST_N
 ```
 
-Every crossing between the logic and the analog blocks goes through a kit buffer cell (sg13g2_buf_1) on transistors. The drawn core imtick_core holds the steering network, the capacitor pair and the comparator with their wiring. It is drawn by layout/imtick_core.py from the kit's PCells (plan view in doc/imtick_core.png, 27,855 um2), and sign-off simulates it from its layout, extracted with capacitance only.
+Every crossing from the logic to the analog blocks goes through a kit buffer cell (sg13g2_buf_1) on VDDA, on transistors. The pins and one-shot pulses into the logic carry the logic's input load, the A pin of the input buffer that the flow places on each port (2.3 fF), and the logic reads them through XSPICE bridges at half the supply. The drawn core imtick_core holds the steering network, the capacitor pair and the comparator with their wiring. It is drawn by layout/imtick_core.py from the kit's PCells (plan view in doc/imtick_core.png, 27,855 um2), and sign-off simulates it from its layout, extracted with capacitance only.
 
 ## 2. Results
 
@@ -93,6 +93,15 @@ The samples at the extreme corners run outside CI, because with them CI passed i
 `make sim` at its defaults printed trim code 16 and code 513 (+1.00 LSB, 28 cycles) in 213 s of wall time and 405 s of CPU in two conversions, four jobs allowed (extracted core, 2026-12-20, largest step 8 ns, beside two other ngspice runs), within the 5-minute target. The trim converts 400 nA at trim code 16 with the frame at that code beside it, and the code 820 lay within a quarter step of the target of 819.2, so no second round was needed. A die whose trim lands further away takes one or two more rounds of about 200 s each.
 
 ## 3. Use
+
+From a fresh clone, the first command installs the Python packages (requirements.txt) and runs the production trim and one conversion at typical on transistors, and the second passes the tests as CI does.
+
+```
+python3 -m pip install -r requirements.txt && make sim
+make test
+```
+
+`make test` needs every tool below and takes over an hour on 8 cores. `.ci/run` runs it after installing what it can (system packages and Python packages) and checking that the rest is there. Each make target that imports a Python package checks for it before it starts and names the one that is missing.
 
 The tools that the project needs are ngspice 45 with its shared library, OpenVAF, Verilator 5, Icarus Verilog 13, Yosys with read_slang, OpenROAD-flow-scripts under `FLOW_HOME` with its ihp-sg13g2 platform, KLayout with its Python module, Python 3.11 with NumPy and Matplotlib, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 
