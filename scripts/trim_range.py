@@ -30,7 +30,7 @@ def case(factor):
     (folder / "header.spice").write_text(converter.own_header(corner))
     (folder / "cells.spice").write_text("".join(f".include {converter.ROOT}/cells/{name}.spice\n" for name in converter.LEAF_CELLS))
     with open(folder / "ngspice.log", "w") as log:
-        bench = converter.Converter(folder, folder / "header.spice", folder / "cells.spice", log)
+        bench = converter.Converter(folder, folder / "header.spice", folder / "cells.spice", log, jobs=2)
         bench.scale_reference(factor)
         result = trim.production_trim(bench)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
