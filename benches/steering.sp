@@ -43,9 +43,9 @@ rdrn2 drn2 c2 {rdrn}
 vgin1 gin1_l 0 dc {d_gin1*vdd} pwl(0 {vdd} 1u {vdd} 1.001u 0 2.05u 0 2.051u {vdd})
 vgin2 gin2_l 0 dc {d_gin2*vdd} pwl(0 {vdd} 2.3u {vdd} 2.301u 0 2.6u 0 2.601u {vdd})
 vging ging_l 0 dc {d_ging*vdd} pwl(0 0 1u 0 1.001u {vdd} 2.05u {vdd} 2.051u 0 2.3u 0 2.301u {vdd} 2.6u {vdd} 2.601u 0)
-vgrf1 grf1_l 0 dc {d_grf1*vdd} pwl(0 {vdd} 3.3u {vdd} 3.301u 0 7.5u 0 7.501u {vdd})
-vgrf2 grf2_l 0 dc {d_grf2*vdd} pwl(0 {vdd} 7.5u {vdd} 7.501u 0 10u 0 10.001u {vdd})
-vgrfg grfg_l 0 dc {d_grfg*vdd} pwl(0 0 3.3u 0 3.301u {vdd} 10u {vdd} 10.001u 0)
+vgrf1 grf1_l 0 dc {d_grf1*vdd} pwl(0 {vdd} 4.2u {vdd} 4.201u 0 8.4u 0 8.401u {vdd})
+vgrf2 grf2_l 0 dc {d_grf2*vdd} pwl(0 {vdd} 8.4u {vdd} 8.401u 0 10.9u 0 10.901u {vdd})
+vgrfg grfg_l 0 dc {d_grfg*vdd} pwl(0 0 4.2u 0 4.201u {vdd} 10.9u {vdd} 10.901u 0)
 vrst1 rst1_l 0 dc {d_rst1*vdd} pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.8u 0 2.801u {vdd} 3u {vdd} 3.001u 0)
 vrst2 rst2_l 0 dc {d_rst2*vdd} pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.8u 0 2.801u {vdd} 3u {vdd} 3.001u 0)
 
@@ -63,9 +63,9 @@ xbias  iref vbp vcp vbn vcg vbw vdda 0 imtick_bias
 xref   vbp vcp trim4 trim3 trim2 trim1 trim0 irefo vdda 0 imtick_reference
 xcore  iin irefo c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en out vbn vdda 0 imtick_core
 
-* The comparator sleeps until 9.9 us and is then armed, as in SREF, VT and
+* The comparator sleeps until 10.8 us and is then armed, as in SREF, VT and
 * X2, where a held capacitor sits above the ramping one.
-ven_l  en_l 0 dc 0 pwl(0 0 9.9u 0 9.901u {vdd})
+ven_l  en_l 0 dc 0 pwl(0 0 10.8u 0 10.801u {vdd})
 xbdir  dir lo   vdda 0 sg13g2_buf_1
 xben   en  en_l vdda 0 sg13g2_buf_1
 cout   out 0 3f
@@ -150,7 +150,7 @@ print iin_swing_10n_uv iin_branch_10n_uv
 alterparam iin=5e-7
 alterparam rdrn=1e15
 reset
-tran 1n 12.6u 0 5n
+tran 1n 13.5u 0 5n
 let half = v(vdda)[0]/2
 meas tran t_rst_off when v(rst1)=$&half fall=1
 meas tran t_gin1_on when v(gin1)=$&half fall=1
@@ -280,29 +280,32 @@ let iin_off_uv = abs(v_off_b - v_off_a)
 print iin_on_peak_uv iin_on_uv iin_off_peak_uv iin_off_uv
 
 * Leakage while both capacitors are held and the comparator is armed, so
-* that their coupling plays no part: 2.5 us at 0.39 V and 0.23 V, doubled to
-* the longest hold of 5 us. C1 stands for the held capacitor of the armed
-* states, and C2 below it draws the input current of the pair's conducting
-* side, which the accuracy bench sees as a gain error.
-meas tran v_leak1_a find v(c1) at=10.1u
-meas tran v_leak1_b find v(c1) at=12.6u
-meas tran v_leak2_a find v(c2) at=10.1u
-meas tran v_leak2_b find v(c2) at=12.6u
+* that their coupling plays no part: 2.5 us with C1 near 0.3 V and C2 near
+* 0.2 V, doubled to the longest hold of 5 us. C1 stands for the held
+* capacitor of the armed states, and C2 below it draws the input current of
+* the pair's conducting side, which the accuracy bench sees as a gain error.
+meas tran v_leak1_a find v(c1) at=11u
+meas tran v_leak1_b find v(c1) at=13.5u
+meas tran v_leak2_a find v(c2) at=11u
+meas tran v_leak2_b find v(c2) at=13.5u
 let leak_c1_fc = 2e15*cap1*(v_leak1_b - v_leak1_a)
 let leak_c2_fc = 2e15*cap2*(v_leak2_b - v_leak2_a)
 let hold_c1_v = v_leak1_a
 let hold_c2_v = v_leak2_a
 print leak_c1_fc leak_c2_fc hold_c1_v hold_c2_v
-let leak_fc = abs(leak_c1_fc)
-print leak_fc
 
-* C2 just after its reset, near 0 V, before C1 ramps: 0.25 us scaled to
-* 1.1 us, the longest such hold (Y in TV)
+* C2 near 0 V after its reset, over 1.1 us, the longest such hold (Y in
+* TV), before C1 ramps. The full hold is simulated and not scaled, because
+* the middle node of the reset is still settling when the hold begins.
 meas tran v_leak0_a find v(c2) at=3.05u
-meas tran v_leak0_b find v(c2) at=3.3u
-let leak_zero_fc = 4.4e15*cap2*(v_leak0_b - v_leak0_a)
+meas tran v_leak0_b find v(c2) at=4.15u
+let leak_zero_fc = 1e15*cap2*(v_leak0_b - v_leak0_a)
 let hold_zero_v = v_leak0_a
 print leak_zero_fc hold_zero_v
+
+* the row takes the worse of the two holds
+let leak_fc = max(abs(leak_c1_fc), abs(leak_zero_fc))
+print leak_fc
 
 * SIN edges at 10 nA
 alterparam iin=1e-8
