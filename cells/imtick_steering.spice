@@ -21,18 +21,23 @@ XMRF2 C2  GRF2 IREFO VDDA sg13_lv_pmos w=0.15u l=2u    ng=1 as=0.051p ad=0.051p 
 XMRFG VSS GRFG IREFO VDDA sg13_lv_pmos w=0.15u l=2u    ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
 
 * ----------------------------------------------------------------------- resets
-* Each reset is a stack whose middle node is lifted to VDDA while it is off,
-* so the device on the capacitor sees a negative VGS at every held level
-* above about 0.15 V. Minimum length on purpose: in this kit a longer nMOS
-* has a lower threshold and leaks more when off. The wide lower device keeps
-* the on-resistance of the first cut's single 0.15u reset.
-XMRT1 C1   RST1 MID1 VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-XMRB1 MID1 RST1 VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMRT2 C2   RST2 MID2 VSS  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u  pd=1.28u
-XMRB2 MID2 RST2 VSS  VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-* The lift is long and weak, so the little it conducts while RST falls
-* through the overlap of the two thresholds puts under 0.1 fC on the capacitor.
-XMRL1 MID1 RST1 VDDA VDDA sg13_lv_pmos w=0.15u l=2u    ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
-XMRL2 MID2 RST2 VDDA VDDA sg13_lv_pmos w=0.15u l=2u    ng=1 as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+* Each reset is a stack of two nMOS whose middle node follows the capacitor
+* while it is off, through a source follower from VDDA. Near 0 V the middle
+* node then sits within 10 mV of the capacitor, and at the held levels about
+* 0.1 V below it, so the upper device never sees a large drain-source voltage
+* and its VGS is minus the middle node's level. Minimum length on purpose: in
+* this kit a longer nMOS has a lower threshold and leaks more when off.
+* The 0.25u upper device has less channel charge than 0.3u, and with the
+* 2.5u lower one the stack empties the capacitor as fast as 0.3u over 1u did.
+* The lower device is wide so that it, not the capacitor, takes most of the
+* follower's current near 0 V.
+XMRT1 C1   RST1 MID1 VSS  sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.108p ad=0.108p ps=1.34u  pd=1.34u
+XMRB1 MID1 RST1 VSS  VSS  sg13_lv_nmos w=2.5u  l=0.13u ng=1 as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
+XMRT2 C2   RST2 MID2 VSS  sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.108p ad=0.108p ps=1.34u  pd=1.34u
+XMRB2 MID2 RST2 VSS  VSS  sg13_lv_nmos w=2.5u  l=0.13u ng=1 as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
+* 0.2u is the narrow width with the least off current in this kit, so the
+* follower feeds the stack least when the capacitor sits near 0 V.
+XMRL1 VDDA C1  MID1 VSS  sg13_lv_nmos w=0.2u  l=0.13u ng=1 as=0.104p ad=0.104p ps=1.34u  pd=1.34u
+XMRL2 VDDA C2  MID2 VSS  sg13_lv_nmos w=0.2u  l=0.13u ng=1 as=0.104p ad=0.104p ps=1.34u  pd=1.34u
 
 .ends imtick_steering

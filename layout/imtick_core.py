@@ -318,55 +318,67 @@ def steering_pairs(cell):
 
 
 def resets(cell):
-    """Stacked resets in the substrate, lifts in the well above them."""
-    upper = mos("nmos", "0.3u", "0.13u")
-    lower = mos("nmos", "1u", "0.13u")
-    lift = mos("pmos", "0.15u", "2u")
-    row, lift_row, mid_lift = 15.0, 22.2, 21.6
-    gates = {"RST2": 14.0, "RST1": 13.4}
-    drains = {"C2": 17.7, "C1": 16.5}
-    ring_top = 18.3
-    for gate_y, (net, drain_y), x in zip(gates.values(), drains.items(), (5.0, 11.0)):
+    """Stacked resets in the substrate, each with its follower over the upper device."""
+    upper = mos("nmos", "0.25u", "0.13u")
+    lower = mos("nmos", "2.5u", "0.13u")
+    follower = mos("nmos", "0.2u", "0.13u")
+    row, follower_row, apart = 15.0, 15.6, 1.7
+    gates = {"RST2": 13.8, "RST1": 13.2}
+    drains = {"C2": 17.9, "C1": 16.7}
+    ring_top, well_ring, screen = 18.3, 20.5, 14.3
+    lefts = (5.0, 12.0)
+    for gate_y, (net, drain_y), x in zip(gates.values(), drains.items(), lefts):
         place(cell, upper["cell"], x, row)
-        place(cell, lower["cell"], x + 1.5, row)
-        taps = []
-        # gate contacts kept 0.35 um off the channel, clear of the drain strips (M1.b)
-        for part, left in ((upper, x), (lower, x + 1.5)):
-            gx, pad = gate_contact(cell, part, left, row, above=False, reach=0.35)
-            strip(cell, gx, gate_y, pad)
-            via(cell, "Metal1", "Metal2", gx, gate_y)
-            taps.append(gx)
+        gx, pad = gate_contact(cell, upper, x, row, above=False, reach=0.35)
+        strip(cell, gx, gate_y, pad)
+        via(cell, "Metal1", "Metal2", gx, gate_y)
+
+        # The lower device lies on its side to the right, its gate along the
+        # row, so the middle node is one Metal1 bar and the stack stays under
+        # the drain rails. Its gate contact sits past the channel's far end.
+        left, right = x + apart, x + apart + lower["top"]
+        cell.insert(pya.CellInstArray(lower["cell"].cell_index(), pya.Trans(1, False, nm(right), nm(row))))
+        tap = right + 0.35
+        box(cell, "GatPoly", right, row + 0.34, tap, row + 0.47)
+        via(cell, "GatPoly", "Metal1", tap, row + 0.405)
+        strip(cell, tap, gate_y, row + 0.405)
+        via(cell, "Metal1", "Metal2", tap, gate_y)
+        rail(cell, "Metal2", 0, tap + 0.145, gate_y)
 
         # upper drain on the capacitor, lower source on the ring, middle node between them
         strip(cell, x + upper["left"], row, drain_y)
         via(cell, "Metal1", "Metal2", x + upper["left"], drain_y)
         rail(cell, "Metal2", x + upper["left"] - 0.145, TRUNK[net] + 0.145, drain_y)
         via(cell, "Metal2", "Metal3", TRUNK[net], drain_y)
-        strip(cell, x + 1.5 + lower["right"], row, ring_top + 0.25)
-        middle = (x + upper["right"] + x + 1.5 + lower["left"]) / 2
-        box(cell, "Metal1", x + upper["right"] - 0.08, row + 0.07, x + 1.5 + lower["left"] + 0.08, row + 0.23)
-        via(cell, "Metal1", "Metal3", middle, row + 0.15)
-        patch(cell, "Metal2", middle, row + 0.15)
+        strip(cell, right - 0.08, row + 0.66, ring_top + 0.25)
+        box(cell, "Metal1", x + upper["right"] - 0.08, row + 0.07, left + 0.1, row + 0.23)
 
-        # the lift sits over the middle node, its source on the well ring
-        lx = middle - lift["right"]
-        place(cell, lift["cell"], lx, lift_row)
-        strip(cell, lx + lift["left"], 20.5, lift_row + lift["top"])
-        strip(cell, middle, mid_lift - 0.145, lift_row + lift["top"])
-        via(cell, "Metal1", "Metal3", middle, mid_lift)
-        patch(cell, "Metal2", middle, mid_lift)
-        box(cell, "Metal3", middle - 0.15, row + 0.15, middle + 0.15, mid_lift)
-        gx, pad = gate_contact(cell, lift, lx, lift_row, above=True, reach=0.23)
-        via(cell, "Metal1", "Metal3", gx, pad)
-        patch(cell, "Metal1", gx, pad)
-        patch(cell, "Metal2", gx, pad)
-        box(cell, "Metal3", gx - 0.15, gate_y, gx + 0.15, pad)
-        via(cell, "Metal2", "Metal3", gx, gate_y)
-        rail(cell, "Metal2", 0, max(taps) + 0.145, gate_y)
+        # Follower over the upper device, its source on the upper's middle-node
+        # strip and its gate joined to the capacitor strip. VDDA comes down
+        # from the well ring on Metal3.
+        fx = x + upper["right"] - follower["left"]
+        place(cell, follower["cell"], fx, follower_row)
+        strip(cell, x + upper["right"], row, follower_row + follower["top"])
+        gx, pad = gate_contact(cell, follower, fx, follower_row, above=True, reach=0.35)
+        box(cell, "Metal1", x + upper["left"] - 0.08, pad - 0.08, gx, pad + 0.08)
+        supply = fx + follower["right"]
+        via(cell, "Metal1", "Metal3", supply, follower_row + 0.15)
+        patch(cell, "Metal1", supply, follower_row + 0.15)
+        patch(cell, "Metal2", supply, follower_row + 0.15)
+        box(cell, "Metal3", supply - 0.15, follower_row + 0.15, supply + 0.15, well_ring)
+        via(cell, "Metal1", "Metal3", supply, well_ring)
+        patch(cell, "Metal2", supply, well_ring)
+
+    # The gate rails run under the other reset's drain rail, and without this
+    # VSS rail over them RST1 put 0.08 fF on C2, so a lone edge of RST1 moved
+    # the held C2 by about 0.1 fC.
+    rail(cell, "Metal2", 1.5, 25.3, screen, 0.2)
+    for x in (1.75, 25.05):
+        via(cell, "Metal1", "Metal2", x, screen)
 
     # VSS rail between the two drain rails
     shield = (drains["C1"] + drains["C2"]) / 2
-    rail(cell, "Metal2", 11.0 + upper["left"] - 0.6, TRUNK["VSS"] + 0.145, shield)
+    rail(cell, "Metal2", lefts[1] + upper["left"] - 0.6, TRUNK["VSS"] + 0.145, shield)
     via(cell, "Metal2", "Metal3", TRUNK["VSS"], shield)
     return gates
 
@@ -386,7 +398,7 @@ def ties(cell):
     # C2 passes over the C1 rail on Metal4, with a VSS plate between them
     bridge = (26.1, 27.6)
     x = TRUNK["C2"]
-    box(cell, "Metal3", x - 0.15, 17.55, x + 0.15, bridge[0] + 0.15)
+    box(cell, "Metal3", x - 0.15, 17.75, x + 0.15, bridge[0] + 0.15)
     box(cell, "Metal3", x - 0.15, bridge[1] - 0.15, x + 0.15, 37.5)
     box(cell, "Metal4", x - 0.15, bridge[0] - 0.1, x + 0.15, bridge[1] + 0.1)
     for y in bridge:
