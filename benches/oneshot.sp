@@ -50,10 +50,12 @@ rbuffer trig_buffer trig    {route>0.5 ? 1g : 1}
 rsource trig_drive trig     {route>0.5 ? 2k : 1g}
 cwtrig  trig      0         3f
 
-* one-shot and the buffer into the logic
+* one-shot and the logic's input
 xshot   trig pulse vbw vshot 0 imtick_oneshot
 cwpulse pulse     0         3f
-xload   pulse_b pulse vdda 0 sg13g2_buf_1
+* logic's input load, the A pin of sg13g2_buf_1 in the kit's typical
+* Liberty (the buffer that the flow places on each input port)
+cinput  pulse     0         2.3f
 
 * ================================================================== runs
 * Setup 0 is the reference, with a 0.2 ns largest step. Setup 1 repeats it

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * imtick_oneshot.spice  current-starved one-shot, level set
 * ------------------------------------------------------------------------------
-* No regenerative latch holds the pulse. The pulse lasts while the timer node
+* No regenerative latch holds any state. The pulse lasts while the timer node
 * is above the detector's threshold, and after the set only the starved sink
 * moves that node. Any fast path onto the timer during the pulse would let
 * the simulator end it a time step early.
@@ -10,63 +10,71 @@
 * ------------------------------------------------------------------------ set
 * The timer is charged to VDDA while TRIG is high, the trigger is not yet
 * served and ready is up.
-XN1   set_n     TRIG      stack1    VSS       sg13_lv_nmos w=0.5u   l=0.13u ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-XN2   stack1    served_n  stack2    VSS       sg13_lv_nmos w=0.5u   l=0.13u ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-XN3   stack2    ready     VSS       VSS       sg13_lv_nmos w=0.5u   l=0.13u ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+XN1   set_n     served_n  stack1    VSS       sg13_lv_nmos w=0.5u   l=0.13u ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+XN2   stack1    ready     stack2    VSS       sg13_lv_nmos w=0.5u   l=0.13u ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+* The flag's discharge shares this device, so it is wide to keep a slow
+* TRIG edge from delaying the set.
+XN3   stack2    TRIG      VSS       VSS       sg13_lv_nmos w=1u     l=0.13u ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 XP1   set_n     TRIG      VDDA      VDDA      sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP2   set_n     served_n  VDDA      VDDA      sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+* also the flag capacitor, in inversion once the flag has left VDDA
+XP2   set_n     served_n  VDDA      VDDA      sg13_lv_pmos w=0.5u   l=1u    ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
 XP3   set_n     ready     VDDA      VDDA      sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 * fills the timer within 0.5 ns at ss_1v08_0c
 XP4   timer     set_n     VDDA      VDDA      sg13_lv_pmos w=0.5u   l=0.13u ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
 
 * ---------------------------------------------------------------- served flag
-* The flag charges through a current limit while the set is on, and the set
-* ends when it crosses, 1.6 to 2.5 ns after it began. Its keeper then takes
-* it to VDDA through the same limit, and it holds until TRIG falls, so a held
-* TRIG gives one pulse.
-XN4   trig_n    TRIG      VSS       VSS       sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP5   trig_n    TRIG      VDDA      VDDA      sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP6   limit1    VSS       VDDA      VDDA      sg13_lv_pmos w=0.15u  l=1u    ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u
-XP7   served    set_n     limit1    VDDA      sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP8   served    served_n  limit1    VDDA      sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XN5   served    trig_n    VSS       VSS       sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-* flag capacitor, in inversion while the flag is clear, so that the TRIG
-* edge kicks it by less than 0.1 V
-XP9   VDDA      served    VDDA      VDDA      sg13_lv_pmos w=1u     l=1u    ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
-XN6   served_n  served    VSS       VSS       sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP10  served_n  served    VDDA      VDDA      sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+* The flag is clear (served_n high) while TRIG is low. It discharges into the
+* set stack below XN1, so only while the set runs, and the set ends when it
+* crosses, 1.5 to 2.1 ns after TRIG rose. With TRIG held, the stack then holds
+* it low, except during the pulse itself, where it keeps its charge alone for
+* at most 100 ns. A held TRIG therefore gives one pulse.
+* weak, so that it gives way to the limit while a slow TRIG edge rises
+XP5   served_n  TRIG      VDDA      VDDA      sg13_lv_pmos w=0.15u  l=0.5u  ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u
+* limit, crossing about 1 ns after TRIG rose. Its source rests a threshold
+* below VDDA at idle, so its channel stays off there and does not leak.
+XN4   served_n  VDDA      stack1    VSS       sg13_lv_nmos w=0.15u  l=4u    ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u
 
 * ---------------------------------------------------------------------- timer
-XN7   timer     VBW       VSS       VSS       sg13_lv_nmos w=1u     l=2u    ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+* sink of the bias stack's geometry
+XN5   timer     VBW       VSS       VSS       sg13_lv_nmos w=1u     l=2u    ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 * Timer capacitor. Its width sets the pulse width, about 4.9 ns per 0.1 um
 * at tt_1v20_27c and 5.6 ns per 0.1 um at ff_1v32_70c.
-XN8   VSS       timer     VSS       VSS       sg13_lv_nmos w=1.05u  l=1u    ng=1  as=0.357p   ad=0.357p   ps=2.78u    pd=2.78u
+XN6   VSS       timer     VSS       VSS       sg13_lv_nmos w=0.92u  l=1u    ng=1  as=0.3128p  ad=0.3128p  ps=2.52u    pd=2.52u
 * VBW is a weak-inversion node of a few megohm. The local capacitor keeps
-* the kick of one pulse near 1 mV.
-XN9   VSS       VBW       VSS       VSS       sg13_lv_nmos w=10u    l=10u   ng=2  as=3.4p     ad=1.9p     ps=21.36u   pd=10.76u
+* the kick of one pulse within 1.7 to 2.8 mV.
+XN7   VSS       VBW       VSS       VSS       sg13_lv_nmos w=10u    l=10u   ng=2  as=3.4p     ad=1.9p     ps=21.36u   pd=10.76u
 
 * ------------------------------------------------------------------- detector
-* The pulse ends as the timer falls through about VDDA/2. Long devices keep
+* The pulse ends as the timer falls through 0.44 to 0.52 V. Long devices keep
 * the crossover current small while the timer ramps through.
-XN10  expired   timer     VSS       VSS       sg13_lv_nmos w=0.15u  l=1u    ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u
-XP11  expired   timer     VDDA      VDDA      sg13_lv_pmos w=0.3u   l=1u    ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XN11  running   expired   VSS       VSS       sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP12  running   expired   VDDA      VDDA      sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XN8   expired   timer     VSS       VSS       sg13_lv_nmos w=0.15u  l=1u    ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u
+XP6   expired   timer     VDDA      VDDA      sg13_lv_pmos w=0.3u   l=1u    ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+* PULSE drives the logic's input. Small devices draw little crossover current
+* from the slow ramp of expired, and PULSE falls in about 1 ns (20 to 80 %).
+XN9   PULSE     expired   VSS       VSS       sg13_lv_nmos w=0.15u  l=0.13u ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u
+XP7   PULSE     expired   VDDA      VDDA      sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 
 * ---------------------------------------------------------------------- ready
-* Ready rises at once when the timer runs out and falls through a current
-* limit, 5.5 to 7.5 ns after the set began. The flag must cross first, so
-* the limits keep a ratio of about 3. A TRIG that rises during the pulse
-* waits for its end, so a trigger at the end of a pulse is never lost.
-XP13  ready     running   VDDA      VDDA      sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XN12  ready     running   limit2    VSS       sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XN13  limit2    VDDA      VSS       VSS       sg13_lv_nmos w=0.15u  l=8u    ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u
-XN14  VSS       ready     VSS       VSS       sg13_lv_nmos w=2u     l=1u    ng=1  as=0.68p    ad=0.68p    ps=4.68u    pd=4.68u
+* Ready rises at once when the pulse ends and falls through a limit, 5.6 to
+* 6.7 ns after TRIG rose, well after the flag has crossed. A TRIG that rises
+* during the pulse and is still high at its end gets its own pulse then, so a
+* trigger at the end of a pulse is never lost.
+XP8   ready     PULSE     VDDA      VDDA      sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XN10  ready     PULSE     limit     VSS       sg13_lv_nmos w=0.15u  l=0.13u ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u
+* 1.5 times the sink's current. A limit gated from VDDA would need a large
+* ready capacitor and recharge its own channel at every pulse. Below XN10
+* its drain moves only while ready falls, which keeps its kick on VBW small.
+XN11  limit     VBW       VSS       VSS       sg13_lv_nmos w=1.5u   l=2u    ng=1  as=0.51p    ad=0.51p    ps=3.68u    pd=3.68u
 
-* --------------------------------------------------------------------- output
-XN15  drive     running   VSS       VSS       sg13_lv_nmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP14  drive     running   VDDA      VDDA      sg13_lv_pmos w=0.5u   l=0.13u ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-XN16  PULSE     drive     VSS       VSS       sg13_lv_nmos w=0.6u   l=0.13u ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
-XP15  PULSE     drive     VDDA      VDDA      sg13_lv_pmos w=1u     l=0.13u ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+* ----------------------------------------------------------------- wire loads
+* Estimated at about 0.1 fF per um of metal 1 and 0.1 fF per contact.
+* timer, five terminals over about 15 um
+CWTIMER   timer     VSS       2f
+* served flag and ready, four terminals over about 10 um each
+CWSERVED  served_n  VSS       1.5f
+CWREADY   ready     VSS       1.5f
+* expired and set_n, short nets between neighbouring devices
+CWEXPIRED expired   VSS       1f
+CWSET     set_n     VSS       1f
 
 .ends imtick_oneshot
