@@ -65,7 +65,7 @@ signoff: logic $(CORE_GDS)
 # CI's whole test. The PSP build check and the smaller configurations run
 # beside the converter's sign-off, whose benches would otherwise wait for them
 # on idle cores, and their logs are printed once it ends.
-test: unit-test rtl-test logic osdi $(CORE_GDS)
+test: unit-test rtl-test logic osdi $(CORE_GDS) $(CORE_NETLIST)
 	@rm -rf build/test && mkdir -p build/test
 	@( $(MAKE) --no-print-directory psp-check > build/test/psp-check.log 2>&1; \
 	   echo $$? > build/test/psp-check.status ) & \
@@ -105,18 +105,29 @@ $(CORE_GDS): core-gds ;
 doc/imtick_core.png: $(CORE_GDS) layout/plot_core.py
 	$(KLAYOUT) -zz -r layout/plot_core.py -rd gds=$(CORE_GDS) -rd png=$@
 
-# the core's sign-off, then the trim and one conversion at 250 nA at typical
-# on the extracted core
+# Magic's extraction, then its fingers merged into the netlist that sign-off
+# simulates. The configurations name that netlist as extracted, and signoff
+# extract would return it, so the extraction blanks it with -D merged=.
+MAGIC_NETLIST := build/extracted/magic/imtick_core.spice
+
+define extract-core
+rm -f $(CORE_NETLIST) $(MAGIC_NETLIST)
+signoff extract signoff/core.toml imtick_core -D merged= --to $(dir $(MAGIC_NETLIST))
+$(PYTHON) scripts/merge_extracted.py $(MAGIC_NETLIST) $(CORE_NETLIST)
+endef
+
+# the core's extraction and sign-off, then the trim and one conversion at
+# 250 nA at typical on the merged netlist
 core-layout: core-gds doc/imtick_core.png logic
+	$(extract-core)
 	signoff run signoff/core.toml
-	signoff extract signoff/core.toml imtick_core
 	$(PYTHON) scripts/sim.py --corner tt_1v20_27c --current 250n --jobs $(JOBS) --core $(CORE_NETLIST)
 
-# Remade only when the layout script or a cell of the core changes, so that
-# recorded runs started side by side share one extraction.
-$(CORE_NETLIST): layout/imtick_core.py cells/imtick_core.spice cells/imtick_steering.spice cells/imtick_capacitors.spice cells/imtick_comparator.spice
+# Remade only when the layout script, a cell of the core or the merge script
+# changes, so that recorded runs started side by side share one extraction.
+$(CORE_NETLIST): layout/imtick_core.py cells/imtick_core.spice cells/imtick_steering.spice cells/imtick_capacitors.spice cells/imtick_comparator.spice scripts/merge_extracted.py
 	$(MAKE) core-gds
-	signoff extract signoff/core.toml imtick_core
+	$(extract-core)
 
 # ------------------------------------------------------------------- model
 # The model fitted from block benches at CORNER (extracted core), or the

@@ -27,7 +27,7 @@ The conversion is time-domain and algorithmic. In a dual-slope phase C1 integrat
                                   ^ CLK, RST_N
 ```
 
-Every crossing between the logic and the analog blocks goes through a kit buffer cell (sg13g2_buf_1) on transistors. The drawn core imtick_core holds the steering network, the capacitor pair and the comparator with their wiring. It is drawn by layout/imtick_core.py from the kit's PCells (plan view in doc/imtick_core.png, 27,855 um2), and sign-off simulates it from its layout, extracted with capacitance only.
+Every crossing between the logic and the analog blocks goes through a kit buffer cell (sg13g2_buf_1) on transistors. The drawn core imtick_core holds the steering network, the capacitor pair and the comparator with their wiring. It is drawn by layout/imtick_core.py from the kit's PCells (plan view in doc/imtick_core.png, 27,855 um2), and sign-off simulates Magic's extraction of its layout, with capacitance only, after scripts/merge_extracted.py has written each set of parallel fingers as one device with their count as m and removed the shorted dummies.
 
 ## 2. Results
 
