@@ -47,6 +47,11 @@ oneshot-tolerance: osdi
 model-sweep: logic $(CORE_NETLIST)
 	$(PYTHON) scripts/model_sweep.py --jobs $(JOBS) --core $(CORE_NETLIST)
 
+# the accuracy inputs at trim code 16 on Magic's netlist and the merged one
+.PHONY: merged-check
+merged-check: logic $(CORE_NETLIST)
+	$(PYTHON) scripts/merged_check.py --jobs $(JOBS) --magic $(MAGIC_NETLIST) --merged $(CORE_NETLIST)
+
 # ------------------------------------------------------------------- checks
 unit-test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
