@@ -160,8 +160,12 @@ def batch(folder, deck, minutes=30):
     """Runs deck in batch ngspice in folder, its output in ngspice.log; returns the
     exit status and the CPU seconds of that ngspice alone."""
     folder = pathlib.Path(folder)
-    with open(folder / "ngspice.log", "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+    # Standard error goes to a file of its own and is appended to the log once
+    # the run ends. In one file, its unbuffered notes (gmin stepping) cut the
+    # block-buffered standard output mid-line, and a printed figure came out
+    # garbled.
+    with open(folder / "ngspice.log", "w") as output, open(folder / "ngspice.err", "w+") as errors:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=errors,
                                    env=os.environ | {"PDK": "ihp-sg13g2"})
         # wait4 gives this child's own CPU time, which a thread pool of runs needs
         deadline = time.monotonic() + 60 * minutes
@@ -175,6 +179,8 @@ def batch(folder, deck, minutes=30):
                 raise SimulationError(f"ngspice ran longer than {minutes} minutes in {folder}")
             time.sleep(0.2)
         process.returncode = os.waitstatus_to_exitcode(status)
+        errors.seek(0)
+        output.write("\n---- standard error\n" + errors.read())
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
