@@ -72,6 +72,13 @@ vprw   prw   0    0.3
 xprw   prw   vbw  0 0 sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * --------------------------------------------------------------------- analyses
+* Every operating point starts from zero after a reset. At 1.32 V and 0 C one
+* mismatch sample at ss_1v08_0c needed more than the default 100 DC
+* iterations, and ngspice then fell back to a transient operating point that
+* left Iref near zero. With the higher limit the other samples gave the same
+* figures to ten digits.
+.option itl1=1000
+
 .control
 set num_threads=1
 

@@ -277,3 +277,197 @@ listed in the following table with what the project did about it.
      - Comparator bow bench at every corner (row comp_bow, pending).
        ``make sweep`` at each corner, recorded.
 
+
+5. Review of the drawn core and the model
+=========================================
+
+The converter with its drawn core, model, logic sign-off and datasheet was
+reviewed by reading its netlists, benches, layout script and sign-off files,
+by block runs at the corners on the schematic and on the extracted core, by a
+profile of one whole conversion, and by whole conversions at inputs that no
+bench uses. Each finding is listed in the following table with what the
+project did about it. The comparator's findings wait for its third cut, and
+their cover is named as pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 20
+     - At ss_1v08_0c, inputs 0.01 to 0.395 V, the preamp's tail mirror has
+       32 to 37 mV across it against a 111 mV saturation voltage, and the
+       tail current falls by 9.6 % over the input range, so the tail is a
+       degenerated source whose current follows the common mode.
+     - serious
+     - None yet. The comparator's third cut takes a tail that stays
+       saturated from 5 mV to 0.395 V at every corner, with the sleep switch
+       out of the current path.
+     - Pending: the comparator bench printing the tail current at both ends
+       of the common mode, as a project row (signoff/pending).
+   * - 21
+     - The reset_leakage row read only the held capacitor (0.020 fC at
+       ff_1v32_70c), while a capacitor released near 0 V gained 0.34 fC over
+       its 1.1 us hold (Y during TV), because the reset's middle node was
+       lifted to VDDA and put the supply across the upper device.
+     - serious
+     - The row takes the worse of the two holds, each measured over its own
+       length. The middle node of each reset now follows its capacitor
+       through an nMOS source follower from VDDA, so the upper device never
+       sees a large drain-source voltage. Off current of one reset at
+       ff_1v32_70c: 21 pA at 0 V against 299 pA (failure note on the reset
+       leakage).
+     - Steering bench, row reset_leakage at every corner: 0.063, 0.060 and
+       0.026 fC at tt_1v20_27c, ss_1v08_0c and ff_1v32_70c (signoff sim of
+       2026-12-21, extracted core).
+   * - 22
+     - On the extracted core at ss_1v08_0c the comparator's delay over 16
+       mismatch samples reaches 83.8 ns at the mean plus 3 sigma, against
+       53.7 ns at the nominal die and the specification's 60 ns. The spread
+       is offset seen through a ramp that slows near balance.
+     - serious
+     - None yet. The comparator's third cut lowers the offset at its source
+       or the delay per millivolt.
+     - Comparator mismatch bench at ss_1v08_0c on the extracted core, row
+       comp_delay_mismatch (pending).
+   * - 23
+     - The comp_bow row measures a held-capacitor change that the sequence
+       cancels, while what reaches the code, a shorter delay for a crossing
+       soon after the wake (44.45 ns against 50.0 to 51.6 ns at
+       ff_1v32_70c), is not measured.
+     - serious
+     - None yet. The comparator's third cut wakes the preamp before the
+       pedestal, and the bow bench charges the held capacitor as the
+       sequence does.
+     - Pending: the bow bench with the ramp-time error and the
+       level-dependent delay at every corner (row comp_bow, pending), and
+       make sweep at ff_1v32_70c.
+   * - 24
+     - The steering bench's injection window for GRF2 contains the
+       comparator's wake, which steps the held C1 by 16 mV at ff_1v32_70c.
+     - moderate
+     - None yet, with the comparator's third cut: EN rises outside the
+       window and the wake step is printed as its own figure.
+     - Pending: steering bench at every corner.
+   * - 25
+     - The one-shot carried no wire loads, and its timer moves about 3.7 ns
+       per fF at ff_1v32_70c, so 3 fF of wiring would take the width from
+       88.9 ns to about 100 ns.
+     - moderate
+     - The one-shot's third cut has 19 PSP instances a copy against 31,
+       with estimated wire loads on its timer (2 fF), served flag and ready
+       (1.5 fF each), and its detector output and set node (1 fF each), and
+       its timer is sized with them in place. The width is 77.8, 67.4 and
+       89.4 ns at tt_1v20_27c, ss_1v08_0c and ff_1v32_70c, within 0.5 ns of
+       the cut before, and the pedestal at ss_1v08_0c is not shorter
+       (oneshot bench, signoff sim of 2026-12-21, schematic).
+     - One-shot bench, rows oneshot_width, oneshot_held and oneshot_missing
+       at every corner.
+   * - 26
+     - A conversion is 66,520 Newton iterations, each of which evaluates all
+       321 PSP instances, and CI's 31,330 s of bench CPU filled 93 to 99 of
+       its 120 minutes on 8 cores.
+     - serious
+     - Sign-off simulates the core from a netlist that a make step derives
+       from Magic's extraction, with each set of parallel fingers as one
+       device with their count as m and the 12 shorted dummies removed (89
+       MOS devices against 143, matched by LVS and accepted through
+       sign-off's extracted key). The one-shot has 19 instances a copy
+       against 31, and the four VDDD buffers in front of the logic are now
+       its input load. The converter holds 227 PSP instances, and a
+       conversion at tt_1v20_27c takes about 50,000 Newton iterations
+       (scratch runs of 2026-12-21). The merged netlist gave the codes of
+       Magic's within 1 LSB at the five accuracy inputs at every corner at
+       0.84 of its CPU (merged-netlist record, 2026-12-21).
+     - Every command bench prints its PSP instance count, Newton iterations
+       and CPU, and README section 4 keeps them for the CI run.
+   * - 27
+     - The production trim converted 400 nA at the middle code and
+       estimated the trim code from the design step, so a die whose mirror
+       step differs from design trimmed from an assumed slope.
+     - moderate
+     - The trim converts 375 nA at trim codes 8 and 24, interpolates the
+       code in 1/code from the measured slope, clamps and flags it, and then
+       checks the chosen code against a quarter of the measured step as
+       before. 375 nA is an accuracy input, so a bench at 1.2 V and 27 C
+       keeps the trim's conversion at the chosen code as that input.
+     - Trim bench (fs_error at each process corner), trim_range (reference
+       scaled by -8 % and +8 %), and unit tests of the interpolation.
+   * - 28
+     - A new user found no set-up command, and make ramp without Matplotlib
+       printed its INL and then stopped with a traceback.
+     - minor
+     - README section 3 opens with one command that installs the Python
+       packages and runs make sim, and one that passes the tests. Every make
+       target that imports a Python package checks for it before it starts,
+       and make sim gives its range message for a negative IIN.
+     - Unit tests of the package check and of the IIN argument.
+
+6. Review of the changed plan
+=============================
+
+The early wake and the CPU budget, the two parts of the plan changed by the
+review above, were reviewed by reading in the same way. Each finding is
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 29
+     - Waking at the TV edge would release the latch as well, with less than
+       a 3-sigma offset of gap for an event 0 to 36 ns before an edge at
+       ss_1v08_0c, and a sample that trips 1 mV early at 471 nA would cost
+       about 40 LSB at k = 0.
+     - serious
+     - None yet. In the comparator's third cut the preamp wakes early and
+       the logic arms the latch at the ramp's start through an input of its
+       own.
+     - Pending: conversions with an event 0 to 10 ns before an edge at
+       ss_1v08_0c and ff_1v32_70c on a mismatch sample that trips early.
+   * - 30
+     - C2 leaves reset at the SREF edge, where the comparator wakes, so at
+       0 to 9 nA the SREF crossing follows the wake closely and reads about
+       1.4 LSB low over the lowest 20 codes.
+     - moderate
+     - None yet. In the comparator's third cut the preamp wakes at the end
+       of the SIN pedestal and C2 is released at the SIN edge.
+     - Pending: comparator delay against the time since the wake at
+       ff_1v32_70c, and conversions at 0 and 10 nA.
+   * - 31
+     - The CPU budget did not close: about 115 conversions with the
+       two-code trim at about 200 s each, and no room for a stall repeat.
+     - serious
+     - The budget counts conversions times the loaded CPU of one, with every
+       repeat after a stall. With the two-code trim, a bench at 1.2 V and
+       27 C keeps the trim's conversion at 375 nA as its accuracy input, and
+       the trim's check round converts the first input at the chosen code
+       beside it, so an accuracy run takes seven conversions at tt_1v20_27c
+       and eight at the extreme corners. The cost of a conversion fell with
+       the instance count and iteration count of entry 26.
+     - Bench CPU and instance count of each CI run in README section 4,
+       held against the budget.
+   * - 32
+     - The budget did not say what it leaves out of CI.
+     - minor
+     - The eight mismatch samples at tt_1v20_27c stay in CI. The four at
+       each extreme corner run as make corner-mismatch, outside CI, because
+       they would add about 10,000 s of CPU (pending row
+       corner_mismatch_out_of_ci).
+     - Row code_error_mismatch in CI, and the make corner-mismatch record.
+   * - 33
+     - The lowest crossing lies at Iref p / C, about 5.4 mV at ss_1v08_0c
+       and 6.7 mV at ff_1v32_70c, while the comparator benches start at
+       0.01 V.
+     - moderate
+     - None yet, with the comparator's third cut.
+     - Pending: comparator and bow benches from 5 mV at every corner.
