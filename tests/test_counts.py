@@ -66,15 +66,17 @@ class Instances(unittest.TestCase):
                 spice_run.psp_instances(self.write(pathlib.Path(name), deck))
 
     def test_converter_netlist(self):
-        """A whole-converter deck reaches the cells through its include files."""
+        """A whole-converter deck reaches the cells through its include files:
+        the schematic converter holds more than its 44 VDDA buffer devices."""
         with tempfile.TemporaryDirectory() as name:
             folder = pathlib.Path(name)
             corner = converter.corners()["tt_1v20_27c"]
             (folder / "header.spice").write_text(converter.own_header(corner))
-            bench = converter.Converter(folder, folder / "header.spice", converter.own_netlist(folder))
-            bench.conditions(corner.vdd, corner.temp)
-            deck = bench.deck("count", {"vdd": corner.vdd}, 1e-6, False) / "run.sp"
-            self.assertGreater(spice_run.psp_instances(deck), 100)
+            stdcells = pathlib.Path(converter.os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+            includes = [folder / "header.spice", converter.own_netlist(folder), stdcells,
+                        converter.ROOT / "cells/imtick.spice", converter.ROOT / "benches/frame.spice"]
+            (folder / "run.sp").write_text("* count\n" + "".join(f".include {path}\n" for path in includes) + ".end\n")
+            self.assertGreater(spice_run.psp_instances(folder / "run.sp"), 100)
 
 
 class Iterations(unittest.TestCase):
