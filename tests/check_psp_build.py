@@ -147,8 +147,7 @@ class Codes(unittest.TestCase):
         for name, bench in benches.items():
             print(f"{name} build: codes {codes[name]} at {[f'{current * 1e9:g} nA' for current in CODE_CURRENTS]}, "
                   f"{bench.retries} repeats after a stall, {bench.cpu:.0f} s CPU", file=sys.stderr)
-        with listed_miss(self):
-            self.assertEqual(codes["kit"], codes["limited"])
+        self.assertEqual(codes["kit"], codes["limited"])
 
 
 class Reading(unittest.TestCase):

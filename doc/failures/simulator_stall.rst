@@ -228,5 +228,9 @@ Vsb. The first gives the kit build's device currents and capacitances, and
 its codes differ from the kit build's as any change of the Newton path moves
 a code at this setting: by 1 LSB for a 0.1 % change of reltol, by 2 LSB for
 that build, by 1 LSB for the third. Equal codes would need a build whose
-limiting never acts. The check keeps its code and bias-point comparisons as
-listed misses (pending row psp_limited_build).
+limiting never acts. The check kept its code and bias-point comparisons as
+listed misses (pending row psp_limited_build). After the one-shot's third cut
+and the new reset, both builds gave codes 126 and 820 at 62.5 and 400 nA
+(make psp-check in the CI run of ce030fc, schematic, tt_1v20_27c), so the code
+comparison is a plain case again, and the bias point (IREFO 48 nV apart
+against 25 nV) stays a listed miss.
