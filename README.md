@@ -120,6 +120,7 @@ The commands are listed in the following table. Every whole-converter command ru
 | `make speed` | one conversion at each corner at the first circuit's setting and at the CI setting side by side; writes doc/records/speed.rst |
 | `make oneshot-tolerance` | the one-shot deck at both settings, every corner; writes doc/records/oneshot_tolerance.rst |
 | `make model-sweep` | the model fitted from block benches at each corner against the transistor sweep records; writes doc/records/model_sweep.rst |
+| `make merged-check` | the five accuracy inputs at trim code 16 on Magic's extraction of the core and on the merged netlist, side by side at every corner; writes doc/records/merged_netlist.rst |
 | `make psp-check` | the project's PSP 103 build with voltage limiting against the kit's build |
 | `make trim-test` | the production trim with the bench reference scaled by -8 % and +8 % |
 | `make rtl-test` | the RTL test of the control logic in Icarus Verilog |
@@ -139,7 +140,7 @@ CI (`.ci/run`) installs what it needs and runs `make test`. Two configurations a
 
 Each conversion of the whole converter is a batch ngspice run of its own, because the cosimulated logic cannot run a second transient in one ngspice session. Every run of a bench reads the same header and seed, so a mismatch sample draws the same devices through the trim at 1.2 V and 27 C and the conversions at the corner, and the bench checks that the bias point repeats within 10 uV.
 
-The simulator runs gear integration at reltol 1e-4 ([spice] options), and the whole-converter decks set xtrtol 3, because XSPICE devices otherwise cut the step-control factor to 1 at every logic edge, and take steps of at most 8 ns. At steps of up to 20 ns the comparator's decision fell inside single steps: in the CI run of a20f3a5 it fired 25 ns early in some phases, and three rows read 6 to 7 LSB off (latency at 221.1 nA and sample 4 at 480 nA at ff_1v32_70c, sample 5 at 375 nA at tt_1v20_27c). At 8 ns the second and third decks read -1.0 and +1.0 LSB, and the latency deck stalled there and read +1.2 LSB, the code of the default xtrtol, at 6 ns (scratch runs on the extracted core, failure note on the code errors at ff_1v32_70c). The one-shot and bow decks tighten chgtol to 1e-15, where the kit's PSP build stalled them at the default. The kit's PSP 103 has no voltage limiting, and with it about one conversion in five stalls ("Timestep too small"), most often as the comparator decides. A stalled conversion is repeated with xtrtol at its default, then at a largest step of 6 ns, then with chgtol 1e-15, and each bench prints how many repeats it needed (spice_retries). The project's own build with limiting (`make osdi`) cannot serve sign-off, which loads the kit's build first, and it does not give the kit build's codes (pending rows psp_osdi_ignored and psp_limited_build, failure note on the simulator stall). Its device currents and capacitances are the kit build's, but it takes another Newton path, and any change of the Newton path moves a code at this setting: the kit's build itself gave codes 1 LSB apart at 62.5 and 400 nA for reltol 1.001e-4 in place of 1e-4 (scratch runs of 2026-12-20, schematic, tt_1v20_27c). A transistor code therefore carries 1 to 2 LSB of spread from the simulator's path (1 LSB in these two runs, 2 LSB for the limited build). Conversions at 125, 250 and 400 nA at tt_1v20_27c (trim code 16, extracted core, eight runs at once, scratch runs of 2026-12-20) gave codes 257, 513 and 820 at each of four settings: the CI setting (277 to 283 s of CPU), chgtol 1e-15 (417 to 431 s), a largest step of 2 ns (282 to 355 s), and reltol 1e-6 with chgtol 1e-15 and 2 ns together (1226 to 1287 s). At those inputs the charge tolerance and the step length of the CI setting move no code.
+The simulator runs gear integration at reltol 1e-4 ([spice] options), and the whole-converter decks set xtrtol 3, because XSPICE devices otherwise cut the step-control factor to 1 at every logic edge, and take steps of at most 8 ns. At steps of up to 20 ns the comparator's decision fell inside single steps: in the CI run of a20f3a5 it fired 25 ns early in some phases, and three rows read 6 to 7 LSB off (latency at 221.1 nA and sample 4 at 480 nA at ff_1v32_70c, sample 5 at 375 nA at tt_1v20_27c). At 8 ns the second and third decks read -1.0 and +1.0 LSB, and the latency deck stalled there and read +1.2 LSB, the code of the default xtrtol, at 6 ns (scratch runs on the extracted core, failure note on the code errors at ff_1v32_70c). The one-shot and bow decks tighten chgtol to 1e-15, where the kit's PSP build stalled them at the default. The kit's PSP 103 has no voltage limiting, and with it about one conversion in five stalls ("Timestep too small"), most often as the comparator decides. A stalled conversion is repeated with xtrtol at its default, then at a largest step of 6 ns, then with chgtol 1e-15, and each bench prints how many repeats it needed (spice_retries). The project's own build with limiting (`make osdi`) cannot serve sign-off, which loads the kit's build first (pending row psp_osdi_ignored). Its device currents and capacitances are the kit build's, and in make psp-check of the CI run of ce030fc it gave the kit build's codes too (126 and 820 at 62.5 and 400 nA, schematic, tt_1v20_27c), but not its bias point (IREFO 48 nV apart against 25 nV, pending row psp_limited_build, failure note on the simulator stall). It takes another Newton path, and any change of the Newton path can move a code at this setting: the kit's build itself gave codes 1 LSB apart at 62.5 and 400 nA for reltol 1.001e-4 in place of 1e-4 (scratch runs of 2026-12-20, schematic, tt_1v20_27c). A transistor code therefore carries 1 to 2 LSB of spread from the simulator's path (1 LSB in these two runs, 2 LSB for the limited build). Conversions at 125, 250 and 400 nA at tt_1v20_27c (trim code 16, extracted core, eight runs at once, scratch runs of 2026-12-20) gave codes 257, 513 and 820 at each of four settings: the CI setting (277 to 283 s of CPU), chgtol 1e-15 (417 to 431 s), a largest step of 2 ns (282 to 355 s), and reltol 1e-6 with chgtol 1e-15 and 2 ns together (1226 to 1287 s). At those inputs the charge tolerance and the step length of the CI setting move no code.
 
 The bench reference that draws Iref out of the IREF pin is a cascoded sink modelled as 10 Gohm, because the pin moves with the supply and a sink of 1 Gohm moved Iref by 0.1 % for a 0.12 V step, which the reference drift row would read as the block's own drift (failure note on the reference drift). The bias node VBP carries about 20 pF of mirror gate, and from a transient start it was still settling 8 us later (failure note on the simulator stall), so every bench starts from the DC operating point.
 
