@@ -382,7 +382,11 @@ their cover is named as pending.
        conversion at tt_1v20_27c takes about 50,000 Newton iterations
        (scratch runs of 2026-12-21). The merged netlist gave the codes of
        Magic's within 1 LSB at the five accuracy inputs at every corner at
-       0.84 of its CPU (merged-netlist record, 2026-12-21).
+       0.84 of its CPU (merged-netlist record, 2026-12-21). In the CI run of
+       29b8225 the command benches took 25,989 s of CPU over 120
+       conversions and 13 repeats (24,778 s in that of ce030fc), against
+       the 24,000 s target, which stays missed (pending row
+       conversion_cpu), and the run took 78 minutes on 8 cores.
      - Every command bench prints its PSP instance count, Newton iterations
        and CPU, and README section 4 keeps them for the CI run.
    * - 27
@@ -453,7 +457,10 @@ listed in the following table.
        the trim's check round converts the first input at the chosen code
        beside it, so an accuracy run takes seven conversions at tt_1v20_27c
        and eight at the extreme corners. The cost of a conversion fell with
-       the instance count and iteration count of entry 26.
+       the instance count and iteration count of entry 26. The CI run of
+       29b8225 made 120 conversions and 13 repeats after a stall, and the
+       stalled attempts and their repeats took 5.6 % and 14.0 % of the
+       time points of its command benches (trim_range aside).
      - Bench CPU and instance count of each CI run in README section 4,
        held against the budget.
    * - 32

@@ -31,66 +31,67 @@ Every crossing from the logic to the analog blocks goes through a kit buffer cel
 
 ## 2. Results
 
-The converter's rows are listed in the following table, from the CI run of 2026-12-20 on a fresh clone of commit abed12a (`.ci/run` with an empty HOME, 99 minutes on 8 cores), whose 36 figures equal those of the CI run of fd62499 row by row. Every transistor row is judged with imtick_core from its layout, extracted with capacitance only, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The model rows are judged on the real-number model, fitted at each corner from block benches on the same netlists. The worst value over the corners and samples is given with where it fell, as sign-off printed it. Every row that failed stands in signoff/pending, and each of the two has three recorded attempts.
+The converter's rows are listed in the following table, from the CI run of 2026-12-21 on a fresh clone of commit 29b8225 (`.ci/run` with an empty HOME, 78 minutes on 8 cores), whose 36 figures equal those of the CI run of ce030fc the same day row by row. Every transistor row is judged with imtick_core from its layout, extracted with capacitance only and its parallel fingers merged, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The model rows are judged on the real-number model, fitted at each corner from block benches on the same netlists. The worst value over the corners and samples is given with where it fell, as sign-off printed it. Every row that failed stands in signoff/pending, and each of the two has three recorded attempts.
 
 | row | worst figure, where | status |
 |---|---|---|
 | convert_typical | 1 LSB (at most 6) at tt_1v20_27c | met |
 | convert | 1 LSB (at most 6) at tt_1v20_27c; 3 values from 1 to 1 | met |
 | code_error | 1.96 LSB (at most 6) at tt_1v20_27c; 3 values from 1 to 1.96 | met |
-| code_error_mismatch | 2 LSB (at most 6) at tt_1v20_27c sample 1; 8 values from 0.52 to 2 | met |
+| code_error_mismatch | 3.04 LSB (at most 6) at tt_1v20_27c sample 4; 8 values from 0.48 to 3.04 | met |
 | conversion_cycles | 28 cycles (at most 36) at tt_1v20_27c; 3 values from 28 to 28 | met |
 | fs_error | 1.96 LSB (at most 4) at tt_1v20_27c temp=27 vdd=1.2; 3 values from 0.96 to 1.96 | met |
-| comp_delay | 53.7277 ns (at most 60) at ss_1v08_0c; 3 values from 50.994 to 53.728 | met |
-| comp_noise | 81.5136 uV rms (at most 100) at ff_1v32_70c; 3 values from 70.828 to 81.514 | met |
-| power | 10.4975 uW (at most 16) at tt_1v20_27c | met |
-| inl | 1.67237 LSB (at most 2) at ff_1v32_70c; 3 values from 0.73801 to 1.6724 | met |
-| model_agreement | 2 LSB (at most 2) at tt_1v20_27c; 3 values from 2 to 2 | met |
+| comp_delay | 53.7916 ns (at most 60) at ss_1v08_0c; 3 values from 51.034 to 53.792 | met |
+| comp_noise | 81.51519 uV rms (at most 100) at ff_1v32_70c; 3 values from 70.9 to 81.515 | met |
+| power | 11.068 uW (at most 16) at tt_1v20_27c | met |
+| inl | 0.9375 LSB (at most 2) at tt_1v20_27c; 3 values from 0.58872 to 0.9375 | met |
+| model_agreement | 2 LSB (at most 2) at tt_1v20_27c; 3 values from 1 to 2 | met |
 | logic_bench | 0 (at most 0) at tt_1v20_27c | met |
 | logic_reset | 0 (at most 0) at tt_1v20_27c | met |
 | flow_setup | 48.4401 ns (at least 0) at tt_1v20_27c | met |
 | flow_hold | 0.1446 ns (at least 0) at tt_1v20_27c | met |
 | flow_route | 0 (at most 0) at tt_1v20_27c | met |
-| latency_code_error | 1.71124 LSB (at most 6) at ss_1v08_0c; 3 values from 1.1919 to 1.7112 | met |
+| latency_code_error | 1.29817 LSB (at most 6) at ss_1v08_0c; 3 values from 0.81722 to 1.2982 | met |
 | overrange_code | 0 codes (at most 0) at tt_1v20_27c; 3 values from 0 to 0 | met |
 | trim_range | 0 (at most 0) at tt_1v20_27c | met |
-| comp_delay_mismatch | 83.77219 ns (at most 50) at ss_1v08_0c, 3sigma of 16 samples; 2 values from 28.794 to 83.772, 1 outside | missed, pending |
-| comp_bow | 1.528294 LSB (at most 0.5) at ff_1v32_70c; 3 values from 0.93622 to 1.5283, 3 outside | missed, pending |
+| comp_delay_mismatch | 75.72689 ns (at most 50) at ss_1v08_0c, 3sigma of 16 samples; 2 values from 35.229 to 75.727, 1 outside | missed, pending |
+| comp_bow | 1.596311 LSB (at most 0.5) at ff_1v32_70c; 3 values from 0.93621 to 1.5963, 3 outside | missed, pending |
 | comp_false_trips | 0 trips (at most 0) at ss_1v08_0c sample 1; 16 values from 0 to 0 | met |
-| comp_trip_sigma | 0.551509 mV (at most 0.9) at ss_1v08_0c, sigma of 16 samples | met |
-| comp_trip_point | 1.954151 mV (at least -2.7, at most 2.7) at ss_1v08_0c, 3sigma of 16 samples; 2 values from -1.3549 to 1.9542 | met |
-| comp_trip_late | 0.2217826 mV (at least 0) at ss_1v08_0c | met |
-| comp_noise_mismatch | 90.0791 uV rms (at most 100) at ff_1v32_70c sample 15; 30 values from 73.333 to 90.079 | met |
+| comp_trip_sigma | 0.3767401 mV (at most 0.9) at ss_1v08_0c, sigma of 16 samples | met |
+| comp_trip_point | 1.291272 mV (at least -2.7, at most 2.7) at ss_1v08_0c, 3sigma of 16 samples; 2 values from -0.96917 to 1.2913 | met |
+| comp_trip_late | 0.2216822 mV (at least 0) at ss_1v08_0c | met |
+| comp_noise_mismatch | 89.11723 uV rms (at most 100) at ff_1v32_70c sample 5; 30 values from 75.831 to 89.117 | met |
 | cosim_code | 0 (at most 0) at tt_1v20_27c; 3 values from 0 to 0 | met |
-| iin_swing | 15.6094 uV (at most 60) at ff_1v32_70c; 3 values from 10.769 to 15.609 | met |
-| iin_branch_step | 1.781193 uV (at most 60) at ff_1v32_70c; 3 values from 0.35703 to 1.7812 | met |
+| iin_swing | 16.14833 uV (at most 60) at ff_1v32_70c; 3 values from 10.734 to 16.148 | met |
+| iin_branch_step | 2.141397 uV (at most 60) at ff_1v32_70c; 3 values from 0.36843 to 2.1414 | met |
 | sin_step_charge | 0.06061219 fC (at most 0.15) at ss_1v08_0c; 3 values from 0.058463 to 0.060612 | met |
-| reset_leakage | 0.05484954 fC (at most 0.1) at tt_1v20_27c; 3 values from 0.023023 to 0.05485 | met |
+| reset_leakage | 0.06299491 fC (at most 0.1) at tt_1v20_27c; 3 values from 0.026017 to 0.062995 | met |
 | reference_drift | 0.07804831 % (at most 0.08) at ss_1v08_0c sample 5; 24 values from 0.016787 to 0.078048 | met |
 | trim_step | 0.5556031 % (at most 0.57) at ff_1v32_70c; 3 values from 0.55549 to 0.5556 | met |
-| oneshot_width | 88.9171 ns (at most 100) at ff_1v32_70c; 3 values from 67.062 to 88.917 | met |
+| oneshot_width | 89.3965 ns (at most 100) at ff_1v32_70c; 3 values from 67.372 to 89.397 | met |
 | oneshot_held | 1 pulses (at most 1) at tt_1v20_27c; 3 values from 1 to 1 | met |
 | oneshot_missing | 0 pulses (at most 0) at tt_1v20_27c; 3 values from 0 to 0 | met |
 | fs_error_untrimmed (reported) | 1.96 LSB at tt_1v20_27c, 27 C, 1.2 V; 0.96 to 1.96 LSB | reported |
-| power_stretch (stretch) | 10.50 uW (at most 8) at tt_1v20_27c | missed (stretch) |
-| dnl (stretch) | -0.563 LSB (at least -0.5) at ff_1v32_70c; -0.062 LSB at tt_1v20_27c and ss_1v08_0c | missed (stretch) |
+| power_stretch (stretch) | 11.07 uW (at most 8) at tt_1v20_27c | missed (stretch) |
+| dnl (stretch) | -0.5 LSB (at least -0.5) at tt_1v20_27c; -0.062 to -0.5 LSB | met (stretch) |
 
-In that run the production trim chose code 16 at every corner and over the mismatch samples, but code 17 on tt_1v20_27c sample 5, as in the run before, and it took one conversion at every nominal corner and one or two on the samples. The accuracy bench's model error was 2 LSB at every corner, the model reading below the transistors (1 LSB at tt_1v20_27c with the model before its leakage and rearm terms). The power bench read 8.97 uW analog and 1.52 uW logic, against 11.98 uW in all with the first cut of the logic. The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, 95 devices and 19 ports matched by LVS, and core_delay 53.73 ns at ss_1v08_0c (extracted). The four planted faults were caught: the trim mirror with a bit of the wrong fingers (trim_step), the even digit stored without its inversion (logic_bench), the one-shot's timer sink drawn too long (inl, which read 26.6 LSB at tt_1v20_27c with it in a signoff sim of the model bench) and the capacitor unit left out of its link stack (LVS). The datasheet (doc/datasheet.rst) was written by make datasheet from that run's results.
+In that run the production trim measured 375 nA at trim codes 8 and 24 and interpolated codes from 15.65 to 17.07. It kept code 16 at every nominal corner and on six of the eight samples, and code 17 on samples 5 and 6, in three conversions, and four on samples 1, 2, 4 and 6. The accuracy bench's model error was 1 LSB at ss_1v08_0c and ff_1v32_70c and 2 LSB at tt_1v20_27c, the limit of model_agreement. The power bench read 9.55 uW analog and 1.52 uW logic (8.97 and 1.52 uW in the CI run of abed12a; the 0.58 uW more of the analog part is not traced yet). reset_leakage now takes the worse of the held 5 us and the 1.1 us near 0 V, 0.063 fC at tt_1v20_27c. The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, 95 devices and 19 ports matched by LVS, and core_delay 53.80 ns at ss_1v08_0c (extracted). The four planted faults were caught: the trim mirror with a bit of the wrong fingers (trim_step, 0.699 % against 0.57 %), the even digit stored without its inversion (logic_bench), the one-shot's timer sink drawn too long (inl, 66.8 LSB at ff_1v32_70c) and the capacitor unit left out of its link stack (LVS). The datasheet (doc/datasheet.rst) was written by make datasheet from that run's results.
 
-The recorded runs are too long for CI and stand in doc/records/, each written by its generator with the command, date and commit that made it, misses too. The following table gives their results. Every one ran on the extracted core with the kit's PSP build, each ngspice run on one thread: the tolerance, sweep and speed records on 2026-12-20 with the largest step of 8 ns that CI now uses, the one-shot record on 2026-12-19.
+The recorded runs are too long for CI and stand in doc/records/, each written by its generator with the command, date and commit that made it, misses too. The following table gives their results. Every one ran with the kit's PSP build, each ngspice run on one thread. The tolerance, sweep, speed, model-sweep and corner-mismatch records ran on 2026-12-20 with the largest step of 8 ns that CI uses, on Magic's extraction of the core before its fingers were merged, and with the one-shot, the capacitor resets and the trim of that day, so they describe the circuit before the changes of 2026-12-21 and have not been run again since. The merged-netlist record ran on 2026-12-21 with the two-code trim but before the new one-shot and resets, and the one-shot tolerance record on the same day on the new one-shot.
 
 | record | run | result |
 |---|---|---|
 | tolerance.rst | the five accuracy inputs and the two latency inputs (221.1 and 345.9 nA) after the trim, at the CI setting and at reltol 1e-6 (2026-12-20, largest step 8 ns) | equal codes at all 21 inputs but 10 nA at ss_1v08_0c, 1 LSB apart, against the 1 LSB target (met at every corner) |
 | sweep_tt_1v20_27c.rst, sweep_ss_1v08_0c.rst, sweep_ff_1v32_70c.rst | 18 inputs from 2 to 499 nA after the production trim (code 16 at each corner), 2026-12-20, largest step 8 ns | -0.10 to +1.92 LSB at tt_1v20_27c and at ss_1v08_0c, -0.10 to +1.44 LSB at ff_1v32_70c; on 2026-12-19 at 20 ns the same sweeps gave up to +2.44 LSB at ss_1v08_0c and -2.08 LSB at ff_1v32_70c |
 | speed.rst | 250 nA at trim code 16 at each corner, the first circuit's setting (reltol 1e-5) and the CI setting side by side, two runs at once (2026-12-20, largest step 8 ns) | 317 to 390 s and 136 to 178 s of CPU a conversion, code 513 in all six, against the 60 s target (missed); the first pair ran beside `make sim`. The record of 2026-12-19 at 20 ns gave 309 to 331 s and 130 to 135 s, and a run of the same day at 8 ns beside more runs 384 to 441 s and 155 to 190 s, so the figures move with the machine's load |
-| oneshot_tolerance.rst | the one-shot deck at both settings (schematic one-shot) | no figure moved by more than 0.034 ns |
+| oneshot_tolerance.rst | the one-shot deck at both settings, every corner (schematic one-shot of 19 instances, 2026-12-21) | no figure moved by more than 0.036 ns (coarse_shift_ns at ss_1v08_0c) |
+| merged_netlist.rst | the five accuracy inputs at trim code 16 on Magic's extraction of the core (143 MOS) and on the merged netlist (89 MOS), side by side at every corner (`make merged-check JOBS=3`, 2026-12-21, commit 30fe585) | codes within 1 LSB at every input and corner, the target; the merged netlist took 1.045 of the Newton iterations and 0.837 of the CPU of Magic's |
 | model_sweep.rst | the model fitted at each corner (extracted core) converts the 18 inputs of each sweep record at its trim code, 2026-12-20, after the leakage and rearm terms of the model | model codes from 1 LSB above (20 nA at ff_1v32_70c) to 2 LSB below the transistor codes, the worst at every corner 2 LSB below (at 360 nA at tt_1v20_27c, 210 nA at ss_1v08_0c and 95 nA at ff_1v32_70c), within the 2 LSB of model_agreement; the fit before those terms read up to 3 LSB below at ff_1v32_70c |
 | corner_mismatch.rst | four mismatch samples at ss_1v08_0c and four at ff_1v32_70c, each trimmed at 1.2 V and 27 C with its own draw, then the five accuracy inputs at the corner (`make corner-mismatch JOBS=6`, 2026-12-20, commit f2ef4d7, largest step 8 ns) | trim code 16 on all eight samples; worst error -2.04 LSB (480 nA, ss_1v08_0c seed 4) against the 6 LSB bound, met; 53 conversions with 9 repeats after a stall, 15,340 s of CPU, 49 minutes on 6 cores |
 
 The samples at the extreme corners run outside CI, because with them CI passed its 120 minutes (pending row corner_mismatch_out_of_ci).
 
-`make sim` at its defaults printed trim code 16 and code 513 (+1.00 LSB, 28 cycles) in 213 s of wall time and 405 s of CPU in two conversions, four jobs allowed (extracted core, 2026-12-20, largest step 8 ns, beside two other ngspice runs), within the 5-minute target. The trim converts 400 nA at trim code 16 with the frame at that code beside it, and the code 820 lay within a quarter step of the target of 819.2, so no second round was needed. A die whose trim lands further away takes one or two more rounds of about 200 s each.
+`make sim` at its defaults printed trim code 16 and code 513 (+1.00 LSB, 28 cycles) in 363 s of wall time and 713 s of CPU in four conversions, four jobs allowed (extracted core, 2026-12-21, commit 29b8225, with no other ngspice run on the machine). The trim converts 375 nA at trim codes 8 and 24, then at the interpolated code 16 with the input at that code beside it, and the code 769 lay within a quarter step of the target of 768, so no third round was needed. The two rounds miss the 5-minute target that the trim from the middle code met in one round (213 s on 2026-12-20, pending row make_sim_time). A die whose trim lands further away takes one or two more rounds of about 200 s each.
 
 ## 3. Use
 
@@ -140,21 +141,23 @@ CI (`.ci/run`) installs what it needs and runs `make test`. Two configurations a
 
 Each conversion of the whole converter is a batch ngspice run of its own, because the cosimulated logic cannot run a second transient in one ngspice session. Every run of a bench reads the same header and seed, so a mismatch sample draws the same devices through the trim at 1.2 V and 27 C and the conversions at the corner, and the bench checks that the bias point repeats within 10 uV.
 
-The simulator runs gear integration at reltol 1e-4 ([spice] options), and the whole-converter decks set xtrtol 3, because XSPICE devices otherwise cut the step-control factor to 1 at every logic edge, and take steps of at most 8 ns. At steps of up to 20 ns the comparator's decision fell inside single steps: in the CI run of a20f3a5 it fired 25 ns early in some phases, and three rows read 6 to 7 LSB off (latency at 221.1 nA and sample 4 at 480 nA at ff_1v32_70c, sample 5 at 375 nA at tt_1v20_27c). At 8 ns the second and third decks read -1.0 and +1.0 LSB, and the latency deck stalled there and read +1.2 LSB, the code of the default xtrtol, at 6 ns (scratch runs on the extracted core, failure note on the code errors at ff_1v32_70c). The one-shot and bow decks tighten chgtol to 1e-15, where the kit's PSP build stalled them at the default. The kit's PSP 103 has no voltage limiting, and with it about one conversion in five stalls ("Timestep too small"), most often as the comparator decides. A stalled conversion is repeated with xtrtol at its default, then at a largest step of 6 ns, then with chgtol 1e-15, and each bench prints how many repeats it needed (spice_retries). The project's own build with limiting (`make osdi`) cannot serve sign-off, which loads the kit's build first (pending row psp_osdi_ignored). Its device currents and capacitances are the kit build's, and in make psp-check of the CI run of ce030fc it gave the kit build's codes too (126 and 820 at 62.5 and 400 nA, schematic, tt_1v20_27c), but not its bias point (IREFO 48 nV apart against 25 nV, pending row psp_limited_build, failure note on the simulator stall). It takes another Newton path, and any change of the Newton path can move a code at this setting: the kit's build itself gave codes 1 LSB apart at 62.5 and 400 nA for reltol 1.001e-4 in place of 1e-4 (scratch runs of 2026-12-20, schematic, tt_1v20_27c). A transistor code therefore carries 1 to 2 LSB of spread from the simulator's path (1 LSB in these two runs, 2 LSB for the limited build). Conversions at 125, 250 and 400 nA at tt_1v20_27c (trim code 16, extracted core, eight runs at once, scratch runs of 2026-12-20) gave codes 257, 513 and 820 at each of four settings: the CI setting (277 to 283 s of CPU), chgtol 1e-15 (417 to 431 s), a largest step of 2 ns (282 to 355 s), and reltol 1e-6 with chgtol 1e-15 and 2 ns together (1226 to 1287 s). At those inputs the charge tolerance and the step length of the CI setting move no code.
+The simulator runs gear integration at reltol 1e-4 ([spice] options), and the whole-converter decks set xtrtol 3, because XSPICE devices otherwise cut the step-control factor to 1 at every logic edge, and take steps of at most 8 ns. At steps of up to 20 ns the comparator's decision fell inside single steps: in the CI run of a20f3a5 it fired 25 ns early in some phases, and three rows read 6 to 7 LSB off (latency at 221.1 nA and sample 4 at 480 nA at ff_1v32_70c, sample 5 at 375 nA at tt_1v20_27c). At 8 ns the second and third decks read -1.0 and +1.0 LSB, and the latency deck stalled there and read +1.2 LSB, the code of the default xtrtol, at 6 ns (scratch runs on the extracted core, failure note on the code errors at ff_1v32_70c). The one-shot and bow decks tighten chgtol to 1e-15, where the kit's PSP build stalled them at the default. The kit's PSP 103 has no voltage limiting, and with it about one conversion in five stalls ("Timestep too small"), most often as the comparator decides. A stalled conversion is repeated with xtrtol at its default, then at a largest step of 6 ns, then with chgtol 1e-15, and each bench prints how many repeats it needed (spice_retries). The project's own build with limiting (`make osdi`) cannot serve sign-off, which loads the kit's build first (pending row psp_osdi_ignored). Its device currents and capacitances are the kit build's, and in make psp-check of the CI runs of ce030fc and 29b8225 it gave the kit build's codes too (126 and 820 at 62.5 and 400 nA, schematic, tt_1v20_27c), but not its bias point (IREFO 48 nV apart against 25 nV, pending row psp_limited_build, failure note on the simulator stall). It takes another Newton path, and any change of the Newton path can move a code at this setting: the kit's build itself gave codes 1 LSB apart at 62.5 and 400 nA for reltol 1.001e-4 in place of 1e-4 (scratch runs of 2026-12-20, schematic, tt_1v20_27c). A transistor code therefore carries 1 to 2 LSB of spread from the simulator's path (1 LSB in these two runs, 2 LSB for the limited build). Conversions at 125, 250 and 400 nA at tt_1v20_27c (trim code 16, extracted core, eight runs at once, scratch runs of 2026-12-20) gave codes 257, 513 and 820 at each of four settings: the CI setting (277 to 283 s of CPU), chgtol 1e-15 (417 to 431 s), a largest step of 2 ns (282 to 355 s), and reltol 1e-6 with chgtol 1e-15 and 2 ns together (1226 to 1287 s). At those inputs the charge tolerance and the step length of the CI setting move no code.
 
 The bench reference that draws Iref out of the IREF pin is a cascoded sink modelled as 10 Gohm, because the pin moves with the supply and a sink of 1 Gohm moved Iref by 0.1 % for a 0.12 V step, which the reference drift row would read as the block's own drift (failure note on the reference drift). The bias node VBP carries about 20 pF of mirror gate, and from a transient start it was still settling 8 us later (failure note on the simulator stall), so every bench starts from the DC operating point.
 
-The CPU time of the command benches in that CI run, on one thread for each ngspice run and two conversions at once in each bench, is given in the following table. The command benches took 33,203 s of CPU over 96 conversions and 13 repeats after a stall, against 31,330 s over the same conversions and repeats in the CI run of fd62499 the same day, and 55,198 s over 147 conversions and 34 repeats in the CI run of a2f549e, whose trim took four to six conversions at codes 8 and 24 and its neighbours. The whole run took 99 minutes on 8 cores, against 93 minutes for fd62499, 147 minutes for a2f549e and the 45-minute target (pending row conversion_cpu); the same work took 6 % more CPU than that morning, which is the machine's own spread (Kit and tool notes, section 2, "ngspice", fact 18).
+A conversion costs about its events times the Newton iterations of each times the PSP instances that every iteration evaluates. Every command bench prints the PSP instances of its netlist, the transient Newton iterations that ngspice counted over its conversions (stalled attempts included) and its CPU, and the following table gives them for the CI run of 29b8225, on one thread for each ngspice run and two conversions at once in each bench. The instance and iteration counts do not move with the machine's load, and the CI run of ce030fc the same day gave every one of them again.
 
-| bench | runs | conversions a run | CPU a run (s) | repeats after a stall |
-|---|---|---|---|---|
-| accuracy | 11 | 6 to 7 | 1952 to 2610 | 12 |
-| convert | 3 | 2 | 541 to 580 | 0 |
-| latency | 3 | 4 | 937 to 1134 | 1 |
-| model | 3 | 0 | 231 to 244 | 0 |
-| power | 1 | 1 | 1094 | 0 |
-| trim | 3 | 2 | 540 to 584 | 0 |
-| trim_range | 1 | two trims of 2 and 3 | 940 | 0 |
+| bench | runs | conversions a run | PSP instances | Newton iterations a run | CPU a run (s) | repeats after a stall |
+|---|---|---|---|---|---|---|
+| accuracy | 11 | 7 to 8 | 227 | 363,142 to 609,606 | 1207 to 1812 | 11 |
+| convert | 3 | 4 | 227 | 201,512 to 211,776 | 763 to 796 | 0 |
+| latency | 3 | 4 | 227 | 154,597 to 283,791 | 521 to 793 | 1 |
+| trim | 3 | 4 | 227 | 202,343 to 285,466 | 681 to 864 | 1 |
+| power | 1 | 1 and the logic run on kit cells | 227 (4448 in the logic run) | 56,396 | 930 | 0 |
+| model | 3 | 0 (block benches of the fit) | 227 | not counted | 147 to 152 | 0 |
+| trim_range | 1 | two trims (schematic core) | 221 | 410,484 | 944 | 0 |
+
+The command benches made 120 conversions and 13 repeats after a stall in 25,989 s of CPU, against 24,778 s for the same conversions, repeats and iterations in the CI run of ce030fc, so the 5 % between the two is the machine's load. Against the CI run of abed12a (96 conversions with the trim from the middle code, 13 repeats, 33,203 s), the converter has 227 PSP instances in place of 321 and a conversion at tt_1v20_27c about 50,000 Newton iterations in place of 66,520, so a loaded conversion costs about 200 s in place of about 290 s. The target of 24,000 s is missed by 3 to 8 % (pending row conversion_cpu). The stalled attempts took 5.6 % of the time points of the command benches (trim_range aside) and their repeats 14.0 %, since a repeat at the default xtrtol takes more steps. By the time points, the same conversions without a stall would take about 10 % less CPU, within the target. The whole run took 78 minutes on 8 cores (77 minutes for ce030fc, 99 minutes for abed12a). On 2 cores the same bench CPU alone would take over 3.5 hours, beyond CI's 120 minutes, so the 30-minute aim and the 2-core case of the architecture (section 4, Budgets) stay open in the same row.
 
 ## 5. Control logic
 
