@@ -157,7 +157,7 @@ A conversion costs about its events times the Newton iterations of each times th
 | model | 3 | 0 (block benches of the fit) | 227 | not counted | 147 to 152 | 0 |
 | trim_range | 1 | two trims (schematic core) | 221 | 410,484 | 944 | 0 |
 
-The command benches made 120 conversions and 13 repeats after a stall in 25,989 s of CPU, against 24,778 s for the same conversions, repeats and iterations in the CI run of ce030fc, so the 5 % between the two is the machine's load. Against the CI run of abed12a (96 conversions with the trim from the middle code, 13 repeats, 33,203 s), the converter has 227 PSP instances in place of 321 and a conversion at tt_1v20_27c about 50,000 Newton iterations in place of 66,520, so a loaded conversion costs about 200 s in place of about 290 s. The target of 24,000 s is missed by 3 to 8 % (pending row conversion_cpu). The stalled attempts took 5.6 % of the time points of the command benches (trim_range aside) and their repeats 14.0 %, since a repeat at the default xtrtol takes more steps. By the time points, the same conversions without a stall would take about 10 % less CPU, within the target. The whole run took 78 minutes on 8 cores (77 minutes for ce030fc, 99 minutes for abed12a). On 2 cores the same bench CPU alone would take over 3.5 hours, beyond CI's 120 minutes, so the 30-minute aim and the 2-core case of the architecture (section 4, Budgets) stay open in the same row.
+The command benches made 120 conversions and 13 repeats after a stall in 25,989 s of CPU, against 24,778 s for the same conversions, repeats and iterations in the CI run of ce030fc, so the 5 % between the two is the machine's load. Against the CI run of abed12a (96 conversions with the trim from the middle code, 13 repeats, 33,203 s), the converter has 227 PSP instances in place of 321 and a conversion at tt_1v20_27c about 50,000 Newton iterations in place of 66,520, so a loaded conversion costs about 200 s in place of about 290 s. The target of 24,000 s is missed by 3 to 8 %, and the architecture's estimate of about 23,000 s and 70 to 75 minutes on 8 cores (section 4, Budgets) by more (pending row conversion_cpu). The stalled attempts took 5.6 % of the time points of the command benches (trim_range aside) and their repeats 14.0 %, since a repeat at the default xtrtol takes more steps. By the time points, the same conversions without a stall would take about 10 % less CPU, within the target. The whole run took 78 minutes on 8 cores (77 minutes for ce030fc, 99 minutes for abed12a). On 2 cores the same bench CPU alone would take over 3.5 hours, beyond CI's 120 minutes, so the 30-minute aim and the 2-core case of the architecture (section 4, Budgets) stay open in the same row.
 
 ## 5. Control logic
 
