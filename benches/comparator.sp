@@ -55,7 +55,7 @@ xbdir   dir dir_drive vdda 0 sg13g2_buf_1
 xben    en  en_drive  vdda 0 sg13g2_buf_1
 
 * core with its own comparator supply, one-shot and the input of the logic
-xcore   vdda vdda c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en out vbn vcomp 0
+xcore   vdda vdda c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en en out vbn vcomp 0
 +       imtick_core
 cwout   out       0         3f
 xlatch  out pulse vbw vdda 0 imtick_oneshot

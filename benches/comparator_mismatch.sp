@@ -57,7 +57,7 @@ xbgrf2  grf2 off_drive vdda 0 sg13g2_buf_1
 xbgrfg  grfg off_drive vdda 0 sg13g2_buf_1
 xbrst1  rst1 on_drive  vdda 0 sg13g2_buf_1
 xbrst2  rst2 on_drive  vdda 0 sg13g2_buf_1
-xcore   vdda vdda c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en out vbn vcomp 0
+xcore   vdda vdda c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en en out vbn vcomp 0
 +       imtick_core
 cwout   out       0         3f
 xlatch  out pulse vbw vdda 0 imtick_oneshot

@@ -58,7 +58,7 @@ rdrain drain c1   10k
 * ---------------------------------------------------------------------- circuit
 xbias  iref vbp vcp vbn vcg vbw vddb 0 imtick_bias
 xref   vbp vcp trim4 trim3 trim2 trim1 trim0 irefo vdda 0 imtick_reference
-xcore  iin irefo c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg lo lo out vbn vdda 0 imtick_core
+xcore  iin irefo c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg lo lo lo out vbn vdda 0 imtick_core
 cout   out   0    3f
 
 * VBN and VBW against one 1u x 2u nMOS diode at the reference current

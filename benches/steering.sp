@@ -61,7 +61,7 @@ xbrst2 rst2 rst2_l vdda 0 sg13g2_buf_1
 * ---------------------------------------------------------------------- circuit
 xbias  iref vbp vcp vbn vcg vbw vdda 0 imtick_bias
 xref   vbp vcp trim4 trim3 trim2 trim1 trim0 irefo vdda 0 imtick_reference
-xcore  iin irefo c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en out vbn vdda 0 imtick_core
+xcore  iin irefo c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en en out vbn vdda 0 imtick_core
 
 * The comparator sleeps until 10.8 us and is then armed, as in SREF, VT and
 * X2, where a held capacitor sits above the ramping one.

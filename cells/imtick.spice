@@ -9,7 +9,7 @@
 * ================================================================ analog core
 XBIAS  IREF VBP VCP VBN VCG VBW VDDA VSS imtick_bias
 XREF   VBP VCP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREFO VDDA VSS imtick_reference
-XCORE  IIN IREFO C1 C2 GIN1 GIN2 GING GRF1 GRF2 GRFG RST1 RST2 VCG DIR EN COMPOUT VBN VDDA VSS imtick_core
+XCORE  IIN IREFO C1 C2 GIN1 GIN2 GING GRF1 GRF2 GRFG RST1 RST2 VCG DIR EN ARM COMPOUT VBN VDDA VSS imtick_core
 XLATCH COMPOUT EVENTPULSE VBW VDDA VSS imtick_oneshot
 XPED   FIRE PEDESTALPULSE VBW VDDA VSS imtick_oneshot
 
@@ -50,6 +50,7 @@ XBRST1 RST1 RST1_L VDDA VSS sg13g2_buf_1
 XBRST2 RST2 RST2_L VDDA VSS sg13g2_buf_1
 XBDIR  DIR  DIR_L  VDDA VSS sg13g2_buf_1
 XBEN   EN   EN_L   VDDA VSS sg13g2_buf_1
+XBARM  ARM  ARM_L  VDDA VSS sg13g2_buf_1
 XBFIRE FIRE FIRE_L VDDA VSS sg13g2_buf_1
 
 * gate wiring
@@ -63,16 +64,17 @@ CW_RST1 RST1 VSS 3f
 CW_RST2 RST2 VSS 3f
 CW_DIR  DIR  VSS 3f
 CW_EN   EN   VSS 3f
+CW_ARM  ARM  VSS 3f
 CW_FIRE FIRE VSS 3f
 
 * ================================================================ logic
 AIN [CLK RST_N EVENTPULSE PEDESTALPULSE] [clk_d rst_d event_d pedestal_d] imtick_into_logic
 ALOGIC [clk_d rst_d event_d pedestal_d]
-+ [gin1_d gin2_d ging_d grf1_d grf2_d grfg_d rst1_d rst2_d dir_d en_d fire_d
++ [gin1_d gin2_d ging_d grf1_d grf2_d grfg_d rst1_d rst2_d dir_d en_d arm_d fire_d
 +  dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d valid_d] imtick_logic
-AOUT [gin1_d gin2_d ging_d grf1_d grf2_d grfg_d rst1_d rst2_d dir_d en_d fire_d
+AOUT [gin1_d gin2_d ging_d grf1_d grf2_d grfg_d rst1_d rst2_d dir_d en_d arm_d fire_d
 +  dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d valid_d]
-+ [GIN1_L GIN2_L GING_L GRF1_L GRF2_L GRFG_L RST1_L RST2_L DIR_L EN_L FIRE_L
++ [GIN1_L GIN2_L GING_L GRF1_L GRF2_L GRFG_L RST1_L RST2_L DIR_L EN_L ARM_L FIRE_L
 +  DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID] imtick_out_of_logic
 .model imtick_into_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 .model imtick_out_of_logic dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}

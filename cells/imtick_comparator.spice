@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * imtick_comparator.spice  continuous-time comparator with direction swap
 * ------------------------------------------------------------------------------
-.subckt imtick_comparator INP INM DIR EN OUT VBN VDDA VSS
+.subckt imtick_comparator INP INM DIR EN ARM OUT VBN VDDA VSS
 
 * ----------------------------------------------------------------------- bias
 * The VBN sink sets one unit, about 0.16 uA at 27 C. The pMOS mirrors below
@@ -19,34 +19,19 @@ XP2   cascode    cascode    VDDA       VDDA       sg13_lv_pmos w=0.5u    l=8u   
 * the whole wake swing.
 XP3   VDDA       bias       VDDA       VDDA       sg13_lv_pmos w=20u     l=10u    ng=4  as=5.3p     ad=3.8p     ps=32.12u   pd=21.52u
 XP4   VDDA       cascode    VDDA       VDDA       sg13_lv_pmos w=8u      l=10u    ng=2  as=2.72p    ad=1.52p    ps=17.36u   pd=8.76u
-XP37  wake       bias       wake       VDDA       sg13_lv_pmos w=8u      l=0.5u   ng=2  as=2.72p    ad=1.52p    ps=17.36u   pd=8.76u
-XP38  wake       cascode    wake       VDDA       sg13_lv_pmos w=1u      l=0.13u  ng=2  as=0.34p    ad=0.19p    ps=3.36u    pd=1.76u
+XP37  EN         bias       EN         VDDA       sg13_lv_pmos w=8u      l=0.5u   ng=2  as=2.72p    ad=1.52p    ps=17.36u   pd=8.76u
+XP38  EN         cascode    EN         VDDA       sg13_lv_pmos w=1u      l=0.13u  ng=2  as=0.34p    ad=0.19p    ps=3.36u    pd=1.76u
 
 * -------------------------------------------------------------- sleep and arm
 * The preamp sleeps while EN is low, with its tail and outputs on VSS, so
 * each input holds a charge set by its own voltage whenever a capacitor
-* leaves reset. The tail wakes a few nanoseconds after EN rises, once the
-* reset switches are open.
-XN3   en_n       EN         VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP5   en_n       EN         VDDA       VDDA       sg13_lv_pmos w=0.6u    l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
-* slow inverters, wake delay
-XN4   wake       en_n       VSS        VSS        sg13_lv_nmos w=0.3u    l=1u     ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP6   wake       en_n       VDDA       VDDA       sg13_lv_pmos w=0.3u    l=1u     ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XN5   sleep      wake       VSS        VSS        sg13_lv_nmos w=0.3u    l=1u     ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP7   sleep      wake       VDDA       VDDA       sg13_lv_pmos w=0.3u    l=1u     ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-* The latch arms about 35 ns after EN at ss_1v08_0c, when the amplifiers have
-* settled from their wake; the earliest crossing comes a pedestal later.
-XP8   delay      EN         VDDA       VDDA       sg13_lv_pmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XN6   delay      EN         delay_sink VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XN7   delay_sink VBN        VSS        VSS        sg13_lv_nmos w=3u      l=2u     ng=1  as=1.02p    ad=1.02p    ps=6.68u    pd=6.68u
-XN8   VSS        delay      VSS        VSS        sg13_lv_nmos w=4u      l=1u     ng=1  as=1.36p    ad=1.36p    ps=8.68u    pd=8.68u
-* arm = EN and the delayed EN
-XN9   arm        en_n       VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XN10  arm        delay      VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP9   arm        delay      arm_stack  VDDA       sg13_lv_pmos w=0.6u    l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
-XP10  arm_stack  en_n       VDDA       VDDA       sg13_lv_pmos w=0.6u    l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
-XN11  arm_n      arm        VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP11  arm_n      arm        VDDA       VDDA       sg13_lv_pmos w=0.6u    l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
+* leaves reset. The slow inverter wakes the tail a few nanoseconds after EN
+* rises, once the reset switches that open at the same edge are open.
+XN3   sleep      EN         VSS        VSS        sg13_lv_nmos w=0.3u    l=1u     ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XP5   sleep      EN         VDDA       VDDA       sg13_lv_pmos w=0.3u    l=1u     ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+* latch arm from the logic
+XN4   arm_n      ARM        VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XP6   arm_n      ARM        VDDA       VDDA       sg13_lv_pmos w=0.6u    l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
 
 * --------------------------------------------------------------------- preamp
 * 64 units. The short cascode sets the current and leaves the mirror near
@@ -124,9 +109,9 @@ XN28  state      trip_n     stack1     VSS        sg13_lv_nmos w=0.3u    l=0.13u
 XN29  stack1     state_n    VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 XP32  state      trip_n     VDDA       VDDA       sg13_lv_pmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 XP33  state      state_n    VDDA       VDDA       sg13_lv_pmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XN30  state_n    arm        stack2     VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XN30  state_n    ARM        stack2     VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 XN31  stack2     state      VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP34  state_n    arm        VDDA       VDDA       sg13_lv_pmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XP34  state_n    ARM        VDDA       VDDA       sg13_lv_pmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 XP35  state_n    state      VDDA       VDDA       sg13_lv_pmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 XN32  OUT        state_n    VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 XP36  OUT        state_n    VDDA       VDDA       sg13_lv_pmos w=0.6u    l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u

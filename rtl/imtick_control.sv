@@ -17,6 +17,7 @@ module imtick_control (
     output logic       RST2,
     output logic       DIR,
     output logic       EN,
+    output logic       ARM,
     output logic       FIRE,
     output logic [9:0] DOUT,
     output logic       VALID
@@ -352,7 +353,7 @@ module imtick_control (
     // Outputs
     // -------------------------------------------------------------------------
 
-    logic active, sin_pending, vt_fall, armed, ref_c1, ref_c2, ended;
+    logic active, sin_pending, vt_fall, armed, awake, ref_c1, ref_c2, ended;
     logic pulse_both, pulse_x;
 
     assign active      = run_phase & ~stopped & ~fall_done;
@@ -377,11 +378,17 @@ module imtick_control (
     // can let a reset glitch open (SIN to SREF moves sin_phase and run_phase
     // at the same edge).
     assign RST1  = ~live_phase | ended | pulse_both | (pulse_x & fall_turn);
-    assign RST2  = ~run_phase | ended | pulse_both | (pulse_x & ~fall_turn);
+    assign RST2  = ~live_phase | ended | pulse_both | (pulse_x & ~fall_turn);
 
-    // Comparator
+    // Comparator. The preamp wakes a pedestal ahead of the ramp that it
+    // watches, at the TV edge (owner has taken the finishing event) and at
+    // the end of the SIN pedestal, and the latch is armed at the ramp's start.
+    // C2 leaves reset at the SIN edge, so both capacitors leave reset while
+    // the preamp sleeps.
     assign armed = (rise_flip == rise_turn) | (pedestal_mark != rise_flip);
-    assign EN    = ~EVENT & run_phase & ~stopped & ~rise_done & armed;
+    assign awake = live_phase & ~sin_pending & (armed | (owner == finish_token));
+    assign ARM   = ~EVENT & run_phase & ~stopped & ~rise_done & armed;
+    assign EN    = ~EVENT & ~stopped & ~rise_done & awake;
     assign DIR   = rise_flip;
 
     // The SIN pulse, then one pulse per owner change. The last change of a

@@ -230,7 +230,7 @@ def trim_sources(trim="trim"):
         f"RTRIM{bit} trim{bit}_source trim{bit} 10k" for bit in range(4, -1, -1))
 
 
-GATES = ("gin1", "gin2", "ging", "grf1", "grf2", "grfg", "rst1", "rst2", "dir", "en")
+GATES = ("gin1", "gin2", "ging", "grf1", "grf2", "grfg", "rst1", "rst2", "dir", "en", "arm")
 
 
 def analog_blocks(header, netlist, gates, reference=True):
@@ -252,7 +252,7 @@ def analog_blocks(header, netlist, gates, reference=True):
     lines += ["", "* blocks and wire loads",
               "XBIAS iref vbp vcp vbn vcg vbw vdda 0 imtick_bias",
               *(["XREF vbp vcp trim4 trim3 trim2 trim1 trim0 irefo vdda 0 imtick_reference"] if reference else []),
-              "XCORE iin irefo c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en out vbn vdda 0 imtick_core",
+              "XCORE iin irefo c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en arm out vbn vdda 0 imtick_core",
               "CWIREFO irefo 0 8f", "CWVBP vbp 0 15f", "CWVCP vcp 0 15f", "CWVBN vbn 0 12f", "CWVBW vbw 0 12f",
               "CWVCG vcg 0 8f", "CWIIN iin 0 10f", "CWOUT out 0 3f"]
     return lines
@@ -286,7 +286,7 @@ def static_deck(header, netlist, vdd, trim_conditions):
     second = (CAP_SECOND, CAP_SECOND + CAP_CHARGE_TIME)
     lines = ["* imtick model fit, bias points and capacitances", *blocks, "",
              f".param iin={IIN_TEST:g}",
-             ".param gin1=1 gin2=1 ging=0 grf1=1 grf2=0 grfg=1 rst1=0 rst2=0 dir=0 en=0",
+             ".param gin1=1 gin2=1 ging=0 grf1=1 grf2=0 grfg=1 rst1=0 rst2=0 dir=0 en=0 arm=0",
              "* Capacitor holds. C1 is held on its own, or follows C2 by the gap.",
              "VHOLD1 hold1 0 0", "RHOLD1 hold1 c1 1", "VHOLD2 hold2 0 0", "RHOLD2 hold2 c2 1",
              "VGAP follow1 hold2 0", "RFOLLOW1 follow1 c1 1e15",
@@ -470,7 +470,7 @@ def ramp_deck(header, netlist, segments):
     # The last latch pulse must end inside the run even when the one-shot is slow.
     stop = segments[-1].end + LAST_PULSE
     gates = {gate: f"{{{level}*vdd}}" for gate, level in dict(gin1=1, gin2=1, ging=0, grf1=1, grf2=1, grfg=0).items()}
-    gates.update(rst1=gate_pwl(0, sorted(resets + first_resets)), rst2=gate_pwl(0, resets), en=gate_pwl(0, enable),
+    gates.update(rst1=gate_pwl(0, sorted(resets + first_resets)), rst2=gate_pwl(0, resets), en=gate_pwl(0, enable), arm=gate_pwl(0, enable),
                  dir=gate_pwl(0, direction))
     # The reference is left out, because bench currents make every ramp here and
     # its Iref branch sits on VSS.
@@ -500,7 +500,7 @@ def steering_deck(header, netlist, steps):
              "grf2": gate_pwl(1, [(steps.on, 0), (steps.iref_off, 1)]),
              "grfg": gate_pwl(0, [(steps.on, 1), (steps.iref_off, 0)]),
              "rst1": gate_pwl(1, [(steps.release, 0), (steps.pulse, 1), (steps.pulse + steps.width, 0)]),
-             "rst2": gate_pwl(1, [(steps.release, 0)]), "dir": "0", "en": "0"}
+             "rst2": gate_pwl(1, [(steps.release, 0)]), "dir": "0", "en": "0", "arm": "0"}
     return "\n".join(["* imtick model fit, steering steps and reset level", *analog_blocks(header, netlist, gates),
                       *latch_lines(), f".param trim=16 iin={INJECTION_IIN:g}", ".ic v(c1)=0 v(c2)=0", "",
                       ".control", "set numdgt=10", "save " + " ".join(STEERING_SAVED),

@@ -41,7 +41,7 @@ XBIAS  iref vbp vcp vbn vcg vbw vdda 0 imtick_bias
 XREF   vbp vcp trim4 trim3 trim2 trim1 trim0 irefo vdda 0 imtick_reference
 XSTEER iin irefo c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg vdda 0 imtick_steering
 XCAP   c1 c2 0 imtick_capacitors
-XCOMP  c2 c1 dir en compout vbn vdda 0 imtick_comparator
+XCOMP  c2 c1 dir en en compout vbn vdda 0 imtick_comparator
 XLATCH compout event vbw vdda 0 imtick_oneshot
 XPED   fire pedestal vbw vdda 0 imtick_oneshot
 
