@@ -15,6 +15,7 @@ imtick comparator crossing-to-pulse delay, rearm and held-input follow
 * start from .ic and then float, as in the converter. Only the ramping
 * capacitor gets iref, so its slope follows the corner's capacitance.
 .param ramp1=0 held=0.2 start=0.14 dirold=0 dirnew=0 tlow=3u tdir=80n tarm=4u
+.param tramp=92.45n tfirst=92.45n
 
 * supplies and bias
 vdda    vdda      0         {vdd}
@@ -31,8 +32,8 @@ cwvbw   vbw       0         12f
 
 * Ramp current into the core's capacitor ports, which carry the wiring of
 * the drawn pair. The steering stays off, its sources on VDDA.
-iramp1  vdda      c1        {iref*ramp1}
-iramp2  vdda      c2        {iref*(1-ramp1)}
+iramp1  vdda      c1        pwl(0 0 {tramp} 0 {tramp+1n} {iref*ramp1})
+iramp2  vdda      c2        pwl(0 0 {tramp} 0 {tramp+1n} {iref*(1-ramp1)})
 .ic v(c1)={ramp1*start+(1-ramp1)*held} v(c2)={ramp1*held+(1-ramp1)*start}
 
 * steering gates held off through kit buffers on VDDA
@@ -51,11 +52,14 @@ xbrst2  rst2 on_drive  vdda 0 sg13g2_buf_1
 vdir    dir_drive 0         pwl(0 {dirold*vdd} {tdir-0.5n} {dirold*vdd} {tdir+0.5n} {dirnew*vdd})
 ven     en_drive  0         pwl(0 0 19.5n 0 20.5n {vdd} {tlow-0.5n} {vdd} {tlow+0.5n} 0
 +                               {tarm-0.5n} 0 {tarm+0.5n} {vdd})
+varm    arm_drive 0         pwl(0 0 {tfirst-0.5n} 0 {tfirst+0.5n} {vdd} {tlow-0.5n} {vdd} {tlow+0.5n} 0
++                               {tarm-0.5n} 0 {tarm+0.5n} {vdd})
 xbdir   dir dir_drive vdda 0 sg13g2_buf_1
 xben    en  en_drive  vdda 0 sg13g2_buf_1
+xbarm   arm arm_drive vdda 0 sg13g2_buf_1
 
 * core with its own comparator supply, one-shot and the input of the logic
-xcore   vdda vdda c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en en out vbn vcomp 0
+xcore   vdda vdda c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en arm out vbn vcomp 0
 +       imtick_core
 cwout   out       0         3f
 xlatch  out pulse vbw vdda 0 imtick_oneshot
@@ -63,21 +67,25 @@ cwpulse pulse     0         3f
 cload   pulse     0         2.3f
 
 * ================================================================== cases
-* Cases 1 to 6 are armed at 20 ns and ramp from 0 V to 0.01 V and 0.2 V,
-* and from 0.135 V to 0.395 V, C2 over C1 and then C1 over C2. Cases 7
-* and 8 trip the old way at once, drop EN at 120 ns, swap DIR at 140 ns and
-* rearm at 260 ns, when the inputs are reversed by 83 mV and 22 mV at the
-* nominal ramp. The old-way trip comes only once the latch has armed, about
-* 35 ns after EN at ss_1v08_0c, so EN stays high until 120 ns.
+* In cases 1 to 6 the preamp wakes at 20 ns and the latch is armed a
+* pedestal later, at 92.45 ns, when the ramp starts, as in VT and SREF. They
+* ramp from 0 V to 5 mV, the lowest crossing, and to 0.2 V, and from 0.135 V
+* to 0.395 V, C2 over C1 and then C1 over C2. Cases 7 and 8 ramp from 0 s,
+* are armed at 55 ns and trip the old way at once, drop EN and ARM at
+* 120 ns, swap DIR at 140 ns and wake and rearm at 260 ns, as at the end of
+* an event pulse, when the inputs are reversed by 83 mV and 22 mV at the
+* nominal ramp.
 .control
-compose ramp1s   values 0    0    0     1    1    1     1      0
-compose helds    values 0.01 0.2  0.395 0.01 0.2  0.395 0.1043 0.0433
-compose starts   values 0    0    0.135 0    0    0.135 0      0
-compose dirolds  values 0    0    0     1    1    1     0      1
-compose dirnews  values 0    0    0     1    1    1     1      0
-compose tlows    values 5u   5u   5u    5u   5u   5u    120n   120n
-compose tdirs    values 80n  80n  80n   80n  80n  80n   140n   140n
-compose tarms    values 6u   6u   6u    6u   6u   6u    260n   260n
+compose ramp1s   values 0     0    0     1     1    1     1      0
+compose helds    values 0.005 0.2  0.395 0.005 0.2  0.395 0.1043 0.0433
+compose starts   values 0     0    0.135 0     0    0.135 0      0
+compose dirolds  values 0     0    0     1     1    1     0      1
+compose dirnews  values 0     0    0     1     1    1     1      0
+compose tlows    values 5u    5u   5u    5u    5u   5u    120n   120n
+compose tdirs    values 80n   80n  80n   80n   80n  80n   140n   140n
+compose tarms    values 6u    6u   6u    6u    6u   6u    260n   260n
+compose tramps   values 92.45n 92.45n 92.45n 92.45n 92.45n 92.45n 0 0
+compose tfirsts  values 92.45n 92.45n 92.45n 92.45n 92.45n 92.45n 55n 55n
 compose tstops   values 0.5u 4u   5u    0.5u 4u   5u    2.5u   1u
 let worst = -1
 let rearm_worst = -1
@@ -109,6 +117,10 @@ repeat 8
   alterparam tlow = $&const.value
   let const.value = const.tdirs[const.k]
   alterparam tdir = $&const.value
+  let const.value = const.tramps[const.k]
+  alterparam tramp = $&const.value
+  let const.value = const.tfirsts[const.k]
+  alterparam tfirst = $&const.value
   let const.tarm = const.tarms[const.k]
   alterparam tarm = $&const.tarm
   let const.tstop = const.tstops[const.k]

@@ -10,7 +10,7 @@ XN1   bias       VBN        VSS        VSS        sg13_lv_nmos w=1u      l=2u   
 XP1   bias       bias       VDDA       VDDA       sg13_lv_pmos w=0.5u    l=0.5u   ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
 * cascode gate 0.2 V below the bias diode
 XN2   cascode    VBN        VSS        VSS        sg13_lv_nmos w=1u      l=8u     ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
-XP2   cascode    cascode    VDDA       VDDA       sg13_lv_pmos w=0.5u    l=8u     ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+XP2   cascode    cascode    VDDA       VDDA       sg13_lv_pmos w=0.5u    l=16u    ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
 * The mirror outputs switch off while asleep, and each wake pulls charge from
 * the bias gates as they go from triode to saturation, which the gate
 * capacitors turn into a few millivolts that recover over microseconds. The
@@ -20,7 +20,7 @@ XP2   cascode    cascode    VDDA       VDDA       sg13_lv_pmos w=0.5u    l=8u   
 XP3   VDDA       bias       VDDA       VDDA       sg13_lv_pmos w=20u     l=10u    ng=4  as=5.3p     ad=3.8p     ps=32.12u   pd=21.52u
 XP4   VDDA       cascode    VDDA       VDDA       sg13_lv_pmos w=8u      l=10u    ng=2  as=2.72p    ad=1.52p    ps=17.36u   pd=8.76u
 XP37  EN         bias       EN         VDDA       sg13_lv_pmos w=8u      l=0.5u   ng=2  as=2.72p    ad=1.52p    ps=17.36u   pd=8.76u
-XP38  EN         cascode    EN         VDDA       sg13_lv_pmos w=1u      l=0.13u  ng=2  as=0.34p    ad=0.19p    ps=3.36u    pd=1.76u
+XP38  sleep      cascode    sleep      VDDA       sg13_lv_pmos w=1u      l=0.13u  ng=2  as=0.34p    ad=0.19p    ps=3.36u    pd=1.76u
 
 * -------------------------------------------------------------- sleep and arm
 * The preamp sleeps while EN is low, with its tail and outputs on VSS, so
@@ -29,27 +29,33 @@ XP38  EN         cascode    EN         VDDA       sg13_lv_pmos w=1u      l=0.13u
 * rises, once the reset switches that open at the same edge are open.
 XN3   sleep      EN         VSS        VSS        sg13_lv_nmos w=0.3u    l=1u     ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 XP5   sleep      EN         VDDA       VDDA       sg13_lv_pmos w=0.3u    l=1u     ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XN5   wake       sleep      VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XP7   wake       sleep      VDDA       VDDA       sg13_lv_pmos w=0.6u    l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
 * latch arm from the logic
 XN4   arm_n      ARM        VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 XP6   arm_n      ARM        VDDA       VDDA       sg13_lv_pmos w=0.6u    l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
 
 * --------------------------------------------------------------------- preamp
-* 64 units. The short cascode sets the current and leaves the mirror near
-* triode, so that the tail keeps 0.26 V below VDDA at 0.395 V common mode at
-* ss_1v08_0c.
+* 64 units. The wide cascode, in weak inversion, and the cascode line 0.2 V
+* below the bias diode share the 0.25 V that the tail keeps below VDDA at
+* 0.395 V common mode at ss_1v08_0c, and the mirror stays near its
+* saturation voltage at 5 mV at ff_1v32_70c, where the line is highest.
 XP12  top        bias       VDDA       VDDA       sg13_lv_pmos w=32u     l=0.5u   ng=4  as=8.48p    ad=6.08p    ps=50.12u   pd=33.52u
-XP13  feed       cascode    top        VDDA       sg13_lv_pmos w=6u      l=0.13u  ng=2  as=2.04p    ad=1.14p    ps=13.36u   pd=6.76u
-* tail switch and clamp
-XP14  tail       sleep      feed       VDDA       sg13_lv_pmos w=4u      l=0.13u  ng=2  as=1.36p    ad=0.76p    ps=9.36u    pd=4.76u
+XP13  tail       tail_gate  top        VDDA       sg13_lv_pmos w=32u     l=0.5u   ng=4  as=8.48p    ad=6.08p    ps=50.12u   pd=33.52u
+* The sleep switch sits on the cascode gate, out of the current path. The
+* gate follows the cascode line while awake and sits on VDDA asleep, and
+* the clamp holds the tail on VSS.
+XN6   tail_gate  wake       cascode    VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XP14  tail_gate  wake       VDDA       VDDA       sg13_lv_pmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 XN12  tail       sleep      VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 * Input pair in weak inversion with its wells on VDDA, so that the gate
 * charge far from balance follows the gate's own voltage and not the tail.
 XP15  outp       INP        tail       VDDA       sg13_lv_pmos w=96u     l=0.75u  ng=8  as=21.84p   ad=18.24p   ps=123.64u  pd=99.04u
 XP16  outm       INM        tail       VDDA       sg13_lv_pmos w=96u     l=0.75u  ng=8  as=21.84p   ad=18.24p   ps=123.64u  pd=99.04u
-* Poly loads match far better than nMOS loads. The 0.22 V across them leaves
-* the pair 0.18 V at 0.01 V common mode at ff_1v32_70c.
-XR1   outp      VSS       VSS       rppd w=0.5u l=130u
-XR2   outm      VSS       VSS       rppd w=0.5u l=130u
+* Poly loads match far better than nMOS loads. The 0.2 V across them leaves
+* the pair about 0.15 V at 5 mV common mode at ff_1v32_70c.
+XR1   outp      VSS       VSS       rppd w=0.5u l=88u
+XR2   outm      VSS       VSS       rppd w=0.5u l=88u
 
 * ------------------------------------------------------------- direction swap
 * The swap sits after the preamp, so a preamp left saturated by the last
@@ -96,8 +102,13 @@ XN22  latchm     latchm     VSS        VSS        sg13_lv_nmos w=0.3u    l=0.5u 
 XN23  latchp     latchp     VSS        VSS        sg13_lv_nmos w=0.3u    l=0.5u   ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 XN24  latchm     latchp     VSS        VSS        sg13_lv_nmos w=0.4u    l=0.5u   ng=1  as=0.136p   ad=0.136p   ps=1.48u    pd=1.48u
 XN25  latchp     latchm     VSS        VSS        sg13_lv_nmos w=0.4u    l=0.5u   ng=1  as=0.136p   ad=0.136p   ps=1.48u    pd=1.48u
-* held not crossed until armed
+* Held not crossed until armed, and for about 35 ns at ss_1v08_0c after a
+* wake, because ARM rises together with EN at the end of an event pulse and
+* the latch must not take the waking stages' transient.
 XN26  latchp     arm_n      VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XN7   latchp     late       VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XR5   sleep     late      VSS       rhigh w=0.5u l=64u
+XN8   VSS        late       VSS        VSS        sg13_lv_nmos w=4u      l=4u     ng=1  as=1.36p    ad=1.36p    ps=8.68u    pd=8.68u
 * detector at the diode density
 XN27  trip_n     latchp     VSS        VSS        sg13_lv_nmos w=0.3u    l=0.5u   ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 XP30  trip_n     bias       trip_feed  VDDA       sg13_lv_pmos w=0.5u    l=0.5u   ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
