@@ -11,10 +11,11 @@ imtick comparator delay, false trips and trip point at the pedestal gap
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ================================================================== one case
-* Both capacitors start at the common mode and float. While the comparator
-* sleeps, the held capacitor takes Iref for the pedestal, 72.45 ns, so the
-* gap is the real one at the corner's capacitance. EN rises at 100 ns and the
-* other capacitor ramps with Iref, or with Iref/50 for the trip point.
+* Both capacitors start at the common mode and float. The held capacitor
+* takes Iref for the pedestal, which ends at 100 ns, so the gap is the real
+* one at the corner's capacitance. EN rises 72.45 ns before 100 ns, at the
+* TV edge of an event that falls just before it, and at 100 ns ARM rises and
+* the other capacitor ramps with Iref, or with Iref/25 for the trip point.
 .param ramp1=0 level=0.2 dirset=0 rate=1 pedestal=72.45n
 
 * supplies and bias
@@ -31,19 +32,21 @@ cwvbn   vbn       0         12f
 cwvbw   vbw       0         12f
 
 * pedestal and ramp currents, 1 ns edges, and the capacitor pair
-iped1   vdda      c1        pwl(0 0 10n 0 11n {iref*(1-ramp1)} {10n+pedestal} {iref*(1-ramp1)}
-+                               {11n+pedestal} 0)
-iped2   vdda      c2        pwl(0 0 10n 0 11n {iref*ramp1} {10n+pedestal} {iref*ramp1}
-+                               {11n+pedestal} 0)
+iped1   vdda      c1        pwl(0 0 {99n-pedestal} 0 {100n-pedestal} {iref*(1-ramp1)} 99n {iref*(1-ramp1)}
++                               100n 0)
+iped2   vdda      c2        pwl(0 0 {99n-pedestal} 0 {100n-pedestal} {iref*ramp1} 99n {iref*ramp1}
++                               100n 0)
 iramp1  vdda      c1        pwl(0 0 100n 0 101n {iref*rate*ramp1})
 iramp2  vdda      c2        pwl(0 0 100n 0 101n {iref*rate*(1-ramp1)})
 .ic v(c1)={level} v(c2)={level}
 
 * DIR and EN from the logic through kit buffers on VDDA, 1 ns edges
 vdir    dir_drive 0         {dirset*vdd}
-ven     en_drive  0         pwl(0 0 99.5n 0 100.5n {vdd})
+ven     en_drive  0         pwl(0 0 27.05n 0 28.05n {vdd})
+varm    arm_drive 0         pwl(0 0 99.5n 0 100.5n {vdd})
 xbdir   dir dir_drive vdda 0 sg13g2_buf_1
 xben    en  en_drive  vdda 0 sg13g2_buf_1
+xbarm   arm arm_drive vdda 0 sg13g2_buf_1
 
 * comparator, latch one-shot and the input of the logic
 * steering gates held off through kit buffers on VDDA, resets open
@@ -57,7 +60,7 @@ xbgrf2  grf2 off_drive vdda 0 sg13g2_buf_1
 xbgrfg  grfg off_drive vdda 0 sg13g2_buf_1
 xbrst1  rst1 on_drive  vdda 0 sg13g2_buf_1
 xbrst2  rst2 on_drive  vdda 0 sg13g2_buf_1
-xcore   vdda vdda c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en en out vbn vcomp 0
+xcore   vdda vdda c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en arm out vbn vcomp 0
 +       imtick_core
 cwout   out       0         3f
 xlatch  out pulse vbw vdda 0 imtick_oneshot
@@ -130,7 +133,7 @@ repeat 5
       let const.false_trips = const.false_trips + 1
     end
     let delay_print = delay * 1e9
-    echo "case $&case: gap $&gap_print mV at EN, delay $&delay_print ns"
+    echo "case $&case: gap $&gap_print mV at ARM, delay $&delay_print ns"
   else
     let tripped = -1
     let trip = 0
@@ -142,7 +145,7 @@ repeat 5
     end
     let trip_print = trip * 1e3
     let const.trip_mv = trip_print
-    echo "case $&case: gap $&gap_print mV at EN, trip point $&trip_print mV"
+    echo "case $&case: gap $&gap_print mV at ARM, trip point $&trip_print mV"
   end
   let const.k = const.k + 1
 end

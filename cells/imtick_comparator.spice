@@ -36,17 +36,18 @@ XN4   arm_n      ARM        VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u
 XP6   arm_n      ARM        VDDA       VDDA       sg13_lv_pmos w=0.6u    l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
 
 * --------------------------------------------------------------------- preamp
-* 64 units. The wide cascode, in weak inversion, and the cascode line 0.2 V
-* below the bias diode share the 0.25 V that the tail keeps below VDDA at
-* 0.395 V common mode at ss_1v08_0c, and the mirror stays near its
-* saturation voltage at 5 mV at ff_1v32_70c, where the line is highest.
+* 64 units. The cascode in weak inversion and the cascode line 0.2 V below
+* the bias diode share the 0.25 V that the tail keeps below VDDA at 0.395 V
+* common mode at ss_1v08_0c. The cascode's short gate keeps the charge that
+* its switched gate puts on the cascode line small.
 XP12  top        bias       VDDA       VDDA       sg13_lv_pmos w=32u     l=0.5u   ng=4  as=8.48p    ad=6.08p    ps=50.12u   pd=33.52u
-XP13  tail       tail_gate  top        VDDA       sg13_lv_pmos w=32u     l=0.5u   ng=4  as=8.48p    ad=6.08p    ps=50.12u   pd=33.52u
+XP13  tail       tail_gate  top        VDDA       sg13_lv_pmos w=16u     l=0.25u  ng=2  as=5.44p    ad=3.04p    ps=33.36u   pd=16.76u
 * The sleep switch sits on the cascode gate, out of the current path. The
-* gate follows the cascode line while awake and sits on VDDA asleep, and
-* the clamp holds the tail on VSS.
-XN6   tail_gate  wake       cascode    VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP14  tail_gate  wake       VDDA       VDDA       sg13_lv_pmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+* gate follows the cascode line while awake and is pulled to VDDA asleep,
+* and the clamp holds the tail on VSS. The pull-up is weak, because it
+* overlaps the pass device for an inverter delay at each wake.
+XP39  tail_gate  sleep      cascode    VDDA       sg13_lv_pmos w=1u      l=0.13u  ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
+XP14  tail_gate  wake       VDDA       VDDA       sg13_lv_pmos w=0.3u    l=1u     ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 XN12  tail       sleep      VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 * Input pair in weak inversion with its wells on VDDA, so that the gate
 * charge far from balance follows the gate's own voltage and not the tail.
@@ -80,6 +81,10 @@ XN19  midp       midp       VSS        VSS        sg13_lv_nmos w=8u      l=2u   
 * cross-coupled at 0.6 of the diodes, for a gain of about 2
 XN20  midm       midp       VSS        VSS        sg13_lv_nmos w=4.8u    l=2u     ng=2  as=1.632p   ad=0.912p   ps=10.96u   pd=5.56u
 XN21  midp       midm       VSS        VSS        sg13_lv_nmos w=4.8u    l=2u     ng=2  as=1.632p   ad=0.912p   ps=10.96u   pd=5.56u
+* Cleared asleep. The cross-coupled pair otherwise keeps the last decision
+* through an event pulse and wakes the stage in the old direction.
+XN9   midm       sleep      VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+XN10  midp       sleep      VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 
 * --------------------------------------------------------------- buffer stage
 * 10 units, fast, on high-resistance poly loads whose small area adds little
@@ -111,8 +116,9 @@ XR5   sleep     late      VSS       rhigh w=0.5u l=64u
 XN8   VSS        late       VSS        VSS        sg13_lv_nmos w=4u      l=4u     ng=1  as=1.36p    ad=1.36p    ps=8.68u    pd=8.68u
 * detector at the diode density
 XN27  trip_n     latchp     VSS        VSS        sg13_lv_nmos w=0.3u    l=0.5u   ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-XP30  trip_n     bias       trip_feed  VDDA       sg13_lv_pmos w=0.5u    l=0.5u   ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
-XP31  trip_feed  sleep      VDDA       VDDA       sg13_lv_pmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+* The detector's unit holds trip_n high while the latch is low, asleep too,
+* so a latch armed at the wake never sees a stale trip.
+XP30  trip_n     bias       VDDA       VDDA       sg13_lv_pmos w=0.5u    l=0.5u   ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
 
 * ---------------------------------------------------------------------- state
 * set by trip_n, cleared while the latch is not armed
