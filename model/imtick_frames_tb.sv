@@ -13,7 +13,7 @@ module imtick_frames_tb;
     logic       CLK   = 1'b0;
     logic       RST_N = 1'b1;
     logic [4:0] TRIM  = 5'd16;
-    logic       GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, FIRE;
+    logic       GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, ARM, FIRE;
     logic [9:0] DOUT;
     logic       VALID, EVENT, PEDESTAL;
 
@@ -32,6 +32,7 @@ module imtick_frames_tb;
         .RST2     (RST2),
         .DIR      (DIR),
         .EN       (EN),
+        .ARM      (ARM),
         .FIRE     (FIRE),
         .DOUT     (DOUT),
         .VALID    (VALID),

@@ -19,6 +19,7 @@ module imtick_model (
     output logic       RST2,
     output logic       DIR,
     output logic       EN,
+    output logic       ARM,
     output logic       FIRE,
     output logic [9:0] DOUT,
     output logic       VALID,
@@ -52,6 +53,7 @@ module imtick_model (
         .RST2     (RST2),
         .DIR      (DIR),
         .EN       (EN),
+        .ARM      (ARM),
         .FIRE     (FIRE),
         .DOUT     (DOUT),
         .VALID    (VALID)
@@ -279,15 +281,15 @@ module imtick_model (
     // delay line is a queue because Verilator evaluates the right-hand side
     // of an intra-assignment delay when the delay ends, which let a clock
     // edge 1.6 ns after an event reach the core with the event.
-    logic [10:0] gates, gates_late;
-    logic [10:0] gates_pending [$];
+    logic [11:0] gates, gates_late;
+    logic [11:0] gates_pending [$];
     real         gates_due [$];
     event        gates_queued;
     logic        gin1_late, gin2_late, grf1_late, grf2_late, rst1_late, rst2_late;
-    logic        dir_late, en_late;
+    logic        dir_late, arm_late;
     wire         fire_late;
 
-    assign gates     = {GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, FIRE};
+    assign gates     = {GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, ARM, FIRE};
     assign fire_late = gates_late[0];
 
     initial gates_late = 'x;
@@ -435,8 +437,8 @@ module imtick_model (
 
         // Read once here rather than through continuous assignments, which
         // could lag the change that called this task.
-        {gin1_late, gin2_late, grf1_late, grf2_late, rst1_late, rst2_late, dir_late, en_late}
-            = {gates_late[10:9], gates_late[7:6], gates_late[4:1]};
+        {gin1_late, gin2_late, grf1_late, grf2_late, rst1_late, rst2_late, dir_late, arm_late}
+            = {gates_late[11:10], gates_late[8:7], gates_late[5:3], gates_late[1]};
 
         // Charge up to now
         for (int index = 0; index < 2; index++) charge[index] = charge_after(index, now - last_update);
@@ -463,12 +465,12 @@ module imtick_model (
         iin_on  = iin_now;
         iref_on = iref_now;
 
-        // Arming. The held input takes its step as the comparator wakes, so the
-        // crossing is solved against the level it holds at the crossing. An
-        // input that ramped in the last comparison and has not been reset
-        // since takes the rearm table.
+        // Arming by ARM. The held input takes its step as the latch is armed,
+        // so the crossing is solved against the level it holds at the
+        // crossing. An input that ramped in the last comparison and has not
+        // been reset since takes the rearm table.
         held = (dir_late === 1'b1) ? 1 : 0;
-        if (en_late === 1'b1 && !armed) begin
+        if (arm_late === 1'b1 && !armed) begin
             armed = 1'b1;
             if (!in_reset[held]) begin
                 held_level = charge[held] / capacitance(held);
@@ -476,7 +478,7 @@ module imtick_model (
             end
             ramped[held]     = 1'b0;
             ramped[1 - held] = !in_reset[1 - held];
-        end else if (en_late !== 1'b1) begin
+        end else if (arm_late !== 1'b1) begin
             armed = 1'b0;
             if (tripped) latch_generation++;
             tripped = 1'b0;
