@@ -43,6 +43,7 @@ module imtick_control (
 
     logic       stopped;
     logic       finish_token;
+    logic       rise_token;
 
     logic [5:0] next_edge;
     assign next_edge = (frame_edge == LAST_EDGE) ? 6'd0 : frame_edge + 6'd1;
@@ -132,10 +133,17 @@ module imtick_control (
     end
 
     // Kept out of the per-frame clear, because clearing it would hand the
-    // owner register a change that no event made.
+    // owner register a change that no event made. finish_token copies
+    // rise_token as EVENT falls, and the wake compares owner with rise_token,
+    // which stays still then.
+    always_ff @(posedge EVENT or negedge token_reset_n) begin
+        if (!token_reset_n) rise_token <= 1'b0;
+        else                rise_token <= rise_token ^ finishing;
+    end
+
     always_ff @(negedge EVENT or negedge token_reset_n) begin
         if (!token_reset_n) finish_token <= 1'b0;
-        else                finish_token <= finish_token ^ finishing;
+        else                finish_token <= rise_token;
     end
 
     // -------------------------------------------------------------------------
@@ -146,10 +154,17 @@ module imtick_control (
     // so VT begins when it differs from flip. The SIN pedestal leaves it.
     logic pedestal_mark;
     logic pedestal_sin;
+    logic pedestal_seen;
 
     always_ff @(negedge PEDESTAL or negedge domain_reset_n) begin
         if (!domain_reset_n)            pedestal_mark <= 1'b0;
         else if (fall_flip ^ fall_turn) pedestal_mark <= ~fall_flip;
+    end
+
+    // Wake for SREF, set by the SIN pedestal as the first of the frame
+    always_ff @(negedge PEDESTAL or negedge domain_reset_n) begin
+        if (!domain_reset_n) pedestal_seen <= 1'b0;
+        else                 pedestal_seen <= 1'b1;
     end
 
     always_ff @(negedge PEDESTAL or negedge token_reset_n) begin
@@ -380,15 +395,17 @@ module imtick_control (
     assign RST1  = ~live_phase | ended | pulse_both | (pulse_x & fall_turn);
     assign RST2  = ~live_phase | ended | pulse_both | (pulse_x & ~fall_turn);
 
-    // Comparator. The preamp wakes a pedestal ahead of the ramp that it
-    // watches, at the TV edge (owner has taken the finishing event) and at
-    // the end of the SIN pedestal, and the latch is armed at the ramp's start.
-    // C2 leaves reset at the SIN edge, so both capacitors leave reset while
-    // the preamp sleeps.
+    // Comparator. The preamp wakes at the end of the SIN pedestal and at the
+    // TV edge, and the latch is armed at the ramp's start. Each wake term is
+    // one register that moves at the wake alone (pedestal_seen, owner against
+    // rise_token). Two that move together, such as live_phase and sin_toggle
+    // at the SIN edge or ~EVENT and finish_token at the end of an X2 pulse,
+    // let EN open for a gate delay as a capacitor leaves reset. ARM is taken
+    // from EN, so the latch is never armed with the preamp asleep.
     assign armed = (rise_flip == rise_turn) | (pedestal_mark != rise_flip);
-    assign awake = live_phase & ~sin_pending & (armed | (owner == finish_token));
-    assign ARM   = ~EVENT & run_phase & ~stopped & ~rise_done & armed;
+    assign awake = pedestal_seen & (armed | (owner == rise_token));
     assign EN    = ~EVENT & ~stopped & ~rise_done & awake;
+    assign ARM   = EN & run_phase & armed;
     assign DIR   = rise_flip;
 
     // The SIN pulse, then one pulse per owner change. The last change of a
