@@ -7,24 +7,25 @@
 module imtick_control_reset_tb;
 
     localparam real PERIOD   = 1000.0;
-    localparam int  OUTPUTS  = 22;
+    localparam int  OUTPUTS  = 23;
     localparam int  FRAMES   = 3;
     localparam int  FRAME    = 37;
 
     // Every input and register is left unknown, as 4-state logic starts
     logic       CLK, RST_N, EVENT, PEDESTAL;
-    logic       GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, FIRE;
+    logic       GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, ARM, FIRE;
     logic [9:0] DOUT;
     logic       VALID;
 
     imtick_control dut (.*);
 
     logic [OUTPUTS-1:0] outputs;
-    assign outputs = {GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, FIRE, DOUT, VALID};
+    assign outputs = {GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, ARM, FIRE, DOUT,
+                      VALID};
 
     string names [OUTPUTS] = '{"GIN1", "GIN2", "GING", "GRF1", "GRF2", "GRFG", "RST1", "RST2",
-                               "DIR", "EN", "FIRE", "DOUT9", "DOUT8", "DOUT7", "DOUT6", "DOUT5",
-                               "DOUT4", "DOUT3", "DOUT2", "DOUT1", "DOUT0", "VALID"};
+                               "DIR", "EN", "ARM", "FIRE", "DOUT9", "DOUT8", "DOUT7", "DOUT6",
+                               "DOUT5", "DOUT4", "DOUT3", "DOUT2", "DOUT1", "DOUT0", "VALID"};
 
     // -------------------------------------------------------------------------
     // Unknown output record
@@ -61,13 +62,13 @@ module imtick_control_reset_tb;
     // Comparator and pedestal stand-ins
     // -------------------------------------------------------------------------
 
-    // Each armed state ends 300 ns after EN rises, so that frames run through
+    // Each armed state ends 300 ns after ARM rises, so that frames run through
     // every state once reset is released
     bit stimulus = 1'b0;
 
-    always @(posedge EN) if (stimulus) begin
+    always @(posedge ARM) if (stimulus) begin
         #300.0;
-        if (EN === 1'b1) begin
+        if (ARM === 1'b1) begin
             EVENT = 1'b1;
             #80.0 EVENT = 1'b0;
         end

@@ -20,7 +20,7 @@ module imtick_control_tb;
     // -------------------------------------------------------------------------
 
     logic       CLK = 1'b0, RST_N, EVENT = 1'b0, PEDESTAL = 1'b0;
-    logic       GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, FIRE;
+    logic       GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, ARM, FIRE;
     logic [9:0] DOUT;
     logic       VALID;
 
@@ -94,7 +94,7 @@ module imtick_control_tb;
 
     task automatic trip_after(int generation, real wait_ns);
         #(wait_ns);
-        if (generation == ramp_generation && EN === 1'b1 && !tripped) begin
+        if (generation == ramp_generation && ARM === 1'b1 && !tripped) begin
             tripped = 1'b1;
             fork
                 pulse_event(latch_generation);
@@ -103,7 +103,7 @@ module imtick_control_tb;
     endtask
 
     // The whole crossing delay sits before the latch output, so a latch that
-    // is reset within it gives no pulse.
+    // is disarmed within it gives no pulse.
     task automatic pulse_event(int generation);
         #(delay_ns);
         if (generation == latch_generation) begin
@@ -140,7 +140,7 @@ module imtick_control_tb;
         else slope2 = branch_current(GIN2, GRF2) / CAPACITANCE * 1.0e-6;
 
         ramp_generation = ramp_generation + 1;
-        if (EN !== 1'b1) begin
+        if (ARM !== 1'b1) begin
             if (tripped) latch_generation = latch_generation + 1;
             tripped = 1'b0;
         end else if (!tripped && state_index != stuck_state) begin
@@ -158,7 +158,7 @@ module imtick_control_tb;
         end
     endtask
 
-    always @(GIN1 or GIN2 or GRF1 or GRF2 or RST1 or RST2 or EN or DIR) update_ramps();
+    always @(GIN1 or GIN2 or GRF1 or GRF2 or RST1 or RST2 or ARM or DIR) update_ramps();
 
     always @(posedge FIRE) begin
         if (!pedestal_busy) begin
@@ -213,18 +213,14 @@ module imtick_control_tb;
     // -------------------------------------------------------------------------
 
     // Checked 1 ps after each change, once zero-delay updates have settled
-    always @(EVENT or EN or GIN1 or GIN2 or GING or GRF1 or GRF2 or GRFG or RST1 or RST2
+    always @(EVENT or EN or ARM or GIN1 or GIN2 or GING or GRF1 or GRF2 or GRFG or RST1 or RST2
              or DIR or FIRE or VALID or DOUT) begin
         #0.001;
         if (recording) begin
-            if ((^{GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, FIRE, DOUT,
+            if ((^{GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, ARM, FIRE, DOUT,
                    VALID}) === 1'bx) begin
                 protocol_errors = protocol_errors + 1;
                 $display("  unknown output at %0.3f ns", $realtime);
-            end
-            if (EVENT && EN) begin
-                protocol_errors = protocol_errors + 1;
-                $display("  EN high during EVENT at %0.3f ns", $realtime);
             end
             if ({1'b0, ~GIN1} + {1'b0, ~GIN2} + {1'b0, ~GING} != 2'd1
                 || {1'b0, ~GRF1} + {1'b0, ~GRF2} + {1'b0, ~GRFG} != 2'd1) begin
@@ -239,20 +235,25 @@ module imtick_control_tb;
         $display("  DIR moved while EN high at %0.3f ns", $realtime);
     end
 
+    // Wake, arming, release and DIR against the sequence
+    imtick_wake_checks #(.PERIOD(PERIOD), .TIE(TIE)) wake (
+        .CLK, .EVENT, .PEDESTAL, .RST1, .RST2, .DIR, .EN, .ARM, .frame_start, .recording
+    );
+
     // An output that moves twice in one time step has a hazard between
     // registers that change together
-    logic [10:0] analog_gates, previous_gates = '0;
-    real         change_time [11];
-    assign analog_gates = {GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, FIRE};
+    logic [11:0] analog_gates, previous_gates = '0;
+    real         change_time [12];
+    assign analog_gates = {GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, ARM, FIRE};
 
     initial foreach (change_time[i]) change_time[i] = -1.0;
 
     always @(analog_gates) begin
-        for (int i = 0; i < 11; i++) begin
+        for (int i = 0; i < 12; i++) begin
             if (analog_gates[i] !== previous_gates[i]) begin
                 if (recording && change_time[i] == $realtime) begin
                     protocol_errors = protocol_errors + 1;
-                    $display("  glitch on output %0d at %0.3f ns", 10 - i, $realtime);
+                    $display("  glitch on output %0d at %0.3f ns", 11 - i, $realtime);
                 end
                 change_time[i] = $realtime;
             end
@@ -395,6 +396,10 @@ module imtick_control_tb;
         if (protocol_errors != 0) begin
             pass   = 1'b0;
             detail = {detail, $sformatf(" protocol=%0d", protocol_errors)};
+        end
+        if (wake.errors != 0) begin
+            pass   = 1'b0;
+            detail = {detail, $sformatf(" wake=%0d%s", wake.errors, wake.notes)};
         end
 
         // Accuracy against 256 Iin/Iref

@@ -23,7 +23,7 @@ module imtick_logic_tb;
     logic       CLK   = 1'b0;
     logic       RST_N = 1'b1;
     logic [4:0] TRIM  = 5'd16;
-    logic       GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, FIRE;
+    logic       GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, ARM, FIRE;
     logic [9:0] DOUT;
     logic       VALID, EVENT, PEDESTAL;
 
@@ -78,14 +78,19 @@ module imtick_logic_tb;
     // Outputs are checked 1 ps after each change, once zero-delay updates
     // have settled
     always @(GIN1 or GIN2 or GING or GRF1 or GRF2 or GRFG or RST1 or RST2 or DIR or EN
-             or FIRE or DOUT or VALID) begin
+             or ARM or FIRE or DOUT or VALID) begin
         #0.001;
-        if (recording && (^{GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, FIRE, DOUT,
-                            VALID}) === 1'bx) begin
+        if (recording && (^{GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, ARM, FIRE,
+                            DOUT, VALID}) === 1'bx) begin
             frame_errors++;
             frame_notes = {frame_notes, $sformatf(" unknown@%0.1f", $realtime - frame_start)};
         end
     end
+
+    // Wake, arming, release and DIR against the sequence
+    imtick_wake_checks #(.PERIOD(PERIOD), .TIE(TIE)) wake (
+        .CLK, .EVENT, .PEDESTAL, .RST1, .RST2, .DIR, .EN, .ARM, .frame_start, .recording
+    );
 
     // -------------------------------------------------------------------------
     // Reconstruction from the observed edges
@@ -215,8 +220,8 @@ module imtick_logic_tb;
         real   ideal_error;
 
         reconstruct();
-        pass   = (frame_errors == 0);
-        detail = frame_notes;
+        pass   = (frame_errors == 0 && wake.errors == 0);
+        detail = {frame_notes, wake.notes};
 
         if (!expect_valid) begin
             if (valid_count != 0) begin
@@ -365,7 +370,8 @@ module imtick_logic_tb;
         wait (event_count == 6);
         #100.0 RST_N = 1'b0;
         #1.0;
-        if (!(RST1 === 1'b1 && RST2 === 1'b1 && EN === 1'b0 && FIRE === 1'b0 && VALID === 1'b0)) begin
+        if (!(RST1 === 1'b1 && RST2 === 1'b1 && EN === 1'b0 && ARM === 1'b0 && FIRE === 1'b0
+              && VALID === 1'b0)) begin
             frame_errors++;
             frame_notes = {frame_notes, " not_safe_in_reset"};
         end

@@ -11,7 +11,8 @@ import subprocess
 import sys
 
 ROOT      = pathlib.Path(__file__).resolve().parents[2]
-SOURCES   = ["rtl/imtick_control.sv", "model/imtick_model.sv", "rtl/tests/imtick_logic_tb.sv"]
+SOURCES   = ["rtl/imtick_control.sv", "model/imtick_model.sv", "rtl/tests/imtick_wake_checks.sv",
+             "rtl/tests/imtick_logic_tb.sv"]
 PARAMS    = "tests/cases/model_typical.params"
 PLACES    = ["SREF"] + [f"X2({k})" for k in range(8)]
 

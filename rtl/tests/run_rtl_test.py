@@ -10,7 +10,7 @@ import subprocess
 import sys
 
 ROOT    = pathlib.Path(__file__).resolve().parents[2]
-SOURCES = ["rtl/imtick_control.sv", "rtl/tests/imtick_control_tb.sv"]
+SOURCES = ["rtl/imtick_control.sv", "rtl/tests/imtick_wake_checks.sv", "rtl/tests/imtick_control_tb.sv"]
 
 
 def main():

@@ -19,6 +19,7 @@ module imtick_control (
     output logic       RST2,
     output logic       DIR,
     output logic       EN,
+    output logic       ARM,
     output logic       FIRE,
     output logic [9:0] DOUT,
     output logic       VALID
@@ -50,6 +51,7 @@ module imtick_control (
     assign RST1 = ~RST_N | (count == 6'd0);
     assign RST2 = ~RST_N | (count == 6'd0);
     assign EN   = RST_N & (count == 6'd4);
+    assign ARM  = EN;
     assign FIRE = RST_N & (count == 6'd2) & CLK;
     assign DIR  = direction;
 
