@@ -13,6 +13,8 @@ cosimulated control logic smoke run
 * 1.5 us, SIN starts at 2.5 us and SREF at 3.5 us. The events give n = 1 and
 * c0 = 0, then VT(1) never ends, so the third counted edge (9.5 us) ends the
 * conversion as out of range, the EXIT edge is 10.5 us and the code is 512.
+* The preamp wakes as the SIN pedestal ends (2.5905 us) and the latch is armed
+* at the SREF edge.
 vclk   clk_s   0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 vrst   rst_s   0 pwl(0 0 1.2u 0 1.201u {vdd})
 vevent event_s 0 pwl(0 0
@@ -36,19 +38,19 @@ cped   pedestal 0 5f
 
 * ------------------------------------------------------------ logic
 * d_cosim index 0 is the top bit of each vector: inputs are CLK RST_N EVENT
-* PEDESTAL, outputs GIN1 GIN2 GING GRF1 GRF2 GRFG RST1 RST2 DIR EN FIRE
+* PEDESTAL, outputs GIN1 GIN2 GING GRF1 GRF2 GRFG RST1 RST2 DIR EN ARM FIRE
 * DOUT9..DOUT0 VALID.
 ain  [clk rst_n event pedestal] [d_clk d_rst_n d_event d_pedestal] to_logic
 
 acontrol [d_clk d_rst_n d_event d_pedestal]
-+        [d_gin1 d_gin2 d_ging d_grf1 d_grf2 d_grfg d_rst1 d_rst2 d_dir d_en d_fire
++        [d_gin1 d_gin2 d_ging d_grf1 d_grf2 d_grfg d_rst1 d_rst2 d_dir d_en d_arm d_fire
 +         d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
 +         d_valid] control_logic
 
-aout [d_gin1 d_gin2 d_ging d_grf1 d_grf2 d_grfg d_rst1 d_rst2 d_dir d_en d_fire
+aout [d_gin1 d_gin2 d_ging d_grf1 d_grf2 d_grfg d_rst1 d_rst2 d_dir d_en d_arm d_fire
 +     d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
 +     d_valid]
-+    [gin1 gin2 ging grf1 grf2 grfg rst1 rst2 dir en fire
++    [gin1 gin2 ging grf1 grf2 grfg rst1 rst2 dir en arm fire
 +     dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid] to_pins
 
 .model to_logic      adc_bridge (in_low={0.4*vdd} in_high={0.6*vdd}
@@ -69,6 +71,7 @@ crst1 rst1 0 3f
 crst2 rst2 0 3f
 cdir  dir  0 3f
 cen   en   0 3f
+carm  arm  0 3f
 cfire fire 0 3f
 cval  valid 0 3f
 
@@ -84,10 +87,12 @@ cval  valid 0 3f
 .meas tran rst2_release  when v(rst2)={vdd/2}  fall=1
 .meas tran grf2_sref     when v(grf2)={vdd/2}  fall=1
 .meas tran en_sref       when v(en)={vdd/2}    rise=1
+.meas tran arm_sref      when v(arm)={vdd/2}   rise=1
 .meas tran dir_x2        when v(dir)={vdd/2}   rise=1
 .meas tran valid_rise    when v(valid)={vdd/2} rise=1
 .meas tran valid_fall    when v(valid)={vdd/2} fall=1
 .meas tran code find par('(512*v(dout9)+256*v(dout8)+128*v(dout7)+64*v(dout6)+32*v(dout5)+16*v(dout4)+8*v(dout3)+4*v(dout2)+2*v(dout1)+v(dout0))/vdd') when v(valid)={vdd/2} fall=1
 .meas tran code_wrong param='abs(code-512) > 0.5 ? 1 : 0'
+.meas tran sref_wake_wrong param='(en_sref < 2.5905u || en_sref > 2.6u || arm_sref < 3.5u || arm_sref > 3.505u) ? 1 : 0'
 
 .end
