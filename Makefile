@@ -12,7 +12,7 @@ export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all sim trim trim-test test unit-test psp-check signoff core-gds core-layout ramp datasheet clean
-.PHONY: tolerance sweep speed oneshot-tolerance corner-mismatch model-sweep
+.PHONY: tolerance sweep speed oneshot-tolerance corner-mismatch model-sweep wake-edge
 
 all: logic osdi
 
@@ -46,6 +46,11 @@ corner-mismatch: logic $(CORE_NETLIST)
 speed: logic $(CORE_NETLIST)
 	@$(NEEDS) $@ numpy
 	$(PYTHON) scripts/speed.py --jobs $(JOBS) --core $(CORE_NETLIST)
+
+# SREF events just before a clock edge at the extreme corners
+wake-edge: logic $(CORE_NETLIST)
+	@$(NEEDS) $@ numpy
+	$(PYTHON) scripts/wake_edge.py --jobs $(JOBS) --core $(CORE_NETLIST)
 
 oneshot-tolerance: osdi
 	@$(NEEDS) $@ numpy

@@ -20,16 +20,26 @@ Cause
 The preamp sleeps in every event pulse, so that X leaves reset asleep, and X2
 is armed as the VT pulse ends. EN and ARM therefore rise together at the
 start of X2 (ARM reached half the supply 40 ps before EN in the conversion).
-The comparator no longer holds its latch for a settling time after a wake,
-as its first cut did for about 35 ns, and its latch and preamp come up from
-sleep together, so the latch resolves the unsettled preamp and fires at
-once. SREF and VT are armed a pedestal or more after their wake and are not
-affected.
+That comparator held its latch only while ARM was low, and three things fired
+it at a wake. The detector's trip_n floated low while asleep, because its
+feed switch was off, so the state latch read a trip the moment ARM rose. The
+cross-coupled gain stage kept about 0.15 V of the last decision on one output
+through the pulse and woke in the old direction. The cascode gate, passed by
+an nMOS whose source sat on the cascode line near 0.5 V at ss_1v08_0c,
+reached the line only some 90 ns after the wake, so the preamp came up last
+(comparator bench, rearm case 7, schematic, ss_1v08_0c).
 
-Status
-------
-Open. The logic follows the specified sequence, and its testbenches check
-it. A fix needs one of three changes: the preamp stays awake through the VT
-pulse (X then leaves reset awake), the comparator holds its latch after each
-wake for its settling time, or X2 is armed later than the end of the VT
-pulse, which changes the sequence of the imtick architecture, section 3.
+Fix
+---
+The comparator itself holds the latch for about 35 ns at ss_1v08_0c after
+every wake: a second hold device on latchp is driven by the sleep line through
+a 64 um rhigh and a 4 um by 4 um gate, so it releases once the stages have
+settled, while SREF and VT, armed a pedestal after their wake, see no delay.
+The detector's unit now feeds trip_n at all times, which costs nothing while
+the latch is low. Two small nMOS clear the gain stage's outputs while asleep.
+The cascode gate is passed by a pMOS, whose drive is largest when the gate is
+far from the line, and pulled to VDDA by a weak pMOS. The comparator bench
+with EN and ARM rising together after an event pulse (cases 7 and 8) now
+trips at the crossing at every corner (35.6, 36.4 and 35.0 ns at ss_1v08_0c,
+ff_1v32_70c and tt_1v20_27c, schematic, 2026-12-21), and the sequence stays
+as the architecture states it.
