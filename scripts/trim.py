@@ -75,23 +75,27 @@ def bracketed(codes, candidates, target):
 
 
 def ahead(requests, jobs):
-    """An extra for production_trim. In the round that converts the
-    interpolated code, the jobs that it leaves free take requests(code), so
-    that a conversion at the code kept is often done when the trim ends."""
+    """An extra for production_trim. In the first round that converts a code
+    other than the two measured ones (the interpolated code, or a guess beside
+    them), the jobs that it leaves free take requests(code), so that a
+    conversion at the code kept is often done when the trim ends."""
     state = {"used": False}
 
     def extra(trims):
-        if state["used"] or LOW in trims or HIGH in trims or len(trims) >= jobs:
+        others = [trim for trim in trims if trim not in (LOW, HIGH)]
+        if state["used"] or not others or len(trims) >= jobs:
             return []
         state["used"] = True
-        return requests(trims[0])[:jobs - len(trims)]
+        return requests(others[0])[:jobs - len(trims)]
     return extra
 
 
-def production_trim(converter, extra=None):
+def production_trim(converter, extra=None, guess=None):
     """Runs at 1.2 V and 27 C, and leaves the converter there. extra, when given,
     takes the trim codes of each round and returns (converter, current, trim)
-    requests that run beside them; their results come back as the second item."""
+    requests that run beside them; their results come back as the second item.
+    A guess is converted in the first round beside the two measured codes, which
+    saves the check round whenever the interpolation lands on it."""
     converter.conditions(TRIM_VDD, TRIM_TEMP)
     target = ideal_code(TRIM_CURRENT)
     codes, conversions, early = {}, {}, []
@@ -106,7 +110,7 @@ def production_trim(converter, extra=None):
             codes[one.trim], conversions[one.trim] = one.code, one
         early.extend(done[len(trims):])
 
-    convert([LOW, HIGH])
+    convert([LOW, HIGH] + ([guess] if guess is not None and guess not in (LOW, HIGH) else []))
     estimate = interpolate(codes[LOW], codes[HIGH], target)
     step = code_step(codes[LOW], codes[HIGH], target)
     clamped = not 0 <= estimate <= 31

@@ -253,6 +253,21 @@ class ProductionTrim(unittest.TestCase):
         self.assertEqual([(one.current, one.trim, one.vdd) for one in early], [(250e-9, 16, 1.08)])
         self.assertEqual(fake.asked, [8, 24, 16])
 
+    def test_guess_joins_the_first_round(self):
+        fake, beside = FakeConverter(1.0), FakeConverter(1.0)
+        beside.conditions(1.08, 0.0)
+        extra = trim.ahead(lambda code: [(beside, 250e-9, code)], 4)
+        result, early = trim.production_trim(fake, extra, guess=16)
+        self.assertEqual((result.code, fake.asked), (16, [8, 24, 16]))
+        self.assertEqual([(one.current, one.trim) for one in early], [(250e-9, 16)])
+
+    def test_wrong_guess_costs_one_round(self):
+        fake = FakeConverter(1.05)
+        result = trim.production_trim(fake, guess=16)
+        self.assertEqual(fake.asked[:3], [8, 24, 16])
+        self.assertLessEqual(abs(result.code - 25), 1)
+        self.assertEqual(len(fake.asked), len(set(fake.asked)))
+
     def test_no_spare_job_no_conversion_ahead(self):
         fake, beside = FakeConverter(1.0), FakeConverter(1.0)
         beside.conditions(1.08, 0.0)
