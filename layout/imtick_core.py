@@ -436,31 +436,22 @@ DEVICES = {
     "XN1":  ("nmos", "1u", "2u", 1, "bias", "VBN", "VSS"),
     "XP1":  ("pmos", "0.5u", "0.5u", 1, "bias", "bias", "VDDA"),
     "XN2":  ("nmos", "1u", "8u", 1, "cascode", "VBN", "VSS"),
-    "XP2":  ("pmos", "0.5u", "8u", 1, "cascode", "cascode", "VDDA"),
+    "XP2":  ("pmos", "0.5u", "16u", 1, "cascode", "cascode", "VDDA"),
     "XP3.1": ("pmos", "10u", "10u", 2, "VDDA", "bias", "VDDA"),
     "XP3.2": ("pmos", "10u", "10u", 2, "VDDA", "bias", "VDDA"),
     "XP4":  ("pmos", "8u", "10u", 2, "VDDA", "cascode", "VDDA"),
-    "XP37": ("pmos", "8u", "0.5u", 2, "wake", "bias", "wake"),
-    "XP38": ("pmos", "1u", "0.13u", 2, "wake", "cascode", "wake"),
-    "XN3":  ("nmos", "0.3u", "0.13u", 1, "en_n", "EN", "VSS"),
-    "XP5":  ("pmos", "0.6u", "0.13u", 1, "en_n", "EN", "VDDA"),
-    "XN4":  ("nmos", "0.3u", "1u", 1, "wake", "en_n", "VSS"),
-    "XP6":  ("pmos", "0.3u", "1u", 1, "wake", "en_n", "VDDA"),
-    "XN5":  ("nmos", "0.3u", "1u", 1, "sleep", "wake", "VSS"),
-    "XP7":  ("pmos", "0.3u", "1u", 1, "sleep", "wake", "VDDA"),
-    "XP8":  ("pmos", "0.3u", "0.13u", 1, "delay", "EN", "VDDA"),
-    "XN6":  ("nmos", "0.3u", "0.13u", 1, "delay", "EN", "delay_sink"),
-    "XN7":  ("nmos", "3u", "2u", 1, "delay_sink", "VBN", "VSS"),
-    "XN8":  ("nmos", "4u", "1u", 1, "VSS", "delay", "VSS"),
-    "XN9":  ("nmos", "0.3u", "0.13u", 1, "arm", "en_n", "VSS"),
-    "XN10": ("nmos", "0.3u", "0.13u", 1, "arm", "delay", "VSS"),
-    "XP9":  ("pmos", "0.6u", "0.13u", 1, "arm", "delay", "arm_stack"),
-    "XP10": ("pmos", "0.6u", "0.13u", 1, "arm_stack", "en_n", "VDDA"),
-    "XN11": ("nmos", "0.3u", "0.13u", 1, "arm_n", "arm", "VSS"),
-    "XP11": ("pmos", "0.6u", "0.13u", 1, "arm_n", "arm", "VDDA"),
+    "XP37": ("pmos", "8u", "0.5u", 2, "EN", "bias", "EN"),
+    "XP38": ("pmos", "1u", "0.13u", 2, "sleep", "cascode", "sleep"),
+    "XN3":  ("nmos", "0.3u", "1u", 1, "sleep", "EN", "VSS"),
+    "XP5":  ("pmos", "0.3u", "1u", 1, "sleep", "EN", "VDDA"),
+    "XN5":  ("nmos", "0.3u", "0.13u", 1, "wake", "sleep", "VSS"),
+    "XP7":  ("pmos", "0.6u", "0.13u", 1, "wake", "sleep", "VDDA"),
+    "XN4":  ("nmos", "0.3u", "0.13u", 1, "arm_n", "ARM", "VSS"),
+    "XP6":  ("pmos", "0.6u", "0.13u", 1, "arm_n", "ARM", "VDDA"),
     "XP12": ("pmos", "32u", "0.5u", 4, "top", "bias", "VDDA"),
-    "XP13": ("pmos", "6u", "0.13u", 2, "feed", "cascode", "top"),
-    "XP14": ("pmos", "4u", "0.13u", 2, "tail", "sleep", "feed"),
+    "XP13": ("pmos", "32u", "0.5u", 4, "tail", "tail_gate", "top"),
+    "XN6":  ("nmos", "0.3u", "0.13u", 1, "tail_gate", "wake", "cascode"),
+    "XP14": ("pmos", "0.3u", "0.13u", 1, "tail_gate", "wake", "VDDA"),
     "XN12": ("nmos", "0.3u", "0.13u", 1, "tail", "sleep", "VSS"),
     "XN13": ("nmos", "0.5u", "0.13u", 1, "gainp", "dir_n", "outm"),
     "XN14": ("nmos", "0.5u", "0.13u", 1, "gainm", "dir_n", "outp"),
@@ -489,6 +480,8 @@ DEVICES = {
     "XN24": ("nmos", "0.4u", "0.5u", 1, "latchm", "latchp", "VSS"),
     "XN25": ("nmos", "0.4u", "0.5u", 1, "latchp", "latchm", "VSS"),
     "XN26": ("nmos", "0.3u", "0.13u", 1, "latchp", "arm_n", "VSS"),
+    "XN7":  ("nmos", "0.3u", "0.13u", 1, "latchp", "late", "VSS"),
+    "XN8":  ("nmos", "4u", "4u", 1, "VSS", "late", "VSS"),
     "XN27": ("nmos", "0.3u", "0.5u", 1, "trip_n", "latchp", "VSS"),
     "XP30": ("pmos", "0.5u", "0.5u", 1, "trip_n", "bias", "trip_feed"),
     "XP31": ("pmos", "0.3u", "0.13u", 1, "trip_feed", "sleep", "VDDA"),
@@ -496,9 +489,9 @@ DEVICES = {
     "XN29": ("nmos", "0.3u", "0.13u", 1, "stack1", "state_n", "VSS"),
     "XP32": ("pmos", "0.3u", "0.13u", 1, "state", "trip_n", "VDDA"),
     "XP33": ("pmos", "0.3u", "0.13u", 1, "state", "state_n", "VDDA"),
-    "XN30": ("nmos", "0.3u", "0.13u", 1, "state_n", "arm", "stack2"),
+    "XN30": ("nmos", "0.3u", "0.13u", 1, "state_n", "ARM", "stack2"),
     "XN31": ("nmos", "0.3u", "0.13u", 1, "stack2", "state", "VSS"),
-    "XP34": ("pmos", "0.3u", "0.13u", 1, "state_n", "arm", "VDDA"),
+    "XP34": ("pmos", "0.3u", "0.13u", 1, "state_n", "ARM", "VDDA"),
     "XP35": ("pmos", "0.3u", "0.13u", 1, "state_n", "state", "VDDA"),
     "XN32": ("nmos", "0.3u", "0.13u", 1, "OUT", "state_n", "VSS"),
     "XP36": ("pmos", "0.6u", "0.13u", 1, "OUT", "state_n", "VDDA"),
@@ -513,7 +506,7 @@ DEVICES = {
 FAST_WIDTH = 16.2
 ROWS = [
     ("latch", False, [("well", "latch_tail"), ("tap", "latch_tail"), "XP28", "XP29",
-                      ("well", None), ("tap", "VSS"), "XN22", "XN24", "XN25", "XN23", "XN26", "XN27", "XN28",
+                      ("well", None), ("tap", "VSS"), "XN22", "XN24", "XN25", "XN23", "XN26", "XN7", "XN27", "XN28",
                       ("well", "VDDA"), "XP30", "XP32", "XP31", "XP33", "XP34", "XP35", "XP36", ("tap", "VDDA"),
                       ("well", None), "XN29", "XN30", "XN31", "XN32", ("tap", "VSS")]),
     ("pairs", True, [("well", "fast_tail"), ("tap", "fast_tail"), "XP24", "XP25",
@@ -521,13 +514,13 @@ ROWS = [
                      ("well", "gain_tail"), ("tap", "gain_tail"), "XP20", "XP21"]),
     ("gain_n", False, [("space", FAST_WIDTH), ("tap", "VSS"), "XN13", "XN15", "XN16", "XN14", "XN18", "XN19",
                        "XN20", "XN21", ("tap", "VSS")]),
-    ("logic_n", False, [("space", FAST_WIDTH), ("tap", "VSS"), "XN17", "XN12", "XN3", "XN4", "XN5", "XN6",
-                        "XN9", "XN10", "XN11", ("tap", "VSS")]),
-    ("logic_p", False, [("space", FAST_WIDTH), ("well", "VDDA"), ("tap", "VDDA"), "XP17", "XP5", "XP6", "XP7",
-                        "XP8", "XP9", "XP10", "XP11", ("tap", "VDDA")]),
-    ("mirrors", False, [("well", "VDDA"), ("tap", "VDDA"), "XP14", "XP13", "XP12", "XP1", "XP2",
+    ("logic_n", False, [("space", FAST_WIDTH), ("tap", "VSS"), "XN17", "XN12", "XN3", "XN5", "XN6", "XN4",
+                        ("tap", "VSS")]),
+    ("logic_p", False, [("space", FAST_WIDTH), ("well", "VDDA"), ("tap", "VDDA"), "XP17", "XP5", "XP7", "XP14",
+                        "XP6", ("tap", "VDDA")]),
+    ("mirrors", False, [("well", "VDDA"), ("tap", "VDDA"), "XP13", "XP12", "XP1", "XP2",
                         "XP37", "XP38", ("tap", "VDDA"), "XP4", ("tap", "VDDA")]),
-    ("bias_n", False, [("tap", "VSS"), "XN1", "XN2", "XN7", "XN8", ("tap", "VSS")]),
+    ("bias_n", False, [("tap", "VSS"), "XN1", "XN2", "XN8", ("tap", "VSS")]),
     ("caps", False, [("well", "VDDA"), ("tap", "VDDA"), "XP3.1", ("tap", "VDDA"), "XP3.2",
                      ("tap", "VDDA")]),
 ]
@@ -544,32 +537,28 @@ TRACKS = {
     "latch.sd": [["latchm", "trip_n"], ["VSS"], ["latchp"], [], ["VDDA"], ["latch_tail", "stack1"],
                  ["trip_feed", "state_n"], ["state", "stack2"], ["OUT"]],
     "latch.gate": [["fastp", "latchm", "trip_n"], ["sleep"], ["fastm", "latchp", "state"], [], ["bias"],
-                   ["arm"], ["arm_n"], ["state_n"]],
-    "logic_n.sd": [["tail", "en_n", "wake", "sleep", "delay", "arm_n"], ["VSS"], ["delay_sink", "arm"],
-                   ["dir_n"]],
-    "logic_n.gate": [["DIR"], ["sleep", "delay"], ["EN"], ["en_n"], ["wake", "arm"]],
-    "logic_p.sd": [["VDDA"], ["dir_n", "en_n", "wake", "sleep", "delay", "arm_n"], ["arm_stack"], ["arm"]],
-    "logic_p.gate": [["DIR", "EN", "delay", "arm"], ["en_n"], ["wake"]],
-    "mirrors.sd": [["tail", "top", "bias", "cascode", "wake"], ["VDDA"], ["feed"]],
-    "mirrors.gate": [["sleep"], ["cascode"], ["bias"]],
-    "bias_n.sd": [["VSS"], ["bias", "cascode", "delay_sink"]],
-    "bias_n.gate": [["VBN"], ["delay"]],
+                   ["ARM"], ["arm_n"], ["late"], ["state_n"]],
+    "logic_n.sd": [["tail"], ["VSS"], ["dir_n"], ["sleep"], ["wake"], ["tail_gate"], ["cascode"], ["arm_n"]],
+    "logic_n.gate": [["DIR"], ["sleep"], ["EN"], ["wake"], ["ARM"]],
+    "logic_p.sd": [["VDDA"], ["dir_n"], ["sleep"], ["wake"], ["tail_gate"], ["arm_n"]],
+    "logic_p.gate": [["DIR"], ["EN"], ["sleep"], ["wake"], ["ARM"]],
+    "mirrors.sd": [["top", "bias", "cascode"], ["VDDA"], ["tail"], ["EN"], ["sleep"]],
+    "mirrors.gate": [["tail_gate"], ["cascode"], ["bias"]],
+    "bias_n.sd": [["VSS"], ["bias", "cascode"]],
+    "bias_n.gate": [["VBN"], ["late"]],
     "caps.sd": [["VDDA"]],
-    "caps.gate": [["bias"]],
+    "caps.gate": [["bias"], ["sleep"], ["late"]],
     "pair": [["VDDA"]],
 }
 
-# Metal3 riser of each net that lands in more than one channel; the supply
-# columns are on Metal4
-RISERS = {
-    "tail": (212.8, "Metal3"), "VSS": (213.8, "Metal4"), "VDDA": (215.0, "Metal4"),
-    "DIR": (235.605, "Metal3"), "EN": (239.265, "Metal3"), "arm": (247.1, "Metal3"), "arm_n": (246.465, "Metal3"),
-    "bias": (229.53, "Metal3"), "cascode": (230.53, "Metal3"), "delay": (245.13, "Metal3"), "delay_sink": (233.99, "Metal3"),
-    "dir_n": (236.205, "Metal3"), "en_n": (238.62, "Metal3"), "fastm": (221.8, "Metal3"), "fastp": (219.65, "Metal3"),
-    "gainm": (240.23, "Metal3"), "gainp": (237.01, "Metal3"), "latch_tail": (223.05, "Metal3"), "latchm": (225.96, "Metal3"),
-    "latchp": (227.93, "Metal3"), "midm": (243.68, "Metal3"), "midp": (249.54, "Metal3"), "sleep": (242.21, "Metal3"),
-    "state": (245.16, "Metal3"), "state_n": (247.715, "Metal3"), "trip_n": (237.3, "Metal3"), "wake": (241.07, "Metal3"),
-}
+# Fixed columns west of the rows: the tail riser on Metal3 and the supply
+# columns on Metal4. Every other net that lands in more than one channel
+# gets a Metal3 riser placed by place_risers().
+RISERS = {"tail": (212.8, "Metal3"), "VSS": (213.8, "Metal4"), "VDDA": (215.0, "Metal4")}
+
+# Risers of these nets keep two pitches from those of every other net, as
+# the switched nets would otherwise kick one side of a pair alone.
+QUIET = {"bias", "cascode", "fastm", "fastp", "gainm", "gainp", "latch_tail", "latchm", "latchp", "midm", "midp"}
 
 CHANNELS = {}    # channel: first track, step outwards
 PINS = {}        # channel: net: landing points
@@ -675,32 +664,56 @@ def tracks(cell):
                 box(cell, "Metal2", x1, y - 0.15, x2, y + 0.15)
 
 
-def risers(cell):
-    """One riser for every net in several channels, with a via to each track."""
-    columns = []
-    for net in sorted({net for nets in PINS.values() for net in nets}):
-        channels = [channel for channel, nets in PINS.items() if net in nets]
-        if len(channels) < 2 and net not in RISERS:
-            continue
-        if net not in RISERS:
+def riser_span(net):
+    channels = [channel for channel, nets in PINS.items() if net in nets]
+    ys = [y for y in (channel_y(channel, net) for channel in channels) if y is not None]
+    return (min(ys), max(ys)) if ys else None
+
+
+def place_risers():
+    """A column for every net in several channels, at one of its own landings.
+
+    The landing that stretches the net's tracks least is taken, or a track
+    pitch to either side of one, where no other riser comes within a pitch
+    (two between a quiet net and another)."""
+    placed = [(x, *riser_span(net), net) for net, (x, _) in RISERS.items() if riser_span(net)]
+    wanted = [net for net in sorted({net for nets in PINS.values() for net in nets})
+              if net not in RISERS and sum(net in nets for nets in PINS.values()) > 1]
+    for net in sorted(wanted, key=lambda net: -(riser_span(net)[1] - riser_span(net)[0])):
+        y1, y2 = riser_span(net)
+        landings = [nets[net] for nets in PINS.values() if net in nets]
+
+        def stretch(x):
+            return sum(max(min(xs) - x, x - max(xs), 0.0) for xs in landings)
+
+        spots = sorted({round(x + step * TRACK, 3) for xs in landings for x in xs for step in (0, -1, 1, -2, 2)},
+                       key=lambda x: (round(stretch(x), 3), x))
+
+        def clear(x, other):
+            pitches = 1 if (net in QUIET) == (other[3] in QUIET) else 2
+            return abs(x - other[0]) > pitches * TRACK - 0.001 or y1 > other[2] + 0.5 or other[1] > y2 + 0.5
+
+        free = [x for x in spots if all(clear(x, other) for other in placed)]
+        if not free:
             MISSING.append(("riser", net))
             continue
-        x, metal = RISERS[net]
+        RISERS[net] = (free[0], "Metal3")
+        placed.append((free[0], y1, y2, net))
+
+
+def risers(cell):
+    """One riser for every net in several channels, with a via to each track."""
+    for net, (x, metal) in RISERS.items():
+        channels = [channel for channel, nets in PINS.items() if net in nets]
         ys = [y for y in (channel_y(channel, net) for channel in channels) if y is not None]
         if not ys:
             continue
-        y1, y2 = min(ys), max(ys)
-        columns.append((x, y1, y2, net))
         width = 0.3 if metal == "Metal3" else 0.8
-        box(cell, metal, x - width / 2, y1 - 0.15, x + width / 2, y2 + 0.15)
+        box(cell, metal, x - width / 2, min(ys) - 0.15, x + width / 2, max(ys) + 0.15)
         for y in ys:
             via(cell, "Metal2", metal, x, y)
             if metal == "Metal4":
                 patch(cell, "Metal3", x, y)
-    for index, (x, y1, y2, net) in enumerate(columns):
-        for other in columns[index + 1:]:
-            if abs(x - other[0]) < 0.599 and y1 < other[2] + 0.5 and other[1] < y2 + 0.5:
-                raise AssertionError(f"risers of {net} and {other[3]} collide")
 
 
 def input_pair(cell, cx, cy):
@@ -822,12 +835,31 @@ def load_pair(cell, kind, length, segments, x0, y0, channel, nets, ends="T"):
     return x0 + (len(order) - 1) * pitch + 0.7
 
 
+def series(cell, kind, length, segments, x0, y0, channel, nets):
+    """One resistor of an even number of segments, both ends on the channel above."""
+    master = device(kind, w="0.5u", l=f"{length}u", b=0)
+    pitch = 1.6
+    heads = (y0 - 0.28, y0 + length + 0.28)
+    centres = [x0 + index * pitch + 0.25 for index in range(segments)]
+    for x in centres:
+        place(cell, master, x - 0.25, y0)
+    for index, (x1, x2) in enumerate(zip(centres, centres[1:])):
+        y = heads[index % 2]
+        box(cell, "Metal1", x1, y - 0.15, x2, y + 0.15)
+    land(cell, channel, nets[0], centres[0], heads[1])
+    land(cell, channel, nets[1], centres[-1], heads[1])
+    return heads[0]
+
+
 PAIR_CENTRE = (181.0, 24.0)   # on the line midway between the C1 and C2 buses
 ENTRY_OFFSET = 2.65           # C1 enters this far left of the centre, C2 as far right
-LOADS = (196.0, -9.4)         # first dummy of XR1 and XR2, under the output channel
+LOADS = 196.0                 # first dummy of XR1 and XR2, under the output channel
+LOAD_SEGMENT = 22.0           # four segments of each of XR1 and XR2
+DELAY_SEGMENT = 8.0           # eight segments of XR5
 ROW_LEFT = 217.2
 ROW_GAP = 1.2
-PORTS = {"VBN": "bias_n.gate", "EN": "logic_n.gate", "DIR": "logic_n.gate", "OUT": "latch.sd"}
+PORTS = {"VBN": "bias_n.gate", "EN": "logic_n.gate", "DIR": "logic_n.gate", "ARM": "logic_n.gate",
+         "OUT": "latch.sd"}
 
 
 def channel_depth(channel):
@@ -874,16 +906,23 @@ def comparator_block():
     reach("pair", "VDDA", exits["VDDA"])
 
     # XR1 and XR2 under the output channel west of the rows, XR3 and XR4
-    # under it at the start of the gain_n row
-    load_pair(cell, "rppd", 32.5, 4, *LOADS, "gain_n.sd", ("outp", "outm"))
+    # under it at the start of the gain_n row, XR5 under the caps row. The
+    # heads of XR1 and XR2 sit 0.62 um below the pair's VDDA track, so the
+    # Metal2 join over them keeps its spacing to that track.
     heads = CHANNELS["gain_n.sd"][0] - 1.0
+    loads = cy - 0.62 - 0.28 - LOAD_SEGMENT
+    load_pair(cell, "rppd", LOAD_SEGMENT, 4, LOADS, loads, "gain_n.sd", ("outp", "outm"))
     load_pair(cell, "rhigh", 13.75, 4, ROW_LEFT + 0.2, heads - 0.28 - 13.75, "gain_n.sd", ("fastp", "fastm"))
+    heads = CHANNELS["caps.gate"][0] - channel_depth("caps.gate") - 1.0
+    low = series(cell, "rhigh", DELAY_SEGMENT, 8, ROW_LEFT + 0.5, heads - 0.28 - DELAY_SEGMENT, "caps.gate",
+                 ("sleep", "late"))
+    floor = min(floor, low - 1.0)
     top = roof + 0.15
 
     # substrate rings on VSS round the rows and round XR1 and XR2, tied where
     # the VSS tracks cross them
     rows_ring = (ROW_LEFT - 1.3, floor - 1.2, east + 1.3, top + 1.2)
-    loads_ring = (LOADS[0] - 1.4, LOADS[1] - 1.8, LOADS[0] + 16.1, cy + 3.9)
+    loads_ring = (LOADS - 1.4, loads - 1.8, LOADS + 16.1, cy + 3.9)
     for x1, y1, x2, y2 in (rows_ring, loads_ring):
         ring(cell, "ptap1", x1, y1, x2, y2, 0.5)
     for channel, nets in PINS.items():
@@ -900,6 +939,7 @@ def comparator_block():
     for net, channel in PORTS.items():
         reach(channel, net, east)
 
+    place_risers()
     tracks(cell)
     risers(cell)
     if MISSING:
