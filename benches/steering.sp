@@ -61,13 +61,16 @@ xbrst2 rst2 rst2_l vdda 0 sg13g2_buf_1
 * ---------------------------------------------------------------------- circuit
 xbias  iref vbp vcp vbn vcg vbw vdda 0 imtick_bias
 xref   vbp vcp trim4 trim3 trim2 trim1 trim0 irefo vdda 0 imtick_reference
-xcore  iin irefo c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en en out vbn vdda 0 imtick_core
+xcore  iin irefo c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en arm out vbn vdda 0 imtick_core
 
-* The comparator sleeps until 10.8 us and is then armed, as in SREF, VT and
-* X2, where a held capacitor sits above the ramping one.
-ven_l  en_l 0 dc 0 pwl(0 0 10.8u 0 10.801u {vdd})
-xbdir  dir lo   vdda 0 sg13g2_buf_1
-xben   en  en_l vdda 0 sg13g2_buf_1
+* The comparator sleeps until 9.6 us, between the windows of q_grf2_on and
+* q_grf2_off, with C2 ramping below the held C1 as in VT. The latch is armed
+* a pedestal later, as the logic arms it at the start of a ramp.
+ven_l  en_l  0 dc 0 pwl(0 0 9.6u 0 9.601u {vdd})
+varm_l arm_l 0 dc 0 pwl(0 0 9.672u 0 9.673u {vdd})
+xbdir  dir lo    vdda 0 sg13g2_buf_1
+xben   en  en_l  vdda 0 sg13g2_buf_1
+xbarm  arm arm_l vdda 0 sg13g2_buf_1
 cout   out 0 3f
 
 * unit test current into the Iin steering source, zero outside the AC run
@@ -254,6 +257,40 @@ meas tran v_q_grf2_off_c find v(c2) at=$&tq
 let q_grf2_off_fc = 1e15*cap2*(v_q_grf2_off_c - (v_q_grf2_off_b*600 - v_q_grf2_off_a*200)/400)
 print q_rst1_off_fc q_rst2_off_fc q_gin1_on_fc q_gin1_off_fc q_gin2_on_fc q_gin2_off_fc
 print q_grf1_on_fc q_grf1_off_fc q_grf2_on_fc q_grf2_off_fc
+
+* Wake step of each capacitor, C2 ramps extrapolated over the wake as for
+* the injections. It is the comparator's and no injection, so it has its own
+* figures, with the gap C2 - C1 at the wake beside them.
+let t_en_on = -1
+meas tran t_en_on when v(en)=$&half rise=1
+if t_en_on < 0
+  let t_en_on = 9.6u
+  let wake_missing = 1
+else
+  let wake_missing = 0
+end
+let tq = t_en_on - 350n
+meas tran v_wake1_a find v(c1) at=$&tq
+meas tran v_wake2_a find v(c2) at=$&tq
+let tq = t_en_on - 50n
+meas tran v_wake1_b find v(c1) at=$&tq
+meas tran v_wake2_b find v(c2) at=$&tq
+let tq = t_en_on + 250n
+meas tran v_wake1_c find v(c1) at=$&tq
+meas tran v_wake2_c find v(c2) at=$&tq
+let wake_c1_mv = 1e3*(v_wake1_c - 2*v_wake1_b + v_wake1_a)
+let wake_c2_mv = 1e3*(v_wake2_c - 2*v_wake2_b + v_wake2_a)
+let wake_c1_fc = 1e12*cap1*wake_c1_mv
+let wake_c2_fc = 1e12*cap2*wake_c2_mv
+let wake_gap_mv = 1e3*(v_wake2_b - v_wake1_b)
+if wake_missing > 0
+  echo "the EN edge was not found"
+  let wake_c1_mv = 999
+  let wake_c2_mv = 999
+  let wake_c1_fc = 999
+  let wake_c2_fc = 999
+end
+print wake_c1_mv wake_c2_mv wake_c1_fc wake_c2_fc wake_gap_mv
 
 * IIN at the SIN edges, peak within 200 ns and the value 200 ns later
 let iin_uv = 1e6*(v(iin) - v(iin)[0])
