@@ -182,10 +182,12 @@ repeat 2
     alterparam tcharge = $&const.tcharge
     alterparam tramp = $&const.tramp
 
-    * The replay starts 2 ns after the pulse that the previous level
-    * predicts. A first run of VT alone gives the pulse's times at the first
-    * level, and wherever the prediction missed the pulse or came more than
-    * 5 ns late.
+    * The replay must follow the pulse, as the logic does, because ARM falling
+    * before the decision cuts it. At ff_1v32_70c two runs with the same times
+    * decided 2 ns apart, so the replay starts 4 ns after the pulse that the
+    * previous level predicts, or 5 ns after the pulse of a first run of VT
+    * alone. That run is made at the first level and wherever the prediction
+    * came less than 0.5 ns or more than 8 ns after the pulse.
     let const.first = const.k eq 0
     let const.done = 0
     repeat 2
@@ -205,11 +207,11 @@ repeat 2
             let rise = const.stop
             let fall = const.stop + 90e-9
           end
-          let const.on = rise
-          let const.off = fall
+          let const.on = rise + 5e-9
+          let const.off = fall + 5e-9
         else
-          let const.on = const.tramp + const.tcharge + const.lead + 2e-9
-          let const.off = const.on + const.width
+          let const.on = const.tramp + const.tcharge + const.lead + 4e-9
+          let const.off = const.on + const.width + 1e-9
         end
 
         * VT with X2 replayed
@@ -225,7 +227,7 @@ repeat 2
         meas tran rise when v(pulse)=$&const.half rise=1 from=$&const.tramp
         meas tran fall when v(pulse)=$&const.half fall=1 from=$&rise
         let late = const.on - rise
-        if const.first < 0.5 and (rise < 0 or fall < 0 or late < 0 or late > 5e-9)
+        if const.first < 0.5 and (rise < 0 or fall < 0 or late < 0.5e-9 or late > 8e-9)
           let const.first = 1
         else
           let const.done = 1
@@ -251,7 +253,7 @@ repeat 2
       let cross = const.tramp
       let const.crossed_at_arm = const.crossed_at_arm + 1
     end
-    if cross < 0 or rise < 0 or fall < 0
+    if cross < 0 or rise < 0 or fall < 0 or rise > const.on or fall > const.off
       let const.missing = const.missing + 1
       let cross = const.tramp
     end
