@@ -14,12 +14,14 @@ XP2   cascode    cascode    VDDA       VDDA       sg13_lv_pmos w=0.5u    l=16u  
 * The mirror outputs switch off while asleep, and each wake pulls charge from
 * the bias gates as they go from triode to saturation, which the gate
 * capacitors turn into a few millivolts that recover over microseconds. The
-* dummies, with source and drain on the wake line, take the opposite charge
-* with about a fifth of the switched gate area, because their overlap sees
-* the whole wake swing.
+* dummies, with source and drain on EN and on the sleep line, take the
+* opposite charge with about a quarter of the switched gate area, because
+* their overlap sees the whole wake swing. XP37 at 12u held the bias line
+* within 0.2 mV of its settled value from 90 ns after a wake at ss_1v08_0c
+* (extracted core), where 8u left a 1.7 mV dip for a microsecond.
 XP3   VDDA       bias       VDDA       VDDA       sg13_lv_pmos w=20u     l=10u    ng=4  as=5.3p     ad=3.8p     ps=32.12u   pd=21.52u
 XP4   VDDA       cascode    VDDA       VDDA       sg13_lv_pmos w=8u      l=10u    ng=2  as=2.72p    ad=1.52p    ps=17.36u   pd=8.76u
-XP37  EN         bias       EN         VDDA       sg13_lv_pmos w=8u      l=0.5u   ng=2  as=2.72p    ad=1.52p    ps=17.36u   pd=8.76u
+XP37  EN         bias       EN         VDDA       sg13_lv_pmos w=12u     l=0.5u   ng=2  as=4.08p    ad=2.28p    ps=25.36u   pd=12.76u
 XP38  sleep      cascode    sleep      VDDA       sg13_lv_pmos w=1u      l=0.13u  ng=2  as=0.34p    ad=0.19p    ps=3.36u    pd=1.76u
 
 * -------------------------------------------------------------- sleep and arm
@@ -114,11 +116,13 @@ XN26  latchp     arm_n      VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u
 XN7   latchp     late       VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u  ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 XR5   sleep     late      VSS       rhigh w=0.5u l=64u
 XN8   VSS        late       VSS        VSS        sg13_lv_nmos w=4u      l=4u     ng=1  as=1.36p    ad=1.36p    ps=8.68u    pd=8.68u
-* detector at the diode density
-XN27  trip_n     latchp     VSS        VSS        sg13_lv_nmos w=0.3u    l=0.5u   ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-* The detector's unit holds trip_n high while the latch is low, asleep too,
-* so a latch armed at the wake never sees a stale trip.
-XP30  trip_n     bias       VDDA       VDDA       sg13_lv_pmos w=0.5u    l=0.5u   ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
+* detector at twice the diode density, against the unit that holds trip_n
+XN27  trip_n     latchp     VSS        VSS        sg13_lv_nmos w=0.6u    l=0.5u   ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
+* Two units hold trip_n high while the latch is low, asleep too, so a latch
+* armed at a wake never sees a stale trip. One unit took about 50 ns to lift
+* trip_n after a trip at ss_1v08_0c, close to the latch pulse, and an X2
+* armed at the pulse's end then fired at once.
+XP30  trip_n     bias       VDDA       VDDA       sg13_lv_pmos w=1u      l=0.5u   ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 
 * ---------------------------------------------------------------------- state
 * set by trip_n, cleared while the latch is not armed

@@ -13,7 +13,18 @@ ideal 512 (2026-12-21). SREF and every VT ended at their crossings, but every
 X2 event rose 2.3 ns after the VT pulse had ended, before the X2 ramp had
 moved. The comparator bench at tt_1v20_27c on the schematic, which drives EN
 and ARM from one source, counted 8 false trips in 8 cases, each about 1 ns
-after arming (false_trips = 8, first = 20.9 ns against arming at 20 ns).
+after arming (false_trips = 8, first = 20.9 ns against arming at 20 ns). The
+bow bench, which replays the end of the VT pulse, fired about 0.7 ns after
+the start of every X2 ramp at every held level (16 false trips at each
+corner, schematic). On the first drawing of the third cut the comparator
+bench's rearm cases 7 and 8 fired before their crossing at every corner
+(extracted core).
+
+A fault of the bow bench showed on the way: an X2 that ends at once gives an
+error that grows in step with the charge time, which the end-point line of
+the bow takes out (0.16 LSB at tt_1v20_27c with all 16 X2 ramps ending at
+once). The bench therefore counts each pulse before its crossing as a false
+trip and prints 99 for its bow figures whenever one occurs.
 
 Cause
 -----

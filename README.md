@@ -18,7 +18,7 @@ The conversion is time-domain and algorithmic. In a dual-slope phase C1 integrat
                        |   C1, C2 or VSS, resets]            | |
                        |  [imtick_capacitors: C1, C2 1.5 pF] | |
                        |  [imtick_comparator: INP = C2,      | |
-                       |   INM = C1, DIR, EN]                | |
+                       |   INM = C1, DIR, EN, ARM]           | |
                        +------------------+------------------+ |
                                           | COMPOUT            |
                           [imtick_oneshot] latch     [imtick_oneshot] pedestal
@@ -27,7 +27,7 @@ The conversion is time-domain and algorithmic. In a dual-slope phase C1 integrat
                                   ^ CLK, RST_N
 ```
 
-Every crossing from the logic to the analog blocks goes through a kit buffer cell (sg13g2_buf_1) on VDDA, on transistors. The pins and one-shot pulses into the logic carry the logic's input load, the A pin of the input buffer that the flow places on each port (2.3 fF), and the logic reads them through XSPICE bridges at half the supply. The drawn core imtick_core holds the steering network, the capacitor pair and the comparator with their wiring. It is drawn by layout/imtick_core.py from the kit's PCells (plan view in doc/imtick_core.png, 27,855 um2), and sign-off simulates Magic's extraction of its layout, with capacitance only, after scripts/merge_extracted.py has written each set of parallel fingers as one device with their count as m and removed the shorted dummies.
+Every crossing from the logic to the analog blocks goes through a kit buffer cell (sg13g2_buf_1) on VDDA, on transistors. The pins and one-shot pulses into the logic carry the logic's input load, the A pin of the input buffer that the flow places on each port (2.3 fF), and the logic reads them through XSPICE bridges at half the supply. The drawn core imtick_core holds the steering network, the capacitor pair and the comparator with their wiring. It is drawn by layout/imtick_core.py from the kit's PCells (plan view in doc/imtick_core.png, 33,332 um2), and sign-off simulates Magic's extraction of its layout, with capacitance only, after scripts/merge_extracted.py has written each set of parallel fingers as one device with their count as m and removed the shorted dummies.
 
 ## 2. Results
 
