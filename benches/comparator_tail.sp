@@ -46,7 +46,7 @@ xcore   vdda vdda c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en arm o
 
 * load replica at 2 uA
 irep    0         rep       2u
-xrep    rep       0         0         rppd w=0.5u l=88u
+xrep    rep       0         0         rppd w=0.5u l=110u
 
 * ================================================================== analysis
 .control

@@ -55,10 +55,10 @@ XN12  tail       sleep      VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u
 * charge far from balance follows the gate's own voltage and not the tail.
 XP15  outp       INP        tail       VDDA       sg13_lv_pmos w=96u     l=0.75u  ng=8  as=21.84p   ad=18.24p   ps=123.64u  pd=99.04u
 XP16  outm       INM        tail       VDDA       sg13_lv_pmos w=96u     l=0.75u  ng=8  as=21.84p   ad=18.24p   ps=123.64u  pd=99.04u
-* Poly loads match far better than nMOS loads. The 0.2 V across them leaves
-* the pair about 0.15 V at 5 mV common mode at ff_1v32_70c.
-XR1   outp      VSS       VSS       rppd w=0.5u l=88u
-XR2   outm      VSS       VSS       rppd w=0.5u l=88u
+* Poly loads match far better than nMOS loads. The 0.27 V across them leaves
+* the pair about 0.19 V at 5 mV common mode at ff_1v32_70c.
+XR1   outp      VSS       VSS       rppd w=0.5u l=110u
+XR2   outm      VSS       VSS       rppd w=0.5u l=110u
 
 * ------------------------------------------------------------- direction swap
 * The swap sits after the preamp, so a preamp left saturated by the last
@@ -71,10 +71,14 @@ XN17  dir_n      DIR        VSS        VSS        sg13_lv_nmos w=0.3u    l=0.13u
 XP17  dir_n      DIR        VDDA       VDDA       sg13_lv_pmos w=0.6u    l=0.13u  ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
 
 * ----------------------------------------------------------------- gain stage
-* 12 units. Its diode loads in weak inversion set the pole that limits the
+* 20 units. Its diode loads in weak inversion set the pole that limits the
 * noise bandwidth. The pole moves out at low temperature, where the delay
-* binds, and in at 70 C, where the noise does.
-XP18  gain_top   bias       VDDA       VDDA       sg13_lv_pmos w=6u      l=0.5u   ng=2  as=2.04p    ad=1.14p    ps=13.36u   pd=6.76u
+* binds, and in at 70 C, where the noise does. At 12 units the pole's lag
+* built up over the first 80 ns of a ramp, so a crossing that soon after
+* the arm came 2.3 ns early at ss_1v08_0c (extracted core), 0.6 LSB of bow.
+* 20 units and the longer preamp loads took that to 1.0 ns and the noise at
+* ff_1v32_70c from 88.4 to 82.8 uV rms.
+XP18  gain_top   bias       VDDA       VDDA       sg13_lv_pmos w=10u     l=0.5u   ng=2  as=3.4p     ad=1.9p     ps=21.36u   pd=10.76u
 XP19  gain_tail  sleep      gain_top   VDDA       sg13_lv_pmos w=1u      l=0.13u  ng=2  as=0.34p    ad=0.19p    ps=3.36u    pd=1.76u
 XP20  midm       gainp      gain_tail  gain_tail  sg13_lv_pmos w=12u     l=1u     ng=2  as=4.08p    ad=2.28p    ps=25.36u   pd=12.76u
 XP21  midp       gainm      gain_tail  gain_tail  sg13_lv_pmos w=12u     l=1u     ng=2  as=4.08p    ad=2.28p    ps=25.36u   pd=12.76u

@@ -459,7 +459,7 @@ DEVICES = {
     "XN16": ("nmos", "0.5u", "0.13u", 1, "gainm", "DIR", "outm"),
     "XN17": ("nmos", "0.3u", "0.13u", 1, "dir_n", "DIR", "VSS"),
     "XP17": ("pmos", "0.6u", "0.13u", 1, "dir_n", "DIR", "VDDA"),
-    "XP18": ("pmos", "6u", "0.5u", 2, "gain_top", "bias", "VDDA"),
+    "XP18": ("pmos", "10u", "0.5u", 2, "gain_top", "bias", "VDDA"),
     "XP19": ("pmos", "1u", "0.13u", 2, "gain_tail", "sleep", "gain_top"),
     "XP20": ("pmos", "12u", "1u", 2, "midm", "gainp", "gain_tail"),
     "XP21": ("pmos", "12u", "1u", 2, "midp", "gainm", "gain_tail"),
@@ -855,7 +855,7 @@ def series(cell, kind, length, segments, x0, y0, channel, nets):
 PAIR_CENTRE = (181.0, 24.0)   # on the line midway between the C1 and C2 buses
 ENTRY_OFFSET = 2.65           # C1 enters this far left of the centre, C2 as far right
 LOADS = 196.0                 # first dummy of XR1 and XR2, under the output channel
-LOAD_SEGMENT = 22.0           # four segments of each of XR1 and XR2
+LOAD_SEGMENT = 27.5           # four segments of each of XR1 and XR2
 DELAY_SEGMENT = 8.0           # eight segments of XR5
 ROW_LEFT = 217.2
 ROW_GAP = 1.2
