@@ -61,9 +61,42 @@ scratch decks of the comparator at ss_1v08_0c (schematic).
    * - Gain-stage or latch devices at twice the area
      - nominal delay 7 to 8 ns longer; the spread was not measured
 
+Third cut
+---------
+The third cut (cascode tail in saturation, early wake, separate arm) was
+measured with full mismatch on the 16 samples of the comparator_mismatch
+bench at ss_1v08_0c on the extracted core (``signoff sim``, 2026-12-21), one
+run for each attempt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - mean plus 3 sigma
+     - trip sigma
+   * - A1: tail of 64 units in saturation (9 uA at ss_1v08_0c in place of
+       6 uA), preamp loads of 88 um, gain stage of 12 units, detector at
+       twice the diode density
+     - 74.44 ns
+     - 0.551 mV
+   * - A2: A1 with preamp loads of 130 um, for more gain ahead of the
+       stages after the pair
+     - 76.21 ns
+     - 0.565 mV
+   * - A3: A1 with the gain stage at 20 units and preamp loads of 110 um
+       (kept, for the bow; failure note on the short-ramp decision)
+     - A3_DELAY ns
+     - A3_SIGMA mV
+
+On the schematic the same bench gave 63.53 ns for A1 and 61.38 ns for A2
+(0.53 and 0.50 mV of trip sigma). None reaches 50 ns, because the spread is
+the trip offset over the ramp: 0.55 mV at about 19 ns a mV is about 10 ns of
+sigma, so the mean plus 3 sigma stays some 30 ns above the nominal delay
+whatever the nominal is.
+
 Status
 ------
-Open. On the extracted core the 16 samples reach 83.8 ns at 3 sigma, against
+Open. The paragraph below describes the second cut. On the extracted core the 16 samples reach 83.8 ns at 3 sigma, against
 67.5 ns on the schematic, with the trip sigma at 0.55 mV and no false trip
 (``signoff sim`` of the comparator_mismatch bench at ss_1v08_0c, 2026-12-19).
 On the schematic the trip point meets its own rows: 0.52 mV rms against 0.9 mV, within
