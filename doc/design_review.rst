@@ -286,8 +286,8 @@ reviewed by reading its netlists, benches, layout script and sign-off files,
 by block runs at the corners on the schematic and on the extracted core, by a
 profile of one whole conversion, and by whole conversions at inputs that no
 bench uses. Each finding is listed in the following table with what the
-project did about it. The comparator's findings wait for its third cut, and
-their cover is named as pending.
+project did about it. The comparator's findings were taken up by its third
+cut.
 
 .. list-table::
    :header-rows: 1
@@ -304,11 +304,15 @@ their cover is named as pending.
        tail current falls by 9.6 % over the input range, so the tail is a
        degenerated source whose current follows the common mode.
      - serious
-     - None yet. The comparator's third cut takes a tail that stays
-       saturated from 5 mV to 0.395 V at every corner, with the sleep switch
-       out of the current path.
-     - Pending: the comparator bench printing the tail current at both ends
-       of the common mode, as a project row (signoff/pending).
+     - The third cut's tail is a mirror of 64 units under a 16 um by
+       0.25 um cascode in weak inversion, whose gate is switched between
+       the cascode line and VDDA, so no switch sits in the current path.
+       The mirror keeps 121 to 155 mV and the cascode 102 to 790 mV over
+       the corners and the input range, and the tail changes by 0.33 to
+       0.53 % from 5 mV to 0.395 V (comparator_tail bench, signoff sim of
+       2026-12-21, extracted core).
+     - Comparator tail bench at every corner, row comp_tail_change (at
+       most 1 %).
    * - 21
      - The reset_leakage row read only the held capacitor (0.020 fC at
        ff_1v32_70c), while a capacitor released near 0 V gained 0.34 fC over
@@ -330,8 +334,12 @@ their cover is named as pending.
        53.7 ns at the nominal die and the specification's 60 ns. The spread
        is offset seen through a ramp that slows near balance.
      - serious
-     - None yet. The comparator's third cut lowers the offset at its source
-       or the delay per millivolt.
+     - Three attempts of the third cut were measured with full mismatch on
+       the 16 samples at ss_1v08_0c on the extracted core: 74.4, 76.2 and
+       62.9 ns, the last kept, with the trip sigma at 0.45 mV (failure note
+       on the comparator delay spread). The nominal delay fell from 53.8 to
+       about 44 ns, but the spread of about 10 ns rms is the offset over
+       the ramp, and the row stays missed.
      - Comparator mismatch bench at ss_1v08_0c on the extracted core, row
        comp_delay_mismatch (pending).
    * - 23
@@ -340,19 +348,29 @@ their cover is named as pending.
        soon after the wake (44.45 ns against 50.0 to 51.6 ns at
        ff_1v32_70c), is not measured.
      - serious
-     - None yet. The comparator's third cut wakes the preamp before the
-       pedestal, and the bow bench charges the held capacitor as the
-       sequence does.
-     - Pending: the bow bench with the ramp-time error and the
-       level-dependent delay at every corner (row comp_bow, pending), and
-       make sweep at ff_1v32_70c.
+     - The preamp wakes at the TV edge and at the end of the SIN pedestal,
+       a pedestal or more before the ramp, and the latch is armed at the
+       ramp's start. The bow bench charges the held capacitor with Iref
+       from reset while the preamp sleeps, wakes it a pedestal before the
+       ramp and arms it at the ramp's start, replays X2, and takes the
+       end-point bow of the event time against the charge time at eight
+       levels from 5 mV. It found a shorter delay for crossings within
+       80 ns of the arm, which the gain stage at 20 units brought from
+       2.3 to 1.0 ns (failure note on the short-ramp decision). The row
+       reads 0.21, 0.25 and 0.36 LSB at tt_1v20_27c, ss_1v08_0c and
+       ff_1v32_70c (signoff sim of 2026-12-21, extracted core); the
+       held-change bow is printed beside it (about 10 LSB).
+     - Comparator bow bench at every corner, row comp_bow. make sweep at
+       ff_1v32_70c has not been run on the third cut.
    * - 24
      - The steering bench's injection window for GRF2 contains the
        comparator's wake, which steps the held C1 by 16 mV at ff_1v32_70c.
      - moderate
-     - None yet, with the comparator's third cut: EN rises outside the
-       window and the wake step is printed as its own figure.
-     - Pending: steering bench at every corner.
+     - EN rises at 9.6 us, between the GRF2 windows, and ARM a pedestal
+       later. The wake step is printed against the gap (12.0 mV on C1 and
+       26.4 mV on C2 at a 235 mV gap at ff_1v32_70c, extracted core,
+       signoff sim of 2026-12-21), and q_grf2_off_fc no longer holds it.
+     - Steering bench at every corner.
    * - 25
      - The one-shot carried no wire loads, and its timer moves about 3.7 ns
        per fF at ff_1v32_70c, so 3 fF of wiring would take the width from
@@ -433,20 +451,23 @@ listed in the following table.
        ss_1v08_0c, and a sample that trips 1 mV early at 471 nA would cost
        about 40 LSB at k = 0.
      - serious
-     - None yet. In the comparator's third cut the preamp wakes early and
-       the logic arms the latch at the ramp's start through an input of its
-       own.
-     - Pending: conversions with an event 0 to 10 ns before an edge at
-       ss_1v08_0c and ff_1v32_70c on a mismatch sample that trips early.
+     - The preamp wakes at the TV edge (EN) and the logic arms the latch at
+       the end of the pedestal (ARM). At the end of an event pulse, where
+       both rise together for X2, the comparator holds its latch for about
+       35 ns by itself (failure note on the X2 arm at the wake).
+     - make wake-edge: conversions with the SREF event 0 to 10 ns before an
+       edge at ss_1v08_0c and ff_1v32_70c, on the nominal die and on the
+       sample of six that trips earliest in VT(0) (record wake_edge).
    * - 30
      - C2 leaves reset at the SREF edge, where the comparator wakes, so at
        0 to 9 nA the SREF crossing follows the wake closely and reads about
        1.4 LSB low over the lowest 20 codes.
      - moderate
-     - None yet. In the comparator's third cut the preamp wakes at the end
-       of the SIN pedestal and C2 is released at the SIN edge.
-     - Pending: comparator delay against the time since the wake at
-       ff_1v32_70c, and conversions at 0 and 10 nA.
+     - The preamp wakes at the end of the SIN pedestal, and C2 leaves reset
+       at the SIN edge, while the preamp sleeps.
+     - The bow bench's levels, whose crossings come from 80 ns to 5 us after
+       the arm and more than a pedestal after the wake, and the accuracy
+       bench's 10 nA at every corner. No conversion at 0 nA is run.
    * - 31
      - The CPU budget did not close: about 115 conversions with the
        two-code trim at about 200 s each, and no room for a stall repeat.
@@ -476,5 +497,6 @@ listed in the following table.
        and 6.7 mV at ff_1v32_70c, while the comparator benches start at
        0.01 V.
      - moderate
-     - None yet, with the comparator's third cut.
-     - Pending: comparator and bow benches from 5 mV at every corner.
+     - The comparator bench ramps over 5 mV, and the bow bench's lowest
+       level is 5 mV of charge.
+     - Comparator and bow benches at every corner.

@@ -85,14 +85,21 @@ run for each attempt.
      - 0.565 mV
    * - A3: A1 with the gain stage at 20 units and preamp loads of 110 um
        (kept, for the bow; failure note on the short-ramp decision)
-     - A3_DELAY ns
-     - A3_SIGMA mV
+     - 62.90 ns
+     - 0.452 mV
+   * - A4: A3 with the gain stage at 28 units
+     - 62.79 ns
+     - 0.446 mV
 
 On the schematic the same bench gave 63.53 ns for A1 and 61.38 ns for A2
-(0.53 and 0.50 mV of trip sigma). None reaches 50 ns, because the spread is
-the trip offset over the ramp: 0.55 mV at about 19 ns a mV is about 10 ns of
-sigma, so the mean plus 3 sigma stays some 30 ns above the nominal delay
-whatever the nominal is.
+(0.53 and 0.50 mV of trip sigma). The gain stage at 20 units took the
+nominal delay at ss_1v08_0c from 46.9 to 44.1 ns and the trip sigma from 0.55
+to 0.45 mV, and at 28 units it gave no more for another 0.6 uA, so A3 was
+kept. None reaches 50 ns, because the spread is the trip offset over the
+ramp: 0.45 mV at about 19 ns a mV is about 9 ns of sigma, so the mean plus
+3 sigma stays some 25 ns above the nominal delay, and the limit needs a trip
+sigma near 0.1 mV at today's nominal delay, which takes offset storage or
+another pair.
 
 Status
 ------
