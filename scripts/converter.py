@@ -217,8 +217,11 @@ class Converter:
     # 7 LSB off at ff_1v32_70c; at 10 ns the worst phase seen was 11.6 ns early
     # and at 8 ns 6.8 ns. At 8 ns two decks of those misses read -1.0 and +1.0
     # LSB, and the third stalled and read the default xtrtol's code at 6 ns
-    # (failure note on the code errors at ff_1v32_70c).
-    LARGEST_STEP = "8n"
+    # (failure note on the code errors at ff_1v32_70c). The third-cut comparator
+    # regenerates faster, and at 8 ns its SREF decision came 9 to 17 ns early
+    # against the comparator bench, about 2 LSB at 125 nA; at 4 ns it came
+    # within 0.3 ns of the bench (failure note on the model's last LSB).
+    LARGEST_STEP = "4n"
     # XSPICE devices cut trtol to 1 unless xtrtol is set, which put most of a
     # conversion's time points at its logic edges. xtrtol 3 kept the codes of
     # reltol 1e-6 at the five accuracy inputs and took 136 s a conversion on the
@@ -233,7 +236,7 @@ class Converter:
     # conversions. In the CI run of 2026-12-20 a repeat at a largest step of
     # 6 ns cost one conversion but stalled again in 18 of 42, and all 18 then
     # passed at the default xtrtol.
-    KIT_RETRIES = ({"xtrtol": None}, {"largest_step": "6n"}, {"options": "chgtol=1e-15"})
+    KIT_RETRIES = ({"xtrtol": None}, {"largest_step": "3n"}, {"options": "chgtol=1e-15"})
 
     def __init__(self, folder, header, netlist, log=None, jobs=1, progress=None, psp=None, slots=None):
         self.folder = pathlib.Path(folder).resolve()

@@ -458,7 +458,8 @@ def build(output):
 
     lines += heading(7, "Comparator")
     comparator = [name for name in ("comp_delay", "comp_noise", "comp_noise_mismatch", "comp_delay_mismatch",
-                                    "comp_trip_sigma", "comp_trip_point") if name in results]
+                                    "comp_trip_sigma", "comp_trip_point", "comp_bow", "comp_tail_change")
+                  if name in results]
     lines += ["The comparator figures are listed in the following table. The noise is an estimate from .noise "
               "of the preamp and gain stage, because transient simulation is noise-free.", ""]
     lines += rst_table(["row", "worst", "where", "status"],

@@ -51,3 +51,11 @@ Open. The frame average stays a little below the first cut's 6.6 uA at full
 scale, so the power row keeps its margin, but the 3.5 uA of the budget needs a
 lower noise bandwidth, which the delay row does not allow, or a preamp that
 sleeps for part of each armed phase.
+
+The third cut draws 14.67 uA awake and 0.26 uA asleep at tt_1v20_27c
+(comparator bench, signoff sim of 2026-12-21, extracted core). Its tail
+runs in saturation at 9 uA where the second cut's triode tail gave 6 uA, the
+gain stage runs at 20 units for the short-ramp bow, and the early wake keeps
+the comparator awake for 45 to 47 % of a frame at 250 to 471 nA (whole
+conversions at trim code 16, extracted core), so about 7 uA averaged over a
+frame at full scale. The row stays open.

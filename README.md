@@ -29,6 +29,8 @@ The conversion is time-domain and algorithmic. In a dual-slope phase C1 integrat
 
 Every crossing from the logic to the analog blocks goes through a kit buffer cell (sg13g2_buf_1) on VDDA, on transistors. The pins and one-shot pulses into the logic carry the logic's input load, the A pin of the input buffer that the flow places on each port (2.3 fF), and the logic reads them through XSPICE bridges at half the supply. The drawn core imtick_core holds the steering network, the capacitor pair and the comparator with their wiring. It is drawn by layout/imtick_core.py from the kit's PCells (plan view in doc/imtick_core.png, 33,332 um2), and sign-off simulates Magic's extraction of its layout, with capacitance only, after scripts/merge_extracted.py has written each set of parallel fingers as one device with their count as m and removed the shorted dummies.
 
+The comparator's preamp and its latch have controls of their own. EN wakes the preamp at the TV edge, a pedestal before the VT ramp, and at the end of the SIN pedestal, a clock period before SREF, and the preamp sleeps in every event pulse, so each capacitor leaves reset while it sleeps (C2 now at the SIN edge). ARM arms the latch at each ramp's start. At the start of X2, where EN and ARM rise together as the event pulse ends, the comparator holds its latch for about 35 ns at ss_1v08_0c by itself. The preamp's tail is a mirror of 64 units under a cascode in weak inversion whose gate, not the current path, is switched for sleep, so the tail current moves by at most 0.53 % from 5 mV to 0.395 V of common mode (comparator_tail bench, extracted core).
+
 ## 2. Results
 
 The converter's rows are listed in the following table, from the CI run of 2026-12-21 on a fresh clone of commit 29b8225 (`.ci/run` with an empty HOME, 78 minutes on 8 cores), whose 36 figures equal those of the CI run of ce030fc the same day row by row. Every transistor row is judged with imtick_core from its layout, extracted with capacitance only and its parallel fingers merged, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The model rows are judged on the real-number model, fitted at each corner from block benches on the same netlists. The worst value over the corners and samples is given with where it fell, as sign-off printed it. Every row that failed stands in signoff/pending, and each of the two has three recorded attempts.
