@@ -286,7 +286,7 @@ module imtick_model (
     real         gates_due [$];
     event        gates_queued;
     logic        gin1_late, gin2_late, grf1_late, grf2_late, rst1_late, rst2_late;
-    logic        dir_late, arm_late;
+    logic        dir_late, en_late, arm_late;
     wire         fire_late;
 
     assign gates     = {GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, ARM, FIRE};
@@ -325,6 +325,7 @@ module imtick_model (
     bit  [1:0] iin_on  = 2'b00;
     bit  [1:0] iref_on = 2'b00;
     bit  [1:0] ramped  = 2'b00;
+    bit  awake       = 1'b0;
     bit  armed       = 1'b0;
 
     function automatic real capacitance(int index);
@@ -437,8 +438,8 @@ module imtick_model (
 
         // Read once here rather than through continuous assignments, which
         // could lag the change that called this task.
-        {gin1_late, gin2_late, grf1_late, grf2_late, rst1_late, rst2_late, dir_late, arm_late}
-            = {gates_late[11:10], gates_late[8:7], gates_late[5:3], gates_late[1]};
+        {gin1_late, gin2_late, grf1_late, grf2_late, rst1_late, rst2_late, dir_late, en_late, arm_late}
+            = {gates_late[11:10], gates_late[8:7], gates_late[5:1]};
 
         // Charge up to now
         for (int index = 0; index < 2; index++) charge[index] = charge_after(index, now - last_update);
@@ -465,11 +466,14 @@ module imtick_model (
         iin_on  = iin_now;
         iref_on = iref_now;
 
-        // Arming by ARM. The held input takes its step as the latch is armed,
-        // so the crossing is solved against the level it holds at the
-        // crossing. An input that ramped in the last comparison and has not
-        // been reset since takes the rearm table.
-        held = (dir_late === 1'b1) ? 1 : 0;
+        // Wake and arm. The preamp draws its input currents while EN is high.
+        // The held input takes its step as ARM rises, from the level it holds
+        // then, because the pair's gate charge at the crossing follows the
+        // level there and not the level at the wake, which lies a pedestal
+        // or more earlier. An input that ramped in the last comparison and
+        // has not been reset since takes the rearm table.
+        held  = (dir_late === 1'b1) ? 1 : 0;
+        awake = (en_late === 1'b1);
         if (arm_late === 1'b1 && !armed) begin
             armed = 1'b1;
             if (!in_reset[held]) begin
@@ -499,7 +503,7 @@ module imtick_model (
             end
             base_current[index]  -= leak;
             slope_current[index] -= leak_slope;
-            if (armed) base_current[index] -= (index == held) ? held_leak : ramp_leak;
+            if (awake) base_current[index] -= (index == held) ? held_leak : ramp_leak;
         end
 
         // Next crossing

@@ -47,7 +47,9 @@ SLOPE_STOP = 0.4
 IIN_TEST = 250e-9
 HELD_CURRENT = 10e-6            # charges the held capacitor while the comparator sleeps
 RAMP_TAIL = 0.16e-6             # run time after the expected crossing
-EN_LEAD = 20e-9
+EN_LEAD = 20e-9                 # from the end of the held charge to the wake
+PEDESTAL = 72.45e-9             # wake to arm when no frame run gives the pedestal
+GATE_TOLERANCE = 3e-9           # a gate edge found this close to its plan
 RESET_TIME = 100e-9
 EDGE = 5e-9                     # edges of the bench currents
 LAST_PULSE = 0.4e-6             # run time left for a pulse that outlasts its case
@@ -352,9 +354,9 @@ def superposed_table(currents):
 class Segment:
     """One comparator case of the ramp run. Both capacitors are reset, released
     and sampled while the comparator sleeps, the held one takes its charge, EN
-    rises at wake, and the other capacitor ramps from there at the corner's
-    Iref. Currents are PWL points; paced cases also get time points every
-    PACE_STEP while the comparator decides."""
+    rises at wake, a pedestal later ARM rises at arm, and the other capacitor
+    ramps from there at the corner's Iref. Currents are PWL points; paced cases
+    also get time points every PACE_STEP while the comparator decides."""
     name: str
     direction: int
     level: float
@@ -362,6 +364,7 @@ class Segment:
     sample: tuple
     held_charge: float
     wake: float
+    arm: float
     end: float
     held_points: list
     ramp_points: list
@@ -369,8 +372,10 @@ class Segment:
     rearm: tuple = ()
 
 
-def plan_segments(c1, c2, iref, start=0.0):
-    """The cases of the ramp run, one after another from start."""
+def plan_segments(c1, c2, iref, pedestal=PEDESTAL, start=0.0):
+    """The cases of the ramp run, one after another from start. The preamp wakes
+    a pedestal before each ramp from reset, as at the TV edge ahead of VT, and
+    wakes with the arm after the replayed pulse of a rearm case, as in X2."""
     segments = []
     cases = [(0, level, False) for level in BOW_LEVELS] + [(1, level, False) for level in DIR_HIGH_LEVELS] \
         + [(0, level, True) for level in REARM_LEVELS]
@@ -384,10 +389,11 @@ def plan_segments(c1, c2, iref, start=0.0):
         held_points = [(charge_start, 0.0), (charge_start + EDGE, current), (charge_start + charge_time, current),
                        (charge_start + charge_time + EDGE, 0.0)]
         wake = charge_start + charge_time + EDGE + EN_LEAD
+        arm = wake + pedestal
         # The whole ramp runs at Iref, as in the converter, because the held
         # input's step depends on the time that both inputs spend awake.
-        ramp_points = [(wake, 0.0), (wake + EDGE, iref)]
-        crossing = wake + ramp_cap * level / iref
+        ramp_points = [(arm, 0.0), (arm + EDGE, iref)]
+        crossing = arm + ramp_cap * level / iref
         end = crossing + RAMP_TAIL
         ramp_points += [(end, iref), (end + EDGE, 0.0)]
         paced = (direction, level) in PACED and not rearmed
@@ -405,8 +411,8 @@ def plan_segments(c1, c2, iref, start=0.0):
             held_points = held_points + [(woken, 0.0), (woken + EDGE, iref), (end, iref), (end + EDGE, 0.0)]
             rearm = (sleep, woken, second)
             name = f"rearm_{level * 1e3:g}mv"
-        segments.append(Segment(name, direction, level, start, sample,
-                                current * charge_time, wake, end, held_points, ramp_points, pace, rearm))
+        segments.append(Segment(name, direction, level, start, sample, current * charge_time, wake, arm, end,
+                                held_points, ramp_points, pace, rearm))
         start = end + 2 * EDGE
     return segments
 
@@ -434,7 +440,7 @@ def gate_pwl(level, changes):
     return "pwl(" + " ".join(f"{t:.6e} {{{value}*vdd}}" for t, value in points) + ")"
 
 
-RAMP_SAVED = ("v(c1)", "v(c2)", "v(out)", "v(pulse)")
+RAMP_SAVED = ("v(c1)", "v(c2)", "v(out)", "v(pulse)", "v(en)", "v(arm)")
 STEERING_SAVED = ("v(c1)", "v(c2)", "v(gin1)", "v(grf2)", "v(rst1)")
 
 
@@ -447,7 +453,7 @@ def ramp_deck(header, netlist, segments):
     """The comparator cases of segments in one transient, so that the circuit's
     operating point is found once."""
     bench = {1: [(0.0, 0.0)], 2: [(0.0, 0.0)]}
-    resets, first_resets, enable, direction, pace = [], [], [], [], [(0.0, 0.0)]
+    resets, first_resets, enable, arming, direction, pace = [], [], [], [], [], [(0.0, 0.0)]
     for segment in segments:
         held, ramp = (1, 2) if segment.direction == 0 else (2, 1)
         bench[held] += segment.held_points
@@ -459,8 +465,10 @@ def ramp_deck(header, netlist, segments):
             first_resets += [(sleep, 1), (woken, 0)]
             direction.append((sleep, 1))
             enable += [(segment.wake, 1), (sleep, 0), (woken, 1), (segment.end, 0)]
+            arming += [(segment.arm, 1), (sleep, 0), (woken, 1), (segment.end, 0)]
         else:
             enable += [(segment.wake, 1), (segment.end, 0)]
+            arming += [(segment.arm, 1), (segment.end, 0)]
         if segment.pace:
             moments = numpy.arange(segment.pace[0], segment.pace[1], PACE_STEP)
             pace += [(float(moment), 1e-3 * (index % 2)) for index, moment in enumerate(moments)]
@@ -470,8 +478,8 @@ def ramp_deck(header, netlist, segments):
     # The last latch pulse must end inside the run even when the one-shot is slow.
     stop = segments[-1].end + LAST_PULSE
     gates = {gate: f"{{{level}*vdd}}" for gate, level in dict(gin1=1, gin2=1, ging=0, grf1=1, grf2=1, grfg=0).items()}
-    gates.update(rst1=gate_pwl(0, sorted(resets + first_resets)), rst2=gate_pwl(0, resets), en=gate_pwl(0, enable), arm=gate_pwl(0, enable),
-                 dir=gate_pwl(0, direction))
+    gates.update(rst1=gate_pwl(0, sorted(resets + first_resets)), rst2=gate_pwl(0, resets),
+                 en=gate_pwl(0, enable), arm=gate_pwl(0, arming), dir=gate_pwl(0, direction))
     # The reference is left out, because bench currents make every ramp here and
     # its Iref branch sits on VSS.
     lines = ["* imtick model fit, comparator and latch one-shot",
@@ -609,11 +617,13 @@ class Bench:
         return values
 
     # ---------------------------------------------------------- dynamics
-    def dynamics(self, statics):
+    def dynamics(self, statics, pedestal=PEDESTAL):
         c1, c2, iref = statics["c1"], statics["c2"], float(os.environ.get("SIGNOFF_IREF", converter.IREF))
-        segments = plan_segments(c1, c2, iref)
+        segments = plan_segments(c1, c2, iref, pedestal)
         folder, _ = self.simulate("ramps", ramp_deck(self.header, self.netlist, segments))
         wave = self.columns(folder, "ramps.txt", list(RAMP_SAVED))
+        for segment in segments:
+            self.check_gates(wave, segment)
         results = [self.read_segment(wave, segment, statics) for segment in segments if not segment.rearm]
         rearms = [self.read_rearm(wave, segment, statics) for segment in segments if segment.rearm]
 
@@ -624,6 +634,21 @@ class Bench:
         for result in rearms:
             result["step"] += steps["reset_level"]
         return results + rearms, steps
+
+    def check_gates(self, wave, segment):
+        """EN and ARM of a case rise where the plan puts them, once each for a
+        ramp from reset and again together after the replayed pulse."""
+        time, half = wave["scale"], self.vdd / 2
+        planned = {"v(en)": [segment.wake], "v(arm)": [segment.arm]}
+        if segment.rearm:
+            for node in planned:
+                planned[node].append(segment.rearm[1])
+        for node, moments in planned.items():
+            found = [moment for moment in crossings(time, wave[node], half, segment.start)[0] if moment < segment.end]
+            if len(found) != len(moments) or any(abs(seen - plan) > GATE_TOLERANCE
+                                                  for seen, plan in zip(found, moments)):
+                raise FitError(f"{segment.name}: {node} rose at {[f'{1e9 * moment:.1f}' for moment in found]} ns, "
+                               f"not at {[f'{1e9 * moment:.1f}' for moment in moments]} ns")
 
     def read_rearm(self, wave, segment, statics):
         """Step of C2, held after its own ramp, against C1 ramping from reset,
@@ -655,13 +680,15 @@ class Bench:
         # A pulse may end after its case, since the next case resets and charges
         # for some 200 ns before its comparator wakes.
         found = [pulse for pulse in pulses(time, wave["v(pulse)"], half, segment.start) if pulse[0] < segment.end]
-        if len(found) != 1 or found[0][0] < segment.wake:
-            raise FitError(f"{name}: {len(found)} latch pulses in the case, not one after the wake")
+        if len(found) != 1 or found[0][0] < segment.arm:
+            raise FitError(f"{name}: {len(found)} latch pulses in the case, not one after the arm")
         rise, fall = found[0]
-        cross = [moment for moment in crossings(time, gap, 0.0, segment.wake)[0] if moment < segment.end]
+        cross = [moment for moment in crossings(time, gap, 0.0, segment.arm)[0] if moment < segment.end]
         tripped = [moment for moment in crossings(time, wave["v(out)"], half, segment.wake)[0] if moment < segment.end]
         if not cross or not tripped:
             raise FitError(f"{name}: the ramp never crossed the held input, or OUT never rose")
+        if tripped[0] < segment.arm:
+            raise FitError(f"{name}: OUT rose {1e9 * (segment.arm - tripped[0]):.1f} ns before the arm")
         if rise < cross[0]:
             raise FitError(f"{name}: the latch fired {1e9 * (cross[0] - rise):.1f} ns before the crossing")
         held_start = window_mean(time, held, *segment.sample)
@@ -781,8 +808,8 @@ def fit(folder, header, netlist, vdd, temp, log=None):
     raises FitError."""
     bench = Bench(folder, header, netlist, vdd, temp, log)
     statics = bench.statics()
-    ramps, steps = bench.dynamics(statics)
     frame = bench.frame()
+    ramps, steps = bench.dynamics(statics, frame["pedestal_width"])
     iref = float(os.environ.get("SIGNOFF_IREF", converter.IREF))
     parameters = assemble(statics, ramps, steps, frame, statics["iref"], iref)
     trim_parameters = dict(parameters, **{f"iref_{code}": float(statics["trim"][code])

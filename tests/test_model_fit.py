@@ -222,6 +222,34 @@ class Plan(unittest.TestCase):
         paced = [(segment.direction, segment.level) for segment in segments if segment.pace]
         self.assertEqual(sorted(paced), sorted(model_fit.PACED))
 
+    def test_wake_leads_the_arm_by_the_pedestal(self):
+        for segment in model_fit.plan_segments(1.77e-12, 1.77e-12, 125e-9, pedestal=79e-9):
+            self.assertAlmostEqual(segment.arm - segment.wake, 79e-9, delta=1e-15)
+            self.assertEqual(segment.ramp_points[0][0], segment.arm)
+            self.assertLess(segment.held_points[3][0], segment.wake)
+        longer = model_fit.plan_segments(1.77e-12, 1.77e-12, 125e-9, pedestal=100e-9)
+        self.assertAlmostEqual(longer[0].arm - longer[0].wake, 100e-9, delta=1e-15)
+
+    def test_gates_of_the_ramp_run(self):
+        segments = model_fit.plan_segments(1.77e-12, 1.77e-12, 125e-9)
+        deck = model_fit.ramp_deck("header.spice", "cells.spice", segments)
+        sources = {line.split()[0]: line for line in deck.splitlines() if line.startswith(("VEN ", "VARM "))}
+
+        def rises(name):
+            values = sources[name].split("(", 1)[1].rstrip(")").split()
+            points = [(float(moment), value.startswith("{1")) for moment, value in zip(values[::2], values[1::2])]
+            return [later[0] - 0.5e-9 for earlier, later in zip(points, points[1:]) if later[1] and not earlier[1]]
+
+        wakes, arms = rises("VEN"), rises("VARM")
+        planned_wakes = sorted([segment.wake for segment in segments]
+                               + [segment.rearm[1] for segment in segments if segment.rearm])
+        planned_arms = sorted([segment.arm for segment in segments]
+                              + [segment.rearm[1] for segment in segments if segment.rearm])
+        for found, planned in ((wakes, planned_wakes), (arms, planned_arms)):
+            self.assertEqual(len(found), len(planned))
+            for seen, plan in zip(found, planned):
+                self.assertAlmostEqual(seen, plan, delta=0.1e-9)
+
     def test_rearm_crosses_the_ramp_it_follows(self):
         for segment in model_fit.plan_segments(1.77e-12, 1.77e-12, 125e-9):
             if not segment.rearm:
