@@ -372,10 +372,21 @@ class Segment:
     rearm: tuple = ()
 
 
+def sin_charge(level, capacitance, iref, pedestal, period=converter.PERIOD):
+    """(asleep, awake) currents of a held C1 that reaches level as in SIN: Iin
+    and Iref over the pedestal, then Iin alone to the end of the period."""
+    iin = max((capacitance * level - iref * pedestal) / period, 0.0)
+    return min(iin + iref, capacitance * level / pedestal), iin
+
+
 def plan_segments(c1, c2, iref, pedestal=PEDESTAL, start=0.0):
-    """The cases of the ramp run, one after another from start. The preamp wakes
-    a pedestal before each ramp from reset, as at the TV edge ahead of VT, and
-    wakes with the arm after the replayed pulse of a rearm case, as in X2."""
+    """The cases of the ramp run, one after another from start. A bow case
+    replays SIN and SREF: C1 charges asleep over the pedestal, the preamp wakes
+    as it ends, C1 takes the rest of its charge awake, and the latch is armed
+    at the end of the period, where C2 starts its ramp. The DIR high case and
+    the first comparison of a rearm case replay TV and VT: the held input
+    charges asleep and the preamp wakes a pedestal before the arm. A rearm case
+    then wakes and arms at once after the replayed pulse, as in X2."""
     segments = []
     cases = [(0, level, False) for level in BOW_LEVELS] + [(1, level, False) for level in DIR_HIGH_LEVELS] \
         + [(0, level, True) for level in REARM_LEVELS]
@@ -390,6 +401,15 @@ def plan_segments(c1, c2, iref, pedestal=PEDESTAL, start=0.0):
                        (charge_start + charge_time + EDGE, 0.0)]
         wake = charge_start + charge_time + EDGE + EN_LEAD
         arm = wake + pedestal
+        # C1 takes most of its SIN charge with the preamp awake, and a held input
+        # charged awake ends up to 0.35 mV lower at 0.3 V than one charged asleep.
+        if direction == 0 and not rearmed:
+            asleep, awake = sin_charge(level, held_cap, iref, pedestal)
+            wake = charge_start + pedestal + EDGE
+            arm = charge_start + converter.PERIOD
+            held_points = [(charge_start, 0.0), (charge_start + EDGE, asleep), (charge_start + pedestal, asleep),
+                           (wake, awake), (arm, awake), (arm + EDGE, 0.0)]
+        held_charge = pwl_charge(held_points, held_points[-1][0])
         # The whole ramp runs at Iref, as in the converter, because the held
         # input's step depends on the time that both inputs spend awake.
         ramp_points = [(arm, 0.0), (arm + EDGE, iref)]
@@ -411,7 +431,7 @@ def plan_segments(c1, c2, iref, pedestal=PEDESTAL, start=0.0):
             held_points = held_points + [(woken, 0.0), (woken + EDGE, iref), (end, iref), (end + EDGE, 0.0)]
             rearm = (sleep, woken, second)
             name = f"rearm_{level * 1e3:g}mv"
-        segments.append(Segment(name, direction, level, start, sample, current * charge_time, wake, arm, end,
+        segments.append(Segment(name, direction, level, start, sample, held_charge, wake, arm, end,
                                 held_points, ramp_points, pace, rearm))
         start = end + 2 * EDGE
     return segments

@@ -213,7 +213,8 @@ class Plan(unittest.TestCase):
         for segment in segments:
             self.assertAlmostEqual(segment.held_charge, 1.77e-12 * segment.level, delta=1e-18)
             self.assertLess(segment.start + model_fit.RESET_TIME, segment.sample[0])
-            self.assertLess(segment.held_points[3][0], segment.wake)
+            self.assertLess(segment.sample[1], segment.held_points[0][0])
+            self.assertLessEqual(segment.held_points[-1 if not segment.rearm else 3][0], segment.arm + model_fit.EDGE)
             crossing = segment.rearm[0] - model_fit.REARM_DELAY if segment.rearm else segment.end - model_fit.RAMP_TAIL
             self.assertGreater(crossing, segment.wake)
             charge = model_fit.pwl_charge(segment.ramp_points, crossing)
@@ -222,13 +223,36 @@ class Plan(unittest.TestCase):
         paced = [(segment.direction, segment.level) for segment in segments if segment.pace]
         self.assertEqual(sorted(paced), sorted(model_fit.PACED))
 
-    def test_wake_leads_the_arm_by_the_pedestal(self):
-        for segment in model_fit.plan_segments(1.77e-12, 1.77e-12, 125e-9, pedestal=79e-9):
-            self.assertAlmostEqual(segment.arm - segment.wake, 79e-9, delta=1e-15)
-            self.assertEqual(segment.ramp_points[0][0], segment.arm)
-            self.assertLess(segment.held_points[3][0], segment.wake)
-        longer = model_fit.plan_segments(1.77e-12, 1.77e-12, 125e-9, pedestal=100e-9)
-        self.assertAlmostEqual(longer[0].arm - longer[0].wake, 100e-9, delta=1e-15)
+    def test_vt_cases_wake_a_pedestal_before_the_arm(self):
+        for pedestal in (79e-9, 100e-9):
+            for segment in model_fit.plan_segments(1.77e-12, 1.77e-12, 125e-9, pedestal=pedestal):
+                self.assertEqual(segment.ramp_points[0][0], segment.arm)
+                if segment.direction == 0 and not segment.rearm:
+                    continue
+                self.assertAlmostEqual(segment.arm - segment.wake, pedestal, delta=1e-15)
+                self.assertLess(segment.held_points[3][0], segment.wake)
+
+    def test_sref_cases_charge_across_the_wake(self):
+        capacitance, iref, pedestal = 1.77e-12, 125e-9, 79e-9
+        bows = [segment for segment in model_fit.plan_segments(capacitance, capacitance, iref, pedestal)
+                if segment.direction == 0 and not segment.rearm]
+        self.assertEqual(len(bows), len(model_fit.BOW_LEVELS))
+        for segment in bows:
+            start = segment.held_points[0][0]
+            self.assertAlmostEqual(segment.wake - start, pedestal + model_fit.EDGE, delta=1e-15)
+            self.assertAlmostEqual(segment.arm - start, 1e-6, delta=1e-15)
+            self.assertAlmostEqual(segment.held_charge, capacitance * segment.level, delta=1e-19)
+            asleep = model_fit.pwl_charge(segment.held_points, segment.wake - model_fit.EDGE)
+            self.assertGreater(asleep, 0.0)
+            self.assertLessEqual(asleep, capacitance * segment.level + 1e-19)
+        # 250 mV on 1.77 pF is 125 nA over the pedestal and 435 nA over the period
+        asleep, awake = model_fit.sin_charge(0.25, capacitance, iref, pedestal)
+        self.assertAlmostEqual(awake, (0.25 * capacitance - iref * pedestal) / 1e-6, delta=1e-15)
+        self.assertAlmostEqual(asleep, awake + iref, delta=1e-15)
+        # below the pedestal's own charge the whole charge is taken asleep
+        asleep, awake = model_fit.sin_charge(0.004, capacitance, iref, pedestal)
+        self.assertEqual(awake, 0.0)
+        self.assertAlmostEqual(asleep * pedestal, 0.004 * capacitance, delta=1e-20)
 
     def test_gates_of_the_ramp_run(self):
         segments = model_fit.plan_segments(1.77e-12, 1.77e-12, 125e-9)
