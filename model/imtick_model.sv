@@ -468,10 +468,10 @@ module imtick_model (
 
         // Wake and arm. The preamp draws its input currents while EN is high.
         // The held input takes its step as ARM rises, from the level it holds
-        // then, because the pair's gate charge at the crossing follows the
-        // level there and not the level at the wake, which lies a pedestal
-        // or more earlier. An input that ramped in the last comparison and
-        // has not been reset since takes the rearm table.
+        // then, and not at the wake, because C1 keeps charging awake after the
+        // SIN pedestal and the fit's tables replay each sequence up to the
+        // arm. An input that ramped in the last comparison and has not been
+        // reset since takes the rearm table.
         held  = (dir_late === 1'b1) ? 1 : 0;
         awake = (en_late === 1'b1);
         if (arm_late === 1'b1 && !armed) begin
