@@ -354,9 +354,9 @@ def superposed_table(currents):
 class Segment:
     """One comparator case of the ramp run. Both capacitors are reset, released
     and sampled while the comparator sleeps, the held one takes its charge, EN
-    rises at wake, a pedestal later ARM rises at arm, and the other capacitor
-    ramps from there at the corner's Iref. Currents are PWL points; paced cases
-    also get time points every PACE_STEP while the comparator decides."""
+    rises at wake and ARM at arm, and the other capacitor ramps from the arm at
+    the corner's Iref. Currents are PWL points; paced cases also get time points
+    every PACE_STEP while the comparator decides."""
     name: str
     direction: int
     level: float
