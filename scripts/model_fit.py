@@ -56,6 +56,7 @@ LAST_PULSE = 0.4e-6             # run time left for a pulse that outlasts its ca
 PACE_STEP = 2e-9
 PACE_WINDOW = (10e-9, 70e-9)    # after the expected crossing
 PACED = ((0, 0.02), (0, 0.2), (0, 0.395), (1, 0.2))
+WATCH_LEAD = 0.3e-6             # time points of an unpaced case start this far before the expected crossing
 INJECTION_IIN = 480e-9
 RAMP_STEP = "8n"                # largest step, that of the whole-converter runs
 
@@ -370,6 +371,7 @@ class Segment:
     ramp_points: list
     pace: tuple = ()
     rearm: tuple = ()
+    watch: tuple = ()
 
 
 def sin_charge(level, capacitance, iref, pedestal, period=converter.PERIOD):
@@ -418,6 +420,10 @@ def plan_segments(c1, c2, iref, pedestal=PEDESTAL, start=0.0):
         ramp_points += [(end, iref), (end + EDGE, 0.0)]
         paced = (direction, level) in PACED and not rearmed
         pace = (crossing + PACE_WINDOW[0], crossing + PACE_WINDOW[1]) if paced else ()
+        # At ss_1v08_0c the latch one-shot missed the OUT edge of unpaced cases
+        # at the 8 ns step, so they get time points too, over a window wide
+        # enough for the wake's shift of the crossing, but no delay is read.
+        watch = () if paced or rearmed else (crossing - WATCH_LEAD, crossing + PACE_WINDOW[1])
         name = f"ramp_{'high' if direction else 'low'}_{level * 1e3:g}mv"
         rearm = ()
         if rearmed:
@@ -432,7 +438,7 @@ def plan_segments(c1, c2, iref, pedestal=PEDESTAL, start=0.0):
             rearm = (sleep, woken, second)
             name = f"rearm_{level * 1e3:g}mv"
         segments.append(Segment(name, direction, level, start, sample, held_charge, wake, arm, end,
-                                held_points, ramp_points, pace, rearm))
+                                held_points, ramp_points, pace, rearm, watch))
         start = end + 2 * EDGE
     return segments
 
@@ -489,8 +495,8 @@ def ramp_deck(header, netlist, segments):
         else:
             enable += [(segment.wake, 1), (segment.end, 0)]
             arming += [(segment.arm, 1), (segment.end, 0)]
-        if segment.pace:
-            moments = numpy.arange(segment.pace[0], segment.pace[1], PACE_STEP)
+        if segment.pace or segment.watch:
+            moments = numpy.arange(*(segment.pace or segment.watch), PACE_STEP)
             pace += [(float(moment), 1e-3 * (index % 2)) for index, moment in enumerate(moments)]
     for cap in (1, 2):
         if any(later[0] <= earlier[0] for earlier, later in zip(bench[cap], bench[cap][1:])):

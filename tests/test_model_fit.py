@@ -222,6 +222,13 @@ class Plan(unittest.TestCase):
             self.assertAlmostEqual(charge / 1.77e-12, segment.level, delta=1e-3)
         paced = [(segment.direction, segment.level) for segment in segments if segment.pace]
         self.assertEqual(sorted(paced), sorted(model_fit.PACED))
+        for segment in segments:
+            crossing = segment.arm + 1.77e-12 * segment.level / 125e-9
+            if segment.pace or segment.rearm:
+                self.assertEqual(segment.watch, ())
+            else:
+                self.assertLess(segment.watch[0], crossing - 0.2e-6)
+                self.assertGreater(segment.watch[1], crossing + 50e-9)
 
     def test_vt_cases_wake_a_pedestal_before_the_arm(self):
         for pedestal in (79e-9, 100e-9):
