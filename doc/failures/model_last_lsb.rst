@@ -29,6 +29,12 @@ held input asleep and woke the preamp a pedestal before the arm. The other
 model columns have bow cases that replay SIN and SREF. The transistor codes
 were equal in both runs at tt_1v20_27c.
 
+At ff_1v32_70c the bench gave no figure. The fit's Iref table takes the trim
+units' currents one by one and checks that they add up at code 31 within
+2e-5, and at ff_1v32_70c they miss by 2.4e-5 (also with the table's operating
+points at reltol 1e-6, scratch run), so the fit stops the bench before either
+row is measured. The check is unchanged by the refit.
+
 Cause
 -----
 Part of the difference is in the transistor codes, which move with the
