@@ -213,7 +213,8 @@ class Plan(unittest.TestCase):
         for segment in segments:
             self.assertAlmostEqual(segment.held_charge, 1.77e-12 * segment.level, delta=1e-18)
             self.assertLess(segment.start + model_fit.RESET_TIME, segment.sample[0])
-            self.assertLess(segment.held_points[3][0], segment.wake)
+            self.assertLess(segment.sample[1], segment.held_points[0][0])
+            self.assertLessEqual(segment.held_points[-1 if not segment.rearm else 3][0], segment.arm + model_fit.EDGE)
             crossing = segment.rearm[0] - model_fit.REARM_DELAY if segment.rearm else segment.end - model_fit.RAMP_TAIL
             self.assertGreater(crossing, segment.wake)
             charge = model_fit.pwl_charge(segment.ramp_points, crossing)
@@ -221,6 +222,64 @@ class Plan(unittest.TestCase):
             self.assertAlmostEqual(charge / 1.77e-12, segment.level, delta=1e-3)
         paced = [(segment.direction, segment.level) for segment in segments if segment.pace]
         self.assertEqual(sorted(paced), sorted(model_fit.PACED))
+        for segment in segments:
+            crossing = segment.arm + 1.77e-12 * segment.level / 125e-9
+            if segment.pace or segment.rearm:
+                self.assertEqual(segment.watch, ())
+            else:
+                self.assertLess(segment.watch[0], crossing - 0.2e-6)
+                self.assertGreater(segment.watch[1], crossing + 50e-9)
+
+    def test_vt_cases_wake_a_pedestal_before_the_arm(self):
+        for pedestal in (79e-9, 100e-9):
+            for segment in model_fit.plan_segments(1.77e-12, 1.77e-12, 125e-9, pedestal=pedestal):
+                self.assertEqual(segment.ramp_points[0][0], segment.arm)
+                if segment.direction == 0 and not segment.rearm:
+                    continue
+                self.assertAlmostEqual(segment.arm - segment.wake, pedestal, delta=1e-15)
+                self.assertLess(segment.held_points[3][0], segment.wake)
+
+    def test_sref_cases_charge_across_the_wake(self):
+        capacitance, iref, pedestal = 1.77e-12, 125e-9, 79e-9
+        bows = [segment for segment in model_fit.plan_segments(capacitance, capacitance, iref, pedestal)
+                if segment.direction == 0 and not segment.rearm]
+        self.assertEqual(len(bows), len(model_fit.BOW_LEVELS))
+        for segment in bows:
+            start = segment.held_points[0][0]
+            self.assertAlmostEqual(segment.wake - start, pedestal + model_fit.EDGE, delta=1e-15)
+            self.assertAlmostEqual(segment.arm - start, 1e-6, delta=1e-15)
+            self.assertAlmostEqual(segment.held_charge, capacitance * segment.level, delta=1e-19)
+            asleep = model_fit.pwl_charge(segment.held_points, segment.wake - model_fit.EDGE)
+            self.assertGreater(asleep, 0.0)
+            self.assertLessEqual(asleep, capacitance * segment.level + 1e-19)
+        # 250 mV on 1.77 pF is 125 nA over the pedestal and 435 nA over the period
+        asleep, awake = model_fit.sin_charge(0.25, capacitance, iref, pedestal)
+        self.assertAlmostEqual(awake, (0.25 * capacitance - iref * pedestal) / 1e-6, delta=1e-15)
+        self.assertAlmostEqual(asleep, awake + iref, delta=1e-15)
+        # below the pedestal's own charge the whole charge is taken asleep
+        asleep, awake = model_fit.sin_charge(0.004, capacitance, iref, pedestal)
+        self.assertEqual(awake, 0.0)
+        self.assertAlmostEqual(asleep * pedestal, 0.004 * capacitance, delta=1e-20)
+
+    def test_gates_of_the_ramp_run(self):
+        segments = model_fit.plan_segments(1.77e-12, 1.77e-12, 125e-9)
+        deck = model_fit.ramp_deck("header.spice", "cells.spice", segments)
+        sources = {line.split()[0]: line for line in deck.splitlines() if line.startswith(("VEN ", "VARM "))}
+
+        def rises(name):
+            values = sources[name].split("(", 1)[1].rstrip(")").split()
+            points = [(float(moment), value.startswith("{1")) for moment, value in zip(values[::2], values[1::2])]
+            return [later[0] - 0.5e-9 for earlier, later in zip(points, points[1:]) if later[1] and not earlier[1]]
+
+        wakes, arms = rises("VEN"), rises("VARM")
+        planned_wakes = sorted([segment.wake for segment in segments]
+                               + [segment.rearm[1] for segment in segments if segment.rearm])
+        planned_arms = sorted([segment.arm for segment in segments]
+                              + [segment.rearm[1] for segment in segments if segment.rearm])
+        for found, planned in ((wakes, planned_wakes), (arms, planned_arms)):
+            self.assertEqual(len(found), len(planned))
+            for seen, plan in zip(found, planned):
+                self.assertAlmostEqual(seen, plan, delta=0.1e-9)
 
     def test_rearm_crosses_the_ramp_it_follows(self):
         for segment in model_fit.plan_segments(1.77e-12, 1.77e-12, 125e-9):
