@@ -58,7 +58,7 @@ PACE_WINDOW = (10e-9, 70e-9)    # after the expected crossing
 PACED = ((0, 0.02), (0, 0.2), (0, 0.395), (1, 0.2))
 WATCH_LEAD = 0.3e-6             # time points of an unpaced case start this far before the expected crossing
 INJECTION_IIN = 480e-9
-RAMP_STEP = "8n"                # largest step, that of the whole-converter runs
+RAMP_STEP = converter.Converter.LARGEST_STEP   # that of the whole-converter runs
 
 LEAK_KEYS = ("leak", "leak_slope", "held_leak", "ramp_leak")
 
