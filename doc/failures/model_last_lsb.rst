@@ -99,3 +99,24 @@ model then needs Iref's on and off steps apart, measured as the conversion
 makes them (Iref moving from one capacitor to the other as a pulse ends),
 which the parameter set has no key for, and the cause of the VT error. The
 model_agreement row stays missed until then.
+
+With the whole-converter decks at a largest step of 4 ns, and the fit's ramp
+run at the same step, the accuracy bench on the extracted core gave the codes
+in the following table (signoff sim of 2026-12-21, trim code 16 at both
+corners). model_error_lsb was 2 at both, within the row's 2 LSB but not
+within 1 LSB.
+
+========== ================ =========== ================ ===========
+input      tt_1v20_27c      model       ff_1v32_70c      model
+           transistor                   transistor
+========== ================ =========== ================ ===========
+10 nA      21               20          21               20
+125 nA     255              256         255              256
+250 nA     511              512         511              512
+375 nA     767              769         766              768
+480 nA     982              984         981              983
+========== ================ =========== ================ ===========
+
+The model reads 1 LSB low at 10 nA and up to 2 LSB high at 375 and 480 nA,
+of which the X2 term above may be a part. ss_1v08_0c was not run again at
+4 ns.
