@@ -2,7 +2,7 @@
 .. model_last_lsb.rst  model against transistor codes, the last LSB
 .. ----------------------------------------------------------------------------
 
-Model misses the transistor codes by 3 to 4 LSB
+Model misses the transistor codes by 2 to 4 LSB
 ===============================================
 
 Symptom
@@ -31,9 +31,10 @@ were equal in both runs at tt_1v20_27c.
 
 At ff_1v32_70c the bench gave no figure. The fit's Iref table takes the trim
 units' currents one by one and checks that they add up at code 31 within
-2e-5, and at ff_1v32_70c they miss by 2.4e-5 (also with the table's operating
-points at reltol 1e-6, scratch run), so the fit stops the bench before either
-row is measured. The check is unchanged by the refit.
+2e-5, and at ff_1v32_70c they missed by 2.4e-5 on the schematic (also with
+the table's operating points at reltol 1e-6, scratch run), so the fit stopped
+the bench before either row was measured. The check is unchanged by the
+refit, and on the extracted core the fit passed it at ff_1v32_70c.
 
 Cause
 -----
@@ -90,15 +91,16 @@ Three further terms were examined and are not the missing LSB.
 
 Fix
 ---
-None yet for the agreement. The model's delay is that of the circuit resolved
+The whole-converter decks now take steps of at most 4 ns (results below).
+The model's delay is that of the circuit resolved
 at 2 ns, so the figure needs transistor conversions that resolve the
 decision too, for example time points while the comparator decides or a
 smaller largest step in the conversion deck. The two runs at 2 ns took 162
 and 184 s of CPU, and no run at 8 ns was made beside them to compare. The
 model then needs Iref's on and off steps apart, measured as the conversion
 makes them (Iref moving from one capacitor to the other as a pulse ends),
-which the parameter set has no key for, and the cause of the VT error. The
-model_agreement row stays missed until then.
+which the parameter set has no key for, and the cause of the VT error, to
+come within 1 LSB.
 
 With the whole-converter decks at a largest step of 4 ns, and the fit's ramp
 run at the same step, the accuracy bench on the extracted core gave the codes
