@@ -404,7 +404,10 @@ cut.
        29b8225 the command benches took 25,989 s of CPU over 120
        conversions and 13 repeats (24,778 s in that of ce030fc), against
        the 24,000 s target, which stays missed (pending row
-       conversion_cpu), and the run took 78 minutes on 8 cores.
+       conversion_cpu), and the run took 78 minutes on 8 cores. With the
+       comparator's third cut (225 instances) the CI run of 0c14e3b took
+       29,020 s over 116 conversions and 5 repeats, because its decisions
+       need a largest step of 4 ns in place of 8 ns.
      - Every command bench prints its PSP instance count, Newton iterations
        and CPU, and README section 4 keeps them for the CI run.
    * - 27

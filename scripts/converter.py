@@ -218,7 +218,7 @@ class Converter:
     # and at 8 ns 6.8 ns. At 8 ns two decks of those misses read -1.0 and +1.0
     # LSB, and the third stalled and read the default xtrtol's code at 6 ns
     # (failure note on the code errors at ff_1v32_70c). The third-cut comparator
-    # regenerates faster, and at 8 ns its SREF decision came 9 to 17 ns early
+    # regenerates faster, and at 8 ns its SREF decision came up to 10 ns early
     # against the comparator bench, about 2 LSB at 125 nA; at 4 ns it came
     # within 0.3 ns of the bench (failure note on the model's last LSB).
     LARGEST_STEP = "4n"

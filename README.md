@@ -33,53 +33,54 @@ The comparator's preamp and its latch have controls of their own. EN wakes the p
 
 ## 2. Results
 
-The converter's rows are listed in the following table, from the CI run of 2026-12-21 on a fresh clone of commit 29b8225 (`.ci/run` with an empty HOME, 78 minutes on 8 cores), whose 36 figures equal those of the CI run of ce030fc the same day row by row. Every transistor row is judged with imtick_core from its layout, extracted with capacitance only and its parallel fingers merged, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The model rows are judged on the real-number model, fitted at each corner from block benches on the same netlists. The worst value over the corners and samples is given with where it fell, as sign-off printed it. Every row that failed stands in signoff/pending, and each of the two has three recorded attempts.
+The converter's rows are listed in the following table, from the CI run of 2026-12-21 on a fresh clone of commit 0c14e3b (`.ci/run` with an empty HOME, 104 minutes on 8 cores, exit 2 because the PSP build check's code comparison failed, see below), the first on the comparator's third cut. Every transistor row is judged with imtick_core from its layout, extracted with capacitance only and its parallel fingers merged, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The model rows are judged on the real-number model, fitted at each corner from block benches on the same netlists. The worst value over the corners and samples is given with where it fell, as sign-off printed it. The one row that failed stands in signoff/pending with its recorded attempts.
 
 | row | worst figure, where | status |
 |---|---|---|
 | convert_typical | 1 LSB (at most 6) at tt_1v20_27c | met |
 | convert | 1 LSB (at most 6) at tt_1v20_27c; 3 values from 1 to 1 | met |
-| code_error | 1.96 LSB (at most 6) at tt_1v20_27c; 3 values from 1 to 1.96 | met |
-| code_error_mismatch | 3.04 LSB (at most 6) at tt_1v20_27c sample 4; 8 values from 0.48 to 3.04 | met |
-| conversion_cycles | 28 cycles (at most 36) at tt_1v20_27c; 3 values from 28 to 28 | met |
-| fs_error | 1.96 LSB (at most 4) at tt_1v20_27c temp=27 vdd=1.2; 3 values from 0.96 to 1.96 | met |
-| comp_delay | 53.7916 ns (at most 60) at ss_1v08_0c; 3 values from 51.034 to 53.792 | met |
-| comp_noise | 81.51519 uV rms (at most 100) at ff_1v32_70c; 3 values from 70.9 to 81.515 | met |
-| power | 11.068 uW (at most 16) at tt_1v20_27c | met |
-| inl | 0.9375 LSB (at most 2) at tt_1v20_27c; 3 values from 0.58872 to 0.9375 | met |
-| model_agreement | 2 LSB (at most 2) at tt_1v20_27c; 3 values from 1 to 2 | met |
+| code_error | 2.04 LSB (at most 6) at ff_1v32_70c; 3 values from 1.04 to 2.04 | met |
+| code_error_mismatch | 1.96 LSB (at most 6) at tt_1v20_27c sample 3; 8 values from 0.52 to 1.96 | met |
+| conversion_cycles | 29 cycles (at most 36) at tt_1v20_27c; 3 values from 26 to 29 | met |
+| fs_error | 2.04 LSB (at most 4) at ff_1v32_70c temp=27 vdd=1.2; 3 values from 1.04 to 2.04 | met |
+| comp_delay | 45.369 ns (at most 60) at ff_1v32_70c; 3 values from 42.942 to 45.369 | met |
+| comp_noise | 82.76695 uV rms (at most 100) at ff_1v32_70c; 3 values from 59.879 to 82.767 | met |
+| power | 13.115 uW (at most 16) at tt_1v20_27c | met |
+| inl | 0.175341 LSB (at most 2) at ff_1v32_70c; 3 values from 0.079033 to 0.17534 | met |
+| model_agreement | 2 LSB (at most 2) at tt_1v20_27c; 3 values from 2 to 2 | met |
 | logic_bench | 0 (at most 0) at tt_1v20_27c | met |
 | logic_reset | 0 (at most 0) at tt_1v20_27c | met |
-| flow_setup | 48.4401 ns (at least 0) at tt_1v20_27c | met |
-| flow_hold | 0.1446 ns (at least 0) at tt_1v20_27c | met |
+| flow_setup | 48.4778 ns (at least 0) at tt_1v20_27c | met |
+| flow_hold | 0.1713 ns (at least 0) at tt_1v20_27c | met |
 | flow_route | 0 (at most 0) at tt_1v20_27c | met |
-| latency_code_error | 1.29817 LSB (at most 6) at ss_1v08_0c; 3 values from 0.81722 to 1.2982 | met |
+| latency_code_error | 1.48882 LSB (at most 6) at tt_1v20_27c; 3 values from 0.8848 to 1.4888 | met |
 | overrange_code | 0 codes (at most 0) at tt_1v20_27c; 3 values from 0 to 0 | met |
 | trim_range | 0 (at most 0) at tt_1v20_27c | met |
-| comp_delay_mismatch | 75.72689 ns (at most 50) at ss_1v08_0c, 3sigma of 16 samples; 2 values from 35.229 to 75.727, 1 outside | missed, pending |
-| comp_bow | 1.596311 LSB (at most 0.5) at ff_1v32_70c; 3 values from 0.93621 to 1.5963, 3 outside | missed, pending |
+| comp_delay_mismatch | 62.90294 ns (at most 50) at ss_1v08_0c, 3sigma of 16 samples; 2 values from 31.7 to 62.903, 1 outside | missed |
+| comp_bow | 0.3647299 LSB (at most 0.5) at ff_1v32_70c; 3 values from 0.21162 to 0.36473 | met |
+| comp_tail_change | 0.5285252 % (at most 1) at ss_1v08_0c; 3 values from 0.3331 to 0.52853 | met |
 | comp_false_trips | 0 trips (at most 0) at ss_1v08_0c sample 1; 16 values from 0 to 0 | met |
-| comp_trip_sigma | 0.3767401 mV (at most 0.9) at ss_1v08_0c, sigma of 16 samples | met |
-| comp_trip_point | 1.291272 mV (at least -2.7, at most 2.7) at ss_1v08_0c, 3sigma of 16 samples; 2 values from -0.96917 to 1.2913 | met |
-| comp_trip_late | 0.2216822 mV (at least 0) at ss_1v08_0c | met |
-| comp_noise_mismatch | 89.11723 uV rms (at most 100) at ff_1v32_70c sample 5; 30 values from 75.831 to 89.117 | met |
+| comp_trip_sigma | 0.4517258 mV (at most 0.9) at ss_1v08_0c, sigma of 16 samples | met |
+| comp_trip_point | 1.460662 mV (at least -2.7, at most 2.7) at ss_1v08_0c, 3sigma of 16 samples; 2 values from -1.2497 to 1.4607 | met |
+| comp_trip_late | 0.1820866 mV (at least 0) at ss_1v08_0c | met |
+| comp_noise_mismatch | 90.0684 uV rms (at most 100) at ff_1v32_70c sample 13; 30 values from 76.726 to 90.068 | met |
 | cosim_code | 0 (at most 0) at tt_1v20_27c; 3 values from 0 to 0 | met |
-| iin_swing | 16.14833 uV (at most 60) at ff_1v32_70c; 3 values from 10.734 to 16.148 | met |
-| iin_branch_step | 2.141397 uV (at most 60) at ff_1v32_70c; 3 values from 0.36843 to 2.1414 | met |
-| sin_step_charge | 0.06061219 fC (at most 0.15) at ss_1v08_0c; 3 values from 0.058463 to 0.060612 | met |
-| reset_leakage | 0.06299491 fC (at most 0.1) at tt_1v20_27c; 3 values from 0.026017 to 0.062995 | met |
-| reference_drift | 0.07804831 % (at most 0.08) at ss_1v08_0c sample 5; 24 values from 0.016787 to 0.078048 | met |
-| trim_step | 0.5556031 % (at most 0.57) at ff_1v32_70c; 3 values from 0.55549 to 0.5556 | met |
+| iin_swing | 15.86875 uV (at most 60) at ff_1v32_70c; 3 values from 10.735 to 15.869 | met |
+| iin_branch_step | 1.103518 uV (at most 60) at ff_1v32_70c; 3 values from 0.15895 to 1.1035 | met |
+| sin_step_charge | 0.06061225 fC (at most 0.15) at ss_1v08_0c; 3 values from 0.058464 to 0.060612 | met |
+| reset_leakage | 0.09697228 fC (at most 0.1) at ff_1v32_70c; 3 values from 0.05447 to 0.096972 | met |
+| reference_drift | 0.07724369 % (at most 0.08) at ss_1v08_0c sample 5; 24 values from 0.016794 to 0.077244 | met |
+| trim_step | 0.5556031 % (at most 0.57) at ff_1v32_70c; 3 values from 0.55552 to 0.5556 | met |
 | oneshot_width | 89.3965 ns (at most 100) at ff_1v32_70c; 3 values from 67.372 to 89.397 | met |
 | oneshot_held | 1 pulses (at most 1) at tt_1v20_27c; 3 values from 1 to 1 | met |
 | oneshot_missing | 0 pulses (at most 0) at tt_1v20_27c; 3 values from 0 to 0 | met |
-| fs_error_untrimmed (reported) | 1.96 LSB at tt_1v20_27c, 27 C, 1.2 V; 0.96 to 1.96 LSB | reported |
-| power_stretch (stretch) | 11.07 uW (at most 8) at tt_1v20_27c | missed (stretch) |
-| dnl (stretch) | -0.5 LSB (at least -0.5) at tt_1v20_27c; -0.062 to -0.5 LSB | met (stretch) |
+| fs_error_untrimmed (reported) | -1.04 LSB at tt_1v20_27c, 27 C, 1.2 V; -2.04 to -1.04 LSB | reported |
+| power_stretch (stretch) | 13.115 uW (at most 8) at tt_1v20_27c | missed (stretch) |
+| dnl (stretch) | -0.18745 LSB (at least -0.5) at ff_1v32_70c; -0.061 to -0.187 LSB | met (stretch) |
 
-In that run the production trim measured 375 nA at trim codes 8 and 24 and interpolated codes from 15.65 to 17.07. It kept code 16 at every nominal corner and on six of the eight samples, and code 17 on samples 5 and 6, in three conversions, and four on samples 1, 2, 4 and 6. The accuracy bench's model error was 1 LSB at ss_1v08_0c and ff_1v32_70c and 2 LSB at tt_1v20_27c, the limit of model_agreement. The power bench read 9.55 uW analog and 1.52 uW logic (8.97 and 1.52 uW in the CI run of abed12a; the 0.58 uW more of the analog part is not traced yet). reset_leakage now takes the worse of the held 5 us and the 1.1 us near 0 V, 0.063 fC at tt_1v20_27c. The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, 95 devices and 19 ports matched by LVS, and core_delay 53.80 ns at ss_1v08_0c (extracted). The four planted faults were caught: the trim mirror with a bit of the wrong fingers (trim_step, 0.699 % against 0.57 %), the even digit stored without its inversion (logic_bench), the one-shot's timer sink drawn too long (inl, 66.8 LSB at ff_1v32_70c) and the capacitor unit left out of its link stack (LVS). The datasheet (doc/datasheet.rst) was written by make datasheet from that run's results.
+In that run the production trim measured 375 nA at trim codes 8 and 24 and interpolated codes from 15.29 to 16.83. It kept code 16 at every nominal corner and on five of the eight samples, code 15 on samples 3 and 4 and code 17 on sample 5, each in three conversions. The accuracy bench's model error was 2 LSB at every corner, the limit of model_agreement, and the transistor code error 1.04, 1.04 and 2.04 LSB at tt_1v20_27c, ss_1v08_0c and ff_1v32_70c (1.96 LSB worst over the samples, 3.04 in the CI run of 29b8225). The power bench read 11.51 uW analog and 1.61 uW logic, 13.12 uW in all (9.55 and 1.52 uW in the CI run of 29b8225); the comparator's saturated tail and its gain stage at 20 units take most of the 1.96 uW more of the analog part. The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, 90 devices and 20 ports matched by LVS, and core_delay 42.94 to 45.37 ns over the corners, the worst at ff_1v32_70c (extracted). The three planted faults of signoff/imtick.toml and the layout fault of signoff/core.toml were caught. The run's make test exited 2: in make psp-check the project's limited PSP build gave code 128 at 62.5 nA against the kit build's 129 (820 for both at 400 nA), and that comparison, a plain case since the CI run of ce030fc, is a listed miss again in the commit after it (pending row psp_limited_build); CI has not been run on that commit. The datasheet (doc/datasheet.rst) was written by make datasheet from that run's results.
 
-The recorded runs are too long for CI and stand in doc/records/, each written by its generator with the command, date and commit that made it, misses too. The following table gives their results. Every one ran with the kit's PSP build, each ngspice run on one thread. The tolerance, sweep, speed, model-sweep and corner-mismatch records ran on 2026-12-20 with the largest step of 8 ns that CI uses, on Magic's extraction of the core before its fingers were merged, and with the one-shot, the capacitor resets and the trim of that day, so they describe the circuit before the changes of 2026-12-21 and have not been run again since. The merged-netlist record ran on 2026-12-21 with the two-code trim but before the new one-shot and resets, and the one-shot tolerance record on the same day on the new one-shot.
+The recorded runs are too long for CI and stand in doc/records/, each written by its generator with the command, date and commit that made it, misses too. The following table gives their results. Every one ran with the kit's PSP build, each ngspice run on one thread. The tolerance, sweep, speed, model-sweep and corner-mismatch records ran on 2026-12-20 with the largest step of 8 ns, on Magic's extraction of the core before its fingers were merged, and with the one-shot, the capacitor resets, the trim and the comparator of that day, so they describe the circuit before the changes of 2026-12-21 and have not been run again since. The merged-netlist record ran on 2026-12-21 with the two-code trim but before the new one-shot and resets, and the one-shot tolerance record on the same day on the new one-shot. The wake-edge record ran on the comparator's third cut, at the largest step of 8 ns that the decks then took.
 
 | record | run | result |
 |---|---|---|
@@ -89,6 +90,7 @@ The recorded runs are too long for CI and stand in doc/records/, each written by
 | oneshot_tolerance.rst | the one-shot deck at both settings, every corner (schematic one-shot of 19 instances, 2026-12-21) | no figure moved by more than 0.036 ns (coarse_shift_ns at ss_1v08_0c) |
 | merged_netlist.rst | the five accuracy inputs at trim code 16 on Magic's extraction of the core (143 MOS) and on the merged netlist (89 MOS), side by side at every corner (`make merged-check JOBS=3`, 2026-12-21, commit 30fe585) | codes within 1 LSB at every input and corner, the target; the merged netlist took 1.045 of the Newton iterations and 0.837 of the CPU of Magic's |
 | model_sweep.rst | the model fitted at each corner (extracted core) converts the 18 inputs of each sweep record at its trim code, 2026-12-20, after the leakage and rearm terms of the model | model codes from 1 LSB above (20 nA at ff_1v32_70c) to 2 LSB below the transistor codes, the worst at every corner 2 LSB below (at 360 nA at tt_1v20_27c, 210 nA at ss_1v08_0c and 95 nA at ff_1v32_70c), within the 2 LSB of model_agreement; the fit before those terms read up to 3 LSB below at ff_1v32_70c |
+| wake_edge.rst | at ss_1v08_0c and ff_1v32_70c, 400 nA on the nominal die and six mismatch samples, then the SREF event moved to 5 ns before its edge on the nominal die and on the sample that trips earliest in VT(0) (`make wake-edge JOBS=4`, 2026-12-21, commit 286c2c8 with document edits uncommitted (the circuit of the CI run), extracted core, largest step 8 ns) | the four edge conversions fell 3.5 to 5.1 ns before the edge with 3.6 to 6.0 mV at the arm, no latch pulse rose in the TV pedestal, and their codes lay within 1.73 LSB of 256 Iin / Iref; 18 conversions with 2 repeats after a stall, 17 minutes on 4 cores |
 | corner_mismatch.rst | four mismatch samples at ss_1v08_0c and four at ff_1v32_70c, each trimmed at 1.2 V and 27 C with its own draw, then the five accuracy inputs at the corner (`make corner-mismatch JOBS=6`, 2026-12-20, commit f2ef4d7, largest step 8 ns) | trim code 16 on all eight samples; worst error -2.04 LSB (480 nA, ss_1v08_0c seed 4) against the 6 LSB bound, met; 53 conversions with 9 repeats after a stall, 15,340 s of CPU, 49 minutes on 6 cores |
 
 The samples at the extreme corners run outside CI, because with them CI passed its 120 minutes (pending row corner_mismatch_out_of_ci).
@@ -143,27 +145,27 @@ CI (`.ci/run`) installs what it needs and runs `make test`. Two configurations a
 
 Each conversion of the whole converter is a batch ngspice run of its own, because the cosimulated logic cannot run a second transient in one ngspice session. Every run of a bench reads the same header and seed, so a mismatch sample draws the same devices through the trim at 1.2 V and 27 C and the conversions at the corner, and the bench checks that the bias point repeats within 10 uV.
 
-The simulator runs gear integration at reltol 1e-4 ([spice] options), and the whole-converter decks set xtrtol 3, because XSPICE devices otherwise cut the step-control factor to 1 at every logic edge, and take steps of at most 8 ns. At steps of up to 20 ns the comparator's decision fell inside single steps: in the CI run of a20f3a5 it fired 25 ns early in some phases, and three rows read 6 to 7 LSB off (latency at 221.1 nA and sample 4 at 480 nA at ff_1v32_70c, sample 5 at 375 nA at tt_1v20_27c). At 8 ns the second and third decks read -1.0 and +1.0 LSB, and the latency deck stalled there and read +1.2 LSB, the code of the default xtrtol, at 6 ns (scratch runs on the extracted core, failure note on the code errors at ff_1v32_70c). The one-shot and bow decks tighten chgtol to 1e-15, where the kit's PSP build stalled them at the default. The kit's PSP 103 has no voltage limiting, and with it about one conversion in five stalls ("Timestep too small"), most often as the comparator decides. A stalled conversion is repeated with xtrtol at its default, then at a largest step of 6 ns, then with chgtol 1e-15, and each bench prints how many repeats it needed (spice_retries). The project's own build with limiting (`make osdi`) cannot serve sign-off, which loads the kit's build first (pending row psp_osdi_ignored). Its device currents and capacitances are the kit build's, and in make psp-check of the CI runs of ce030fc and 29b8225 it gave the kit build's codes too (126 and 820 at 62.5 and 400 nA, schematic, tt_1v20_27c), but not its bias point (IREFO 48 nV apart against 25 nV, pending row psp_limited_build, failure note on the simulator stall). It takes another Newton path, and any change of the Newton path can move a code at this setting: the kit's build itself gave codes 1 LSB apart at 62.5 and 400 nA for reltol 1.001e-4 in place of 1e-4 (scratch runs of 2026-12-20, schematic, tt_1v20_27c). A transistor code therefore carries 1 to 2 LSB of spread from the simulator's path (1 LSB in these two runs, 2 LSB for the limited build). Conversions at 125, 250 and 400 nA at tt_1v20_27c (trim code 16, extracted core, eight runs at once, scratch runs of 2026-12-20) gave codes 257, 513 and 820 at each of four settings: the CI setting (277 to 283 s of CPU), chgtol 1e-15 (417 to 431 s), a largest step of 2 ns (282 to 355 s), and reltol 1e-6 with chgtol 1e-15 and 2 ns together (1226 to 1287 s). At those inputs the charge tolerance and the step length of the CI setting move no code.
+The simulator runs gear integration at reltol 1e-4 ([spice] options), and the whole-converter decks set xtrtol 3, because XSPICE devices otherwise cut the step-control factor to 1 at every logic edge, and take steps of at most 4 ns. At steps of up to 20 ns the second-cut comparator's decision fell inside single steps: in the CI run of a20f3a5 it fired 25 ns early in some phases, and three rows read 6 to 7 LSB off (latency at 221.1 nA and sample 4 at 480 nA at ff_1v32_70c, sample 5 at 375 nA at tt_1v20_27c). At 8 ns the second and third decks read -1.0 and +1.0 LSB, and the latency deck stalled there and read +1.2 LSB, the code of the default xtrtol, at 6 ns (scratch runs on the extracted core, failure note on the code errors at ff_1v32_70c). The third-cut comparator regenerates faster, and at 8 ns its SREF decision in a conversion came up to 10 ns before the comparator bench's (25.0 to 34.8 ns against about 35 ns at tt_1v20_27c, schematic), about 2 LSB at 125 nA; at 4 ns it came within 0.3 ns of it (42.69 against 42.94 ns at tt_1v20_27c, 125 nA, extracted core, scratch runs of 2026-12-21, failure note on the model's last LSB). The one-shot and bow decks tighten chgtol to 1e-15, where the kit's PSP build stalled them at the default. The kit's PSP 103 has no voltage limiting, and with it about one conversion in five stalls ("Timestep too small"), most often as the comparator decides. A stalled conversion is repeated with xtrtol at its default, then at a largest step of 3 ns, then with chgtol 1e-15, and each bench prints how many repeats it needed (spice_retries). The project's own build with limiting (`make osdi`) cannot serve sign-off, which loads the kit's build first (pending row psp_osdi_ignored). Its device currents and capacitances are the kit build's, and in make psp-check of the CI runs of ce030fc and 29b8225 it gave the kit build's codes too (126 and 820 at 62.5 and 400 nA, schematic, tt_1v20_27c), but in that of 0c14e3b 128 against 129 at 62.5 nA, and never its bias point (IREFO 48 nV apart against 25 nV, pending row psp_limited_build, failure note on the simulator stall). It takes another Newton path, and any change of the Newton path can move a code at this setting: the kit's build itself gave codes 1 LSB apart at 62.5 and 400 nA for reltol 1.001e-4 in place of 1e-4 (scratch runs of 2026-12-20, schematic, tt_1v20_27c). A transistor code therefore carries 1 to 2 LSB of spread from the simulator's path (1 LSB in these two runs, 2 LSB for the limited build). Conversions at 125, 250 and 400 nA at tt_1v20_27c (trim code 16, extracted core, eight runs at once, scratch runs of 2026-12-20) gave codes 257, 513 and 820 at each of four settings: the CI setting (277 to 283 s of CPU), chgtol 1e-15 (417 to 431 s), a largest step of 2 ns (282 to 355 s), and reltol 1e-6 with chgtol 1e-15 and 2 ns together (1226 to 1287 s). At those inputs the charge tolerance and the step length of the CI setting move no code.
 
 The bench reference that draws Iref out of the IREF pin is a cascoded sink modelled as 10 Gohm, because the pin moves with the supply and a sink of 1 Gohm moved Iref by 0.1 % for a 0.12 V step, which the reference drift row would read as the block's own drift (failure note on the reference drift). The bias node VBP carries about 20 pF of mirror gate, and from a transient start it was still settling 8 us later (failure note on the simulator stall), so every bench starts from the DC operating point.
 
-A conversion costs about its events times the Newton iterations of each times the PSP instances that every iteration evaluates. Every command bench prints the PSP instances of its netlist, the transient Newton iterations that ngspice counted over its conversions (stalled attempts included) and its CPU, and the following table gives them for the CI run of 29b8225, on one thread for each ngspice run and two conversions at once in each bench. The instance and iteration counts do not move with the machine's load, and the CI run of ce030fc the same day gave every one of them again.
+A conversion costs about its events times the Newton iterations of each times the PSP instances that every iteration evaluates. Every command bench prints the PSP instances of its netlist, the transient Newton iterations that ngspice counted over its conversions (stalled attempts included) and its CPU, and the following table gives them for the CI run of 0c14e3b (2026-12-21), on one thread for each ngspice run and two conversions at once in each bench. The instance and iteration counts do not move with the machine's load.
 
 | bench | runs | conversions a run | PSP instances | Newton iterations a run | CPU a run (s) | repeats after a stall |
 |---|---|---|---|---|---|---|
-| accuracy | 11 | 7 to 8 | 227 | 363,142 to 609,606 | 1207 to 1812 | 11 |
-| convert | 3 | 4 | 227 | 201,512 to 211,776 | 763 to 796 | 0 |
-| latency | 3 | 4 | 227 | 154,597 to 283,791 | 521 to 793 | 1 |
-| trim | 3 | 4 | 227 | 202,343 to 285,466 | 681 to 864 | 1 |
-| power | 1 | 1 and the logic run on kit cells | 227 (4448 in the logic run) | 56,396 | 930 | 0 |
-| model | 3 | 0 (block benches of the fit) | 227 | not counted | 147 to 152 | 0 |
-| trim_range | 1 | two trims (schematic core) | 221 | 410,484 | 944 | 0 |
+| accuracy | 11 | 7 to 8 | 225 | 369,107 to 553,325 | 1411 to 2056 | 3 |
+| convert | 3 | 4 | 225 | 212,675 to 214,218 | 824 to 863 | 0 |
+| latency | 3 | 4 | 225 | 199,835 to 288,619 | 790 to 906 | 2 |
+| trim | 3 | 4 | 225 | 211,657 to 213,967 | 812 to 836 | 0 |
+| power | 1 | 1 and the logic run on kit cells | 225 | 60,396 | 1934 | 0 (the logic run stalled once and was repeated) |
+| model | 3 | 0 (block benches of the fit) | 225 | not counted | 240 to 251 | 0 |
+| trim_range | 1 | two trims (schematic core) | 219 | 404,275 | 1075 | 0 |
 
-The command benches made 120 conversions and 13 repeats after a stall in 25,989 s of CPU, against 24,778 s for the same conversions, repeats and iterations in the CI run of ce030fc, so the 5 % between the two is the machine's load. Against the CI run of abed12a (96 conversions with the trim from the middle code, 13 repeats, 33,203 s), the converter has 227 PSP instances in place of 321 and a conversion at tt_1v20_27c about 50,000 Newton iterations in place of 66,520, so a loaded conversion costs about 200 s in place of about 290 s. The target of 24,000 s is missed by 3 to 8 %, and the architecture's estimate of about 23,000 s and 70 to 75 minutes on 8 cores (section 4, Budgets) by more (pending row conversion_cpu). The stalled attempts took 5.6 % of the time points of the command benches (trim_range aside) and their repeats 14.0 %, since a repeat at the default xtrtol takes more steps. By the time points, the same conversions without a stall would take about 10 % less CPU, within the target. The whole run took 78 minutes on 8 cores (77 minutes for ce030fc, 99 minutes for abed12a). On 2 cores the same bench CPU alone would take over 3.5 hours, beyond CI's 120 minutes, so the 30-minute aim and the 2-core case of the architecture (section 4, Budgets) stay open in the same row.
+The command benches made 116 conversions and 5 repeats after a stall in 29,020 s of CPU. The CI run of 29b8225, with the second-cut comparator and a largest step of 8 ns, made 120 conversions and 13 repeats in 25,989 s. The third cut holds 225 PSP instances in place of 227 and stalls less often, but it needs the 4 ns step, where a conversion takes about 53,000 Newton iterations and about 210 s of CPU loaded, and the power bench's logic run on kit cells stalled at reltol 1e-4 and was repeated at chgtol 1e-15, which took it from about 930 to 1,934 s. The 24,000 s target and the architecture's estimate of about 23,000 s and 70 to 75 minutes on 8 cores (section 4, Budgets) are missed (pending row conversion_cpu). The whole run took 104 minutes on 8 cores, against 78 for 29b8225. On 2 cores the same bench CPU alone would take about 4 hours, beyond CI's 120 minutes, so the 30-minute aim and the 2-core case of the architecture (section 4, Budgets) stay open in the same row.
 
 ## 5. Control logic
 
-The control logic (rtl/imtick_control.sv) holds the sequence, the edge counts, the inverting shift register, the two-edge correction and the output register. The digit and state registers and DOUT take their falling clock edge through two clock gates, only in the cycles that write them, so 19 of its 69 registers see every clock edge. In synthesis each gate is the kit's integrated clock gate (sg13g2_lgcp_1, selected by IMTICK_KIT_CELLS), and in simulation a latch model of it. The first cut mapped to 489 kit cells in `make logic-gates`, and this one maps to 420.
+The control logic (rtl/imtick_control.sv) holds the sequence, the edge counts, the inverting shift register, the two-edge correction and the output register. It drives the comparator's wake (EN) and its latch arm (ARM) apart. The wake at the end of the SIN pedestal comes from a register of the pedestal domain, and the wake at the TV edge compares the owner register with a copy of the event's token taken at the rising edge of EVENT, because the plain terms could open EN for a gate delay at the SIN edge and at the end of each SREF and X2 pulse (failure note on the wake enable glitch). ARM is EN and the armed state, so it is never high without EN. The RTL and logic testbenches check that ARM implies EN, that both are low while EVENT is high, that each capacitor leaves reset while EN is low, that EN leads ARM by at least a pedestal in VT and SREF, and that DIR moves only while EN is low. The digit and state registers and DOUT take their falling clock edge through two clock gates, only in the cycles that write them, so 19 of its 69 registers see every clock edge. In synthesis each gate is the kit's integrated clock gate (sg13g2_lgcp_1, selected by IMTICK_KIT_CELLS), and in simulation a latch model of it. The first cut mapped to 489 kit cells in `make logic-gates`, and this one maps to 420.
 
 The power bench simulates the synthesised logic alone on kit transistors for the first 8 us of a full-scale frame, with the EVENT and PEDESTAL pulses of the cosimulated converter. The following table gives its logic figure for the first cut and for this one, on the stimulus of one power bench run at tt_1v20_27c (2026-12-20), at the bench's own tolerance and at reltol 1e-4.
 
