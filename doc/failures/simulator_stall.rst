@@ -232,5 +232,8 @@ limiting never acts. The check kept its code and bias-point comparisons as
 listed misses (pending row psp_limited_build). After the one-shot's third cut
 and the new reset, both builds gave codes 126 and 820 at 62.5 and 400 nA
 (make psp-check in the CI run of ce030fc, schematic, tt_1v20_27c), so the code
-comparison is a plain case again, and the bias point (IREFO 48 nV apart
-against 25 nV) stays a listed miss.
+comparison was a plain case again, and the bias point (IREFO 48 nV apart
+against 25 nV) stayed a listed miss. With the comparator's third cut at the
+4 ns step the limited build gave 128 against the kit build's 129 at 62.5 nA
+(820 for both at 400 nA, CI run of 0c14e3b), which failed make test, so the
+code comparison is a listed miss once more.
