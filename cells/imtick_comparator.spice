@@ -17,7 +17,7 @@ XP2   cascode    cascode    VDDA       VDDA       sg13_lv_pmos w=0.5u    l=16u  
 * dummies, with source and drain on EN and on the sleep line, take the
 * opposite charge with about a quarter of the switched gate area, because
 * their overlap sees the whole wake swing. XP37 at 12u held the bias line
-* within 0.2 mV of its settled value from 90 ns after a wake at ss_1v08_0c
+* within 0.3 mV of its settled value from 90 ns after a wake at ss_1v08_0c
 * (extracted core), where 8u left a 1.7 mV dip for a microsecond.
 XP3   VDDA       bias       VDDA       VDDA       sg13_lv_pmos w=20u     l=10u    ng=4  as=5.3p     ad=3.8p     ps=32.12u   pd=21.52u
 XP4   VDDA       cascode    VDDA       VDDA       sg13_lv_pmos w=8u      l=10u    ng=2  as=2.72p    ad=1.52p    ps=17.36u   pd=8.76u
@@ -123,9 +123,10 @@ XN8   VSS        late       VSS        VSS        sg13_lv_nmos w=4u      l=4u   
 * detector at twice the diode density, against the unit that holds trip_n
 XN27  trip_n     latchp     VSS        VSS        sg13_lv_nmos w=0.6u    l=0.5u   ng=1  as=0.204p   ad=0.204p   ps=1.88u    pd=1.88u
 * Two units hold trip_n high while the latch is low, asleep too, so a latch
-* armed at a wake never sees a stale trip. One unit took about 50 ns to lift
-* trip_n after a trip at ss_1v08_0c, close to the latch pulse, and an X2
-* armed at the pulse's end then fired at once.
+* armed at a wake never sees a stale trip. With one unit and the wider
+* detector, one X2 of the bow bench at ss_1v08_0c fired at its start; one
+* unit into trip_n's capacitance needs about 50 ns, close to the latch
+* pulse (an estimate, not a measured recovery).
 XP30  trip_n     bias       VDDA       VDDA       sg13_lv_pmos w=1u      l=0.5u   ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 
 * ---------------------------------------------------------------------- state

@@ -19,7 +19,6 @@ import trim
 
 SCALES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 HIGHEST_CURRENT = 2e-6
-MIDDLE_TRIM = 16
 
 
 def parse_current(text):
@@ -69,7 +68,7 @@ def main():
         # trim ends. With four jobs or more the middle code, which most dies
         # keep, and the input at it join the first round.
         ahead = trim.ahead(lambda code: [] if args.trim_only else [(at_corner, current, code)], args.jobs)
-        guess = MIDDLE_TRIM if args.jobs >= 3 + (not args.trim_only) else None
+        guess = trim.MIDDLE if args.jobs >= 3 + (not args.trim_only) else None
         result, early = trim.production_trim(bench, ahead, guess)
         print(f"trim code = {result.code}" + " (clamped)" * result.clamped)
         (converter.ROOT / "build" / "trim_code").write_text(f"{result.code}\n")
