@@ -33,7 +33,7 @@ The comparator's preamp and its latch have controls of their own. EN wakes the p
 
 ## 2. Results
 
-The converter's rows are listed in the following table, from the CI run of 2026-12-21 on a fresh clone of commit 0c14e3b (`.ci/run` with an empty HOME, 104 minutes on 8 cores, exit 2 because the PSP build check's code comparison failed, see below), the first on the comparator's third cut. Every transistor row is judged with imtick_core from its layout, extracted with capacitance only and its parallel fingers merged, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The model rows are judged on the real-number model, fitted at each corner from block benches on the same netlists. The worst value over the corners and samples is given with where it fell, as sign-off printed it. The one row that failed stands in signoff/pending with its recorded attempts.
+The converter's rows are listed in the following table, from the CI run of 2026-12-21 on a fresh clone of commit c6897ac (`.ci/run` with an empty HOME, 55 minutes on 8 cores, exit 0). Every row figure is equal to that of the CI run of 0c14e3b, the first on the comparator's third cut, which took 104 minutes on another machine. Every transistor row is judged with imtick_core from its layout, extracted with capacitance only and its parallel fingers merged, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The model rows are judged on the real-number model, fitted at each corner from block benches on the same netlists. The worst value over the corners and samples is given with where it fell, as sign-off printed it. The one row that failed stands in signoff/pending with its recorded attempts.
 
 | row | worst figure, where | status |
 |---|---|---|
@@ -78,7 +78,7 @@ The converter's rows are listed in the following table, from the CI run of 2026-
 | power_stretch (stretch) | 13.115 uW (at most 8) at tt_1v20_27c | missed (stretch) |
 | dnl (stretch) | -0.18745 LSB (at least -0.5) at ff_1v32_70c; -0.061 to -0.187 LSB | met (stretch) |
 
-In that run the production trim measured 375 nA at trim codes 8 and 24 and interpolated codes from 15.29 to 16.83. It kept code 16 at every nominal corner and on five of the eight samples, code 15 on samples 3 and 4 and code 17 on sample 5, each in three conversions. The accuracy bench's model error was 2 LSB at every corner, the limit of model_agreement, and the transistor code error 1.04, 1.04 and 2.04 LSB at tt_1v20_27c, ss_1v08_0c and ff_1v32_70c (1.96 LSB worst over the samples, 3.04 in the CI run of 29b8225). The power bench read 11.51 uW analog and 1.61 uW logic, 13.12 uW in all (9.55 and 1.52 uW in the CI run of 29b8225); the comparator's saturated tail and its gain stage at 20 units take most of the 1.96 uW more of the analog part. The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, 90 devices and 20 ports matched by LVS, and core_delay 42.94 to 45.37 ns over the corners, the worst at ff_1v32_70c (extracted). The three planted faults of signoff/imtick.toml and the layout fault of signoff/core.toml were caught. The run's make test exited 2: in make psp-check the project's limited PSP build gave code 128 at 62.5 nA against the kit build's 129 (820 for both at 400 nA), and that comparison, a plain case since the CI run of ce030fc, is a listed miss again in the commit after it (pending row psp_limited_build); CI has not been run on that commit. The datasheet (doc/datasheet.rst) was written by make datasheet from that run's results.
+In that run the production trim measured 375 nA at trim codes 8 and 24 and interpolated codes from 15.29 to 16.83. It kept code 16 at every nominal corner and on five of the eight samples, code 15 on samples 3 and 4 and code 17 on sample 5, each in three conversions. The accuracy bench's model error was 2 LSB at every corner, the limit of model_agreement, and the transistor code error 1.04, 1.04 and 2.04 LSB at tt_1v20_27c, ss_1v08_0c and ff_1v32_70c (1.96 LSB worst over the samples, 3.04 in the CI run of 29b8225). The power bench read 11.51 uW analog and 1.61 uW logic, 13.12 uW in all (9.55 and 1.52 uW in the CI run of 29b8225); the comparator's saturated tail and its gain stage at 20 units take most of the 1.96 uW more of the analog part. The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, 90 devices and 20 ports matched by LVS, and core_delay 42.94 to 45.37 ns over the corners, the worst at ff_1v32_70c (extracted). The three planted faults of signoff/imtick.toml and the layout fault of signoff/core.toml were caught. In make psp-check the project's limited PSP build gave code 128 at 62.5 nA against the kit build's 129 (820 for both at 400 nA), as in the CI run of 0c14e3b, where that comparison still failed make test. It is a listed miss now (pending row psp_limited_build), so make test exited 0. The datasheet (doc/datasheet.rst) was written by make datasheet from that run's results.
 
 The recorded runs are too long for CI and stand in doc/records/, each written by its generator with the command, date and commit that made it, misses too. The following table gives their results. Every one ran with the kit's PSP build, each ngspice run on one thread. The tolerance, sweep, speed, model-sweep and corner-mismatch records ran on 2026-12-20 with the largest step of 8 ns, on Magic's extraction of the core before its fingers were merged, and with the one-shot, the capacitor resets, the trim and the comparator of that day, so they describe the circuit before the changes of 2026-12-21 and have not been run again since. The merged-netlist record ran on 2026-12-21 with the two-code trim but before the new one-shot and resets, and the one-shot tolerance record on the same day on the new one-shot. The wake-edge record ran on the comparator's third cut, at the largest step of 8 ns that the decks then took.
 
@@ -149,19 +149,19 @@ The simulator runs gear integration at reltol 1e-4 ([spice] options), and the wh
 
 The bench reference that draws Iref out of the IREF pin is a cascoded sink modelled as 10 Gohm, because the pin moves with the supply and a sink of 1 Gohm moved Iref by 0.1 % for a 0.12 V step, which the reference drift row would read as the block's own drift (failure note on the reference drift). The bias node VBP carries about 20 pF of mirror gate, and from a transient start it was still settling 8 us later (failure note on the simulator stall), so every bench starts from the DC operating point.
 
-A conversion costs about its events times the Newton iterations of each times the PSP instances that every iteration evaluates. Every command bench prints the PSP instances of its netlist, the transient Newton iterations that ngspice counted over its conversions (stalled attempts included) and its CPU, and the following table gives them for the CI run of 0c14e3b (2026-12-21), on one thread for each ngspice run and two conversions at once in each bench. The instance and iteration counts do not move with the machine's load.
+A conversion costs about its events times the Newton iterations of each times the PSP instances that every iteration evaluates, and CI is budgeted in those instance-iterations because the CPU of the same run moves with the machine (architecture, section 4, Budgets). Every command bench prints the PSP instances of its netlist, the transient Newton iterations that ngspice counted over its conversions (stalled attempts included) and its CPU. The following table gives them for the CI run of c6897ac (2026-12-21), on one thread for each ngspice run and two conversions at once in each bench.
 
 | bench | runs | conversions a run | PSP instances | Newton iterations a run | CPU a run (s) | repeats after a stall |
 |---|---|---|---|---|---|---|
-| accuracy | 11 | 7 to 8 | 225 | 369,107 to 553,325 | 1411 to 2056 | 3 |
-| convert | 3 | 4 | 225 | 212,675 to 214,218 | 824 to 863 | 0 |
-| latency | 3 | 4 | 225 | 199,835 to 288,619 | 790 to 906 | 2 |
-| trim | 3 | 4 | 225 | 211,657 to 213,967 | 812 to 836 | 0 |
-| power | 1 | 1 and the logic run on kit cells | 225 | 60,396 | 1934 | 0 (the logic run stalled once and was repeated) |
-| model | 3 | 0 (block benches of the fit) | 225 | not counted | 240 to 251 | 0 |
-| trim_range | 1 | two trims (schematic core) | 219 | 404,275 | 1075 | 0 |
+| accuracy | 11 | 7 to 8 | 225 | 369,107 to 553,325 | 712 to 1132 | 3 |
+| convert | 3 | 4 | 225 | 212,675 to 214,218 | 479 to 501 | 0 |
+| latency | 3 | 4 | 225 | 199,835 to 288,619 | 400 to 460 | 2 |
+| trim | 3 | 4 | 225 | 211,657 to 213,967 | 409 to 436 | 0 |
+| power | 1 | 1 and the logic run on kit cells | 225 | 60,396 | 1189 | 0 (the logic run stalled once and was repeated) |
+| model | 3 | 0 (block benches of the fit) | 225 | not counted | 131 to 139 | 0 |
+| trim_range | 1 | two trims (schematic core) | 219 | 404,275 | 563 | 0 |
 
-The command benches made 116 conversions and 5 repeats after a stall in 29,020 s of CPU. The CI run of 29b8225, with the second-cut comparator and a largest step of 8 ns, made 120 conversions and 13 repeats in 25,989 s. The third cut holds 225 PSP instances in place of 227 and stalls less often, but it needs the 4 ns step, where a conversion takes about 53,000 Newton iterations and about 210 s of CPU loaded, and the power bench's logic run on kit cells stalled at reltol 1e-4 and was repeated at chgtol 1e-15, which took it from about 930 to 1,934 s. The 24,000 s target and the architecture's estimate of about 23,000 s and 70 to 75 minutes on 8 cores (section 4, Budgets) are missed (pending row conversion_cpu). The whole run took 104 minutes on 8 cores, against 78 for 29b8225. On 2 cores the same bench CPU alone would take about 4 hours, beyond CI's 120 minutes, so the 30-minute aim and the 2-core case of the architecture (section 4, Budgets) stay open in the same row.
+The command benches made 116 conversions and 5 repeats after a stall in 15,826 s of CPU, and the whole run took 55 minutes on 8 cores. Every Newton iteration count is equal to that of the CI run of 0c14e3b, which took 29,020 s and 104 minutes on another machine, so the CPU of the same work differed 1.8 times between the two. One conversion at tt_1v20_27c, 250 nA, trim code 16 is about 53,500 iterations (the convert bench's 214,218 over its four conversions), 12.0 million instance-iterations, against the budget of 6 million (pending row conversion_cpu). The third cut needs the largest step of 4 ns, and the power bench's logic run on kit cells stalled at reltol 1e-4 and was repeated at chgtol 1e-15. On 2 cores the same bench CPU would take over 2 hours on this machine and about 4 hours on the other, beyond CI's 120 minutes, so the 30-minute aim and the 2-core case stay open in the same row.
 
 ## 5. Control logic
 
