@@ -33,7 +33,7 @@ The comparator's preamp and its latch have controls of their own. EN wakes the p
 
 ## 2. Results
 
-The converter's rows are listed in the following table, from the CI run of 2026-12-21 on a fresh clone of commit c6897ac (`.ci/run` with an empty HOME, 55 minutes on 8 cores, exit 0). Every row figure is equal to that of the CI run of 0c14e3b, the first on the comparator's third cut, which took 104 minutes on another machine. Every transistor row is judged with imtick_core from its layout, extracted with capacitance only and its parallel fingers merged, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The model rows are judged on the real-number model, fitted at each corner from block benches on the same netlists. The worst value over the corners and samples is given with where it fell, as sign-off printed it. The one row that failed stands in signoff/pending with its recorded attempts.
+The converter's rows are listed in the following table, from the CI run of 2026-12-21 on a fresh clone of commit c6897ac (`.ci/run` with an empty HOME, 55 minutes on 8 cores, exit 0). Every row figure is equal to that of the CI run of 0c14e3b, the first on the comparator's third cut, which took 104 minutes in the last landing's CI. Every transistor row is judged with imtick_core from its layout, extracted with capacitance only and its parallel fingers merged, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The model rows are judged on the real-number model, fitted at each corner from block benches on the same netlists. The worst value over the corners and samples is given with where it fell, as sign-off printed it. The one row that failed stands in signoff/pending with its recorded attempts.
 
 | row | worst figure, where | status |
 |---|---|---|
@@ -161,7 +161,7 @@ A conversion costs about its events times the Newton iterations of each times th
 | model | 3 | 0 (block benches of the fit) | 225 | not counted | 131 to 139 | 0 |
 | trim_range | 1 | two trims (schematic core) | 219 | 404,275 | 563 | 0 |
 
-The command benches made 116 conversions and 5 repeats after a stall in 15,826 s of CPU, and the whole run took 55 minutes on 8 cores. Every Newton iteration count is equal to that of the CI run of 0c14e3b, which took 29,020 s and 104 minutes on another machine, so the CPU of the same work differed 1.8 times between the two. One conversion at tt_1v20_27c, 250 nA, trim code 16 is about 53,500 iterations (the convert bench's 214,218 over its four conversions), 12.0 million instance-iterations, against the budget of 6 million (pending row conversion_cpu). The third cut needs the largest step of 4 ns, and the power bench's logic run on kit cells stalled at reltol 1e-4 and was repeated at chgtol 1e-15. On 2 cores the same bench CPU would take over 2 hours on this machine and about 4 hours on the other, beyond CI's 120 minutes, so the 30-minute aim and the 2-core case stay open in the same row.
+The command benches made 116 conversions and 5 repeats after a stall in 15,826 s of CPU, and the whole run took 55 minutes on 8 cores. Every Newton iteration count is equal to that of the CI run of 0c14e3b, which took 29,020 s and 104 minutes in the last landing's CI, so the CPU of the same work differed 1.8 times between the two. One conversion at tt_1v20_27c, 250 nA, trim code 16 is about 53,500 iterations (the convert bench's 214,218 over its four conversions), 12.0 million instance-iterations, against the budget of 6 million (pending row conversion_cpu). The third cut needs the largest step of 4 ns, and the power bench's logic run on kit cells stalled at reltol 1e-4 and was repeated at chgtol 1e-15. On 2 cores the same bench CPU would take over 2 hours on this machine and about 4 hours on the other, beyond CI's 120 minutes, so the 30-minute aim and the 2-core case stay open in the same row.
 
 ## 5. Control logic
 
