@@ -161,7 +161,7 @@ A conversion costs about its events times the Newton iterations of each times th
 | model | 3 | 0 (block benches of the fit) | 225 | not counted | 131 to 139 | 0 |
 | trim_range | 1 | two trims (schematic core) | 219 | 404,275 | 563 | 0 |
 
-The command benches made 116 conversions and 5 repeats after a stall in 15,826 s of CPU, and the whole run took 55 minutes on 8 cores. Every Newton iteration count is equal to that of the CI run of 0c14e3b, which took 29,020 s and 104 minutes in the last landing's CI, so the CPU of the same work differed 1.8 times between the two. One conversion at tt_1v20_27c, 250 nA, trim code 16 is about 53,500 iterations (the convert bench's 214,218 over its four conversions), 12.0 million instance-iterations, against the budget of 6 million (pending row conversion_cpu). The third cut needs the largest step of 4 ns, and the power bench's logic run on kit cells stalled at reltol 1e-4 and was repeated at chgtol 1e-15. On 2 cores the same bench CPU would take over 2 hours on this machine and about 4 hours on the other, beyond CI's 120 minutes, so the 30-minute aim and the 2-core case stay open in the same row.
+The command benches made 116 conversions and 5 repeats after a stall in 15,826 s of CPU, and the whole run took 55 minutes on 8 cores. Every Newton iteration count is equal to that of the CI run of 0c14e3b, which took 29,020 s and 104 minutes in the last landing's CI, so the CPU of the same work differed 1.8 times between the two. A conversion at tt_1v20_27c averages about 53,500 iterations (the convert bench's 214,218 over its three trim conversions at 375 nA and its one at 250 nA, trim code 16), 12.0 million instance-iterations, against the budget of 6 million (pending row conversion_cpu). The third cut needs the largest step of 4 ns, and the power bench's logic run on kit cells stalled at reltol 1e-4 and was repeated at chgtol 1e-15. On 2 cores the same bench CPU would take over 2 hours on this machine and about 4 hours on the other, beyond CI's 120 minutes, so the 30-minute aim and the 2-core case stay open in the same row.
 
 ## 5. Control logic
 
