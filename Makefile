@@ -169,6 +169,6 @@ clean:
 	rm -rf build
 
 # trim procedure near both ends of its range
-trim-test: logic
+trim-test: logic $(CORE_NETLIST)
 	@$(NEEDS) $@ numpy
 	$(PYTHON) scripts/trim_range.py

@@ -2,10 +2,10 @@
 # ------------------------------------------------------------------------------
 # trim_range.py  production trim with the bench reference off by 8 %
 # ------------------------------------------------------------------------------
-"""The production trim on transistors at tt_1v20_27c with the bench reference
-scaled by -8 % and +8 %, which puts the trim code near 31 and near 0. Each case
-runs in a process of its own. Sign-off runs it as the trim_range bench; it
-prints failures = N, the number of cases judged wrong."""
+"""The production trim on transistors at tt_1v20_27c, on the extracted core,
+with the bench reference scaled by -8 % and +8 %, which puts the trim code near
+31 and near 0. Each case runs in a process of its own. Sign-off runs it as the
+trim_range bench; it prints failures = N, the number of cases judged wrong."""
 
 import multiprocessing
 import os
@@ -19,6 +19,7 @@ import converter
 import trim
 
 CASES = (0.92, 1.08)
+CORE = converter.ROOT / "build" / "extracted" / "imtick_core.spice"
 STEP_PCT = 100 * trim.STEP    # trim step of the reference, percent of Iref
 
 
@@ -28,9 +29,9 @@ def case(factor):
     folder = base / f"reference_{factor:.2f}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(converter.own_header(corner))
-    (folder / "cells.spice").write_text("".join(f".include {converter.ROOT}/cells/{name}.spice\n" for name in converter.LEAF_CELLS))
+    netlist = converter.own_netlist(folder, core=CORE)
     with open(folder / "ngspice.log", "w") as log:
-        bench = converter.Converter(folder, folder / "header.spice", folder / "cells.spice", log, jobs=2)
+        bench = converter.Converter(folder, folder / "header.spice", netlist, log, jobs=2)
         bench.scale_reference(factor)
         result = trim.production_trim(bench)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
