@@ -7,6 +7,8 @@ environment that sign-off sets, simulates with batch ngspice runs, and prints it
 figures as 'name = number'."""
 
 import argparse
+import dataclasses
+import math
 import os
 import pathlib
 import resource
@@ -27,10 +29,20 @@ PROBE_CURRENT = 250e-9
 OVER_RANGE_CURRENT = 600e-9
 LONGEST_EDGES = (2, 3)          # the counted edge that the SREF event follows
 LATE_EVENT = 10e-9              # how far past that edge the event falls
+VT_ZERO = 1                     # the frame's events: SREF, then VT(0)
+EDGE_WINDOW = 0.5e-9            # how near its clock edge the VT(0) event must fall
+EDGE_RETRIES = 1                # conversions nearer the edge after the first
 LOGIC_WINDOW = 8e-6
 LOGIC_OPTIONS = ("reltol=1e-4", "reltol=1e-4 chgtol=1e-15")   # logic run, then its repeat
 MIDDLE_TRIM = trim.MIDDLE
 CONVERSIONS_AT_ONCE = 2
+# The bias settles from the ramp by slewing its 20 pF of mirror gate with the
+# pin current, Iref within 0.5 % after 64 us and 0.1 % after 81 us at the
+# slowest corner, so the first frame starts after 100 us of reset.
+POWERUP_RESET_TIME = 100e-6
+POWERUP_RAMP = 1e-6
+POWERUP_CLEAR_EDGE = POWERUP_RAMP + POWERUP_RESET_TIME + 0.5e-6
+POWERUP_CODE_ERROR = 6
 
 
 def environment():
@@ -102,10 +114,13 @@ def latency(bench, vdd, temp):
     sequences. An input whose SREF event falls just after a rising edge makes
     TV(0) last nearly a cycle more, the longest sequence that an in-range input
     can take; the 250 nA probe run measures where the event falls at this corner.
-    Each in-range code must also be right, since a forced exit still gives VALID
-    in time, and 600 nA must give the overflow code. The bench runs at the middle
-    trim code, with no production trim, so its codes carry the untrimmed gain
-    error as well."""
+    Two more inputs put the VT(0) event on a falling and on a rising clock edge,
+    where the cosimulation interface has lost events. Each in-range code must
+    also be right, since a forced exit still gives VALID in time, and 600 nA
+    must give the overflow code. The bench runs at the middle trim code, with
+    no production trim, so its codes carry the untrimmed gain error as well.
+    A conversion that fails, the event check among them, fails the bench once
+    the figures of the others are printed."""
     code = MIDDLE_TRIM
     report(trim_code=code)
     bench.conditions(vdd, temp)
@@ -113,12 +128,62 @@ def latency(bench, vdd, temp):
     lag = sref_lag(bench, probe)
     report(sref_lag_ns=lag * 1e9)
     gain = probe.code / converter.ideal_code(PROBE_CURRENT)
-    *done, over = bench.convert_all([(current, code) for current in [*longest_currents(lag, gain), OVER_RANGE_CURRENT]])
-    for one in [*done, over]:
-        label = f"{one.current * 1e9:.4g}n".replace(".", "p")
+
+    # VT(0) on the clock edges, then again nearer each edge that it missed
+    measured = [vt_zero(PROBE_CURRENT, probe)]
+    if measured[0] is None:
+        raise spice_run.SimulationError("the probe conversion has no VT(0) event")
+    targets = edge_targets(measured[0], probe.frame_events)
+    shift = gain * converter.PERIOD / converter.IREF
+    tries = {side: [] for side in targets}
+    asked = [(side, edge_current(measured, target, shift)) for side, target in targets.items()]
+    beside = [(None, current) for current in longest_currents(lag, gain)]
+    longest, over = [], None
+    for attempt in range(1 + EDGE_RETRIES):
+        requests = asked + beside
+        for (side, current), outcome in zip(requests, bench.convert_all([(current, code) for _, current in requests],
+                                                                        keep_failures=True)):
+            if side in tries:
+                point = vt_zero(current, outcome)
+                tries[side].append((current, outcome, point))
+                measured.append(point)
+            elif side is None:
+                longest.append(outcome)
+            else:
+                over = outcome
+        asked = [(side, edge_current(measured, targets[side], shift)) for side in targets
+                 if not abs(nearest(tries[side], targets[side])) <= EDGE_WINDOW]
+        # 600 nA needs no probe, so it fills the round that moves an input nearer its edge
+        beside = [] if attempt else [("over", OVER_RANGE_CURRENT)]
+        if not asked:
+            break
+    if over is None:
+        over, = bench.convert_all([(OVER_RANGE_CURRENT, code)], keep_failures=True)
+
+    # figures, then the first failure
+    edges = [outcome for side in targets for _, outcome, _ in tries[side]]
+    finished = [one for one in [*longest, *edges, over] if isinstance(one, converter.Conversion)]
+    for one in finished:
+        label = f"{one.current * 1e9:.5g}n".replace(".", "p")
         report(**{f"cycles_{label}": one.cycles, f"code_{label}": one.code})
-    error, _ = converter.worst([one.error for one in done])
-    report(cycles_max=max(one.cycles for one in [probe, *done, over]), code_error_lsb=abs(error),
+    for side, target in targets.items():
+        current, _, point = min(tries[side], key=lambda one: abs(distance(one[2], target)))
+        report(**{f"edge_{side}_current_na": current * 1e9, f"edge_{side}_conversions": len(tries[side])})
+        if point is not None:
+            report(**{f"edge_{side}_offset_ns": distance(point, target) * 1e9})
+    offsets = [abs(nearest(tries[side], target)) for side, target in targets.items()]
+    if all(math.isfinite(one) for one in offsets):
+        report(edge_offset_max_ns=max(offsets) * 1e9)
+    if math.isfinite(measured_shift(measured)):
+        report(vt0_shift_ns_per_na=measured_shift(measured))
+    failures = [one for one in [*longest, *edges, over] if not isinstance(one, converter.Conversion)]
+    report(failed_conversions=len(failures))
+    for one in failures:
+        print(f"failed: {one}", file=sys.stderr)
+    if failures:
+        raise failures[0]
+    error, _ = converter.worst([one.error for one in finished if one is not over])
+    report(cycles_max=max(one.cycles for one in [probe, *finished]), code_error_lsb=abs(error),
            overrange_deficit=converter.FULL_CODE - over.code)
 
 
@@ -138,6 +203,81 @@ def longest_currents(lag, gain, after=LATE_EVENT):
     counted edge, at the gain that the trimmed converter has."""
     return [(edge + (after - lag) / converter.PERIOD) * converter.IREF / gain
             for edge in LONGEST_EDGES]
+
+
+@dataclasses.dataclass(frozen=True)
+class VtEvent:
+    current: float
+    moment: float               # fall of the VT(0) pulse, the event
+    sref: float                 # fall of the SREF pulse
+    edge: float                 # first rising clock edge after the SREF event, which ends TV(0)
+
+
+def vt_zero(current, outcome):
+    """The VT(0) event of a conversion, or of one that failed the event check;
+    None for a run that left no frame."""
+    frame = outcome.frame_events if isinstance(outcome, converter.Conversion) else getattr(outcome, "frame", None)
+    if frame is None or len(frame.events) <= VT_ZERO:
+        return None
+    sref, moment = frame.events[0].fall, frame.events[VT_ZERO].fall
+    edge = next((rise for rise in frame.clock_rises if rise > sref), math.nan)
+    return VtEvent(current, moment, sref, edge)
+
+
+def edge_targets(probe, frame):
+    """The falling and the rising clock edge that the VT(0) event can reach while
+    the SREF event stays between the same two rising edges. VT(0) ramps for as
+    long as TV(0) lasted, from the SREF event to the edge E after it, so the
+    event falls at 2 E - t_sref plus a constant, and spans one period."""
+    constant = probe.moment - 2 * probe.edge + probe.sref
+    low, high = probe.edge + constant, probe.edge + constant + converter.PERIOD
+    targets = {"fall": [moment for moment in frame.clock_falls if low < moment <= high],
+               "rise": [moment for moment in frame.clock_rises if low < moment <= high]}
+    if not all(len(found) == 1 for found in targets.values()):
+        raise spice_run.SimulationError(f"no single clock edge of each kind from {low * 1e6:.4f} to "
+                                        f"{high * 1e6:.4f} us, where the VT(0) event can fall")
+    return {side: found[0] for side, found in targets.items()}
+
+
+def same_bin(measured):
+    """The measured events whose SREF event lies between the same two rising
+    edges as the probe's, which measured[0] holds."""
+    return [one for one in measured if one is not None and abs(one.edge - measured[0].edge) < converter.PERIOD / 2]
+
+
+def edge_current(measured, target, shift):
+    """The input whose VT(0) event falls on target, by the line through the two
+    events of the probe's bin nearest to it, or at shift seconds per ampere
+    from the one event measured."""
+    usable = sorted(same_bin(measured), key=lambda one: abs(one.moment - target))
+    pair = [usable[0], *[one for one in usable[1:] if abs(one.current - usable[0].current) > 1e-12][:1]]
+    if len(pair) == 2:
+        first, second = pair
+        current = first.current + (target - first.moment) * (second.current - first.current) / (second.moment - first.moment)
+    else:
+        current = pair[0].current + (pair[0].moment - target) / shift
+    if not 0 < current < 4 * converter.IREF:
+        raise ValueError(f"the VT(0) event reaches {target * 1e6:.4f} us only at {current * 1e9:.1f} nA, out of range")
+    return current
+
+
+def distance(point, target):
+    return point.moment - target if point is not None else math.inf
+
+
+def nearest(tries, target):
+    """The signed offset from target of the try nearest to it, inf if none measured."""
+    return min((distance(point, target) for _, _, point in tries), key=abs, default=math.inf)
+
+
+def measured_shift(measured):
+    """How far the VT(0) event moves for each nanoampere more input, in ns, between
+    the two measured events farthest apart in the probe's SREF bin."""
+    usable = same_bin(measured)
+    low, high = min(usable, key=lambda one: one.current), max(usable, key=lambda one: one.current)
+    if high.current - low.current < 1e-12:
+        return math.nan
+    return (high.moment - low.moment) / (high.current - low.current)
 
 
 def full_scale(bench, vdd, temp):
@@ -228,13 +368,38 @@ def logic_power(bench, vdd, stimulus, start, stop):
     return -converter.average(vectors["time"], vectors["i(vddd)"], start, stop) * vdd, attempt, instances
 
 
+def powerup(bench, vdd, temp):
+    """The first frame after a supply ramp, against a conversion from the bias
+    point. VDDA, VDDD and the bench reference rise from zero in 1 us, RST_N is
+    held low for the stated reset time after that, and the first code must be
+    within POWERUP_CODE_ERROR of the settled code by the stated time."""
+    bench.conditions(vdd, temp)
+    ramped = bench.twin("powerup")
+    ramped.frame, ramped.clear_edge = "powerup.spice", POWERUP_CLEAR_EDGE
+    ramped.frame_parameters = {"ramp": POWERUP_RAMP, "reset_time": POWERUP_RESET_TIME}
+    # Its bias point at time zero is that of unpowered supplies.
+    ramped.bias_points = {}
+    ramped.conditions(vdd, temp)
+    first, settled = converter.convert_together([(ramped, FULL_SCALE_CHECK, MIDDLE_TRIM),
+                                                 (bench, FULL_SCALE_CHECK, MIDDLE_TRIM)], bench.jobs)
+    time, valid = ramped.last_vectors["time"], ramped.last_vectors["valid"]
+    moment = converter.crossing(time, valid, vdd / 2)
+    difference = first.code - settled.code
+    report(powerup_code=first.code, settled_code=settled.code, powerup_code_change_lsb=difference,
+           reset_time_us=POWERUP_RESET_TIME * 1e6)
+    if abs(difference) > POWERUP_CODE_ERROR:
+        raise spice_run.SimulationError(f"the first code after power-up, {first.code}, is {difference:+d} LSB from "
+                                        f"the settled code {settled.code}, so the reset time is too short")
+    report(first_good_code_us=moment * 1e6)
+
+
 def model(bench, vdd, temp):
     fitted = model_bench.ramp_bench(bench.folder, bench.header, bench.netlist, vdd, temp, bench.log)
     report(psp_instances=fitted.instances)
 
 
 BENCHES = {"convert": convert, "accuracy": accuracy, "latency": latency, "trim": full_scale, "power": power,
-           "model": model}
+           "powerup": powerup, "model": model}
 
 
 def main():

@@ -16,6 +16,7 @@ import tomllib
 
 import numpy
 
+import event_check
 import spice_run
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -180,6 +181,7 @@ class Conversion:
     cpu: float = math.nan
     name: str = ""
     iterations: int = 0
+    frame_events: event_check.FrameEvents = None
 
     @property
     def error(self):
@@ -209,8 +211,14 @@ class Converter:
     that does not raises SimulationError. Up to jobs conversions run at once,
     and a line goes to progress as each one ends."""
 
+    # The event check reads the decision, EN, the clock, and the resets and
+    # reference steering that answer an EVENT fall. GIN1, GIN2, GING and DIR
+    # never move at a fall and GRFG moves only with GRF1 or GRF2, so they are
+    # not saved.
+    CHECKED = {"decision": "xdut.compout", "enable": "xdut.en", "clock": "clk"}
+    ANSWERING = ("xdut.rst1", "xdut.rst2", "xdut.grf1", "xdut.grf2")
     SAVED = ["valid", *(f"dout{weight}" for weight in range(BITS)), "i(vdda)", "xdut.eventpulse", "xdut.pedestalpulse", "xdut.vbn",
-             "xdut.c1", "xdut.c2"]
+             "xdut.c1", "xdut.c2", *CHECKED.values(), *ANSWERING]
     # The comparator decides about 50 ns after the crossing, and with xtrtol 3
     # the step control lets that decision fall inside the largest step. With
     # steps of up to 20 ns it fired 25 ns early in some phases, which read 6 to
@@ -237,6 +245,11 @@ class Converter:
     # 6 ns cost one conversion but stalled again in 18 of 42, and all 18 then
     # passed at the default xtrtol.
     KIT_RETRIES = ({"xtrtol": None}, {"largest_step": "3n"}, {"options": "chgtol=1e-15"})
+
+    # testbench around the converter, and its CLEAR edge
+    frame = "frame.spice"
+    frame_parameters = {}
+    clear_edge = CLEAR_EDGE
 
     def __init__(self, folder, header, netlist, log=None, jobs=1, progress=None, psp=None, slots=None):
         self.folder = pathlib.Path(folder).resolve()
@@ -306,7 +319,7 @@ class Converter:
             f".include {self.netlist}",
             f".include {self.stdcells}",
             f".include {ROOT}/cells/imtick.spice",
-            f".include {ROOT}/benches/frame.spice",
+            f".include {ROOT}/benches/{self.frame}",
             f".model imtick_logic d_cosim (simulation=\"{self.library}\" delay=1n)",
             *(f".param {key}={value}" for key, value in parameters.items()),
             ".control",
@@ -350,11 +363,12 @@ class Converter:
             self.runs += 1
             number = self.runs
         name = f"run{number:02d}_{current * 1e9:.4g}n_trim{int(trim)}_{self.vdd:g}v_{self.temp:g}c"
-        parameters = {"vdd": self.vdd, "iin": current, "trim": int(trim), "iref": IREF * self.reference}
+        parameters = {"vdd": self.vdd, "iin": current, "trim": int(trim), "iref": IREF * self.reference,
+                      **self.frame_parameters}
         return Plan(current, int(trim), self.vdd, self.temp, name, parameters, whole_frame)
 
     def run_planned(self, plan):
-        stop = CLEAR_EDGE + (FRAME_EDGES + 0.1) * PERIOD
+        stop = self.clear_edge + (FRAME_EDGES + 0.1) * PERIOD
         cpu, iterations, retries = 0.0, 0, [None, *self.KIT_RETRIES]
         for attempt, retry in enumerate(retries):
             name = plan.name if retry is None else f"{plan.name}_retry{attempt}"
@@ -372,6 +386,11 @@ class Converter:
                 cpu += error.cpu
                 iterations += self.counted(folder, stalled=True)
                 stalled = "Timestep too small" in str(error)
+                # A repeat at other step control moves every time point and could
+                # hide an event that this run lost, so the waveforms that it wrote
+                # up to the stall are checked first.
+                if stalled:
+                    self.check_stalled(folder, plan.vdd)
                 if not stalled or not spice_run.kit_psp(spice_run.psp_build(folder)) or attempt == len(retries) - 1:
                     raise
                 with self.lock:
@@ -382,15 +401,40 @@ class Converter:
             self.iterations += iterations
             self.same_sample(vectors, vdd, temp)
             self.last_vectors = vectors
+        events = self.checked(vectors, folder.name, vdd)
         bits = [vectors[f"dout{weight}"] for weight in range(BITS)]
         code, moment = read_code(vectors["time"], vectors["valid"], bits, vdd)
-        conversion = Conversion(current, trim, code, cycles_to_valid(moment), vdd, temp, cpu, folder.name,
-                                iterations)
+        conversion = Conversion(current, trim, code, cycles_to_valid(moment, self.clear_edge), vdd, temp, cpu,
+                                folder.name, iterations, events)
         if self.progress:
             with self.lock:
                 print(f"{self.label}{folder.name}: code {code} ({conversion.error:+.2f} LSB), "
                       f"{conversion.cycles} cycles, {cpu:.0f} s CPU", file=self.progress, flush=True)
         return conversion
+
+    def checked(self, vectors, name, vdd, partial=False):
+        """The event check of one conversion. A miss is no stall, so it is never
+        repeated, and the conversion gives no code."""
+        try:
+            return event_check.check(vectors["time"], vdd, self.clear_edge, event=vectors["xdut.eventpulse"],
+                                     valid=vectors["valid"], partial=partial,
+                                     steering={net: vectors[net] for net in self.ANSWERING},
+                                     **{role: vectors[net] for role, net in self.CHECKED.items()})
+        except event_check.EventMissed as miss:
+            if self.progress:
+                with self.lock:
+                    print(f"{self.label}{name}: {miss}", file=self.progress, flush=True)
+            raise event_check.EventMissed(miss.kind, miss.moment, f"{miss.detail} in {name}", miss.frame) from None
+
+    def check_stalled(self, folder, vdd):
+        """The event check of a stalled run up to its stall. ngspice writes the
+        accepted points after a stall, so a run that left none fails."""
+        try:
+            vectors = spice_run.read_columns(folder / "run.txt", ["time", *self.SAVED])
+        except spice_run.SimulationError as error:
+            raise spice_run.SimulationError(f"the stalled run in {folder} left no waveforms for the event check: "
+                                            f"{error}") from None
+        self.checked(vectors, folder.name, vdd, partial=True)
 
     @staticmethod
     def counted(folder, stalled=False):
@@ -419,7 +463,8 @@ class Converter:
 def convert_together(requests, jobs, whole_frame=False, keep_failures=False):
     """Conversions of (converter, current, trim) triples, each at its converter's
     present conditions, up to jobs at once; the results keep the order given.
-    With keep_failures, a simulation or reading error takes the place of its result."""
+    With keep_failures, a simulation or reading error takes the place of its
+    result, a missed event (event_check.EventMissed, a ValueError) among them."""
     if not int(jobs) >= 1:
         raise ValueError(f"jobs must be a whole number of at least 1, not {jobs!r}")
     planned = [(converter, converter.plan(current, trim, whole_frame)) for converter, current, trim in requests]

@@ -420,7 +420,20 @@ def build(output):
     elif not any(note.startswith("the frame plot") for note in notes):
         notes.append("the frame plot, because no run of the power bench is in build/signoff")
 
-    lines += heading(4, "Results over corners and mismatch")
+    lines += heading(4, "Power-up and reset")
+    lines += ["The bias generator comes up by slewing about 20 pF of mirror gate with the pin current, so the "
+              "reference current settles to 0.5 % about 64 us and to 0.1 % about 81 us after a 1 us ramp of "
+              "VDDA and IREF at the slowest corner (bias and reference alone, schematic). RST_N must therefore "
+              "be held low for at least 100 us after VDDA, VDDD and IREF have reached their operating values. "
+              "The first rising clock edge after its release is the CLEAR edge, and the first VALID then comes "
+              "at most 36 cycles later, so the first good code is out by 140 us after the start of the supply "
+              "ramp. Codes of frames that start earlier can be wrong although VALID is asserted. The powerup_time "
+              "row gives the time of the first code within 6 LSB of the settled code at each corner.", "",
+              "While RST_N is low, C1 and C2 are held in reset, the comparator sleeps and no VALID is "
+              "given. A frame cut by RST_N gives no VALID, and the first frame after the release converts "
+              "normally.", ""]
+
+    lines += heading(5, "Results over corners and mismatch")
     lines += ["The corners are tt_1v20_27c, ss_1v08_0c (capacitors 1.1 times nominal) and ff_1v32_70c "
               "(0.9 times). Each transistor row is simulated with the drawn core extracted from its layout "
               "with capacitance only, the other analog blocks as written and the logic cosimulated. Every "
@@ -432,7 +445,7 @@ def build(output):
                            [[name, result.limit, f"{result.worst} {result.unit}", result.where, result.status,
                              result.source] for name, result in core.items()])
 
-    lines += heading(5, "Transfer curve, INL and DNL")
+    lines += heading(6, "Transfer curve, INL and DNL")
     if linearity:
         lines += ["The model takes its parameters from block benches at each corner and converts a ramp of "
                   "1024 levels. INL is taken against the end-point line through the first and last "
@@ -448,7 +461,7 @@ def build(output):
     else:
         lines += ["The ramp on the model failed in this build, so it is not shown.", ""]
 
-    lines += heading(6, "Code error against input")
+    lines += heading(7, "Code error against input")
     lines += ["The code error after the production trim, at 18 inputs from 2 to 499 nA, is shown below for "
               "each corner.", "",
               ".. figure:: plots/code_error.png", "",
@@ -456,7 +469,7 @@ def build(output):
                   f"{corner}: {run.split(' (``')[1].split('``)')[0]} {run.split(') on ')[1].split(',')[0]}."
                   for corner, run in zip(CORNER_ORDER, code_error_runs)), ""]
 
-    lines += heading(7, "Comparator")
+    lines += heading(8, "Comparator")
     comparator = [name for name in ("comp_delay", "comp_noise", "comp_noise_mismatch", "comp_delay_mismatch",
                                     "comp_trip_sigma", "comp_trip_point", "comp_bow", "comp_tail_change")
                   if name in results]
@@ -468,7 +481,7 @@ def build(output):
                        [[name, f"{result.worst} {result.unit}", result.where, result.status]
                         for name, result in core.items()])
 
-    lines += heading(8, "Power")
+    lines += heading(9, "Power")
     power = None
     for folder, source in result_folders("imtick"):
         log = folder / "spec" / "power" / "tt_1v20_27c" / "command.log"
@@ -489,13 +502,13 @@ def build(output):
         lines += ["No run of the power bench is in build/signoff.", ""]
         notes.append("the power table, because no run of the power bench is in build/signoff")
 
-    lines += heading(9, "Layout")
+    lines += heading(10, "Layout")
     lines += ["The drawn core holds the steering network, the capacitor pair in a common centroid with dummies "
               "and the comparator. Its plan view is shown below.", "",
               ".. figure:: imtick_core.png", "",
               "   Plan view of imtick_core (layout/imtick_core.py, drawn by make core-gds).", ""]
 
-    lines += heading(10, "Open items")
+    lines += heading(11, "Open items")
     lines += ["The items that the sign-off still holds open are listed in the following table.", ""]
     lines += rst_table(["item", "reason and best figure"], pending_rows())
     if notes:

@@ -1,0 +1,329 @@
+# ------------------------------------------------------------------------------
+# test_event_check.py  the comparator decision check on synthetic frames
+# ------------------------------------------------------------------------------
+import math
+import pathlib
+import sys
+import threading
+import types
+import unittest
+
+import numpy
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+
+import event_check
+
+SUPPLY         = 1.2
+CLEAR          = 0.5e-6
+PERIOD         = 1e-6
+EDGE           = 0.2e-9
+ONE_SHOT       = 0.6e-9         # COMPOUT rise to EVENT rise
+ANSWER         = 1.8e-9         # logic answer to either EVENT edge
+WIDTH          = 79e-9
+FIRST_DECISION = 4.62e-6
+SPACING        = 1.3e-6
+
+
+def first_fall_after(moment):
+    """The falling clock edge after the first rising edge after moment."""
+    edge = CLEAR + math.ceil((moment - CLEAR) / PERIOD) * PERIOD
+    return edge + PERIOD / 2
+
+
+class Frame:
+    """Nets of one frame as the logic and the one-shot drive them, each a list of
+    (moment, level) steps with 0.2 ns edges. Each decision gives a pulse, EN
+    falls at its rise, a reset rises with it and falls after it, and the last
+    fall turns the reference steering off."""
+
+    def __init__(self, decisions, valid_at=None, stop=40e-6):
+        self.stop = stop
+        self.nets = {name: [] for name in ("compout", "event", "en", "rst1", "grf1", "valid")}
+        self.nets["en"].append((0.0, SUPPLY))
+        for number, decision in enumerate(decisions):
+            rise = decision + ONE_SHOT
+            fall = rise + WIDTH
+            self.nets["compout"] += [(decision, SUPPLY), (rise + ANSWER + 0.5e-9, 0.0)]
+            self.nets["event"] += [(rise, SUPPLY), (fall, 0.0)]
+            self.nets["en"] += [(rise + ANSWER, 0.0), (fall + 300e-9, SUPPLY)]
+            self.nets["rst1"] += [(rise + ANSWER, SUPPLY)]
+            if number < event_check.FRAME_EVENTS - 1:
+                self.nets["rst1"] += [(fall + ANSWER, 0.0)]
+            else:
+                self.nets["grf1"] += [(fall + ANSWER, SUPPLY)]
+                self.nets["en"].pop()
+        if valid_at is None:
+            valid_at = first_fall_after(decisions[-1] + ONE_SHOT + WIDTH) + ANSWER
+        self.nets["valid"].append((valid_at, SUPPLY))
+
+    def drop(self, net, moment):
+        """Removes the step of net nearest to moment, as a logic that missed it."""
+        steps = self.nets[net]
+        steps.remove(min(steps, key=lambda step: abs(step[0] - moment)))
+
+    def waveforms(self):
+        clock = []
+        for edge in range(int((self.stop - CLEAR) / PERIOD) + 1):
+            clock += [(CLEAR + edge * PERIOD + 0.5e-9, SUPPLY), (CLEAR + (edge + 0.5) * PERIOD + 0.5e-9, 0.0)]
+        nets = dict(self.nets, clock=clock)
+        points = {0.0, self.stop}
+        for steps in nets.values():
+            for moment, _ in steps:
+                points.update((moment - EDGE / 2, moment + EDGE / 2))
+        time = numpy.array(sorted(point for point in points if 0.0 <= point <= self.stop))
+        levels = {}
+        for name, steps in nets.items():
+            start = steps[0][1] if name == "en" else 0.0
+            corners, level = [(0.0, start)], start
+            for moment, target in sorted(steps):
+                corners += [(moment - EDGE / 2, level), (moment + EDGE / 2, target)]
+                level = target
+            corners.append((self.stop, level))
+            levels[name] = numpy.interp(time, *zip(*corners))
+        return time, levels
+
+    def check(self):
+        time, levels = self.waveforms()
+        return event_check.check(time, SUPPLY, CLEAR, decision=levels["compout"], event=levels["event"],
+                                 enable=levels["en"], clock=levels["clock"], valid=levels["valid"],
+                                 steering={"rst1": levels["rst1"], "grf1": levels["grf1"]})
+
+
+def in_range():
+    return [FIRST_DECISION + number * SPACING for number in range(event_check.FRAME_EVENTS)]
+
+
+class Answered(unittest.TestCase):
+    def test_in_range_frame_passes(self):
+        frame = Frame(in_range()).check()
+        self.assertEqual(len(frame.events), event_check.FRAME_EVENTS)
+        self.assertFalse(frame.overflow)
+        pulse, rise, fall = frame.worst()
+        self.assertAlmostEqual(pulse, ONE_SHOT, delta=0.05e-9)
+        self.assertAlmostEqual(rise, ANSWER, delta=0.05e-9)
+        self.assertAlmostEqual(fall, ANSWER, delta=0.05e-9)
+
+    def test_overflow_frame_passes(self):
+        # the stop on the falling edge after the fifth counted edge, VALID after the next
+        exit_fall = CLEAR + (event_check.EXIT_AFTER + 0.5) * PERIOD + 0.5e-9
+        frame = Frame([], valid_at=exit_fall + ANSWER).check()
+        self.assertTrue(frame.overflow)
+        self.assertEqual(frame.events, ())
+
+    def test_overflow_frame_with_its_late_decision_passes(self):
+        # decided after the fifth counted edge, the pulse ending after the stop,
+        # which holds the resets, so its fall moves nothing
+        exit_fall = CLEAR + (event_check.EXIT_AFTER + 0.5) * PERIOD + 0.5e-9
+        late = CLEAR + (event_check.OVERFLOW_EDGE + 0.45) * PERIOD
+        case = Frame([late], valid_at=exit_fall + ANSWER)
+        case.drop("rst1", late + ONE_SHOT + WIDTH + ANSWER)
+        frame = case.check()
+        self.assertTrue(frame.overflow)
+        self.assertEqual(len(frame.events), 1)
+
+
+class Missed(unittest.TestCase):
+    def assertMiss(self, case, kind, moment):
+        with self.assertRaises(event_check.EventMissed) as caught:
+            case.check()
+        self.assertEqual(caught.exception.kind, kind)
+        self.assertAlmostEqual(caught.exception.moment, moment, delta=0.2e-9)
+        self.assertIn(kind, str(caught.exception))
+        self.assertIn(f"{moment * 1e6:.4f} us", str(caught.exception))
+        self.assertIsInstance(caught.exception, ValueError)
+
+    def test_lost_rise(self):
+        case = Frame(in_range())
+        rise = in_range()[1] + ONE_SHOT
+        case.drop("en", rise + ANSWER)
+        self.assertMiss(case, "unanswered rise", rise)
+
+    def test_lost_fall(self):
+        case = Frame(in_range())
+        fall = in_range()[1] + ONE_SHOT + WIDTH
+        case.drop("rst1", fall + ANSWER)
+        self.assertMiss(case, "unanswered fall", fall)
+
+    def test_last_fall_lost(self):
+        case = Frame(in_range())
+        fall = in_range()[-1] + ONE_SHOT + WIDTH
+        case.drop("grf1", fall + ANSWER)
+        self.assertMiss(case, "unanswered fall", fall)
+
+    def test_decision_without_a_pulse(self):
+        case = Frame(in_range())
+        rise = in_range()[1] + ONE_SHOT
+        case.drop("event", rise)
+        case.drop("event", rise + WIDTH)
+        self.assertMiss(case, "decision without a pulse", in_range()[1])
+
+    def test_pulse_without_a_decision(self):
+        case = Frame(in_range())
+        case.drop("compout", in_range()[3])
+        self.assertMiss(case, "pulse without a decision", in_range()[3] + ONE_SHOT)
+
+    def test_late_answer(self):
+        case = Frame(in_range())
+        rise = in_range()[2] + ONE_SHOT
+        case.drop("en", rise + ANSWER)
+        case.nets["en"].append((rise + event_check.RISE_ANSWER + 1e-9, 0.0))
+        self.assertMiss(case, "unanswered rise", rise)
+
+    def test_short_frame(self):
+        # an event lost by the logic ends the frame at the third counted edge
+        decisions = in_range()[:10]
+        valid_at = first_fall_after(decisions[-1]) + 2 * PERIOD + ANSWER
+        self.assertMiss(Frame(decisions, valid_at=valid_at), "short frame", valid_at)
+
+    def test_exit_by_edge_36(self):
+        valid_at = CLEAR + 36.5 * PERIOD + 0.5e-9 + ANSWER
+        self.assertMiss(Frame(in_range(), valid_at=valid_at), "exit not by the last digit", valid_at)
+
+    def test_no_valid(self):
+        case = Frame(in_range(), valid_at=45e-6)
+        self.assertMiss(case, "no exit", case.stop)
+
+    def test_lost_sref_fall_reads_as_overflow(self):
+        # The logic holds EVENT high, so the SREF counts run to the overflow
+        # stop: VALID and the code are those of an overflow frame.
+        exit_fall = CLEAR + (event_check.EXIT_AFTER + 0.5) * PERIOD + 0.5e-9
+        case = Frame(in_range()[:1], valid_at=exit_fall + ANSWER)
+        fall = in_range()[0] + ONE_SHOT + WIDTH
+        case.drop("rst1", fall + ANSWER)
+        self.assertMiss(case, "unanswered fall", fall)
+
+    def test_extra_decision_in_an_overflow_frame(self):
+        exit_fall = CLEAR + (event_check.EXIT_AFTER + 0.5) * PERIOD + 0.5e-9
+        decisions = [CLEAR + 7.2 * PERIOD, CLEAR + 7.4 * PERIOD]
+        self.assertMiss(Frame(decisions, valid_at=exit_fall + ANSWER), "extra decision", decisions[1])
+
+    def test_earliest_miss_named(self):
+        case = Frame(in_range())
+        late, early = in_range()[5] + ONE_SHOT, in_range()[2] + ONE_SHOT
+        case.drop("en", late + ANSWER)
+        case.drop("en", early + ANSWER)
+        with self.assertRaises(event_check.EventMissed) as caught:
+            case.check()
+        self.assertAlmostEqual(caught.exception.moment, early, delta=0.2e-9)
+        self.assertEqual(len(caught.exception.frame.events), event_check.FRAME_EVENTS)
+
+
+class Stalled(unittest.TestCase):
+    """Waveforms of a run that stalled, cut after the third decision."""
+
+    def cut(self, case, stop):
+        time, levels = case.waveforms()
+        kept = time <= stop
+        return event_check.check(time[kept], SUPPLY, CLEAR, decision=levels["compout"][kept],
+                                 event=levels["event"][kept], enable=levels["en"][kept],
+                                 clock=levels["clock"][kept], valid=levels["valid"][kept],
+                                 steering={"rst1": levels["rst1"][kept]}, partial=True)
+
+    def test_answered_up_to_the_stall(self):
+        frame = self.cut(Frame(in_range()), in_range()[2] + ONE_SHOT + 1e-9)
+        self.assertEqual(len(frame.events), 3)
+
+    def test_lost_before_the_stall(self):
+        case = Frame(in_range())
+        case.drop("rst1", in_range()[1] + ONE_SHOT + WIDTH + ANSWER)
+        with self.assertRaisesRegex(event_check.EventMissed, "unanswered fall"):
+            self.cut(case, in_range()[2] + 10e-9)
+
+
+class ConverterHook(unittest.TestCase):
+    def setUp(self):
+        import converter
+        self.converter = converter
+        self.stub = types.SimpleNamespace(clear_edge=CLEAR, ANSWERING=converter.Converter.ANSWERING,
+                                          CHECKED=converter.Converter.CHECKED, progress=None, label="",
+                                          lock=threading.Lock())
+
+    def vectors(self, case):
+        time, levels = case.waveforms()
+        roles = {"decision": "compout", "enable": "en", "clock": "clock"}
+        named = {"time": time, "xdut.eventpulse": levels["event"], "valid": levels["valid"]}
+        named.update({net: levels[roles[role]] for role, net in self.converter.Converter.CHECKED.items()})
+        named.update({net: levels.get(net.split(".")[-1], numpy.zeros_like(time))
+                      for net in self.converter.Converter.ANSWERING})
+        return named
+
+    def test_saved(self):
+        saved = self.converter.Converter.SAVED
+        for net in [*self.converter.Converter.CHECKED.values(), *self.converter.Converter.ANSWERING,
+                    "xdut.eventpulse", "valid"]:
+            self.assertIn(net, saved)
+
+    def test_answered(self):
+        events = self.converter.Converter.checked(self.stub, self.vectors(Frame(in_range())), "run07", SUPPLY)
+        self.assertEqual(len(events.events), event_check.FRAME_EVENTS)
+
+    def test_miss_names_the_run(self):
+        case = Frame(in_range())
+        case.drop("en", in_range()[4] + ONE_SHOT + ANSWER)
+        with self.assertRaisesRegex(event_check.EventMissed, "unanswered rise at .* in run07"):
+            self.converter.Converter.checked(self.stub, self.vectors(case), "run07", SUPPLY)
+
+
+class LatencyEdges(unittest.TestCase):
+    # SREF event at 4.7030 us, TV(0) edge at 5.5005 us, VT(0) event at 6.5810 us
+    def setUp(self):
+        import benches
+        self.benches = benches
+        self.probe = benches.VtEvent(250e-9, 6.5810e-6, 4.7030e-6, 5.5005e-6)
+        rises = tuple(CLEAR + 0.5e-9 + edge * PERIOD for edge in range(30))
+        self.frame = event_check.FrameEvents((), rises, tuple(rise + PERIOD / 2 for rise in rises), 29e-6, False)
+
+    def test_targets(self):
+        targets = self.benches.edge_targets(self.probe, self.frame)
+        self.assertAlmostEqual(targets["fall"], 6.0005e-6, delta=1e-12)
+        self.assertAlmostEqual(targets["rise"], 6.5005e-6, delta=1e-12)
+
+    def test_current_from_the_probe(self):
+        # the event moves 8 ns earlier for each nA more at unit gain
+        shift = PERIOD / 125e-9
+        current = self.benches.edge_current([self.probe], 6.0005e-6, shift)
+        self.assertAlmostEqual(current, 250e-9 + 580.5e-9 / shift, delta=1e-15)
+
+    def test_current_between_two_events(self):
+        tried = self.benches.VtEvent(320e-9, 6.0200e-6, 5.2600e-6, 5.5005e-6)
+        current = self.benches.edge_current([self.probe, tried], 6.0005e-6, PERIOD / 125e-9)
+        self.assertAlmostEqual(current, 320e-9 + (6.0200e-6 - 6.0005e-6) * 70e-9 / 0.561e-6, delta=1e-15)
+
+    def test_other_bin_not_used(self):
+        beyond = self.benches.VtEvent(200e-9, 5.9e-6, 4.3e-6, 4.5005e-6)
+        shift = PERIOD / 125e-9
+        self.assertAlmostEqual(self.benches.edge_current([self.probe, beyond], 6.0005e-6, shift),
+                               self.benches.edge_current([self.probe], 6.0005e-6, shift), delta=1e-18)
+
+    def test_out_of_range(self):
+        with self.assertRaises(ValueError):
+            self.benches.edge_current([self.probe], 0.5e-6, PERIOD / 125e-9)
+
+    def test_vt_zero_of_a_missed_conversion(self):
+        frame = Frame(in_range()).check()
+        miss = event_check.EventMissed("unanswered fall", 6e-6, "", frame)
+        point = self.benches.vt_zero(260e-9, miss)
+        self.assertEqual(point.current, 260e-9)
+        self.assertAlmostEqual(point.moment, in_range()[1] + ONE_SHOT + WIDTH, delta=0.2e-9)
+        self.assertAlmostEqual(point.edge, CLEAR + 0.5e-9 + 5 * PERIOD, delta=0.2e-9)
+        self.assertIsNone(self.benches.vt_zero(260e-9, RuntimeError("stalled")))
+
+
+class Edges(unittest.TestCase):
+    def test_crossings(self):
+        time = numpy.linspace(0.0, 4.0, 401)
+        square = (numpy.floor(time) % 2 == 1).astype(float)
+        rising, falling = event_check.crossings(time, square, 0.5)
+        numpy.testing.assert_allclose(rising, [0.995, 2.995])
+        numpy.testing.assert_allclose(falling, [1.995, 3.995])
+
+    def test_garbled(self):
+        with self.assertRaises(ValueError):
+            event_check.crossings([0, 1, 2], [0, math.nan, 1], 0.5)
+        with self.assertRaises(ValueError):
+            event_check.check([0.0, 1.0], SUPPLY, CLEAR, [0, 0], [0, 0], [0, 0], [0, 0], [0, 0], {})
+
+
+if __name__ == "__main__":
+    unittest.main()
