@@ -1,6 +1,6 @@
-imtick comparator noise through the gain stage
+imtick comparator noise at the latch input
 * ------------------------------------------------------------------------------
-* comparator_noise.sp  input-referred noise of preamp and gain stage
+* comparator_noise.sp  input-referred noise at the latch input
 * ------------------------------------------------------------------------------
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -51,13 +51,13 @@ xcore   vdda vdda c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en en ou
 +       imtick_core
 
 * ================================================================== analysis
-* The noise at the gain-stage output, the last stage that stays linear ahead
-* of the latch, is integrated from 27 kHz, the frame rate, to 1 GHz and
-* divided by the gain at 1 kHz. Slower noise stays put within one conversion
-* and cancels with the offset when the capacitor roles alternate. The same
-* integral from 1 kHz is printed for the record.
+* The noise at the buffer output, the latch input and the last node that
+* stays linear, is integrated from 27 kHz, the frame rate, to 1 GHz and
+* divided by the gain to there at 1 kHz. Slower noise stays put within one
+* conversion and cancels with the offset when the capacitor roles alternate.
+* The integrals to 10 GHz and from 1 kHz are printed for the record.
 *
-* A mismatch sample can put tens of millivolts of offset on the gain-stage
+* A mismatch sample can put tens of millivolts of offset on the buffer
 * output, so each common mode first finds the INP shift that balances it, by
 * bisection because a saturated stage makes a one-step estimate overshoot,
 * and then takes the noise at that balance. At 0.01 V the pair's gate current
@@ -65,12 +65,14 @@ xcore   vdda vdda c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en en ou
 .control
 let noise_uv = 0
 let noise_1khz_uv = 0
+let noise_10ghz_uv = 0
 let gain = 0
 let gain_low_cm = 0
 let bandwidth_mhz = 0
 let low = 0
 let referred = 0
 let referred_1khz = 0
+let referred_10ghz = 0
 let bandwidth = 0
 let offset = 0
 let lower = 0
@@ -82,17 +84,17 @@ foreach level 0.2 0.01 0.395
   alterparam vcm = $level
   alterparam null = 0
   reset
-  * bisection on the INP shift over +-50 mV for a balanced gain-stage output
+  * bisection on the INP shift over +-50 mV for a balanced buffer output
   let const.lower = -50e-3
   let const.upper = 50e-3
   let const.drive = $level + const.lower
   alter vinp dc = $&const.drive
   op
-  let const.sign_lower = (v(xcore.xcomp.midp) - v(xcore.xcomp.midm)) gt 0
+  let const.sign_lower = (v(xcore.xcomp.fastp) - v(xcore.xcomp.fastm)) gt 0
   let const.drive = $level + const.upper
   alter vinp dc = $&const.drive
   op
-  if ((v(xcore.xcomp.midp) - v(xcore.xcomp.midm)) gt 0) eq const.sign_lower
+  if ((v(xcore.xcomp.fastp) - v(xcore.xcomp.fastm)) gt 0) eq const.sign_lower
     let const.missing = const.missing + 1
   end
   repeat 17
@@ -100,7 +102,7 @@ foreach level 0.2 0.01 0.395
     let const.drive = $level + const.offset
     alter vinp dc = $&const.drive
     op
-    if ((v(xcore.xcomp.midp) - v(xcore.xcomp.midm)) gt 0) eq const.sign_lower
+    if ((v(xcore.xcomp.fastp) - v(xcore.xcomp.fastm)) gt 0) eq const.sign_lower
       let const.lower = const.offset
     else
       let const.upper = const.offset
@@ -109,8 +111,8 @@ foreach level 0.2 0.01 0.395
   let const.offset = (const.lower + const.upper) / 2
   let const.drive = $level + const.offset
   alter vinp dc = $&const.drive
-  ac dec 20 1k 1g
-  let response = mag((v(xcore.xcomp.midp) - v(xcore.xcomp.midm)) / (v(c2) - v(c1)))
+  ac dec 20 1k 10g
+  let response = mag((v(xcore.xcomp.fastp) - v(xcore.xcomp.fastm)) / (v(c2) - v(c1)))
   let const.low = response[0]
   let edge = const.low / sqrt(2)
   let rolloff = -1
@@ -119,13 +121,16 @@ foreach level 0.2 0.01 0.395
     let const.missing = const.missing + 1
   end
   let const.bandwidth = rolloff
-  noise v(xcore.xcomp.midp, xcore.xcomp.midm) vinp dec 20 27k 1g
+  noise v(xcore.xcomp.fastp, xcore.xcomp.fastm) vinp dec 20 27k 1g
   let const.referred = onoise_total / const.low * 1e6
-  noise v(xcore.xcomp.midp, xcore.xcomp.midm) vinp dec 20 1k 1g
+  noise v(xcore.xcomp.fastp, xcore.xcomp.fastm) vinp dec 20 27k 10g
+  let const.referred_10ghz = onoise_total / const.low * 1e6
+  noise v(xcore.xcomp.fastp, xcore.xcomp.fastm) vinp dec 20 1k 1g
   let const.referred_1khz = onoise_total / const.low * 1e6
   let offset_print = const.offset * 1e3
-  echo "common mode $level V: offset $&offset_print mV, gain $&const.low, input $&const.referred uV rms from 27 kHz, $&const.referred_1khz uV rms from 1 kHz"
+  echo "common mode $level V: offset $&offset_print mV, gain $&const.low, input $&const.referred uV rms from 27 kHz to 1 GHz, $&const.referred_10ghz uV rms to 10 GHz, $&const.referred_1khz uV rms from 1 kHz"
   let const.noise_uv = max(const.noise_uv, const.referred)
+  let const.noise_10ghz_uv = max(const.noise_10ghz_uv, const.referred_10ghz)
   let const.noise_1khz_uv = max(const.noise_1khz_uv, const.referred_1khz)
   if $level = 0.2
     let const.gain = const.low
@@ -143,6 +148,6 @@ if missing > 0
   let noise_uv = 1e9
   let gain = 0
 end
-print noise_uv noise_1khz_uv gain gain_low_cm bandwidth_mhz
+print noise_uv noise_10ghz_uv noise_1khz_uv gain gain_low_cm bandwidth_mhz
 .endc
 .end

@@ -19,7 +19,7 @@ XP1   set_n     TRIG      VDDA      VDDA      sg13_lv_pmos w=0.3u   l=0.13u ng=1
 * also the flag capacitor, in inversion once the flag has left VDDA
 XP2   set_n     served_n  VDDA      VDDA      sg13_lv_pmos w=0.5u   l=1u    ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
 XP3   set_n     ready     VDDA      VDDA      sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
-* fills the timer within 0.5 ns at ss_1v08_0c
+* fills the timer to 90 % of VDDA within 0.65 ns of TRIG at ss_1v08_0c
 XP4   timer     set_n     VDDA      VDDA      sg13_lv_pmos w=0.5u   l=0.13u ng=1  as=0.17p    ad=0.17p    ps=1.68u    pd=1.68u
 
 * ---------------------------------------------------------------- served flag
@@ -37,26 +37,30 @@ XN4   served_n  VDDA      stack1    VSS       sg13_lv_nmos w=0.15u  l=4u    ng=1
 * ---------------------------------------------------------------------- timer
 * sink of the bias stack's geometry
 XN5   timer     VBW       VSS       VSS       sg13_lv_nmos w=1u     l=2u    ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
-* Timer capacitor. Its width sets the pulse width, about 4.9 ns per 0.1 um
-* at tt_1v20_27c and 5.6 ns per 0.1 um at ff_1v32_70c.
-XN6   VSS       timer     VSS       VSS       sg13_lv_nmos w=0.92u  l=1u    ng=1  as=0.3128p  ad=0.3128p  ps=2.52u    pd=2.52u
+* Timer capacitor. Its width sets the pulse width, about 3.4 ns per 0.1 um
+* at every corner.
+XN6   VSS       timer     VSS       VSS       sg13_lv_nmos w=0.98u  l=1u    ng=1  as=0.3332p  ad=0.3332p  ps=2.64u    pd=2.64u
 * VBW is a weak-inversion node of a few megohm. The local capacitor keeps
 * the kick of one pulse within 1.7 to 2.8 mV.
 XN7   VSS       VBW       VSS       VSS       sg13_lv_nmos w=10u    l=10u   ng=2  as=3.4p     ad=1.9p     ps=21.36u   pd=10.76u
 
 * ------------------------------------------------------------------- detector
-* The pulse ends as the timer falls through 0.44 to 0.52 V. Long devices keep
-* the crossover current small while the timer ramps through.
-XN8   expired   timer     VSS       VSS       sg13_lv_nmos w=0.15u  l=1u    ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u
-XP6   expired   timer     VDDA      VDDA      sg13_lv_pmos w=0.3u   l=1u    ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
+* The pulse ends as the timer falls through 0.56 V at ss_1v08_0c and 0.81 V
+* at ff_1v32_70c. The strong pMOS holds the threshold near VDDA less its own
+* threshold, so the swing from VDDA and the width change little with the
+* supply. The nMOS is kept at 2u so that expired has fallen before the set
+* ends. A detector still settling after the set kicks the timer by an amount
+* that depends on the previous pulse.
+XN8   expired   timer     VSS       VSS       sg13_lv_nmos w=0.15u  l=2u    ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u
+XP6   expired   timer     VDDA      VDDA      sg13_lv_pmos w=1.2u   l=0.5u  ng=1  as=0.408p   ad=0.408p   ps=3.08u    pd=3.08u
 * PULSE drives the logic's input. Small devices draw little crossover current
 * from the slow ramp of expired, and PULSE falls in about 1 ns (20 to 80 %).
 XN9   PULSE     expired   VSS       VSS       sg13_lv_nmos w=0.15u  l=0.13u ng=1  as=0.051p   ad=0.051p   ps=0.98u    pd=0.98u
 XP7   PULSE     expired   VDDA      VDDA      sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u
 
 * ---------------------------------------------------------------------- ready
-* Ready rises at once when the pulse ends and falls through a limit, 5.6 to
-* 6.7 ns after TRIG rose, well after the flag has crossed. A TRIG that rises
+* Ready rises at once when the pulse ends and falls through a limit, 5.9 to
+* 7.1 ns after TRIG rose, well after the flag has crossed. A TRIG that rises
 * during the pulse and is still high at its end gets its own pulse then, so a
 * trigger at the end of a pulse is never lost.
 XP8   ready     PULSE     VDDA      VDDA      sg13_lv_pmos w=0.3u   l=0.13u ng=1  as=0.102p   ad=0.102p   ps=1.28u    pd=1.28u

@@ -496,6 +496,8 @@ DEVICES = {
     "XP35": ("pmos", "0.3u", "0.13u", 1, "state_n", "state", "VDDA"),
     "XN32": ("nmos", "0.3u", "0.13u", 1, "OUT", "state_n", "VSS"),
     "XP36": ("pmos", "0.6u", "0.13u", 1, "OUT", "state_n", "VDDA"),
+    "XP40": ("pmos", "2u", "1.2u", 2, "VDDA", "fastp", "VDDA"),
+    "XP41": ("pmos", "2u", "1.2u", 2, "VDDA", "fastm", "VDDA"),
 }
 
 # Rows from the top down. The analog rows face the channel that carries the
@@ -503,10 +505,13 @@ DEVICES = {
 # down, and the latch with its detector and state sits over them; the bias
 # and logic rows lie below. A well entry starts a well of its own on that
 # net, a tap ties the well or the substrate to the net named, and a space
-# leaves room for XR3 and XR4, which hang from the output channel.
+# leaves room for XR3 and XR4, which hang from the output channel. The
+# buffer's gate capacitors XP40 and XP41 open the latch row, ahead of XP28 and
+# XP29, because their gates share the latch input tracks of latch.gate.
 FAST_WIDTH = 16.2
 ROWS = [
-    ("latch", False, [("well", "latch_tail"), ("tap", "latch_tail"), "XP28", "XP29",
+    ("latch", False, [("well", "VDDA"), ("tap", "VDDA"), "XP40", "XP41",
+                      ("well", "latch_tail"), ("tap", "latch_tail"), "XP28", "XP29",
                       ("well", None), ("tap", "VSS"), "XN22", "XN24", "XN25", "XN23", "XN26", "XN7", "XN27", "XN28",
                       ("well", "VDDA"), "XP30", "XP32", "XP33", "XP34", "XP35", "XP36", ("tap", "VDDA"),
                       ("well", None), "XN29", "XN30", "XN31", "XN32", ("tap", "VSS")]),

@@ -474,7 +474,7 @@ def build(output):
                                     "comp_trip_sigma", "comp_trip_point", "comp_bow", "comp_tail_change")
                   if name in results]
     lines += ["The comparator figures are listed in the following table. The noise is an estimate from .noise "
-              "of the preamp and gain stage, because transient simulation is noise-free.", ""]
+              "at the latch input, the buffer output, because transient simulation is noise-free.", ""]
     lines += rst_table(["row", "worst", "where", "status"],
                        [[name, f"{results[name].worst} {results[name].unit}", results[name].where,
                          results[name].status] for name in comparator] +
