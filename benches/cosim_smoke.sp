@@ -41,6 +41,9 @@ cped   pedestal 0 5f
 * PEDESTAL, outputs GIN1 GIN2 GING GRF1 GRF2 GRFG RST1 RST2 DIR EN ARM FIRE
 * DOUT9..DOUT0 VALID.
 ain  [clk rst_n event pedestal] [d_clk d_rst_n d_event d_pedestal] to_logic
+* The tap ends an analog step at every input change, as on the top level, so
+* that d_cosim never takes two input times in one step.
+atap [d_clk d_rst_n d_event d_pedestal] [t_clk t_rst_n t_event t_pedestal] input_tap
 
 acontrol [d_clk d_rst_n d_event d_pedestal]
 +        [d_gin1 d_gin2 d_ging d_grf1 d_grf2 d_grfg d_rst1 d_rst2 d_dir d_en d_arm d_fire
@@ -59,6 +62,7 @@ aout [d_gin1 d_gin2 d_ging d_grf1 d_grf2 d_grfg d_rst1 d_rst2 d_dir d_en d_arm d
 +                                delay=100p)
 .model to_pins       dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2}
 +                                input_load=1f t_rise=200p t_fall=200p)
+.model input_tap     dac_bridge (out_low=0 out_high=1 t_rise=1 t_fall=1)
 
 * Output load, about one kit buffer input each
 cgin1 gin1 0 3f

@@ -69,6 +69,7 @@ CW_FIRE FIRE VSS 3f
 
 * ================================================================ logic
 AIN [CLK RST_N EVENTPULSE PEDESTALPULSE] [clk_d rst_d event_d pedestal_d] imtick_into_logic
+ATAP [clk_d rst_d event_d pedestal_d] [clk_t rst_t event_t pedestal_t] imtick_input_tap
 ALOGIC [clk_d rst_d event_d pedestal_d]
 + [gin1_d gin2_d ging_d grf1_d grf2_d grfg_d rst1_d rst2_d dir_d en_d arm_d fire_d
 +  dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d valid_d] imtick_logic
@@ -77,6 +78,13 @@ AOUT [gin1_d gin2_d ging_d grf1_d grf2_d grfg_d rst1_d rst2_d dir_d en_d arm_d f
 + [GIN1_L GIN2_L GING_L GRF1_L GRF2_L GRFG_L RST1_L RST2_L DIR_L EN_L ARM_L FIRE_L
 +  DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID] imtick_out_of_logic
 .model imtick_into_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
+* input tap
+* d_cosim runs the logic once for each input time that an analog step holds,
+* and an output that only an earlier run of the step changes is never posted.
+* A dac_bridge posts a breakpoint at each change of its input, so every input
+* change of the logic ends an analog step of its own. Its slow ramps load
+* nothing (failure note on the lost comparator edge).
+.model imtick_input_tap dac_bridge out_low=0 out_high=1 t_rise=1 t_fall=1
 .model imtick_out_of_logic dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + input_load=1f t_rise=1n t_fall=1n
 .ends imtick

@@ -503,3 +503,206 @@ listed in the following table.
      - The comparator bench ramps over 5 mV, and the bow bench's lowest
        level is 5 mV of charge.
      - Comparator and bow benches at every corner.
+
+7. Review of the comparator's third cut
+=======================================
+
+The converter with the third-cut comparator (wake and arm apart, saturated
+tail, merged extracted core) was reviewed by reading its netlists and
+benches, by block runs on the extracted core, by probed whole conversions, by
+a split of the supply current per block, by a study of the simulator's step
+control, and by whole conversions at inputs that no bench uses after the
+production trim. Each finding is listed in the following table with what the
+project did about it. Entry 41 is taken up by the work on the conversion's
+Newton iterations and entry 42 by the datasheet's, and both stay open in the
+pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 34
+     - A comparator event that reached the logic at the same time point as a
+       falling clock edge was lost. At tt_1v20_27c, at an input whose
+       residual is half a clock period, the VT(0) pulse and CLK's falling
+       edge crossed half the supply at 6.0005 us, EN stayed high, the frame
+       ran out at its tenth edge and the code was 256 LSB low.
+     - fatal for the verification
+     - The edge reached the logic, and d_cosim dropped its answer. When two
+       input times share one analog step, it runs the logic once for each,
+       and an output that only the earlier run changed is never posted. A
+       separate EVENT bridge lost the same events in a sweep of the clock
+       edge in 5 ps steps, so it only moved the coincidence. A dac_bridge
+       tap on the four logic inputs now posts a breakpoint at every input
+       change, so each step holds one input time (failure note on the lost
+       comparator edge). Every whole-converter run also checks each
+       decision and fails with a message, never giving a code.
+     - The interface bench, 2142 cases of an EVENT rise or fall within
+       40 ps of a CLK edge in SREF and every VT and X2 (row event_lost_edges
+       at 0; 37 unanswered on the untapped interface, a planted fault). The
+       event check in every whole-converter run, which failed the review's
+       case at 6.0005 us without the tap. The latency bench's inputs whose
+       VT(0) event falls within 0.5 ns of a falling and of a rising clock
+       edge at every corner (row latency_edge_offset), and the power bench's
+       run of the logic on kit cells with EVENT rises on falling CLK edges
+       (row logic_falling_edge).
+   * - 35
+     - The noise estimate stopped one stage short of the latch. At the
+       buffer output, where the latch decides, the same deck gave 98.9 uV
+       rms at ff_1v32_70c and 0.01 V on the extracted core, against 82.8 uV
+       for the row, and the mismatch row's worst sample scaled to about
+       108 uV.
+     - serious
+     - The bench reads the noise at the buffer output and divides by the
+       gain to there, over the band it had (27 kHz to 1 GHz). The worst of
+       30 samples then read 114.5 uV, so pMOS gate capacitors of about
+       29 fF on both buffer outputs (XP40, XP41) move the buffer's pole
+       near 40 MHz, for about 6 ns of delay and no current (failure note on
+       the comparator noise at the latch input). comp_noise reads 80.2 uV
+       and comp_noise_mismatch 95.1 uV at ff_1v32_70c on the extracted
+       core.
+     - comparator_noise at every corner (comp_noise) and over 30 mismatch
+       samples at ff_1v32_70c (comp_noise_mismatch), both read at the
+       latch input.
+   * - 36
+     - Nothing said when the first code is right. After a 1 us supply ramp
+       at tt_1v20_27c Iref was within 0.1 % only after 71 us, the one-shots
+       had no sink for 20 us, and the first two codes were wrong and flagged
+       valid.
+     - moderate
+     - The datasheet states a reset time: RST_N is held low for at least
+       100 us after VDDA, VDDD and IREF are up, and the first good code is
+       out by 140 us from the start of the ramp. A probe of the bias and
+       reference alone put Iref within 0.5 % at 64 us and 0.1 % at 81 us at
+       ss_1v08_0c, the slowest corner.
+     - The powerup bench at every corner: a ramp of the supplies and the
+       bench reference from zero, RST_N released after 100 us, and the
+       first code at 480 nA against a conversion from the bias point (row
+       powerup_time; a first code more than 6 LSB off fails the bench).
+   * - 37
+     - The comparator's frame current was understated. At the power row's
+       own input (500 nA) EN is high for 56.6 % of the frame and the
+       comparator averages 8.52 uA, 89 % of the analog power, and half the
+       current on the same devices misses comp_delay and comp_bow.
+     - moderate
+     - The pending row comparator_current states the figure at 500 nA and
+       the analysis, and stays open as out of reach in this topology. The
+       power stretch row needs another comparator topology.
+     - Power bench; pending row comparator_current.
+   * - 38
+     - comp_delay_mismatch no longer guarded what it was set for, and its
+       text said schematic although it runs on the extracted core. The
+       margin that matters, q = p + d + w against the 260 ns that the
+       sequence model checked, had no row.
+     - moderate
+     - comp_delay_mismatch keeps its bound, says extracted core, and stays
+       pending with its attempts. A row holds q at the mean plus 3 sigma at
+       ss_1v08_0c and ff_1v32_70c to 260 ns. It first read 277.0 ns at
+       ff_1v32_70c, where both one-shots ran up to 116 ns, so their
+       detector now leans to its pMOS and the timer swings about 0.48 V at
+       every corner (72 ns wide at ff_1v32_70c against 89 ns). q then reads
+       240.2 ns at ff_1v32_70c and 218.2 ns at ss_1v08_0c (failure note on
+       the one-shot width spread).
+     - redundancy bench, 16 samples at ss_1v08_0c and ff_1v32_70c on the
+       extracted core (row redundancy_margin).
+   * - 39
+     - The tail mirror sits at the edge of saturation: XP12 has 121 to
+       124 mV against a saturation voltage of 134.5 mV at ff_1v32_70c.
+     - minor
+     - The tail bench prints each tail device's margin to saturation at
+       both ends of the common mode.
+     - comparator_tail at every corner.
+   * - 40
+     - trim_range ran on the schematic core, whose comparator has no wire
+       loads and is 34 % faster at ss_1v08_0c than the extracted one.
+     - minor
+     - trim_range runs on the extracted core, as every other
+       whole-converter bench does.
+     - trim_range.
+   * - 41
+     - Step control cannot make a conversion much cheaper. A conversion at
+       tt_1v20_27c and 250 nA is 225 PSP instances and 55,164 Newton
+       iterations, and the CPU of one conversion differed about three times
+       between machines.
+     - serious
+     - The budget is counted in PSP instance-iterations, at most 6 million
+       a conversion. The levers (leaner one-shots, no buffer on a constant
+       crossing, a lean comparator control, a larger step cap under the
+       guard of entry 47) belong to the work on the Newton iterations.
+     - Instance-iterations printed by every command bench; pending row
+       conversion_cpu until the levers are built.
+   * - 42
+     - The datasheet is a sign-off log with no operating conditions or
+       electrical characteristics, and its code error plot predates the
+       present circuit.
+     - moderate
+     - A datasheet in the field's form, each figure with its run, belongs
+       to the datasheet's own work.
+     - Open until then.
+
+8. Review of the changed plan, fourth turn
+==========================================
+
+The three changes that the review above made to the plan (the budget in
+instance-iterations, the check that every event was answered, the power-up
+rule) were reviewed by reading, against the specification and the present
+netlists. Each finding is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 43
+     - The named levers could not reach 4 million instance-iterations.
+       Bias and reference hold no parallel units to merge, and merging
+       narrow fingers with m would spread the mirror ratio by 3.8 %.
+     - serious
+     - The target is 6 million, from the one-shot pulses, the comparator
+       control and the step cap under the guard of entry 47. Fingers stay
+       as ng.
+     - Instance-iterations printed by each command bench, once the work on
+       the Newton iterations is built.
+   * - 44
+     - Even the plan's target missed the 2-core case: about 2,400 s of the
+       last CI run are touched by no lever.
+     - serious
+     - CI fits 8 cores, and the 2-core case and the 30-minute aim stay open
+       until a conversion falls well below 2 million.
+     - CI minutes and instance-iterations in README section 4; pending row
+       conversion_cpu.
+   * - 45
+     - A check keyed on the rise of EVENT alone passes a lost fall, after
+       which the logic holds EVENT high and X2(0) never runs.
+     - serious
+     - Every EVENT fall of an unfinished frame must also be answered (the
+       resets or the reference steering move), and the interface bench
+       sweeps falls as well as rises.
+     - The interface bench sweeps falls as well as rises (18 of the 37
+       unanswered edges of the untapped interface were falls). The event
+       check fails a conversion whose resets or steering do not move within
+       4 ns of an EVENT fall; a fall held 100 ns late on a copy of the top
+       level failed at 4.7033 us, where it would have read 536 against 511.
+   * - 46
+     - A check keyed on EVENT cannot see a decision that made no pulse.
+     - serious
+     - The check starts from COMPOUT: each rise gives an EVENT pulse, and an
+       in-range frame has its 17 events.
+     - The event check in every whole-converter run, with unit tests on
+       short synthetic waveforms.
+   * - 47
+     - A step cap above 4 ns brings back the early decisions of the failure
+       note on the code errors at ff_1v32_70c.
+     - serious
+     - A larger cap is taken only with those decks rerun at it and a
+       decision-delay check in every conversion. The cap stays at 4 ns.
+     - Open with the work on the Newton iterations; the cap is unchanged.

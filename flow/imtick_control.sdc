@@ -12,7 +12,7 @@ set output_load        0.005
 # ------------------------------------------------------------------ clocks
 create_clock -name CLK -period $clk_period [get_ports CLK]
 
-# The one-shot pulses are 67 to 89 ns wide at the corners, and two pulses are
+# The one-shot pulses are 67 to 72 ns wide at the corners, and two pulses are
 # at least a pedestal and a comparator delay apart, so 50 ns high and 50 ns
 # low are shorter than either.
 create_clock -name EVENT    -period $pulse_period -waveform [list 0 $pulse_high] [get_ports EVENT]

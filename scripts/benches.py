@@ -34,6 +34,8 @@ EDGE_WINDOW = 0.5e-9            # how near its clock edge the VT(0) event must f
 EDGE_RETRIES = 1                # conversions nearer the edge after the first
 LOGIC_WINDOW = 8e-6
 LOGIC_OPTIONS = ("reltol=1e-4", "reltol=1e-4 chgtol=1e-15")   # logic run, then its repeat
+FALLING_EDGE_PERIOD = 250e-9    # clock of the falling-edge run
+FALLING_EDGE_ANSWER = 5e-9      # EN must fall this soon after an EVENT rise
 MIDDLE_TRIM = trim.MIDDLE
 CONVERSIONS_AT_ONCE = 2
 # The bias settles from the ramp by slewing its 20 pF of mirror gate with the
@@ -296,14 +298,20 @@ def full_scale(bench, vdd, temp):
 def power(bench, vdd, temp):
     bench.conditions(vdd, temp)
     done = bench.convert(POWER_CURRENT, MIDDLE_TRIM, whole_frame=True)
-    time, supply, event, pedestal = bench.frame_vectors("i(vdda)", "xdut.eventpulse", "xdut.pedestalpulse")
+    time, supply, event, pedestal, enable = bench.frame_vectors("i(vdda)", "xdut.eventpulse", "xdut.pedestalpulse",
+                                                                "xdut.en")
     start, stop = converter.CLEAR_EDGE, converter.CLEAR_EDGE + converter.FRAME_EDGES * converter.PERIOD
     # the supply source's branch current is negative when it delivers power
     analog = -converter.average(time, supply, start, stop) * vdd
+    awake = converter.average(time, (enable > vdd / 2).astype(float), start, stop)
+    report(comparator_awake_pct=100 * awake)
     stimulus = {"event": converter.edges(time, event, vdd / 2), "pedestal": converter.edges(time, pedestal, vdd / 2)}
     logic, repeats, instances = logic_power(bench, vdd, stimulus, start, start + LOGIC_WINDOW)
     report(code=done.code, analog_uw=analog * 1e6, logic_uw=logic * 1e6, total_uw=(analog + logic) * 1e6,
            logic_window_us=LOGIC_WINDOW * 1e6, logic_spice_retries=repeats, logic_psp_instances=instances)
+    unanswered, cases, repeats = logic_falling_edge(bench, vdd)
+    report(logic_falling_edge_unanswered=unanswered, logic_falling_edge_cases=cases,
+           logic_falling_edge_spice_retries=repeats)
 
 
 def pulse_train(rising, falling, vdd, edge=0.2e-9):
@@ -323,6 +331,21 @@ def logic_power(bench, vdd, stimulus, start, stop):
     ones take about as many edges a cycle there (the clear, the end of SREF, the
     first digit) as over a whole frame. Returns the power and the number of
     repeats after a stall."""
+    sources = ["VCLK clk_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)",
+               "RCLK clk_source CLK 1k",
+               "VRST rst_source 0 pwl(0 {vdd} 20n {vdd} 21n 0 0.2u 0 0.201u {vdd})",
+               "RRST rst_source RST_N 1k",
+               f"VEVENT EVENT 0 pwl({pulse_train(*stimulus['event'], vdd)})",
+               f"VPED PEDESTAL 0 pwl({pulse_train(*stimulus['pedestal'], vdd)})"]
+    vectors, attempt, instances = logic_run(bench, vdd, "logic_power", sources, f"tran 5n {stop} 0 100n",
+                                            ["i(vddd)"])
+    return -converter.average(vectors["time"], vectors["i(vddd)"], start, stop) * vdd, attempt, instances
+
+
+def logic_run(bench, vdd, name, sources, analysis, saved):
+    """One run of the synthesised logic on kit transistors with the given
+    CLK, RST_N, EVENT and PEDESTAL sources. Returns the saved vectors, the
+    number of repeats after a stall and the PSP instances."""
     gates = converter.ROOT / "build/logic/imtick_control_gates.spice"
     if not gates.is_file():
         raise FileNotFoundError(f"{gates} is missing: run make logic-gates")
@@ -331,7 +354,7 @@ def logic_power(bench, vdd, stimulus, start, stop):
     # The kit's PSP 103 can stall a run at a logic edge ("Timestep too small"),
     # so a stalled run is repeated with a tighter charge tolerance.
     for attempt, options in enumerate(LOGIC_OPTIONS):
-        folder = bench.folder / ("logic_power" if attempt == 0 else f"logic_power_retry{attempt}")
+        folder = bench.folder / (name if attempt == 0 else f"{name}_retry{attempt}")
         folder.mkdir(exist_ok=True)
         (folder / "run.sp").write_text("\n".join([
             "* imtick control logic on kit cells",
@@ -345,27 +368,70 @@ def logic_power(bench, vdd, stimulus, start, stop):
             f".option {options} method=trap",
             f".param vdd={vdd}",
             "VDDD vddd 0 {vdd}",
-            "VCLK clk_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)",
-            "RCLK clk_source CLK 1k",
-            "VRST rst_source 0 pwl(0 {vdd} 20n {vdd} 21n 0 0.2u 0 0.201u {vdd})",
-            "RRST rst_source RST_N 1k",
-            f"VEVENT EVENT 0 pwl({pulse_train(*stimulus['event'], vdd)})",
-            f"VPED PEDESTAL 0 pwl({pulse_train(*stimulus['pedestal'], vdd)})",
+            *sources,
             f"XLOGIC {' '.join(ports[:-2])} vddd 0 imtick_control",
             *(f"C{port} {port} 0 3f" for port in outputs),
             ".control",
-            f"tran 5n {stop} 0 100n",
-            "wrdata run.txt i(vddd)",
+            analysis,
+            "wrdata run.txt " + " ".join(saved),
             ".endc",
             ".end", ""]))
         try:
             instances = spice_run.psp_instances(folder / "run.sp")
-            vectors, _ = spice_run.run(folder, "run.sp", "run.txt", ["time", "i(vddd)"], bench.log)
-            break
+            vectors, _ = spice_run.run(folder, "run.sp", "run.txt", ["time", *saved], bench.log)
+            return vectors, attempt, instances
         except spice_run.SimulationError as error:
             if "Timestep too small" not in str(error) or attempt == len(LOGIC_OPTIONS) - 1:
                 raise
-    return -converter.average(vectors["time"], vectors["i(vddd)"], start, stop) * vdd, attempt, instances
+
+
+def logic_falling_edge(bench, vdd):
+    """EVENT rises on falling CLK edges of the synthesised logic on kit
+    transistors: the SREF event, then the VT(0) event at the falling edge that
+    ends the TV(0) FIRE pulse, the case that d_cosim once lost (failure note on
+    the lost comparator edge). Each rise must take EN low within FALLING_EDGE_ANSWER.
+    The run is apart from the power window, so the power figure stays that of
+    the frame. Returns the unanswered rises, the rises judged and the repeats
+    after a stall."""
+    # The clock runs at FALLING_EDGE_PERIOD, so that SREF and VT(0) come within about
+    # 1 us of kit-cell time. The logic's timing is independent of the period,
+    # and its paths settle in a few nanoseconds.
+    period, half = FALLING_EDGE_PERIOD, FALLING_EDGE_PERIOD / 2
+    rising = [0.1e-6 + index * period for index in range(6)]
+    clock = [(0.0, 0.0)]
+    for moment in rising:
+        clock += [(moment, 0.0), (moment + 1e-9, vdd), (moment + half, vdd), (moment + half + 1e-9, 0.0)]
+    clear, sin, sref, tv_zero = rising[0], rising[1], rising[2], rising[3]
+    # every edge crosses half the supply half a nanosecond into its ramp
+    event_rises = [sref + half + 0.5e-9, tv_zero + half + 0.5e-9]
+    event_falls = [moment + 78e-9 for moment in event_rises]
+    pedestal_rises = [sin + 10e-9, tv_zero + 10e-9]
+    pedestal_falls = [moment + 80e-9 for moment in pedestal_rises]
+    stop = event_falls[-1] + 50e-9
+    # CLK is driven without its 1 kohm, whose RC with the clock net would move
+    # the crossing off the EVENT rise.
+    sources = ["VCLK CLK 0 pwl(" + " ".join(f"{moment:.6e} {level:g}" for moment, level in clock) + ")",
+               "VRST rst_source 0 pwl(0 {vdd} 20n {vdd} 21n 0 60n 0 61n {vdd})",
+               "RRST rst_source RST_N 1k",
+               f"VEVENT EVENT 0 pwl({pulse_train(event_rises, event_falls, vdd)})",
+               f"VPED PEDESTAL 0 pwl({pulse_train(pedestal_rises, pedestal_falls, vdd)})"]
+    if not clear > 61e-9:
+        raise ValueError("the CLEAR edge must follow the reset")
+    vectors, attempt, _ = logic_run(bench, vdd, "logic_falling_edge", sources, f"tran 1n {stop:.6e} 0 2n",
+                                    ["v(en)", "v(clk)"])
+    rises, falls = converter.edges(vectors["time"], vectors["v(en)"], vdd / 2)
+    clock_falls = converter.edges(vectors["time"], vectors["v(clk)"], vdd / 2)[1]
+    unanswered = 0
+    for moment in event_rises:
+        nearest = min(clock_falls, key=lambda edge: abs(edge - moment), default=None)
+        if nearest is None or abs(nearest - moment) > 20e-12:
+            raise spice_run.SimulationError(f"no falling CLK edge within 20 ps of the EVENT rise at {moment:.6g} s")
+        before = [(edge, True) for edge in rises if edge < moment] + [(edge, False) for edge in falls if edge < moment]
+        if not before or not max(before)[1]:
+            raise spice_run.SimulationError(f"EN was low before the EVENT rise at {moment:.6g} s, so the logic was "
+                                            "not waiting for an event and the rise cannot be judged")
+        unanswered += not any(moment < edge <= moment + FALLING_EDGE_ANSWER for edge in falls)
+    return unanswered, len(event_rises), attempt
 
 
 def powerup(bench, vdd, temp):

@@ -200,4 +200,4 @@ The sweep places events close to clock edges without aiming at them. The followi
 | X2(6) | 4 | 13 | 13 | 25 |
 | X2(7) | 7 | 9 | 16 | 27 |
 
-The flow's SDC (flow/imtick_control.sdc) gives CLK a 1 us period and makes EVENT and PEDESTAL clocks of their own, 50 ns high and 50 ns low. The one-shot pulses are 67 to 89 ns wide at the corners (one-shot bench) and at least a pedestal and a comparator delay apart, so both phases are shorter than the real ones. The three clocks are asynchronous groups, because the sequence orders their crossings (one owner register samples the event domain) and the testbenches check that order. The flow's write_sdc keeps neither the derate nor the input drive, so flow/stage.tcl, given as the flow's parasitics file, applies both again after the SDC of every stage, and the flow bench fails unless the final report's log shows it. The worst setup path is the low phase of EVENT, from its falling-edge digit count to its rising-edge registers, at the slow corner. The planted logic fault (tests/faults/even_digit_not_inverted.patch) stores the even digits without their inversion. Applied by hand to a copy of rtl/, it made the logic bench report 2,959 failures in 2,966 frames; sign-off's own fault run (`signoff run`) has not been run on it.
+The flow's SDC (flow/imtick_control.sdc) gives CLK a 1 us period and makes EVENT and PEDESTAL clocks of their own, 50 ns high and 50 ns low. The one-shot pulses are 67 to 72 ns wide at the corners (one-shot bench) and at least a pedestal and a comparator delay apart, so both phases are shorter than the real ones. The three clocks are asynchronous groups, because the sequence orders their crossings (one owner register samples the event domain) and the testbenches check that order. The flow's write_sdc keeps neither the derate nor the input drive, so flow/stage.tcl, given as the flow's parasitics file, applies both again after the SDC of every stage, and the flow bench fails unless the final report's log shows it. The worst setup path is the low phase of EVENT, from its falling-edge digit count to its rising-edge registers, at the slow corner. The planted logic fault (tests/faults/even_digit_not_inverted.patch) stores the even digits without their inversion. Applied by hand to a copy of rtl/, it made the logic bench report 2,959 failures in 2,966 frames; sign-off's own fault run (`signoff run`) has not been run on it.
