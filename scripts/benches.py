@@ -31,7 +31,7 @@ LONGEST_EDGES = (2, 3)          # the counted edge that the SREF event follows
 LATE_EVENT = 10e-9              # how far past that edge the event falls
 VT_ZERO = 1                     # the frame's events: SREF, then VT(0)
 EDGE_WINDOW = 0.5e-9            # how near its clock edge the VT(0) event must fall
-EDGE_RETRIES = 1                # conversions nearer the edge after the first
+EDGE_RETRIES = 3                # conversions nearer the edge after the first
 LOGIC_WINDOW = 8e-6
 LOGIC_OPTIONS = ("reltol=1e-4", "reltol=1e-4 chgtol=1e-15")   # logic run, then its repeat
 FALLING_EDGE_PERIOD = 250e-9    # clock of the falling-edge run

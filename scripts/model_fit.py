@@ -577,20 +577,34 @@ class Bench:
         self.cpu = 0.0
         self.instances = 0
 
+    # The kit's PSP 103 has no voltage limiting and can stall a deck ("Timestep
+    # too small"), as it stalled the ramp deck at ff_1v32_70c once the one-shot's
+    # detector was skewed, so a stalled deck is repeated once at the charge
+    # tolerance of the one-shot and bow benches.
+    STALL_REPEAT = ".option chgtol=1e-15"
+
     def simulate(self, name, text):
         folder = self.folder / name
         folder.mkdir(exist_ok=True)
-        (folder / "run.sp").write_text(text)
-        self.instances = max(self.instances, spice_run.psp_instances(folder / "run.sp"))
-        spice_run.start_up(folder)
-        code, cpu = spice_run.batch(folder, "run.sp", minutes=10)
-        self.cpu += cpu
-        output = (folder / "ngspice.log").read_text(errors="replace")
-        errors = [line for line in output.splitlines() if spice_run.ERROR.search(line)]
-        print(f"{name}: {'failed' if errors or code else 'done'}, {cpu:.1f} s CPU", file=self.log, flush=True)
-        if errors or code:
-            raise FitError(f"ngspice in {folder}: " + (errors[0].strip()[:200] if errors else f"exit code {code}"))
-        return folder, output
+        for attempt in range(2):
+            if attempt:
+                if "\n.control\n" not in text:
+                    raise FitError(f"the {name} deck has no .control line to repeat it under")
+                text = text.replace("\n.control\n", f"\n{self.STALL_REPEAT}\n.control\n", 1)
+            (folder / "run.sp").write_text(text)
+            self.instances = max(self.instances, spice_run.psp_instances(folder / "run.sp"))
+            spice_run.start_up(folder)
+            code, cpu = spice_run.batch(folder, "run.sp", minutes=10)
+            self.cpu += cpu
+            output = (folder / "ngspice.log").read_text(errors="replace")
+            errors = [line for line in output.splitlines() if spice_run.ERROR.search(line)]
+            stalled = any("Timestep too small" in line for line in errors)
+            print(f"{name}: {'failed' if errors or code else 'done'}{', repeated' if attempt else ''}, "
+                  f"{cpu:.1f} s CPU", file=self.log, flush=True)
+            if not (errors or code):
+                return folder, output
+            if not stalled or attempt:
+                raise FitError(f"ngspice in {folder}: " + (errors[0].strip()[:200] if errors else f"exit code {code}"))
 
     def pair_currents(self, folder, name):
         """(C2 voltage, current into C1, current into C2) of a sweep in which C1

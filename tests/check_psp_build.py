@@ -121,10 +121,9 @@ class BiasPoint(unittest.TestCase):
         self.assertGreater(len(kit), 100)
         for node in ("vbn", "vbw", "vbp", "irefo", "xsteer.sin", "c1", "c2", "compout", "event", "pedestal"):
             self.assertIn(node, kit)
-        with listed_miss(self):
-            for node, volts in kit.items():
-                bound = LOOSE_TOLERANCE if LOOSE_NODES.search(node) else BIAS_TOLERANCE
-                self.assertLessEqual(abs(volts - limited[node]), bound, node)
+        for node, volts in kit.items():
+            bound = LOOSE_TOLERANCE if LOOSE_NODES.search(node) else BIAS_TOLERANCE
+            self.assertLessEqual(abs(volts - limited[node]), bound, node)
 
 
 class Codes(unittest.TestCase):
