@@ -506,18 +506,20 @@ DEVICES = {
 # and logic rows lie below. A well entry starts a well of its own on that
 # net, a tap ties the well or the substrate to the net named, and a space
 # leaves room for XR3 and XR4, which hang from the output channel. The
-# buffer's gate capacitors XP40 and XP41 open the latch row, ahead of XP28 and
-# XP29, because their gates share the latch input tracks of latch.gate.
+# buffer's gate capacitors XP40 and XP41 close the pairs row in a VDDA well of
+# their own, with their gates on the outer tracks of pairs.gate, spaced to keep
+# the buffer load low. Placed ahead of XP28 and XP29 they would move the latch
+# routing, and the ARM track would then couple to the bias of the tail mirror.
 FAST_WIDTH = 16.2
 ROWS = [
-    ("latch", False, [("well", "VDDA"), ("tap", "VDDA"), "XP40", "XP41",
-                      ("well", "latch_tail"), ("tap", "latch_tail"), "XP28", "XP29",
+    ("latch", False, [("well", "latch_tail"), ("tap", "latch_tail"), "XP28", "XP29",
                       ("well", None), ("tap", "VSS"), "XN22", "XN24", "XN25", "XN23", "XN26", "XN7", "XN27", "XN28",
                       ("well", "VDDA"), "XP30", "XP32", "XP33", "XP34", "XP35", "XP36", ("tap", "VDDA"),
                       ("well", None), "XN29", "XN30", "XN31", "XN32", ("tap", "VSS")]),
     ("pairs", True, [("well", "fast_tail"), ("tap", "fast_tail"), "XP24", "XP25",
                      ("well", "VDDA"), ("tap", "VDDA"), "XP22", "XP23", "XP26", "XP27", "XP18", "XP19",
-                     ("well", "gain_tail"), ("tap", "gain_tail"), "XP20", "XP21"]),
+                     ("well", "gain_tail"), ("tap", "gain_tail"), "XP20", "XP21",
+                     ("well", "VDDA"), ("tap", "VDDA"), "XP40", "XP41"]),
     ("gain_n", False, [("space", FAST_WIDTH), ("tap", "VSS"), "XN13", "XN15", "XN16", "XN14", "XN18", "XN19",
                        "XN20", "XN21", "XN9", "XN10", ("tap", "VSS")]),
     ("logic_n", False, [("space", FAST_WIDTH), ("tap", "VSS"), "XN17", "XN12", "XN3", "XN5", "XN4",
@@ -539,7 +541,7 @@ TRACKS = {
     "gain_n.gate": [["DIR", "midp"], ["dir_n", "midm"], ["sleep"]],
     "pairs.sd": [["VDDA"], ["fast_top", "latch_top", "gain_top"], ["latch_tail"], ["fast_tail", "gain_tail"],
                  ["fastp", "midm"], ["fastm", "midp"]],
-    "pairs.gate": [["bias"], ["sleep"], ["gainp"], ["midm"], ["gainm"], ["midp"]],
+    "pairs.gate": [["bias"], ["sleep"], ["gainp"], ["midm"], ["gainm"], ["midp"], [], ["fastm"], [], ["fastp"]],
     "latch.sd": [["latchm", "trip_n"], ["VSS"], ["latchp"], [], ["VDDA"], ["latch_tail", "stack1"],
                  ["state_n"], ["state", "stack2"], ["OUT"]],
     "latch.gate": [["fastp", "latchm", "trip_n"], ["sleep"], ["fastm", "latchp", "state"], [], ["bias"],
