@@ -562,10 +562,12 @@ pending list until then.
        gain to there, over the band it had (27 kHz to 1 GHz). The worst of
        30 samples then read 114.5 uV, so pMOS gate capacitors of about
        29 fF on both buffer outputs (XP40, XP41) move the buffer's pole
-       near 40 MHz, for about 6 ns of delay and no current (failure note on
-       the comparator noise at the latch input). comp_noise reads 80.2 uV
-       and comp_noise_mismatch 95.1 uV at ff_1v32_70c on the extracted
-       core.
+       near 40 MHz, for a few nanoseconds of delay and no current (failure
+       note on the comparator noise at the latch input). They are drawn at
+       the end of the pairs row, because in the latch row they moved its
+       routing and raised reset_leakage to 0.109 fC (failure note on the
+       buffer capacitor placement). comp_noise reads 77.9 uV and
+       comp_noise_mismatch 89.6 uV at ff_1v32_70c on the extracted core.
      - comparator_noise at every corner (comp_noise) and over 30 mismatch
        samples at ff_1v32_70c (comp_noise_mismatch), both read at the
        latch input.

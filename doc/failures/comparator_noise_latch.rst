@@ -141,3 +141,9 @@ integral to 10 GHz beside it. Over that band attempt 1 reads 80.16 uV rms on
 the nominal die at ff_1v32_70c (comp_noise) and 73.75 to 95.08 uV rms over
 the 30 samples (comp_noise_mismatch), and 97.21 uV rms worst to 10 GHz
 (signoff sim of 2026-12-21, extracted core).
+
+The figures above are those of XP40 and XP41 at the start of the latch row.
+They now close the pairs row (failure note on the buffer capacitor
+placement), where comp_noise reads 77.94 uV rms and comp_noise_mismatch
+89.56 uV rms at ff_1v32_70c and comp_delay 53.42 ns at ss_1v08_0c (signoff
+sim of 2026-12-22, extracted core).

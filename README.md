@@ -33,69 +33,58 @@ The comparator's preamp and its latch have controls of their own. EN wakes the p
 
 ## 2. Results
 
-The converter's rows are listed in the following table, from the CI run of 2026-12-21 on a fresh clone of commit c6897ac (`.ci/run` with an empty HOME, 55 minutes on 8 cores, exit 0). Every row figure is equal to that of the CI run of 0c14e3b, the first on the comparator's third cut, which took 104 minutes in the last landing's CI. Every transistor row is judged with imtick_core from its layout, extracted with capacitance only and its parallel fingers merged, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The model rows are judged on the real-number model, fitted at each corner from block benches on the same netlists. The worst value over the corners and samples is given with where it fell, as sign-off printed it. The one row that failed stands in signoff/pending with its recorded attempts.
+The converter's rows are listed in the following table, from the CI run of 2026-12-22 on a fresh clone of commit 0e1475c (`.ci/run` with an empty HOME, 57 minutes on 8 cores, exit 0). Every transistor row is judged with imtick_core from its layout, extracted with capacitance only and its parallel fingers merged, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The model rows are judged on the real-number model, fitted at each corner from block benches on the same netlists. The worst value over the corners and samples is given with where it fell, and with the least and greatest value where they differ, as sign-off wrote them. The one row that failed stands in signoff/pending with its recorded attempts.
 
 | row | worst figure, where | status |
 |---|---|---|
 | convert_typical | 1 LSB (at most 6) at tt_1v20_27c | met |
-| convert | 1 LSB (at most 6) at tt_1v20_27c; 3 values from 1 to 1 | met |
-| code_error | 2.04 LSB (at most 6) at ff_1v32_70c; 3 values from 1.04 to 2.04 | met |
-| code_error_mismatch | 1.96 LSB (at most 6) at tt_1v20_27c sample 3; 8 values from 0.52 to 1.96 | met |
-| conversion_cycles | 29 cycles (at most 36) at tt_1v20_27c; 3 values from 26 to 29 | met |
-| fs_error | 2.04 LSB (at most 4) at ff_1v32_70c temp=27 vdd=1.2; 3 values from 1.04 to 2.04 | met |
-| comp_delay | 45.369 ns (at most 60) at ff_1v32_70c; 3 values from 42.942 to 45.369 | met |
-| comp_noise | 82.76695 uV rms (at most 100) at ff_1v32_70c; 3 values from 59.879 to 82.767 | met |
-| power | 13.115 uW (at most 16) at tt_1v20_27c | met |
-| inl | 0.175341 LSB (at most 2) at ff_1v32_70c; 3 values from 0.079033 to 0.17534 | met |
-| model_agreement | 2 LSB (at most 2) at tt_1v20_27c; 3 values from 2 to 2 | met |
+| convert | 2 LSB (at most 6) at ff_1v32_70c; 1 to 2 | met |
+| code_error | 2.04 LSB (at most 6) at ff_1v32_70c; 1.04 to 2.04 | met |
+| code_error_mismatch | 2.96 LSB (at most 6) at tt_1v20_27c sample 3; 0.52 to 2.96 | met |
+| conversion_cycles | 29 cycles (at most 36) at tt_1v20_27c; 27 to 29 | met |
+| fs_error | 1.04 LSB (at most 4) at tt_1v20_27c temp=27 vdd=1.2 | met |
+| comp_delay | 53.422 ns (at most 60) at ss_1v08_0c; 49.9 to 53.422 | met |
+| comp_noise | 77.944 uV rms (at most 100) at ff_1v32_70c; 48.084 to 77.944 | met |
+| power | 12.21 uW (at most 16) at tt_1v20_27c | met |
+| inl | 0.15932 LSB (at most 2) at ff_1v32_70c; 0.10627 to 0.15932 | met |
+| model_agreement | 2 LSB (at most 2) at tt_1v20_27c | met |
 | logic_bench | 0 (at most 0) at tt_1v20_27c | met |
 | logic_reset | 0 (at most 0) at tt_1v20_27c | met |
-| flow_setup | 48.4778 ns (at least 0) at tt_1v20_27c | met |
+| flow_setup | 48.478 ns (at least 0) at tt_1v20_27c | met |
 | flow_hold | 0.1713 ns (at least 0) at tt_1v20_27c | met |
 | flow_route | 0 (at most 0) at tt_1v20_27c | met |
-| latency_code_error | 1.48882 LSB (at most 6) at tt_1v20_27c; 3 values from 0.8848 to 1.4888 | met |
-| overrange_code | 0 codes (at most 0) at tt_1v20_27c; 3 values from 0 to 0 | met |
+| latency_code_error | 1.7102 LSB (at most 6) at ff_1v32_70c; 1.1627 to 1.7102 | met |
+| latency_edge_offset | 0.48804 ns (at most 0.5) at ss_1v08_0c; 0.16734 to 0.48804 | met |
+| powerup_time | 126 us (at most 140) at ff_1v32_70c; 124 to 126 | met |
+| overrange_code | 0 codes (at most 0) at tt_1v20_27c | met |
 | trim_range | 0 (at most 0) at tt_1v20_27c | met |
-| comp_delay_mismatch | 62.90294 ns (at most 50) at ss_1v08_0c, 3sigma of 16 samples; 2 values from 31.7 to 62.903, 1 outside | missed |
-| comp_bow | 0.3647299 LSB (at most 0.5) at ff_1v32_70c; 3 values from 0.21162 to 0.36473 | met |
-| comp_tail_change | 0.5285252 % (at most 1) at ss_1v08_0c; 3 values from 0.3331 to 0.52853 | met |
-| comp_false_trips | 0 trips (at most 0) at ss_1v08_0c sample 1; 16 values from 0 to 0 | met |
-| comp_trip_sigma | 0.4517258 mV (at most 0.9) at ss_1v08_0c, sigma of 16 samples | met |
-| comp_trip_point | 1.460662 mV (at least -2.7, at most 2.7) at ss_1v08_0c, 3sigma of 16 samples; 2 values from -1.2497 to 1.4607 | met |
-| comp_trip_late | 0.1820866 mV (at least 0) at ss_1v08_0c | met |
-| comp_noise_mismatch | 90.0684 uV rms (at most 100) at ff_1v32_70c sample 13; 30 values from 76.726 to 90.068 | met |
-| cosim_code | 0 (at most 0) at tt_1v20_27c; 3 values from 0 to 0 | met |
-| iin_swing | 15.86875 uV (at most 60) at ff_1v32_70c; 3 values from 10.735 to 15.869 | met |
-| iin_branch_step | 1.103518 uV (at most 60) at ff_1v32_70c; 3 values from 0.15895 to 1.1035 | met |
-| sin_step_charge | 0.06061225 fC (at most 0.15) at ss_1v08_0c; 3 values from 0.058464 to 0.060612 | met |
-| reset_leakage | 0.09697228 fC (at most 0.1) at ff_1v32_70c; 3 values from 0.05447 to 0.096972 | met |
-| reference_drift | 0.07724369 % (at most 0.08) at ss_1v08_0c sample 5; 24 values from 0.016794 to 0.077244 | met |
-| trim_step | 0.5556031 % (at most 0.57) at ff_1v32_70c; 3 values from 0.55552 to 0.5556 | met |
-| oneshot_width | 89.3965 ns (at most 100) at ff_1v32_70c; 3 values from 67.372 to 89.397 | met |
-| oneshot_held | 1 pulses (at most 1) at tt_1v20_27c; 3 values from 1 to 1 | met |
-| oneshot_missing | 0 pulses (at most 0) at tt_1v20_27c; 3 values from 0 to 0 | met |
-| fs_error_untrimmed (reported) | -1.04 LSB at tt_1v20_27c, 27 C, 1.2 V; -2.04 to -1.04 LSB | reported |
-| power_stretch (stretch) | 13.115 uW (at most 8) at tt_1v20_27c | missed (stretch) |
-| dnl (stretch) | -0.18745 LSB (at least -0.5) at ff_1v32_70c; -0.061 to -0.187 LSB | met (stretch) |
+| comp_delay_mismatch | 76.478 ns (at most 50) at ss_1v08_0c, 3sigma of 16 samples; 38.157 to 76.478 | missed |
+| comp_bow | 0.37608 LSB (at most 0.5) at ff_1v32_70c; 0.24812 to 0.37608 | met |
+| comp_tail_change | 0.52843 % (at most 1) at ss_1v08_0c; 0.33299 to 0.52843 | met |
+| comp_false_trips | 0 trips (at most 0) at ss_1v08_0c sample 1 | met |
+| comp_trip_sigma | 0.55492 mV (at most 0.9) at ss_1v08_0c, sigma of 16 samples | met |
+| comp_trip_point | 1.7554 mV (at least -2.7, at most 2.7) at ss_1v08_0c, 3sigma of 16 samples; -1.5741 to 1.7554 | met |
+| comp_trip_late | 0.2066 mV (at least 0) at ss_1v08_0c | met |
+| comp_noise_mismatch | 89.562 uV rms (at most 100) at ff_1v32_70c sample 13; 71.455 to 89.562 | met |
+| redundancy_margin | 227.43 ns (at most 260) at ff_1v32_70c, 3sigma of 16 samples; 172.55 to 227.43 | met |
+| cosim_code | 0 (at most 0) at tt_1v20_27c | met |
+| iin_swing | 15.888 uV (at most 60) at ff_1v32_70c; 10.81 to 15.888 | met |
+| iin_branch_step | 0.97242 uV (at most 60) at ff_1v32_70c; 0.18584 to 0.97242 | met |
+| sin_step_charge | 0.060612 fC (at most 0.15) at ss_1v08_0c; 0.058464 to 0.060612 | met |
+| reset_leakage | 0.096972 fC (at most 0.1) at ff_1v32_70c; 0.054086 to 0.096972 | met |
+| reference_drift | 0.078048 % (at most 0.08) at ss_1v08_0c sample 5; 0.016787 to 0.078048 | met |
+| trim_step | 0.5556 % (at most 0.57) at ff_1v32_70c; 0.55549 to 0.5556 | met |
+| oneshot_width | 71.887 ns (at most 100) at ff_1v32_70c; 67.658 to 71.887 | met |
+| oneshot_held | 1 pulses (at most 1) at tt_1v20_27c | met |
+| oneshot_missing | 0 pulses (at most 0) at tt_1v20_27c | met |
+| event_lost_edges | 0 edges (at most 0) at tt_1v20_27c | met |
+| fire_lost_edges | 0 edges (at most 0) at tt_1v20_27c | met |
+| logic_falling_edge | 0 edges (at most 0) at tt_1v20_27c | met |
+| fs_error_untrimmed (reported) | -1.04 LSB at tt_1v20_27c temp=27 vdd=1.2 | reported |
+| power_stretch (stretch) | 12.21 uW (at most 8) at tt_1v20_27c | missed (stretch) |
+| dnl (stretch) | -0.18745 LSB (at least -0.5) at ff_1v32_70c; -0.18745 to -0.061467 | met (stretch) |
 
-In that run the production trim measured 375 nA at trim codes 8 and 24 and interpolated codes from 15.29 to 16.83. It kept code 16 at every nominal corner and on five of the eight samples, code 15 on samples 3 and 4 and code 17 on sample 5, each in three conversions. The accuracy bench's model error was 2 LSB at every corner, the limit of model_agreement, and the transistor code error 1.04, 1.04 and 2.04 LSB at tt_1v20_27c, ss_1v08_0c and ff_1v32_70c (1.96 LSB worst over the samples, 3.04 in the CI run of 29b8225). The power bench read 11.51 uW analog and 1.61 uW logic, 13.12 uW in all (9.55 and 1.52 uW in the CI run of 29b8225); the comparator's saturated tail and its gain stage at 20 units take most of the 1.96 uW more of the analog part. The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, 90 devices and 20 ports matched by LVS, and core_delay 42.94 to 45.37 ns over the corners, the worst at ff_1v32_70c (extracted). The three planted faults of signoff/imtick.toml and the layout fault of signoff/core.toml were caught. In make psp-check the project's limited PSP build gave code 128 at 62.5 nA against the kit build's 129 (820 for both at 400 nA), as in the CI run of 0c14e3b, where that comparison still failed make test. It is a listed miss now (pending row psp_limited_build), so make test exited 0. The datasheet (doc/datasheet.rst) was written by make datasheet from that run's results.
-
-The recorded runs are too long for CI and stand in doc/records/, each written by its generator with the command, date and commit that made it, misses too. The following table gives their results. Every one ran with the kit's PSP build, each ngspice run on one thread. The tolerance, sweep, speed, model-sweep and corner-mismatch records ran on 2026-12-20 with the largest step of 8 ns, on Magic's extraction of the core before its fingers were merged, and with the one-shot, the capacitor resets, the trim and the comparator of that day, so they describe the circuit before the changes of 2026-12-21 and have not been run again since. The merged-netlist record ran on 2026-12-21 with the two-code trim but before the new one-shot and resets, and the one-shot tolerance record on the same day on the new one-shot. The wake-edge record ran on the comparator's third cut, at the largest step of 8 ns that the decks then took.
-
-| record | run | result |
-|---|---|---|
-| tolerance.rst | the five accuracy inputs and the two latency inputs (221.1 and 345.9 nA) after the trim, at the CI setting and at reltol 1e-6 (2026-12-20, largest step 8 ns) | equal codes at all 21 inputs but 10 nA at ss_1v08_0c, 1 LSB apart, against the 1 LSB target (met at every corner) |
-| sweep_tt_1v20_27c.rst, sweep_ss_1v08_0c.rst, sweep_ff_1v32_70c.rst | 18 inputs from 2 to 499 nA after the production trim (code 16 at each corner), 2026-12-20, largest step 8 ns | -0.10 to +1.92 LSB at tt_1v20_27c and at ss_1v08_0c, -0.10 to +1.44 LSB at ff_1v32_70c; on 2026-12-19 at 20 ns the same sweeps gave up to +2.44 LSB at ss_1v08_0c and -2.08 LSB at ff_1v32_70c |
-| speed.rst | 250 nA at trim code 16 at each corner, the first circuit's setting (reltol 1e-5) and the CI setting side by side, two runs at once (2026-12-20, largest step 8 ns) | 317 to 390 s and 136 to 178 s of CPU a conversion, code 513 in all six, against the 60 s target (missed); the first pair ran beside `make sim`. The record of 2026-12-19 at 20 ns gave 309 to 331 s and 130 to 135 s, and a run of the same day at 8 ns beside more runs 384 to 441 s and 155 to 190 s, so the figures move with the machine's load |
-| oneshot_tolerance.rst | the one-shot deck at both settings, every corner (schematic one-shot of 19 instances, 2026-12-21) | no figure moved by more than 0.036 ns (coarse_shift_ns at ss_1v08_0c) |
-| merged_netlist.rst | the five accuracy inputs at trim code 16 on Magic's extraction of the core (143 MOS) and on the merged netlist (89 MOS), side by side at every corner (`make merged-check JOBS=3`, 2026-12-21, commit 30fe585) | codes within 1 LSB at every input and corner, the target; the merged netlist took 1.045 of the Newton iterations and 0.837 of the CPU of Magic's |
-| model_sweep.rst | the model fitted at each corner (extracted core) converts the 18 inputs of each sweep record at its trim code, 2026-12-20, after the leakage and rearm terms of the model | model codes from 1 LSB above (20 nA at ff_1v32_70c) to 2 LSB below the transistor codes, the worst at every corner 2 LSB below (at 360 nA at tt_1v20_27c, 210 nA at ss_1v08_0c and 95 nA at ff_1v32_70c), within the 2 LSB of model_agreement; the fit before those terms read up to 3 LSB below at ff_1v32_70c |
-| wake_edge.rst | at ss_1v08_0c and ff_1v32_70c, 400 nA on the nominal die and six mismatch samples, then the SREF event moved to 5 ns before its edge on the nominal die and on the sample that trips earliest in VT(0) (`make wake-edge JOBS=4`, 2026-12-21, commit 286c2c8 with document edits uncommitted (the circuit of the CI run), extracted core, largest step 8 ns) | the four edge conversions fell 3.5 to 5.1 ns before the edge with 3.6 to 6.0 mV at the arm, no latch pulse rose in the TV pedestal, and their codes lay within 1.73 LSB of 256 Iin / Iref; 18 conversions with 2 repeats after a stall, 17 minutes on 4 cores |
-| corner_mismatch.rst | four mismatch samples at ss_1v08_0c and four at ff_1v32_70c, each trimmed at 1.2 V and 27 C with its own draw, then the five accuracy inputs at the corner (`make corner-mismatch JOBS=6`, 2026-12-20, commit f2ef4d7, largest step 8 ns) | trim code 16 on all eight samples; worst error -2.04 LSB (480 nA, ss_1v08_0c seed 4) against the 6 LSB bound, met; 53 conversions with 9 repeats after a stall, 15,340 s of CPU, 49 minutes on 6 cores |
-
-The samples at the extreme corners run outside CI, because with them CI passed its 120 minutes (pending row corner_mismatch_out_of_ci).
-
-`make sim` at its defaults printed trim code 16 and code 513 (+1.00 LSB, 28 cycles) in 363 s of wall time and 713 s of CPU in four conversions, four jobs allowed (extracted core, 2026-12-21, commit 29b8225, with no other ngspice run on the machine). The trim converts 375 nA at trim codes 8 and 24, then at the interpolated code 16 with the input at that code beside it, and the code 769 lay within a quarter step of the target of 768, so no third round was needed. The two rounds miss the 5-minute target that the trim from the middle code met in one round (213 s on 2026-12-20, pending row make_sim_time). A die whose trim lands further away takes one or two more rounds of about 200 s each.
+In that run the production trim kept code 16 at every nominal corner and on five of the eight samples, code 15 on samples 3 and 4 and code 17 on sample 5. The accuracy bench's model error was 2 LSB at every corner, the limit of model_agreement. The power bench read 10.60 uW analog and 1.61 uW logic, 12.21 uW in all, with the comparator awake for 51.1 % of the frame at 500 nA. The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, LVS matched, and core_delay 49.90 to 53.42 ns over the corners, the worst at ss_1v08_0c (extracted). The four planted faults of signoff/imtick.toml and the layout fault of signoff/core.toml were caught. In make psp-check the project's limited PSP build now holds the kit build's bias point within 25 nV, and its codes were 129 and 820 at 62.5 and 400 nA against the kit build's 129 and 821, a listed miss (pending row psp_limited_build), so make test exited 0. The datasheet (doc/datasheet.rst) was written by make datasheet from that run's results.
 
 ## 3. Use
 
@@ -153,19 +142,21 @@ The first codes after power-up are wrong until the bias has settled, because its
 
 The bench reference that draws Iref out of the IREF pin is a cascoded sink modelled as 10 Gohm, because the pin moves with the supply and a sink of 1 Gohm moved Iref by 0.1 % for a 0.12 V step, which the reference drift row would read as the block's own drift (failure note on the reference drift). The bias node VBP carries about 20 pF of mirror gate, and from a transient start it was still settling 8 us later (failure note on the simulator stall), so every bench starts from the DC operating point.
 
-A conversion costs about its events times the Newton iterations of each times the PSP instances that every iteration evaluates, and CI is budgeted in those instance-iterations because the CPU of the same run moves with the machine (architecture, section 4, Budgets). Every command bench prints the PSP instances of its netlist, the transient Newton iterations that ngspice counted over its conversions (stalled attempts included) and its CPU. The following table gives them for the CI run of c6897ac (2026-12-21), on one thread for each ngspice run and two conversions at once in each bench.
+A conversion costs about its events times the Newton iterations of each times the PSP instances that every iteration evaluates, and CI is budgeted in those instance-iterations because the CPU of the same run moves with the machine (architecture, section 4, Budgets). Every command bench prints the PSP instances of its netlist, the transient Newton iterations that ngspice counted over its conversions (stalled attempts included) and its CPU. The following table gives them for the CI run of 0e1475c (2026-12-22), on one thread for each ngspice run and two conversions at once in each bench.
 
 | bench | runs | conversions a run | PSP instances | Newton iterations a run | CPU a run (s) | repeats after a stall |
 |---|---|---|---|---|---|---|
-| accuracy | 11 | 7 to 8 | 225 | 369,107 to 553,325 | 712 to 1132 | 3 |
-| convert | 3 | 4 | 225 | 212,675 to 214,218 | 479 to 501 | 0 |
-| latency | 3 | 4 | 225 | 199,835 to 288,619 | 400 to 460 | 2 |
-| trim | 3 | 4 | 225 | 211,657 to 213,967 | 409 to 436 | 0 |
-| power | 1 | 1 and the logic run on kit cells | 225 | 60,396 | 1189 | 0 (the logic run stalled once and was repeated) |
-| model | 3 | 0 (block benches of the fit) | 225 | not counted | 131 to 139 | 0 |
-| trim_range | 1 | two trims (schematic core) | 219 | 404,275 | 563 | 0 |
+| accuracy | 11 | 7 to 9 | 229 | 373,676 to 490,590 | 636 to 1027 | 0 |
+| convert | 3 | 4 to 5 | 229 | 213,417 to 271,435 | 414 to 526 | 0 |
+| latency | 3 | 7 to 10 | 229 | 416,204 to 679,058 | 684 to 986 | 3 |
+| trim | 3 | 4 to 5 | 229 | 211,421 to 272,838 | 332 to 425 | 0 |
+| power | 1 | 1, the logic run on kit cells and its falling-edge run | 229 | 60,812 | 1332 | 0 (the logic run stalled once and was repeated) |
+| powerup | 3 | 2, one of them a ramp and 100 us of reset before its frame | 229 | 160,871 to 170,320 | 294 to 349 | 0 |
+| model | 3 | 0 (block benches of the fit) | 229 | not counted | 97 to 113 | 0 |
+| trim_range | 1 | two trims (extracted core) | 229 | 372,285 | 632 | 0 |
+| interface | 1 | 0 (three runs of the logic interface, no transistors) | 0 | not counted | 319 | 0 |
 
-The command benches made 116 conversions and 5 repeats after a stall in 15,826 s of CPU, and the whole run took 55 minutes on 8 cores. Every Newton iteration count is equal to that of the CI run of 0c14e3b, which took 29,020 s and 104 minutes in the last landing's CI, so the CPU of the same work differed 1.8 times between the two. A conversion at tt_1v20_27c averages about 53,500 iterations (the convert bench's 214,218 over its three trim conversions at 375 nA and its one at 250 nA, trim code 16), 12.0 million instance-iterations, against the budget of 6 million (pending row conversion_cpu). The third cut needs the largest step of 4 ns, and the power bench's logic run on kit cells stalled at reltol 1e-4 and was repeated at chgtol 1e-15. On 2 cores the same bench CPU would take over 2 hours on this machine and about 4 hours on the other, beyond CI's 120 minutes, so the 30-minute aim and the 2-core case stay open in the same row.
+The command benches made about 150 conversions and 3 repeats after a stall in 16,644 s of CPU, and the whole run took 57 minutes on 8 cores. A conversion at tt_1v20_27c averages about 53,400 iterations (the convert bench's 213,417 over its three trim conversions at 375 nA and its one at 250 nA, trim code 16), 12.2 million instance-iterations on 229 instances, against the budget of 6 million (pending row conversion_cpu). The third cut needs the largest step of 4 ns, and the power bench's logic run on kit cells stalled at reltol 1e-4 and was repeated at chgtol 1e-15. On 2 cores the same bench CPU would take over 2 hours, beyond CI's 120 minutes, so the 30-minute aim and the 2-core case stay open in the same row.
 
 ## 5. Control logic
 
