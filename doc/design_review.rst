@@ -544,7 +544,8 @@ pending list until then.
        decision and fails with a message, never giving a code.
      - The interface bench, 2142 cases of an EVENT rise or fall within
        40 ps of a CLK edge in SREF and every VT and X2 (row event_lost_edges
-       at 0; 37 unanswered on the untapped interface, a planted fault). The
+       at 0 in the CI run of 0e1475c; 37 unanswered on the untapped
+       interface in a scratch run of 2026-12-21, now a planted fault). The
        event check in every whole-converter run, which failed the review's
        case at 6.0005 us without the tap. The latency bench's inputs whose
        VT(0) event falls within 0.5 ns of a falling and of a rising clock
@@ -567,7 +568,8 @@ pending list until then.
        the end of the pairs row, because in the latch row they moved its
        routing and raised reset_leakage to 0.109 fC (failure note on the
        buffer capacitor placement). comp_noise reads 77.9 uV and
-       comp_noise_mismatch 89.6 uV at ff_1v32_70c on the extracted core.
+       comp_noise_mismatch 89.6 uV at ff_1v32_70c on the extracted core
+       in the CI run of 0e1475c.
      - comparator_noise at every corner (comp_noise) and over 30 mismatch
        samples at ff_1v32_70c (comp_noise_mismatch), both read at the
        latch input.
@@ -580,8 +582,8 @@ pending list until then.
      - The datasheet states a reset time: RST_N is held low for at least
        100 us after VDDA, VDDD and IREF are up, and the first good code is
        out by 140 us from the start of the ramp. A probe of the bias and
-       reference alone put Iref within 0.5 % at 64 us and 0.1 % at 81 us at
-       ss_1v08_0c, the slowest corner.
+       reference alone (schematic, 2026-12-21) put Iref within 0.5 % at
+       64 us and 0.1 % at 81 us at ss_1v08_0c, the slowest corner.
      - The powerup bench at every corner: a ramp of the supplies and the
        bench reference from zero, RST_N released after 100 us, and the
        first code at 480 nA against a conversion from the bias point (row
@@ -607,9 +609,11 @@ pending list until then.
        ss_1v08_0c and ff_1v32_70c to 260 ns. It first read 277.0 ns at
        ff_1v32_70c, where both one-shots ran up to 116 ns, so their
        detector now leans to its pMOS and the timer swings about 0.48 V at
-       every corner (72 ns wide at ff_1v32_70c against 89 ns). q then reads
-       240.2 ns at ff_1v32_70c and 218.2 ns at ss_1v08_0c (failure note on
-       the one-shot width spread).
+       every corner (72 ns wide at ff_1v32_70c against 89 ns, schematic
+       one-shot bench). q then read 240.2 ns at ff_1v32_70c and 218.2 ns
+       at ss_1v08_0c (signoff sim of 2026-12-21, extracted core, failure
+       note on the one-shot width spread), and 227.4 ns at ff_1v32_70c in
+       the CI run of 0e1475c, with the buffer capacitors in the pairs row.
      - redundancy bench, 16 samples at ss_1v08_0c and ff_1v32_70c on the
        extracted core (row redundancy_margin).
    * - 39
@@ -690,10 +694,12 @@ netlists. Each finding is listed in the following table.
        resets or the reference steering move), and the interface bench
        sweeps falls as well as rises.
      - The interface bench sweeps falls as well as rises (18 of the 37
-       unanswered edges of the untapped interface were falls). The event
-       check fails a conversion whose resets or steering do not move within
-       4 ns of an EVENT fall; a fall held 100 ns late on a copy of the top
-       level failed at 4.7033 us, where it would have read 536 against 511.
+       unanswered edges of the untapped interface in the scratch run of
+       2026-12-21 were falls). The event check fails a conversion whose
+       resets or steering do not move within 4 ns of an EVENT fall; a fall
+       held 100 ns late on a copy of the top level failed at 4.7033 us,
+       where it would have read 536 against 511 (scratch run of 2026-12-21,
+       250 nA, tt_1v20_27c, extracted core).
    * - 46
      - A check keyed on EVENT cannot see a decision that made no pulse.
      - serious

@@ -136,9 +136,9 @@ Each conversion of the whole converter is a batch ngspice run of its own, becaus
 
 The simulator runs gear integration at reltol 1e-4 ([spice] options), and the whole-converter decks set xtrtol 3, because XSPICE devices otherwise cut the step-control factor to 1 at every logic edge, and take steps of at most 4 ns. At steps of up to 20 ns the second-cut comparator's decision fell inside single steps: in the CI run of a20f3a5 it fired 25 ns early in some phases, and three rows read 6 to 7 LSB off (latency at 221.1 nA and sample 4 at 480 nA at ff_1v32_70c, sample 5 at 375 nA at tt_1v20_27c). At 8 ns the second and third decks read -1.0 and +1.0 LSB, and the latency deck stalled there and read +1.2 LSB, the code of the default xtrtol, at 6 ns (scratch runs on the extracted core, failure note on the code errors at ff_1v32_70c). The third-cut comparator regenerates faster, and at 8 ns its SREF decision in a conversion came up to 10 ns before the comparator bench's (25.0 to 34.8 ns against about 35 ns at tt_1v20_27c, schematic), about 2 LSB at 125 nA; at 4 ns it came within 0.3 ns of it (42.69 against 42.94 ns at tt_1v20_27c, 125 nA, extracted core, scratch runs of 2026-12-21, failure note on the model's last LSB). The one-shot and bow decks tighten chgtol to 1e-15, where the kit's PSP build stalled them at the default. The kit's PSP 103 has no voltage limiting, and with it about one conversion in five stalls ("Timestep too small"), most often as the comparator decides. A stalled conversion is repeated with xtrtol at its default, then at a largest step of 3 ns, then with chgtol 1e-15, and each bench prints how many repeats it needed (spice_retries). The project's own build with limiting (`make osdi`) cannot serve sign-off, which loads the kit's build first (pending row psp_osdi_ignored). Its device currents and capacitances are the kit build's, and in make psp-check of the CI runs of ce030fc and 29b8225 it gave the kit build's codes too (126 and 820 at 62.5 and 400 nA, schematic, tt_1v20_27c), but in that of 0c14e3b 128 against 129 at 62.5 nA, and never its bias point (IREFO 48 nV apart against 25 nV, pending row psp_limited_build, failure note on the simulator stall). It takes another Newton path, and any change of the Newton path can move a code at this setting: the kit's build itself gave codes 1 LSB apart at 62.5 and 400 nA for reltol 1.001e-4 in place of 1e-4 (scratch runs of 2026-12-20, schematic, tt_1v20_27c). A transistor code therefore carries 1 to 2 LSB of spread from the simulator's path (1 LSB in these two runs, 2 LSB for the limited build). Conversions at 125, 250 and 400 nA at tt_1v20_27c (trim code 16, extracted core, eight runs at once, scratch runs of 2026-12-20) gave codes 257, 513 and 820 at each of four settings: the CI setting (277 to 283 s of CPU), chgtol 1e-15 (417 to 431 s), a largest step of 2 ns (282 to 355 s), and reltol 1e-6 with chgtol 1e-15 and 2 ns together (1226 to 1287 s). At those inputs the charge tolerance and the step length of the CI setting move no code.
 
-Every whole conversion is checked from COMPOUT on before its code is read (scripts/event_check.py). Each COMPOUT rise must give an EVENT pulse within 2.5 ns, EN must fall within 4 ns of each EVENT rise, a reset or the reference steering must move within 4 ns of each EVENT fall, and an in-range frame must have its 17 events and give VALID after its last digit. A conversion that fails the check is an error that names the unanswered edge and its time. It gives no code and is not repeated, and a stalled run is checked up to its stall before it is repeated. The check came with a loss in the cosimulation. d_cosim runs the logic once for each input time that an analog step holds, and it dropped the answer to an EVENT edge that shared a step with a CLK edge. A dac_bridge tap on the four logic inputs now ends an analog step at every input change. The interface bench (scripts/interface_bench.py, no transistors) puts 2142 EVENT rises and falls within 40 ps of a CLK edge in SREF and every VT and X2, and found 37 unanswered without the tap and none with it (row event_lost_edges, failure note on the lost comparator edge).
+Every whole conversion is checked from COMPOUT on before its code is read (scripts/event_check.py). Each COMPOUT rise must give an EVENT pulse within 2.5 ns, EN must fall within 4 ns of each EVENT rise, a reset or the reference steering must move within 4 ns of each EVENT fall, and an in-range frame must have its 17 events and give VALID after its last digit. A conversion that fails the check is an error that names the unanswered edge and its time. It gives no code and is not repeated, and a stalled run is checked up to its stall before it is repeated. The check came with a loss in the cosimulation. d_cosim runs the logic once for each input time that an analog step holds, and it dropped the answer to an EVENT edge that shared a step with a CLK edge. A dac_bridge tap on the four logic inputs now ends an analog step at every input change. The interface bench (scripts/interface_bench.py, no transistors) puts 2142 EVENT rises and falls within 40 ps of a CLK edge in SREF and every VT and X2, and found 37 unanswered on a copy of the top level without the tap (scratch run of 2026-12-21) and none with it in the CI run of 0e1475c (row event_lost_edges, failure note on the lost comparator edge).
 
-The first codes after power-up are wrong until the bias has settled, because its mirrors slew about 20 pF of gate with the pin current. RST_N must stay low for 100 us after VDDA, VDDD and IREF are up, and the first good code is then out by 140 us after the start of the supply ramp (datasheet, section 4). The powerup bench ramps VDDA, VDDD and the bench reference from zero in 1 us at every corner and compares the first code at 480 nA with a conversion from the bias point (row powerup_time, failure note on the first codes after power-up).
+The first codes after power-up are wrong until the bias has settled, because its mirrors slew about 20 pF of gate with the pin current. RST_N must stay low for 100 us after VDDA, VDDD and IREF are up, and the first good code is then out by 140 us after the start of the supply ramp (datasheet, section 4). The powerup bench ramps VDDA, VDDD and the bench reference from zero in 1 us at every corner and compares the first code at 480 nA with a conversion from the bias point on the extracted core (row powerup_time, 124 to 126 us in the CI run of 0e1475c, failure note on the first codes after power-up).
 
 The bench reference that draws Iref out of the IREF pin is a cascoded sink modelled as 10 Gohm, because the pin moves with the supply and a sink of 1 Gohm moved Iref by 0.1 % for a 0.12 V step, which the reference drift row would read as the block's own drift (failure note on the reference drift). The bias node VBP carries about 20 pF of mirror gate, and from a transient start it was still settling 8 us later (failure note on the simulator stall), so every bench starts from the DC operating point.
 
