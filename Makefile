@@ -67,6 +67,13 @@ merged-check: logic $(CORE_NETLIST)
 	@$(NEEDS) $@ numpy
 	$(PYTHON) scripts/merged_check.py --jobs $(JOBS) --magic $(MAGIC_NETLIST) --merged $(CORE_NETLIST)
 
+# the accuracy inputs at trim code 16 on the circuit of BEFORE and on this one
+BEFORE ?= 7e5004d
+.PHONY: side-by-side
+side-by-side: logic $(CORE_NETLIST)
+	@$(NEEDS) $@ numpy
+	$(PYTHON) scripts/side_by_side.py --jobs $(JOBS) --before $(BEFORE) --core $(CORE_NETLIST)
+
 # ------------------------------------------------------------------- checks
 unit-test:
 	@$(NEEDS) $@ numpy matplotlib

@@ -60,6 +60,19 @@ def report(**figures):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
+def report_costs(finished):
+    """Each finished conversion's Newton iterations, their product with the PSP
+    instances of its netlist in millions, and its CPU, numbered in the order of
+    the run names. The iterations of a stalled attempt count with its repeat."""
+    for number, (one, instances) in enumerate(finished, 1):
+        report(**{f"conversion_{number}_current_na": one.current * 1e9, f"conversion_{number}_trim": one.trim,
+                  f"conversion_{number}_newton_iterations": one.iterations,
+                  f"conversion_{number}_instance_iterations_m": instances * one.iterations / 1e6,
+                  f"conversion_{number}_cpu_s": one.cpu})
+    if finished:
+        report(instance_iterations_max_m=max(instances * one.iterations for one, instances in finished) / 1e6)
+
+
 def report_trim(result):
     report(trim_code=result.code, trim_clamped=int(result.clamped), trim_estimate=result.estimate,
            trim_conversions=len(result.codes))
@@ -482,7 +495,9 @@ def main():
         runs, retries, _, iterations = bench.totals()
         instances = [one.instances for one in [bench, *bench.twins] if one.instances is not None]
         if instances:
-            report(psp_instances=max(instances), newton_iterations=iterations)
+            report(psp_instances=max(instances), newton_iterations=iterations,
+                   instance_iterations_m=max(instances) * iterations / 1e6)
+        report_costs(bench.conversions())
         report(conversions=runs, spice_retries=retries, cpu_s=used.ru_utime + used.ru_stime)
 
 

@@ -70,10 +70,11 @@ def identity(generator, command, jobs):
 class Pool:
     """Converters of one campaign, whose runs share jobs ngspice processes."""
 
-    def __init__(self, folder, jobs, progress=sys.stdout, core=None):
+    def __init__(self, folder, jobs, progress=sys.stdout, core=None, root=converter.ROOT):
         self.folder = pathlib.Path(folder)
         self.jobs = jobs
         self.core = core
+        self.root = root
         self.progress = progress
         self.slots = threading.BoundedSemaphore(jobs)
         self.logs = []
@@ -85,8 +86,8 @@ class Pool:
         header.write_text(converter.own_header(corner, seed=seed, options=options))
         log = open(folder / "ngspice.log", "w")
         self.logs.append(log)
-        bench = converter.Converter(folder, header, converter.own_netlist(folder, self.core), log, jobs=self.jobs,
-                                    progress=self.progress, slots=self.slots)
+        bench = converter.Converter(folder, header, converter.own_netlist(folder, self.core, self.root), log,
+                                    jobs=self.jobs, progress=self.progress, slots=self.slots, root=self.root)
         if options == tight_options(options):
             bench.xtrtol = None
         bench.label = f"{name} "

@@ -155,10 +155,10 @@ def own_header(corner, seed=None, options=None):
     return "\n".join(lines) + "\n"
 
 
-def own_netlist(folder, core=None):
-    """The leaf cells for a run outside sign-off, with the drawn core's extracted
-    netlist in place of its schematic when core names one."""
-    files = [ROOT / "cells" / f"{name}.spice" for name in LEAF_CELLS]
+def own_netlist(folder, core=None, root=ROOT):
+    """The leaf cells of the tree at root for a run outside sign-off, with the
+    drawn core's extracted netlist in place of its schematic when core names one."""
+    files = [pathlib.Path(root) / "cells" / f"{name}.spice" for name in LEAF_CELLS]
     if core is not None:
         core = pathlib.Path(core).resolve()
         if not core.is_file():
@@ -251,10 +251,12 @@ class Converter:
     frame_parameters = {}
     clear_edge = CLEAR_EDGE
 
-    def __init__(self, folder, header, netlist, log=None, jobs=1, progress=None, psp=None, slots=None):
+    def __init__(self, folder, header, netlist, log=None, jobs=1, progress=None, psp=None, slots=None, root=ROOT):
         self.folder = pathlib.Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.library = ROOT / "build/logic/imtick_control_cosim.so"
+        # the tree whose top level, frame and compiled logic the decks take
+        self.root = pathlib.Path(root).resolve()
+        self.library = self.root / "build/logic/imtick_control_cosim.so"
         if not self.library.is_file():
             raise FileNotFoundError(f"{self.library} is missing: run make logic")
         if not int(jobs) >= 1:
@@ -271,6 +273,7 @@ class Converter:
         self.cpu = 0.0
         self.iterations = 0
         self.instances = None
+        self.finished = []
         self.reference = 1.0
         self.vdd = None
         self.temp = None
@@ -279,6 +282,7 @@ class Converter:
         self.last_vectors = {}
         self.label = ""
         self.xtrtol = self.XTRTOL
+        self.largest_step = self.LARGEST_STEP
         self.twins = []
         self.lock = threading.Lock()
 
@@ -290,11 +294,19 @@ class Converter:
         for conversions at other conditions beside this one's. It shares the
         bias points, so the sample check spans both."""
         other = Converter(self.folder / name, self.header, self.netlist, self.log, self.jobs, self.progress,
-                          self.psp, self.slots)
+                          self.psp, self.slots, self.root)
         other.reference, other.xtrtol, other.label = self.reference, self.xtrtol, self.label
+        other.largest_step = self.largest_step
         other.bias_points, other.lock = self.bias_points, self.lock
         self.twins.append(other)
         return other
+
+    def conversions(self):
+        """The finished conversions of this converter and its twins, in the order
+        of their run names, each with the PSP instances of its netlist."""
+        every = [self, *self.twins]
+        return sorted(((one, converter.instances) for converter in every for one in converter.finished),
+                      key=lambda pair: pair[0].name)
 
     def totals(self):
         """Conversions, repeats after a stall, CPU seconds and Newton iterations of
@@ -318,8 +330,8 @@ class Converter:
             f".include {self.header}",
             f".include {self.netlist}",
             f".include {self.stdcells}",
-            f".include {ROOT}/cells/imtick.spice",
-            f".include {ROOT}/benches/{self.frame}",
+            f".include {self.root}/cells/imtick.spice",
+            f".include {self.root}/benches/{self.frame}",
             f".model imtick_logic d_cosim (simulation=\"{self.library}\" delay=1n)",
             *(f".param {key}={value}" for key, value in parameters.items()),
             ".control",
@@ -327,7 +339,7 @@ class Converter:
             f"option temp={self.temp}",
             *([f"option {retry['options']}"] if "options" in retry else []),
             *halt,
-            f"tran {retry.get('largest_step', self.LARGEST_STEP)} {stop}",
+            f"tran {retry.get('largest_step', self.largest_step)} {stop}",
             "rusage traniter accept rejected",
             "wrdata run.txt " + " ".join(self.SAVED),
             ".endc",
@@ -406,10 +418,13 @@ class Converter:
         code, moment = read_code(vectors["time"], vectors["valid"], bits, vdd)
         conversion = Conversion(current, trim, code, cycles_to_valid(moment, self.clear_edge), vdd, temp, cpu,
                                 folder.name, iterations, events)
+        with self.lock:
+            self.finished.append(conversion)
         if self.progress:
             with self.lock:
                 print(f"{self.label}{folder.name}: code {code} ({conversion.error:+.2f} LSB), "
-                      f"{conversion.cycles} cycles, {cpu:.0f} s CPU", file=self.progress, flush=True)
+                      f"{conversion.cycles} cycles, {self.instances} PSP instances x {iterations} iterations = "
+                      f"{self.instances * iterations / 1e6:.2f} M, {cpu:.0f} s CPU", file=self.progress, flush=True)
         return conversion
 
     def checked(self, vectors, name, vdd, partial=False):
