@@ -7,6 +7,7 @@ environment that sign-off sets, simulates with batch ngspice runs, and prints it
 figures as 'name = number'."""
 
 import argparse
+import concurrent.futures
 import dataclasses
 import math
 import os
@@ -310,6 +311,16 @@ def full_scale(bench, vdd, temp):
 
 def power(bench, vdd, temp):
     bench.conditions(vdd, temp)
+    # The falling-edge run needs nothing from the frame, so it runs beside it.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        falling_edge = pool.submit(logic_falling_edge, bench, vdd)
+        power_frame(bench, vdd)
+        unanswered, cases, repeats = falling_edge.result()
+    report(logic_falling_edge_unanswered=unanswered, logic_falling_edge_cases=cases,
+           logic_falling_edge_spice_retries=repeats)
+
+
+def power_frame(bench, vdd):
     done = bench.convert(POWER_CURRENT, MIDDLE_TRIM, whole_frame=True)
     time, supply, event, pedestal, enable = bench.frame_vectors("i(vdda)", "xdut.eventpulse", "xdut.pedestalpulse",
                                                                 "xdut.en")
@@ -322,9 +333,6 @@ def power(bench, vdd, temp):
     logic, repeats, instances = logic_power(bench, vdd, stimulus, start, start + LOGIC_WINDOW)
     report(code=done.code, analog_uw=analog * 1e6, logic_uw=logic * 1e6, total_uw=(analog + logic) * 1e6,
            logic_window_us=LOGIC_WINDOW * 1e6, logic_spice_retries=repeats, logic_psp_instances=instances)
-    unanswered, cases, repeats = logic_falling_edge(bench, vdd)
-    report(logic_falling_edge_unanswered=unanswered, logic_falling_edge_cases=cases,
-           logic_falling_edge_spice_retries=repeats)
 
 
 def pulse_train(rising, falling, vdd, edge=0.2e-9):
@@ -344,9 +352,12 @@ def logic_power(bench, vdd, stimulus, start, stop):
     ones take about as many edges a cycle there (the clear, the end of SREF, the
     first digit) as over a whole frame. Returns the power and the number of
     repeats after a stall."""
+    # The kit cells take their reset by its level, so RST_N is low from the
+    # operating point on. A reset that fell at 20 ns, as the frame's does for
+    # the cosimulated logic, stalled the run 0.6 ns later.
     sources = ["VCLK clk_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)",
                "RCLK clk_source CLK 1k",
-               "VRST rst_source 0 pwl(0 {vdd} 20n {vdd} 21n 0 0.2u 0 0.201u {vdd})",
+               "VRST rst_source 0 pwl(0 0 0.2u 0 0.201u {vdd})",
                "RRST rst_source RST_N 1k",
                f"VEVENT EVENT 0 pwl({pulse_train(*stimulus['event'], vdd)})",
                f"VPED PEDESTAL 0 pwl({pulse_train(*stimulus['pedestal'], vdd)})"]
