@@ -38,11 +38,13 @@ XN4   served_n  VDDA      stack1    VSS       sg13_lv_nmos w=0.15u  l=4u    ng=1
 * sink of the bias stack's geometry
 XN5   timer     VBW       VSS       VSS       sg13_lv_nmos w=1u     l=2u    ng=1  as=0.34p    ad=0.34p    ps=2.68u    pd=2.68u
 * Timer capacitor. Its width sets the pulse width, about 3.4 ns per 0.1 um
-* at every corner.
+* at every corner. A MIM in its place let the retrigger change reach 1.44 ns
+* at ss_1v08_0c, so this one stays a MOS capacitor.
 XN6   VSS       timer     VSS       VSS       sg13_lv_nmos w=0.98u  l=1u    ng=1  as=0.3332p  ad=0.3332p  ps=2.64u    pd=2.64u
 * VBW is a weak-inversion node of a few megohm. The local capacitor keeps
-* the kick of one pulse within 1.7 to 2.8 mV.
-XN7   VSS       VBW       VSS       VSS       sg13_lv_nmos w=10u    l=10u   ng=2  as=3.4p     ad=1.9p     ps=21.36u   pd=10.76u
+* the kick of one pulse within 1.6 to 2.8 mV. It is a MIM of the MOS
+* capacitor's value at the VBW bias (0.72 pF), placed over the devices.
+XC1   VBW       VSS       cap_cmim  w=22u     l=22u
 
 * ------------------------------------------------------------------- detector
 * The pulse ends as the timer falls through 0.56 V at ss_1v08_0c and 0.81 V

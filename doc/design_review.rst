@@ -713,4 +713,15 @@ netlists. Each finding is listed in the following table.
      - serious
      - A larger cap is taken only with those decks rerun at it and a
        decision-delay check in every conversion. The cap stays at 4 ns.
-     - Open with the work on the Newton iterations; the cap is unchanged.
+       Every decision must follow its crossing and come at most 5 ns before
+       the longest decision of its direction in the conversion, and on the
+       nominal sample at most 5 ns before the comparator bench's shortest
+       delay at its corner. A mismatch sample is held to its own decisions
+       alone, because its delays lie up to 14 ns from the bench's (failure
+       note on mismatch samples against the bench's delay).
+     - The decision-delay check in every whole-converter run, with unit
+       tests. The decks of that note and the accuracy inputs at ff_1v32_70c
+       and ss_1v08_0c were rerun at 4, 8 and 20 ns: 20 ns moved sample 4 at
+       480 nA by 5 LSB with eight decisions 24 ns early, which the check
+       failed, and 8 ns kept every code but stalled two of 14 conversions
+       (failure note on the largest time step above 4 ns).

@@ -222,13 +222,14 @@ class Converter:
     # The comparator decides about 50 ns after the crossing, and with xtrtol 3
     # the step control lets that decision fall inside the largest step. With
     # steps of up to 20 ns it fired 25 ns early in some phases, which read 6 to
-    # 7 LSB off at ff_1v32_70c; at 10 ns the worst phase seen was 11.6 ns early
-    # and at 8 ns 6.8 ns. At 8 ns two decks of those misses read -1.0 and +1.0
-    # LSB, and the third stalled and read the default xtrtol's code at 6 ns
-    # (failure note on the code errors at ff_1v32_70c). The third-cut comparator
-    # regenerates faster, and at 8 ns its SREF decision came up to 10 ns early
-    # against the comparator bench, about 2 LSB at 125 nA; at 4 ns it came
-    # within 0.3 ns of the bench (failure note on the model's last LSB).
+    # 7 LSB off at ff_1v32_70c (failure note on the code errors at
+    # ff_1v32_70c). On the present circuit 20 ns still let mismatch sample 4
+    # decide 24 ns early in 8 of 17 phases at 480 nA at ff_1v32_70c, 5 LSB off
+    # its code at 4 ns, and 8 ns kept every code of those decks and of the
+    # accuracy inputs at ff_1v32_70c and ss_1v08_0c within 1 LSB but stalled
+    # the latency deck, which 4 ns did not, for 11 % fewer iterations at
+    # 250 nA (failure note on the largest step). The event check fails a
+    # conversion whose decision comes more than 5 ns early.
     LARGEST_STEP = "4n"
     # XSPICE devices cut trtol to 1 unless xtrtol is set, which put most of a
     # conversion's time points at its logic edges. xtrtol 3 kept the codes of
@@ -431,9 +432,12 @@ class Converter:
         """The event check of one conversion. A miss is no stall, so it is never
         repeated, and the conversion gives no code."""
         try:
+            process, sample = event_check.header_corner(self.header)
+            delay = None if sample else event_check.bench_delay(process, vdd, self.temp)
             return event_check.check(vectors["time"], vdd, self.clear_edge, event=vectors["xdut.eventpulse"],
                                      valid=vectors["valid"], partial=partial,
                                      steering={net: vectors[net] for net in self.ANSWERING},
+                                     c1=vectors["xdut.c1"], c2=vectors["xdut.c2"], comparator_delay=delay,
                                      **{role: vectors[net] for role, net in self.CHECKED.items()})
         except event_check.EventMissed as miss:
             if self.progress:
