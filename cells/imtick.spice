@@ -9,7 +9,7 @@
 * ================================================================ analog core
 XBIAS  IREF VBP VCP VBN VCG VBW VDDA VSS imtick_bias
 XREF   VBP VCP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREFO VDDA VSS imtick_reference
-XCORE  IIN IREFO C1 C2 GIN1 GIN2 GING GRF1 GRF2 GRFG RST1 RST2 VCG DIR EN ARM COMPOUT VBN VDDA VSS imtick_core
+XCORE  IIN IREFO C1 C2 GIN1 VDDA GING GRF1 GRF2 GRFG RST1 RST2 VCG DIR EN ARM COMPOUT VBN VDDA VSS imtick_core
 XLATCH COMPOUT EVENTPULSE VBW VDDA VSS imtick_oneshot
 XPED   FIRE PEDESTALPULSE VBW VDDA VSS imtick_oneshot
 
@@ -39,23 +39,24 @@ CIN_RST   RST_N         VSS 2.3f
 CIN_EVENT EVENTPULSE    VSS 2.3f
 CIN_PED   PEDESTALPULSE VSS 2.3f
 
-* logic to the analog gates, buffered on VDDA
-XBGIN1 GIN1 GIN1_L VDDA VSS sg13g2_buf_1
-XBGIN2 GIN2 GIN2_L VDDA VSS sg13g2_buf_1
-XBGING GING GING_L VDDA VSS sg13g2_buf_1
-XBGRF1 GRF1 GRF1_L VDDA VSS sg13g2_buf_1
-XBGRF2 GRF2 GRF2_L VDDA VSS sg13g2_buf_1
-XBGRFG GRFG GRFG_L VDDA VSS sg13g2_buf_1
-XBRST1 RST1 RST1_L VDDA VSS sg13g2_buf_1
-XBRST2 RST2 RST2_L VDDA VSS sg13g2_buf_1
-XBDIR  DIR  DIR_L  VDDA VSS sg13g2_buf_1
-XBEN   EN   EN_L   VDDA VSS sg13g2_buf_1
-XBARM  ARM  ARM_L  VDDA VSS sg13g2_buf_1
-XBFIRE FIRE FIRE_L VDDA VSS sg13g2_buf_1
+* logic to the analog gates, inverted on VDDA
+* The logic delivers the complement of each gate, and the kit's inverter, the
+* output stage of sg13g2_buf_1, drives the gate. GIN2 is tied high in the
+* logic, so the core takes VDDA there and the logic's output is left open.
+XIGIN1 GIN1 GIN1_N VDDA VSS sg13g2_inv_1
+XIGING GING GING_N VDDA VSS sg13g2_inv_1
+XIGRF1 GRF1 GRF1_N VDDA VSS sg13g2_inv_1
+XIGRF2 GRF2 GRF2_N VDDA VSS sg13g2_inv_1
+XIGRFG GRFG GRFG_N VDDA VSS sg13g2_inv_1
+XIRST1 RST1 RST1_N VDDA VSS sg13g2_inv_1
+XIRST2 RST2 RST2_N VDDA VSS sg13g2_inv_1
+XIDIR  DIR  DIR_N  VDDA VSS sg13g2_inv_1
+XIEN   EN   EN_N   VDDA VSS sg13g2_inv_1
+XIARM  ARM  ARM_N  VDDA VSS sg13g2_inv_1
+XIFIRE FIRE FIRE_N VDDA VSS sg13g2_inv_1
 
 * gate wiring
 CW_GIN1 GIN1 VSS 3f
-CW_GIN2 GIN2 VSS 3f
 CW_GING GING VSS 3f
 CW_GRF1 GRF1 VSS 3f
 CW_GRF2 GRF2 VSS 3f
@@ -73,10 +74,21 @@ ATAP [clk_d rst_d event_d pedestal_d] [clk_t rst_t event_t pedestal_t] imtick_in
 ALOGIC [clk_d rst_d event_d pedestal_d]
 + [gin1_d gin2_d ging_d grf1_d grf2_d grfg_d rst1_d rst2_d dir_d en_d arm_d fire_d
 +  dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d valid_d] imtick_logic
-AOUT [gin1_d gin2_d ging_d grf1_d grf2_d grfg_d rst1_d rst2_d dir_d en_d arm_d fire_d
-+  dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d valid_d]
-+ [GIN1_L GIN2_L GING_L GRF1_L GRF2_L GRFG_L RST1_L RST2_L DIR_L EN_L ARM_L FIRE_L
-+  DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID] imtick_out_of_logic
+ANGIN1 gin1_d gin1_n_d imtick_complement
+ANGING ging_d ging_n_d imtick_complement
+ANGRF1 grf1_d grf1_n_d imtick_complement
+ANGRF2 grf2_d grf2_n_d imtick_complement
+ANGRFG grfg_d grfg_n_d imtick_complement
+ANRST1 rst1_d rst1_n_d imtick_complement
+ANRST2 rst2_d rst2_n_d imtick_complement
+ANDIR  dir_d  dir_n_d  imtick_complement
+ANEN   en_d   en_n_d   imtick_complement
+ANARM  arm_d  arm_n_d  imtick_complement
+ANFIRE fire_d fire_n_d imtick_complement
+AGATE [gin1_n_d ging_n_d grf1_n_d grf2_n_d grfg_n_d rst1_n_d rst2_n_d dir_n_d en_n_d arm_n_d fire_n_d]
++ [GIN1_N GING_N GRF1_N GRF2_N GRFG_N RST1_N RST2_N DIR_N EN_N ARM_N FIRE_N] imtick_gate_drive
+AOUT [dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d valid_d]
++ [DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID] imtick_out_of_logic
 .model imtick_into_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 * input tap
 * d_cosim runs the logic once for each input time that an analog step holds,
@@ -85,6 +97,14 @@ AOUT [gin1_d gin2_d ging_d grf1_d grf2_d grfg_d rst1_d rst2_d dir_d en_d arm_d f
 * change of the logic ends an analog step of its own. Its slow ramps load
 * nothing (failure note on the lost comparator edge).
 .model imtick_input_tap dac_bridge out_low=0 out_high=1 t_rise=1 t_fall=1
+* gate complements
+* A dac_bridge with out_low above out_high steps at once, whatever its ramp,
+* so the complement is taken in the logic domain. The 0.5 ns delay and the
+* 200 ps ramp stand for the buffer's first stage, so each gate moves within
+* 0.12 ns of its time behind sg13g2_buf_1 at every corner, with the same edge.
+.model imtick_complement d_inverter rise_delay=0.5n fall_delay=0.5n input_load=1f
+.model imtick_gate_drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
++ input_load=1f t_rise=200p t_fall=200p
 .model imtick_out_of_logic dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + input_load=1f t_rise=1n t_fall=1n
 .ends imtick

@@ -57,10 +57,12 @@ RUNS = 3
 SEED = 1
 SHAPE_WINDOW = (-150e-12, 50e-12)   # spare corner around each case edge
 
-OUTPUTS = ("gin1", "gin2", "ging", "grf1", "grf2", "grfg", "rst1", "rst2", "dir", "en", "arm", "fire")
-MOVING = ("gin1", "gin2", "ging", "grf1", "grf2", "grfg", "rst1", "rst2", "dir")
+# The logic drives the complement of each gate into a kit inverter on VDDA,
+# and GIN2 is tied high, so it has no crossing.
+OUTPUTS = ("gin1", "ging", "grf1", "grf2", "grfg", "rst1", "rst2", "dir", "en", "arm", "fire")
+MOVING = ("gin1", "ging", "grf1", "grf2", "grfg", "rst1", "rst2", "dir")
 INPUTS = ("clk", "rst_n", "eventpulse", "pedestalpulse")
-SAVED = (*INPUTS, *MOVING, "en", "fire")
+SAVED = (*INPUTS, *(f"{name}_n" for name in (*MOVING, "en", "fire")))
 
 
 class BenchError(RuntimeError):
@@ -115,8 +117,8 @@ def interface_lines(cell):
     logic = body.split("==== logic", 1)[1].split("\n", 1)[1]
     if len(pins) != 4 or "imtick_logic" not in logic:
         raise BenchError(f"{cell} holds no pin loads or no logic section")
-    ports = ("CLK RST_N EVENTPULSE PEDESTALPULSE GIN1_L GIN2_L GING_L GRF1_L GRF2_L GRFG_L RST1_L RST2_L DIR_L "
-             "EN_L ARM_L FIRE_L DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID VSS")
+    ports = ("CLK RST_N EVENTPULSE PEDESTALPULSE GIN1_N GING_N GRF1_N GRF2_N GRFG_N RST1_N RST2_N DIR_N EN_N "
+             "ARM_N FIRE_N DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID VSS")
     return [f".subckt imtick_interface {ports}", *pins, logic.rstrip(), ".ends imtick_interface"]
 
 
@@ -231,7 +233,7 @@ def deck(frames, cell, model):
         if frame is not frames[-1]:
             reset += [(frame.reset, VDD), (frame.reset + 1e-9, 0.0), (frame.reset + RESET, 0.0),
                       (frame.reset + RESET + 1e-9, VDD)]
-    outputs = " ".join(OUTPUTS)
+    outputs = " ".join(f"{name}_n" for name in OUTPUTS)
     return "\n".join([
         "* imtick logic interface, EVENT edges across CLK edges",
         f".param vdd={VDD}",
@@ -261,9 +263,9 @@ def deck(frames, cell, model):
         "* The SIN pedestal also comes from a source, at the time that FIRE gives",
         "* it, so that a FIRE left high by a lost edge in one frame cannot take",
         "* the next frame's SIN pedestal too.",
-        "AFIRE [fire sin] [fire_d sin_d] bench_in",
-        "ASTART fire_d pedestal_start bench_start",
-        "ASTOP fire_d pedestal_stop bench_stop",
+        "AFIRE [fire_n sin] [fire_n_d sin_d] bench_in",
+        "ASTART ~fire_n_d pedestal_start bench_start",
+        "ASTOP ~fire_n_d pedestal_stop bench_stop",
         "APULSE [pedestal_start ~pedestal_stop] pedestal_fire bench_and",
         "AEITHER [pedestal_fire sin_d] pedestal_d bench_or",
         f"VSIN sin 0 pwl({pwl(sin)})",
@@ -278,10 +280,10 @@ def deck(frames, cell, model):
         f".model bench_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} t_rise={PEDESTAL_EDGE:g} "
         f"t_fall={PEDESTAL_EDGE:g}",
         "",
-        "* logic, with the load of a kit buffer on each output",
+        "* logic, with the load of a kit inverter (sg13g2_inv_1) on each output",
         f"XLOGIC clk rst_n eventpulse pedestalpulse {outputs} dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 "
         "dout1 dout0 valid 0 imtick_interface",
-        *(f"C{name.upper()} {name} 0 2.3f" for name in OUTPUTS),
+        *(f"C{name.upper()} {name}_n 0 2.9f" for name in OUTPUTS),
         "",
         ".control",
         f"set xtrtol={converter.Converter.XTRTOL}",
@@ -431,6 +433,7 @@ def simulate(folder, cases, cell, model, log, keep=False):
     if counts["accepted"] == 0:
         raise BenchError(f"ngspice in {folder} printed no point count")
     vectors = read_raw(folder / "run.raw")
+    vectors.update({name: VDD - vectors.pop(f"{name}_n") for name in (*MOVING, "en", "fire")})
     if vectors["time"][-1] < frames[-1].reset * (1 - 1e-9):
         raise BenchError(f"ngspice in {folder} stopped at {vectors['time'][-1]:.4g} s")
     verdict = Verdict(*judge(frames, vectors), shared_steps(vectors, bridge_delay(cell)), counts["accepted"], cpu)
