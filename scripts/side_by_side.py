@@ -100,6 +100,13 @@ def record(run, settings, roots, steps, instances, outcomes):
         outcome += (f" At {corner} and {current * 1e9:g} nA a conversion took {products[0]:.2f} million PSP "
                     f"instance-iterations on the earlier circuit and {products[1]:.2f} million today, "
                     f"{products[0] / products[1]:.2f} times fewer.")
+    pairs = [[results[side][current] for side in SIDES] for results in outcomes.values()
+             for current in benches.ACCURACY_CURRENTS]
+    pairs = [pair for pair in pairs if all(isinstance(done, converter.Conversion) for done in pair)]
+    if pairs:
+        totals = [sum(instances[side] * pair[index].iterations for pair in pairs) for index, side in enumerate(SIDES)]
+        outcome += (f" Over the {len(pairs)} inputs that converted on both, today's circuit took "
+                    f"{totals[1] / totals[0]:.3f} of the earlier one's instance-iterations.")
     if repeated:
         outcome += (" These conversions stalled and were repeated at other step control, which moves their time "
                     f"points: {'; '.join(repeated)}.")
