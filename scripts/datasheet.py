@@ -492,7 +492,7 @@ def build(output):
         figures, source = power
         lines += ["The power at 1.2 V, 27 C, 1 MHz and 500 nA is split by supply in the following table "
                   f"(transistors, extracted core, power bench of {source}). VDDA feeds the analog blocks and "
-                  "the crossing buffers, VDDD the logic, simulated on the kit's cells with the pulses of the "
+                  "the crossing inverters, VDDD the logic, simulated on the kit's cells with the pulses of the "
                   "same frame.", ""]
         lines += rst_table(["supply", "power (uW)"], [
             ["VDDA, analog", f"{figures.get('analog_uw', float('nan')):.2f}"],

@@ -67,7 +67,7 @@ class Instances(unittest.TestCase):
 
     def test_converter_netlist(self):
         """A whole-converter deck reaches the cells through its include files:
-        the schematic converter holds more than its 44 VDDA buffer devices."""
+        the schematic converter holds more than its 22 VDDA inverter devices."""
         with tempfile.TemporaryDirectory() as name:
             folder = pathlib.Path(name)
             corner = converter.corners()["tt_1v20_27c"]

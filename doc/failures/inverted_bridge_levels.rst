@@ -1,0 +1,31 @@
+.. ----------------------------------------------------------------------------
+.. inverted_bridge_levels.rst  a dac_bridge with swapped levels steps at once
+.. ----------------------------------------------------------------------------
+
+Inverted bridge levels gave steps in place of ramps
+===================================================
+
+Symptom
+-------
+The crossings from the logic to the analog gates were to become single kit
+inverters (sg13g2_inv_1), fed with the complement of each logic output. A
+test deck drove the complement through a dac_bridge with out_low={vdd} and
+out_high=0. Its output fell from 1.2 V to 0 in 3 ps, with t_rise and t_fall
+of 100p and of 1n alike, where the same bridge with out_low=0 and
+out_high={vdd} ramped over 100 ps and 1 ns as set.
+
+Cause
+-----
+The bridge adds its ramp to the old level and clamps the result at the new
+one. With out_low above out_high the first point of a rising input already
+lies past out_high, so the output is clamped at once and moves between two
+time points, however long the ramp is set. The edge into the inverter would
+then be set by the step control.
+
+Fix
+---
+The complement is taken in the logic domain by a d_inverter of 0.5 ns, and
+its own dac_bridge with ordinary levels ramps over 200 ps. That ramp gives
+the inverter's output the edge of sg13g2_buf_1 within 10 ps at 20 fF at
+every corner (test deck of 2026-12-22), and the delay keeps each gate edge
+within 0.12 ns of its time behind the buffer.

@@ -27,7 +27,7 @@ The conversion is time-domain and algorithmic. In a dual-slope phase C1 integrat
                                   ^ CLK, RST_N
 ```
 
-Every crossing from the logic to the analog blocks goes through a kit buffer cell (sg13g2_buf_1) on VDDA, on transistors. The pins and one-shot pulses into the logic carry the logic's input load, the A pin of the input buffer that the flow places on each port (2.3 fF), and the logic reads them through XSPICE bridges at half the supply. The drawn core imtick_core holds the steering network, the capacitor pair and the comparator with their wiring. It is drawn by layout/imtick_core.py from the kit's PCells (plan view in doc/imtick_core.png, 33,332 um2), and sign-off simulates Magic's extraction of its layout, with capacitance only, after scripts/merge_extracted.py has written each set of parallel fingers as one device with their count as m and removed the shorted dummies.
+Every crossing from the logic to the analog gates that moves is one kit inverter (sg13g2_inv_1) on VDDA, on transistors, the output stage of sg13g2_buf_1, and the logic drives it with the complement of the gate. GIN2, which the logic holds high, is tied to VDDA at the core. The complement is taken in the logic domain by an XSPICE inverter of 0.5 ns, which stands for an inverting cell at each of the eleven ports. The RTL and the synthesised gate netlist still drive true levels at those ports, so the gate netlist of the power bench lacks those eleven cells (failure note on inverted bridge levels). The pins and one-shot pulses into the logic carry the logic's input load, the A pin of the input buffer that the flow places on each port (2.3 fF), and the logic reads them through XSPICE bridges at half the supply. The drawn core imtick_core holds the steering network, the capacitor pair and the comparator with their wiring. It is drawn by layout/imtick_core.py from the kit's PCells (plan view in doc/imtick_core.png, 33,332 um2), and sign-off simulates Magic's extraction of its layout, with capacitance only, after scripts/merge_extracted.py has written each set of parallel fingers as one device with their count as m and removed the shorted dummies.
 
 The comparator's preamp and its latch have controls of their own. EN wakes the preamp at the TV edge, a pedestal before the VT ramp, and at the end of the SIN pedestal, a clock period before SREF, and the preamp sleeps in every event pulse, so each capacitor leaves reset while it sleeps (C2 now at the SIN edge). ARM arms the latch at each ramp's start. At the start of X2, where EN and ARM rise together as the event pulse ends, the comparator holds its latch for about 35 ns at ss_1v08_0c by itself. The preamp's tail is a mirror of 64 units under a cascode in weak inversion whose gate, not the current path, is switched for sleep, so the tail current moves by at most 0.53 % from 5 mV to 0.395 V of common mode (comparator_tail bench, extracted core).
 
