@@ -98,6 +98,19 @@ class Pool:
             log.close()
 
 
+def convert_grid(at, names, currents, trim, jobs):
+    """Each current at one trim code on each named converter of each corner of
+    at ({corner: {name: converter}}), up to jobs at once, as {corner: {name:
+    {current: conversion or its error}}}."""
+    keys = [(corner, current, name) for corner in at for current in currents for name in names]
+    done = converter.convert_together([(at[corner][name], current, trim) for corner, current, name in keys], jobs,
+                                      keep_failures=True)
+    outcomes = {corner: {name: {} for name in names} for corner in at}
+    for (corner, current, name), conversion in zip(keys, done):
+        outcomes[corner][name][current] = conversion
+    return outcomes
+
+
 def in_parallel(tasks):
     """Runs each callable in a thread of its own and returns their results in order;
     the first error is raised once all have ended."""
@@ -160,6 +173,16 @@ def write_record(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text.rstrip("\n") + "\n")
     return path
+
+
+def publish(path, text, labels, states):
+    """Writes a record, prints its path and each label's state, and returns the
+    exit status: 0 when every state is met."""
+    path = write_record(path, text)
+    print(f"record = {path.relative_to(converter.ROOT)}")
+    for label, state in zip(labels, states):
+        print(f"{label}: {state}")
+    return 0 if all(state == "met" for state in states) else 1
 
 
 def number(value, digits=2):

@@ -163,23 +163,14 @@ def main():
     made = pools(converter.ROOT / "build" / "merged_check", args.jobs, cores)
     try:
         at = {corner.name: converters(made, corner, options) for corner in converter.corners().values()}
-        keys = [(corner, current, name) for corner in at for current in benches.ACCURACY_CURRENTS for name in NETLISTS]
-        done = converter.convert_together([(at[corner][name], current, TRIM_CODE) for corner, current, name in keys],
-                                          args.jobs, keep_failures=True)
+        outcomes = campaign.convert_grid(at, NETLISTS, benches.ACCURACY_CURRENTS, TRIM_CODE, args.jobs)
     finally:
         for pool in made.values():
             pool.close()
-    outcomes = {corner: {name: {} for name in NETLISTS} for corner in at}
-    for (corner, current, name), conversion in zip(keys, done):
-        outcomes[corner][name][current] = conversion
     instances = {name: next((at[corner][name].instances for corner in at if at[corner][name].instances is not None),
                             None) for name in NETLISTS}
     text, states = record(run, settings, cores, counts, instances, outcomes)
-    path = campaign.write_record(args.record, text)
-    print(f"record = {path.relative_to(converter.ROOT)}")
-    for corner, state in zip(outcomes, states):
-        print(f"{corner}: {state}")
-    return 0 if all(state == "met" for state in states) else 1
+    return campaign.publish(args.record, text, outcomes, states)
 
 
 if __name__ == "__main__":

@@ -160,23 +160,14 @@ def main():
                 bench.label, bench.largest_step = f"{corner.name} {side} ", steps[side]
                 bench.conditions(corner.vdd, corner.temp)
                 at[corner.name][side] = bench
-        keys = [(corner, current, side) for corner in at for current in benches.ACCURACY_CURRENTS for side in SIDES]
-        done = converter.convert_together([(at[corner][side], current, TRIM_CODE) for corner, current, side in keys],
-                                          args.jobs, keep_failures=True)
+        outcomes = campaign.convert_grid(at, SIDES, benches.ACCURACY_CURRENTS, TRIM_CODE, args.jobs)
     finally:
         for pool in pools.values():
             pool.close()
-    outcomes = {corner: {side: {} for side in SIDES} for corner in at}
-    for (corner, current, side), conversion in zip(keys, done):
-        outcomes[corner][side][current] = conversion
     instances = {side: next(at[corner][side].instances for corner in at) for side in SIDES}
     text, states = record(run, {"CI": options}, {"earlier": args.before, "today": "this tree"}, steps, instances,
                           outcomes)
-    path = campaign.write_record(args.record, text)
-    print(f"record = {path.relative_to(converter.ROOT)}")
-    for corner, state in zip(outcomes, states):
-        print(f"{corner}: {state}")
-    return 0 if all(state == "met" for state in states) else 1
+    return campaign.publish(args.record, text, outcomes, states)
 
 
 if __name__ == "__main__":

@@ -146,11 +146,7 @@ def main():
         pool.close()
     outcomes = dict(zip(names, results))
     text, states = record(run, settings, outcomes, args.core)
-    path = campaign.write_record(args.record, text)
-    print(f"record = {path.relative_to(converter.ROOT)}")
-    for name, state in zip(names, states):
-        print(f"{name}: {state}")
-    return 0 if all(state == "met" for state in states) else 1
+    return campaign.publish(args.record, text, names, states)
 
 
 if __name__ == "__main__":
