@@ -725,3 +725,61 @@ netlists. Each finding is listed in the following table.
        480 nA by 5 LSB with eight decisions 24 ns early, which the check
        failed, and 8 ns kept every code but stalled two of 14 conversions
        (failure note on the largest time step above 4 ns).
+
+9. Findings of the work on the Newton iterations
+================================================
+
+The levers on a conversion's Newton work were each measured alone on whole
+conversions (extracted core, scratch runs and signoff sim of 2026-12-22), and
+what they showed beyond their own figures is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 48
+     - The top level drives each moving gate through one kit inverter fed
+       with the complement of the logic's output, which an XSPICE inverter
+       of 0.5 ns takes in the logic domain. The RTL and the synthesised
+       gate netlist still drive true levels at those eleven ports, so the
+       netlist that the power bench simulates lacks the eleven inverting
+       cells that the top level stands for.
+     - minor
+     - The eleven ports become complements in the RTL, or the flow places
+       an inverting cell at each. Their switching adds a few nanowatts.
+     - Open; noted in README section 1.
+   * - 49
+     - The logic sees a CLK edge at the first accepted point after the
+       bench clock crosses half the supply, so the edge reaches it up to a
+       step late. At the SIN edge of one conversion at tt_1v20_27c (250 nA)
+       that point fell 20 ps after the crossing on one circuit and 309 ps
+       after it on another whose only change was the crossings, which
+       shortened the SIN window by 0.42 ns, moved C1 by 0.08 mV at SREF and
+       sent the later digits another way to the same code.
+     - minor
+     - A bench clock whose edges are short against the steps near them,
+       or a breakpoint at each crossing, would bound the lag. Not changed,
+       because every bench shares the frame and its figures.
+     - Open; the side-by-side record compares codes across such paths.
+   * - 50
+     - The named levers do not reach the budget of 6 million
+       instance-iterations. The crossings as inverters took 229 to 203
+       instances and 0.85 times the instance-iterations over 15 conversions
+       with equal codes; the one-shot's VBW capacitor as a MIM took 2 more
+       instances and no iterations; ideal one-shots bound the one-shot
+       lever at 15 % of the iterations; a cap of 8, 10 or 20 ns saved 11 to
+       15 % but stalled or moved a mismatch sample by 5 LSB; the project's
+       limited PSP build took the same iterations; the comparator's control
+       changes moved single conversions by about 4 %, within the spread of
+       the Newton path.
+     - serious
+     - The budget row stays pending with these attempts. What is left sits
+       in the comparator's decisions and wakes, the logic's answers and
+       clock edges, each a breakpoint after which the step restarts near
+       a picosecond, and the ramps at the 4 ns cap.
+     - Pending row conversion_cpu; make side-by-side.
