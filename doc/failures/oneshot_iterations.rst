@@ -106,5 +106,6 @@ at the three corners, and the codes at the five accuracy inputs at trim code
 and redundancy benches and scratch conversions on the extracted core,
 2026-12-22). It saved about 4 % of the iterations (52,043 against 54,107 at
 tt_1v20_27c, 250 nA, trim code 16, with the junctions of a 0.15u device),
-and one of its fifteen conversions stalled where the cell as it is did not,
-so it was not taken.
+which is within the spread of about 4 % that any change of the Newton path
+gives a single conversion, and each cell stalled once in the fifteen
+conversions. It was not taken.
