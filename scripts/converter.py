@@ -169,6 +169,34 @@ def own_netlist(folder, core=None, root=ROOT):
     return netlist
 
 
+def extracted_core(netlist):
+    """Whether the imtick_core that netlist defines, following its .include
+    files, is the drawn core's extraction: flat devices, where the schematic
+    instantiates the comparator cell."""
+    bodies, stack = {}, []
+
+    def read(path):
+        path = pathlib.Path(path)
+        for line in spice_run.spice_lines(path):
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".include" and len(words) > 1:
+                name = pathlib.Path(os.path.expandvars(words[1].strip("'\"")))
+                read(name if name.is_absolute() else path.parent / name)
+            elif keyword == ".subckt" and len(words) > 1:
+                stack.append(words[1].lower())
+                bodies.setdefault(stack[-1], [])
+            elif keyword == ".ends" and stack:
+                stack.pop()
+            elif stack:
+                bodies[stack[-1]].append(words[-1].lower())
+
+    read(netlist)
+    if "imtick_core" not in bodies:
+        raise ValueError(f"{netlist} defines no imtick_core")
+    return "imtick_comparator" not in bodies["imtick_core"]
+
+
 # --------------------------------------------------------------- conversion
 @dataclasses.dataclass
 class Conversion:
@@ -263,6 +291,8 @@ class Converter:
         if not int(jobs) >= 1:
             raise ValueError(f"jobs must be a whole number of at least 1, not {jobs!r}")
         self.header, self.netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
+        # The comparator bench's delays are those of the extracted core.
+        self.extracted = extracted_core(self.netlist)
         self.stdcells = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
         self.log = log or sys.stdout
         self.jobs = int(jobs)
@@ -433,7 +463,7 @@ class Converter:
         repeated, and the conversion gives no code."""
         try:
             process, sample = event_check.header_corner(self.header)
-            delay = None if sample else event_check.bench_delay(process, vdd, self.temp)
+            delay = event_check.bench_delay(process, vdd, self.temp) if self.extracted and not sample else None
             return event_check.check(vectors["time"], vdd, self.clear_edge, event=vectors["xdut.eventpulse"],
                                      valid=vectors["valid"], partial=partial,
                                      steering={net: vectors[net] for net in self.ANSWERING},

@@ -47,7 +47,9 @@ OVERFLOW_EVENTS = 1             # a SREF decision between the fifth edge and the
 # conditions take the shortest delay of all corners. A mismatch sample is held
 # to its own decisions alone, because its delays lay 13.8 ns below to 18.2 ns
 # above the bench's (whole conversions of the eight samples at tt_1v20_27c and
-# of sample 4 at ff_1v32_70c, 2026-12-22). The bench times the one-shot's
+# of sample 4 at ff_1v32_70c, 2026-12-22). So is a run on the schematic core,
+# whose comparator without its wire loads decided 36.5 ns after the crossing
+# at tt_1v20_27c (make psp-check in the CI run of 21b99a6). The bench times the one-shot's
 # pulse, 0.7 to 1.3 ns after COMPOUT, so the bound is that much tighter on
 # COMPOUT.
 #    process vdd   temp      delay          case  range of the eight cases

@@ -99,5 +99,22 @@ class Iterations(unittest.TestCase):
             self.assertEqual(converter.Converter.counted(name), 1200)
 
 
+class CoreKind(unittest.TestCase):
+    def test_schematic_and_extracted(self):
+        with tempfile.TemporaryDirectory() as name:
+            folder = pathlib.Path(name)
+            self.assertFalse(converter.extracted_core(converter.own_netlist(folder)))
+            flat = folder / "core.spice"
+            flat.write_text(".subckt imtick_core a b\nX0 a b b b sg13_lv_nmos w=1u l=1u\n.ends\n")
+            self.assertTrue(converter.extracted_core(converter.own_netlist(folder, flat)))
+
+    def test_no_core(self):
+        with tempfile.TemporaryDirectory() as name:
+            netlist = pathlib.Path(name) / "cells.spice"
+            netlist.write_text(".subckt other a\n.ends\n")
+            with self.assertRaises(ValueError):
+                converter.extracted_core(netlist)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -430,7 +430,8 @@ class ConverterHook(unittest.TestCase):
         self.addCleanup(self.folder.cleanup)
         self.stub = types.SimpleNamespace(clear_edge=CLEAR, ANSWERING=converter.Converter.ANSWERING,
                                           CHECKED=converter.Converter.CHECKED, progress=None, label="",
-                                          lock=threading.Lock(), header=self.header("tt"), temp=27)
+                                          lock=threading.Lock(), header=self.header("tt"), temp=27,
+                                          extracted=True)
 
     def header(self, process, sample=False):
         path = pathlib.Path(self.folder.name) / f"{process}{'_sample' if sample else ''}.spice"
@@ -484,6 +485,14 @@ class ConverterHook(unittest.TestCase):
         with self.assertRaisesRegex(event_check.EventMissed, "early decision .* bench's"):
             self.converter.Converter.checked(self.stub, vectors, "run07", SUPPLY)
         self.stub.header = self.header("tt", sample=True)
+        self.converter.Converter.checked(self.stub, vectors, "run07", SUPPLY)
+
+    def test_schematic_core_judged_by_its_own_delays(self):
+        delays = [36.5e-9] * event_check.FRAME_EVENTS
+        vectors = self.vectors(Frame(in_range(), delays=delays))
+        with self.assertRaisesRegex(event_check.EventMissed, "early decision .* bench's"):
+            self.converter.Converter.checked(self.stub, vectors, "run07", SUPPLY)
+        self.stub.extracted = False
         self.converter.Converter.checked(self.stub, vectors, "run07", SUPPLY)
 
     def test_header_without_a_corner(self):
