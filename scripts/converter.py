@@ -7,6 +7,7 @@ that are taken from their waveforms."""
 import concurrent.futures
 import contextlib
 import dataclasses
+import functools
 import math
 import os
 import pathlib
@@ -291,8 +292,6 @@ class Converter:
         if not int(jobs) >= 1:
             raise ValueError(f"jobs must be a whole number of at least 1, not {jobs!r}")
         self.header, self.netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
-        # The comparator bench's delays are those of the extracted core.
-        self.extracted = extracted_core(self.netlist)
         self.stdcells = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
         self.log = log or sys.stdout
         self.jobs = int(jobs)
@@ -316,6 +315,13 @@ class Converter:
         self.largest_step = self.LARGEST_STEP
         self.twins = []
         self.lock = threading.Lock()
+
+    @functools.cached_property
+    def extracted(self):
+        """Whether the netlist's imtick_core is the drawn core's extraction. Read
+        at the first event check, so that a converter made for its deck text
+        alone needs no netlist."""
+        return extracted_core(self.netlist)
 
     def conditions(self, vdd, temp):
         self.vdd, self.temp = vdd, temp
@@ -463,6 +469,7 @@ class Converter:
         repeated, and the conversion gives no code."""
         try:
             process, sample = event_check.header_corner(self.header)
+            # The comparator bench's delays are those of the extracted core.
             delay = event_check.bench_delay(process, vdd, self.temp) if self.extracted and not sample else None
             return event_check.check(vectors["time"], vdd, self.clear_edge, event=vectors["xdut.eventpulse"],
                                      valid=vectors["valid"], partial=partial,
