@@ -29,3 +29,13 @@ its own dac_bridge with ordinary levels ramps over 200 ps. That ramp gives
 the inverter's output the edge of sg13g2_buf_1 within 10 ps at 20 fF at
 every corner (test deck of 2026-12-22), and the delay keeps each gate edge
 within 0.12 ns of its time behind the buffer.
+
+What the crossings gave
+-----------------------
+With GIN2 tied to VDDA and the eleven other crossings on sg13g2_inv_1, the
+converter has 203 PSP instances in place of 229. The five accuracy inputs at
+trim code 16 at the three corners gave the same fifteen codes as before,
+and their instance-iterations fell from 12.06 to 10.24 million on average,
+0.85 times (scratch runs of 2026-12-22, extracted core, the one-shot before
+its MIM). reset_leakage at ff_1v32_70c read 0.09697 fC either way, also on a
+copy of the steering bench driven as the new top level drives the gates.

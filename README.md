@@ -33,58 +33,58 @@ The comparator's preamp and its latch have controls of their own. EN wakes the p
 
 ## 2. Results
 
-The converter's rows are listed in the following table, from the CI run of 2026-12-22 on a fresh clone of commit 0e1475c (`.ci/run` with an empty HOME, 57 minutes on 8 cores, exit 0). Every transistor row is judged with imtick_core from its layout, extracted with capacitance only and its parallel fingers merged, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The model rows are judged on the real-number model, fitted at each corner from block benches on the same netlists. The worst value over the corners and samples is given with where it fell, and with the least and greatest value where they differ, as sign-off wrote them. The one row that failed stands in signoff/pending with its recorded attempts.
+The converter's rows are listed in the following table, from the CI run of 2026-12-22 on a fresh clone of commit 0b4e273 (`.ci/run` with an empty HOME, 37 minutes on 8 cores, exit 0). Every transistor row is judged with imtick_core from its layout, extracted with capacitance only and its parallel fingers merged, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The model rows are judged on the real-number model, fitted at each corner from block benches on the same netlists. The worst value over the corners and samples is given with where it fell, and with the least and greatest value where they differ, as sign-off wrote them. The one row that failed stands in signoff/pending with its recorded attempts.
 
 | row | worst figure, where | status |
 |---|---|---|
 | convert_typical | 1 LSB (at most 6) at tt_1v20_27c | met |
 | convert | 2 LSB (at most 6) at ff_1v32_70c; 1 to 2 | met |
-| code_error | 2.04 LSB (at most 6) at ff_1v32_70c; 1.04 to 2.04 | met |
-| code_error_mismatch | 2.96 LSB (at most 6) at tt_1v20_27c sample 3; 0.52 to 2.96 | met |
+| code_error | 2.04 LSB (at most 6) at ff_1v32_70c; 1 to 2.04 | met |
+| code_error_mismatch | 3.04 LSB (at most 6) at tt_1v20_27c sample 8; 0.96 to 3.04 | met |
 | conversion_cycles | 29 cycles (at most 36) at tt_1v20_27c; 27 to 29 | met |
-| fs_error | 1.04 LSB (at most 4) at tt_1v20_27c temp=27 vdd=1.2 | met |
-| comp_delay | 53.422 ns (at most 60) at ss_1v08_0c; 49.9 to 53.422 | met |
+| fs_error | 2.04 LSB (at most 4) at ff_1v32_70c temp=27 vdd=1.2; 1.04 to 2.04 | met |
+| comp_delay | 53.422 ns (at most 60) at ss_1v08_0c; 49.897 to 53.422 | met |
 | comp_noise | 77.944 uV rms (at most 100) at ff_1v32_70c; 48.084 to 77.944 | met |
-| power | 12.21 uW (at most 16) at tt_1v20_27c | met |
-| inl | 0.15932 LSB (at most 2) at ff_1v32_70c; 0.10627 to 0.15932 | met |
-| model_agreement | 2 LSB (at most 2) at tt_1v20_27c | met |
+| power | 13.187 uW (at most 16) at tt_1v20_27c | met |
+| inl | 0.15932 LSB (at most 2) at ff_1v32_70c; 0.10529 to 0.15932 | met |
+| model_agreement | 2 LSB (at most 2) at tt_1v20_27c; 2 to 2 | met |
 | logic_bench | 0 (at most 0) at tt_1v20_27c | met |
 | logic_reset | 0 (at most 0) at tt_1v20_27c | met |
 | flow_setup | 48.478 ns (at least 0) at tt_1v20_27c | met |
 | flow_hold | 0.1713 ns (at least 0) at tt_1v20_27c | met |
 | flow_route | 0 (at most 0) at tt_1v20_27c | met |
-| latency_code_error | 1.7102 LSB (at most 6) at ff_1v32_70c; 1.1627 to 1.7102 | met |
-| latency_edge_offset | 0.48804 ns (at most 0.5) at ss_1v08_0c; 0.16734 to 0.48804 | met |
+| latency_code_error | 1.7421 LSB (at most 6) at ff_1v32_70c; 0.86817 to 1.7421 | met |
+| latency_edge_offset | 0.47997 ns (at most 0.5) at tt_1v20_27c; 0.25587 to 0.47997 | met |
 | powerup_time | 126 us (at most 140) at ff_1v32_70c; 124 to 126 | met |
-| overrange_code | 0 codes (at most 0) at tt_1v20_27c | met |
+| overrange_code | 0 codes (at most 0) at tt_1v20_27c; 0 to 0 | met |
 | trim_range | 0 (at most 0) at tt_1v20_27c | met |
-| comp_delay_mismatch | 76.478 ns (at most 50) at ss_1v08_0c, 3sigma of 16 samples; 38.157 to 76.478 | missed |
-| comp_bow | 0.37608 LSB (at most 0.5) at ff_1v32_70c; 0.24812 to 0.37608 | met |
+| comp_delay_mismatch | 76.487 ns (at most 50) at ss_1v08_0c, 3sigma of 16 samples; 38.168 to 76.487 | missed |
+| comp_bow | 0.37322 LSB (at most 0.5) at ff_1v32_70c; 0.24635 to 0.37322 | met |
 | comp_tail_change | 0.52843 % (at most 1) at ss_1v08_0c; 0.33299 to 0.52843 | met |
-| comp_false_trips | 0 trips (at most 0) at ss_1v08_0c sample 1 | met |
+| comp_false_trips | 0 trips (at most 0) at ss_1v08_0c sample 1; 0 to 0 | met |
 | comp_trip_sigma | 0.55492 mV (at most 0.9) at ss_1v08_0c, sigma of 16 samples | met |
 | comp_trip_point | 1.7554 mV (at least -2.7, at most 2.7) at ss_1v08_0c, 3sigma of 16 samples; -1.5741 to 1.7554 | met |
 | comp_trip_late | 0.2066 mV (at least 0) at ss_1v08_0c | met |
 | comp_noise_mismatch | 89.562 uV rms (at most 100) at ff_1v32_70c sample 13; 71.455 to 89.562 | met |
-| redundancy_margin | 227.43 ns (at most 260) at ff_1v32_70c, 3sigma of 16 samples; 172.55 to 227.43 | met |
-| cosim_code | 0 (at most 0) at tt_1v20_27c | met |
+| redundancy_margin | 227.8 ns (at most 260) at ff_1v32_70c, 3sigma of 16 samples; 170.76 to 227.8 | met |
+| cosim_code | 0 (at most 0) at tt_1v20_27c; 0 to 0 | met |
 | iin_swing | 15.888 uV (at most 60) at ff_1v32_70c; 10.81 to 15.888 | met |
 | iin_branch_step | 0.97242 uV (at most 60) at ff_1v32_70c; 0.18584 to 0.97242 | met |
 | sin_step_charge | 0.060612 fC (at most 0.15) at ss_1v08_0c; 0.058464 to 0.060612 | met |
 | reset_leakage | 0.096972 fC (at most 0.1) at ff_1v32_70c; 0.054086 to 0.096972 | met |
 | reference_drift | 0.078048 % (at most 0.08) at ss_1v08_0c sample 5; 0.016787 to 0.078048 | met |
 | trim_step | 0.5556 % (at most 0.57) at ff_1v32_70c; 0.55549 to 0.5556 | met |
-| oneshot_width | 71.887 ns (at most 100) at ff_1v32_70c; 67.658 to 71.887 | met |
-| oneshot_held | 1 pulses (at most 1) at tt_1v20_27c | met |
-| oneshot_missing | 0 pulses (at most 0) at tt_1v20_27c | met |
+| oneshot_width | 71.825 ns (at most 100) at ff_1v32_70c; 67.665 to 71.825 | met |
+| oneshot_held | 1 pulses (at most 1) at tt_1v20_27c; 1 to 1 | met |
+| oneshot_missing | 0 pulses (at most 0) at tt_1v20_27c; 0 to 0 | met |
 | event_lost_edges | 0 edges (at most 0) at tt_1v20_27c | met |
 | fire_lost_edges | 0 edges (at most 0) at tt_1v20_27c | met |
 | logic_falling_edge | 0 edges (at most 0) at tt_1v20_27c | met |
-| fs_error_untrimmed (reported) | -1.04 LSB at tt_1v20_27c temp=27 vdd=1.2 | reported |
-| power_stretch (stretch) | 12.21 uW (at most 8) at tt_1v20_27c | missed (stretch) |
+| fs_error_untrimmed (reported) | -1.04 LSB (no limit) at tt_1v20_27c temp=27 vdd=1.2; -2.04 to -1.04 | reported |
+| power_stretch (stretch) | 13.187 uW (at most 8) at tt_1v20_27c | missed (stretch) |
 | dnl (stretch) | -0.18745 LSB (at least -0.5) at ff_1v32_70c; -0.18745 to -0.061467 | met (stretch) |
 
-In that run the production trim kept code 16 at every nominal corner and on five of the eight samples, code 15 on samples 3 and 4 and code 17 on sample 5. The accuracy bench's model error was 2 LSB at every corner, the limit of model_agreement. The power bench read 10.60 uW analog and 1.61 uW logic, 12.21 uW in all, with the comparator awake for 51.1 % of the frame at 500 nA. The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, LVS matched, and core_delay 49.90 to 53.42 ns over the corners, the worst at ss_1v08_0c (extracted). The four planted faults of signoff/imtick.toml and the layout fault of signoff/core.toml were caught. In make psp-check the project's limited PSP build now holds the kit build's bias point within 25 nV, and its codes were 129 and 820 at 62.5 and 400 nA against the kit build's 129 and 821, a listed miss (pending row psp_limited_build), so make test exited 0. The datasheet (doc/datasheet.rst) was written by make datasheet from that run's results.
+In that run the production trim kept code 16 at every nominal corner and on five of the eight samples, code 15 on samples 3 and 4 and code 17 on sample 5. The accuracy bench's model error was 2 LSB at every corner, the limit of model_agreement. The power bench read 11.57 uW analog and 1.62 uW logic, 13.19 uW in all, with the comparator awake for 56.9 % of the frame at 500 nA. That input lies just over full scale, and the frame's length there follows the digits' path: a run on the circuit before the inverter crossings and the one-shot's MIM (signoff sim of 2026-12-22) read the same code in a frame 3 us shorter, awake for 51.1 % and 12.22 uW in all. The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, LVS matched, and core_delay 49.90 to 53.42 ns over the corners, the worst at ss_1v08_0c (extracted). The four planted faults of signoff/imtick.toml and the layout fault of signoff/core.toml were caught. In make psp-check the project's limited PSP build missed the kit build's bias point by 27.5 nV at IREFO against 25 nV, and its codes were 128 and 821 at 62.5 and 400 nA against the kit build's 129 and 819, both listed misses (pending row psp_limited_build), so make test exited 0. The datasheet (doc/datasheet.rst) was written by make datasheet from that run's results.
 
 ## 3. Use
 
@@ -135,7 +135,7 @@ CI (`.ci/run`) installs what it needs and runs `make test`. Two configurations a
 
 Each conversion of the whole converter is a batch ngspice run of its own, because the cosimulated logic cannot run a second transient in one ngspice session. Every run of a bench reads the same header and seed, so a mismatch sample draws the same devices through the trim at 1.2 V and 27 C and the conversions at the corner, and the bench checks that the bias point repeats within 10 uV.
 
-The simulator runs gear integration at reltol 1e-4 ([spice] options), and the whole-converter decks set xtrtol 3, because XSPICE devices otherwise cut the step-control factor to 1 at every logic edge, and take steps of at most 4 ns. At steps of up to 20 ns the second-cut comparator's decision fell inside single steps: in the CI run of a20f3a5 it fired 25 ns early in some phases, and three rows read 6 to 7 LSB off (latency at 221.1 nA and sample 4 at 480 nA at ff_1v32_70c, sample 5 at 375 nA at tt_1v20_27c). At 8 ns the second and third decks read -1.0 and +1.0 LSB, and the latency deck stalled there and read +1.2 LSB, the code of the default xtrtol, at 6 ns (scratch runs on the extracted core, failure note on the code errors at ff_1v32_70c). The third-cut comparator regenerates faster, and at 8 ns its SREF decision in a conversion came up to 10 ns before the comparator bench's (25.0 to 34.8 ns against about 35 ns at tt_1v20_27c, schematic), about 2 LSB at 125 nA; at 4 ns it came within 0.3 ns of it (42.69 against 42.94 ns at tt_1v20_27c, 125 nA, extracted core, scratch runs of 2026-12-21, failure note on the model's last LSB). Each decision must also follow its crossing of C1 and C2 and come at most 5 ns before the longest decision of its direction in the conversion, and on the nominal sample at most 5 ns before the comparator bench's shortest delay at its corner (49.00, 51.57 and 49.48 ns at tt_1v20_27c, ss_1v08_0c and ff_1v32_70c, signoff sim of the comparator bench on 2026-12-22, extracted core). A mismatch sample is held to its own decisions alone, because its delays lay 13.8 ns below to 18.2 ns above the bench's (failure note on mismatch samples against the bench's delay). Caps of 8, 10 and 20 ns were tried again on the present circuit and not taken (failure note on the largest time step above 4 ns). The one-shot and bow decks tighten chgtol to 1e-15, where the kit's PSP build stalled them at the default. The kit's PSP 103 has no voltage limiting, and with it about one conversion in five stalls ("Timestep too small"), most often as the comparator decides. A stalled conversion is repeated with xtrtol at its default, then at a largest step of 3 ns, then with chgtol 1e-15, and each bench prints how many repeats it needed (spice_retries). The project's own build with limiting (`make osdi`) cannot serve sign-off, which loads the kit's build first (pending row psp_osdi_ignored). Its device currents and capacitances are the kit build's, and in make psp-check of the CI runs of ce030fc and 29b8225 it gave the kit build's codes too (126 and 820 at 62.5 and 400 nA, schematic, tt_1v20_27c), but in that of 0c14e3b 128 against 129 at 62.5 nA, and never its bias point (IREFO 48 nV apart against 25 nV, pending row psp_limited_build, failure note on the simulator stall). It takes another Newton path, and any change of the Newton path can move a code at this setting: the kit's build itself gave codes 1 LSB apart at 62.5 and 400 nA for reltol 1.001e-4 in place of 1e-4 (scratch runs of 2026-12-20, schematic, tt_1v20_27c). A transistor code therefore carries 1 to 2 LSB of spread from the simulator's path (1 LSB in these two runs, 2 LSB for the limited build). Conversions at 125, 250 and 400 nA at tt_1v20_27c (trim code 16, extracted core, eight runs at once, scratch runs of 2026-12-20) gave codes 257, 513 and 820 at each of four settings: the CI setting (277 to 283 s of CPU), chgtol 1e-15 (417 to 431 s), a largest step of 2 ns (282 to 355 s), and reltol 1e-6 with chgtol 1e-15 and 2 ns together (1226 to 1287 s). At those inputs the charge tolerance and the step length of the CI setting move no code.
+The simulator runs gear integration at reltol 1e-4 ([spice] options), and the whole-converter decks set xtrtol 3, because XSPICE devices otherwise cut the step-control factor to 1 at every logic edge, and take steps of at most 4 ns. At steps of up to 20 ns the second-cut comparator's decision fell inside single steps: in the CI run of a20f3a5 it fired 25 ns early in some phases, and three rows read 6 to 7 LSB off (latency at 221.1 nA and sample 4 at 480 nA at ff_1v32_70c, sample 5 at 375 nA at tt_1v20_27c). At 8 ns the second and third decks read -1.0 and +1.0 LSB, and the latency deck stalled there and read +1.2 LSB, the code of the default xtrtol, at 6 ns (scratch runs on the extracted core, failure note on the code errors at ff_1v32_70c). The third-cut comparator regenerates faster, and at 8 ns its SREF decision in a conversion came up to 10 ns before the comparator bench's (25.0 to 34.8 ns against about 35 ns at tt_1v20_27c, schematic), about 2 LSB at 125 nA; at 4 ns it came within 0.3 ns of it (42.69 against 42.94 ns at tt_1v20_27c, 125 nA, extracted core, scratch runs of 2026-12-21, failure note on the model's last LSB). Each decision must also follow its crossing of C1 and C2 and come at most 5 ns before the longest decision of its direction in the conversion, and on the nominal sample with the extracted core at most 5 ns before the comparator bench's shortest delay at its corner (49.00, 51.57 and 49.48 ns at tt_1v20_27c, ss_1v08_0c and ff_1v32_70c, signoff sim of the comparator bench on 2026-12-22, extracted core). A mismatch sample is held to its own decisions alone, because its delays lay 13.8 ns below to 18.2 ns above the bench's (failure note on mismatch samples against the bench's delay), and so is a run on the schematic core, whose comparator without its wire loads decided 36.5 ns after the crossing at tt_1v20_27c in make psp-check. Caps of 8, 10 and 20 ns were tried again on the present circuit and not taken (failure note on the largest time step above 4 ns). The one-shot and bow decks tighten chgtol to 1e-15, where the kit's PSP build stalled them at the default. The kit's PSP 103 has no voltage limiting, and with it about one conversion in five stalls ("Timestep too small"), most often as the comparator decides. A stalled conversion is repeated with xtrtol at its default, then at a largest step of 3 ns, then with chgtol 1e-15, and each bench prints how many repeats it needed (spice_retries). The project's own build with limiting (`make osdi`) cannot serve sign-off, which loads the kit's build first (pending row psp_osdi_ignored). Its device currents and capacitances are the kit build's, and in make psp-check of the CI runs of ce030fc and 29b8225 it gave the kit build's codes too (126 and 820 at 62.5 and 400 nA, schematic, tt_1v20_27c), but in that of 0c14e3b 128 against 129 at 62.5 nA and in that of 0b4e273 128 and 821 against 129 and 819, and its bias point lay within the 25 nV bound only from the CI run of 62269ef until the inverter crossings (IREFO 48 nV apart in the CI runs of ce030fc and 29b8225 and 27.5 nV in that of 0b4e273, pending row psp_limited_build, failure note on the simulator stall). It takes the kit build's Newton iterations (56,007 against 55,938 for one conversion at 250 nA, scratch runs of 2026-12-22), so it would not shorten a conversion either. It takes another Newton path, and any change of the Newton path can move a code at this setting: the kit's build itself gave codes 1 LSB apart at 62.5 and 400 nA for reltol 1.001e-4 in place of 1e-4 (scratch runs of 2026-12-20, schematic, tt_1v20_27c). A transistor code therefore carries 1 to 2 LSB of spread from the simulator's path (1 LSB in these two runs, 2 LSB for the limited build). Conversions at 125, 250 and 400 nA at tt_1v20_27c (trim code 16, extracted core, eight runs at once, scratch runs of 2026-12-20) gave codes 257, 513 and 820 at each of four settings: the CI setting (277 to 283 s of CPU), chgtol 1e-15 (417 to 431 s), a largest step of 2 ns (282 to 355 s), and reltol 1e-6 with chgtol 1e-15 and 2 ns together (1226 to 1287 s). At those inputs the charge tolerance and the step length of the CI setting move no code.
 
 Every whole conversion is checked from COMPOUT on before its code is read (scripts/event_check.py). Each COMPOUT rise must give an EVENT pulse within 2.5 ns, EN must fall within 4 ns of each EVENT rise, a reset or the reference steering must move within 4 ns of each EVENT fall, and an in-range frame must have its 17 events and give VALID after its last digit. A conversion that fails the check is an error that names the unanswered edge and its time. It gives no code and is not repeated, and a stalled run is checked up to its stall before it is repeated. The check came with a loss in the cosimulation. d_cosim runs the logic once for each input time that an analog step holds, and it dropped the answer to an EVENT edge that shared a step with a CLK edge. A dac_bridge tap on the four logic inputs now ends an analog step at every input change. The interface bench (scripts/interface_bench.py, no transistors) puts 2142 EVENT rises and falls within 40 ps of a CLK edge in SREF and every VT and X2, and found 37 unanswered on a copy of the top level without the tap (scratch run of 2026-12-21) and none with it in the CI run of 0e1475c (row event_lost_edges, failure note on the lost comparator edge).
 
@@ -143,21 +143,21 @@ The first codes after power-up are wrong until the bias has settled, because its
 
 The bench reference that draws Iref out of the IREF pin is a cascoded sink modelled as 10 Gohm, because the pin moves with the supply and a sink of 1 Gohm moved Iref by 0.1 % for a 0.12 V step, which the reference drift row would read as the block's own drift (failure note on the reference drift). The bias node VBP carries about 20 pF of mirror gate, and from a transient start it was still settling 8 us later (failure note on the simulator stall), so every bench starts from the DC operating point.
 
-A conversion costs about its events times the Newton iterations of each times the PSP instances that every iteration evaluates, and CI is budgeted in those instance-iterations because the CPU of the same run moves with the machine (architecture, section 4, Budgets). Every command bench prints the PSP instances of its netlist, the transient Newton iterations that ngspice counted over its conversions (stalled attempts included) and its CPU. The following table gives them for the CI run of 0e1475c (2026-12-22), on one thread for each ngspice run and two conversions at once in each bench.
+A conversion costs about its events times the Newton iterations of each times the PSP instances that every iteration evaluates, and CI is budgeted in those instance-iterations because the CPU of the same run moves with the machine (architecture, section 4, Budgets). Every command bench prints the PSP instances of its netlist and, for each conversion, its current and trim code, its transient Newton iterations (a stalled attempt included), their product with the instances in millions and its CPU. The following table gives them for the CI run of 0b4e273 (2026-12-22), on one thread for each ngspice run and two conversions at once in each bench.
 
-| bench | runs | conversions a run | PSP instances | Newton iterations a run | CPU a run (s) | repeats after a stall |
-|---|---|---|---|---|---|---|
-| accuracy | 11 | 7 to 9 | 229 | 373,676 to 490,590 | 636 to 1027 | 0 |
-| convert | 3 | 4 to 5 | 229 | 213,417 to 271,435 | 414 to 526 | 0 |
-| latency | 3 | 7 to 10 | 229 | 416,204 to 679,058 | 684 to 986 | 3 |
-| trim | 3 | 4 to 5 | 229 | 211,421 to 272,838 | 332 to 425 | 0 |
-| power | 1 | 1, the logic run on kit cells and its falling-edge run | 229 | 60,812 | 1332 | 0 (the logic run stalled once and was repeated) |
-| powerup | 3 | 2, one of them a ramp and 100 us of reset before its frame | 229 | 160,871 to 170,320 | 294 to 349 | 0 |
-| model | 3 | 0 (block benches of the fit) | 229 | not counted | 97 to 113 | 0 |
-| trim_range | 1 | two trims (extracted core) | 229 | 372,285 | 632 | 0 |
-| interface | 1 | 0 (three runs of the logic interface, no transistors) | 0 | not counted | 319 | 0 |
+| bench | runs | conversions a run | PSP instances | million instance-iterations a conversion | Newton iterations a run | CPU a run (s) | repeats after a stall |
+|---|---|---|---|---|---|---|---|
+| accuracy | 11 | 7 to 8 | 201 | 9.41 to 34.48 | 359,634 to 537,803 | 415 to 685 | 1 |
+| convert | 3 | 4 | 201 | 9.61 to 11.14 | 204,486 to 208,835 | 280 to 282 | 0 |
+| latency | 3 | 7 to 8 | 201 | 9.63 to 10.88 | 351,772 to 408,661 | 423 to 496 | 0 |
+| trim | 3 | 4 | 201 | 9.61 to 11.14 | 202,545 to 208,736 | 236 to 254 | 0 |
+| power | 1 | 1, and the logic run on kit cells with its falling-edge run beside it | 201 | 11.89 | 59,163 | 801 | 0, and none in the logic run |
+| powerup | 3 | 2, one of them a ramp and 100 us of reset before its frame | 201 | 9.94 to 22.75 | 158,400 to 165,014 | 190 to 235 | 0 |
+| model | 3 | 0 (block benches of the fit) | 205 | none | not counted | 86 to 155 | 0 |
+| trim_range | 1 | two trims (extracted core) | 201 | none | 355,208 | 447 | 0 |
+| interface | 1 | 0 (three runs of the logic interface, no transistors) | 0 | none | not counted | 300 | 0 |
 
-The command benches made about 150 conversions and 3 repeats after a stall in 16,644 s of CPU, and the whole run took 57 minutes on 8 cores. A conversion at tt_1v20_27c averages about 53,400 iterations (the convert bench's 213,417 over its three trim conversions at 375 nA and its one at 250 nA, trim code 16), 12.2 million instance-iterations on 229 instances, against the budget of 6 million (pending row conversion_cpu). The third cut needs the largest step of 4 ns, and the power bench's logic run on kit cells stalled at reltol 1e-4 and was repeated at chgtol 1e-15. On 2 cores the same bench CPU would take over 2 hours, beyond CI's 120 minutes, so the 30-minute aim and the 2-core case stay open in the same row.
+The command benches made 136 conversions and one repeat after a stall in 11,272 s of CPU, 9,176 s of it in the conversions (67 s each, 6.2 s a million instance-iterations under CI's load), and the whole run took 37 minutes and 15,960 s of CPU on 8 cores. The largest figure of the accuracy bench, 34.48 million, is the conversion of sample 3 that stalled and was repeated at the default xtrtol. The conversion that the budget names (tt_1v20_27c, 250 nA, trim code 16) took 54,107 iterations on 201 instances, 10.88 million instance-iterations, against 12.80 million on the circuit of 7e5004d and the budget of 6 million (pending row conversion_cpu). make side-by-side converted the five accuracy inputs at trim code 16 at every corner on both circuits: the codes agree within 1 LSB at every input, and today's circuit took 0.847 of the earlier one's instance-iterations over the fifteen (doc/records/side_by_side.rst, 2026-12-22). The crossings as kit inverters gave most of that. The one-shot, the largest step and the comparator's control gave little or moved codes, as the failure notes on the one-shot's Newton work and on the largest time step above 4 ns record (design review entry 50). The power bench's logic run on kit cells no longer stalls, because RST_N is low from its operating point, and the falling-edge run goes beside the frame, so the bench took 801 s of CPU against 1332 s. On 2 cores the whole run would take at least 133 minutes here, beyond CI's 120, so the 2-core case and the 30-minute aim stay open (pending row ci_two_cores).
 
 ## 5. Control logic
 
