@@ -174,28 +174,10 @@ def extracted_core(netlist):
     """Whether the imtick_core that netlist defines, following its .include
     files, is the drawn core's extraction: flat devices, where the schematic
     instantiates the comparator cell."""
-    bodies, stack = {}, []
-
-    def read(path):
-        path = pathlib.Path(path)
-        for line in spice_run.spice_lines(path):
-            words = line.split()
-            keyword = words[0].lower()
-            if keyword == ".include" and len(words) > 1:
-                name = pathlib.Path(os.path.expandvars(words[1].strip("'\"")))
-                read(name if name.is_absolute() else path.parent / name)
-            elif keyword == ".subckt" and len(words) > 1:
-                stack.append(words[1].lower())
-                bodies.setdefault(stack[-1], [])
-            elif keyword == ".ends" and stack:
-                stack.pop()
-            elif stack:
-                bodies[stack[-1]].append(words[-1].lower())
-
-    read(netlist)
-    if "imtick_core" not in bodies:
+    definitions, _ = spice_run.subcircuits(netlist)
+    if "imtick_core" not in definitions:
         raise ValueError(f"{netlist} defines no imtick_core")
-    return "imtick_comparator" not in bodies["imtick_core"]
+    return "imtick_comparator" not in definitions["imtick_core"]
 
 
 # --------------------------------------------------------------- conversion

@@ -101,12 +101,10 @@ def spice_lines(path):
     return lines
 
 
-def psp_instances(deck):
-    """PSP 103 instances that one ngspice run of deck evaluates: the kit's
-    sg13 MOS devices reached from the deck's top level through every
-    subcircuit, following .include files. .lib sections (the kit's models)
-    are not read, and a subcircuit that no file read defines is taken as a
-    kit element without a MOS device (cap_cmim, rppd)."""
+def subcircuits(deck):
+    """({subcircuit: [subcircuit or model of each X instance]}, [the same for the
+    top level]) of deck, following .include files. .lib sections (the kit's
+    models) are not read."""
     definitions, top = {}, []
 
     def read(path, stack):
@@ -132,6 +130,17 @@ def psp_instances(deck):
                     raise ValueError(f"{path}: cannot read the instance '{line[:60]}'")
                 (definitions[stack[-1]] if stack else top).append(names[-1].lower())
 
+    read(deck, [])
+    return definitions, top
+
+
+def psp_instances(deck):
+    """PSP 103 instances that one ngspice run of deck evaluates: the kit's
+    sg13 MOS devices reached from the deck's top level through every
+    subcircuit. A subcircuit that no file read defines is taken as a kit
+    element without a MOS device (cap_cmim, rppd)."""
+    definitions, top = subcircuits(deck)
+
     def count(name, seen=()):
         if PSP_DEVICE.fullmatch(name):
             return 1
@@ -141,7 +150,6 @@ def psp_instances(deck):
             raise ValueError(f"subcircuit {name} instantiates itself")
         return sum(count(child, (*seen, name)) for child in definitions[name])
 
-    read(deck, [])
     return sum(count(name) for name in top)
 
 
