@@ -38,22 +38,23 @@ cped   pedestal 0 5f
 
 * ------------------------------------------------------------ logic
 * d_cosim index 0 is the top bit of each vector: inputs are CLK RST_N EVENT
-* PEDESTAL, outputs GIN1 GIN2 GING GRF1 GRF2 GRFG RST1 RST2 DIR EN ARM FIRE
-* DOUT9..DOUT0 VALID.
+* PEDESTAL, outputs GIN1_N GING_N GRF1_N GRF2_N GRFG_N RST1_N RST2_N DIR_N EN_N
+* ARM_N FIRE_N DOUT9..DOUT0 VALID. Each gate output is the complement of its
+* gate, as the top level's kit inverters take it.
 ain  [clk rst_n event pedestal] [d_clk d_rst_n d_event d_pedestal] to_logic
 * The tap ends an analog step at every input change, as on the top level, so
 * that d_cosim never takes two input times in one step.
 atap [d_clk d_rst_n d_event d_pedestal] [t_clk t_rst_n t_event t_pedestal] input_tap
 
 acontrol [d_clk d_rst_n d_event d_pedestal]
-+        [d_gin1 d_gin2 d_ging d_grf1 d_grf2 d_grfg d_rst1 d_rst2 d_dir d_en d_arm d_fire
++        [d_gin1_n d_ging_n d_grf1_n d_grf2_n d_grfg_n d_rst1_n d_rst2_n d_dir_n d_en_n d_arm_n d_fire_n
 +         d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
 +         d_valid] control_logic
 
-aout [d_gin1 d_gin2 d_ging d_grf1 d_grf2 d_grfg d_rst1 d_rst2 d_dir d_en d_arm d_fire
+aout [d_gin1_n d_ging_n d_grf1_n d_grf2_n d_grfg_n d_rst1_n d_rst2_n d_dir_n d_en_n d_arm_n d_fire_n
 +     d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
 +     d_valid]
-+    [gin1 gin2 ging grf1 grf2 grfg rst1 rst2 dir en arm fire
++    [gin1_n ging_n grf1_n grf2_n grfg_n rst1_n rst2_n dir_n en_n arm_n fire_n
 +     dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid] to_pins
 
 .model to_logic      adc_bridge (in_low={0.4*vdd} in_high={0.6*vdd}
@@ -64,35 +65,34 @@ aout [d_gin1 d_gin2 d_ging d_grf1 d_grf2 d_grfg d_rst1 d_rst2 d_dir d_en d_arm d
 +                                input_load=1f t_rise=200p t_fall=200p)
 .model input_tap     dac_bridge (out_low=0 out_high=1 t_rise=1 t_fall=1)
 
-* Output load, about one kit buffer input each
-cgin1 gin1 0 3f
-cgin2 gin2 0 3f
-cging ging 0 3f
-cgrf1 grf1 0 3f
-cgrf2 grf2 0 3f
-cgrfg grfg 0 3f
-crst1 rst1 0 3f
-crst2 rst2 0 3f
-cdir  dir  0 3f
-cen   en   0 3f
-carm  arm  0 3f
-cfire fire 0 3f
-cval  valid 0 3f
+* Output load, about one kit inverter input each
+cgin1_n gin1_n 0 3f
+cging_n ging_n 0 3f
+cgrf1_n grf1_n 0 3f
+cgrf2_n grf2_n 0 3f
+cgrfg_n grfg_n 0 3f
+crst1_n rst1_n 0 3f
+crst2_n rst2_n 0 3f
+cdir_n  dir_n  0 3f
+cen_n   en_n   0 3f
+carm_n  arm_n  0 3f
+cfire_n fire_n 0 3f
+cval    valid  0 3f
 
 * ------------------------------------------------------------ run
 .tran 1n 12.5u
 
-.meas tran fire_sin      when v(fire)={vdd/2}  rise=1
-.meas tran fire_tv0      when v(fire)={vdd/2}  rise=2
-.meas tran fire_tv1      when v(fire)={vdd/2}  rise=3
-.meas tran sin_end       when v(gin1)={vdd/2}  rise=2
-.meas tran rst1_release  when v(rst1)={vdd/2}  fall=1
-.meas tran grf1_sin      when v(grf1)={vdd/2}  fall=1
-.meas tran rst2_release  when v(rst2)={vdd/2}  fall=1
-.meas tran grf2_sref     when v(grf2)={vdd/2}  fall=1
-.meas tran en_sref       when v(en)={vdd/2}    rise=1
-.meas tran arm_sref      when v(arm)={vdd/2}   rise=1
-.meas tran dir_x2        when v(dir)={vdd/2}   rise=1
+.meas tran fire_sin      when v(fire_n)={vdd/2} fall=1
+.meas tran fire_tv0      when v(fire_n)={vdd/2} fall=2
+.meas tran fire_tv1      when v(fire_n)={vdd/2} fall=3
+.meas tran sin_end       when v(gin1_n)={vdd/2} fall=1
+.meas tran rst1_release  when v(rst1_n)={vdd/2} rise=1
+.meas tran grf1_sin      when v(grf1_n)={vdd/2} rise=1
+.meas tran rst2_release  when v(rst2_n)={vdd/2} rise=1
+.meas tran grf2_sref     when v(grf2_n)={vdd/2} rise=1
+.meas tran en_sref       when v(en_n)={vdd/2} fall=1
+.meas tran arm_sref      when v(arm_n)={vdd/2} fall=1
+.meas tran dir_x2        when v(dir_n)={vdd/2} fall=1
 .meas tran valid_rise    when v(valid)={vdd/2} rise=1
 .meas tran valid_fall    when v(valid)={vdd/2} fall=1
 .meas tran code find par('(512*v(dout9)+256*v(dout8)+128*v(dout7)+64*v(dout6)+32*v(dout5)+16*v(dout4)+8*v(dout3)+4*v(dout2)+2*v(dout1)+v(dout0))/vdd') when v(valid)={vdd/2} fall=1

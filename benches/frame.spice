@@ -42,6 +42,14 @@ RTRIM0 trim0_source trim0 10k
 XDUT vdda vddd 0 iin iref clk rst_n trim4 trim3 trim2 trim1 trim0
 +    dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid imtick
 
+* operating point in reset
+* d_cosim holds every output at 0 until its first step, about 1 ns into the
+* run, and on the complement ports that sets every gate high: both currents
+* cut off and the comparator awake, after which the bias took tens of
+* microseconds to recover. The gates that the logic's reset holds low are
+* therefore held there for the operating point alone.
+.ic v(xdut.ging)=0 v(xdut.grfg)=0 v(xdut.dir)=0 v(xdut.en)=0 v(xdut.arm)=0 v(xdut.fire)=0
+
 * output loads, 5 fF of pin wiring each
 CDOUT9 dout9 0 5f
 CDOUT8 dout8 0 5f

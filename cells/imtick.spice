@@ -40,9 +40,9 @@ CIN_EVENT EVENTPULSE    VSS 2.3f
 CIN_PED   PEDESTALPULSE VSS 2.3f
 
 * logic to the analog gates, inverted on VDDA
-* The logic delivers the complement of each gate, and the kit's inverter, the
-* output stage of sg13g2_buf_1, drives the gate. GIN2 is tied high in the
-* logic, so the core takes VDDA there and the logic's output is left open.
+* Each gate port of the logic carries the complement of its gate, and one kit
+* inverter on VDDA drives the gate. GIN2 is held off, so the core takes VDDA
+* there and the logic has no port for it.
 XIGIN1 GIN1 GIN1_N VDDA VSS sg13g2_inv_1
 XIGING GING GING_N VDDA VSS sg13g2_inv_1
 XIGRF1 GRF1 GRF1_N VDDA VSS sg13g2_inv_1
@@ -72,19 +72,8 @@ CW_FIRE FIRE VSS 3f
 AIN [CLK RST_N EVENTPULSE PEDESTALPULSE] [clk_d rst_d event_d pedestal_d] imtick_into_logic
 ATAP [clk_d rst_d event_d pedestal_d] [clk_t rst_t event_t pedestal_t] imtick_input_tap
 ALOGIC [clk_d rst_d event_d pedestal_d]
-+ [gin1_d gin2_d ging_d grf1_d grf2_d grfg_d rst1_d rst2_d dir_d en_d arm_d fire_d
++ [gin1_n_d ging_n_d grf1_n_d grf2_n_d grfg_n_d rst1_n_d rst2_n_d dir_n_d en_n_d arm_n_d fire_n_d
 +  dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d valid_d] imtick_logic
-ANGIN1 gin1_d gin1_n_d imtick_complement
-ANGING ging_d ging_n_d imtick_complement
-ANGRF1 grf1_d grf1_n_d imtick_complement
-ANGRF2 grf2_d grf2_n_d imtick_complement
-ANGRFG grfg_d grfg_n_d imtick_complement
-ANRST1 rst1_d rst1_n_d imtick_complement
-ANRST2 rst2_d rst2_n_d imtick_complement
-ANDIR  dir_d  dir_n_d  imtick_complement
-ANEN   en_d   en_n_d   imtick_complement
-ANARM  arm_d  arm_n_d  imtick_complement
-ANFIRE fire_d fire_n_d imtick_complement
 AGATE [gin1_n_d ging_n_d grf1_n_d grf2_n_d grfg_n_d rst1_n_d rst2_n_d dir_n_d en_n_d arm_n_d fire_n_d]
 + [GIN1_N GING_N GRF1_N GRF2_N GRFG_N RST1_N RST2_N DIR_N EN_N ARM_N FIRE_N] imtick_gate_drive
 AOUT [dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d valid_d]
@@ -97,12 +86,9 @@ AOUT [dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d do
 * change of the logic ends an analog step of its own. Its slow ramps load
 * nothing (failure note on the lost comparator edge).
 .model imtick_input_tap dac_bridge out_low=0 out_high=1 t_rise=1 t_fall=1
-* gate complements
-* A dac_bridge with out_low above out_high steps at once, whatever its ramp,
-* so the complement is taken in the logic domain. The 0.5 ns delay and the
-* 200 ps ramp stand for the buffer's first stage, so each gate moves within
-* 0.12 ns of its time behind sg13g2_buf_1 at every corner, with the same edge.
-.model imtick_complement d_inverter rise_delay=0.5n fall_delay=0.5n input_load=1f
+* gate drive
+* The 200 ps ramp stands for the edge of the port's output buffer in the
+* routed logic.
 .model imtick_gate_drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + input_load=1f t_rise=200p t_fall=200p
 .model imtick_out_of_logic dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}

@@ -38,26 +38,33 @@ module imtick_model (
     // Control logic
     // -------------------------------------------------------------------------
 
+    // The logic drives the complement of each gate into a kit inverter on
+    // VDDA, which the model takes as ideal. GIN2 is tied off at the core.
+    logic gin1_n, ging_n, grf1_n, grf2_n, grfg_n, rst1_n, rst2_n, dir_n, en_n, arm_n, fire_n;
+
     imtick_control control (
         .CLK      (CLK),
         .RST_N    (RST_N),
         .EVENT    (EVENT),
         .PEDESTAL (PEDESTAL),
-        .GIN1     (GIN1),
-        .GIN2     (GIN2),
-        .GING     (GING),
-        .GRF1     (GRF1),
-        .GRF2     (GRF2),
-        .GRFG     (GRFG),
-        .RST1     (RST1),
-        .RST2     (RST2),
-        .DIR      (DIR),
-        .EN       (EN),
-        .ARM      (ARM),
-        .FIRE     (FIRE),
+        .GIN1_N   (gin1_n),
+        .GING_N   (ging_n),
+        .GRF1_N   (grf1_n),
+        .GRF2_N   (grf2_n),
+        .GRFG_N   (grfg_n),
+        .RST1_N   (rst1_n),
+        .RST2_N   (rst2_n),
+        .DIR_N    (dir_n),
+        .EN_N     (en_n),
+        .ARM_N    (arm_n),
+        .FIRE_N   (fire_n),
         .DOUT     (DOUT),
         .VALID    (VALID)
     );
+
+    assign {GIN1, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, ARM, FIRE}
+         = ~{gin1_n, ging_n, grf1_n, grf2_n, grfg_n, rst1_n, rst2_n, dir_n, en_n, arm_n, fire_n};
+    assign GIN2 = 1'b1;
 
     // -------------------------------------------------------------------------
     // Parameters, SI units

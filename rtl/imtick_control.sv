@@ -7,18 +7,17 @@ module imtick_control (
     input  logic       RST_N,
     input  logic       EVENT,
     input  logic       PEDESTAL,
-    output logic       GIN1,
-    output logic       GIN2,
-    output logic       GING,
-    output logic       GRF1,
-    output logic       GRF2,
-    output logic       GRFG,
-    output logic       RST1,
-    output logic       RST2,
-    output logic       DIR,
-    output logic       EN,
-    output logic       ARM,
-    output logic       FIRE,
+    output logic       GIN1_N,
+    output logic       GING_N,
+    output logic       GRF1_N,
+    output logic       GRF2_N,
+    output logic       GRFG_N,
+    output logic       RST1_N,
+    output logic       RST2_N,
+    output logic       DIR_N,
+    output logic       EN_N,
+    output logic       ARM_N,
+    output logic       FIRE_N,
     output logic [9:0] DOUT,
     output logic       VALID
 );
@@ -368,8 +367,11 @@ module imtick_control (
     // Outputs
     // -------------------------------------------------------------------------
 
+    // Each gate port drives one kit inverter on VDDA at the analog block, so
+    // the ports carry the complement of the gate. GIN2 is tied to VDDA there.
     logic active, sin_pending, vt_fall, armed, awake, ref_c1, ref_c2, ended;
     logic pulse_both, pulse_x;
+    logic reset_c1, reset_c2, enable, arm, fire;
 
     assign active      = run_phase & ~stopped & ~fall_done;
     assign sin_pending = sin_toggle ^ pedestal_sin;
@@ -382,18 +384,19 @@ module imtick_control (
     assign pulse_x     = EVENT & ~finishing;
 
     // Steering, gate low is on
-    assign GIN1  = ~sin_phase;
-    assign GIN2  = 1'b1;
-    assign GING  = sin_phase;
-    assign GRF1  = ~ref_c1;
-    assign GRF2  = ~ref_c2;
-    assign GRFG  = ref_c1 | ref_c2;
+    assign GIN1_N = sin_phase;
+    assign GING_N = ~sin_phase;
+    assign GRF1_N = ref_c1;
+    assign GRF2_N = ref_c2;
+    assign GRFG_N = ~(ref_c1 | ref_c2);
 
     // Resets. Each hold term is one register, so no edge of the sequence
     // can let a reset glitch open (SIN to SREF moves sin_phase and run_phase
     // at the same edge).
-    assign RST1  = ~live_phase | ended | pulse_both | (pulse_x & fall_turn);
-    assign RST2  = ~live_phase | ended | pulse_both | (pulse_x & ~fall_turn);
+    assign reset_c1 = ~live_phase | ended | pulse_both | (pulse_x & fall_turn);
+    assign reset_c2 = ~live_phase | ended | pulse_both | (pulse_x & ~fall_turn);
+    assign RST1_N   = ~reset_c1;
+    assign RST2_N   = ~reset_c2;
 
     // Comparator. The preamp wakes at the end of the SIN pedestal and at the
     // TV edge, and the latch is armed at the ramp's start. Each wake term is
@@ -402,15 +405,18 @@ module imtick_control (
     // at the SIN edge or ~EVENT and finish_token at the end of an X2 pulse,
     // let EN open for a gate delay as a capacitor leaves reset. ARM is taken
     // from EN, so the latch is never armed with the preamp asleep.
-    assign armed = (rise_flip == rise_turn) | (pedestal_mark != rise_flip);
-    assign awake = pedestal_seen & (armed | (owner == rise_token));
-    assign EN    = ~EVENT & ~stopped & ~rise_done & awake;
-    assign ARM   = EN & run_phase & armed;
-    assign DIR   = rise_flip;
+    assign armed  = (rise_flip == rise_turn) | (pedestal_mark != rise_flip);
+    assign awake  = pedestal_seen & (armed | (owner == rise_token));
+    assign enable = ~EVENT & ~stopped & ~rise_done & awake;
+    assign arm    = enable & run_phase & armed;
+    assign EN_N   = ~enable;
+    assign ARM_N  = ~arm;
+    assign DIR_N  = ~rise_flip;
 
     // The SIN pulse, then one pulse per owner change. The last change of a
     // conversion is masked, because after X2(7) the edge is the EXIT edge.
-    assign FIRE  = (owner ^ sin_toggle ^ fire_clear) & ~final_gate;
+    assign fire   = (owner ^ sin_toggle ^ fire_clear) & ~final_gate;
+    assign FIRE_N = ~fire;
 
 endmodule
 

@@ -7,7 +7,7 @@
 // the most significant bit.
 module imtick_control_cosim (
     input  logic [3:0]  inputs,
-    output logic [22:0] outputs
+    output logic [21:0] outputs
 );
 
     imtick_control control (
@@ -15,18 +15,17 @@ module imtick_control_cosim (
         .RST_N    (inputs[2]),
         .EVENT    (inputs[1]),
         .PEDESTAL (inputs[0]),
-        .GIN1     (outputs[22]),
-        .GIN2     (outputs[21]),
-        .GING     (outputs[20]),
-        .GRF1     (outputs[19]),
-        .GRF2     (outputs[18]),
-        .GRFG     (outputs[17]),
-        .RST1     (outputs[16]),
-        .RST2     (outputs[15]),
-        .DIR      (outputs[14]),
-        .EN       (outputs[13]),
-        .ARM      (outputs[12]),
-        .FIRE     (outputs[11]),
+        .GIN1_N   (outputs[21]),
+        .GING_N   (outputs[20]),
+        .GRF1_N   (outputs[19]),
+        .GRF2_N   (outputs[18]),
+        .GRFG_N   (outputs[17]),
+        .RST1_N   (outputs[16]),
+        .RST2_N   (outputs[15]),
+        .DIR_N    (outputs[14]),
+        .EN_N     (outputs[13]),
+        .ARM_N    (outputs[12]),
+        .FIRE_N   (outputs[11]),
         .DOUT     (outputs[10:1]),
         .VALID    (outputs[0])
     );

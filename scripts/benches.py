@@ -442,8 +442,9 @@ def logic_falling_edge(bench, vdd):
     if not clear > 61e-9:
         raise ValueError("the CLEAR edge must follow the reset")
     vectors, attempt, _ = logic_run(bench, vdd, "logic_falling_edge", sources, f"tran 1n {stop:.6e} 0 2n",
-                                    ["v(en)", "v(clk)"])
-    rises, falls = converter.edges(vectors["time"], vectors["v(en)"], vdd / 2)
+                                    ["v(en_n)", "v(clk)"])
+    # the logic's port is the complement that the kit inverter on VDDA takes
+    rises, falls = converter.edges(vectors["time"], vdd - vectors["v(en_n)"], vdd / 2)
     clock_falls = converter.edges(vectors["time"], vectors["v(clk)"], vdd / 2)[1]
     unanswered = 0
     for moment in event_rises:

@@ -43,7 +43,7 @@ class Testbench(unittest.TestCase):
         result = run("tests/cases/reset_stand_in.sv")
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(run_reset_test.read_count(result.stdout), 11)
-        self.assertIn("unknown after reset: DIR", result.stdout)
+        self.assertIn("unknown after reset: DIR_N", result.stdout)
         self.assertIn("unknown after reset: DOUT0", result.stdout)
 
     def test_control_logic(self):

@@ -24,11 +24,18 @@ then be set by the step control.
 
 Fix
 ---
-The complement is taken in the logic domain by a d_inverter of 0.5 ns, and
-its own dac_bridge with ordinary levels ramps over 200 ps. That ramp gives
-the inverter's output the edge of sg13g2_buf_1 within 10 ps at 20 fF at
-every corner (test deck of 2026-12-22), and the delay keeps each gate edge
-within 0.12 ns of its time behind the buffer.
+The complement is taken in the logic itself. The control logic's ports carry
+the complement of each gate (GIN1_N and the rest, with GIN2 held off at the
+core and no port of its own), so its synthesised netlist and the routed block
+drive the kit inverters with the levels that the simulation gives them. Each
+port reaches its inverter through a dac_bridge with ordinary levels and a
+200 ps ramp, which gives the inverter's output the edge of sg13g2_buf_1
+within 10 ps at 20 fF at every corner (test deck of 2026-12-22). A first
+cut took the complement with an XSPICE d_inverter of 0.5 ns in the top level
+while the RTL still drove true levels, so the circuit that was simulated was
+not the one that the flow would build (imtick design review, entry 51). That
+inverter is gone, and a structural test of the top level fails if any XSPICE
+gate or delay stands between the logic's outputs and the gates.
 
 What the crossings gave
 -----------------------

@@ -7,25 +7,26 @@
 module imtick_control_reset_tb;
 
     localparam real PERIOD   = 1000.0;
-    localparam int  OUTPUTS  = 23;
+    localparam int  OUTPUTS  = 22;
     localparam int  FRAMES   = 3;
     localparam int  FRAME    = 37;
 
     // Every input and register is left unknown, as 4-state logic starts
     logic       CLK, RST_N, EVENT, PEDESTAL;
-    logic       GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, ARM, FIRE;
+    logic       GIN1_N, GING_N, GRF1_N, GRF2_N, GRFG_N, RST1_N, RST2_N, DIR_N, EN_N, ARM_N, FIRE_N;
     logic [9:0] DOUT;
     logic       VALID;
 
     imtick_control dut (.*);
 
     logic [OUTPUTS-1:0] outputs;
-    assign outputs = {GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, ARM, FIRE, DOUT,
-                      VALID};
+    assign outputs = {GIN1_N, GING_N, GRF1_N, GRF2_N, GRFG_N, RST1_N, RST2_N, DIR_N, EN_N, ARM_N, FIRE_N,
+                      DOUT, VALID};
 
-    string names [OUTPUTS] = '{"GIN1", "GIN2", "GING", "GRF1", "GRF2", "GRFG", "RST1", "RST2",
-                               "DIR", "EN", "ARM", "FIRE", "DOUT9", "DOUT8", "DOUT7", "DOUT6",
-                               "DOUT5", "DOUT4", "DOUT3", "DOUT2", "DOUT1", "DOUT0", "VALID"};
+    string names [OUTPUTS] = '{"GIN1_N", "GING_N", "GRF1_N", "GRF2_N", "GRFG_N", "RST1_N", "RST2_N",
+                               "DIR_N", "EN_N", "ARM_N", "FIRE_N", "DOUT9", "DOUT8", "DOUT7",
+                               "DOUT6", "DOUT5", "DOUT4", "DOUT3", "DOUT2", "DOUT1", "DOUT0",
+                               "VALID"};
 
     // -------------------------------------------------------------------------
     // Unknown output record
@@ -62,19 +63,19 @@ module imtick_control_reset_tb;
     // Comparator and pedestal stand-ins
     // -------------------------------------------------------------------------
 
-    // Each armed state ends 300 ns after ARM rises, so that frames run through
-    // every state once reset is released
+    // Each armed state ends 300 ns after ARM rises (ARM_N falls), so that
+    // frames run through every state once reset is released
     bit stimulus = 1'b0;
 
-    always @(posedge ARM) if (stimulus) begin
+    always @(negedge ARM_N) if (stimulus) begin
         #300.0;
-        if (ARM === 1'b1) begin
+        if (ARM_N === 1'b0) begin
             EVENT = 1'b1;
             #80.0 EVENT = 1'b0;
         end
     end
 
-    always @(posedge FIRE) if (stimulus) begin
+    always @(negedge FIRE_N) if (stimulus) begin
         #1.0  PEDESTAL = 1'b1;
         #80.0 PEDESTAL = 1'b0;
     end

@@ -20,11 +20,18 @@ module imtick_control_tb;
     // -------------------------------------------------------------------------
 
     logic       CLK = 1'b0, RST_N, EVENT = 1'b0, PEDESTAL = 1'b0;
-    logic       GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, ARM, FIRE;
+    logic       GIN1_N, GING_N, GRF1_N, GRF2_N, GRFG_N, RST1_N, RST2_N, DIR_N, EN_N, ARM_N, FIRE_N;
     logic [9:0] DOUT;
     logic       VALID;
 
     imtick_control dut (.*);
+
+    // gates behind the top level's kit inverters, GIN2 tied off
+    logic       GIN1, GIN2, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, ARM, FIRE;
+
+    assign {GIN1, GING, GRF1, GRF2, GRFG, RST1, RST2, DIR, EN, ARM, FIRE}
+         = ~{GIN1_N, GING_N, GRF1_N, GRF2_N, GRFG_N, RST1_N, RST2_N, DIR_N, EN_N, ARM_N, FIRE_N};
+    assign GIN2 = 1'b1;
 
     always #(PERIOD / 2.0) CLK = ~CLK;
 

@@ -9,18 +9,17 @@ module imtick_control (
     input  logic       RST_N,
     input  logic       EVENT,
     input  logic       PEDESTAL,
-    output logic       GIN1,
-    output logic       GIN2,
-    output logic       GING,
-    output logic       GRF1,
-    output logic       GRF2,
-    output logic       GRFG,
-    output logic       RST1,
-    output logic       RST2,
-    output logic       DIR,
-    output logic       EN,
-    output logic       ARM,
-    output logic       FIRE,
+    output logic       GIN1_N,
+    output logic       GING_N,
+    output logic       GRF1_N,
+    output logic       GRF2_N,
+    output logic       GRFG_N,
+    output logic       RST1_N,
+    output logic       RST2_N,
+    output logic       DIR_N,
+    output logic       EN_N,
+    output logic       ARM_N,
+    output logic       FIRE_N,
     output logic [9:0] DOUT,
     output logic       VALID
 );
@@ -42,17 +41,16 @@ module imtick_control (
 
     always_ff @(posedge CLK) if (VALID) DOUT <= DOUT + 10'd1;
 
-    assign GIN1 = 1'b1;
-    assign GIN2 = 1'b1;
-    assign GING = 1'b0;
-    assign GRF1 = 1'b1;
-    assign GRF2 = 1'b1;
-    assign GRFG = 1'b0;
-    assign RST1 = ~RST_N | (count == 6'd0);
-    assign RST2 = ~RST_N | (count == 6'd0);
-    assign EN   = RST_N & (count == 6'd4);
-    assign ARM  = EN;
-    assign FIRE = RST_N & (count == 6'd2) & CLK;
-    assign DIR  = direction;
+    assign GIN1_N = 1'b0;
+    assign GING_N = 1'b1;
+    assign GRF1_N = 1'b0;
+    assign GRF2_N = 1'b0;
+    assign GRFG_N = 1'b1;
+    assign RST1_N = RST_N & (count != 6'd0);
+    assign RST2_N = RST_N & (count != 6'd0);
+    assign EN_N   = ~(RST_N & (count == 6'd4));
+    assign ARM_N  = EN_N;
+    assign FIRE_N = ~(RST_N & (count == 6'd2) & CLK);
+    assign DIR_N  = ~direction;
 
 endmodule
