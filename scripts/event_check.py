@@ -76,10 +76,11 @@ class Event:
     decision: float             # COMPOUT rise
     rise: float                 # EVENT rise
     fall: float                 # EVENT fall, nan if the run ended in the pulse
-    rise_answer: float          # EVENT rise to EN low
+    rise_answer: float          # EVENT rise to EN low, nan if EN was low already
     fall_answer: float          # EVENT fall to the first steering or reset edge
     direction: int = 0          # DIR in its phase, 1 where C1 rises over C2
     crossing: float = math.nan  # the capacitors' crossing that the decision answers
+    enabled: bool = True        # EN high at the EVENT rise
 
     @property
     def delay(self):
@@ -212,16 +213,15 @@ def measure(time, supply, clear, decision, event, enable, clock, valid, steering
     events = []
     for number, rise in enumerate(rises):
         fall = first_after(falls, rise)
-        if float(numpy.interp(rise, time, enable)) < half:
-            rise_answer = 0.0
-        else:
-            rise_answer = first_after(enable_falls, rise) - rise
+        enabled = float(numpy.interp(rise, time, enable)) >= half
+        rise_answer = first_after(enable_falls, rise) - rise if enabled else math.nan
         fall_answer = first_after(answers, fall) - fall if math.isfinite(fall) else math.nan
         moment = last_before(decisions, rise)
         ramp, held = (c1, c2) if direction(number) else (c2, c1)
         since = rises[number - 1] if number else start
         crossing = crossing_before(time, ramp, held, since, moment) if math.isfinite(moment) else math.nan
-        events.append(Event(moment, float(rise), fall, rise_answer, fall_answer, direction(number), crossing))
+        events.append(Event(moment, float(rise), fall, rise_answer, fall_answer, direction(number), crossing,
+                            enabled))
 
     frame_rises = clock_rises[clock_rises >= start]
     frame_falls = clock_falls[clock_falls > frame_rises[0]] if len(frame_rises) else clock_falls[:0]
@@ -262,14 +262,15 @@ def check(time, supply, clear, decision, event, enable, clock, valid, steering, 
     or on a frame that ended otherwise than its events say; returns the FrameEvents.
 
     Every COMPOUT rise must give an EVENT rise within DECISION_TO_PULSE, and
-    every EVENT rise must follow one. EN must be low RISE_ANSWER after each
-    EVENT rise, and a steering or reset net must move within FALL_ANSWER of
-    each EVENT fall. An in-range frame has FRAME_EVENTS events and VALID rises
+    every EVENT rise must follow one. EN must be high at each EVENT rise and
+    low RISE_ANSWER after it, and a steering or reset net must move within
+    FALL_ANSWER of each EVENT fall. An in-range frame has FRAME_EVENTS events and VALID rises
     on the falling clock edge after the edge that follows the last one. An
     overflow frame stops on the falling edge after the fifth counted SREF edge
     and raises VALID after the next one. The stop switches the comparator off,
     so such a frame has no event, or one whose decision came between that
-    edge and the stop; its fall is not answered if it comes after the stop.
+    edge and the stop. A rise after the stop may find EN low, and a fall
+    after it is not answered.
 
     Each decision must come after the crossing of C1 and C2 that it answers,
     the ramping capacitor over the held one as DIR sets them, and at most
@@ -317,7 +318,10 @@ def check(time, supply, clear, decision, event, enable, clock, valid, steering, 
                 reference, name = max(references(one))
                 against = f"against {name} {reference * 1e9:.2f} ns less {EARLY_DECISION * 1e9:g} ns"
             misses.append((one.decision, "early decision", f"COMPOUT rose {seen}, {against}"))
-        if not one.rise_answer <= RISE_ANSWER and not (partial and one.rise + RISE_ANSWER > end):
+        if not one.enabled:
+            if not (frame.overflow and one.rise >= stop):
+                misses.append((one.rise, "rise with EN low", "EN was already low when EVENT rose"))
+        elif not one.rise_answer <= RISE_ANSWER and not (partial and one.rise + RISE_ANSWER > end):
             misses.append((one.rise, "unanswered rise", f"EN was still high {RISE_ANSWER * 1e9:g} ns after EVENT rose"))
         if not math.isfinite(one.fall):
             if not partial:

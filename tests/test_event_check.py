@@ -150,6 +150,20 @@ class Answered(unittest.TestCase):
         self.assertTrue(frame.overflow)
         self.assertEqual(len(frame.events), 1)
 
+    def test_overflow_frame_with_its_event_after_the_stop_passes(self):
+        # the stop takes EN low and holds the resets, and a decision that was
+        # under way still gives its pulse
+        stop = CLEAR + (event_check.OVERFLOW_EDGE + 0.5) * PERIOD + 0.5e-9
+        exit_fall = CLEAR + (event_check.EXIT_AFTER + 0.5) * PERIOD + 0.5e-9
+        late = stop + 3e-9
+        case = Frame([late], valid_at=exit_fall + ANSWER)
+        case.drop("rst1", late + ONE_SHOT + WIDTH + ANSWER)
+        case.nets["en"] = [(0.0, SUPPLY), (stop + ANSWER, 0.0)]
+        frame = case.check()
+        self.assertTrue(frame.overflow)
+        self.assertFalse(frame.events[0].enabled)
+        self.assertTrue(math.isnan(frame.events[0].rise_answer))
+
 
 class Missed(unittest.TestCase):
     def assertMiss(self, case, kind, moment):
@@ -220,6 +234,51 @@ class Missed(unittest.TestCase):
         fall = in_range()[0] + ONE_SHOT + WIDTH
         case.drop("rst1", fall + ANSWER)
         self.assertMiss(case, "unanswered fall", fall)
+
+    def test_enable_stuck_low(self):
+        case = Frame(in_range())
+        case.nets["en"] = [(0.0, 0.0)]
+        self.assertMiss(case, "rise with EN low", in_range()[0] + ONE_SHOT)
+        with self.assertRaisesRegex(event_check.EventMissed, r"\(16 more\)") as caught:
+            case.check()
+        self.assertEqual([one.enabled for one in caught.exception.frame.events], [False] * event_check.FRAME_EVENTS)
+
+    def test_enable_dropped_before_the_event(self):
+        case = Frame(in_range())
+        rise = in_range()[5] + ONE_SHOT
+        case.drop("en", rise + ANSWER)
+        case.nets["en"].append((rise - 20e-9, 0.0))
+        self.assertMiss(case, "rise with EN low", rise)
+
+    def test_enable_never_woken_after_the_third_event(self):
+        case = Frame(in_range())
+        woken = in_range()[2] + ONE_SHOT + WIDTH + 300e-9
+        case.nets["en"] = [step for step in case.nets["en"] if step[0] < woken - 1e-9]
+        self.assertMiss(case, "rise with EN low", in_range()[3] + ONE_SHOT)
+        with self.assertRaisesRegex(event_check.EventMissed, r"\(13 more\)") as caught:
+            case.check()
+        self.assertEqual([one.enabled for one in caught.exception.frame.events], [True] * 3 + [False] * 14)
+
+    def test_enable_falling_around_the_rise(self):
+        # EN crossing just before the EVENT rise is a miss, just after it an answer
+        for lead, kind in ((0.3e-9, "rise with EN low"), (-0.3e-9, None)):
+            case = Frame(in_range())
+            rise = in_range()[7] + ONE_SHOT
+            case.drop("en", rise + ANSWER)
+            case.nets["en"].append((rise - lead, 0.0))
+            if kind:
+                self.assertMiss(case, kind, rise)
+            else:
+                answer = next(one for one in case.check().events if abs(one.rise - rise) < 1e-9).rise_answer
+                self.assertAlmostEqual(answer, 0.3e-9, delta=0.01e-9)
+
+    def test_enable_low_before_the_overflow_stop(self):
+        exit_fall = CLEAR + (event_check.EXIT_AFTER + 0.5) * PERIOD + 0.5e-9
+        late = CLEAR + (event_check.OVERFLOW_EDGE + 0.45) * PERIOD
+        case = Frame([late], valid_at=exit_fall + ANSWER)
+        case.drop("rst1", late + ONE_SHOT + WIDTH + ANSWER)
+        case.nets["en"] = [(0.0, 0.0)]
+        self.assertMiss(case, "rise with EN low", late + ONE_SHOT)
 
     def test_extra_decision_in_an_overflow_frame(self):
         exit_fall = CLEAR + (event_check.EXIT_AFTER + 0.5) * PERIOD + 0.5e-9
