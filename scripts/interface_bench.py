@@ -307,9 +307,13 @@ def read_raw(path):
         names = [lines[start + index].split()[1].lower() for index in range(count)]
     except (StopIteration, ValueError, IndexError):
         raise BenchError(f"{path} is no rawfile that this bench can read") from None
-    if len(body) < 8 * points * count:
-        raise BenchError(f"{path} holds fewer points than its header says")
+    if "Flags: real" not in lines or points < 2 or count < 2 or names[0] != "time":
+        raise BenchError(f"{path} is no real transient of two or more points and vectors")
+    if len(body) != 8 * points * count:
+        raise BenchError(f"{path} holds {len(body)} bytes of values where its header says {8 * points * count}")
     table = numpy.frombuffer(body, dtype="<f8", count=points * count).reshape(points, count)
+    if not numpy.all(numpy.isfinite(table)) or numpy.any(numpy.diff(table[:, 0]) < 0):
+        raise BenchError(f"{path} holds a non-finite value or a time that runs backwards")
     return {re.sub(r"^v\((.*)\)$", r"\1", name): table[:, index] for index, name in enumerate(names)}
 
 
@@ -442,6 +446,31 @@ def simulate(folder, cases, cell, model, log, keep=False):
     return verdict
 
 
+def sweep(phases=PHASES, offsets=OFFSETS_PS):
+    """The cases of the sweep, offsets given in ps."""
+    return [Case(phase, edge, clock, offset * 1e-12) for phase in phases for edge in EDGES
+            for clock in CLOCK_EDGES for offset in offsets]
+
+
+def figures(verdicts, cases, cpu):
+    """The bench's printed figures, by name, from the verdicts of its runs."""
+    unanswered = [line for verdict in verdicts for line in verdict.unanswered]
+    found = {"unanswered_edges": len(unanswered),
+             "unanswered_fire_edges": sum(len(verdict.unanswered_fire) for verdict in verdicts),
+             "cases": len(cases), "shared_input_steps": sum(verdict.shared_steps for verdict in verdicts)}
+    for edge in EDGES:
+        for clock in CLOCK_EDGES:
+            found[f"unanswered_{edge}_{clock}"] = sum(f" {edge} at {clock} " in line for line in unanswered)
+    found.update({"spice_runs": len(verdicts), "accepted_points": sum(verdict.points for verdict in verdicts),
+                  "cpu_s": cpu})
+    return found
+
+
+def figure_lines(found):
+    return [f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
+            for name, value in found.items()]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", help="work folder (default: $SIGNOFF_DIR, else build/interface)")
@@ -457,8 +486,7 @@ def main():
 
     folder = pathlib.Path(args.build or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "interface").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    cases = [Case(phase, edge, clock, offset * 1e-12) for phase in args.phases for edge in EDGES
-             for clock in CLOCK_EDGES for offset in args.offsets]
+    cases = sweep(args.phases, args.offsets)
     shares = [share for share in (cases[index::args.runs] for index in range(args.runs)) if share]
     model = cosim_model(folder)
     try:
@@ -479,15 +507,8 @@ def main():
         raise SystemExit(f"interface bench failed: {len(unjudged)} of {len(cases)} cases could not be judged")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = {"unanswered_edges": len(unanswered), "unanswered_fire_edges": len(unanswered_fire),
-               "cases": len(cases), "shared_input_steps": sum(verdict.shared_steps for verdict in verdicts)}
-    for edge in EDGES:
-        for clock in CLOCK_EDGES:
-            figures[f"unanswered_{edge}_{clock}"] = sum(f" {edge} at {clock} " in line for line in unanswered)
-    figures.update({"spice_runs": len(verdicts), "accepted_points": sum(verdict.points for verdict in verdicts),
-                    "cpu_s": used.ru_utime + used.ru_stime})
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for line in figure_lines(figures(verdicts, cases, used.ru_utime + used.ru_stime)):
+        print(line)
 
 
 if __name__ == "__main__":
