@@ -426,13 +426,16 @@ def simulate(folder, cases, cell, model, log, keep=False):
     folder.mkdir(parents=True, exist_ok=True)
     frames = plan(cases)
     (folder / "run.sp").write_text(deck(frames, cell, model))
+    (folder / "run.raw").unlink(missing_ok=True)
     spice_run.start_up(folder)
     code, cpu = spice_run.batch(folder, "run.sp", minutes=20)
     text = (folder / "ngspice.log").read_text(errors="replace")
     errors = [line for line in text.splitlines() if spice_run.ERROR.search(line)]
     print(f"{folder.name}: {'failed' if errors or code else 'done'}, {cpu:.1f} s CPU", file=log, flush=True)
-    if errors or code or not (folder / "run.raw").is_file():
+    if errors or code:
         raise BenchError(f"ngspice in {folder}: " + (errors[0].strip()[:200] if errors else f"exit code {code}"))
+    if not (folder / "run.raw").is_file():
+        raise BenchError(f"ngspice in {folder} wrote no run.raw")
     counts = spice_run.run_counts(text)
     if counts["accepted"] == 0:
         raise BenchError(f"ngspice in {folder} printed no point count")

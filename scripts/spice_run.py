@@ -196,6 +196,9 @@ def run(folder, deck, output, names, log, minutes=30, psp=None):
     """Runs deck in folder; returns the vectors written to output and the CPU
     seconds. Any error line, a time-out or a missing output raises SimulationError."""
     folder = pathlib.Path(folder)
+    # A rerun in the same folder must not hand on the waveforms of the run before
+    # it, so the output goes before ngspice starts.
+    (folder / output).unlink(missing_ok=True)
     start_up(folder, psp)
     code, cpu = batch(folder, deck, minutes)
     text = (folder / "ngspice.log").read_text(errors="replace")
