@@ -7,14 +7,17 @@ the corner, on transistors. The trim's conversions run up to JOBS at once, and
 a line is printed as each one ends."""
 
 import argparse
+import os
 import pathlib
 import re
+import signal
 import sys
 import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import converter
+import spice_run
 import trim
 
 SCALES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
@@ -82,5 +85,28 @@ def main():
               f"{bench.runs + at_corner.runs} conversions, {args.jobs} at once")
 
 
+# ---------------------------------------------------------------- interrupt
+def interrupted(signum, frame):
+    # Every ngspice run is killed at once, and the conversions still queued
+    # fail without starting, so the thread pools drain before the exit.
+    first = not spice_run.STOPPED.is_set()
+    spice_run.stop_all()
+    if first:
+        raise KeyboardInterrupt
+
+
+def guarded(body):
+    """Runs body. Ctrl-C stops every ngspice run, prints one line and ends the
+    process by SIGINT, as make and the shell expect of an interrupted command."""
+    signal.signal(signal.SIGINT, interrupted)
+    try:
+        body()
+    except KeyboardInterrupt:
+        spice_run.stop_all()
+        print("make sim: interrupted", file=sys.stderr, flush=True)
+        signal.signal(signal.SIGINT, signal.SIG_DFL)
+        os.kill(os.getpid(), signal.SIGINT)
+
+
 if __name__ == "__main__":
-    main()
+    guarded(main)

@@ -4,10 +4,13 @@
 """Runs a deck in batch ngspice in its own folder, and reads the vectors that
 its wrdata line wrote."""
 
+import contextlib
 import os
 import pathlib
 import re
+import signal
 import subprocess
+import threading
 import time
 
 import numpy
@@ -22,6 +25,13 @@ COUNTS = {"iterations": "Transient iterations", "accepted": "Accepted timepoints
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open|Undefined parameter|"
                    r"could not find|Too (few|many) parameters|interrupted due to error", re.I)
+
+
+# Runs of this process, for an interrupt. A run leaves RUNNING as it is reaped,
+# under the lock, so that a stop never signals a process number that is free.
+RUNNING = set()
+STOPPED = threading.Event()
+REAPING = threading.RLock()
 
 
 class SimulationError(RuntimeError):
@@ -164,10 +174,22 @@ def run_counts(log_text):
     return counts
 
 
+def stop_all():
+    """Kills every ngspice run of this process, and fails every run asked for
+    after it."""
+    STOPPED.set()
+    with REAPING:
+        for process in list(RUNNING):
+            with contextlib.suppress(ProcessLookupError):
+                os.kill(process.pid, signal.SIGKILL)
+
+
 def batch(folder, deck, minutes=30):
     """Runs deck in batch ngspice in folder, its output in ngspice.log; returns the
     exit status and the CPU seconds of that ngspice alone."""
     folder = pathlib.Path(folder)
+    if STOPPED.is_set():
+        raise SimulationError(f"ngspice in {folder} not started: the runs were stopped")
     # Standard error goes to a file of its own and is appended to the log once
     # the run ends. In one file, its unbuffered notes (gmin stepping) cut the
     # block-buffered standard output mid-line, and a printed figure came out
@@ -175,16 +197,24 @@ def batch(folder, deck, minutes=30):
     with open(folder / "ngspice.log", "w") as output, open(folder / "ngspice.err", "w+") as errors:
         process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=errors,
                                    env=os.environ | {"PDK": "ihp-sg13g2"})
+        # A stop that came between the check above and the start missed this run.
+        with REAPING:
+            RUNNING.add(process)
+        if STOPPED.is_set():
+            stop_all()
         # wait4 gives this child's own CPU time, which a thread pool of runs needs
         deadline = time.monotonic() + 60 * minutes
         while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() > deadline:
-                process.kill()
-                os.wait4(process.pid, 0)
-                raise SimulationError(f"ngspice ran longer than {minutes} minutes in {folder}")
+            with REAPING:
+                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+                if pid:
+                    RUNNING.discard(process)
+                    break
+                if time.monotonic() > deadline:
+                    os.kill(process.pid, signal.SIGKILL)
+                    os.wait4(process.pid, 0)
+                    RUNNING.discard(process)
+                    raise SimulationError(f"ngspice ran longer than {minutes} minutes in {folder}")
             time.sleep(0.2)
         process.returncode = os.waitstatus_to_exitcode(status)
         errors.seek(0)
