@@ -307,9 +307,13 @@ def read_raw(path):
         names = [lines[start + index].split()[1].lower() for index in range(count)]
     except (StopIteration, ValueError, IndexError):
         raise BenchError(f"{path} is no rawfile that this bench can read") from None
-    if len(body) < 8 * points * count:
-        raise BenchError(f"{path} holds fewer points than its header says")
+    if "Flags: real" not in lines or points < 2 or count < 2 or names[0] != "time":
+        raise BenchError(f"{path} is no real transient of two or more points and vectors")
+    if len(body) != 8 * points * count:
+        raise BenchError(f"{path} holds {len(body)} bytes of values where its header says {8 * points * count}")
     table = numpy.frombuffer(body, dtype="<f8", count=points * count).reshape(points, count)
+    if not numpy.all(numpy.isfinite(table)) or numpy.any(numpy.diff(table[:, 0]) < 0):
+        raise BenchError(f"{path} holds a non-finite value or a time that runs backwards")
     return {re.sub(r"^v\((.*)\)$", r"\1", name): table[:, index] for index, name in enumerate(names)}
 
 
@@ -422,13 +426,16 @@ def simulate(folder, cases, cell, model, log, keep=False):
     folder.mkdir(parents=True, exist_ok=True)
     frames = plan(cases)
     (folder / "run.sp").write_text(deck(frames, cell, model))
+    (folder / "run.raw").unlink(missing_ok=True)
     spice_run.start_up(folder)
     code, cpu = spice_run.batch(folder, "run.sp", minutes=20)
     text = (folder / "ngspice.log").read_text(errors="replace")
     errors = [line for line in text.splitlines() if spice_run.ERROR.search(line)]
     print(f"{folder.name}: {'failed' if errors or code else 'done'}, {cpu:.1f} s CPU", file=log, flush=True)
-    if errors or code or not (folder / "run.raw").is_file():
+    if errors or code:
         raise BenchError(f"ngspice in {folder}: " + (errors[0].strip()[:200] if errors else f"exit code {code}"))
+    if not (folder / "run.raw").is_file():
+        raise BenchError(f"ngspice in {folder} wrote no run.raw")
     counts = spice_run.run_counts(text)
     if counts["accepted"] == 0:
         raise BenchError(f"ngspice in {folder} printed no point count")
@@ -440,6 +447,31 @@ def simulate(folder, cases, cell, model, log, keep=False):
     if not keep:
         (folder / "run.raw").unlink()
     return verdict
+
+
+def sweep(phases=PHASES, offsets=OFFSETS_PS):
+    """The cases of the sweep, offsets given in ps."""
+    return [Case(phase, edge, clock, offset * 1e-12) for phase in phases for edge in EDGES
+            for clock in CLOCK_EDGES for offset in offsets]
+
+
+def figures(verdicts, cases, cpu):
+    """The bench's printed figures, by name, from the verdicts of its runs."""
+    unanswered = [line for verdict in verdicts for line in verdict.unanswered]
+    found = {"unanswered_edges": len(unanswered),
+             "unanswered_fire_edges": sum(len(verdict.unanswered_fire) for verdict in verdicts),
+             "cases": len(cases), "shared_input_steps": sum(verdict.shared_steps for verdict in verdicts)}
+    for edge in EDGES:
+        for clock in CLOCK_EDGES:
+            found[f"unanswered_{edge}_{clock}"] = sum(f" {edge} at {clock} " in line for line in unanswered)
+    found.update({"spice_runs": len(verdicts), "accepted_points": sum(verdict.points for verdict in verdicts),
+                  "cpu_s": cpu})
+    return found
+
+
+def figure_lines(found):
+    return [f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
+            for name, value in found.items()]
 
 
 def main():
@@ -457,8 +489,7 @@ def main():
 
     folder = pathlib.Path(args.build or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "interface").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    cases = [Case(phase, edge, clock, offset * 1e-12) for phase in args.phases for edge in EDGES
-             for clock in CLOCK_EDGES for offset in args.offsets]
+    cases = sweep(args.phases, args.offsets)
     shares = [share for share in (cases[index::args.runs] for index in range(args.runs)) if share]
     model = cosim_model(folder)
     try:
@@ -479,15 +510,8 @@ def main():
         raise SystemExit(f"interface bench failed: {len(unjudged)} of {len(cases)} cases could not be judged")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures = {"unanswered_edges": len(unanswered), "unanswered_fire_edges": len(unanswered_fire),
-               "cases": len(cases), "shared_input_steps": sum(verdict.shared_steps for verdict in verdicts)}
-    for edge in EDGES:
-        for clock in CLOCK_EDGES:
-            figures[f"unanswered_{edge}_{clock}"] = sum(f" {edge} at {clock} " in line for line in unanswered)
-    figures.update({"spice_runs": len(verdicts), "accepted_points": sum(verdict.points for verdict in verdicts),
-                    "cpu_s": used.ru_utime + used.ru_stime})
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for line in figure_lines(figures(verdicts, cases, used.ru_utime + used.ru_stime)):
+        print(line)
 
 
 if __name__ == "__main__":
