@@ -592,6 +592,10 @@ class Bench:
                     raise FitError(f"the {name} deck has no .control line to repeat it under")
                 text = text.replace("\n.control\n", f"\n{self.STALL_REPEAT}\n.control\n", 1)
             (folder / "run.sp").write_text(text)
+            # waveforms of an earlier run must not be read as this one's
+            for line in text.splitlines():
+                if line.startswith("wrdata "):
+                    (folder / line.split()[1]).unlink(missing_ok=True)
             self.instances = max(self.instances, spice_run.psp_instances(folder / "run.sp"))
             spice_run.start_up(folder)
             code, cpu = spice_run.batch(folder, "run.sp", minutes=10)

@@ -353,5 +353,30 @@ class Assembly(unittest.TestCase):
             model_fit.check(dict(values, spare=1.0))
 
 
+class StaleWaveforms(unittest.TestCase):
+    def test_an_earlier_runs_output_is_gone_before_the_run(self):
+        from unittest import mock
+        with tempfile.TemporaryDirectory() as folder:
+            folder = pathlib.Path(folder)
+            for name in ("header.spice", "netlist.spice"):
+                (folder / name).write_text("* empty\n")
+            bench = model_fit.Bench(folder / "fit", folder / "header.spice", folder / "netlist.spice", 1.2, 27)
+            run = bench.folder / "slopes"
+            run.mkdir()
+            (run / "slopes.txt").write_text("1 2\n")
+            (run / "other.txt").write_text("3 4\n")
+
+            def batch(where, deck, minutes):
+                (pathlib.Path(where) / "ngspice.log").write_text("done\n")
+                return 0, 0.1
+
+            deck = "* deck\n.control\nwrdata slopes.txt v(a)\n.endc\n.end\n"
+            with mock.patch.object(model_fit.spice_run, "batch", batch), \
+                 mock.patch.object(model_fit.spice_run, "start_up", lambda where: None):
+                bench.simulate("slopes", deck)
+            self.assertFalse((run / "slopes.txt").exists())
+            self.assertTrue((run / "other.txt").exists())
+
+
 if __name__ == "__main__":
     unittest.main()
