@@ -1,6 +1,6 @@
-imtick one-shot width, retrigger, edge rate, time step and supply
+imtick one-shot width, retrigger, edge rate, time step, supply and shared bias
 * ------------------------------------------------------------------------------
-* oneshot.sp  one-shot width, retrigger, robustness and supply current
+* oneshot.sp  one-shot width, retrigger, robustness, supply and shared VBW
 * ------------------------------------------------------------------------------
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -15,11 +15,16 @@ imtick one-shot width, retrigger, edge rate, time step and supply
 * and then gives a 10 ns TRIG. Sequence 1 gives four pairs 300 ns apart: a
 * 10 ns TRIG, then a 30 ns TRIG that rises a gap after the first pulse ends,
 * placed with lead (TRIG to the end of its pulse) from sequence 0.
-.param route=0 edge=1n sequence=0 lead=80n
+* Sequence 2 gives a 3 ns TRIG at 100 ns when latch is set, as long as
+* COMPOUT stays high in a conversion, and raises FIRE a gap after the end of
+* that pulse, placed with lead (TRIG to the end of the latch pulse).
+.param route=0 edge=1n sequence=0 lead=80n latch=1 gap=0
 .param gap0=0 gap1=10n gap2=20n gap3=50n
 .param half_edge={edge/2}
 .param held_at={sequence<0.5 ? 100n : 100u}
-.param pairs_at={sequence>0.5 ? 100n : 100u}
+.param pairs_at={sequence>0.5 && sequence<1.5 ? 100n : 100u}
+.param latch_at={sequence>1.5 && latch>0.5 ? 100n : 100u}
+.param fire_at={sequence>1.5 ? 100n+lead+gap : 100u}
 .param second0={pairs_at+lead+gap0} second1={pairs_at+300n+lead+gap1}
 .param second2={pairs_at+600n+lead+gap2} second3={pairs_at+900n+lead+gap3}
 
@@ -34,7 +39,7 @@ xbias   pin vbp vcp vbn vcg vbw vdda 0 imtick_bias
 vheld   trig_drive held_drive pwl(0 0
 +       {held_at-half_edge} 0 {held_at+half_edge} {vdd} {held_at+1u-half_edge} {vdd} {held_at+1u+half_edge} 0
 +       {held_at+1.2u-half_edge} 0 {held_at+1.2u+half_edge} {vdd} {held_at+1.21u-half_edge} {vdd} {held_at+1.21u+half_edge} 0)
-vpairs  held_drive 0        pwl(0 0
+vpairs  held_drive latch_drive pwl(0 0
 +       {pairs_at-half_edge} 0 {pairs_at+half_edge} {vdd} {pairs_at+10n-half_edge} {vdd} {pairs_at+10n+half_edge} 0
 +       {second0-half_edge} 0 {second0+half_edge} {vdd} {second0+30n-half_edge} {vdd} {second0+30n+half_edge} 0
 +       {pairs_at+300n-half_edge} 0 {pairs_at+300n+half_edge} {vdd} {pairs_at+310n-half_edge} {vdd} {pairs_at+310n+half_edge} 0
@@ -43,6 +48,8 @@ vpairs  held_drive 0        pwl(0 0
 +       {second2-half_edge} 0 {second2+half_edge} {vdd} {second2+30n-half_edge} {vdd} {second2+30n+half_edge} 0
 +       {pairs_at+900n-half_edge} 0 {pairs_at+900n+half_edge} {vdd} {pairs_at+910n-half_edge} {vdd} {pairs_at+910n+half_edge} 0
 +       {second3-half_edge} 0 {second3+half_edge} {vdd} {second3+30n-half_edge} {vdd} {second3+30n+half_edge} 0)
+vlatch  latch_drive 0       pwl(0 0
++       {latch_at-half_edge} 0 {latch_at+half_edge} {vdd} {latch_at+3n-half_edge} {vdd} {latch_at+3n+half_edge} 0)
 
 * TRIG routes
 xbtrig  trig_buffer trig_drive vdda 0 sg13g2_buf_1
@@ -56,6 +63,24 @@ cwpulse pulse     0         3f
 * logic's input load, the A pin of sg13g2_buf_1 in the kit's typical
 * Liberty (the buffer that the flow places on each input port)
 cinput  pulse     0         2.3f
+
+* pedestal one-shot, FIRE from a kit inverter fed with its complement
+* (200 ps edges, as the top level's bridge), held for 500 ns as in a frame
+vfire   fire_drive 0        pwl(0 {vdd} {fire_at-100p} {vdd} {fire_at+100p} 0
++       {fire_at+500n-100p} 0 {fire_at+500n+100p} {vdd})
+xifire  fire fire_drive vdda 0 sg13g2_inv_1
+cwfire  fire      0         3f
+xped    fire pedestal vbw_shared vdda 0 imtick_oneshot
+cwped   pedestal  0         3f
+cinped  pedestal  0         2.3f
+
+* Sequence 2 puts both one-shots and the top level's VBW wire on one net.
+* Otherwise the pedestal one-shot and the wire hang on an ideal copy of VBW,
+* so that the figures of the other sequences are those of one cell alone.
+ecopy   vbw_copy  0         vbw 0 1
+rshare  vbw       vbw_shared {sequence>1.5 ? 1 : 1g}
+rcopy   vbw_copy  vbw_shared {sequence>1.5 ? 1g : 1}
+cwvbw   vbw_shared 0        12f
 
 * ================================================================== runs
 * Setup 0 is the reference, with a 0.2 ns largest step. Setup 1 repeats it
@@ -87,6 +112,12 @@ let lead        = 0
 let step        = 0
 let setup       = 0
 let value       = 0
+compose pedestal_gaps values 0 10n 20n 50n 100n 200n 500n 1u
+let pedestal_widths = vector(9)
+let pedestal_faults = 0
+let case        = 0
+let gap_value   = 0
+let stop        = 0
 
 repeat 4
   let const.value = const.routes[const.setup]
@@ -208,6 +239,79 @@ repeat 3
   let setup = setup + 1
 end
 
+* ------------------------------------------------ pedestal after a latch pulse
+* Route 0 with 1 ns edges at the reference step. The first run gives the
+* latch pulse alone and places FIRE after it, the second the pedestal with
+* no latch pulse before it, and each gap then its own pedestal.
+alterparam route = 0
+alterparam edge = 1n
+alterparam sequence = 2
+alterparam latch = 1
+alterparam gap = 10u
+reset
+tran 0.2n 0.3u 0 0.2n
+let const.half = v(vdda)[0] / 2
+let latch_source = -1
+let latch_fall = -1
+meas tran latch_source when v(trig_drive)=$&const.half rise=1
+meas tran latch_fall when v(pulse)=$&const.half fall=1
+let const.pedestal_faults = (latch_source lt 0) + (latch_fall lt 0)
+let const.lead = latch_fall - latch_source
+
+repeat 9
+  if const.case = 0
+    let const.gap_value = 0
+    alterparam latch = 0
+  else
+    let index = const.case - 1
+    let const.gap_value = const.pedestal_gaps[$&index]
+    alterparam latch = 1
+  end
+  alterparam gap = $&const.gap_value
+  alterparam lead = $&const.lead
+  let const.stop = 100n + const.lead + const.gap_value + 250n
+  reset
+  tran 0.2n $&const.stop 0 0.2n
+  let const.half = v(vdda)[0] / 2
+  let latch_fall = -1
+  let fire_rise = -1
+  let rise = -1
+  let fall = -1
+  if const.case > 0
+    meas tran latch_fall when v(pulse)=$&const.half fall=1
+  end
+  meas tran fire_rise when v(fire)=$&const.half rise=1
+  meas tran rise when v(pedestal)=$&const.half rise=1
+  meas tran fall when v(pedestal)=$&const.half fall=1
+
+  * exactly one pedestal, and one latch pulse except in the first case
+  let points = length(time)
+  let last = points - 1
+  let before = points - 2
+  let above = v(pedestal) gt const.half
+  let starts = above[1,$&last] gt above[0,$&before]
+  let pedestals = floor(mean(starts) * length(starts) + 0.5)
+  let above = v(pulse) gt const.half
+  let starts = above[1,$&last] gt above[0,$&before]
+  let latches = floor(mean(starts) * length(starts) + 0.5)
+  let latch_expected = const.case gt 0
+  let found = (fire_rise gt 0) + (rise gt 0) + (fall gt 0) + (latch_fall gt 0) * latch_expected
+  let wrong = 3 + latch_expected - found + abs(pedestals - 1) + abs(latches - latch_expected)
+  let const.pedestal_faults = const.pedestal_faults + wrong
+
+  let index = const.case
+  let const.pedestal_widths[$&index] = fall - rise
+  let width_print = (fall - rise) * 1e9
+  if const.case = 0
+    echo "pedestal alone: width $&width_print ns"
+  else
+    let gap_ns = (fire_rise - latch_fall) * 1e9
+    let change_ns = (fall - rise - const.pedestal_widths[0]) * 1e9
+    echo "pedestal $&gap_ns ns after a latch pulse: width $&width_print ns, change $&change_ns ns"
+  end
+  let const.case = const.case + 1
+end
+
 * ------------------------------------------------ figures
 setplot const
 let width_ns = widths[0] * 1e9
@@ -222,7 +326,14 @@ let pedestal_charge_fc = charge * 1e15
 let latch_charge_fc = latch_charge * 1e15
 let idle_na = idle * 1e9
 let supply_ua = (2 * idle + (9 * charge + 17 * latch_charge) / 37e-6) * 1e6
+let pedestal_width_ns = pedestal_widths[0] * 1e9
+let pedestal_change_ns = vecmax(abs(pedestal_widths[1,8] - pedestal_widths[0])) * 1e9
+if pedestal_faults > 0
+  echo "pedestal after a latch pulse: $&pedestal_faults missing or extra edge(s)"
+  let pedestal_change_ns = 999
+end
 print width_ns brief_width_ns latency_ns recovery_ns held_pulses count_errors missing
 print coarse_shift_ns fast_edge_shift_ns slow_edge_shift_ns pedestal_charge_fc latch_charge_fc idle_na supply_ua
+print pedestal_width_ns pedestal_change_ns
 .endc
 .end
