@@ -13,7 +13,7 @@ imtick steering network on the capacitor pair
 * ---------------------------------------------------------------------- sources
 .param iin=5e-7
 .param rdrn=10k
-.param d_gin1=0 d_gin2=1 d_ging=1 d_grf1=1 d_grf2=0 d_grfg=1 d_rst1=0 d_rst2=0
+.param d_gin1=0 d_ging=1 d_grf1=1 d_grf2=0 d_grfg=1 d_rst1=0 d_rst2=0
 
 vdda  vdda 0 {vdd}
 ipin  iref 0 {iref}
@@ -39,38 +39,52 @@ rdrn1 drn1 c1 {rdrn}
 rdrn2 drn2 c2 {rdrn}
 
 * ------------------------------------------------------------------- gate drive
-* DC values serve the sweeps and the PWL the transients
-vgin1 gin1_l 0 dc {d_gin1*vdd} pwl(0 {vdd} 1u {vdd} 1.001u 0 2.05u 0 2.051u {vdd})
-vgin2 gin2_l 0 dc {d_gin2*vdd} pwl(0 {vdd} 2.3u {vdd} 2.301u 0 2.6u 0 2.601u {vdd})
-vging ging_l 0 dc {d_ging*vdd} pwl(0 0 1u 0 1.001u {vdd} 2.05u {vdd} 2.051u 0 2.3u 0 2.301u {vdd} 2.6u {vdd} 2.601u 0)
-vgrf1 grf1_l 0 dc {d_grf1*vdd} pwl(0 {vdd} 4.2u {vdd} 4.201u 0 8.4u 0 8.401u {vdd})
-vgrf2 grf2_l 0 dc {d_grf2*vdd} pwl(0 {vdd} 8.4u {vdd} 8.401u 0 10.9u 0 10.901u {vdd})
-vgrfg grfg_l 0 dc {d_grfg*vdd} pwl(0 0 4.2u 0 4.201u {vdd} 10.9u {vdd} 10.901u 0)
-vrst1 rst1_l 0 dc {d_rst1*vdd} pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.8u 0 2.801u {vdd} 3u {vdd} 3.001u 0)
-vrst2 rst2_l 0 dc {d_rst2*vdd} pwl(0 {vdd} 0.5u {vdd} 0.501u 0 2.8u 0 2.801u {vdd} 3u {vdd} 3.001u 0)
+* Each moving gate is driven as in the top level, by a kit inverter on VDDA
+* whose input takes the gate's complement with 200 ps edges, and carries 3 fF
+* of wiring. GIN2 is tied to VDDA there, so Iin reaches C1 or VSS alone. The
+* d_ parameters are gate levels. DC values serve the sweeps and the PWL the
+* transients.
+vgin1 gin1_n 0 dc {(1-d_gin1)*vdd} pwl(0 0 1u 0 1.0002u {vdd} 2.05u {vdd} 2.0502u 0)
+vging ging_n 0 dc {(1-d_ging)*vdd} pwl(0 {vdd} 1u {vdd} 1.0002u 0 2.05u 0 2.0502u {vdd})
+vgrf1 grf1_n 0 dc {(1-d_grf1)*vdd} pwl(0 0 4.2u 0 4.2002u {vdd} 8.4u {vdd} 8.4002u 0)
+vgrf2 grf2_n 0 dc {(1-d_grf2)*vdd} pwl(0 0 8.4u 0 8.4002u {vdd} 10.9u {vdd} 10.9002u 0)
+vgrfg grfg_n 0 dc {(1-d_grfg)*vdd} pwl(0 {vdd} 4.2u {vdd} 4.2002u 0 10.9u 0 10.9002u {vdd})
+vrst1 rst1_n 0 dc {(1-d_rst1)*vdd} pwl(0 0 0.5u 0 0.5002u {vdd} 2.8u {vdd} 2.8002u 0 3u 0 3.0002u {vdd})
+vrst2 rst2_n 0 dc {(1-d_rst2)*vdd} pwl(0 0 0.5u 0 0.5002u {vdd} 2.8u {vdd} 2.8002u 0 3u 0 3.0002u {vdd})
 
-xbgin1 gin1 gin1_l vdda 0 sg13g2_buf_1
-xbgin2 gin2 gin2_l vdda 0 sg13g2_buf_1
-xbging ging ging_l vdda 0 sg13g2_buf_1
-xbgrf1 grf1 grf1_l vdda 0 sg13g2_buf_1
-xbgrf2 grf2 grf2_l vdda 0 sg13g2_buf_1
-xbgrfg grfg grfg_l vdda 0 sg13g2_buf_1
-xbrst1 rst1 rst1_l vdda 0 sg13g2_buf_1
-xbrst2 rst2 rst2_l vdda 0 sg13g2_buf_1
+xigin1 gin1 gin1_n vdda 0 sg13g2_inv_1
+xiging ging ging_n vdda 0 sg13g2_inv_1
+xigrf1 grf1 grf1_n vdda 0 sg13g2_inv_1
+xigrf2 grf2 grf2_n vdda 0 sg13g2_inv_1
+xigrfg grfg grfg_n vdda 0 sg13g2_inv_1
+xirst1 rst1 rst1_n vdda 0 sg13g2_inv_1
+xirst2 rst2 rst2_n vdda 0 sg13g2_inv_1
+
+* gate wiring
+cwgin1 gin1 0 3f
+cwging ging 0 3f
+cwgrf1 grf1 0 3f
+cwgrf2 grf2 0 3f
+cwgrfg grfg 0 3f
+cwrst1 rst1 0 3f
+cwrst2 rst2 0 3f
 
 * ---------------------------------------------------------------------- circuit
 xbias  iref vbp vcp vbn vcg vbw vdda 0 imtick_bias
 xref   vbp vcp trim4 trim3 trim2 trim1 trim0 irefo vdda 0 imtick_reference
-xcore  iin irefo c1 c2 gin1 gin2 ging grf1 grf2 grfg rst1 rst2 vcg dir en arm out vbn vdda 0 imtick_core
+xcore  iin irefo c1 c2 gin1 vdda ging grf1 grf2 grfg rst1 rst2 vcg dir en arm out vbn vdda 0 imtick_core
 
 * The comparator sleeps until 9.6 us, between the windows of q_grf2_on and
 * q_grf2_off, with C2 ramping below the held C1 as in VT. The latch is armed
 * a pedestal later, as the logic arms it at the start of a ramp.
-ven_l  en_l  0 dc 0 pwl(0 0 9.6u 0 9.601u {vdd})
-varm_l arm_l 0 dc 0 pwl(0 0 9.672u 0 9.673u {vdd})
-xbdir  dir lo    vdda 0 sg13g2_buf_1
-xben   en  en_l  vdda 0 sg13g2_buf_1
-xbarm  arm arm_l vdda 0 sg13g2_buf_1
+ven_n  en_n  0 dc {vdd} pwl(0 {vdd} 9.6u {vdd} 9.6002u 0)
+varm_n arm_n 0 dc {vdd} pwl(0 {vdd} 9.672u {vdd} 9.6722u 0)
+xidir  dir hi    vdda 0 sg13g2_inv_1
+xien   en  en_n  vdda 0 sg13g2_inv_1
+xiarm  arm arm_n vdda 0 sg13g2_inv_1
+cwdir  dir 0 3f
+cwen   en  0 3f
+cwarm  arm 0 3f
 cout   out 0 3f
 
 * unit test current into the Iin steering source, zero outside the AC run
@@ -112,39 +126,34 @@ let iref_c2_dev_pct = 100*vecmax(abs(i(vdrn2)/i(vdrn2)[10] - 1))
 let irefo_move_mv = 1e3*abs(v(irefo)[40] - v(irefo)[0])
 print iref_c2_err_pct iref_c2_dev_pct irefo_move_mv
 
-* the same with Iin into C2 and Iref into C1
+* Iref into C1, with Iin in the VSS branch because GIN2 never opens
 alterparam d_gin1=1
-alterparam d_gin2=0
+alterparam d_ging=0
 alterparam d_grf1=0
 alterparam d_grf2=1
 reset
-dc vdrn2 0 0.4 0.01
-let iin_c2_err_pct = 100*(i(vdrn2)[40]/i(vdrn2)[10] - 1)
-print iin_c2_err_pct
 dc vdrn1 0 0.4 0.01
 let iref_c1_err_pct = 100*(i(vdrn1)[40]/i(vdrn1)[10] - 1)
 let iref_c1_dev_pct = 100*vecmax(abs(i(vdrn1)/i(vdrn1)[10] - 1))
 print iref_c1_err_pct iref_c1_dev_pct
 
-
 * IIN with Iin in the VSS branch, against C1 at 0 V
-alterparam d_gin2=1
-alterparam d_ging=0
-reset
 op
 let iin_branch_uv = 1e6*abs(v(iin) - $iin_c1_zero)
 print iin_branch_uv
 
-* the same at 10 nA, and the swing
+* the same at 10 nA, and the swing on C1 with Iref into C2
 alterparam iin=1e-8
 reset
 op
 let tmp = v(iin)
 set iin_g_10n = $&tmp
-alterparam d_gin2=0
+alterparam d_gin1=0
 alterparam d_ging=1
+alterparam d_grf1=1
+alterparam d_grf2=0
 reset
-dc vdrn2 0 0.4 0.01
+dc vdrn1 0 0.4 0.01
 let iin_swing_10n_uv = 1e6*abs(v(iin)[40] - v(iin)[0])
 let iin_branch_10n_uv = 1e6*abs(v(iin)[0] - $iin_g_10n)
 print iin_swing_10n_uv iin_branch_10n_uv
@@ -158,8 +167,6 @@ let half = v(vdda)[0]/2
 meas tran t_rst_off when v(rst1)=$&half fall=1
 meas tran t_gin1_on when v(gin1)=$&half fall=1
 meas tran t_gin1_off when v(gin1)=$&half rise=1
-meas tran t_gin2_on when v(gin2)=$&half fall=1
-meas tran t_gin2_off when v(gin2)=$&half rise=1
 meas tran t_grf1_on when v(grf1)=$&half fall=1
 meas tran t_grf1_off when v(grf1)=$&half rise=1
 meas tran t_grf2_on when v(grf2)=$&half fall=1
@@ -172,9 +179,18 @@ meas tran t_c1c when v(c1)=0.2 rise=1
 meas tran t_c1d when v(c1)=0.25 rise=1
 let cap1 = 5e-7*(t_c1b - t_c1a)/0.1
 let iin_ramp_err_pct = 100*(0.05/(t_c1d - t_c1c)/(0.1/(t_c1b - t_c1a)) - 1)
-meas tran v_c2a find v(c2) at=2.4u
-meas tran v_c2b find v(c2) at=2.55u
-let cap2 = 5e-7*0.15e-6/(v_c2b - v_c2a)
+
+* Iin never reaches C2, so C2 is taken against C1 from their Iref ramps,
+* each from 0 V, 0.2 to 0.8 us after its gate edge and before the wake.
+let tq = t_grf1_on + 200n
+meas tran v_c1_ref_a find v(c1) at=$&tq
+let tq = t_grf1_on + 800n
+meas tran v_c1_ref_b find v(c1) at=$&tq
+let tq = t_grf2_on + 200n
+meas tran v_c2_ref_a find v(c2) at=$&tq
+let tq = t_grf2_on + 800n
+meas tran v_c2_ref_b find v(c2) at=$&tq
+let cap2 = cap1*(v_c1_ref_b - v_c1_ref_a)/(v_c2_ref_b - v_c2_ref_a)
 let c1_pf = 1e12*cap1
 let c2_pf = 1e12*cap2
 print c1_pf c2_pf iin_ramp_err_pct
@@ -213,20 +229,6 @@ meas tran v_q_gin1_off_b find v(c1) at=$&tq
 let tq = t_gin1_off + 100n
 meas tran v_q_gin1_off_c find v(c1) at=$&tq
 let q_gin1_off_fc = 1e15*cap1*(v_q_gin1_off_c - (v_q_gin1_off_b*300 - v_q_gin1_off_a*100)/200)
-let tq = t_gin2_on - 20n
-meas tran v_q_gin2_on_a find v(c2) at=$&tq
-let tq = t_gin2_on + 50n
-meas tran v_q_gin2_on_b find v(c2) at=$&tq
-let tq = t_gin2_on + 150n
-meas tran v_q_gin2_on_c find v(c2) at=$&tq
-let q_gin2_on_fc = 1e15*cap2*((v_q_gin2_on_b*150 - v_q_gin2_on_c*50)/100 - v_q_gin2_on_a)
-let tq = t_gin2_off - 150n
-meas tran v_q_gin2_off_a find v(c2) at=$&tq
-let tq = t_gin2_off - 50n
-meas tran v_q_gin2_off_b find v(c2) at=$&tq
-let tq = t_gin2_off + 100n
-meas tran v_q_gin2_off_c find v(c2) at=$&tq
-let q_gin2_off_fc = 1e15*cap2*(v_q_gin2_off_c - (v_q_gin2_off_b*150 - v_q_gin2_off_a*50)/100)
 let tq = t_grf1_on - 20n
 meas tran v_q_grf1_on_a find v(c1) at=$&tq
 let tq = t_grf1_on + 200n
@@ -255,7 +257,7 @@ meas tran v_q_grf2_off_b find v(c2) at=$&tq
 let tq = t_grf2_off + 100n
 meas tran v_q_grf2_off_c find v(c2) at=$&tq
 let q_grf2_off_fc = 1e15*cap2*(v_q_grf2_off_c - (v_q_grf2_off_b*600 - v_q_grf2_off_a*200)/400)
-print q_rst1_off_fc q_rst2_off_fc q_gin1_on_fc q_gin1_off_fc q_gin2_on_fc q_gin2_off_fc
+print q_rst1_off_fc q_rst2_off_fc q_gin1_on_fc q_gin1_off_fc
 print q_grf1_on_fc q_grf1_off_fc q_grf2_on_fc q_grf2_off_fc
 
 * Wake step of each capacitor, C2 ramps extrapolated over the wake as for
