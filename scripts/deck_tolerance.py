@@ -21,7 +21,8 @@ import spice_run
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 ONESHOT_FIGURES = ("width_ns", "brief_width_ns", "latency_ns", "recovery_ns", "held_pulses", "count_errors",
-                   "missing", "coarse_shift_ns", "fast_edge_shift_ns", "slow_edge_shift_ns", "supply_ua")
+                   "missing", "coarse_shift_ns", "fast_edge_shift_ns", "slow_edge_shift_ns", "supply_ua",
+                   "pedestal_width_ns", "pedestal_change_ns")
 
 
 # -------------------------------------------------------------- measurement
