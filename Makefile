@@ -84,7 +84,16 @@ psp-check: logic osdi
 	@$(NEEDS) $@ numpy
 	$(PYTHON) -m unittest tests/check_psp_build.py -v
 
+# the commit that the sign-off results belong to, for make datasheet
+define record-commit
+@mkdir -p build/signoff
+@{ echo "commit = $$(git rev-parse HEAD)"; \
+   if [ -z "$$(git status --porcelain)" ]; then echo "tree = clean"; else echo "tree = modified"; fi; \
+ } > build/signoff/run_commit.txt
+endef
+
 signoff: logic $(CORE_GDS) $(CORE_NETLIST)
+	$(record-commit)
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
@@ -97,6 +106,7 @@ signoff: logic $(CORE_GDS) $(CORE_NETLIST)
 test: unit-test rtl-test logic osdi $(CORE_GDS) $(CORE_NETLIST)
 	@$(NEEDS) $@ numpy matplotlib
 	@rm -rf build/test && mkdir -p build/test
+	$(record-commit)
 	@( $(MAKE) --no-print-directory psp-check > build/test/psp-check.log 2>&1; \
 	   echo $$? > build/test/psp-check.status ) & \
 	for config in signoff/*.toml; do \

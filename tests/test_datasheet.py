@@ -70,5 +70,30 @@ class Readers(unittest.TestCase):
             self.assertEqual(datasheet.printed_figures(path), {"trim_code": 16.0, "analog_uw": 9.05, "logic_uw": 3.0})
 
 
+class RunCommit(unittest.TestCase):
+    def test_commit_and_tree(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "run_commit.txt"
+            path.write_text("commit = 86e03eaf0aff51ead85eb798ea75f43d7621b403\ntree = clean\n")
+            self.assertEqual(datasheet.run_commit(path), ("86e03ea", "clean"))
+            self.assertEqual(datasheet.run_name(datasheet.run_commit(path)), "of 86e03ea (tree clean)")
+            path.write_text("commit = 86e03eaf0aff51ead85eb798ea75f43d7621b403\ntree = modified\n")
+            self.assertEqual(datasheet.run_name(datasheet.run_commit(path)), "of 86e03ea (tree modified)")
+
+    def test_missing_file_names_no_commit(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertIsNone(datasheet.run_commit(pathlib.Path(folder) / "run_commit.txt"))
+            self.assertEqual(datasheet.run_name(None), "of an unrecorded commit")
+
+    def test_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "run_commit.txt"
+            for text in ["", "commit = main\ntree = clean\n", "commit = 86e03ea\ntree = dirty\n",
+                         "tree = clean\n"]:
+                path.write_text(text)
+                with self.subTest(text=text), self.assertRaises(ValueError):
+                    datasheet.run_commit(path)
+
+
 if __name__ == "__main__":
     unittest.main()
