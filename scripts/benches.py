@@ -443,8 +443,19 @@ def logic_falling_edge(bench, vdd):
         raise ValueError("the CLEAR edge must follow the reset")
     vectors, attempt, _ = logic_run(bench, vdd, "logic_falling_edge", sources, f"tran 1n {stop:.6e} 0 2n",
                                     ["v(en)", "v(clk)"])
-    rises, falls = converter.edges(vectors["time"], vectors["v(en)"], vdd / 2)
-    clock_falls = converter.edges(vectors["time"], vectors["v(clk)"], vdd / 2)[1]
+    unanswered = falling_edge_unanswered(vectors["time"], vectors["v(en)"], vectors["v(clk)"], event_rises, vdd)
+    return unanswered, len(event_rises), attempt
+
+
+def falling_edge_unanswered(time, enable, clock, event_rises, vdd):
+    """The EVENT rises of the falling-edge run that EN, at its true level
+    (high while the comparator is awake), did not answer by falling within
+    FALLING_EDGE_ANSWER. Each rise must sit on a falling CLK edge and find EN
+    high, or it cannot be judged and the run fails."""
+    if not event_rises or not vdd > 0:
+        raise ValueError("EVENT rises and a positive supply are needed")
+    rises, falls = converter.edges(time, enable, vdd / 2)
+    clock_falls = converter.edges(time, clock, vdd / 2)[1]
     unanswered = 0
     for moment in event_rises:
         nearest = min(clock_falls, key=lambda edge: abs(edge - moment), default=None)
@@ -455,7 +466,7 @@ def logic_falling_edge(bench, vdd):
             raise spice_run.SimulationError(f"EN was low before the EVENT rise at {moment:.6g} s, so the logic was "
                                             "not waiting for an event and the rise cannot be judged")
         unanswered += not any(moment < edge <= moment + FALLING_EDGE_ANSWER for edge in falls)
-    return unanswered, len(event_rises), attempt
+    return unanswered
 
 
 def powerup(bench, vdd, temp):
