@@ -31,8 +31,11 @@ OVER_RANGE_CURRENT = 600e-9
 LONGEST_EDGES = (2, 3)          # the counted edge that the SREF event follows
 LATE_EVENT = 10e-9              # how far past that edge the event falls
 VT_ZERO = 1                     # the frame's events: SREF, then VT(0)
-EDGE_WINDOW = 0.5e-9            # how near its clock edge the VT(0) event must fall
+PULSE_EDGES = ("rise", "fall")  # edges of the VT(0) pulse placed on a clock edge
+CLOCK_EDGES = ("fall", "rise")
+EDGE_WINDOW = 0.5e-9            # how near its clock edge each of them must fall
 EDGE_RETRIES = 3                # conversions nearer the edge after the first
+EDGE_SPAN = 2e-9                # least input step of the line that places them
 LOGIC_WINDOW = 8e-6
 LOGIC_OPTIONS = ("reltol=1e-4", "reltol=1e-4 chgtol=1e-15")   # logic run, then its repeat
 FALLING_EDGE_PERIOD = 250e-9    # clock of the falling-edge run
@@ -127,67 +130,74 @@ def accuracy(bench, vdd, temp):
 
 def latency(bench, vdd, temp):
     """Cycles from the CLEAR edge to VALID for the inputs with the longest
-    sequences. An input whose SREF event falls just after a rising edge makes
-    TV(0) last nearly a cycle more, the longest sequence that an in-range input
-    can take; the 250 nA probe run measures where the event falls at this corner.
-    Two more inputs put the VT(0) event on a falling and on a rising clock edge,
-    where the cosimulation interface has lost events. Each in-range code must
-    also be right, since a forced exit still gives VALID in time, and 600 nA
-    must give the overflow code. The bench runs at the middle trim code, with
-    no production trim, so its codes carry the untrimmed gain error as well.
-    A conversion that fails, the event check among them, fails the bench once
-    the figures of the others are printed."""
+    sequences, and conversions with an edge of the VT(0) pulse on a clock
+    edge. An input whose SREF event falls just after a rising edge makes TV(0)
+    last nearly a cycle more, the longest sequence that an in-range input can
+    take, and the 250 nA probe conversion measures where the event falls at
+    this corner. Four more inputs place the rise of the VT(0) pulse (the EVENT
+    rise) and its fall each on a falling and on a rising clock edge. The
+    interface bench, which sweeps both edges of every event across both clock
+    edges within 40 ps, is the guard against a lost edge, and these four
+    conversions are its check on transistors. Each is placed from the probe
+    and moved nearer its edge by up to EDGE_RETRIES more conversions, and the
+    longest inputs fill the rounds that would leave a slot idle.
+
+    Each in-range code must also be right, since a forced exit still gives
+    VALID in time, and 600 nA, converted beside the probe, must give the
+    overflow code. The bench runs at the middle trim code, with no production
+    trim, so its codes carry the untrimmed gain error as well. A conversion
+    that fails, the event check among them, fails the bench once the figures
+    of the others are printed."""
     code = MIDDLE_TRIM
     report(trim_code=code)
     bench.conditions(vdd, temp)
-    probe = bench.convert(PROBE_CURRENT, code)
-    lag = sref_lag(bench, probe)
+    probe, over = bench.convert_all([(PROBE_CURRENT, code), (OVER_RANGE_CURRENT, code)], keep_failures=True)
+    if not isinstance(probe, converter.Conversion):
+        raise probe
+    lag = sref_lag(probe)
     report(sref_lag_ns=lag * 1e9)
     gain = probe.code / converter.ideal_code(PROBE_CURRENT)
 
-    # VT(0) on the clock edges, then again nearer each edge that it missed
+    # edge inputs, then again nearer each edge that they missed
     measured = [vt_zero(PROBE_CURRENT, probe)]
     if measured[0] is None:
         raise spice_run.SimulationError("the probe conversion has no VT(0) event")
     targets = edge_targets(measured[0], probe.frame_events)
     shift = gain * converter.PERIOD / converter.IREF
-    tries = {side: [] for side in targets}
-    asked = [(side, edge_current(measured, target, shift)) for side, target in targets.items()]
-    beside = [(None, current) for current in longest_currents(lag, gain)]
-    longest, over = [], None
+    tries = {target: [] for target in targets}
+    fillers, longest = longest_currents(lag, gain), []
+    asked = targets
     for attempt in range(1 + EDGE_RETRIES):
-        requests = asked + beside
-        for (side, current), outcome in zip(requests, bench.convert_all([(current, code) for _, current in requests],
-                                                                        keep_failures=True)):
-            if side in tries:
-                point = vt_zero(current, outcome)
-                tries[side].append((current, outcome, point))
-                measured.append(point)
-            elif side is None:
+        requests = [(target, edge_current(measured, target, shift)) for target in asked]
+        spare = min(len(fillers), -len(requests) % bench.jobs)
+        requests += [(None, current) for current in fillers[:spare]]
+        fillers = fillers[spare:]
+        for (target, current), outcome in zip(requests, bench.convert_all([(current, code) for _, current in requests],
+                                                                          keep_failures=True)):
+            if target is None:
                 longest.append(outcome)
             else:
-                over = outcome
-        asked = [(side, edge_current(measured, targets[side], shift)) for side in targets
-                 if not abs(nearest(tries[side], targets[side])) <= EDGE_WINDOW]
-        # 600 nA needs no probe, so it fills the round that moves an input nearer its edge
-        beside = [] if attempt else [("over", OVER_RANGE_CURRENT)]
+                point = vt_zero(current, outcome)
+                tries[target].append((current, outcome, point))
+                measured.append(point)
+        asked = [target for target in targets if not abs(nearest(tries[target], target)) <= EDGE_WINDOW]
         if not asked:
             break
-    if over is None:
-        over, = bench.convert_all([(OVER_RANGE_CURRENT, code)], keep_failures=True)
+    if fillers:
+        longest += bench.convert_all([(current, code) for current in fillers], keep_failures=True)
 
     # figures, then the first failure
-    edges = [outcome for side in targets for _, outcome, _ in tries[side]]
+    edges = [outcome for target in targets for _, outcome, _ in tries[target]]
     finished = [one for one in [*longest, *edges, over] if isinstance(one, converter.Conversion)]
     for one in finished:
         label = f"{one.current * 1e9:.5g}n".replace(".", "p")
         report(**{f"cycles_{label}": one.cycles, f"code_{label}": one.code})
-    for side, target in targets.items():
-        current, _, point = min(tries[side], key=lambda one: abs(distance(one[2], target)))
-        report(**{f"edge_{side}_current_na": current * 1e9, f"edge_{side}_conversions": len(tries[side])})
-        if point is not None:
-            report(**{f"edge_{side}_offset_ns": distance(point, target) * 1e9})
-    offsets = [abs(nearest(tries[side], target)) for side, target in targets.items()]
+    for target in targets:
+        current, _, point = min(tries[target], key=lambda one: abs(distance(one[2], target)))
+        report(**{f"edge_{target.name}_current_na": current * 1e9, f"edge_{target.name}_conversions": len(tries[target])})
+        if math.isfinite(distance(point, target)):
+            report(**{f"edge_{target.name}_offset_ns": distance(point, target) * 1e9})
+    offsets = [abs(nearest(tries[target], target)) for target in targets]
     if all(math.isfinite(one) for one in offsets):
         report(edge_offset_max_ns=max(offsets) * 1e9)
     if math.isfinite(measured_shift(measured)):
@@ -203,15 +213,16 @@ def latency(bench, vdd, temp):
            overrange_deficit=converter.FULL_CODE - over.code)
 
 
-def sref_lag(bench, probe):
-    """Time from the SREF edge to the first event, less the ramp time that the
-    code stands for: the pedestal, the comparator delay and the pulse width."""
-    time, event = bench.frame_vectors("xdut.eventpulse")
+def sref_lag(probe):
+    """Time from the SREF edge to the fall of the first event pulse after it,
+    less the ramp time that the code stands for: the pedestal, the comparator
+    delay and the pulse width."""
     start = converter.CLEAR_EDGE + 2 * converter.PERIOD
-    falling = [moment for moment in converter.edges(time, event, bench.vdd / 2)[1] if moment > start]
-    if not falling:
+    events = probe.frame_events.events if probe.frame_events is not None else ()
+    falls = [one.fall for one in events if one.fall > start]
+    if not falls:
         raise spice_run.SimulationError("no comparator event after the SREF edge")
-    return falling[0] - start - converter.PERIOD * probe.code / 256
+    return falls[0] - start - converter.PERIOD * probe.code / 256
 
 
 def longest_currents(lag, gain, after=LATE_EVENT):
@@ -224,9 +235,21 @@ def longest_currents(lag, gain, after=LATE_EVENT):
 @dataclasses.dataclass(frozen=True)
 class VtEvent:
     current: float
-    moment: float               # fall of the VT(0) pulse, the event
+    rise: float                 # rise of the VT(0) pulse, the EVENT rise
+    fall: float                 # its fall, the event that the logic acts on
     sref: float                 # fall of the SREF pulse
     edge: float                 # first rising clock edge after the SREF event, which ends TV(0)
+
+
+@dataclasses.dataclass(frozen=True)
+class EdgeTarget:
+    pulse: str                  # edge of the VT(0) pulse, rise or fall
+    clock: str                  # the clock edge that it is placed on, rise or fall
+    moment: float
+
+    @property
+    def name(self):
+        return f"{self.pulse}_on_{self.clock}"
 
 
 def vt_zero(current, outcome):
@@ -235,24 +258,31 @@ def vt_zero(current, outcome):
     frame = outcome.frame_events if isinstance(outcome, converter.Conversion) else getattr(outcome, "frame", None)
     if frame is None or len(frame.events) <= VT_ZERO:
         return None
-    sref, moment = frame.events[0].fall, frame.events[VT_ZERO].fall
+    sref, event = frame.events[0].fall, frame.events[VT_ZERO]
     edge = next((rise for rise in frame.clock_rises if rise > sref), math.nan)
-    return VtEvent(current, moment, sref, edge)
+    return VtEvent(current, event.rise, event.fall, sref, edge)
 
 
 def edge_targets(probe, frame):
-    """The falling and the rising clock edge that the VT(0) event can reach while
-    the SREF event stays between the same two rising edges. VT(0) ramps for as
-    long as TV(0) lasted, from the SREF event to the edge E after it, so the
-    event falls at 2 E - t_sref plus a constant, and spans one period."""
-    constant = probe.moment - 2 * probe.edge + probe.sref
-    low, high = probe.edge + constant, probe.edge + constant + converter.PERIOD
-    targets = {"fall": [moment for moment in frame.clock_falls if low < moment <= high],
-               "rise": [moment for moment in frame.clock_rises if low < moment <= high]}
-    if not all(len(found) == 1 for found in targets.values()):
-        raise spice_run.SimulationError(f"no single clock edge of each kind from {low * 1e6:.4f} to "
-                                        f"{high * 1e6:.4f} us, where the VT(0) event can fall")
-    return {side: found[0] for side, found in targets.items()}
+    """The falling and the rising clock edge that each edge of the VT(0) pulse
+    can reach while the SREF event stays between the same two rising edges,
+    in the order of PULSE_EDGES, then CLOCK_EDGES. VT(0) ramps for as long as
+    TV(0) lasted, from the SREF event to the edge E after it, so each edge of
+    its pulse falls at 2 E - t_sref plus a constant of its own, and spans one
+    period."""
+    clock = {"fall": frame.clock_falls, "rise": frame.clock_rises}
+    targets = []
+    for pulse in PULSE_EDGES:
+        constant = getattr(probe, pulse) - 2 * probe.edge + probe.sref
+        low, high = probe.edge + constant, probe.edge + constant + converter.PERIOD
+        for side in CLOCK_EDGES:
+            found = [moment for moment in clock[side] if low < moment <= high]
+            if len(found) != 1:
+                raise spice_run.SimulationError(f"{len(found)} {side} clock edges from {low * 1e6:.4f} to "
+                                                f"{high * 1e6:.4f} us, where the {pulse} of the VT(0) pulse can "
+                                                "fall, against one")
+            targets.append(EdgeTarget(pulse, side, found[0]))
+    return targets
 
 
 def same_bin(measured):
@@ -262,23 +292,37 @@ def same_bin(measured):
 
 
 def edge_current(measured, target, shift):
-    """The input whose VT(0) event falls on target, by the line through the two
-    events of the probe's bin nearest to it, or at shift seconds per ampere
-    from the one event measured."""
-    usable = sorted(same_bin(measured), key=lambda one: abs(one.moment - target))
-    pair = [usable[0], *[one for one in usable[1:] if abs(one.current - usable[0].current) > 1e-12][:1]]
-    if len(pair) == 2:
-        first, second = pair
-        current = first.current + (target - first.moment) * (second.current - first.current) / (second.moment - first.moment)
-    else:
-        current = pair[0].current + (pair[0].moment - target) / shift
+    """The input that puts the target's edge of the VT(0) pulse on its clock
+    edge, from the event of the probe's bin nearest to it. The slope is that
+    of the line to the nearest other event at least EDGE_SPAN away in input,
+    or shift seconds per ampere when there is none. An event's time jitters
+    by a few tenths of a nanosecond with the time points, so the line through
+    two events that lie close together could point anywhere."""
+    usable = sorted((one for one in same_bin(measured) if math.isfinite(distance(one, target))),
+                    key=lambda one: abs(distance(one, target)))
+    if not usable:
+        raise ValueError(f"no event of the probe's bin has a {target.pulse} of its VT(0) pulse")
+    first = usable[0]
+    others = [one for one in usable[1:] if abs(one.current - first.current) >= EDGE_SPAN]
+    slope = -shift
+    if others:
+        second = others[0]
+        slope = (distance(second, target) - distance(first, target)) / (second.current - first.current)
+        if not slope < 0:
+            raise ValueError(f"the VT(0) events at {first.current * 1e9:.3f} and {second.current * 1e9:.3f} nA do "
+                             "not come earlier with more input")
+    current = first.current - distance(first, target) / slope
     if not 0 < current < 4 * converter.IREF:
-        raise ValueError(f"the VT(0) event reaches {target * 1e6:.4f} us only at {current * 1e9:.1f} nA, out of range")
+        raise ValueError(f"the {target.pulse} of the VT(0) pulse reaches {target.moment * 1e6:.4f} us only at "
+                         f"{current * 1e9:.1f} nA, out of range")
     return current
 
 
 def distance(point, target):
-    return point.moment - target if point is not None else math.inf
+    """Signed time from the target's clock edge to the same edge of the VT(0)
+    pulse, inf for no event or an edge not measured."""
+    moment = getattr(point, target.pulse) if point is not None else math.nan
+    return moment - target.moment if math.isfinite(moment) else math.inf
 
 
 def nearest(tries, target):
@@ -293,7 +337,7 @@ def measured_shift(measured):
     low, high = min(usable, key=lambda one: one.current), max(usable, key=lambda one: one.current)
     if high.current - low.current < 1e-12:
         return math.nan
-    return (high.moment - low.moment) / (high.current - low.current)
+    return (high.rise - low.rise) / (high.current - low.current)
 
 
 def full_scale(bench, vdd, temp):

@@ -43,6 +43,316 @@ def point(current, rise, fall, sref=4.7030e-6, edge=5.5005e-6):
     return benches.VtEvent(current, rise, fall, sref, edge)
 
 
+# ------------------------------------------------------------------ latency
+class SrefLag(unittest.TestCase):
+    # SREF starts at 2.5 us, and code 512 stands for 2 us of ramp
+    def probe(self, *falls, code=512):
+        events = tuple(event(fall) for fall in falls)
+        frame = event_check.FrameEvents(events, RISES, FALLS, 30e-6, False)
+        return converter.Conversion(250e-9, 16, code, 25, SUPPLY, 27.0, frame_events=frame)
+
+    def test_known_answer(self):
+        self.assertAlmostEqual(benches.sref_lag(self.probe(4.7e-6, 6.0e-6)), 200e-9, delta=1e-15)
+        self.assertAlmostEqual(benches.sref_lag(self.probe(4.8e-6)), 300e-9, delta=1e-15)
+        self.assertAlmostEqual(benches.sref_lag(self.probe(4.7e-6, code=256)), 1.2e-6, delta=1e-15)
+
+    def test_event_before_the_sref_edge_is_not_counted(self):
+        self.assertAlmostEqual(benches.sref_lag(self.probe(1.6e-6, 4.7e-6)), 200e-9, delta=1e-15)
+
+    def test_no_event(self):
+        with self.assertRaises(spice_run.SimulationError):
+            benches.sref_lag(self.probe(1.0e-6))
+        with self.assertRaises(spice_run.SimulationError):
+            benches.sref_lag(converter.Conversion(250e-9, 16, 512, 25, SUPPLY, 27.0))
+
+
+class LongestCurrents(unittest.TestCase):
+    def test_known_answer(self):
+        # with a 200 ns lag the event falls 10 ns after edge k at k - 0.19 of
+        # Iref, a gain of 2 halves the current, and a longer lag lowers it
+        self.assertEqual(benches.LONGEST_EDGES, (2, 3))
+        low, high = benches.longest_currents(200e-9, 1.0)
+        self.assertAlmostEqual(low, 1.81 * 125e-9, delta=1e-15)
+        self.assertAlmostEqual(high, 2.81 * 125e-9, delta=1e-15)
+        self.assertAlmostEqual(benches.longest_currents(200e-9, 2.0)[1], 2.81 * 62.5e-9, delta=1e-15)
+        self.assertAlmostEqual(benches.longest_currents(300e-9, 1.0)[1], 2.71 * 125e-9, delta=1e-15)
+        self.assertAlmostEqual(benches.longest_currents(200e-9, 1.0, after=20e-9)[0], 1.82 * 125e-9, delta=1e-15)
+
+
+class VtZero(unittest.TestCase):
+    def test_conversion(self):
+        frame = frame_of(4.7030e-6, 6.8300e-6, vt_rise=6.7510e-6)
+        done = converter.Conversion(250e-9, 16, 512, 25, SUPPLY, 27.0, frame_events=frame)
+        found = benches.vt_zero(250e-9, done)
+        self.assertEqual(found, benches.VtEvent(250e-9, 6.7510e-6, 6.8300e-6, 4.7030e-6, RISES[5]))
+
+    def test_edge_is_the_first_rise_after_the_sref_event(self):
+        found = benches.vt_zero(250e-9, converter.Conversion(250e-9, 16, 512, 25, SUPPLY, 27.0,
+                                                             frame_events=frame_of(5.4000e-6, 6.5e-6)))
+        self.assertEqual(found.edge, RISES[5])
+        found = benches.vt_zero(250e-9, converter.Conversion(250e-9, 16, 512, 25, SUPPLY, 27.0,
+                                                             frame_events=frame_of(5.6000e-6, 6.5e-6)))
+        self.assertEqual(found.edge, RISES[6])
+
+    def test_missed_conversion(self):
+        miss = event_check.EventMissed("unanswered rise", 6.75e-6, "", frame_of(4.7030e-6, 6.8300e-6))
+        found = benches.vt_zero(260e-9, miss)
+        self.assertEqual((found.current, found.rise, found.fall), (260e-9, 6.8300e-6 - WIDTH, 6.8300e-6))
+
+    def test_no_frame(self):
+        self.assertIsNone(benches.vt_zero(260e-9, RuntimeError("stalled")))
+        self.assertIsNone(benches.vt_zero(260e-9, spice_run.SimulationError("Timestep too small")))
+        short = event_check.FrameEvents((event(4.7e-6),), RISES, FALLS, math.nan, False)
+        self.assertIsNone(benches.vt_zero(260e-9, converter.Conversion(260e-9, 16, 0, 36, SUPPLY, 27.0,
+                                                                       frame_events=short)))
+
+
+class EdgeTargets(unittest.TestCase):
+    # SREF event at 4.7030 us and TV(0) edge at 5.5005 us, so each pulse edge
+    # spans one period from its own time less 0.7975 us: the rise from
+    # 5.9535 us, the fall from 6.0325 us, past the falling edge at 6.0005 us
+    def setUp(self):
+        self.probe = point(250e-9, 6.7510e-6, 6.8300e-6)
+        self.frame = event_check.FrameEvents((), RISES, FALLS, 30e-6, False)
+
+    def test_known_answer(self):
+        targets = benches.edge_targets(self.probe, self.frame)
+        self.assertEqual([target.name for target in targets], ["rise_on_fall", "rise_on_rise", "fall_on_fall",
+                                                               "fall_on_rise"])
+        moments = [target.moment for target in targets]
+        numpy.testing.assert_allclose(moments, [6.0005e-6, 6.5005e-6, 7.0005e-6, 6.5005e-6], rtol=0, atol=1e-15)
+
+    def test_swapped_pulse_edges_move_the_targets(self):
+        swapped = point(250e-9, 6.8300e-6, 6.7510e-6)
+        moments = [target.moment for target in benches.edge_targets(swapped, self.frame)]
+        numpy.testing.assert_allclose(moments, [7.0005e-6, 6.5005e-6, 6.0005e-6, 6.5005e-6], rtol=0, atol=1e-15)
+
+    def test_two_edges_in_the_window(self):
+        frame = event_check.FrameEvents((), RISES, tuple(sorted(FALLS + (6.4e-6,))), 30e-6, False)
+        with self.assertRaises(spice_run.SimulationError):
+            benches.edge_targets(self.probe, frame)
+
+    def test_no_edge(self):
+        frame = event_check.FrameEvents((), RISES[:3], FALLS[:3], 30e-6, False)
+        with self.assertRaises(spice_run.SimulationError):
+            benches.edge_targets(self.probe, frame)
+
+    def test_unmeasured_probe(self):
+        with self.assertRaises(spice_run.SimulationError):
+            benches.edge_targets(point(250e-9, 6.7510e-6, 6.8300e-6, edge=math.nan), self.frame)
+        with self.assertRaises(spice_run.SimulationError):
+            benches.edge_targets(point(250e-9, math.nan, 6.8300e-6), self.frame)
+
+
+class Distances(unittest.TestCase):
+    def setUp(self):
+        self.rise = benches.EdgeTarget("rise", "fall", 6.0005e-6)
+        self.fall = benches.EdgeTarget("fall", "fall", 7.0005e-6)
+
+    def test_distance_takes_the_target_edge(self):
+        one = point(250e-9, 6.7510e-6, 6.8300e-6)
+        self.assertAlmostEqual(benches.distance(one, self.rise), 0.7505e-6, delta=1e-15)
+        self.assertAlmostEqual(benches.distance(one, self.fall), -0.1705e-6, delta=1e-15)
+
+    def test_distance_unmeasured(self):
+        self.assertEqual(benches.distance(None, self.rise), math.inf)
+        self.assertEqual(benches.distance(point(250e-9, 6.7e-6, math.nan), self.fall), math.inf)
+
+    def test_nearest_in_both_orders(self):
+        early, late = point(1e-9, 5.7005e-6, 0.0), point(2e-9, 6.2005e-6, 0.0)
+        tries = [(1e-9, None, early), (2e-9, None, late)]
+        self.assertAlmostEqual(benches.nearest(tries, self.rise), 0.2e-6, delta=1e-15)
+        self.assertAlmostEqual(benches.nearest(tries[::-1], self.rise), 0.2e-6, delta=1e-15)
+        early, late = point(1e-9, 5.8005e-6, 0.0), point(2e-9, 6.3005e-6, 0.0)
+        tries = [(1e-9, None, early), (2e-9, None, late)]
+        self.assertAlmostEqual(benches.nearest(tries, self.rise), -0.2e-6, delta=1e-15)
+        self.assertAlmostEqual(benches.nearest(tries[::-1], self.rise), -0.2e-6, delta=1e-15)
+
+    def test_nearest_unmeasured(self):
+        self.assertEqual(benches.nearest([], self.rise), math.inf)
+        self.assertEqual(benches.nearest([(1e-9, None, None)], self.rise), math.inf)
+        self.assertAlmostEqual(benches.nearest([(1e-9, None, None), (2e-9, None, point(2e-9, 6.0e-6, 0.0))],
+                                               self.rise), -0.5e-9, delta=1e-15)
+
+
+class SameBin(unittest.TestCase):
+    def test_bins(self):
+        probe = point(250e-9, 6.7510e-6, 6.8300e-6)
+        inside = point(300e-9, 6.3510e-6, 6.4300e-6, sref=5.1e-6)
+        beyond = point(200e-9, 6.9e-6, 6.98e-6, sref=4.4e-6, edge=4.5005e-6)
+        self.assertEqual(benches.same_bin([probe, None, beyond, inside]), [probe, inside])
+        self.assertEqual(benches.same_bin([beyond, probe, None]), [beyond])
+
+
+class EdgeCurrent(unittest.TestCase):
+    # at unit gain the event moves 8 ns earlier for each nA more
+    SHIFT = PERIOD / 125e-9
+
+    def setUp(self):
+        self.probe = point(250e-9, 6.7510e-6, 6.8300e-6)
+        self.rise = benches.EdgeTarget("rise", "fall", 6.0005e-6)
+        self.fall = benches.EdgeTarget("fall", "fall", 7.0005e-6)
+
+    def test_from_the_probe(self):
+        self.assertAlmostEqual(benches.edge_current([self.probe], self.rise, self.SHIFT), 343.8125e-9, delta=1e-15)
+        self.assertAlmostEqual(benches.edge_current([self.probe], self.fall, self.SHIFT), 228.6875e-9, delta=1e-15)
+        self.assertAlmostEqual(benches.edge_current([self.probe], self.rise, 2 * self.SHIFT), 296.90625e-9,
+                               delta=1e-15)
+
+    def test_line_through_two_events(self):
+        tried = point(320e-9, 6.0200e-6, 6.0990e-6)
+        self.assertAlmostEqual(benches.edge_current([self.probe, tried], self.rise, self.SHIFT),
+                               320e-9 + 0.0195e-6 * 70e-9 / 0.731e-6, delta=1e-15)
+
+    def test_nearest_two_in_any_order(self):
+        # the event curve bends, so the line through the wrong pair misses
+        near = point(340e-9, 6.0300e-6, 0.0)
+        nearer = point(345e-9, 5.9900e-6, 0.0)
+        answer = 340e-9 + 5e-9 * 0.0295 / 0.04
+        for measured in ([self.probe, near, nearer], [self.probe, nearer, near]):
+            self.assertAlmostEqual(benches.edge_current(measured, self.rise, self.SHIFT), answer, delta=1e-15)
+
+    def test_slope_from_an_event_far_enough(self):
+        # two tries 0.2 nA apart, whose own line would give 5 ns/nA, and the
+        # probe 93 nA away
+        close, closer = point(343.0e-9, 6.0070e-6, 0.0), point(343.2e-9, 6.0060e-6, 0.0)
+        slope = (0.7505e-6 - 5.5e-9) / (250e-9 - 343.2e-9)
+        for measured in ([self.probe, close, closer], [self.probe, closer, close]):
+            self.assertAlmostEqual(benches.edge_current(measured, self.rise, self.SHIFT), 343.2e-9 - 5.5e-9 / slope,
+                                   delta=1e-15)
+        self.assertAlmostEqual(benches.edge_current([close, closer], self.rise, self.SHIFT),
+                               343.2e-9 + 5.5e-9 / self.SHIFT, delta=1e-15)
+
+    def test_events_that_do_not_move_earlier(self):
+        later = point(300e-9, 6.9e-6, 0.0)
+        with self.assertRaises(ValueError):
+            benches.edge_current([self.probe, later], self.rise, self.SHIFT)
+
+    def test_equal_currents_are_one_event(self):
+        again = point(250e-9, 6.7520e-6, 6.8310e-6)
+        self.assertAlmostEqual(benches.edge_current([self.probe, again], self.rise, self.SHIFT),
+                               250e-9 + 0.7505e-6 / self.SHIFT, delta=1e-15)
+
+    def test_other_bin_not_used(self):
+        beyond = point(200e-9, 5.9e-6, 5.98e-6, sref=4.3e-6, edge=4.5005e-6)
+        self.assertAlmostEqual(benches.edge_current([self.probe, beyond], self.rise, self.SHIFT),
+                               benches.edge_current([self.probe], self.rise, self.SHIFT), delta=1e-21)
+
+    def test_unmeasured_fall_not_used(self):
+        tried = point(320e-9, 6.0200e-6, math.nan)
+        self.assertAlmostEqual(benches.edge_current([self.probe, tried], self.fall, self.SHIFT), 228.6875e-9,
+                               delta=1e-15)
+        with self.assertRaises(ValueError):
+            benches.edge_current([point(250e-9, 6.7510e-6, math.nan)], self.fall, self.SHIFT)
+
+    def test_out_of_range(self):
+        with self.assertRaises(ValueError):
+            benches.edge_current([self.probe], benches.EdgeTarget("rise", "fall", 0.5e-6), self.SHIFT)
+        with self.assertRaises(ValueError):
+            benches.edge_current([self.probe], benches.EdgeTarget("fall", "rise", 9.5e-6), self.SHIFT)
+
+
+class MeasuredShift(unittest.TestCase):
+    def test_known_answer_in_any_order(self):
+        low, middle, high = (point(240e-9, 6.8310e-6, 0.0), point(250e-9, 6.7510e-6, 0.0),
+                             point(270e-9, 6.5510e-6, 0.0))
+        for measured in ([middle, low, high], [middle, high, low]):
+            self.assertAlmostEqual(benches.measured_shift(measured), -9.333333e-9 / 1e-9, delta=1e-6)
+
+    def test_other_bin_and_single_event(self):
+        middle = point(250e-9, 6.7510e-6, 0.0)
+        beyond = point(200e-9, 5.0e-6, 0.0, sref=4.3e-6, edge=4.5005e-6)
+        self.assertTrue(math.isnan(benches.measured_shift([middle, beyond, None])))
+
+
+class FakeLatencyBench:
+    """Conversions of a perfect converter at unit gain whose SREF event falls
+    LAG after the ramp time of its input, and whose VT(0) pulse falls VT_LAG
+    after 2 E - t_sref, with an error added to the given conversions."""
+
+    def __init__(self, errors=None, failing=()):
+        self.jobs = 2
+        self.batches = []
+        self.errors = errors or {}
+        self.failing = failing
+        self.count = 0
+
+    def conditions(self, vdd, temp):
+        self.vdd, self.temp = vdd, temp
+
+    def conversion(self, current, trim):
+        self.count += 1
+        if self.count in self.failing:
+            return spice_run.SimulationError("Timestep too small")
+        code = min(converter.FULL_CODE, round(converter.ideal_code(current)))
+        sref = CLEAR + 2 * PERIOD + LAG + PERIOD * current / converter.IREF
+        edge = next(rise for rise in RISES if rise > sref)
+        fall = 2 * edge - sref + VT_LAG + self.errors.get(self.count, 0.0)
+        frame = frame_of(sref, fall)
+        return converter.Conversion(current, trim, code, 30, self.vdd, self.temp, frame_events=frame)
+
+    def convert_all(self, requests, keep_failures=False):
+        self.batches.append(len(requests))
+        return [self.conversion(current, trim) for current, trim in requests]
+
+
+def latency_figures(bench):
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
+        benches.latency(bench, SUPPLY, 27.0)
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output.getvalue(), re.M)}
+
+
+class Latency(unittest.TestCase):
+    def test_four_edges_in_rounds_of_two(self):
+        bench = FakeLatencyBench()
+        figures = latency_figures(bench)
+        # probe and 600 nA, the four edge inputs, the two longest inputs
+        self.assertEqual(bench.batches, [2, 4, 2])
+        for name in ("rise_on_fall", "rise_on_rise", "fall_on_fall", "fall_on_rise"):
+            self.assertEqual(figures[f"edge_{name}_conversions"], 1)
+            self.assertLess(abs(figures[f"edge_{name}_offset_ns"]), 0.01)
+        # the rise comes one width before the fall, so it needs that much less input
+        self.assertAlmostEqual(figures["edge_rise_on_fall_current_na"] - figures["edge_fall_on_fall_current_na"],
+                               -WIDTH / 8e-9, delta=0.01)
+        self.assertAlmostEqual(figures["sref_lag_ns"], 200, delta=0.1)
+        self.assertEqual(figures["overrange_deficit"], 0)
+        self.assertEqual(figures["failed_conversions"], 0)
+
+    def test_retry_is_paired_with_a_longest_input(self):
+        # the second edge input (the rise on a rising edge) lands 0.8 ns late,
+        # the line through it lands the next try 0.8 ns early, and the third
+        # try lands between
+        bench = FakeLatencyBench(errors={4: 0.8e-9})
+        figures = latency_figures(bench)
+        self.assertEqual(bench.batches, [2, 4, 2, 2])
+        self.assertEqual(figures["edge_rise_on_rise_conversions"], 3)
+        self.assertEqual(figures["edge_fall_on_rise_conversions"], 1)
+        offsets = [abs(value) for name, value in figures.items() if re.fullmatch(r"edge_\w+_on_\w+_offset_ns", name)]
+        self.assertEqual(len(offsets), 4)
+        self.assertEqual(figures["edge_offset_max_ns"], max(offsets))
+        self.assertLess(abs(figures["edge_rise_on_rise_offset_ns"]), 0.01)
+
+    def test_largest_of_the_four_in_either_place(self):
+        for conversion in (3, 6):
+            bench = FakeLatencyBench(errors={conversion: 0.45e-9})
+            figures = latency_figures(bench)
+            self.assertAlmostEqual(figures["edge_offset_max_ns"], 0.45, delta=0.01)
+
+    def test_failed_conversion_fails_after_the_figures(self):
+        bench = FakeLatencyBench(failing=(5,))
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(io.StringIO()):
+            with self.assertRaises(spice_run.SimulationError):
+                benches.latency(bench, SUPPLY, 27.0)
+        self.assertIn("failed_conversions = 1", output.getvalue())
+        self.assertNotIn("code_error_lsb", output.getvalue())
+
+    def test_failed_probe(self):
+        with self.assertRaises(spice_run.SimulationError):
+            latency_figures(FakeLatencyBench(failing=(1,)))
+
+
 # ------------------------------------------------------------------ falling edge
 class FallingEdge(unittest.TestCase):
     # the falling-edge run's clock, EVENT rises on the falling edges that end

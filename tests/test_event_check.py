@@ -502,51 +502,6 @@ class ConverterHook(unittest.TestCase):
             self.converter.Converter.checked(self.stub, self.vectors(Frame(in_range())), "run07", SUPPLY)
 
 
-class LatencyEdges(unittest.TestCase):
-    # SREF event at 4.7030 us, TV(0) edge at 5.5005 us, VT(0) event at 6.5810 us
-    def setUp(self):
-        import benches
-        self.benches = benches
-        self.probe = benches.VtEvent(250e-9, 6.5810e-6, 4.7030e-6, 5.5005e-6)
-        rises = tuple(CLEAR + 0.5e-9 + edge * PERIOD for edge in range(30))
-        self.frame = event_check.FrameEvents((), rises, tuple(rise + PERIOD / 2 for rise in rises), 29e-6, False)
-
-    def test_targets(self):
-        targets = self.benches.edge_targets(self.probe, self.frame)
-        self.assertAlmostEqual(targets["fall"], 6.0005e-6, delta=1e-12)
-        self.assertAlmostEqual(targets["rise"], 6.5005e-6, delta=1e-12)
-
-    def test_current_from_the_probe(self):
-        # the event moves 8 ns earlier for each nA more at unit gain
-        shift = PERIOD / 125e-9
-        current = self.benches.edge_current([self.probe], 6.0005e-6, shift)
-        self.assertAlmostEqual(current, 250e-9 + 580.5e-9 / shift, delta=1e-15)
-
-    def test_current_between_two_events(self):
-        tried = self.benches.VtEvent(320e-9, 6.0200e-6, 5.2600e-6, 5.5005e-6)
-        current = self.benches.edge_current([self.probe, tried], 6.0005e-6, PERIOD / 125e-9)
-        self.assertAlmostEqual(current, 320e-9 + (6.0200e-6 - 6.0005e-6) * 70e-9 / 0.561e-6, delta=1e-15)
-
-    def test_other_bin_not_used(self):
-        beyond = self.benches.VtEvent(200e-9, 5.9e-6, 4.3e-6, 4.5005e-6)
-        shift = PERIOD / 125e-9
-        self.assertAlmostEqual(self.benches.edge_current([self.probe, beyond], 6.0005e-6, shift),
-                               self.benches.edge_current([self.probe], 6.0005e-6, shift), delta=1e-18)
-
-    def test_out_of_range(self):
-        with self.assertRaises(ValueError):
-            self.benches.edge_current([self.probe], 0.5e-6, PERIOD / 125e-9)
-
-    def test_vt_zero_of_a_missed_conversion(self):
-        frame = Frame(in_range()).check()
-        miss = event_check.EventMissed("unanswered fall", 6e-6, "", frame)
-        point = self.benches.vt_zero(260e-9, miss)
-        self.assertEqual(point.current, 260e-9)
-        self.assertAlmostEqual(point.moment, in_range()[1] + ONE_SHOT + WIDTH, delta=0.2e-9)
-        self.assertAlmostEqual(point.edge, CLEAR + 0.5e-9 + 5 * PERIOD, delta=0.2e-9)
-        self.assertIsNone(self.benches.vt_zero(260e-9, RuntimeError("stalled")))
-
-
 class Edges(unittest.TestCase):
     def test_crossings(self):
         time = numpy.linspace(0.0, 4.0, 401)

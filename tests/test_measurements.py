@@ -292,52 +292,6 @@ class CurrentArgument(unittest.TestCase):
                 sim.parse_current(text)
 
 
-class FakeFrame:
-    """Event pulses of a frame: 20 ns wide, falling at the given times."""
-
-    def __init__(self, falls, vdd=1.2):
-        self.vdd = vdd
-        time = numpy.arange(0.0, 40e-6, 0.5e-9)
-        event = numpy.zeros_like(time)
-        for fall in falls:
-            event[(time > fall - 20e-9) & (time <= fall)] = vdd
-        self.vectors = {"time": time, "xdut.eventpulse": event}
-
-    def frame_vectors(self, *names):
-        return [self.vectors[name] for name in ("time", *names)]
-
-
-class LatencyInputs(unittest.TestCase):
-    def setUp(self):
-        import benches
-        self.benches = benches
-
-    def test_lag_known_answer(self):
-        # SREF starts at 2.5 us; code 512 stands for 2 us of ramp, so an event
-        # 2.2 us after the edge leaves a lag of 200 ns. An event before the SREF
-        # edge is not counted.
-        probe = converter.Conversion(250e-9, 16, 512, 25, 1.2, 27.0)
-        lag = self.benches.sref_lag(FakeFrame([1.6e-6, 4.7e-6, 6.0e-6]), probe)
-        self.assertAlmostEqual(lag, 200e-9, delta=1e-9)
-        lag = self.benches.sref_lag(FakeFrame([4.8e-6]), probe)
-        self.assertAlmostEqual(lag, 300e-9, delta=1e-9)
-
-    def test_no_event(self):
-        probe = converter.Conversion(250e-9, 16, 512, 25, 1.2, 27.0)
-        with self.assertRaises(Exception):
-            self.benches.sref_lag(FakeFrame([1.0e-6]), probe)
-
-    def test_currents_known_answer(self):
-        # with a 200 ns lag the event falls 10 ns after edge k at k - 0.19 of
-        # Iref; a gain of 2 halves the current, a longer lag lowers it
-        self.assertEqual(self.benches.LONGEST_EDGES, (2, 3))
-        low, high = self.benches.longest_currents(200e-9, 1.0)
-        self.assertAlmostEqual(low, 1.81 * 125e-9, delta=1e-12)
-        self.assertAlmostEqual(high, 2.81 * 125e-9, delta=1e-12)
-        self.assertAlmostEqual(self.benches.longest_currents(200e-9, 2.0)[1], 2.81 * 62.5e-9, delta=1e-12)
-        self.assertLess(self.benches.longest_currents(300e-9, 1.0)[1], high)
-
-
 if __name__ == "__main__":
     unittest.main()
 
