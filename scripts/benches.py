@@ -15,6 +15,8 @@ import pathlib
 import resource
 import sys
 
+import numpy
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import converter
@@ -49,6 +51,13 @@ POWERUP_RESET_TIME = 100e-6
 POWERUP_RAMP = 1e-6
 POWERUP_CLEAR_EDGE = POWERUP_RAMP + POWERUP_RESET_TIME + 0.5e-6
 POWERUP_CODE_ERROR = 6
+POWERUP_RUN = 300e-6            # block run after the ramp
+POWERUP_BLOCK_STEP = 0.5e-6     # its largest time step
+POWERUP_QUIET = 50e-6           # its end, which must hold within a quarter of each band
+BIAS_NODES = ("vbp", "vcp", "vbn", "vcg", "vbw")
+HALF_LSB = 0.5 / 1024           # of full scale
+IIN_MOVE = 60e-6                # IIN's bound, 0.5 LSB on the 4 pF photodiode
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
 
 def environment():
@@ -515,27 +524,176 @@ def falling_edge_unanswered(time, enable, clock, event_rises, vdd):
 
 def powerup(bench, vdd, temp):
     """The first frame after a supply ramp, against a conversion from the bias
-    point. VDDA, VDDD and the bench reference rise from zero in 1 us, RST_N is
-    held low for the stated reset time after that, and the first code must be
-    within POWERUP_CODE_ERROR of the settled code by the stated time."""
+    point, and the settling of the reference and the bias after the ramp.
+    VDDA, VDDD and the bench reference rise from zero in 1 us, RST_N is held
+    low for the stated reset time after that, and the first code must be
+    within POWERUP_CODE_ERROR of the settled code.
+
+    IREFO is inside the top level, so its current is taken from a block run
+    (powerup_bias.spice) of imtick_bias, imtick_reference and the two idle
+    one-shots on the same ramp, with IREFO held by a source at its mean level
+    over the settled frame. The bench prints the time from the end of the
+    ramp after which IREFO and each bias node stay within 0.5 LSB of their
+    final values (settling_bands). The ramped conversion saves the bias nodes
+    too, and their largest difference from the block run over the reset's
+    last 10 us shows how well the block stands for the converter, whose core
+    adds its gates to VBN and VCG."""
     bench.conditions(vdd, temp)
+    bench.SAVED = [*bench.SAVED, "xdut.irefo"]
     ramped = bench.twin("powerup")
     ramped.frame, ramped.clear_edge = "powerup.spice", POWERUP_CLEAR_EDGE
     ramped.frame_parameters = {"ramp": POWERUP_RAMP, "reset_time": POWERUP_RESET_TIME}
+    ramped.SAVED = [*ramped.SAVED, *(f"xdut.{node}" for node in BIAS_NODES if f"xdut.{node}" not in ramped.SAVED)]
     # Its bias point at time zero is that of unpowered supplies.
     ramped.bias_points = {}
     ramped.conditions(vdd, temp)
-    first, settled = converter.convert_together([(ramped, FULL_SCALE_CHECK, MIDDLE_TRIM),
-                                                 (bench, FULL_SCALE_CHECK, MIDDLE_TRIM)], bench.jobs)
-    time, valid = ramped.last_vectors["time"], ramped.last_vectors["valid"]
-    moment = converter.crossing(time, valid, vdd / 2)
-    difference = first.code - settled.code
-    report(powerup_code=first.code, settled_code=settled.code, powerup_code_change_lsb=difference,
+
+    # the ramped frame, and beside it the settled frame, then the block run
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        ramp_run = pool.submit(ramped.convert, FULL_SCALE_CHECK, MIDDLE_TRIM)
+        settled = bench.convert(FULL_SCALE_CHECK, MIDDLE_TRIM)
+        time, irefo = bench.frame_vectors("xdut.irefo")
+        hold = converter.average(time, irefo, converter.CLEAR_EDGE, settled.frame_events.valid)
+        block, instances, iterations = powerup_block(bench, vdd, temp, hold)
+        first = ramp_run.result()
+
+    # first code
+    report(powerup_code=first.code, settled_code=settled.code, powerup_code_change_lsb=first.code - settled.code,
            reset_time_us=POWERUP_RESET_TIME * 1e6)
-    if abs(difference) > POWERUP_CODE_ERROR:
-        raise spice_run.SimulationError(f"the first code after power-up, {first.code}, is {difference:+d} LSB from "
-                                        f"the settled code {settled.code}, so the reset time is too short")
+    moment = first_good_code(first.code, settled.code, ramped.last_vectors["time"], ramped.last_vectors["valid"],
+                             vdd, POWERUP_CLEAR_EDGE)
     report(first_good_code_us=moment * 1e6)
+
+    # settling after the ramp
+    settling = powerup_settling(block, temp)
+    report(irefo_hold_v=hold, irefo_settled_na=abs(block["i(vhold)"][-1]) * 1e9,
+           **{f"settle_{name}_us": value * 1e6 for name, value in settling.items()},
+           settle_us=max(settling.values()) * 1e6,
+           block_difference_uv=block_difference(ramped.last_vectors, block, POWERUP_RAMP + POWERUP_RESET_TIME) * 1e6,
+           block_psp_instances=instances, block_newton_iterations=iterations)
+
+
+def powerup_block(bench, vdd, temp, hold):
+    """The block run of powerup_bias.spice: IREFO's current as i(vhold) and the
+    bias nodes, POWERUP_RUN past the ramp. Returns the vectors, the PSP
+    instances and the Newton iterations."""
+    folder = bench.folder / "powerup_block"
+    folder.mkdir(exist_ok=True)
+    saved = ["i(vhold)", *BIAS_NODES]
+    (folder / "run.sp").write_text("\n".join([
+        "* imtick bias and reference from the supply ramp",
+        f".include {bench.header}",
+        f".include {bench.netlist}",
+        f".include {bench.root}/benches/powerup_bias.spice",
+        f".param vdd={vdd} iref={converter.IREF * bench.reference} trim={MIDDLE_TRIM} ramp={POWERUP_RAMP} "
+        f"hold={hold:.6g}",
+        ".control",
+        f"option temp={temp}",
+        f"tran 0.1u {POWERUP_RAMP + POWERUP_RUN:.6g} 0 {POWERUP_BLOCK_STEP:.6g}",
+        "rusage traniter",
+        "wrdata run.txt " + " ".join(saved),
+        ".endc",
+        ".end", ""]))
+    instances = spice_run.psp_instances(folder / "run.sp")
+    vectors, _ = spice_run.run(folder, "run.sp", "run.txt", ["time", *saved], bench.log)
+    return vectors, instances, converter.Converter.counted(folder)
+
+
+def first_good_code(first_code, settled_code, time, valid, vdd, clear_edge):
+    """The time of the first VALID after power-up, whose code must lie within
+    POWERUP_CODE_ERROR of the settled code. VALID must rise after the CLEAR
+    edge."""
+    difference = first_code - settled_code
+    if abs(difference) > POWERUP_CODE_ERROR:
+        raise spice_run.SimulationError(f"the first code after power-up, {first_code}, is {difference:+d} LSB from "
+                                        f"the settled code {settled_code}, so the reset time is too short")
+    moment = converter.crossing(time, valid, vdd / 2)
+    if moment is None or not moment > clear_edge:
+        raise ValueError(f"VALID rose at {moment} s, not after the CLEAR edge at {clear_edge:g} s")
+    return moment
+
+
+def settling_bands(temp):
+    """0.5 LSB of each judged bias node, in volts, at temp in C.
+
+    VBP, VBN and VBW are mirror gates (pMOS from VDDA, nMOS to VSS). A gate
+    error moves a mirror's current by at most its own fraction of kT/q, the
+    gm/I of weak inversion with a slope factor of 1, so 0.5/1024 of kT/q holds
+    every current that they set within 0.5 LSB of itself. That is tight for
+    the comparator's bias and the one-shot widths, whose codes move far less,
+    but it needs no model of each path. VCG sets IIN one for one, and IIN may
+    move 60 uV, 0.5 LSB on the 4 pF photodiode (architecture, section 4,
+    Budgets). VCP is a cascode gate, which moves its branches' currents only
+    through the drain conductance of the device below, so it is judged by
+    what it sets: IREFO, the pin diode's VBP and VBW."""
+    thermal = BOLTZMANN_OVER_CHARGE * (temp + 273.15)
+    return {"vbp": HALF_LSB * thermal, "vbn": HALF_LSB * thermal, "vbw": HALF_LSB * thermal, "vcg": IIN_MOVE}
+
+
+def powerup_settling(vectors, temp, start=POWERUP_RAMP):
+    """Seconds from start after which IREFO's current (i(vhold)) stays within
+    0.5/1024 of its final value and each judged bias node within its band,
+    by name: irefo, then the nodes of settling_bands."""
+    bands = settling_bands(temp)
+    missing = [name for name in ("time", "i(vhold)", *bands) if name not in vectors]
+    if missing:
+        raise ValueError(f"the block run saved no {', '.join(missing)}")
+    time, current = vectors["time"], numpy.asarray(vectors["i(vhold)"], float)
+    times = {"irefo": settling_time(time, current, HALF_LSB * abs(current[-1]), start)}
+    times.update({node: settling_time(time, vectors[node], band, start) for node, band in bands.items()})
+    return times
+
+
+def settling_time(time, signal, band, start, quiet=POWERUP_QUIET):
+    """Seconds from start after which signal stays within band of its last
+    value, interpolated where it enters the band for the last time. The run's
+    last quiet seconds must hold within a quarter of the band, or the run
+    ended before the signal settled, and the signal must leave the band
+    after start, as a node rising from an unpowered supply does."""
+    time, signal = numpy.asarray(time, float), numpy.asarray(signal, float)
+    if time.shape != signal.shape or time.ndim != 1 or len(time) < 2:
+        raise ValueError("time and signal must be equal one-dimensional arrays of two or more points")
+    if not numpy.all(numpy.isfinite(signal)) or not numpy.all(numpy.diff(time) > 0):
+        raise ValueError("signal has a non-finite value or time does not run forwards")
+    if not (math.isfinite(band) and band > 0):
+        raise ValueError(f"band {band!r} must be a positive number")
+    if not time[0] <= start < time[-1] - quiet:
+        raise ValueError(f"the run ends at {time[-1]:g} s, too soon after {start:g} s for its last {quiet:g} s")
+    deviation = signal - signal[-1]
+    tail = numpy.abs(deviation[time >= time[-1] - quiet])
+    if numpy.any(tail > band / 4):
+        raise ValueError(f"the signal moves by {tail.max():.3g} in the run's last {quiet:g} s, more than a quarter "
+                         f"of its band {band:.3g}, so it had not settled")
+    outside = numpy.flatnonzero(numpy.abs(deviation) > band)
+    moment = -math.inf
+    if len(outside):
+        index = outside[-1]
+        level = math.copysign(band, deviation[index])
+        t0, t1, d0, d1 = time[index], time[index + 1], deviation[index], deviation[index + 1]
+        moment = t0 + (level - d0) * (t1 - t0) / (d1 - d0)
+    if not moment > start:
+        raise ValueError(f"the signal is within its band of {band:.3g} from {start:g} s on, which a node "
+                         "rising from an unpowered supply cannot be")
+    return float(moment - start)
+
+
+def block_difference(ramped, block, stop, window=10e-6):
+    """Largest difference of any bias node between the ramped conversion
+    (xdut.NODE) and the block run (NODE) over the window before stop."""
+    largest = 0.0
+    for node in BIAS_NODES:
+        name = f"xdut.{node}"
+        if name not in ramped or node not in block:
+            raise ValueError(f"{node} is missing from the ramped conversion or the block run")
+        time = numpy.asarray(ramped["time"], float)
+        inside = (time >= stop - window) & (time <= stop)
+        if not inside.any() or not block["time"][0] <= stop - window or not stop <= block["time"][-1]:
+            raise ValueError(f"the window {stop - window:g} to {stop:g} s is not inside both runs")
+        difference = numpy.asarray(ramped[name], float)[inside] - numpy.interp(time[inside], block["time"], block[node])
+        if not numpy.all(numpy.isfinite(difference)):
+            raise ValueError(f"{node} is not finite in the window")
+        largest = max(largest, float(numpy.abs(difference).max()))
+    return largest
 
 
 def model(bench, vdd, temp):

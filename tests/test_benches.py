@@ -353,6 +353,190 @@ class Latency(unittest.TestCase):
             latency_figures(FakeLatencyBench(failing=(1,)))
 
 
+# ------------------------------------------------------------------ power-up
+def settling_signal(final, step, tau, start=1e-6, stop=301e-6, points=30001):
+    """A node that leaves the ramp step away from its final value and settles
+    with time constant tau."""
+    time = numpy.linspace(0.0, stop, points)
+    return time, final + step * numpy.exp(-numpy.clip(time - start, 0.0, None) / tau)
+
+
+class SettlingTime(unittest.TestCase):
+    def test_exponential(self):
+        time, signal = settling_signal(0.6, 1e-3, 10e-6)
+        answer = 10e-6 * math.log(1e-3 / 60e-6)
+        self.assertAlmostEqual(benches.settling_time(time, signal, 60e-6, 1e-6), answer, delta=10e-9)
+        self.assertAlmostEqual(benches.settling_time(time, signal, 120e-6, 1e-6), answer - 10e-6 * math.log(2),
+                               delta=10e-9)
+
+    def test_either_direction(self):
+        time, signal = settling_signal(0.6, -1e-3, 10e-6)
+        self.assertAlmostEqual(benches.settling_time(time, signal, 60e-6, 1e-6), 10e-6 * math.log(1e-3 / 60e-6),
+                               delta=10e-9)
+
+    def test_counted_from_start(self):
+        time, signal = settling_signal(0.6, 1e-3, 10e-6)
+        self.assertAlmostEqual(benches.settling_time(time, signal, 60e-6, 0.5e-6),
+                               10e-6 * math.log(1e-3 / 60e-6) + 0.5e-6, delta=10e-9)
+
+    def test_last_entry_into_the_band(self):
+        # enters the band at 30 us, overshoots out of it at 40 us and is back at 50 us
+        time = numpy.linspace(0.0, 200e-6, 20001)
+        signal = numpy.interp(time, [0, 1e-6, 30e-6, 40e-6, 45e-6, 50e-6, 60e-6],
+                              [0, 1e-3, 0, 0, -100e-6, -50e-6, 0])
+        self.assertAlmostEqual(benches.settling_time(time, signal, 60e-6, 1e-6), 48e-6, delta=10e-9)
+        self.assertAlmostEqual(benches.settling_time(time[::3], signal[::3], 60e-6, 1e-6), 48e-6, delta=10e-9)
+
+    def test_not_settled_by_the_end(self):
+        time, signal = settling_signal(0.6, 1e-3, 30e-6, stop=200e-6)
+        with self.assertRaisesRegex(ValueError, "not settled|had not settled"):
+            benches.settling_time(time, signal, 12e-6, 1e-6)
+
+    def test_never_left_the_band(self):
+        time = numpy.linspace(0.0, 200e-6, 2001)
+        with self.assertRaises(ValueError):
+            benches.settling_time(time, numpy.full_like(time, 0.6), 60e-6, 1e-6)
+        with self.assertRaises(ValueError):
+            benches.settling_time(time, numpy.where(time < 0.5e-6, 0.0, 0.6), 60e-6, 1e-6)
+
+    def test_garbled(self):
+        time, signal = settling_signal(0.6, 1e-3, 10e-6)
+        broken = signal.copy()
+        broken[100] = math.nan
+        for args in ((time, broken, 60e-6, 1e-6), (time[:-1], signal, 60e-6, 1e-6), (time[::-1], signal, 60e-6, 1e-6),
+                     (time, signal, 0.0, 1e-6), (time, signal, math.nan, 1e-6), (time, signal, 60e-6, 290e-6),
+                     (time[:1], signal[:1], 60e-6, 0.0)):
+            with self.assertRaises(ValueError):
+                benches.settling_time(*args)
+
+
+def block_vectors(taus, temp=27.0, irefo_step=1e-9):
+    """Block run vectors whose nodes each settle with their own time constant
+    from 1000 times their band."""
+    bands = benches.settling_bands(temp)
+    time, current = settling_signal(125e-9, irefo_step, taus.get("irefo", 5e-6))
+    vectors = {"time": time, "i(vhold)": current, "vcp": settling_signal(0.7, 1e-3, 5e-6)[1]}
+    for node, band in bands.items():
+        vectors[node] = settling_signal(0.5, 1000 * band, taus.get(node, 5e-6))[1]
+    return vectors
+
+
+class PowerupSettling(unittest.TestCase):
+    def test_bands(self):
+        bands = benches.settling_bands(27.0)
+        self.assertAlmostEqual(bands["vcg"], 60e-6, delta=1e-12)
+        for node in ("vbp", "vbn", "vbw"):
+            self.assertAlmostEqual(bands[node], 0.5 / 1024 * 0.025865, delta=2e-9)
+        self.assertAlmostEqual(benches.settling_bands(0.0)["vbp"], 0.5 / 1024 * 0.023539, delta=2e-9)
+        self.assertAlmostEqual(benches.settling_bands(70.0)["vbw"], 0.5 / 1024 * 0.029574, delta=2e-9)
+        self.assertNotIn("vcp", bands)
+
+    def test_irefo_to_half_an_lsb(self):
+        # 1 nA off at the ramp's end, 0.5 LSB of 125 nA is 61 pA
+        found = benches.powerup_settling(block_vectors({"irefo": 10e-6}), 27.0)
+        self.assertAlmostEqual(found["irefo"], 10e-6 * math.log(1e-9 / (125e-9 * 0.5 / 1024)), delta=10e-9)
+
+    def test_each_node_against_its_own_band(self):
+        found = benches.powerup_settling(block_vectors({"vbp": 6e-6, "vcg": 7e-6}), 27.0)
+        self.assertAlmostEqual(found["vbp"], 6e-6 * math.log(1000), delta=10e-9)
+        self.assertAlmostEqual(found["vcg"], 7e-6 * math.log(1000), delta=10e-9)
+        self.assertAlmostEqual(found["vbn"], 5e-6 * math.log(1000), delta=10e-9)
+        self.assertEqual(sorted(found), ["irefo", "vbn", "vbp", "vbw", "vcg"])
+
+    def test_band_follows_the_temperature(self):
+        vectors = block_vectors({"vbw": 8e-6})
+        cold = benches.powerup_settling(vectors, 0.0)["vbw"]
+        self.assertAlmostEqual(cold - 8e-6 * math.log(1000), 8e-6 * math.log(300.15 / 273.15), delta=10e-9)
+
+    def test_latest_in_either_place(self):
+        for slow, tau in (("irefo", 20e-6), ("vbw", 12e-6), ("vcg", 12e-6)):
+            found = benches.powerup_settling(block_vectors({slow: tau}), 27.0)
+            self.assertEqual(max(found, key=found.get), slow)
+
+    def test_missing_or_garbled(self):
+        for node in ("i(vhold)", "vbp", "vcg", "time"):
+            vectors = block_vectors({})
+            del vectors[node]
+            with self.assertRaises(ValueError):
+                benches.powerup_settling(vectors, 27.0)
+        vectors = block_vectors({})
+        vectors["vbn"] = vectors["vbn"][:-1]
+        with self.assertRaises(ValueError):
+            benches.powerup_settling(vectors, 27.0)
+        vectors = block_vectors({}, irefo_step=0.0)
+        with self.assertRaises(ValueError):
+            benches.powerup_settling(vectors, 27.0)
+
+
+class FirstGoodCode(unittest.TestCase):
+    def valid(self, moment):
+        time = numpy.linspace(0.0, 140e-6, 140001)
+        return time, SUPPLY * numpy.clip((time - moment) / 1e-9, 0.0, 1.0)
+
+    def test_crossing(self):
+        time, valid = self.valid(127.2e-6)
+        self.assertAlmostEqual(benches.first_good_code(982, 982, time, valid, SUPPLY, 101.5e-6), 127.2005e-6,
+                               delta=1e-12)
+        self.assertAlmostEqual(benches.first_good_code(982, 982, time, valid, 1.6 * SUPPLY, 101.5e-6), 127.2008e-6,
+                               delta=1e-12)
+
+    def test_code_change(self):
+        time, valid = self.valid(127.2e-6)
+        for first in (976, 988):
+            benches.first_good_code(first, 982, time, valid, SUPPLY, 101.5e-6)
+        for first in (975, 989):
+            with self.assertRaises(spice_run.SimulationError):
+                benches.first_good_code(first, 982, time, valid, SUPPLY, 101.5e-6)
+
+    def test_valid_missing_or_early(self):
+        time, valid = self.valid(150e-6)
+        with self.assertRaises(ValueError):
+            benches.first_good_code(982, 982, time, valid, SUPPLY, 101.5e-6)
+        time, valid = self.valid(50e-6)
+        with self.assertRaises(ValueError):
+            benches.first_good_code(982, 982, time, valid, SUPPLY, 101.5e-6)
+        time, valid = self.valid(127.2e-6)
+        valid[5] = math.nan
+        with self.assertRaises(ValueError):
+            benches.first_good_code(982, 982, time, valid, SUPPLY, 101.5e-6)
+
+
+class BlockDifference(unittest.TestCase):
+    def runs(self):
+        time = numpy.linspace(0.0, 150e-6, 1501)
+        ramped = {"time": time, **{f"xdut.{node}": numpy.full_like(time, 0.5) for node in benches.BIAS_NODES}}
+        block_time = numpy.linspace(0.0, 301e-6, 602)
+        block = {"time": block_time, **{node: numpy.full_like(block_time, 0.5) for node in benches.BIAS_NODES}}
+        return ramped, block
+
+    def test_largest_node_in_the_window(self):
+        ramped, block = self.runs()
+        ramped["xdut.vbw"] = ramped["xdut.vbw"] + 3e-6
+        block["vcg"] = block["vcg"] - 5e-6
+        self.assertAlmostEqual(benches.block_difference(ramped, block, 101e-6), 5e-6, delta=1e-12)
+        block["vcg"] = block["vcg"] + 4e-6
+        self.assertAlmostEqual(benches.block_difference(ramped, block, 101e-6), 3e-6, delta=1e-12)
+
+    def test_outside_the_window_not_counted(self):
+        ramped, block = self.runs()
+        ramped["xdut.vbp"] = numpy.where(ramped["time"] < 90e-6, 0.6, 0.5)
+        self.assertAlmostEqual(benches.block_difference(ramped, block, 101e-6), 0.0, delta=1e-12)
+        self.assertAlmostEqual(benches.block_difference(ramped, block, 95e-6), 0.1, delta=1e-12)
+
+    def test_missing_or_garbled(self):
+        ramped, block = self.runs()
+        del ramped["xdut.vcp"]
+        with self.assertRaises(ValueError):
+            benches.block_difference(ramped, block, 101e-6)
+        ramped, block = self.runs()
+        ramped["xdut.vbn"][1000] = math.nan
+        with self.assertRaises(ValueError):
+            benches.block_difference(ramped, block, 101e-6)
+        ramped, block = self.runs()
+        with self.assertRaises(ValueError):
+            benches.block_difference(ramped, block, 400e-6)
+
+
 # ------------------------------------------------------------------ falling edge
 class FallingEdge(unittest.TestCase):
     # the falling-edge run's clock, EVENT rises on the falling edges that end
