@@ -557,20 +557,18 @@ def powerup(bench, vdd, temp):
         block, instances, iterations = powerup_block(bench, vdd, temp, hold)
         first = ramp_run.result()
 
-    # first code
-    report(powerup_code=first.code, settled_code=settled.code, powerup_code_change_lsb=first.code - settled.code,
-           reset_time_us=POWERUP_RESET_TIME * 1e6)
-    moment = first_good_code(first.code, settled.code, ramped.last_vectors["time"], ramped.last_vectors["valid"],
-                             vdd, POWERUP_CLEAR_EDGE)
-    report(first_good_code_us=moment * 1e6)
-
-    # settling after the ramp
+    # settling after the ramp, then the first code
     settling = powerup_settling(block, temp)
     report(irefo_hold_v=hold, irefo_settled_na=abs(block["i(vhold)"][-1]) * 1e9,
            **{f"settle_{name}_us": value * 1e6 for name, value in settling.items()},
            settle_us=max(settling.values()) * 1e6,
            block_difference_uv=block_difference(ramped.last_vectors, block, POWERUP_RAMP + POWERUP_RESET_TIME) * 1e6,
            block_psp_instances=instances, block_newton_iterations=iterations)
+    report(powerup_code=first.code, settled_code=settled.code, powerup_code_change_lsb=first.code - settled.code,
+           reset_time_us=POWERUP_RESET_TIME * 1e6)
+    moment = first_good_code(first.code, settled.code, ramped.last_vectors["time"], ramped.last_vectors["valid"],
+                             vdd, POWERUP_CLEAR_EDGE)
+    report(first_good_code_us=moment * 1e6)
 
 
 def powerup_block(bench, vdd, temp, hold):
