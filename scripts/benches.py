@@ -38,6 +38,7 @@ CLOCK_EDGES = ("fall", "rise")
 EDGE_WINDOW = 0.5e-9            # how near its clock edge each of them must fall
 EDGE_RETRIES = 3                # conversions nearer the edge after the first
 EDGE_SPAN = 2e-9                # least input step of the line that places them
+EDGE_NUDGE = 0.02e-9            # input step of a second try in the same round
 LOGIC_WINDOW = 8e-6
 LOGIC_OPTIONS = ("reltol=1e-4", "reltol=1e-4 chgtol=1e-15")   # logic run, then its repeat
 FALLING_EDGE_PERIOD = 250e-9    # clock of the falling-edge run
@@ -148,8 +149,9 @@ def latency(bench, vdd, temp):
     interface bench, which sweeps both edges of every event across both clock
     edges within 40 ps, is the guard against a lost edge, and these four
     conversions are its check on transistors. Each is placed from the probe
-    and moved nearer its edge by up to EDGE_RETRIES more conversions, and the
-    longest inputs fill the rounds that would leave a slot idle.
+    and moved nearer its edge by up to EDGE_RETRIES more conversions. The
+    longest inputs fill the rounds that would leave a slot idle, and once
+    they are done a second try at a missed edge fills it.
 
     Each in-range code must also be right, since a forced exit still gives
     VALID in time, and 600 nA, converted beside the probe, must give the
@@ -178,9 +180,13 @@ def latency(bench, vdd, temp):
     asked = targets
     for attempt in range(1 + EDGE_RETRIES):
         requests = [(target, edge_current(measured, target, shift)) for target in asked]
-        spare = min(len(fillers), -len(requests) % bench.jobs)
-        requests += [(None, current) for current in fillers[:spare]]
-        fillers = fillers[spare:]
+        # A slot left over takes a longest input, or else a second try at a
+        # missed edge, EDGE_NUDGE away, which draws the jitter again.
+        spare = -len(requests) % bench.jobs
+        used = min(spare, len(fillers))
+        requests += [(None, current) for current in fillers[:used]]
+        requests += [(target, current + EDGE_NUDGE) for target, current in requests[:spare - used]]
+        fillers = fillers[used:]
         for (target, current), outcome in zip(requests, bench.convert_all([(current, code) for _, current in requests],
                                                                           keep_failures=True)):
             if target is None:
@@ -302,24 +308,35 @@ def same_bin(measured):
 
 def edge_current(measured, target, shift):
     """The input that puts the target's edge of the VT(0) pulse on its clock
-    edge, from the event of the probe's bin nearest to it. The slope is that
-    of the line to the nearest other event at least EDGE_SPAN away in input,
-    or shift seconds per ampere when there is none. An event's time jitters
-    by a few tenths of a nanosecond with the time points, so the line through
-    two events that lie close together could point anywhere."""
+    edge, from the events of the probe's bin. Near a clock edge an event's
+    time jitters with the time points by about a nanosecond and need not move
+    monotonically with the input, so where two events next to each other in
+    input lie on either side of the edge it interpolates between them, the
+    pair nearest the edge. Each try then falls inside a span that holds no
+    earlier one, and takes a new input. With events on one side alone it goes
+    from the nearest one along the line to the nearest other event at least
+    EDGE_SPAN away in input, or at shift seconds per ampere when there is
+    none."""
     usable = sorted((one for one in same_bin(measured) if math.isfinite(distance(one, target))),
                     key=lambda one: abs(distance(one, target)))
     if not usable:
         raise ValueError(f"no event of the probe's bin has a {target.pulse} of its VT(0) pulse")
+    ordered = sorted(usable, key=lambda one: one.current)
+    spans = [(low, high) for low, high in zip(ordered, ordered[1:])
+             if distance(low, target) * distance(high, target) < 0 and high.current - low.current > 1e-15]
     first = usable[0]
-    others = [one for one in usable[1:] if abs(one.current - first.current) >= EDGE_SPAN]
-    slope = -shift
-    if others:
-        second = others[0]
+    if spans:
+        first, second = min(spans, key=lambda pair: max(abs(distance(one, target)) for one in pair))
         slope = (distance(second, target) - distance(first, target)) / (second.current - first.current)
-        if not slope < 0:
-            raise ValueError(f"the VT(0) events at {first.current * 1e9:.3f} and {second.current * 1e9:.3f} nA do "
-                             "not come earlier with more input")
+    else:
+        others = [one for one in usable[1:] if abs(one.current - first.current) >= EDGE_SPAN]
+        slope = -shift
+        if others:
+            second = others[0]
+            slope = (distance(second, target) - distance(first, target)) / (second.current - first.current)
+            if not slope < 0:
+                raise ValueError(f"the VT(0) events at {first.current * 1e9:.3f} and {second.current * 1e9:.3f} nA "
+                                 "do not come earlier with more input")
     current = first.current - distance(first, target) / slope
     if not 0 < current < 4 * converter.IREF:
         raise ValueError(f"the {target.pulse} of the VT(0) pulse reaches {target.moment * 1e6:.4f} us only at "

@@ -228,6 +228,21 @@ class EdgeCurrent(unittest.TestCase):
         with self.assertRaises(ValueError):
             benches.edge_current([self.probe, later], self.rise, self.SHIFT)
 
+    def test_between_the_nearest_on_each_side(self):
+        # two late events nearer than the early one, whose own line would
+        # leave the span between the sides
+        late, later = point(343.0e-9, 6.0006e-6, 0.0), point(342.9e-9, 6.0007e-6, 0.0)
+        early = point(343.2e-9, 5.9996e-6, 0.0)
+        for measured in ([self.probe, late, later, early], [self.probe, early, later, late]):
+            self.assertAlmostEqual(benches.edge_current(measured, self.rise, self.SHIFT), 343.02e-9, delta=1e-15)
+
+    def test_between_events_out_of_order(self):
+        # jitter puts the early event at the lower input
+        early, late = point(343.0e-9, 6.0001e-6, 0.0), point(343.1e-9, 6.0008e-6, 0.0)
+        for measured in ([self.probe, early, late], [self.probe, late, early]):
+            current = benches.edge_current(measured, self.rise, self.SHIFT)
+            self.assertAlmostEqual(current, 343.0e-9 + 0.1e-9 * 0.4 / 0.7, delta=1e-15)
+
     def test_equal_currents_are_one_event(self):
         again = point(250e-9, 6.7520e-6, 6.8310e-6)
         self.assertAlmostEqual(benches.edge_current([self.probe, again], self.rise, self.SHIFT),
@@ -268,13 +283,18 @@ class MeasuredShift(unittest.TestCase):
 class FakeLatencyBench:
     """Conversions of a perfect converter at unit gain whose SREF event falls
     LAG after the ramp time of its input, and whose VT(0) pulse falls VT_LAG
-    after 2 E - t_sref, with an error added to the given conversions."""
+    after 2 E - t_sref, with an error added to the given conversions, a
+    jitter that follows the input, or no pulse rise within a dead zone
+    (moment, half width)."""
 
-    def __init__(self, errors=None, failing=()):
+    def __init__(self, errors=None, failing=(), jitter=None, dead_zone=None):
         self.jobs = 2
         self.batches = []
+        self.currents = []
         self.errors = errors or {}
+        self.jitter = jitter or (lambda current: 0.0)
         self.failing = failing
+        self.dead_zone = dead_zone
         self.count = 0
 
     def conditions(self, vdd, temp):
@@ -287,12 +307,17 @@ class FakeLatencyBench:
         code = min(converter.FULL_CODE, round(converter.ideal_code(current)))
         sref = CLEAR + 2 * PERIOD + LAG + PERIOD * current / converter.IREF
         edge = next(rise for rise in RISES if rise > sref)
-        fall = 2 * edge - sref + VT_LAG + self.errors.get(self.count, 0.0)
+        fall = 2 * edge - sref + VT_LAG + self.errors.get(self.count, 0.0) + self.jitter(current)
+        if self.dead_zone:
+            moment, half = self.dead_zone
+            if abs(fall - WIDTH - moment) < half:
+                fall = moment + math.copysign(half, fall - WIDTH - moment) + WIDTH
         frame = frame_of(sref, fall)
         return converter.Conversion(current, trim, code, 30, self.vdd, self.temp, frame_events=frame)
 
     def convert_all(self, requests, keep_failures=False):
         self.batches.append(len(requests))
+        self.currents += [current for current, _ in requests]
         return [self.conversion(current, trim) for current, trim in requests]
 
 
@@ -321,8 +346,8 @@ class Latency(unittest.TestCase):
 
     def test_retry_is_paired_with_a_longest_input(self):
         # the second edge input (the rise on a rising edge) lands 0.8 ns late,
-        # the line through it lands the next try 0.8 ns early, and the third
-        # try lands between
+        # the line from it lands the next try 0.8 ns early, and the third
+        # try lands between the two, about 0.4 ns early
         bench = FakeLatencyBench(errors={4: 0.8e-9})
         figures = latency_figures(bench)
         self.assertEqual(bench.batches, [2, 4, 2, 2])
@@ -331,7 +356,30 @@ class Latency(unittest.TestCase):
         offsets = [abs(value) for name, value in figures.items() if re.fullmatch(r"edge_\w+_on_\w+_offset_ns", name)]
         self.assertEqual(len(offsets), 4)
         self.assertEqual(figures["edge_offset_max_ns"], max(offsets))
-        self.assertLess(abs(figures["edge_rise_on_rise_offset_ns"]), 0.01)
+        self.assertTrue(-0.45 < figures["edge_rise_on_rise_offset_ns"] < -0.35)
+
+    def test_jitter_takes_new_inputs_and_fills_every_round(self):
+        # events that jitter by up to 0.9 ns with the input's picoamperes
+        bench = FakeLatencyBench(jitter=lambda current: 0.9e-9 * math.sin(current * 1.3e12))
+        figures = latency_figures(bench)
+        self.assertTrue(all(size % 2 == 0 for size in bench.batches[:-1]), bench.batches)
+        for name in ("rise_on_fall", "rise_on_rise", "fall_on_fall", "fall_on_rise"):
+            self.assertLessEqual(figures[f"edge_{name}_conversions"], 2 * (1 + benches.EDGE_RETRIES))
+        self.assertEqual(len(bench.currents), len(set(bench.currents)))
+        offsets = [abs(value) for name, value in figures.items() if re.fullmatch(r"edge_\w+_on_\w+_offset_ns", name)]
+        self.assertEqual(figures["edge_offset_max_ns"], max(offsets))
+
+    def test_second_try_in_a_spare_slot(self):
+        # no event pulse rises within 0.7 ns of the rising edge at 6.5005 us,
+        # so that edge input misses every time, its retries take the longest
+        # inputs along, and its last retry comes with a second try
+        bench = FakeLatencyBench(dead_zone=(RISES[6], 0.7e-9))
+        figures = latency_figures(bench)
+        self.assertEqual(bench.batches, [2, 4, 2, 2, 2])
+        self.assertEqual(figures["edge_rise_on_rise_conversions"], 1 + benches.EDGE_RETRIES + 1)
+        self.assertEqual(figures["edge_fall_on_rise_conversions"], 1)
+        self.assertAlmostEqual(figures["edge_offset_max_ns"], 0.7, delta=1e-6)
+        self.assertEqual(len(bench.currents), len(set(bench.currents)))
 
     def test_largest_of_the_four_in_either_place(self):
         for conversion in (3, 6):
