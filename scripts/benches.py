@@ -46,12 +46,18 @@ FALLING_EDGE_ANSWER = 5e-9      # EN must fall this soon after an EVENT rise
 MIDDLE_TRIM = trim.MIDDLE
 CONVERSIONS_AT_ONCE = 2
 # The bias settles from the ramp by slewing its 20 pF of mirror gate with the
-# pin current, Iref within 0.5 % after 64 us and 0.1 % after 81 us at the
-# slowest corner, so the first frame starts after 100 us of reset.
+# pin current. IREFO and the bias were within 0.5 LSB 81.5 us after the ramp
+# at ss_1v08_0c in the block run (signoff sim of c1d8757, 2026-12-22,
+# schematic bias and reference), so the first frame starts after 100 us of
+# reset.
 POWERUP_RESET_TIME = 100e-6
 POWERUP_RAMP = 1e-6
 POWERUP_CLEAR_EDGE = POWERUP_RAMP + POWERUP_RESET_TIME + 0.5e-6
 POWERUP_CODE_ERROR = 6
+# The block run keeps the configuration's reltol 1e-4. Its settling times
+# moved by at most 0.05 us down to reltol 1e-6 at the three corners, and by
+# 0.08 us at tt_1v20_27c for IREFO held at 0.5 V in place of 0.9 V (scratch
+# runs of 2026-12-22, schematic bias and reference).
 POWERUP_RUN = 300e-6            # block run after the ramp
 POWERUP_BLOCK_STEP = 0.5e-6     # its largest time step
 POWERUP_QUIET = 50e-6           # its end, which must hold within a quarter of each band
