@@ -249,6 +249,8 @@ def sref_lag(probe):
 def longest_currents(lag, gain, after=LATE_EVENT):
     """Inputs whose SREF event falls `after` past the second and the third
     counted edge, at the gain that the trimmed converter has."""
+    if not (math.isfinite(lag) and math.isfinite(gain) and gain > 0):
+        raise ValueError(f"a lag of {lag!r} s and a gain of {gain!r} give no inputs")
     return [(edge + (after - lag) / converter.PERIOD) * converter.IREF / gain
             for edge in LONGEST_EDGES]
 

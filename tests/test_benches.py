@@ -78,6 +78,11 @@ class LongestCurrents(unittest.TestCase):
         self.assertAlmostEqual(benches.longest_currents(300e-9, 1.0)[1], 2.71 * 125e-9, delta=1e-15)
         self.assertAlmostEqual(benches.longest_currents(200e-9, 1.0, after=20e-9)[0], 1.82 * 125e-9, delta=1e-15)
 
+    def test_garbled(self):
+        for lag, gain in ((math.nan, 1.0), (200e-9, 0.0), (200e-9, math.inf)):
+            with self.assertRaises(ValueError):
+                benches.longest_currents(lag, gain)
+
 
 class VtZero(unittest.TestCase):
     def test_conversion(self):
