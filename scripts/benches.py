@@ -558,11 +558,11 @@ def powerup(bench, vdd, temp):
     (powerup_bias.spice) of imtick_bias, imtick_reference and the two idle
     one-shots on the same ramp, with IREFO held by a source at its mean level
     over the settled frame. The bench prints the time from the end of the
-    ramp after which IREFO and each bias node stay within 0.5 LSB of their
-    final values (settling_bands). The ramped conversion saves the bias nodes
-    too, and their largest difference from the block run over the reset's
-    last 10 us shows how well the block stands for the converter, whose core
-    adds its gates to VBN and VCG."""
+    ramp after which IREFO and the bias nodes VBP, VBN, VCG and VBW stay
+    within 0.5 LSB of their final values (settling_bands). The ramped
+    conversion saves the bias nodes too, and their largest difference from
+    the block run over the reset's last 10 us shows how well the block stands
+    for the converter, whose core adds its gates to VBN and VCG."""
     bench.conditions(vdd, temp)
     bench.SAVED = [*bench.SAVED, "xdut.irefo"]
     ramped = bench.twin("powerup")
