@@ -15,6 +15,8 @@ import pathlib
 import resource
 import sys
 
+import numpy
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import converter
@@ -31,8 +33,12 @@ OVER_RANGE_CURRENT = 600e-9
 LONGEST_EDGES = (2, 3)          # the counted edge that the SREF event follows
 LATE_EVENT = 10e-9              # how far past that edge the event falls
 VT_ZERO = 1                     # the frame's events: SREF, then VT(0)
-EDGE_WINDOW = 0.5e-9            # how near its clock edge the VT(0) event must fall
+PULSE_EDGES = ("rise", "fall")  # edges of the VT(0) pulse placed on a clock edge
+CLOCK_EDGES = ("fall", "rise")
+EDGE_WINDOW = 0.5e-9            # how near its clock edge each of them must fall
 EDGE_RETRIES = 3                # conversions nearer the edge after the first
+EDGE_SPAN = 2e-9                # least input step of the line that places them
+EDGE_NUDGE = 0.02e-9            # input step of a second try in the same round
 LOGIC_WINDOW = 8e-6
 LOGIC_OPTIONS = ("reltol=1e-4", "reltol=1e-4 chgtol=1e-15")   # logic run, then its repeat
 FALLING_EDGE_PERIOD = 250e-9    # clock of the falling-edge run
@@ -40,12 +46,25 @@ FALLING_EDGE_ANSWER = 5e-9      # EN must fall this soon after an EVENT rise
 MIDDLE_TRIM = trim.MIDDLE
 CONVERSIONS_AT_ONCE = 2
 # The bias settles from the ramp by slewing its 20 pF of mirror gate with the
-# pin current, Iref within 0.5 % after 64 us and 0.1 % after 81 us at the
-# slowest corner, so the first frame starts after 100 us of reset.
+# pin current. IREFO and the bias were within 0.5 LSB 81.5 us after the ramp
+# at ss_1v08_0c in the block run (signoff sim of c1d8757, 2026-12-22,
+# schematic bias and reference), so the first frame starts after 100 us of
+# reset.
 POWERUP_RESET_TIME = 100e-6
 POWERUP_RAMP = 1e-6
 POWERUP_CLEAR_EDGE = POWERUP_RAMP + POWERUP_RESET_TIME + 0.5e-6
 POWERUP_CODE_ERROR = 6
+# The block run keeps the configuration's reltol 1e-4. Its settling times
+# moved by at most 0.05 us down to reltol 1e-6 at the three corners, and by
+# 0.08 us at tt_1v20_27c for IREFO held at 0.5 V in place of 0.9 V (scratch
+# runs of 2026-12-22, schematic bias and reference).
+POWERUP_RUN = 300e-6            # block run after the ramp
+POWERUP_BLOCK_STEP = 0.5e-6     # its largest time step
+POWERUP_QUIET = 50e-6           # its end, which must hold within a quarter of each band
+BIAS_NODES = ("vbp", "vcp", "vbn", "vcg", "vbw")
+HALF_LSB = 0.5 / 1024           # of full scale
+IIN_MOVE = 60e-6                # IIN's bound, 0.5 LSB on the 4 pF photodiode
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
 
 def environment():
@@ -127,67 +146,79 @@ def accuracy(bench, vdd, temp):
 
 def latency(bench, vdd, temp):
     """Cycles from the CLEAR edge to VALID for the inputs with the longest
-    sequences. An input whose SREF event falls just after a rising edge makes
-    TV(0) last nearly a cycle more, the longest sequence that an in-range input
-    can take; the 250 nA probe run measures where the event falls at this corner.
-    Two more inputs put the VT(0) event on a falling and on a rising clock edge,
-    where the cosimulation interface has lost events. Each in-range code must
-    also be right, since a forced exit still gives VALID in time, and 600 nA
-    must give the overflow code. The bench runs at the middle trim code, with
-    no production trim, so its codes carry the untrimmed gain error as well.
-    A conversion that fails, the event check among them, fails the bench once
-    the figures of the others are printed."""
+    sequences, and conversions with an edge of the VT(0) pulse on a clock
+    edge. An input whose SREF event falls just after a rising edge makes TV(0)
+    last nearly a cycle more, the longest sequence that an in-range input can
+    take, and the 250 nA probe conversion measures where the event falls at
+    this corner. Four more inputs place the rise of the VT(0) pulse (the EVENT
+    rise) and its fall each on a falling and on a rising clock edge. The
+    interface bench, which sweeps both edges of every event across both clock
+    edges within 40 ps, is the guard against a lost edge, and these four
+    conversions are its check on transistors. Each is placed from the probe
+    and moved nearer its edge by up to EDGE_RETRIES more conversions. The
+    longest inputs fill the rounds that would leave a slot idle, and once
+    they are done a second try at a missed edge fills it.
+
+    Each in-range code must also be right, since a forced exit still gives
+    VALID in time, and 600 nA, converted beside the probe, must give the
+    overflow code. The bench runs at the middle trim code, with no production
+    trim, so its codes carry the untrimmed gain error as well. A conversion
+    that fails, the event check among them, fails the bench once the figures
+    of the others are printed."""
     code = MIDDLE_TRIM
     report(trim_code=code)
     bench.conditions(vdd, temp)
-    probe = bench.convert(PROBE_CURRENT, code)
-    lag = sref_lag(bench, probe)
+    probe, over = bench.convert_all([(PROBE_CURRENT, code), (OVER_RANGE_CURRENT, code)], keep_failures=True)
+    if not isinstance(probe, converter.Conversion):
+        raise probe
+    lag = sref_lag(probe)
     report(sref_lag_ns=lag * 1e9)
     gain = probe.code / converter.ideal_code(PROBE_CURRENT)
 
-    # VT(0) on the clock edges, then again nearer each edge that it missed
+    # edge inputs, then again nearer each edge that they missed
     measured = [vt_zero(PROBE_CURRENT, probe)]
     if measured[0] is None:
         raise spice_run.SimulationError("the probe conversion has no VT(0) event")
     targets = edge_targets(measured[0], probe.frame_events)
     shift = gain * converter.PERIOD / converter.IREF
-    tries = {side: [] for side in targets}
-    asked = [(side, edge_current(measured, target, shift)) for side, target in targets.items()]
-    beside = [(None, current) for current in longest_currents(lag, gain)]
-    longest, over = [], None
+    tries = {target: [] for target in targets}
+    fillers, longest = longest_currents(lag, gain), []
+    asked = targets
     for attempt in range(1 + EDGE_RETRIES):
-        requests = asked + beside
-        for (side, current), outcome in zip(requests, bench.convert_all([(current, code) for _, current in requests],
-                                                                        keep_failures=True)):
-            if side in tries:
-                point = vt_zero(current, outcome)
-                tries[side].append((current, outcome, point))
-                measured.append(point)
-            elif side is None:
+        requests = [(target, edge_current(measured, target, shift)) for target in asked]
+        # A slot left over takes a longest input, or else a second try at a
+        # missed edge, EDGE_NUDGE away, which draws the jitter again.
+        spare = -len(requests) % bench.jobs
+        used = min(spare, len(fillers))
+        requests += [(None, current) for current in fillers[:used]]
+        requests += [(target, current + EDGE_NUDGE) for target, current in requests[:spare - used]]
+        fillers = fillers[used:]
+        for (target, current), outcome in zip(requests, bench.convert_all([(current, code) for _, current in requests],
+                                                                          keep_failures=True)):
+            if target is None:
                 longest.append(outcome)
             else:
-                over = outcome
-        asked = [(side, edge_current(measured, targets[side], shift)) for side in targets
-                 if not abs(nearest(tries[side], targets[side])) <= EDGE_WINDOW]
-        # 600 nA needs no probe, so it fills the round that moves an input nearer its edge
-        beside = [] if attempt else [("over", OVER_RANGE_CURRENT)]
+                point = vt_zero(current, outcome)
+                tries[target].append((current, outcome, point))
+                measured.append(point)
+        asked = [target for target in targets if not abs(nearest(tries[target], target)) <= EDGE_WINDOW]
         if not asked:
             break
-    if over is None:
-        over, = bench.convert_all([(OVER_RANGE_CURRENT, code)], keep_failures=True)
+    if fillers:
+        longest += bench.convert_all([(current, code) for current in fillers], keep_failures=True)
 
     # figures, then the first failure
-    edges = [outcome for side in targets for _, outcome, _ in tries[side]]
+    edges = [outcome for target in targets for _, outcome, _ in tries[target]]
     finished = [one for one in [*longest, *edges, over] if isinstance(one, converter.Conversion)]
     for one in finished:
         label = f"{one.current * 1e9:.5g}n".replace(".", "p")
         report(**{f"cycles_{label}": one.cycles, f"code_{label}": one.code})
-    for side, target in targets.items():
-        current, _, point = min(tries[side], key=lambda one: abs(distance(one[2], target)))
-        report(**{f"edge_{side}_current_na": current * 1e9, f"edge_{side}_conversions": len(tries[side])})
-        if point is not None:
-            report(**{f"edge_{side}_offset_ns": distance(point, target) * 1e9})
-    offsets = [abs(nearest(tries[side], target)) for side, target in targets.items()]
+    for target in targets:
+        current, _, point = min(tries[target], key=lambda one: abs(distance(one[2], target)))
+        report(**{f"edge_{target.name}_current_na": current * 1e9, f"edge_{target.name}_conversions": len(tries[target])})
+        if math.isfinite(distance(point, target)):
+            report(**{f"edge_{target.name}_offset_ns": distance(point, target) * 1e9})
+    offsets = [abs(nearest(tries[target], target)) for target in targets]
     if all(math.isfinite(one) for one in offsets):
         report(edge_offset_max_ns=max(offsets) * 1e9)
     if math.isfinite(measured_shift(measured)):
@@ -203,20 +234,23 @@ def latency(bench, vdd, temp):
            overrange_deficit=converter.FULL_CODE - over.code)
 
 
-def sref_lag(bench, probe):
-    """Time from the SREF edge to the first event, less the ramp time that the
-    code stands for: the pedestal, the comparator delay and the pulse width."""
-    time, event = bench.frame_vectors("xdut.eventpulse")
+def sref_lag(probe):
+    """Time from the SREF edge to the fall of the first event pulse after it,
+    less the ramp time that the code stands for: the pedestal, the comparator
+    delay and the pulse width."""
     start = converter.CLEAR_EDGE + 2 * converter.PERIOD
-    falling = [moment for moment in converter.edges(time, event, bench.vdd / 2)[1] if moment > start]
-    if not falling:
+    events = probe.frame_events.events if probe.frame_events is not None else ()
+    falls = [one.fall for one in events if one.fall > start]
+    if not falls:
         raise spice_run.SimulationError("no comparator event after the SREF edge")
-    return falling[0] - start - converter.PERIOD * probe.code / 256
+    return falls[0] - start - converter.PERIOD * probe.code / 256
 
 
 def longest_currents(lag, gain, after=LATE_EVENT):
     """Inputs whose SREF event falls `after` past the second and the third
     counted edge, at the gain that the trimmed converter has."""
+    if not (math.isfinite(lag) and math.isfinite(gain) and gain > 0):
+        raise ValueError(f"a lag of {lag!r} s and a gain of {gain!r} give no inputs")
     return [(edge + (after - lag) / converter.PERIOD) * converter.IREF / gain
             for edge in LONGEST_EDGES]
 
@@ -224,9 +258,21 @@ def longest_currents(lag, gain, after=LATE_EVENT):
 @dataclasses.dataclass(frozen=True)
 class VtEvent:
     current: float
-    moment: float               # fall of the VT(0) pulse, the event
+    rise: float                 # rise of the VT(0) pulse, the EVENT rise
+    fall: float                 # its fall, the event that the logic acts on
     sref: float                 # fall of the SREF pulse
     edge: float                 # first rising clock edge after the SREF event, which ends TV(0)
+
+
+@dataclasses.dataclass(frozen=True)
+class EdgeTarget:
+    pulse: str                  # edge of the VT(0) pulse, rise or fall
+    clock: str                  # the clock edge that it is placed on, rise or fall
+    moment: float
+
+    @property
+    def name(self):
+        return f"{self.pulse}_on_{self.clock}"
 
 
 def vt_zero(current, outcome):
@@ -235,24 +281,31 @@ def vt_zero(current, outcome):
     frame = outcome.frame_events if isinstance(outcome, converter.Conversion) else getattr(outcome, "frame", None)
     if frame is None or len(frame.events) <= VT_ZERO:
         return None
-    sref, moment = frame.events[0].fall, frame.events[VT_ZERO].fall
+    sref, event = frame.events[0].fall, frame.events[VT_ZERO]
     edge = next((rise for rise in frame.clock_rises if rise > sref), math.nan)
-    return VtEvent(current, moment, sref, edge)
+    return VtEvent(current, event.rise, event.fall, sref, edge)
 
 
 def edge_targets(probe, frame):
-    """The falling and the rising clock edge that the VT(0) event can reach while
-    the SREF event stays between the same two rising edges. VT(0) ramps for as
-    long as TV(0) lasted, from the SREF event to the edge E after it, so the
-    event falls at 2 E - t_sref plus a constant, and spans one period."""
-    constant = probe.moment - 2 * probe.edge + probe.sref
-    low, high = probe.edge + constant, probe.edge + constant + converter.PERIOD
-    targets = {"fall": [moment for moment in frame.clock_falls if low < moment <= high],
-               "rise": [moment for moment in frame.clock_rises if low < moment <= high]}
-    if not all(len(found) == 1 for found in targets.values()):
-        raise spice_run.SimulationError(f"no single clock edge of each kind from {low * 1e6:.4f} to "
-                                        f"{high * 1e6:.4f} us, where the VT(0) event can fall")
-    return {side: found[0] for side, found in targets.items()}
+    """The falling and the rising clock edge that each edge of the VT(0) pulse
+    can reach while the SREF event stays between the same two rising edges,
+    in the order of PULSE_EDGES, then CLOCK_EDGES. VT(0) ramps for as long as
+    TV(0) lasted, from the SREF event to the edge E after it, so each edge of
+    its pulse falls at 2 E - t_sref plus a constant of its own, and spans one
+    period."""
+    clock = {"fall": frame.clock_falls, "rise": frame.clock_rises}
+    targets = []
+    for pulse in PULSE_EDGES:
+        constant = getattr(probe, pulse) - 2 * probe.edge + probe.sref
+        low, high = probe.edge + constant, probe.edge + constant + converter.PERIOD
+        for side in CLOCK_EDGES:
+            found = [moment for moment in clock[side] if low < moment <= high]
+            if len(found) != 1:
+                raise spice_run.SimulationError(f"{len(found)} {side} clock edges from {low * 1e6:.4f} to "
+                                                f"{high * 1e6:.4f} us, where the {pulse} of the VT(0) pulse can "
+                                                "fall, against one")
+            targets.append(EdgeTarget(pulse, side, found[0]))
+    return targets
 
 
 def same_bin(measured):
@@ -262,23 +315,48 @@ def same_bin(measured):
 
 
 def edge_current(measured, target, shift):
-    """The input whose VT(0) event falls on target, by the line through the two
-    events of the probe's bin nearest to it, or at shift seconds per ampere
-    from the one event measured."""
-    usable = sorted(same_bin(measured), key=lambda one: abs(one.moment - target))
-    pair = [usable[0], *[one for one in usable[1:] if abs(one.current - usable[0].current) > 1e-12][:1]]
-    if len(pair) == 2:
-        first, second = pair
-        current = first.current + (target - first.moment) * (second.current - first.current) / (second.moment - first.moment)
+    """The input that puts the target's edge of the VT(0) pulse on its clock
+    edge, from the events of the probe's bin. Near a clock edge an event's
+    time jitters with the time points by about a nanosecond and need not move
+    monotonically with the input, so where two events next to each other in
+    input lie on either side of the edge it interpolates between them, the
+    pair nearest the edge. Each try then falls inside a span that holds no
+    earlier one, and takes a new input. With events on one side alone it goes
+    from the nearest one along the line to the nearest other event at least
+    EDGE_SPAN away in input, or at shift seconds per ampere when there is
+    none."""
+    usable = sorted((one for one in same_bin(measured) if math.isfinite(distance(one, target))),
+                    key=lambda one: abs(distance(one, target)))
+    if not usable:
+        raise ValueError(f"no event of the probe's bin has a {target.pulse} of its VT(0) pulse")
+    ordered = sorted(usable, key=lambda one: one.current)
+    spans = [(low, high) for low, high in zip(ordered, ordered[1:])
+             if distance(low, target) * distance(high, target) < 0 and high.current - low.current > 1e-15]
+    first = usable[0]
+    if spans:
+        first, second = min(spans, key=lambda pair: max(abs(distance(one, target)) for one in pair))
+        slope = (distance(second, target) - distance(first, target)) / (second.current - first.current)
     else:
-        current = pair[0].current + (pair[0].moment - target) / shift
+        others = [one for one in usable[1:] if abs(one.current - first.current) >= EDGE_SPAN]
+        slope = -shift
+        if others:
+            second = others[0]
+            slope = (distance(second, target) - distance(first, target)) / (second.current - first.current)
+            if not slope < 0:
+                raise ValueError(f"the VT(0) events at {first.current * 1e9:.3f} and {second.current * 1e9:.3f} nA "
+                                 "do not come earlier with more input")
+    current = first.current - distance(first, target) / slope
     if not 0 < current < 4 * converter.IREF:
-        raise ValueError(f"the VT(0) event reaches {target * 1e6:.4f} us only at {current * 1e9:.1f} nA, out of range")
+        raise ValueError(f"the {target.pulse} of the VT(0) pulse reaches {target.moment * 1e6:.4f} us only at "
+                         f"{current * 1e9:.1f} nA, out of range")
     return current
 
 
 def distance(point, target):
-    return point.moment - target if point is not None else math.inf
+    """Signed time from the target's clock edge to the same edge of the VT(0)
+    pulse, inf for no event or an edge not measured."""
+    moment = getattr(point, target.pulse) if point is not None else math.nan
+    return moment - target.moment if math.isfinite(moment) else math.inf
 
 
 def nearest(tries, target):
@@ -293,7 +371,7 @@ def measured_shift(measured):
     low, high = min(usable, key=lambda one: one.current), max(usable, key=lambda one: one.current)
     if high.current - low.current < 1e-12:
         return math.nan
-    return (high.moment - low.moment) / (high.current - low.current)
+    return (high.rise - low.rise) / (high.current - low.current)
 
 
 def full_scale(bench, vdd, temp):
@@ -444,8 +522,20 @@ def logic_falling_edge(bench, vdd):
     vectors, attempt, _ = logic_run(bench, vdd, "logic_falling_edge", sources, f"tran 1n {stop:.6e} 0 2n",
                                     ["v(en_n)", "v(clk)"])
     # the logic's port is the complement that the kit inverter on VDDA takes
-    rises, falls = converter.edges(vectors["time"], vdd - vectors["v(en_n)"], vdd / 2)
-    clock_falls = converter.edges(vectors["time"], vectors["v(clk)"], vdd / 2)[1]
+    enable = vdd - vectors["v(en_n)"]
+    unanswered = falling_edge_unanswered(vectors["time"], enable, vectors["v(clk)"], event_rises, vdd)
+    return unanswered, len(event_rises), attempt
+
+
+def falling_edge_unanswered(time, enable, clock, event_rises, vdd):
+    """The EVENT rises of the falling-edge run that EN, at its true level
+    (high while the comparator is awake), did not answer by falling within
+    FALLING_EDGE_ANSWER. Each rise must sit on a falling CLK edge and find EN
+    high, or it cannot be judged and the run fails."""
+    if not event_rises or not vdd > 0:
+        raise ValueError("EVENT rises and a positive supply are needed")
+    rises, falls = converter.edges(time, enable, vdd / 2)
+    clock_falls = converter.edges(time, clock, vdd / 2)[1]
     unanswered = 0
     for moment in event_rises:
         nearest = min(clock_falls, key=lambda edge: abs(edge - moment), default=None)
@@ -456,32 +546,179 @@ def logic_falling_edge(bench, vdd):
             raise spice_run.SimulationError(f"EN was low before the EVENT rise at {moment:.6g} s, so the logic was "
                                             "not waiting for an event and the rise cannot be judged")
         unanswered += not any(moment < edge <= moment + FALLING_EDGE_ANSWER for edge in falls)
-    return unanswered, len(event_rises), attempt
+    return unanswered
 
 
 def powerup(bench, vdd, temp):
     """The first frame after a supply ramp, against a conversion from the bias
-    point. VDDA, VDDD and the bench reference rise from zero in 1 us, RST_N is
-    held low for the stated reset time after that, and the first code must be
-    within POWERUP_CODE_ERROR of the settled code by the stated time."""
+    point, and the settling of the reference and the bias after the ramp.
+    VDDA, VDDD and the bench reference rise from zero in 1 us, RST_N is held
+    low for the stated reset time after that, and the first code must be
+    within POWERUP_CODE_ERROR of the settled code.
+
+    IREFO is inside the top level, so its current is taken from a block run
+    (powerup_bias.spice) of imtick_bias, imtick_reference and the two idle
+    one-shots on the same ramp, with IREFO held by a source at its mean level
+    over the settled frame. The bench prints the time from the end of the
+    ramp after which IREFO and the bias nodes VBP, VBN, VCG and VBW stay
+    within 0.5 LSB of their final values (settling_bands). The ramped
+    conversion saves the bias nodes too, and their largest difference from
+    the block run over the reset's last 10 us shows how well the block stands
+    for the converter, whose core adds its gates to VBN and VCG."""
     bench.conditions(vdd, temp)
+    bench.SAVED = [*bench.SAVED, "xdut.irefo"]
     ramped = bench.twin("powerup")
     ramped.frame, ramped.clear_edge = "powerup.spice", POWERUP_CLEAR_EDGE
     ramped.frame_parameters = {"ramp": POWERUP_RAMP, "reset_time": POWERUP_RESET_TIME}
+    ramped.SAVED = [*ramped.SAVED, *(f"xdut.{node}" for node in BIAS_NODES if f"xdut.{node}" not in ramped.SAVED)]
     # Its bias point at time zero is that of unpowered supplies.
     ramped.bias_points = {}
     ramped.conditions(vdd, temp)
-    first, settled = converter.convert_together([(ramped, FULL_SCALE_CHECK, MIDDLE_TRIM),
-                                                 (bench, FULL_SCALE_CHECK, MIDDLE_TRIM)], bench.jobs)
-    time, valid = ramped.last_vectors["time"], ramped.last_vectors["valid"]
-    moment = converter.crossing(time, valid, vdd / 2)
-    difference = first.code - settled.code
-    report(powerup_code=first.code, settled_code=settled.code, powerup_code_change_lsb=difference,
+
+    # the ramped frame, and beside it the settled frame, then the block run
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        ramp_run = pool.submit(ramped.convert, FULL_SCALE_CHECK, MIDDLE_TRIM)
+        settled = bench.convert(FULL_SCALE_CHECK, MIDDLE_TRIM)
+        time, irefo = bench.frame_vectors("xdut.irefo")
+        hold = converter.average(time, irefo, converter.CLEAR_EDGE, settled.frame_events.valid)
+        block, instances, iterations = powerup_block(bench, vdd, temp, hold)
+        first = ramp_run.result()
+
+    # settling after the ramp, then the first code
+    settling = powerup_settling(block, temp)
+    report(irefo_hold_v=hold, irefo_settled_na=abs(block["i(vhold)"][-1]) * 1e9,
+           **{f"settle_{name}_us": value * 1e6 for name, value in settling.items()},
+           settle_us=max(settling.values()) * 1e6,
+           block_difference_uv=block_difference(ramped.last_vectors, block, POWERUP_RAMP + POWERUP_RESET_TIME) * 1e6,
+           block_psp_instances=instances, block_newton_iterations=iterations)
+    report(powerup_code=first.code, settled_code=settled.code, powerup_code_change_lsb=first.code - settled.code,
            reset_time_us=POWERUP_RESET_TIME * 1e6)
-    if abs(difference) > POWERUP_CODE_ERROR:
-        raise spice_run.SimulationError(f"the first code after power-up, {first.code}, is {difference:+d} LSB from "
-                                        f"the settled code {settled.code}, so the reset time is too short")
+    moment = first_good_code(first.code, settled.code, ramped.last_vectors["time"], ramped.last_vectors["valid"],
+                             vdd, POWERUP_CLEAR_EDGE)
     report(first_good_code_us=moment * 1e6)
+
+
+def powerup_block(bench, vdd, temp, hold):
+    """The block run of powerup_bias.spice: IREFO's current as i(vhold) and the
+    bias nodes, POWERUP_RUN past the ramp. Returns the vectors, the PSP
+    instances and the Newton iterations."""
+    folder = bench.folder / "powerup_block"
+    folder.mkdir(exist_ok=True)
+    saved = ["i(vhold)", *BIAS_NODES]
+    (folder / "run.sp").write_text("\n".join([
+        "* imtick bias and reference from the supply ramp",
+        f".include {bench.header}",
+        f".include {bench.netlist}",
+        f".include {bench.root}/benches/powerup_bias.spice",
+        f".param vdd={vdd} iref={converter.IREF * bench.reference} trim={MIDDLE_TRIM} ramp={POWERUP_RAMP} "
+        f"hold={hold:.6g}",
+        ".control",
+        f"option temp={temp}",
+        f"tran 0.1u {POWERUP_RAMP + POWERUP_RUN:.6g} 0 {POWERUP_BLOCK_STEP:.6g}",
+        "rusage traniter",
+        "wrdata run.txt " + " ".join(saved),
+        ".endc",
+        ".end", ""]))
+    instances = spice_run.psp_instances(folder / "run.sp")
+    vectors, _ = spice_run.run(folder, "run.sp", "run.txt", ["time", *saved], bench.log)
+    return vectors, instances, converter.Converter.counted(folder)
+
+
+def first_good_code(first_code, settled_code, time, valid, vdd, clear_edge):
+    """The time of the first VALID after power-up, whose code must lie within
+    POWERUP_CODE_ERROR of the settled code. VALID must rise after the CLEAR
+    edge."""
+    difference = first_code - settled_code
+    if abs(difference) > POWERUP_CODE_ERROR:
+        raise spice_run.SimulationError(f"the first code after power-up, {first_code}, is {difference:+d} LSB from "
+                                        f"the settled code {settled_code}, so the reset time is too short")
+    moment = converter.crossing(time, valid, vdd / 2)
+    if moment is None or not moment > clear_edge:
+        raise ValueError(f"VALID rose at {moment} s, not after the CLEAR edge at {clear_edge:g} s")
+    return moment
+
+
+def settling_bands(temp):
+    """0.5 LSB of each judged bias node, in volts, at temp in C.
+
+    VBP, VBN and VBW are mirror gates (pMOS from VDDA, nMOS to VSS). A gate
+    error moves a mirror's current by at most its own fraction of kT/q, the
+    gm/I of weak inversion with a slope factor of 1, so 0.5/1024 of kT/q holds
+    every current that they set within 0.5 LSB of itself. That is tight for
+    the comparator's bias and the one-shot widths, whose codes move far less,
+    but it needs no model of each path. VCG sets IIN one for one, and IIN may
+    move 60 uV, 0.5 LSB on the 4 pF photodiode (architecture, section 4,
+    Budgets). VCP is a cascode gate, which moves its branches' currents only
+    through the drain conductance of the device below, so it is judged by
+    what it sets: IREFO, the pin diode's VBP and VBW."""
+    thermal = BOLTZMANN_OVER_CHARGE * (temp + 273.15)
+    return {"vbp": HALF_LSB * thermal, "vbn": HALF_LSB * thermal, "vbw": HALF_LSB * thermal, "vcg": IIN_MOVE}
+
+
+def powerup_settling(vectors, temp, start=POWERUP_RAMP):
+    """Seconds from start after which IREFO's current (i(vhold)) stays within
+    0.5/1024 of its final value and each judged bias node within its band,
+    by name: irefo, then the nodes of settling_bands."""
+    bands = settling_bands(temp)
+    missing = [name for name in ("time", "i(vhold)", *bands) if name not in vectors]
+    if missing:
+        raise ValueError(f"the block run saved no {', '.join(missing)}")
+    time, current = vectors["time"], numpy.asarray(vectors["i(vhold)"], float)
+    times = {"irefo": settling_time(time, current, HALF_LSB * abs(current[-1]), start)}
+    times.update({node: settling_time(time, vectors[node], band, start) for node, band in bands.items()})
+    return times
+
+
+def settling_time(time, signal, band, start, quiet=POWERUP_QUIET):
+    """Seconds from start after which signal stays within band of its last
+    value, interpolated where it enters the band for the last time. The run's
+    last quiet seconds must hold within a quarter of the band, or the run
+    ended before the signal settled, and the signal must leave the band
+    after start, as a node rising from an unpowered supply does."""
+    time, signal = numpy.asarray(time, float), numpy.asarray(signal, float)
+    if time.shape != signal.shape or time.ndim != 1 or len(time) < 2:
+        raise ValueError("time and signal must be equal one-dimensional arrays of two or more points")
+    if not numpy.all(numpy.isfinite(signal)) or not numpy.all(numpy.diff(time) > 0):
+        raise ValueError("signal has a non-finite value or time does not run forwards")
+    if not (math.isfinite(band) and band > 0):
+        raise ValueError(f"band {band!r} must be a positive number")
+    if not time[0] <= start < time[-1] - quiet:
+        raise ValueError(f"the run ends at {time[-1]:g} s, too soon after {start:g} s for its last {quiet:g} s")
+    deviation = signal - signal[-1]
+    tail = numpy.abs(deviation[time >= time[-1] - quiet])
+    if numpy.any(tail > band / 4):
+        raise ValueError(f"the signal moves by {tail.max():.3g} in the run's last {quiet:g} s, more than a quarter "
+                         f"of its band {band:.3g}, so it had not settled")
+    outside = numpy.flatnonzero(numpy.abs(deviation) > band)
+    moment = -math.inf
+    if len(outside):
+        index = outside[-1]
+        level = math.copysign(band, deviation[index])
+        t0, t1, d0, d1 = time[index], time[index + 1], deviation[index], deviation[index + 1]
+        moment = t0 + (level - d0) * (t1 - t0) / (d1 - d0)
+    if not moment > start:
+        raise ValueError(f"the signal is within its band of {band:.3g} from {start:g} s on, which a node "
+                         "rising from an unpowered supply cannot be")
+    return float(moment - start)
+
+
+def block_difference(ramped, block, stop, window=10e-6):
+    """Largest difference of any bias node between the ramped conversion
+    (xdut.NODE) and the block run (NODE) over the window before stop."""
+    largest = 0.0
+    for node in BIAS_NODES:
+        name = f"xdut.{node}"
+        if name not in ramped or node not in block:
+            raise ValueError(f"{node} is missing from the ramped conversion or the block run")
+        time = numpy.asarray(ramped["time"], float)
+        inside = (time >= stop - window) & (time <= stop)
+        if not inside.any() or not block["time"][0] <= stop - window or not stop <= block["time"][-1]:
+            raise ValueError(f"the window {stop - window:g} to {stop:g} s is not inside both runs")
+        difference = numpy.asarray(ramped[name], float)[inside] - numpy.interp(time[inside], block["time"], block[node])
+        if not numpy.all(numpy.isfinite(difference)):
+            raise ValueError(f"{node} is not finite in the window")
+        largest = max(largest, float(numpy.abs(difference).max()))
+    return largest
 
 
 def model(bench, vdd, temp):
