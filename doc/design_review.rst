@@ -783,3 +783,105 @@ what they showed beyond their own figures is listed in the following table.
        clock edges, each a breakpoint after which the step restarts near
        a picosecond, and the ramps at the 4 ns cap.
      - Pending row conversion_cpu; make side-by-side.
+
+10. Review of the answered events and the Newton work
+=====================================================
+
+The converter of commit 843c5ef was reviewed by reading its netlists, logic
+and measurement code, by its unit tests, by block runs on the extracted core
+and by whole conversions at inputs that no bench uses. The findings and
+their cover are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 51
+     - The top level took the complement of each gate with an XSPICE
+       inverter of 0.5 ns, while the RTL and its gate netlist drove true
+       levels. Built by the flow, the logic and the top level would invert
+       every gate, so the resets would open at CLEAR and nothing would
+       convert.
+     - fatal
+     - The logic's ports carry the complement (GIN1_N to FIRE_N, GIN2
+       dropped), and the XSPICE inverters are gone. The frame takes its
+       operating point with the logic in reset, because d_cosim starts
+       with every output at 0 (failure note on the operating point of the
+       complement ports).
+     - Structural test of the top level; logic testbench, reset test and
+       flow on the new ports; the power bench's gate netlist; make
+       side-by-side against 843c5ef, codes within 1 LSB at the five
+       accuracy inputs at every corner (record of 2026-12-22).
+   * - 52
+     - The comparator delay binds at ss process, 1.08 V and 70 C (56.36 ns
+       on the extracted core against 53.42 ns at 0 C), a temperature at
+       which no row judged it.
+     - serious
+     - The locked rows comp_delay and core_delay are judged at 0 and 70 C
+       at each corner's process and supply. The 3-sigma delay there read
+       82.64 ns over 16 samples, recorded beside comp_delay_mismatch.
+     - comp_delay and core_delay at both temperatures; pending row
+       comp_delay_mismatch.
+   * - 53
+     - The event check took an EVENT rise that found EN already low as
+       answered, so a stuck or early enable passed.
+     - serious
+     - Such a rise is a miss, except in an overflow frame after its stop.
+     - Unit tests with EN stuck low, EN dropped 20 ns before the event and
+       EN never woken after the third event.
+   * - 54
+     - The latency bench put only the fall of the VT(0) pulse on the clock
+       edges, while the lost event was a rise on a falling edge.
+     - moderate
+     - Both edges of the pulse are placed on both clock edges. The
+       interface bench is named as the guard of lost edges, and these
+       conversions as its check on transistors.
+     - Latency bench, four edge inputs, latency_edge_offset 0.163 ns at
+       tt_1v20_27c (signoff sim on 63de239); rows event_lost_edges and
+       fire_lost_edges name the interface bench as the guard.
+   * - 55
+     - Judgements of the interface, power, power-up and latency benches had
+       no unit test, no row bounded the interface bench's cases or shared
+       input steps, and powerup_time could not exceed its bound.
+     - serious
+     - Known-answer tests for each judgement; rows interface_cases (at
+       least 2142) and interface_shared_steps (0); the power-up bench
+       prints when IREFO and the bias have settled to 0.5 LSB, against
+       the 100 us reset.
+     - Unit tests; rows interface_cases and interface_shared_steps (2142
+       cases, 0 shared steps, signoff sim on 7879241); row powerup_settle at
+       every corner, 81.47 us at ss_1v08_0c (signoff sim on c1d8757, block
+       run of the bias, the reference and the one-shots).
+   * - 56
+     - The pending row psp_osdi_ignored named no check that failed.
+     - minor
+     - Removed; psp_limited_build states the fact.
+     - signoff/pending.
+   * - 57
+     - No row bounded the pedestal one-shot's width after a latch pulse on
+       the shared VBW, which the SIN pedestal does not cancel.
+     - moderate
+     - The oneshot bench converts gaps of 0 to 1000 ns after a latch pulse
+       with both cells on one VBW (0.313 ns at ss_1v08_0c, 0.508 ns at
+       ff_1v32_70c, signoff sim on 09c4d55, schematic one-shots).
+     - Row pedestal_width_change at every corner.
+   * - 58
+     - The steering bench still switched GIN2 and drove the gates through
+       kit buffers.
+     - minor
+     - It ties GIN2 to VDDA and drives each moving gate through one kit
+       inverter, as the top level does; reset_leakage read 0.0970 fC at
+       ff_1v32_70c either way (signoff sim on 1267acd, extracted core).
+     - Steering bench rows.
+   * - 59
+     - Figures in the README and the datasheet named runs of earlier
+       circuits, or a date on which several CI runs fell.
+     - moderate
+     - README figures name their commit, and the datasheet names the
+       commit of its CI run and whether its tree was clean.
+     - make datasheet; README sections 2, 4 and 5.
