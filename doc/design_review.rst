@@ -854,7 +854,7 @@ their cover are listed in the following table.
        prints when IREFO and the bias have settled to 0.5 LSB, against
        the 100 us reset.
      - Unit tests; rows interface_cases and interface_shared_steps (2142
-       cases, 0 shared steps, signoff sim on 7879241); row powerup_settle at
+       cases, 0 shared steps, signoff sim on 86e03ea); row powerup_settle at
        every corner, 81.47 us at ss_1v08_0c (signoff sim on c1d8757, block
        run of the bias, the reference and the one-shots).
    * - 56
