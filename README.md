@@ -27,7 +27,7 @@ The conversion is time-domain and algorithmic. In a dual-slope phase C1 integrat
                                   ^ CLK, RST_N
 ```
 
-Every crossing from the logic to the analog gates that moves is one kit inverter (sg13g2_inv_1) on VDDA, on transistors, the output stage of sg13g2_buf_1, and the logic drives it with the complement of the gate. GIN2, which the logic holds high, is tied to VDDA at the core. The complement is taken in the logic domain by an XSPICE inverter of 0.5 ns, which stands for an inverting cell at each of the eleven ports. The RTL and the synthesised gate netlist still drive true levels at those ports, so the gate netlist of the power bench lacks those eleven cells (failure note on inverted bridge levels). The pins and one-shot pulses into the logic carry the logic's input load, the A pin of the input buffer that the flow places on each port (2.3 fF), and the logic reads them through XSPICE bridges at half the supply. The drawn core imtick_core holds the steering network, the capacitor pair and the comparator with their wiring. It is drawn by layout/imtick_core.py from the kit's PCells (plan view in doc/imtick_core.png, 33,332 um2), and sign-off simulates Magic's extraction of its layout, with capacitance only, after scripts/merge_extracted.py has written each set of parallel fingers as one device with their count as m and removed the shorted dummies.
+Every crossing from the logic to the analog gates that moves is one kit inverter (sg13g2_inv_1) on VDDA, on transistors. The control logic's ports carry the complement of each gate (GIN1_N, GING_N and the rest), so the RTL, the synthesised gate netlist and the routed block drive the levels that the inverters take in simulation, and a dac_bridge with a 200 ps edge is the only element between each cosimulated output and its inverter (structural test tests/test_top_level.py). GIN2, which stays off, is tied to VDDA at the core and has no port. The pins and one-shot pulses into the logic carry the logic's input load, the A pin of the input buffer that the flow places on each port (2.3 fF), and the logic reads them through XSPICE bridges at half the supply. The drawn core imtick_core holds the steering network, the capacitor pair and the comparator with their wiring. It is drawn by layout/imtick_core.py from the kit's PCells (plan view in doc/imtick_core.png, 33,332 um2), and sign-off simulates Magic's extraction of its layout, with capacitance only, after scripts/merge_extracted.py has written each set of parallel fingers as one device with their count as m and removed the shorted dummies.
 
 The comparator's preamp and its latch have controls of their own. EN wakes the preamp at the TV edge, a pedestal before the VT ramp, and at the end of the SIN pedestal, a clock period before SREF, and the preamp sleeps in every event pulse, so each capacitor leaves reset while it sleeps (C2 now at the SIN edge). ARM arms the latch at each ramp's start. At the start of X2, where EN and ARM rise together as the event pulse ends, the comparator holds its latch for about 35 ns at ss_1v08_0c by itself. The preamp's tail is a mirror of 64 units under a cascode in weak inversion whose gate, not the current path, is switched for sleep, so the tail current moves by at most 0.53 % from 5 mV to 0.395 V of common mode (comparator_tail bench, extracted core).
 
@@ -135,13 +135,13 @@ CI (`.ci/run`) installs what it needs and runs `make test`. Two configurations a
 
 Each conversion of the whole converter is a batch ngspice run of its own, because the cosimulated logic cannot run a second transient in one ngspice session. Every run of a bench reads the same header and seed, so a mismatch sample draws the same devices through the trim at 1.2 V and 27 C and the conversions at the corner, and the bench checks that the bias point repeats within 10 uV.
 
-The simulator runs gear integration at reltol 1e-4 ([spice] options), and the whole-converter decks set xtrtol 3, because XSPICE devices otherwise cut the step-control factor to 1 at every logic edge, and take steps of at most 4 ns. At steps of up to 20 ns the second-cut comparator's decision fell inside single steps: in the CI run of a20f3a5 it fired 25 ns early in some phases, and three rows read 6 to 7 LSB off (latency at 221.1 nA and sample 4 at 480 nA at ff_1v32_70c, sample 5 at 375 nA at tt_1v20_27c). At 8 ns the second and third decks read -1.0 and +1.0 LSB, and the latency deck stalled there and read +1.2 LSB, the code of the default xtrtol, at 6 ns (scratch runs on the extracted core, failure note on the code errors at ff_1v32_70c). The third-cut comparator regenerates faster, and at 8 ns its SREF decision in a conversion came up to 10 ns before the comparator bench's (25.0 to 34.8 ns against about 35 ns at tt_1v20_27c, schematic), about 2 LSB at 125 nA; at 4 ns it came within 0.3 ns of it (42.69 against 42.94 ns at tt_1v20_27c, 125 nA, extracted core, scratch runs of 2026-12-21, failure note on the model's last LSB). Each decision must also follow its crossing of C1 and C2 and come at most 5 ns before the longest decision of its direction in the conversion, and on the nominal sample with the extracted core at most 5 ns before the comparator bench's shortest delay at its corner (49.00, 51.57 and 49.48 ns at tt_1v20_27c, ss_1v08_0c and ff_1v32_70c, signoff sim of the comparator bench on 2026-12-22, extracted core). A mismatch sample is held to its own decisions alone, because its delays lay 13.8 ns below to 18.2 ns above the bench's (failure note on mismatch samples against the bench's delay), and so is a run on the schematic core, whose comparator without its wire loads decided 36.5 ns after the crossing at tt_1v20_27c in make psp-check. Caps of 8, 10 and 20 ns were tried again on the present circuit and not taken (failure note on the largest time step above 4 ns). The one-shot and bow decks tighten chgtol to 1e-15, where the kit's PSP build stalled them at the default. The kit's PSP 103 has no voltage limiting, and with it about one conversion in five stalls ("Timestep too small"), most often as the comparator decides. A stalled conversion is repeated with xtrtol at its default, then at a largest step of 3 ns, then with chgtol 1e-15, and each bench prints how many repeats it needed (spice_retries). The project's own build with limiting (`make osdi`) cannot serve sign-off, which loads the kit's build first (pending row psp_osdi_ignored). Its device currents and capacitances are the kit build's, and in make psp-check of the CI runs of ce030fc and 29b8225 it gave the kit build's codes too (126 and 820 at 62.5 and 400 nA, schematic, tt_1v20_27c), but in that of 0c14e3b 128 against 129 at 62.5 nA and in that of 0b4e273 128 and 821 against 129 and 819, and its bias point lay within the 25 nV bound only from the CI run of 62269ef until the inverter crossings (IREFO 48 nV apart in the CI runs of ce030fc and 29b8225 and 27.5 nV in that of 0b4e273, pending row psp_limited_build, failure note on the simulator stall). It takes the kit build's Newton iterations (56,007 against 55,938 for one conversion at 250 nA, scratch runs of 2026-12-22), so it would not shorten a conversion either. It takes another Newton path, and any change of the Newton path can move a code at this setting: the kit's build itself gave codes 1 LSB apart at 62.5 and 400 nA for reltol 1.001e-4 in place of 1e-4 (scratch runs of 2026-12-20, schematic, tt_1v20_27c). A transistor code therefore carries 1 to 2 LSB of spread from the simulator's path (1 LSB in these two runs, 2 LSB for the limited build). Conversions at 125, 250 and 400 nA at tt_1v20_27c (trim code 16, extracted core, eight runs at once, scratch runs of 2026-12-20) gave codes 257, 513 and 820 at each of four settings: the CI setting (277 to 283 s of CPU), chgtol 1e-15 (417 to 431 s), a largest step of 2 ns (282 to 355 s), and reltol 1e-6 with chgtol 1e-15 and 2 ns together (1226 to 1287 s). At those inputs the charge tolerance and the step length of the CI setting move no code.
+The simulator runs gear integration at reltol 1e-4 ([spice] options), and the whole-converter decks set xtrtol 3, because XSPICE devices otherwise cut the step-control factor to 1 at every logic edge, and take steps of at most 4 ns. At steps of up to 20 ns the second-cut comparator's decision fell inside single steps: in the CI run of a20f3a5 it fired 25 ns early in some phases, and three rows read 6 to 7 LSB off (latency at 221.1 nA and sample 4 at 480 nA at ff_1v32_70c, sample 5 at 375 nA at tt_1v20_27c). At 8 ns the second and third decks read -1.0 and +1.0 LSB, and the latency deck stalled there and read +1.2 LSB, the code of the default xtrtol, at 6 ns (scratch runs on the extracted core, failure note on the code errors at ff_1v32_70c). The third-cut comparator regenerates faster, and at 8 ns its SREF decision in a conversion came up to 10 ns before the comparator bench's (25.0 to 34.8 ns against about 35 ns at tt_1v20_27c, schematic), about 2 LSB at 125 nA; at 4 ns it came within 0.3 ns of it (42.69 against 42.94 ns at tt_1v20_27c, 125 nA, extracted core, scratch runs of 2026-12-21, failure note on the model's last LSB). Each decision must also follow its crossing of C1 and C2 and come at most 5 ns before the longest decision of its direction in the conversion, and on the nominal sample with the extracted core at most 5 ns before the comparator bench's shortest delay at its corner (49.00, 51.57 and 49.48 ns at tt_1v20_27c, ss_1v08_0c and ff_1v32_70c, signoff sim of the comparator bench on 2026-12-22, extracted core). A mismatch sample is held to its own decisions alone, because its delays lay 13.8 ns below to 18.2 ns above the bench's (failure note on mismatch samples against the bench's delay), and so is a run on the schematic core, whose comparator without its wire loads decided 36.5 ns after the crossing at tt_1v20_27c in make psp-check. Caps of 8, 10 and 20 ns were tried again on the present circuit and not taken (failure note on the largest time step above 4 ns). The one-shot and bow decks tighten chgtol to 1e-15, where the kit's PSP build stalled them at the default. The kit's PSP 103 has no voltage limiting, and with it about one conversion in five stalls ("Timestep too small"), most often as the comparator decides. A stalled conversion is repeated with xtrtol at its default, then at a largest step of 3 ns, then with chgtol 1e-15, and each bench prints how many repeats it needed (spice_retries). The project's own build with limiting (`make osdi`) cannot serve sign-off, which writes the kit's build ahead of any osdi list of its configuration, and ngspice keeps the first build of a model. Its device currents and capacitances are the kit build's, and in make psp-check of the CI runs of ce030fc and 29b8225 it gave the kit build's codes too (126 and 820 at 62.5 and 400 nA, schematic, tt_1v20_27c), but in that of 0c14e3b 128 against 129 at 62.5 nA and in that of 0b4e273 128 and 821 against 129 and 819, and its bias point lay within the 25 nV bound only from the CI run of 62269ef until the inverter crossings (IREFO 48 nV apart in the CI runs of ce030fc and 29b8225 and 27.5 nV in that of 0b4e273, pending row psp_limited_build, failure note on the simulator stall). It takes the kit build's Newton iterations (56,007 against 55,938 for one conversion at 250 nA, scratch runs of 2026-12-22), so it would not shorten a conversion either. It takes another Newton path, and any change of the Newton path can move a code at this setting: the kit's build itself gave codes 1 LSB apart at 62.5 and 400 nA for reltol 1.001e-4 in place of 1e-4 (scratch runs of 2026-12-20, schematic, tt_1v20_27c). A transistor code therefore carries 1 to 2 LSB of spread from the simulator's path (1 LSB in these two runs, 2 LSB for the limited build). Conversions at 125, 250 and 400 nA at tt_1v20_27c (trim code 16, extracted core, eight runs at once, scratch runs of 2026-12-20) gave codes 257, 513 and 820 at each of four settings: the CI setting (277 to 283 s of CPU), chgtol 1e-15 (417 to 431 s), a largest step of 2 ns (282 to 355 s), and reltol 1e-6 with chgtol 1e-15 and 2 ns together (1226 to 1287 s). At those inputs the charge tolerance and the step length of the CI setting move no code.
 
-Every whole conversion is checked from COMPOUT on before its code is read (scripts/event_check.py). Each COMPOUT rise must give an EVENT pulse within 2.5 ns, EN must fall within 4 ns of each EVENT rise, a reset or the reference steering must move within 4 ns of each EVENT fall, and an in-range frame must have its 17 events and give VALID after its last digit. A conversion that fails the check is an error that names the unanswered edge and its time. It gives no code and is not repeated, and a stalled run is checked up to its stall before it is repeated. The check came with a loss in the cosimulation. d_cosim runs the logic once for each input time that an analog step holds, and it dropped the answer to an EVENT edge that shared a step with a CLK edge. A dac_bridge tap on the four logic inputs now ends an analog step at every input change. The interface bench (scripts/interface_bench.py, no transistors) puts 2142 EVENT rises and falls within 40 ps of a CLK edge in SREF and every VT and X2, and found 37 unanswered on a copy of the top level without the tap (scratch run of 2026-12-21) and none with it in the CI run of 0e1475c (row event_lost_edges, failure note on the lost comparator edge).
+Every whole conversion is checked from COMPOUT on before its code is read (scripts/event_check.py). Each COMPOUT rise must give an EVENT pulse within 2.5 ns, EN must be high at each EVENT rise and fall within 4 ns of it, a reset or the reference steering must move within 4 ns of each EVENT fall, and an in-range frame must have its 17 events and give VALID after its last digit. Only an event of an overflow frame that comes after the stop, which switches the comparator off, may find EN low or leave its fall unanswered. A conversion that fails the check is an error that names the unanswered edge and its time. It gives no code and is not repeated, and a stalled run is checked up to its stall before it is repeated. The check came with a loss in the cosimulation. d_cosim runs the logic once for each input time that an analog step holds, and it dropped the answer to an EVENT edge that shared a step with a CLK edge. A dac_bridge tap on the four logic inputs now ends an analog step at every input change. The interface bench (scripts/interface_bench.py, no transistors) puts 2142 EVENT rises and falls within 40 ps of a CLK edge in SREF and every VT and X2. It prints its case count and the analog steps that hold input changes of the logic at two times, which rows interface_cases (at least 2142) and interface_shared_steps (at most 0) bound, so a sweep that shrank or a lost tap fails. On a copy of the top level without the tap it found 47 unanswered EVENT edges, 7 unanswered FIRE edges and 134 shared input steps (scratch run on 0aca4aa, two ngspice runs), and none of the three with it (signoff sim at tt_1v20_27c on 86e03ea, with the complement ports). The interface bench is the guard of the lost edge (failure note on the lost comparator edge), and the latency bench's whole conversions, which place the rise and the fall of the VT(0) pulse each on a falling and on a rising clock edge, are its check on transistors.
 
-The first codes after power-up are wrong until the bias has settled, because its mirrors slew about 20 pF of gate with the pin current. RST_N must stay low for 100 us after VDDA, VDDD and IREF are up, and the first good code is then out by 140 us after the start of the supply ramp (datasheet, section 4). The powerup bench ramps VDDA, VDDD and the bench reference from zero in 1 us at every corner and compares the first code at 480 nA with a conversion from the bias point on the extracted core (row powerup_time, 124 to 126 us in the CI run of 0e1475c, failure note on the first codes after power-up).
+The first codes after power-up are wrong until the bias has settled, because its mirrors slew about 20 pF of gate with the pin current. RST_N must stay low for 100 us after VDDA, VDDD and IREF are up, and the first good code is then out by 140 us after the start of the supply ramp (datasheet, section 4). The powerup bench ramps VDDA, VDDD and the bench reference from zero in 1 us at every corner and compares the first code at 480 nA with a conversion from the bias point on the extracted core (row powerup_time, failure note on the first codes after power-up). Row powerup_settle gives the time after the ramp at which IREFO and the bias are within 0.5 LSB, from a block run of the bias generator, the reference and the one-shots on the same ramp, against the 100 us reset (81.5 us at ss_1v08_0c, signoff sim on c1d8757, schematic bias and reference).
 
-The bench reference that draws Iref out of the IREF pin is a cascoded sink modelled as 10 Gohm, because the pin moves with the supply and a sink of 1 Gohm moved Iref by 0.1 % for a 0.12 V step, which the reference drift row would read as the block's own drift (failure note on the reference drift). The bias node VBP carries about 20 pF of mirror gate, and from a transient start it was still settling 8 us later (failure note on the simulator stall), so every bench starts from the DC operating point.
+The bench reference that draws Iref out of the IREF pin is a cascoded sink modelled as 10 Gohm, because the pin moves with the supply and a sink of 1 Gohm moved Iref by 0.1 % for a 0.12 V step, which the reference drift row would read as the block's own drift (failure note on the reference drift). The bias node VBP carries about 20 pF of mirror gate, and from a transient start it was still settling 8 us later (failure note on the simulator stall), so every bench starts from the DC operating point. d_cosim holds every output of the logic at 0 until its first step, which on the complement ports would put every gate high at the operating point, so the frame holds the gates that the logic's reset drives low at 0 V for the operating point alone (failure note on the operating point of the complement ports).
 
 A conversion costs about its events times the Newton iterations of each times the PSP instances that every iteration evaluates, and CI is budgeted in those instance-iterations because the CPU of the same run moves with the machine (architecture, section 4, Budgets). Every command bench prints the PSP instances of its netlist and, for each conversion, its current and trim code, its transient Newton iterations (a stalled attempt included), their product with the instances in millions and its CPU. The following table gives them for the CI run of 0b4e273 (2026-12-22), on one thread for each ngspice run and two conversions at once in each bench.
 
@@ -161,7 +161,7 @@ The command benches made 136 conversions and one repeat after a stall in 11,272 
 
 ## 5. Control logic
 
-The control logic (rtl/imtick_control.sv) holds the sequence, the edge counts, the inverting shift register, the two-edge correction and the output register. It drives the comparator's wake (EN) and its latch arm (ARM) apart. The wake at the end of the SIN pedestal comes from a register of the pedestal domain, and the wake at the TV edge compares the owner register with a copy of the event's token taken at the rising edge of EVENT, because the plain terms could open EN for a gate delay at the SIN edge and at the end of each SREF and X2 pulse (failure note on the wake enable glitch). ARM is EN and the armed state, so it is never high without EN. The RTL and logic testbenches check that ARM implies EN, that both are low while EVENT is high, that each capacitor leaves reset while EN is low, that EN leads ARM by at least a pedestal in VT and SREF, and that DIR moves only while EN is low. The digit and state registers and DOUT take their falling clock edge through two clock gates, only in the cycles that write them, so 19 of its 69 registers see every clock edge. In synthesis each gate is the kit's integrated clock gate (sg13g2_lgcp_1, selected by IMTICK_KIT_CELLS), and in simulation a latch model of it. The first cut mapped to 489 kit cells in `make logic-gates`, and this one maps to 420.
+The control logic (rtl/imtick_control.sv) holds the sequence, the edge counts, the inverting shift register, the two-edge correction and the output register. It drives the comparator's wake (EN) and its latch arm (ARM) apart. The wake at the end of the SIN pedestal comes from a register of the pedestal domain, and the wake at the TV edge compares the owner register with a copy of the event's token taken at the rising edge of EVENT, because the plain terms could open EN for a gate delay at the SIN edge and at the end of each SREF and X2 pulse (failure note on the wake enable glitch). ARM is EN and the armed state, so it is never high without EN. The RTL and logic testbenches check that ARM implies EN, that both are low while EVENT is high, that each capacitor leaves reset while EN is low, that EN leads ARM by at least a pedestal in VT and SREF, and that DIR moves only while EN is low. The digit and state registers and DOUT take their falling clock edge through two clock gates, only in the cycles that write them, so 19 of its 69 registers see every clock edge. In synthesis each gate is the kit's integrated clock gate (sg13g2_lgcp_1, selected by IMTICK_KIT_CELLS), and in simulation a latch model of it. The first cut mapped to 489 kit cells in `make logic-gates` and the clock-gated cut to 420 (runs of 2026-12-20). With the complement ports it maps to 452 cells, against 446 for the true-level ports of 843c5ef (make logic-gates on ab7b91e and on 843c5ef, 2026-12-22).
 
 The power bench simulates the synthesised logic alone on kit transistors for the first 8 us of a full-scale frame, with the EVENT and PEDESTAL pulses of the cosimulated converter. The following table gives its logic figure for the first cut and for this one, on the stimulus of one power bench run at tt_1v20_27c (2026-12-20), at the bench's own tolerance and at reltol 1e-4.
 
@@ -170,15 +170,15 @@ The power bench simulates the synthesised logic alone on kit transistors for the
 | first cut, every register on every clock edge | 489 | 3.01 uW | 2.66 uW |
 | clock-gated digit, state and output registers | 420 | stalled ("Timestep too small" half a nanosecond after an EVENT fall) | 1.52 uW |
 
-The first cut reads 13 % higher at 1e-3 than at 1e-4, so only figures at one tolerance compare, and the cut is 1.14 uW at 1e-4. The logic run at 1e-3 stalled at the same time point with largest steps of 100 and 50 ns, so the bench now runs the logic at reltol 1e-4 and repeats a stalled run with chgtol 1e-15, and it prints the repeats (logic_spice_retries). In `signoff sim signoff/imtick.toml power --corner tt_1v20_27c` (2026-12-20, 28 minutes, with the logic run at 1e-3 first and its repeat at 1e-4) the power row read 10.50 uW, of which 8.97 uW analog and 1.52 uW logic, against 11.98 uW in the CI run of the first cut. In the CI run of fd62499 the bench started at 1e-4, needed no repeat and read the same 10.50 uW (8.97 uW analog, 1.52 uW logic). The whole converter stays above the 8 uW stretch row, which the comparator's current decides (pending row comparator_current).
+The first cut reads 13 % higher at 1e-3 than at 1e-4, so only figures at one tolerance compare, and the cut is 1.14 uW at 1e-4. The logic run at 1e-3 stalled at the same time point with largest steps of 100 and 50 ns, so the bench now runs the logic at reltol 1e-4 and repeats a stalled run with chgtol 1e-15, and it prints the repeats (logic_spice_retries). In `signoff sim signoff/imtick.toml power --corner tt_1v20_27c` (2026-12-20, 28 minutes, with the logic run at 1e-3 first and its repeat at 1e-4) the power row read 10.50 uW, of which 8.97 uW analog and 1.52 uW logic, against 11.98 uW in the CI run of the first cut. In the CI run of fd62499 the bench started at 1e-4, needed no repeat and read the same 10.50 uW (8.97 uW analog, 1.52 uW logic). With the complement ports the power bench read 1.63 uW of logic and 12.17 uW in all (signoff sim signoff/imtick.toml power --corner tt_1v20_27c on 1715514, 2026-12-22). The whole converter stays above the 8 uW stretch row, which the comparator's current decides (pending row comparator_current).
 
-The logic has three sign-off benches of its own, each a command bench with no corner, listed in the following table with their results from `signoff sim signoff/imtick.toml BENCH --corner tt_1v20_27c` on 2026-12-20.
+The logic has three sign-off benches of its own, each a command bench with no corner, listed in the following table with their results on the complement ports (make reset-test, make logic-bench and make flow on the RTL of ab7b91e, 2026-12-22).
 
 | bench | what it runs | result |
 |---|---|---|
-| logic_reset | Icarus, every input and register unknown, RST_N asserted while CLK, EVENT and PEDESTAL are still unknown, then three frames; output bits unknown at any time after RST_N fell | 0 unknown outputs (21 of 22 were unknown before reset) |
+| logic_reset | Icarus, every input and register unknown, RST_N asserted while CLK, EVENT and PEDESTAL are still unknown, then three frames; output bits unknown at any time after RST_N fell | 0 unknown outputs (22 of 22 were unknown before reset) |
 | logic | Icarus, the logic inside the real-number model on the test values of tests/cases/model_typical.params; each code against the reconstruction equation from the rising clock edges and falling EVENT edges that the testbench sees, VALID once per frame at the EXIT edge, DOUT steady while VALID is high | 0 failures in 2,966 frames |
-| flow | the stock ORFS flow on ihp-sg13g2 (flow/config.mk), routed, slow and fast Liberty corners in one run with a 5 % derate; worst slacks from the final report's metrics and the router's violation count, checked against its report | setup 48.44 ns, hold 0.145 ns, 0 route violations, 9 minutes; the same in the CI run of fd62499 |
+| flow | the stock ORFS flow on ihp-sg13g2 (flow/config.mk), routed, slow and fast Liberty corners in one run with a 5 % derate; worst slacks from the final report's metrics and the router's violation count, checked against its report | setup 48.43 ns, hold 0.175 ns, 0 route violations (make flow on the RTL of ab7b91e, with the complement ports, 2026-12-22, 2.6 minutes) |
 
 The logic testbench sweeps 0 to 500 nA in steps of 0.171 nA (2,924 frames), then converts 600 nA, 1 uA and 2 uA, holds the comparator stuck from the start of each of the 17 armed states, and pulls RST_N low during X2(2). A cut frame must give no VALID, the capacitors must be held reset and the comparator off while RST_N is low, and the frames after it must convert. The model file (model/imtick_model.sv) is the model's own, copied unchanged. Its test values are not a fit, which does not matter here, because every code is judged against the edges that the model produced and not against the input.
 
