@@ -443,9 +443,9 @@ def build(output):
         notes.append("the frame plot, because no run of the power bench is in build/signoff")
 
     lines += heading(4, "Power-up and reset")
-    lines += ["The bias generator comes up by slewing about 20 pF of mirror gate with the pin current, so the "
-              "reference current settles to 0.5 % about 64 us and to 0.1 % about 81 us after a 1 us ramp of "
-              "VDDA and IREF at the slowest corner (bias and reference alone, schematic). RST_N must therefore "
+    lines += ["The bias generator comes up by slewing about 20 pF of mirror gate with the pin current, so "
+              "IREFO and the bias settle to 0.5 LSB about 81 us after a 1 us ramp of VDDA and IREF at the "
+              "slowest corner (row powerup_settle, bias, reference and one-shots, schematic). RST_N must therefore "
               "be held low for at least 100 us after VDDA, VDDD and IREF have reached their operating values. "
               "The first rising clock edge after its release is the CLEAR edge, and the first VALID then comes "
               "at most 36 cycles later, so the first good code is out by 140 us after the start of the supply "
