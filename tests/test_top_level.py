@@ -110,19 +110,20 @@ class TopLevel(unittest.TestCase):
         core = next(line for line in spice_run_lines(self.text) if line.startswith("XCORE "))
         self.assertEqual(core.split()[6], "VDDA")
 
+    def planted(self, device, card):
+        """The top level with an XSPICE device between the logic's GIN1_N and its bridge."""
+        return self.text.replace("AGATE [gin1_n_d ", f"{device}\nAGATE [gin1_late ").replace(
+            ".model imtick_gate_drive", f"{card}\n.model imtick_gate_drive")
+
     def test_xspice_inverter_fails(self):
-        planted = self.text.replace(
-            "AGATE [gin1_n_d ", "AN gin1_n_d gin1_late imtick_complement\nAGATE [gin1_late ").replace(
-            ".model imtick_gate_drive", ".model imtick_complement d_inverter rise_delay=0.5n fall_delay=0.5n\n"
-            ".model imtick_gate_drive")
+        planted = self.planted("AN gin1_n_d gin1_late imtick_complement",
+                               ".model imtick_complement d_inverter rise_delay=0.5n fall_delay=0.5n")
         with self.assertRaisesRegex(Crossing, "d_inverter"):
             check_crossings(planted)
 
     def test_xspice_buffer_fails(self):
-        planted = self.text.replace(
-            "AGATE [gin1_n_d ", "AD gin1_n_d gin1_late imtick_hold\nAGATE [gin1_late ").replace(
-            ".model imtick_gate_drive", ".model imtick_hold d_buffer rise_delay=1n fall_delay=1n\n"
-            ".model imtick_gate_drive")
+        planted = self.planted("AD gin1_n_d gin1_late imtick_hold",
+                               ".model imtick_hold d_buffer rise_delay=1n fall_delay=1n")
         with self.assertRaisesRegex(Crossing, "d_buffer"):
             check_crossings(planted)
 
