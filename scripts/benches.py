@@ -36,7 +36,11 @@ VT_ZERO = 1                     # the frame's events: SREF, then VT(0)
 PULSE_EDGES = ("rise", "fall")  # edges of the VT(0) pulse placed on a clock edge
 CLOCK_EDGES = ("fall", "rise")
 EDGE_WINDOW = 0.5e-9            # how near its clock edge each of them must fall
-EDGE_RETRIES = 3                # conversions nearer the edge after the first
+# Near a clock edge the EVENT rise jitters by about a nanosecond with the
+# time points, so about half the tries fall inside the window (failure note
+# on the latency bench near a clock edge), and eight tries leave a miss about
+# once in 250 inputs.
+EDGE_RETRIES = 7                # conversions nearer the edge after the first
 EDGE_SPAN = 2e-9                # least input step of the line that places them
 EDGE_NUDGE = 0.02e-9            # input step of a second try in the same round
 LOGIC_WINDOW = 8e-6

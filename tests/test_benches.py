@@ -376,12 +376,13 @@ class Latency(unittest.TestCase):
 
     def test_second_try_in_a_spare_slot(self):
         # no event pulse rises within 0.7 ns of the rising edge at 6.5005 us,
-        # so that edge input misses every time, its retries take the longest
-        # inputs along, and its last retry comes with a second try
+        # so that edge input misses every time, its first retries take the
+        # longest inputs along, and each retry after them comes with a second try
         bench = FakeLatencyBench(dead_zone=(RISES[6], 0.7e-9))
         figures = latency_figures(bench)
-        self.assertEqual(bench.batches, [2, 4, 2, 2, 2])
-        self.assertEqual(figures["edge_rise_on_rise_conversions"], 1 + benches.EDGE_RETRIES + 1)
+        self.assertEqual(bench.batches, [2, 4] + [2] * benches.EDGE_RETRIES)
+        seconds = benches.EDGE_RETRIES - len(benches.LONGEST_EDGES)
+        self.assertEqual(figures["edge_rise_on_rise_conversions"], 1 + benches.EDGE_RETRIES + seconds)
         self.assertEqual(figures["edge_fall_on_rise_conversions"], 1)
         self.assertAlmostEqual(figures["edge_offset_max_ns"], 0.7, delta=1e-6)
         self.assertEqual(len(bench.currents), len(set(bench.currents)))

@@ -59,5 +59,14 @@ Where two events next to each other in input lie on either side of the edge,
 the bench now interpolates between the pair nearest the edge, so each try
 falls inside a span that holds no earlier one and takes a new input. When
 the longest inputs are done, a retry that would leave a slot idle comes
-with a second try 0.02 nA away. The window and the number of retries are
-unchanged.
+with a second try 0.02 nA away. The window is unchanged.
+
+The rerun met the row at tt_1v20_27c (0.163 ns, signoff sim of 63de239) and
+ff_1v32_70c (0.472 ns), but at ss_1v08_0c the rise on the falling edge came
+no nearer than 0.610 ns after four tries (signoff sim of 2345d08,
+2026-12-22). Four scratch conversions between those tries (312.120 to
+312.145 nA, the bench's deck) put the rise 0.251, 0.843, -0.136 and
+-0.339 ns from the edge, so the window is reached but only about half the
+tries near the edge land in it: three of the seven at ss_1v08_0c. The
+retries were therefore raised from three to seven, after which a miss of
+all eight tries of one input is expected about once in 250 inputs.
