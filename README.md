@@ -95,7 +95,7 @@ python3 -m pip install -r requirements.txt && make sim
 make test
 ```
 
-`make test` needs every tool below and takes over an hour on 8 cores. `.ci/run` runs it after installing what it can (system packages and Python packages) and checking that the rest is there. Each make target that imports a Python package checks for it before it starts and names the one that is missing.
+From a fresh clone of 0402c90, `make sim` at its defaults took 139 s of wall time on two cores, its build of the logic and the drawn core included (four conversions, 2026-12-22). Ctrl-C stops every ngspice run of make sim, which ends with the line `make sim: interrupted`. `make test` needs every tool below and takes about 40 minutes on 8 cores. `.ci/run` runs it after installing what it can (system packages and Python packages) and checking that the rest is there. Each make target that imports a Python package checks for it before it starts and names the one that is missing.
 
 The tools that the project needs are ngspice 45 with its shared library, OpenVAF, Verilator 5, Icarus Verilog 13, Yosys with read_slang, OpenROAD-flow-scripts under `FLOW_HOME` with its ihp-sg13g2 platform, KLayout with its Python module, Python 3.11 with NumPy and Matplotlib, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 
