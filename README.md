@@ -33,58 +33,62 @@ The comparator's preamp and its latch have controls of their own. EN wakes the p
 
 ## 2. Results
 
-The converter's rows are listed in the following table, from the CI run of 2026-12-22 on a fresh clone of commit 0b4e273 (`.ci/run` with an empty HOME, 37 minutes on 8 cores, exit 0). Every transistor row is judged with imtick_core from its layout, extracted with capacitance only and its parallel fingers merged, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The model rows are judged on the real-number model, fitted at each corner from block benches on the same netlists. The worst value over the corners and samples is given with where it fell, and with the least and greatest value where they differ, as sign-off wrote them. The one row that failed stands in signoff/pending with its recorded attempts.
+The converter's rows are listed in the following table, from the CI run of 2026-12-22 on a fresh clone of commit 69e9be3 (`.ci/run` with an empty HOME, 36 minutes on 8 cores, exit 0). Every transistor row is judged with imtick_core from its layout, extracted with capacitance only and its parallel fingers merged, and with the bias, the reference and the one-shots as hand-written SPICE; the logic is cosimulated. The model rows are judged on the real-number model, fitted at each corner from block benches on the same netlists. The worst value over the corners and samples is given with where it fell, and with the least and greatest value where they differ, as sign-off wrote them. The one row that failed stands in signoff/pending with its recorded attempts.
 
 | row | worst figure, where | status |
 |---|---|---|
 | convert_typical | 1 LSB (at most 6) at tt_1v20_27c | met |
 | convert | 2 LSB (at most 6) at ff_1v32_70c; 1 to 2 | met |
 | code_error | 2.04 LSB (at most 6) at ff_1v32_70c; 1 to 2.04 | met |
-| code_error_mismatch | 3.04 LSB (at most 6) at tt_1v20_27c sample 8; 0.96 to 3.04 | met |
-| conversion_cycles | 29 cycles (at most 36) at tt_1v20_27c; 27 to 29 | met |
+| code_error_mismatch | 2.96 LSB (at most 6) at tt_1v20_27c sample 8; 0.52 to 2.96 | met |
+| conversion_cycles | 29 cycles (at most 36) at tt_1v20_27c | met |
 | fs_error | 2.04 LSB (at most 4) at ff_1v32_70c temp=27 vdd=1.2; 1.04 to 2.04 | met |
-| comp_delay | 53.422 ns (at most 60) at ss_1v08_0c; 49.897 to 53.422 | met |
+| comp_delay | 56.364 ns (at most 60) at ss_1v08_0c temp=70; 46.89 to 56.364 | met |
 | comp_noise | 77.944 uV rms (at most 100) at ff_1v32_70c; 48.084 to 77.944 | met |
-| power | 13.187 uW (at most 16) at tt_1v20_27c | met |
-| inl | 0.15932 LSB (at most 2) at ff_1v32_70c; 0.10529 to 0.15932 | met |
-| model_agreement | 2 LSB (at most 2) at tt_1v20_27c; 2 to 2 | met |
+| power | 12.174 uW (at most 16) at tt_1v20_27c | met |
+| inl | 0.15932 LSB (at most 2) at ff_1v32_70c; 0.10627 to 0.15932 | met |
+| model_agreement | 2 LSB (at most 2) at tt_1v20_27c | met |
 | logic_bench | 0 (at most 0) at tt_1v20_27c | met |
 | logic_reset | 0 (at most 0) at tt_1v20_27c | met |
-| flow_setup | 48.478 ns (at least 0) at tt_1v20_27c | met |
-| flow_hold | 0.1713 ns (at least 0) at tt_1v20_27c | met |
+| flow_setup | 48.426 ns (at least 0) at tt_1v20_27c | met |
+| flow_hold | 0.1754 ns (at least 0) at tt_1v20_27c | met |
 | flow_route | 0 (at most 0) at tt_1v20_27c | met |
-| latency_code_error | 1.7421 LSB (at most 6) at ff_1v32_70c; 0.86817 to 1.7421 | met |
-| latency_edge_offset | 0.47997 ns (at most 0.5) at tt_1v20_27c; 0.25587 to 0.47997 | met |
-| powerup_time | 126 us (at most 140) at ff_1v32_70c; 124 to 126 | met |
-| overrange_code | 0 codes (at most 0) at tt_1v20_27c; 0 to 0 | met |
+| latency_code_error | 2.1707 LSB (at most 6) at ff_1v32_70c; 1.0436 to 2.1707 | met |
+| latency_edge_offset | 0.4715 ns (at most 0.5) at ff_1v32_70c; 0.33757 to 0.4715 | met |
+| powerup_time | 127 us (at most 140) at tt_1v20_27c; 125 to 127 | met |
+| powerup_settle | 81.468 us (at most 100) at ss_1v08_0c; 79.167 to 81.468 | met |
+| overrange_code | 0 codes (at most 0) at tt_1v20_27c | met |
 | trim_range | 0 (at most 0) at tt_1v20_27c | met |
 | comp_delay_mismatch | 76.487 ns (at most 50) at ss_1v08_0c, 3sigma of 16 samples; 38.168 to 76.487 | missed |
 | comp_bow | 0.37322 LSB (at most 0.5) at ff_1v32_70c; 0.24635 to 0.37322 | met |
 | comp_tail_change | 0.52843 % (at most 1) at ss_1v08_0c; 0.33299 to 0.52843 | met |
-| comp_false_trips | 0 trips (at most 0) at ss_1v08_0c sample 1; 0 to 0 | met |
+| comp_false_trips | 0 trips (at most 0) at ss_1v08_0c sample 1 | met |
 | comp_trip_sigma | 0.55492 mV (at most 0.9) at ss_1v08_0c, sigma of 16 samples | met |
 | comp_trip_point | 1.7554 mV (at least -2.7, at most 2.7) at ss_1v08_0c, 3sigma of 16 samples; -1.5741 to 1.7554 | met |
 | comp_trip_late | 0.2066 mV (at least 0) at ss_1v08_0c | met |
 | comp_noise_mismatch | 89.562 uV rms (at most 100) at ff_1v32_70c sample 13; 71.455 to 89.562 | met |
 | redundancy_margin | 227.8 ns (at most 260) at ff_1v32_70c, 3sigma of 16 samples; 170.76 to 227.8 | met |
-| cosim_code | 0 (at most 0) at tt_1v20_27c; 0 to 0 | met |
-| iin_swing | 15.888 uV (at most 60) at ff_1v32_70c; 10.81 to 15.888 | met |
-| iin_branch_step | 0.97242 uV (at most 60) at ff_1v32_70c; 0.18584 to 0.97242 | met |
+| cosim_code | 0 (at most 0) at tt_1v20_27c | met |
+| iin_swing | 16.058 uV (at most 60) at ff_1v32_70c; 10.742 to 16.058 | met |
+| iin_branch_step | 1.3657 uV (at most 60) at ff_1v32_70c; 0.026058 to 1.3657 | met |
 | sin_step_charge | 0.060612 fC (at most 0.15) at ss_1v08_0c; 0.058464 to 0.060612 | met |
-| reset_leakage | 0.096972 fC (at most 0.1) at ff_1v32_70c; 0.054086 to 0.096972 | met |
+| reset_leakage | 0.096972 fC (at most 0.1) at ff_1v32_70c; 0.05447 to 0.096972 | met |
 | reference_drift | 0.078048 % (at most 0.08) at ss_1v08_0c sample 5; 0.016787 to 0.078048 | met |
 | trim_step | 0.5556 % (at most 0.57) at ff_1v32_70c; 0.55549 to 0.5556 | met |
 | oneshot_width | 71.825 ns (at most 100) at ff_1v32_70c; 67.665 to 71.825 | met |
-| oneshot_held | 1 pulses (at most 1) at tt_1v20_27c; 1 to 1 | met |
-| oneshot_missing | 0 pulses (at most 0) at tt_1v20_27c; 0 to 0 | met |
+| oneshot_held | 1 pulses (at most 1) at tt_1v20_27c | met |
+| oneshot_missing | 0 pulses (at most 0) at tt_1v20_27c | met |
+| pedestal_width_change | 0.5081 ns (at most 1) at ff_1v32_70c; 0.3134 to 0.5081 | met |
 | event_lost_edges | 0 edges (at most 0) at tt_1v20_27c | met |
 | fire_lost_edges | 0 edges (at most 0) at tt_1v20_27c | met |
+| interface_cases | 2142 cases (at least 2142) at tt_1v20_27c | met |
+| interface_shared_steps | 0 steps (at most 0) at tt_1v20_27c | met |
 | logic_falling_edge | 0 edges (at most 0) at tt_1v20_27c | met |
 | fs_error_untrimmed (reported) | -1.04 LSB (no limit) at tt_1v20_27c temp=27 vdd=1.2; -2.04 to -1.04 | reported |
-| power_stretch (stretch) | 13.187 uW (at most 8) at tt_1v20_27c | missed (stretch) |
+| power_stretch (stretch) | 12.174 uW (at most 8) at tt_1v20_27c | missed (stretch) |
 | dnl (stretch) | -0.18745 LSB (at least -0.5) at ff_1v32_70c; -0.18745 to -0.061467 | met (stretch) |
 
-In that run the production trim kept code 16 at every nominal corner and on five of the eight samples, code 15 on samples 3 and 4 and code 17 on sample 5. The accuracy bench's model error was 2 LSB at every corner, the limit of model_agreement. The power bench read 11.57 uW analog and 1.62 uW logic, 13.19 uW in all, with the comparator awake for 56.9 % of the frame at 500 nA. That input lies just over full scale, and the frame's length there follows the digits' path: a run on the circuit before the inverter crossings and the one-shot's MIM (signoff sim of 2026-12-22) read the same code in a frame 3 us shorter, awake for 51.1 % and 12.22 uW in all. The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, LVS matched, and core_delay 49.90 to 53.42 ns over the corners, the worst at ss_1v08_0c (extracted). The four planted faults of signoff/imtick.toml and the layout fault of signoff/core.toml were caught. In make psp-check the project's limited PSP build missed the kit build's bias point by 27.5 nV at IREFO against 25 nV, and its codes were 128 and 821 at 62.5 and 400 nA against the kit build's 129 and 819, both listed misses (pending row psp_limited_build), so make test exited 0. The datasheet (doc/datasheet.rst) was written by make datasheet from that run's results.
+In that run the production trim kept code 16 at every nominal corner and on samples 1, 2, 6 and 7, code 15 on samples 3, 4 and 8 and code 17 on sample 5. The accuracy bench's model error was 2 LSB at every corner, the limit of model_agreement. The power bench read 10.54 uW analog and 1.63 uW logic, 12.17 uW in all, with the comparator awake for 51.0 % of the frame at 500 nA. comp_delay and core_delay are judged at 0 and 70 C at each corner's process and supply, and both bind at ss process, 1.08 V and 70 C (56.36 ns, extracted core). The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, LVS matched, and core_delay 46.89 to 56.36 ns over the corners and both temperatures. The four planted faults of signoff/imtick.toml and the layout fault of signoff/core.toml were caught. In make psp-check the project's limited PSP build missed the kit build's bias point by 27.5 nV at IREFO against 25 nV, and its codes were 128 and 820 at 62.5 and 400 nA against the kit build's 129 and 820, both listed misses (pending row psp_limited_build), so make test exited 0. The datasheet (doc/datasheet.rst) was written by make datasheet from that run's results, and names its commit.
 
 ## 3. Use
 
@@ -95,7 +99,7 @@ python3 -m pip install -r requirements.txt && make sim
 make test
 ```
 
-From a fresh clone of 0402c90, `make sim` at its defaults took 139 s of wall time on two cores, its build of the logic and the drawn core included (four conversions, 2026-12-22). Ctrl-C stops every ngspice run of make sim, which ends with the line `make sim: interrupted`. `make test` needs every tool below and takes about 40 minutes on 8 cores. `.ci/run` runs it after installing what it can (system packages and Python packages) and checking that the rest is there. Each make target that imports a Python package checks for it before it starts and names the one that is missing.
+From a fresh clone of 0402c90, `make sim` at its defaults took 139 s of wall time on two cores, its build of the logic and the drawn core included (four conversions, 2026-12-22). Ctrl-C stops every ngspice run of make sim, which ends with the line `make sim: interrupted`. `make test` needs every tool below and took 36 minutes on 8 cores in the CI run of 69e9be3. `.ci/run` runs it after installing what it can (system packages and Python packages) and checking that the rest is there. Each make target that imports a Python package checks for it before it starts and names the one that is missing.
 
 The tools that the project needs are ngspice 45 with its shared library, OpenVAF, Verilator 5, Icarus Verilog 13, Yosys with read_slang, OpenROAD-flow-scripts under `FLOW_HOME` with its ihp-sg13g2 platform, KLayout with its Python module, Python 3.11 with NumPy and Matplotlib, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 
@@ -143,21 +147,21 @@ The first codes after power-up are wrong until the bias has settled, because its
 
 The bench reference that draws Iref out of the IREF pin is a cascoded sink modelled as 10 Gohm, because the pin moves with the supply and a sink of 1 Gohm moved Iref by 0.1 % for a 0.12 V step, which the reference drift row would read as the block's own drift (failure note on the reference drift). The bias node VBP carries about 20 pF of mirror gate, and from a transient start it was still settling 8 us later (failure note on the simulator stall), so every bench starts from the DC operating point. d_cosim holds every output of the logic at 0 until its first step, which on the complement ports would put every gate high at the operating point, so the frame holds the gates that the logic's reset drives low at 0 V for the operating point alone (failure note on the operating point of the complement ports).
 
-A conversion costs about its events times the Newton iterations of each times the PSP instances that every iteration evaluates, and CI is budgeted in those instance-iterations because the CPU of the same run moves with the machine (architecture, section 4, Budgets). Every command bench prints the PSP instances of its netlist and, for each conversion, its current and trim code, its transient Newton iterations (a stalled attempt included), their product with the instances in millions and its CPU. The following table gives them for the CI run of 0b4e273 (2026-12-22), on one thread for each ngspice run and two conversions at once in each bench.
+A conversion costs about its events times the Newton iterations of each times the PSP instances that every iteration evaluates, and CI is budgeted in those instance-iterations because the CPU of the same run moves with the machine (architecture, section 4, Budgets). Every command bench prints the PSP instances of its netlist and, for each conversion, its current and trim code, its transient Newton iterations (a stalled attempt included), their product with the instances in millions and its CPU. The following table gives them for the CI run of 69e9be3 (2026-12-22), on one thread for each ngspice run and two conversions at once in each bench.
 
 | bench | runs | conversions a run | PSP instances | million instance-iterations a conversion | Newton iterations a run | CPU a run (s) | repeats after a stall |
 |---|---|---|---|---|---|---|---|
-| accuracy | 11 | 7 to 8 | 201 | 9.41 to 34.48 | 359,634 to 537,803 | 415 to 685 | 1 |
-| convert | 3 | 4 | 201 | 9.61 to 11.14 | 204,486 to 208,835 | 280 to 282 | 0 |
-| latency | 3 | 7 to 8 | 201 | 9.63 to 10.88 | 351,772 to 408,661 | 423 to 496 | 0 |
-| trim | 3 | 4 | 201 | 9.61 to 11.14 | 202,545 to 208,736 | 236 to 254 | 0 |
-| power | 1 | 1, and the logic run on kit cells with its falling-edge run beside it | 201 | 11.89 | 59,163 | 801 | 0, and none in the logic run |
-| powerup | 3 | 2, one of them a ramp and 100 us of reset before its frame | 201 | 9.94 to 22.75 | 158,400 to 165,014 | 190 to 235 | 0 |
-| model | 3 | 0 (block benches of the fit) | 205 | none | not counted | 86 to 155 | 0 |
-| trim_range | 1 | two trims (extracted core) | 201 | none | 355,208 | 447 | 0 |
-| interface | 1 | 0 (three runs of the logic interface, no transistors) | 0 | none | not counted | 300 | 0 |
+| accuracy | 11 | 7 to 9 | 201 | 9.42 to 22.17 | 361,013 to 466,878 | 383 to 605 | 1 |
+| convert | 3 | 4 to 5 | 201 | 9.86 to 11.12 | 208,473 to 258,841 | 249 to 306 | 0 |
+| latency | 3 | 11 to 18 | 201 | 9.67 to 10.95 | 568,415 to 915,603 | 615 to 1025 | 0 |
+| trim | 3 | 4 to 5 | 201 | 9.86 to 11.12 | 205,022 to 259,490 | 220 to 277 | 0 |
+| power | 1 | 1, and the logic run on kit cells with its falling-edge run beside it | 201 | 11.89 | 59,168 | 806 | 0, and none in the logic run |
+| powerup | 3 | 2, one of them a ramp and 100 us of reset before its frame, and a block run of the bias | 201 | 9.92 to 22.75 | 158,695 to 165,482 | 182 to 220 | 0 |
+| model | 3 | 0 (block benches of the fit) | 205 | none | not counted | 79 to 82 | 0 |
+| trim_range | 1 | two trims (extracted core) | 201 | none | 358,515 | 381 | 0 |
+| interface | 1 | 0 (three runs of the logic interface, no transistors) | 0 | none | not counted | 250 | 0 |
 
-The command benches made 136 conversions and one repeat after a stall in 11,272 s of CPU, 9,176 s of it in the conversions (67 s each, 6.2 s a million instance-iterations under CI's load), and the whole run took 37 minutes and 15,960 s of CPU on 8 cores. The largest figure of the accuracy bench, 34.48 million, is the conversion of sample 3 that stalled and was repeated at the default xtrtol. The conversion that the budget names (tt_1v20_27c, 250 nA, trim code 16) took 54,107 iterations on 201 instances, 10.88 million instance-iterations, against 12.80 million on the circuit of 7e5004d and the budget of 6 million (pending row conversion_cpu). make side-by-side converted the five accuracy inputs at trim code 16 at every corner on both circuits: the codes agree within 1 LSB at every input, and today's circuit took 0.847 of the earlier one's instance-iterations over the fifteen (doc/records/side_by_side.rst, 2026-12-22). The crossings as kit inverters gave most of that. The one-shot, the largest step and the comparator's control gave little or moved codes, as the failure notes on the one-shot's Newton work and on the largest time step above 4 ns record (design review entry 50). The power bench's logic run on kit cells no longer stalls, because RST_N is low from its operating point, and the falling-edge run goes beside the frame, so the bench took 801 s of CPU against 1332 s. On 2 cores the whole run would take at least 133 minutes here, beyond CI's 120, so the 2-core case and the 30-minute aim stay open (pending row ci_two_cores).
+The command benches made 156 conversions and one repeat after a stall in 11,055 s of CPU, 9,231 s of it in the conversions (59 s each, 5.5 s a million instance-iterations under CI's load), and the whole run took 36 minutes and about 15,840 s of CPU on 8 cores. The largest figure of the accuracy bench, 22.17 million, is the conversion of sample 6 that stalled and was repeated at the default xtrtol. The latency bench makes more conversions than before (11 to 18 a corner against 7 to 8), because it places four edge inputs in place of two and takes up to seven retries at each (failure note on the latency bench near a clock edge). The conversion that the budget names (tt_1v20_27c, 250 nA, trim code 16) took 54,075 iterations on 201 instances, 10.87 million instance-iterations, against 10.88 million on the circuit of 843c5ef, 12.80 million on that of 7e5004d and the budget of 6 million (pending row conversion_cpu). make side-by-side against 843c5ef converted the five accuracy inputs at trim code 16 at every corner on both circuits: the codes agree within 1 LSB at every input, and the complement ports took 1.000 of the earlier circuit's instance-iterations over the fifteen (doc/records/side_by_side.rst, run on a93ceca). The levers on the Newton work and their results are recorded in the failure notes on the one-shot's Newton work and on the largest time step above 4 ns (design review entry 50). On 2 cores the whole run would take at least 132 minutes here, beyond CI's 120, so the 2-core case and the 30-minute aim stay open (pending row ci_two_cores).
 
 ## 5. Control logic
 
