@@ -580,10 +580,12 @@ pending list until then.
        valid.
      - moderate
      - The datasheet states a reset time: RST_N is held low for at least
-       100 us after VDDA, VDDD and IREF are up, and the first good code is
-       out by 140 us from the start of the ramp. A probe of the bias and
-       reference alone (schematic, 2026-12-21) put Iref within 0.5 % at
-       64 us and 0.1 % at 81 us at ss_1v08_0c, the slowest corner.
+       100 us after VDDA, VDDD and IREF are up, and the first good code at
+       full-scale input is out by 140 us from the start of the ramp; at
+       10 nA the first code after that reset can still be wrong. A probe
+       of the bias and reference alone (schematic, 2026-12-21) put Iref
+       within 0.5 % at 64 us and 0.1 % at 81 us at ss_1v08_0c, the slowest
+       corner.
      - The powerup bench at every corner: a ramp of the supplies and the
        bench reference from zero, RST_N released after 100 us, and the
        first code at 480 nA against a conversion from the bias point (row

@@ -429,11 +429,10 @@ def logic_power(bench, vdd, stimulus, start, stop):
     """VDDD of the synthesised logic on kit transistors, replaying the EVENT and
     PEDESTAL pulses of the full-scale frame. The kit cells cost about 105 s of
     CPU for each microsecond at reltol 1e-4, so only the frame's first cycles
-    are simulated: CLEAR, SIN, SREF and the first iterations. The ungated
-    registers take every clock edge there as in any later cycle, and the gated
-    ones take about as many edges a cycle there (the clear, the end of SREF, the
-    first digit) as over a whole frame. Returns the power and the number of
-    repeats after a stall."""
+    are simulated: CLEAR, SIN, SREF and the first iteration. The figure is the
+    average over that window alone, and it is below the frame's average,
+    because the iterations that follow clock the gated digit registers more
+    often. Returns the power and the number of repeats after a stall."""
     # The kit cells take their reset by its level, so RST_N is low from the
     # operating point on. A reset that fell at 20 ns, as the frame's does for
     # the cosimulated logic, stalled the run 0.6 ns later.
@@ -496,8 +495,8 @@ def logic_falling_edge(bench, vdd):
     transistors: the SREF event, then the VT(0) event at the falling edge that
     ends the TV(0) FIRE pulse, the case that d_cosim once lost (failure note on
     the lost comparator edge). Each rise must take EN low within FALLING_EDGE_ANSWER.
-    The run is apart from the power window, so the power figure stays that of
-    the frame. Returns the unanswered rises, the rises judged and the repeats
+    The run is apart from the power window, so it does not enter the power
+    figure. Returns the unanswered rises, the rises judged and the repeats
     after a stall."""
     # The clock runs at FALLING_EDGE_PERIOD, so that SREF and VT(0) come within about
     # 1 us of kit-cell time. The logic's timing is independent of the period,

@@ -449,8 +449,12 @@ def build(output):
               "be held low for at least 100 us after VDDA, VDDD and IREF have reached their operating values. "
               "The first rising clock edge after its release is the CLEAR edge, and the first VALID then comes "
               "at most 36 cycles later, so the first good code is out by 140 us after the start of the supply "
-              "ramp. Codes of frames that start earlier can be wrong although VALID is asserted. The powerup_time "
-              "row gives the time of the first code within 6 LSB of the settled code at each corner.", "",
+              "ramp. This holds at full-scale input. At low input the first codes after power-up can be wrong "
+              "for longer, because IIN, pulled down while the bias starts, is recharged by the photocurrent "
+              "alone; at 10 nA the first code after this reset fails the 6 LSB bound at tt_1v20_27c and "
+              "ss_1v08_0c. Codes of frames that start earlier can be wrong although VALID is asserted. The "
+              "powerup_time row gives the time of the first code within 6 LSB of the settled code at 480 nA "
+              "at each corner.", "",
               "While RST_N is low, C1 and C2 are held in reset, the comparator sleeps and no VALID is "
               "given. A frame cut by RST_N gives no VALID, and the first frame after the release converts "
               "normally.", ""]
@@ -512,14 +516,18 @@ def build(output):
             break
     if power:
         figures, source = power
+        window = f"{figures.get('logic_window_us', float('nan')):g} us"
         lines += ["The power at 1.2 V, 27 C, 1 MHz and 500 nA is split by supply in the following table "
                   f"(transistors, extracted core, power bench of {source}). VDDA feeds the analog blocks and "
-                  "the crossing inverters, VDDD the logic, simulated on the kit's cells with the pulses of the "
-                  "same frame.", ""]
+                  "the crossing inverters, and its figure includes the photocurrent, which the photodiode draws "
+                  "from VDDA. VDDD feeds the logic, simulated on the kit's cells with the pulses of the same "
+                  f"frame; its figure is the average over the frame's first {window}, which is below the "
+                  "frame's average because the iterations that follow clock the digit registers more often. "
+                  "The total adds that figure and is marked the same way.", ""]
         lines += rst_table(["supply", "power (uW)"], [
-            ["VDDA, analog", f"{figures.get('analog_uw', float('nan')):.2f}"],
-            ["VDDD, logic", f"{figures.get('logic_uw', float('nan')):.2f}"],
-            ["total", f"{figures.get('total_uw', float('nan')):.2f}"]])
+            ["VDDA, analog, photocurrent included", f"{figures.get('analog_uw', float('nan')):.2f}"],
+            [f"VDDD, logic, average over the frame's first {window}", f"{figures.get('logic_uw', float('nan')):.2f}"],
+            [f"total, with the logic of the frame's first {window}", f"{figures.get('total_uw', float('nan')):.2f}"]])
     else:
         lines += ["No run of the power bench is in build/signoff.", ""]
         notes.append("the power table, because no run of the power bench is in build/signoff")

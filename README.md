@@ -88,7 +88,7 @@ The converter's rows are listed in the following table, from the CI run of 2026-
 | power_stretch (stretch) | 12.174 uW (at most 8) at tt_1v20_27c | missed (stretch) |
 | dnl (stretch) | -0.18745 LSB (at least -0.5) at ff_1v32_70c; -0.18745 to -0.061467 | met (stretch) |
 
-In that run the production trim kept code 16 at every nominal corner and on samples 1, 2, 6 and 7, code 15 on samples 3, 4 and 8 and code 17 on sample 5. The accuracy bench's model error was 2 LSB at every corner, the limit of model_agreement. The power bench read 10.54 uW analog and 1.63 uW logic, 12.17 uW in all, with the comparator awake for 51.0 % of the frame at 500 nA. comp_delay and core_delay are judged at 0 and 70 C at each corner's process and supply, and both bind at ss process, 1.08 V and 70 C (56.36 ns, extracted core). The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, LVS matched, and core_delay 46.89 to 56.36 ns over the corners and both temperatures. The four planted faults of signoff/imtick.toml and the layout fault of signoff/core.toml were caught. In make psp-check the project's limited PSP build missed the kit build's bias point by 27.5 nV at IREFO against 25 nV, and its codes were 128 and 820 at 62.5 and 400 nA against the kit build's 129 and 820, both listed misses (pending row psp_limited_build), so make test exited 0. The datasheet (doc/datasheet.rst) was written by make datasheet from that run's results, and names its commit.
+In that run the production trim kept code 16 at every nominal corner and on samples 1, 2, 6 and 7, code 15 on samples 3, 4 and 8 and code 17 on sample 5. The accuracy bench's model error was 2 LSB at every corner, the limit of model_agreement. The power bench read 10.54 uW analog, the photocurrent included, with the comparator awake for 51.0 % of the frame at 500 nA, and 1.63 uW logic, 12.17 uW in all; the logic figure, and so the total, holds the logic's average over the frame's first 8 us, which is below the frame's average. comp_delay and core_delay are judged at 0 and 70 C at each corner's process and supply, and both bind at ss process, 1.08 V and 70 C (56.36 ns, extracted core). The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, LVS matched, and core_delay 46.89 to 56.36 ns over the corners and both temperatures. The four planted faults of signoff/imtick.toml and the layout fault of signoff/core.toml were caught. In make psp-check the project's limited PSP build missed the kit build's bias point by 27.5 nV at IREFO against 25 nV, and its codes were 128 and 820 at 62.5 and 400 nA against the kit build's 129 and 820, both listed misses (pending row psp_limited_build), so make test exited 0. The datasheet (doc/datasheet.rst) was written by make datasheet from that run's results, and names its commit.
 
 ## 3. Use
 
@@ -143,7 +143,7 @@ The simulator runs gear integration at reltol 1e-4 ([spice] options), and the wh
 
 Every whole conversion is checked from COMPOUT on before its code is read (scripts/event_check.py). Each COMPOUT rise must give an EVENT pulse within 2.5 ns, EN must be high at each EVENT rise and fall within 4 ns of it, a reset or the reference steering must move within 4 ns of each EVENT fall, and an in-range frame must have its 17 events and give VALID after its last digit. Only an event of an overflow frame that comes after the stop, which switches the comparator off, may find EN low or leave its fall unanswered. A conversion that fails the check is an error that names the unanswered edge and its time. It gives no code and is not repeated, and a stalled run is checked up to its stall before it is repeated. The check came with a loss in the cosimulation. d_cosim runs the logic once for each input time that an analog step holds, and it dropped the answer to an EVENT edge that shared a step with a CLK edge. A dac_bridge tap on the four logic inputs now ends an analog step at every input change. The interface bench (scripts/interface_bench.py, no transistors) puts 2142 EVENT rises and falls within 40 ps of a CLK edge in SREF and every VT and X2. It prints its case count and the analog steps that hold input changes of the logic at two times, which rows interface_cases (at least 2142) and interface_shared_steps (at most 0) bound, so a sweep that shrank or a lost tap fails. On a copy of the top level without the tap it found 47 unanswered EVENT edges, 7 unanswered FIRE edges and 134 shared input steps (scratch run on 0aca4aa, two ngspice runs), and none of the three with it (signoff sim at tt_1v20_27c on 86e03ea, with the complement ports). The interface bench is the guard of the lost edge (failure note on the lost comparator edge), and the latency bench's whole conversions, which place the rise and the fall of the VT(0) pulse each on a falling and on a rising clock edge, are its check on transistors.
 
-The first codes after power-up are wrong until the bias has settled, because its mirrors slew about 20 pF of gate with the pin current. RST_N must stay low for 100 us after VDDA, VDDD and IREF are up, and the first good code is then out by 140 us after the start of the supply ramp (datasheet, section 4). The powerup bench ramps VDDA, VDDD and the bench reference from zero in 1 us at every corner and compares the first code at 480 nA with a conversion from the bias point on the extracted core (row powerup_time, failure note on the first codes after power-up). Row powerup_settle gives the time after the ramp at which IREFO and the bias are within 0.5 LSB, from a block run of the bias generator, the reference and the one-shots on the same ramp, against the 100 us reset (81.5 us at ss_1v08_0c, signoff sim on c1d8757, schematic bias and reference).
+The first codes after power-up are wrong until the bias has settled, because its mirrors slew about 20 pF of gate with the pin current. RST_N must stay low for 100 us after VDDA, VDDD and IREF are up, and the first good code at full-scale input is then out by 140 us after the start of the supply ramp. At low input the first codes can be wrong for longer, because IIN, pulled down while the bias starts, is recharged by the photocurrent alone: at 10 nA the first code after this reset fails the 6 LSB bound at tt_1v20_27c and ss_1v08_0c (datasheet, section 4). The powerup bench ramps VDDA, VDDD and the bench reference from zero in 1 us at every corner and compares the first code at 480 nA with a conversion from the bias point on the extracted core (row powerup_time, failure note on the first codes after power-up). Row powerup_settle gives the time after the ramp at which IREFO and the bias are within 0.5 LSB, from a block run of the bias generator, the reference and the one-shots on the same ramp, against the 100 us reset (81.5 us at ss_1v08_0c, signoff sim on c1d8757, schematic bias and reference).
 
 The bench reference that draws Iref out of the IREF pin is a cascoded sink modelled as 10 Gohm, because the pin moves with the supply and a sink of 1 Gohm moved Iref by 0.1 % for a 0.12 V step, which the reference drift row would read as the block's own drift (failure note on the reference drift). The bias node VBP carries about 20 pF of mirror gate, and from a transient start it was still settling 8 us later (failure note on the simulator stall), so every bench starts from the DC operating point. d_cosim holds every output of the logic at 0 until its first step, which on the complement ports would put every gate high at the operating point, so the frame holds the gates that the logic's reset drives low at 0 V for the operating point alone (failure note on the operating point of the complement ports).
 
@@ -167,14 +167,14 @@ The command benches made 156 conversions and one repeat after a stall in 11,055 
 
 The control logic (rtl/imtick_control.sv) holds the sequence, the edge counts, the inverting shift register, the two-edge correction and the output register. It drives the comparator's wake (EN) and its latch arm (ARM) apart. The wake at the end of the SIN pedestal comes from a register of the pedestal domain, and the wake at the TV edge compares the owner register with a copy of the event's token taken at the rising edge of EVENT, because the plain terms could open EN for a gate delay at the SIN edge and at the end of each SREF and X2 pulse (failure note on the wake enable glitch). ARM is EN and the armed state, so it is never high without EN. The RTL and logic testbenches check that ARM implies EN, that both are low while EVENT is high, that each capacitor leaves reset while EN is low, that EN leads ARM by at least a pedestal in VT and SREF, and that DIR moves only while EN is low. The digit and state registers and DOUT take their falling clock edge through two clock gates, only in the cycles that write them, so 19 of its 69 registers see every clock edge. In synthesis each gate is the kit's integrated clock gate (sg13g2_lgcp_1, selected by IMTICK_KIT_CELLS), and in simulation a latch model of it. The first cut mapped to 489 kit cells in `make logic-gates` and the clock-gated cut to 420 (runs of 2026-12-20). With the complement ports it maps to 452 cells, against 446 for the true-level ports of 843c5ef (make logic-gates on ab7b91e and on 843c5ef, 2026-12-22).
 
-The power bench simulates the synthesised logic alone on kit transistors for the first 8 us of a full-scale frame, with the EVENT and PEDESTAL pulses of the cosimulated converter. The following table gives its logic figure for the first cut and for this one, on the stimulus of one power bench run at tt_1v20_27c (2026-12-20), at the bench's own tolerance and at reltol 1e-4.
+The power bench simulates the synthesised logic alone on kit transistors for the first 8 us of a full-scale frame, with the EVENT and PEDESTAL pulses of the cosimulated converter. That average is below the frame's, because the iterations that follow clock the digit registers more often. The following table gives its logic figure for the first cut and for this one, on the stimulus of one power bench run at tt_1v20_27c (2026-12-20), at the bench's own tolerance and at reltol 1e-4.
 
 | logic | cells | reltol 1e-3 | reltol 1e-4 |
 |---|---|---|---|
 | first cut, every register on every clock edge | 489 | 3.01 uW | 2.66 uW |
 | clock-gated digit, state and output registers | 420 | stalled ("Timestep too small" half a nanosecond after an EVENT fall) | 1.52 uW |
 
-The first cut reads 13 % higher at 1e-3 than at 1e-4, so only figures at one tolerance compare, and the cut is 1.14 uW at 1e-4. The logic run at 1e-3 stalled at the same time point with largest steps of 100 and 50 ns, so the bench now runs the logic at reltol 1e-4 and repeats a stalled run with chgtol 1e-15, and it prints the repeats (logic_spice_retries). In `signoff sim signoff/imtick.toml power --corner tt_1v20_27c` (2026-12-20, 28 minutes, with the logic run at 1e-3 first and its repeat at 1e-4) the power row read 10.50 uW, of which 8.97 uW analog and 1.52 uW logic, against 11.98 uW in the CI run of the first cut. In the CI run of fd62499 the bench started at 1e-4, needed no repeat and read the same 10.50 uW (8.97 uW analog, 1.52 uW logic). With the complement ports the power bench read 1.63 uW of logic and 12.17 uW in all (signoff sim signoff/imtick.toml power --corner tt_1v20_27c on 1715514, 2026-12-22). The whole converter stays above the 8 uW stretch row, which the comparator's current decides (pending row comparator_current).
+The first cut reads 13 % higher at 1e-3 than at 1e-4, so only figures at one tolerance compare, and the cut is 1.14 uW at 1e-4. The logic run at 1e-3 stalled at the same time point with largest steps of 100 and 50 ns, so the bench now runs the logic at reltol 1e-4 and repeats a stalled run with chgtol 1e-15, and it prints the repeats (logic_spice_retries). In `signoff sim signoff/imtick.toml power --corner tt_1v20_27c` (2026-12-20, 28 minutes, with the logic run at 1e-3 first and its repeat at 1e-4) the power row read 10.50 uW, of which 8.97 uW analog and 1.52 uW logic, against 11.98 uW in the CI run of the first cut. In the CI run of fd62499 the bench started at 1e-4, needed no repeat and read the same 10.50 uW (8.97 uW analog, 1.52 uW logic). With the complement ports the power bench read 1.63 uW of logic over the first 8 us and 12.17 uW in all with that figure (signoff sim signoff/imtick.toml power --corner tt_1v20_27c on 1715514, 2026-12-22). The whole converter stays above the 8 uW stretch row, which the comparator's current decides (pending row comparator_current).
 
 The logic has three sign-off benches of its own, each a command bench with no corner, listed in the following table with their results on the complement ports (make reset-test, make logic-bench and make flow on the RTL of ab7b91e, 2026-12-22).
 
