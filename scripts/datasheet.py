@@ -523,11 +523,11 @@ def build(output):
                   "from VDDA. VDDD feeds the logic, simulated on the kit's cells with the pulses of the same "
                   f"frame; its figure is the average over the frame's first {window}, which is below the "
                   "frame's average because the iterations that follow clock the digit registers more often. "
-                  "The total adds that figure and is marked the same way.", ""]
+                  "The total adds that figure, so it too holds the logic of that window alone.", ""]
         lines += rst_table(["supply", "power (uW)"], [
             ["VDDA, analog, photocurrent included", f"{figures.get('analog_uw', float('nan')):.2f}"],
-            [f"VDDD, logic, average over the frame's first {window}", f"{figures.get('logic_uw', float('nan')):.2f}"],
-            [f"total, with the logic of the frame's first {window}", f"{figures.get('total_uw', float('nan')):.2f}"]])
+            [f"VDDD, logic, first {window} of the frame", f"{figures.get('logic_uw', float('nan')):.2f}"],
+            ["total, with that logic figure", f"{figures.get('total_uw', float('nan')):.2f}"]])
     else:
         lines += ["No run of the power bench is in build/signoff.", ""]
         notes.append("the power table, because no run of the power bench is in build/signoff")

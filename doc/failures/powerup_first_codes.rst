@@ -26,9 +26,10 @@ Fix
 The datasheet states a reset time. RST_N must stay low for at least 100 us
 after VDDA, VDDD and IREF have reached their operating values, and at
 full-scale input the first frame after its release gives a good code, at
-most 36 cycles after its CLEAR edge; at low input it may not (below). A probe of the bias generator and the reference alone (schematic, trim
-code 16, the reference output held at half the supply, 2026-12-21) ramped
-the supply and the pin current from zero in 1 us and gave the times in the
+most 36 cycles after its CLEAR edge; at low input it may not (below). A
+probe of the bias generator and the reference alone (schematic, trim code
+16, the reference output held at half the supply, 2026-12-21) ramped the
+supply and the pin current from zero in 1 us and gave the times in the
 following table.
 
 .. list-table::

@@ -88,7 +88,7 @@ The converter's rows are listed in the following table, from the CI run of 2026-
 | power_stretch (stretch) | 12.174 uW (at most 8) at tt_1v20_27c | missed (stretch) |
 | dnl (stretch) | -0.18745 LSB (at least -0.5) at ff_1v32_70c; -0.18745 to -0.061467 | met (stretch) |
 
-In that run the production trim kept code 16 at every nominal corner and on samples 1, 2, 6 and 7, code 15 on samples 3, 4 and 8 and code 17 on sample 5. The accuracy bench's model error was 2 LSB at every corner, the limit of model_agreement. The power bench read 10.54 uW analog, the photocurrent included, with the comparator awake for 51.0 % of the frame at 500 nA, and 1.63 uW logic, 12.17 uW in all; the logic figure, and so the total, holds the logic's average over the frame's first 8 us, which is below the frame's average. comp_delay and core_delay are judged at 0 and 70 C at each corner's process and supply, and both bind at ss process, 1.08 V and 70 C (56.36 ns, extracted core). The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, LVS matched, and core_delay 46.89 to 56.36 ns over the corners and both temperatures. The four planted faults of signoff/imtick.toml and the layout fault of signoff/core.toml were caught. In make psp-check the project's limited PSP build missed the kit build's bias point by 27.5 nV at IREFO against 25 nV, and its codes were 128 and 820 at 62.5 and 400 nA against the kit build's 129 and 820, both listed misses (pending row psp_limited_build), so make test exited 0. The datasheet (doc/datasheet.rst) was written by make datasheet from that run's results, and names its commit.
+In that run the production trim kept code 16 at every nominal corner and on samples 1, 2, 6 and 7, code 15 on samples 3, 4 and 8 and code 17 on sample 5. The accuracy bench's model error was 2 LSB at every corner, the limit of model_agreement. The power bench read 10.54 uW analog (the photocurrent included) and 1.63 uW logic, 12.17 uW in all, with the comparator awake for 51.0 % of the frame at 500 nA. The logic figure, and so the total, covers the frame's first 8 us alone, where the logic draws less than over the whole frame. comp_delay and core_delay are judged at 0 and 70 C at each corner's process and supply, and both bind at ss process, 1.08 V and 70 C (56.36 ns, extracted core). The drawn core's own configuration (signoff/core.toml) ended SIGNOFF PASS in the same run: no DRC violation, LVS matched, and core_delay 46.89 to 56.36 ns over the corners and both temperatures. The four planted faults of signoff/imtick.toml and the layout fault of signoff/core.toml were caught. In make psp-check the project's limited PSP build missed the kit build's bias point by 27.5 nV at IREFO against 25 nV, and its codes were 128 and 820 at 62.5 and 400 nA against the kit build's 129 and 820, both listed misses (pending row psp_limited_build), so make test exited 0. The datasheet (doc/datasheet.rst) was written by make datasheet from that run's results, and names its commit.
 
 ## 3. Use
 
