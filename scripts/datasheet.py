@@ -452,7 +452,8 @@ def build(output):
               "ramp. This holds at full-scale input. At low input the first codes after power-up can be wrong "
               "for longer, because IIN, pulled down while the bias starts, is recharged by the photocurrent "
               "alone; at 10 nA the first code after this reset fails the 6 LSB bound at tt_1v20_27c and "
-              "ss_1v08_0c. Codes of frames that start earlier can be wrong although VALID is asserted. The "
+              "ss_1v08_0c (whole converter, extracted core, runs of the failure note on the first codes after "
+              "power-up). Codes of frames that start earlier can be wrong although VALID is asserted. The "
               "powerup_time row gives the time of the first code within 6 LSB of the settled code at 480 nA "
               "at each corner.", "",
               "While RST_N is low, C1 and C2 are held in reset, the comparator sleeps and no VALID is "

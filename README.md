@@ -143,7 +143,7 @@ The simulator runs gear integration at reltol 1e-4 ([spice] options), and the wh
 
 Every whole conversion is checked from COMPOUT on before its code is read (scripts/event_check.py). Each COMPOUT rise must give an EVENT pulse within 2.5 ns, EN must be high at each EVENT rise and fall within 4 ns of it, a reset or the reference steering must move within 4 ns of each EVENT fall, and an in-range frame must have its 17 events and give VALID after its last digit. Only an event of an overflow frame that comes after the stop, which switches the comparator off, may find EN low or leave its fall unanswered. A conversion that fails the check is an error that names the unanswered edge and its time. It gives no code and is not repeated, and a stalled run is checked up to its stall before it is repeated. The check came with a loss in the cosimulation. d_cosim runs the logic once for each input time that an analog step holds, and it dropped the answer to an EVENT edge that shared a step with a CLK edge. A dac_bridge tap on the four logic inputs now ends an analog step at every input change. The interface bench (scripts/interface_bench.py, no transistors) puts 2142 EVENT rises and falls within 40 ps of a CLK edge in SREF and every VT and X2. It prints its case count and the analog steps that hold input changes of the logic at two times, which rows interface_cases (at least 2142) and interface_shared_steps (at most 0) bound, so a sweep that shrank or a lost tap fails. On a copy of the top level without the tap it found 47 unanswered EVENT edges, 7 unanswered FIRE edges and 134 shared input steps (scratch run on 0aca4aa, two ngspice runs), and none of the three with it (signoff sim at tt_1v20_27c on 86e03ea, with the complement ports). The interface bench is the guard of the lost edge (failure note on the lost comparator edge), and the latency bench's whole conversions, which place the rise and the fall of the VT(0) pulse each on a falling and on a rising clock edge, are its check on transistors.
 
-The first codes after power-up are wrong until the bias has settled, because its mirrors slew about 20 pF of gate with the pin current. RST_N must stay low for 100 us after VDDA, VDDD and IREF are up, and the first good code at full-scale input is then out by 140 us after the start of the supply ramp. At low input the first codes can be wrong for longer, because IIN, pulled down while the bias starts, is recharged by the photocurrent alone: at 10 nA the first code after this reset fails the 6 LSB bound at tt_1v20_27c and ss_1v08_0c (datasheet, section 4). The powerup bench ramps VDDA, VDDD and the bench reference from zero in 1 us at every corner and compares the first code at 480 nA with a conversion from the bias point on the extracted core (row powerup_time, failure note on the first codes after power-up). Row powerup_settle gives the time after the ramp at which IREFO and the bias are within 0.5 LSB, from a block run of the bias generator, the reference and the one-shots on the same ramp, against the 100 us reset (81.5 us at ss_1v08_0c, signoff sim on c1d8757, schematic bias and reference).
+The first codes after power-up are wrong until the bias has settled, because its mirrors slew about 20 pF of gate with the pin current. RST_N must stay low for 100 us after VDDA, VDDD and IREF are up, and the first good code at full-scale input is then out by 140 us after the start of the supply ramp. At low input the first codes can be wrong for longer, because IIN, pulled down while the bias starts, is recharged by the photocurrent alone: at 10 nA the first code after this reset fails the 6 LSB bound at tt_1v20_27c and ss_1v08_0c (whole converter, extracted core, runs of the failure note on the first codes after power-up; datasheet, section 4). The powerup bench ramps VDDA, VDDD and the bench reference from zero in 1 us at every corner and compares the first code at 480 nA with a conversion from the bias point on the extracted core (row powerup_time, failure note on the first codes after power-up). Row powerup_settle gives the time after the ramp at which IREFO and the bias are within 0.5 LSB, from a block run of the bias generator, the reference and the one-shots on the same ramp, against the 100 us reset (81.5 us at ss_1v08_0c, signoff sim on c1d8757, schematic bias and reference).
 
 The bench reference that draws Iref out of the IREF pin is a cascoded sink modelled as 10 Gohm, because the pin moves with the supply and a sink of 1 Gohm moved Iref by 0.1 % for a 0.12 V step, which the reference drift row would read as the block's own drift (failure note on the reference drift). The bias node VBP carries about 20 pF of mirror gate, and from a transient start it was still settling 8 us later (failure note on the simulator stall), so every bench starts from the DC operating point. d_cosim holds every output of the logic at 0 until its first step, which on the complement ports would put every gate high at the operating point, so the frame holds the gates that the logic's reset drives low at 0 V for the operating point alone (failure note on the operating point of the complement ports).
 
@@ -161,7 +161,7 @@ A conversion costs about its events times the Newton iterations of each times th
 | trim_range | 1 | two trims (extracted core) | 201 | none | 358,515 | 381 | 0 |
 | interface | 1 | 0 (three runs of the logic interface, no transistors) | 0 | none | not counted | 250 | 0 |
 
-The command benches made 156 conversions and one repeat after a stall in 11,055 s of CPU, 9,231 s of it in the conversions (59 s each, 5.5 s a million instance-iterations under CI's load), and the whole run took 36 minutes and about 15,840 s of CPU on 8 cores. The largest figure of the accuracy bench, 22.17 million, is the conversion of sample 6 that stalled and was repeated at the default xtrtol. The latency bench makes more conversions than before (11 to 18 a corner against 7 to 8), because it places four edge inputs in place of two and takes up to seven retries at each (failure note on the latency bench near a clock edge). The conversion that the budget names (tt_1v20_27c, 250 nA, trim code 16) took 54,075 iterations on 201 instances, 10.87 million instance-iterations, against 10.88 million on the circuit of 843c5ef, 12.80 million on that of 7e5004d and the budget of 6 million (pending row conversion_cpu). make side-by-side against 843c5ef converted the five accuracy inputs at trim code 16 at every corner on both circuits: the codes agree within 1 LSB at every input, and the complement ports took 1.000 of the earlier circuit's instance-iterations over the fifteen (doc/records/side_by_side.rst, run on a93ceca). The levers on the Newton work and their results are recorded in the failure notes on the one-shot's Newton work and on the largest time step above 4 ns (design review entry 50). On 2 cores the whole run would take at least 132 minutes here, beyond CI's 120, so the 2-core case and the 30-minute aim stay open (pending row ci_two_cores).
+The command benches made 156 conversions and one repeat after a stall in 11,055 s of CPU, 9,231 s of it in the conversions (59 s each, 5.5 s a million instance-iterations under CI's load), and the whole run took 36 minutes and about 15,840 s of CPU on 8 cores. The largest figure of the accuracy bench, 22.17 million, is the conversion of sample 6 that stalled and was repeated at the default xtrtol. The latency bench makes more conversions than before (11 to 18 a corner against 7 to 8), because it places four edge inputs in place of two and takes up to seven retries at each (failure note on the latency bench near a clock edge). The conversion that the budget names (tt_1v20_27c, 250 nA, trim code 16) took 54,075 iterations on 201 instances, 10.87 million instance-iterations, against 10.88 million on the circuit of 843c5ef, 12.80 million on that of 7e5004d and the budget of 6 million (pending row conversion_cpu). make side-by-side against 843c5ef converted the five accuracy inputs at trim code 16 at every corner on both circuits: the codes agree within 1 LSB at every input, and the complement ports took 1.000 of the earlier circuit's instance-iterations over the fifteen (doc/records/side_by_side.rst, run on a93ceca). The levers on the Newton work and their results are recorded in the failure notes on the one-shot's Newton work and on the largest time step above 4 ns (design review entry 50). On 2 cores the whole run would take at least 132 minutes here, beyond CI's 120, so the 2-core case and the 30-minute aim stay open (pending row ci_two_cores). The CI run of 8efb613 (2026-12-23, a fresh clone with an empty HOME, 75 minutes on 8 cores, exit 0) made the same 156 conversions with the same Newton iterations and instances as the table, one repeat after a stall included, but in 20,828 s of CPU, 134 s a conversion and 12.5 s a million instance-iterations under CI's load, about 2.3 times the CPU of the run of 69e9be3 for the same work.
 
 ## 5. Control logic
 
