@@ -161,7 +161,7 @@ A conversion costs about its events times the Newton iterations of each times th
 | trim_range | 1 | two trims (extracted core) | 201 | none | 358,515 | 381 | 0 |
 | interface | 1 | 0 (three runs of the logic interface, no transistors) | 0 | none | not counted | 250 | 0 |
 
-The command benches made 156 conversions and one repeat after a stall in 11,055 s of CPU, 9,231 s of it in the conversions (59 s each, 5.5 s a million instance-iterations under CI's load), and the whole run took 36 minutes and about 15,840 s of CPU on 8 cores. The largest figure of the accuracy bench, 22.17 million, is the conversion of sample 6 that stalled and was repeated at the default xtrtol. The latency bench makes more conversions than before (11 to 18 a corner against 7 to 8), because it places four edge inputs in place of two and takes up to seven retries at each (failure note on the latency bench near a clock edge). The conversion that the budget names (tt_1v20_27c, 250 nA, trim code 16) took 54,075 iterations on 201 instances, 10.87 million instance-iterations, against 10.88 million on the circuit of 843c5ef, 12.80 million on that of 7e5004d and the budget of 6 million (pending row conversion_cpu). make side-by-side against 843c5ef converted the five accuracy inputs at trim code 16 at every corner on both circuits: the codes agree within 1 LSB at every input, and the complement ports took 1.000 of the earlier circuit's instance-iterations over the fifteen (doc/records/side_by_side.rst, run on a93ceca). The levers on the Newton work and their results are recorded in the failure notes on the one-shot's Newton work and on the largest time step above 4 ns (design review entry 50). On 2 cores the whole run would take at least 132 minutes here, beyond CI's 120, so the 2-core case and the 30-minute aim stay open (pending row ci_two_cores). The CI run of 8efb613 (2026-12-23, a fresh clone with an empty HOME, 75 minutes on 8 cores, exit 0) made the same 156 conversions with the same Newton iterations and instances as the table, one repeat after a stall included, but in 20,828 s of CPU, 134 s a conversion and 12.5 s a million instance-iterations under CI's load, about 2.3 times the CPU of the run of 69e9be3 for the same work.
+The command benches made 156 conversions and one repeat after a stall in 11,055 s of CPU, 9,231 s of it in the conversions (59 s each, 5.5 s a million instance-iterations under CI's load), and the whole run took 36 minutes and about 15,840 s of CPU on 8 cores. The largest figure of the accuracy bench, 22.17 million, is the conversion of sample 6 that stalled and was repeated at the default xtrtol. The latency bench makes more conversions than before (11 to 18 a corner against 7 to 8), because it places four edge inputs in place of two and takes up to seven retries at each (failure note on the latency bench near a clock edge). The conversion that the budget names (tt_1v20_27c, 250 nA, trim code 16) took 54,075 iterations on 201 instances, 10.87 million instance-iterations, against 10.88 million on the circuit of 843c5ef, 12.80 million on that of 7e5004d and the budget of 6 million (pending row conversion_cpu). make side-by-side against 843c5ef converted the five accuracy inputs at trim code 16 at every corner on both circuits: the codes agree within 1 LSB at every input, and the complement ports took 1.000 of the earlier circuit's instance-iterations over the fifteen (doc/records/side_by_side.rst, run on a93ceca). The levers on the Newton work and their results are recorded in the failure notes on the one-shot's Newton work and on the largest time step above 4 ns (design review entry 50). On 2 cores the whole run would take at least 132 minutes here, beyond CI's 120, so the 2-core case and the 30-minute aim stay open (pending row ci_two_cores). The CI run of 8efb613 (2026-12-23, a fresh clone with an empty HOME, 75 minutes on 8 cores, exit 0) made the same 156 conversions with the same Newton iterations and instances as the table, one repeat after a stall included, but in 20,828 s of CPU, 134 s a conversion and 12.5 s a million instance-iterations under CI's load, about 2.3 times the CPU of the run of 69e9be3 for the same work; the CI run of 22ec7a2 (2026-12-23, 81 minutes, exit 0) made them again in 21,312 s, 12.75 s a million instance-iterations.
 
 ## 5. Control logic
 
